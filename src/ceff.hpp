@@ -1,0 +1,57 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "pimodel.hpp"
+#include "table.hpp"
+
+namespace numpisheet {
+
+enum class Estimator { thesis_step, thesis_ramp, unblended, empirical, iterated, lumped };
+
+const std::vector<Estimator>& all_estimators();
+const char* estimator_name(Estimator estimator);
+Estimator parse_estimator(const std::string& text);
+
+// Time at which the output of a Thevenin source (ramp 0 to 1 over tr, tr = 0 for a step,
+// through rs) into the pi crosses the fraction vth, measured from the start of the ramp.
+double pi_trip_time(const Pi& pi, double rs, double tr, double vth = 0.5);
+double lumped_trip_time(double c, double rs, double tr, double vth = 0.5);
+
+// k2 of the single-capacitor ramp equation: TH = k2 Rs C, given TH and TR.
+double ramp_k2(double th, double tr);
+
+// Kahng-Muddu term as read from the thesis: factor 5, fitted numerator.
+double km_blend(double c_total, double c_x, double dld, double dnl, double numerator);
+
+// Empirical closed form of the thesis, section 5.
+double empirical_ceff(const Pi& pi, double rs, double tr);
+
+struct CeffResult {
+    Estimator estimator = Estimator::lumped;
+    double ceff = 0;       // F, reported as computed, never clamped
+    double rs = 0;         // ohm, at Ctotal (thesis forms) or at the final Ceff (iterated)
+    double th = 0;         // s, 50% trip time on the pi
+    int rounds = 0;        // iterated form only
+};
+
+struct CeffSettings {
+    double km_numerator = 1.0;
+    int max_newton_steps = 50;
+    int max_rounds = 20;
+    double round_tolerance = 1e-3;
+};
+
+// slew is the physical 20-80 input time; TR = slew / 0.6.
+CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
+                         const CeffSettings& settings);
+
+struct DriverTiming {
+    double delay = 0;      // s
+    double slew = 0;       // s, physical 20-80
+};
+
+DriverTiming driver_timing(const ArcTables& arc, double slew, double ceff);
+
+}  // namespace numpisheet

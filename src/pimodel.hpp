@@ -1,0 +1,36 @@
+#pragma once
+
+#include <vector>
+
+#include "tree.hpp"
+
+namespace numpisheet {
+
+// First three moments of a driving-point admittance: Y(s) = y1 s + y2 s^2 + y3 s^3 + ...
+struct Moments {
+    double y1 = 0;   // F
+    double y2 = 0;   // F^2 ohm, negative
+    double y3 = 0;   // F^3 ohm^2, positive
+};
+
+// C1 at the driver, R, C2 far. A subtree with no resistance stays lumped (c_total only).
+struct Pi {
+    bool lumped = true;
+    double c1 = 0;
+    double r = 0;
+    double c2 = 0;
+    double c_total = 0;
+    Moments y;
+};
+
+Pi pi_from_moments(const Moments& y);
+Pi merge_parallel(const Pi& a, const Pi& b);
+Pi wire_in_series(double r, double c, const Pi& load);
+
+// Pi model of the subtree below every node; element 0 is the whole net.
+std::vector<Pi> reduce_tree(const Tree& tree);
+
+// Reference moments: every wire as a ladder of segments, MNA solved with Eigen.
+Moments ladder_moments(const Tree& tree, int segments_per_wire);
+
+}  // namespace numpisheet

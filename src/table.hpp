@@ -1,0 +1,65 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "kit.hpp"
+
+namespace numpisheet {
+
+enum class Edge { rise, fall };              // output edge
+enum class Sense { positive, negative };     // timing_sense of one table set
+
+const char* edge_name(Edge edge);            // "rise", "fall"
+const char* sense_name(Sense sense);         // "positive_unate", "negative_unate"
+Edge parse_edge(const std::string& text);
+Sense parse_sense(const std::string& text);
+
+struct ArcKey {
+    std::string cell;
+    std::string related_pin;
+    std::string pin;
+    Sense sense = Sense::positive;
+    std::string when;                        // side-input state, "" when there is none
+    Edge edge = Edge::rise;
+
+    // sky130_fd_sc_hd__buf_8/A/X/positive_unate/rise, the key of the pending list
+    std::string name() const;
+};
+
+// Two-dimensional table on input slew (physical 20-80 time, s) and load (F), values SI.
+// Lookups interpolate linearly between points and never extrapolate.
+struct Table2D {
+    std::vector<double> slew;
+    std::vector<double> load;
+    std::vector<double> value;               // row-major, value[i * load.size() + j]
+
+    double at(size_t slew_index, size_t load_index) const;
+    double lookup(double slew_query, double load_query, const std::string& context) const;
+};
+
+struct ArcTables {
+    ArcKey key;
+    Table2D delay;        // input 50% to output 50%: cell_rise / cell_fall
+    Table2D transition;   // output 20-80 time, physical: rise_transition / fall_transition
+    Table2D t90;          // input 50% to output 90% (10% on a fall): rise_t90 / fall_t90
+};
+
+struct CellChar {
+    std::string cell;
+    std::string corner;
+    std::string netlist_sha256;              // of the subcircuit text the tables came from
+    std::vector<std::pair<std::string, double>> pin_cap;   // F
+    std::vector<ArcTables> arcs;
+
+    const ArcTables& arc(const std::string& related_pin, Sense sense, Edge edge,
+                         const std::string& when = "") const;
+    double capacitance(const std::string& pin) const;
+};
+
+// CSV in library units and table slews; the header supplies units and derate.
+CellChar read_char_csv(const std::string& path, const KitHeader& header);
+void write_char_csv(const std::string& path, const CellChar& cell, const KitHeader& header,
+                    const std::string& generator);
+
+}  // namespace numpisheet
