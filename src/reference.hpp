@@ -1,0 +1,48 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "pimodel.hpp"
+#include "table.hpp"
+#include "tree.hpp"
+
+namespace numpisheet {
+
+// One reference point: a driver arc on a tree at one input slew.
+struct RefPoint {
+    ArcKey arc;                   // driver cell, related pin, output pin, sense, edge, side state
+    const Tree* tree = nullptr;
+    double slew = 0;              // physical 20-80 input time, s
+};
+
+struct RefSetup {
+    std::string header_file;      // model header ($SIGNOFF_HEADER, or our own expansion)
+    std::string netlist_file;     // holds the driver's .subckt
+    double vdd = 0;
+    double max_step = 2.5e-12;    // transient maximum step, s
+    int sections_per_wire = 20;   // pi-sections
+    double ceff_tolerance = 1e-3; // relative, secant search
+    int max_secant_runs = 12;
+};
+
+struct RefResult {
+    double tree_delay = 0;        // input 50% to driver pin 50%, s
+    double tree_slew = 0;         // driver pin 20-80, s
+    double pi_delay = 0;          // same driver on the pi model
+    double lumped_delay = 0;      // same driver on Ctotal
+    double ceff = 0;              // lumped load that matches tree_delay, F
+    int secant_runs = 0;
+    std::vector<double> sink_delay;   // driver pin 50% to sink 50%, one per sink, s
+    std::vector<double> sink_slew;    // 20-80 at each sink, s
+};
+
+std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& setup);
+
+// Writes the deck into dir (a prepared run folder), runs one ngspice process, parses.
+// A failed run, a failed .measure or a secant search that does not meet its tolerance
+// within max_secant_runs is an error for the point.
+RefResult run_reference(const RefPoint& point, const Pi& pi, const RefSetup& setup,
+                        const std::string& dir);
+
+}  // namespace numpisheet
