@@ -1,0 +1,37 @@
+# numpisheet
+
+numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
+
+The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8 pair. What is not built yet stands in `signoff/pending`.
+
+## Running
+
+On a fresh machine (Debian, root), from the repository's root:
+
+| Purpose | Command |
+|---|---|
+| Main job: the buf_8 pair on the unseen trees, writing the report | `tools/install_packages && tools/main_job` |
+| Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
+
+`tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-characterises the buf_8 pair into `build/`, prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: extraction of the cell netlists, the heldout bench, the re-characterisation comparison, the planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
+| ngspice 45 | characterisation and reference runs, one thread a run |
+| sky130A and sky130_fd_sc_hdll in `$PDK_ROOT` | Liberty headers, technology LEF, combined ngspice models |
+
+## Sub-commands
+
+| Command | Does |
+|---|---|
+| `numpisheet kit` | prints a kit Liberty header as read |
+| `numpisheet characterise` | writes the delay, transition and t90 tables and pin capacitances of cells |
+| `numpisheet trees` | generates a tree set from fixed seeds |
+| `numpisheet reference` | runs one ngspice reference point |
+| `numpisheet simulate` | runs a whole tree set and writes its points file |
+| `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set |
+| `numpisheet heldout` | runs the unseen set and prints the figures; `--signoff` under the bench |
+| `numpisheet report` | writes a report from a points file |
