@@ -1,0 +1,455 @@
+#include "ceff.hpp"
+
+#include <cmath>
+#include <limits>
+
+#include "drive.hpp"
+#include "error.hpp"
+
+namespace numpisheet {
+
+namespace {
+
+bool finite(double value) { return std::isfinite(value); }
+
+// exp(s t) - exp(s (t - tr)) for s < 0, without cancellation when s tr is small
+double held_difference(double s, double t, double tr)
+{
+    if (-s * tr < 1)
+        return -std::exp(s * t) * std::expm1(-s * tr);
+    return std::exp(s * t) - std::exp(s * (t - tr));
+}
+
+// Step response of a Thevenin source into the load: v(t) = 1 + sum a_k exp(s_k t).
+// No pole is an ideal source (v = 1 at once), a pole at minus infinity a jump at t = 0.
+struct Response {
+    int poles = 0;
+    double s[2] = {0, 0};
+    double a[2] = {0, 0};
+
+    double step(double t) const
+    {
+        double v = 1;
+        for (int k = 0; k < poles; ++k)
+            if (finite(s[k]))
+                v += a[k] * std::exp(s[k] * t);
+        return v;
+    }
+
+    double step_slope(double t) const
+    {
+        double slope = 0;
+        for (int k = 0; k < poles; ++k)
+            if (finite(s[k]))
+                slope += a[k] * s[k] * std::exp(s[k] * t);
+        return slope;
+    }
+
+    // response to the unit ramp t u(t)
+    double ramp(double t) const
+    {
+        double v = t;
+        for (int k = 0; k < poles; ++k)
+            if (finite(s[k]))
+                v += a[k] / s[k] * std::expm1(s[k] * t);
+        return v;
+    }
+
+    // ramp from 0 to 1 over tr, then held
+    double value(double t, double tr) const
+    {
+        if (tr == 0)
+            return t < 0 ? 0 : step(t);
+        if (t <= tr)
+            return ramp(t) / tr;
+        double v = tr;
+        for (int k = 0; k < poles; ++k)
+            if (finite(s[k]))
+                v += a[k] / s[k] * held_difference(s[k], t, tr);
+        return v / tr;
+    }
+
+    double slope(double t, double tr) const
+    {
+        if (tr == 0)
+            return step_slope(t);
+        if (t <= tr)
+            return step(t) / tr;
+        return (step(t) - step(t - tr)) / tr;
+    }
+
+    // slowest time constant, for the bracket
+    double tau() const
+    {
+        double longest = 0;
+        for (int k = 0; k < poles; ++k)
+            if (finite(s[k]))
+                longest = std::max(longest, -1 / s[k]);
+        return longest;
+    }
+};
+
+Response lumped_response(double c, double rs)
+{
+    Response response;
+    double tau = rs * c;
+    if (tau > 0) {
+        response.poles = 1;
+        response.s[0] = -1 / tau;
+        response.a[0] = -1;
+    }
+    return response;
+}
+
+// H(s) = (1 + s R C2) / (1 + b1 s + b2 s^2)
+Response pi_response(const Pi& pi, double rs)
+{
+    double b1 = rs * (pi.c1 + pi.c2) + pi.r * pi.c2;
+    double b2 = rs * pi.r * pi.c1 * pi.c2;
+    double rc2 = pi.r * pi.c2;
+
+    Response response;
+    response.poles = 2;
+    double s1 = -2 / (b1 + std::sqrt(std::max(0.0, b1 * b1 - 4 * b2)));
+    double s2 = b2 > 0 ? 1 / (b2 * s1) : -std::numeric_limits<double>::infinity();
+    if (!(s2 < s1))
+        fail("pi model with a double pole: c1 = ", pi.c1, ", r = ", pi.r, ", c2 = ", pi.c2, ", rs = ", rs);
+    response.s[0] = s1;
+    response.s[1] = s2;
+
+    // Residues of H(s)/s, written with s1 s2 b2 = 1 so that b2 = 0 has a limit.
+    if (finite(s2)) {
+        response.a[0] = s2 * (1 + s1 * rc2) / (s1 - s2);
+        response.a[1] = s1 * (1 + s2 * rc2) / (s2 - s1);
+    } else {
+        response.a[0] = -(1 + s1 * rc2);
+        response.a[1] = s1 * rc2;
+    }
+    return response;
+}
+
+void check_source(double rs, double tr, double vth)
+{
+    if (!finite(rs) || rs < 0)
+        fail("source resistance ", rs, " ohm");
+    if (!finite(tr) || tr < 0)
+        fail("source ramp time ", tr, " s");
+    if (!finite(vth) || vth <= 0 || vth >= 1)
+        fail("trip fraction ", vth, " outside (0, 1)");
+}
+
+// Newton's method kept inside a bisection bracket, limited by count.
+double trip_time(const Response& response, double tr, double vth, int max_steps)
+{
+    double low = 0;
+    if (response.value(low, tr) >= vth)
+        return 0;
+
+    double high = tr + std::max(response.tau(), tr);
+    if (high <= 0)
+        fail("trip time of a source with no ramp and no load");
+    int growth = 0;
+    while (response.value(high, tr) < vth) {
+        if (++growth > 200)
+            fail("no ", vth, " crossing found up to ", high, " s");
+        high *= 2;
+    }
+
+    double t = 0.5 * (low + high);
+    for (int step = 0; step < max_steps; ++step) {
+        double error = response.value(t, tr) - vth;
+        if (error == 0)
+            return t;
+        if (error < 0)
+            low = t;
+        else
+            high = t;
+        if (high - low <= 1e-14 * high)
+            return 0.5 * (low + high);
+
+        double slope = response.slope(t, tr);
+        double next = low - 1;
+        if (slope > 0) {
+            double change = error / slope;
+            if (std::abs(change) <= 1e-14 * t)
+                return t - change;
+            next = t - change;
+        }
+        if (!(next > low && next < high))
+            next = 0.5 * (low + high);
+        t = next;
+    }
+    fail("trip time did not converge in ", max_steps, " steps (bracket ", low, " to ", high, " s)");
+}
+
+}  // namespace
+
+const std::vector<Estimator>& all_estimators()
+{
+    static const std::vector<Estimator> list = {Estimator::thesis_step, Estimator::thesis_ramp,
+                                                Estimator::unblended,   Estimator::empirical,
+                                                Estimator::iterated,    Estimator::lumped};
+    return list;
+}
+
+const char* estimator_name(Estimator estimator)
+{
+    switch (estimator) {
+    case Estimator::thesis_step: return "thesis_step";
+    case Estimator::thesis_ramp: return "thesis_ramp";
+    case Estimator::unblended: return "unblended";
+    case Estimator::empirical: return "empirical";
+    case Estimator::iterated: return "iterated";
+    case Estimator::lumped: return "lumped";
+    }
+    fail("estimator ", static_cast<int>(estimator), " has no name");
+}
+
+Estimator parse_estimator(const std::string& text)
+{
+    for (Estimator estimator : all_estimators())
+        if (text == estimator_name(estimator))
+            return estimator;
+    fail("unknown estimator '", text,
+         "' (thesis_step, thesis_ramp, unblended, empirical, iterated or lumped)");
+}
+
+namespace {
+
+double pi_trip_time_limited(const Pi& pi, double rs, double tr, double vth, int max_steps)
+{
+    check_source(rs, tr, vth);
+    if (!finite(pi.c_total) || pi.c_total < 0)
+        fail("pi model with total capacitance ", pi.c_total, " F");
+    if (pi.lumped || pi.r * pi.c2 < 1e-6 * rs * pi.c_total)
+        return lumped_trip_time(pi.c_total, rs, tr, vth);
+    if (!finite(pi.c1) || !finite(pi.r) || !finite(pi.c2) || pi.c1 < 0 || pi.r < 0 || pi.c2 < 0)
+        fail("pi model with c1 = ", pi.c1, ", r = ", pi.r, ", c2 = ", pi.c2);
+    return trip_time(pi_response(pi, rs), tr, vth, max_steps);
+}
+
+}  // namespace
+
+double pi_trip_time(const Pi& pi, double rs, double tr, double vth)
+{
+    return pi_trip_time_limited(pi, rs, tr, vth, 50);
+}
+
+double lumped_trip_time(double c, double rs, double tr, double vth)
+{
+    check_source(rs, tr, vth);
+    if (!finite(c) || c < 0)
+        fail("load capacitance ", c, " F");
+    double tau = rs * c;
+    if (tau == 0)
+        return vth * tr;
+
+    // past the ramp the crossing has a closed form
+    if (tr == 0)
+        return -tau * std::log1p(-vth);
+    double after = tau * std::log(tau * std::expm1(tr / tau) / ((1 - vth) * tr));
+    if (finite(after) && after > tr)
+        return after;
+    return trip_time(lumped_response(c, rs), tr, vth, 50);
+}
+
+double ramp_k2(double th, double tr)
+{
+    if (!finite(th) || th <= 0)
+        fail("k2 for a trip time of ", th, " s");
+    if (!finite(tr) || tr < 0)
+        fail("k2 for a ramp time of ", tr, " s");
+    if (tr == 0)
+        return std::log(2.0);
+    if (th <= 0.5 * tr)
+        fail("k2 for a trip time of ", th, " s, not after the input's own 50% at ", 0.5 * tr, " s");
+
+    // bisection, where 200 halvings reach double precision
+    auto solve = [](double low, double high, auto&& rising) {
+        for (int step = 0; step < 200; ++step) {
+            double middle = 0.5 * (low + high);
+            if (middle <= low || middle >= high)
+                return middle;
+            if (rising(middle) < 0)
+                low = middle;
+            else
+                high = middle;
+        }
+        return 0.5 * (low + high);
+    };
+
+    if (th <= tr) {
+        // TH - tau (1 - exp(-TH/tau)) = TR/2 with tau = TH/k2: k2 = alpha (1 - exp(-k2)).
+        // The root lies between ln(alpha) and alpha for every alpha > 1.
+        double alpha = th / (th - 0.5 * tr);
+        return solve(std::log(alpha), alpha, [alpha](double k) { return k + alpha * std::expm1(-k); });
+    }
+
+    // 1 - (tau/TR) exp(-TH/tau) (exp(TR/tau) - 1) = 1/2, so with rho = TR/TH
+    // exp(-k2) expm1(k2 rho) / (k2 rho) = 1/2, whose root runs from ln 2 (rho = 0) to 1.594 (rho = 1).
+    double rho = tr / th;
+    return solve(std::log(2.0), 2.0, [rho](double k) {
+        return std::log(0.5) + k - std::log(std::expm1(k * rho) / (k * rho));
+    });
+}
+
+double km_blend(double c_total, double c_x, double dld, double dnl, double numerator)
+{
+    if (!finite(c_total) || !finite(c_x) || !finite(dld) || !finite(dnl) || !finite(numerator))
+        fail("Kahng-Muddu blend of c_total = ", c_total, ", c_x = ", c_x, ", DLD = ", dld,
+             ", DNL = ", dnl, ", N = ", numerator);
+    if (dnl <= 0 || dld <= 0)
+        fail("Kahng-Muddu blend with DLD = ", dld, " s and DNL = ", dnl, " s: both must be positive");
+    double shielded = c_total - c_x;
+    return c_total - 5 * shielded + shielded * numerator / (1 + dld / dnl);
+}
+
+double empirical_ceff(const Pi& pi, double rs, double tr)
+{
+    if (!finite(rs) || rs <= 0)
+        fail("empirical Ceff with rs = ", rs, " ohm");
+    if (!finite(tr) || tr < 0)
+        fail("empirical Ceff with a ramp time of ", tr, " s");
+    if (!finite(pi.c_total) || pi.c_total < 0)
+        fail("empirical Ceff of a pi model with total capacitance ", pi.c_total, " F");
+    if (pi.lumped || pi.r == 0)
+        return pi.c_total;
+    if (!finite(pi.c1) || !finite(pi.r) || !finite(pi.c2) || pi.r < 0 || pi.c2 < 0)
+        fail("empirical Ceff of a pi model with c1 = ", pi.c1, ", r = ", pi.r, ", c2 = ", pi.c2);
+    if (tr == 0)
+        return pi.c1;
+    return pi.c1 + pi.c2 / (1 + 8.5 * pi.r * pi.r * pi.c2 / (rs * tr));
+}
+
+namespace {
+
+double lumped_slew(double c, double rs, double tr)
+{
+    return lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2);
+}
+
+// Source ramp whose single-capacitor response has the given 20-80 output slew.
+// The slew rises with the ramp, from Rs C ln 4 for a step towards 0.6 TR.
+double matching_ramp(double c, double rs, double slew)
+{
+    if (!(slew > 0))
+        fail("source ramp for an output slew of ", slew, " s");
+
+    // No ramp gives less than the step's Rs C ln 4, so a faster table slew takes the step.
+    if (slew <= lumped_slew(c, rs, 0))
+        return 0;
+
+    double low = 0;
+    double high = slew / 0.6;
+    for (int growth = 0; lumped_slew(c, rs, high) < slew; ++growth) {
+        if (growth > 100)
+            fail("no source ramp gives an output slew of ", slew, " s");
+        low = high;
+        high *= 2;
+    }
+    for (int step = 0; step < 200 && high - low > 1e-12 * high; ++step) {
+        double middle = 0.5 * (low + high);
+        if (lumped_slew(c, rs, middle) < slew)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+void check_settings(const CeffSettings& settings)
+{
+    if (!std::isfinite(settings.km_numerator))
+        fail("Kahng-Muddu numerator ", settings.km_numerator);
+    if (settings.max_newton_steps < 1 || settings.max_rounds < 1)
+        fail("Ceff limits of ", settings.max_newton_steps, " Newton steps and ", settings.max_rounds,
+             " rounds");
+    if (!(settings.round_tolerance > 0))
+        fail("Ceff round tolerance ", settings.round_tolerance);
+}
+
+}  // namespace
+
+CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
+                         const CeffSettings& settings)
+{
+    check_settings(settings);
+    if (!finite(slew) || slew < 0)
+        fail(arc.key.name(), ": input slew ", slew, " s");
+    if (!finite(pi.c_total) || pi.c_total < 0)
+        fail(arc.key.name(), ": pi model with total capacitance ", pi.c_total, " F");
+
+    CeffResult result;
+    result.estimator = estimator;
+    result.ceff = pi.c_total;
+    if (estimator == Estimator::lumped || pi.lumped)
+        return result;
+
+    std::string context = arc.key.name();
+    double c_total = pi.c_total;
+    double tr = slew / 0.6;
+    result.rs = drive_resistance(arc, slew, c_total);
+    if (pi.r * pi.c2 < 1e-6 * result.rs * c_total)
+        return result;
+
+    int steps = settings.max_newton_steps;
+    auto blend = [&](double c_x) {
+        double dld = arc.delay.lookup(slew, c_total, context + " delay");
+        double dnl = arc.delay.lookup(slew, 0, context + " delay");
+        return km_blend(c_total, c_x, dld, dnl, settings.km_numerator);
+    };
+
+    switch (estimator) {
+    case Estimator::thesis_step:
+        result.th = pi_trip_time_limited(pi, result.rs, 0, 0.5, steps);
+        result.ceff = blend(result.th / (result.rs * std::log(2.0)));
+        return result;
+
+    case Estimator::thesis_ramp:
+    case Estimator::unblended: {
+        result.th = pi_trip_time_limited(pi, result.rs, tr, 0.5, steps);
+        double c_ramp = result.th / (ramp_k2(result.th, tr) * result.rs);
+        result.ceff = estimator == Estimator::unblended ? c_ramp : blend(c_ramp);
+        return result;
+    }
+
+    case Estimator::empirical:
+        result.ceff = empirical_ceff(pi, result.rs, tr);
+        return result;
+
+    case Estimator::iterated: {
+        double c = c_total;
+        for (int round = 1; round <= settings.max_rounds; ++round) {
+            double rs = drive_resistance(arc, slew, c);
+            double source = matching_ramp(c, rs, arc.transition.lookup(slew, c, context + " transition"));
+            double th = pi_trip_time_limited(pi, rs, source, 0.5, steps);
+            double next = th / (ramp_k2(th, source) * rs);
+            // Rs is the one at the last round's C, within the tolerance of the result
+            result.rs = rs;
+            result.th = th;
+            result.rounds = round;
+            result.ceff = next;
+            if (std::abs(next - c) < settings.round_tolerance * std::abs(c))
+                return result;
+            c = next;
+        }
+        fail(context, ": iterated Ceff did not settle in ", settings.max_rounds, " rounds (last ",
+             c, " F)");
+    }
+
+    case Estimator::lumped:
+        break;
+    }
+    return result;
+}
+
+DriverTiming driver_timing(const ArcTables& arc, double slew, double ceff)
+{
+    std::string context = arc.key.name();
+    DriverTiming timing;
+    timing.delay = arc.delay.lookup(slew, ceff, context + " delay");
+    timing.slew = arc.transition.lookup(slew, ceff, context + " transition");
+    return timing;
+}
+
+}  // namespace numpisheet
