@@ -1,0 +1,57 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "ceff.hpp"
+#include "reference.hpp"
+#include "table.hpp"
+#include "tree.hpp"
+
+namespace numpisheet {
+
+// One driver arc on one tree at one slew, with its reference and every estimate.
+struct Estimate {
+    Estimator estimator = Estimator::lumped;
+    bool ok = false;
+    std::string failure;       // why no delay came out (lookup off the table, no convergence)
+    double ceff = 0;
+    double rs = 0;
+    double delay = 0;
+    double slew = 0;
+    double ratio = 0;          // |delay - ngspice| / max(2 ps, 5% of ngspice)
+    double ceff_error = 0;     // (ceff - reference) / reference
+};
+
+struct BenchPoint {
+    ArcKey arc;
+    std::string tree;
+    double slew = 0;
+    Pi pi;
+    RefResult reference;
+    double rs_total = 0;       // Rs at Ctotal, from the tables
+    std::vector<Estimate> estimates;
+};
+
+double delay_ratio(double delay, double reference);
+
+// Method chosen on the fitting set.
+struct Method {
+    Estimator primary = Estimator::iterated;
+    double km_numerator_step = 1.0;
+    double km_numerator_ramp = 1.0;
+};
+
+Method read_method(const std::string& path);
+void write_method(const std::string& path, const Method& method, const std::string& generator);
+
+// Arcs in the supported set, by ArcKey::name().
+std::vector<std::string> read_supported(const std::string& path);
+
+void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
+
+void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points);
+std::vector<BenchPoint> read_points_csv(const std::string& path);
+
+}  // namespace numpisheet

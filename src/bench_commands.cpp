@@ -1,0 +1,282 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <iomanip>
+#include <iostream>
+#include <limits>
+#include <map>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <thread>
+
+#include "bench.hpp"
+#include "cli.hpp"
+#include "error.hpp"
+#include "kit.hpp"
+#include "pimodel.hpp"
+#include "report.hpp"
+#include "spice.hpp"
+
+namespace fs = std::filesystem;
+
+namespace numpisheet {
+
+namespace {
+
+struct SetOptions {
+    std::string kit = "sky130";
+    std::string corner = "ss_n40C_1v44";
+    std::vector<std::string> cells;
+    std::string char_dir;
+    std::string trees_dir;
+    std::string set;
+    std::string method_path;
+    std::string header_file;      // given: signoff's; empty: our own expansion
+    std::string netlist_file;     // given: one file with every cell; empty: netlist_dir/CELL.spice
+    std::string netlist_dir = "build/extracted";
+    std::string runs_dir;
+    int workers = 1;
+    bool signoff = false;
+};
+
+struct SetResult {
+    std::vector<BenchPoint> points;
+    std::vector<std::string> failures;   // reference runs that failed, one line each
+};
+
+std::string env(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        fail("environment variable ", name, " is not set");
+    return value;
+}
+
+int default_workers()
+{
+    unsigned cores = std::thread::hardware_concurrency();
+    return cores ? static_cast<int>(cores) : 1;
+}
+
+std::vector<std::string> tree_files(const std::string& dir, const std::string& set)
+{
+    std::vector<std::string> files;
+    if (!fs::is_directory(dir))
+        fail("no tree folder ", dir);
+    for (const auto& entry : fs::directory_iterator(dir)) {
+        std::string name = entry.path().filename().string();
+        if (name.rfind(set + "_", 0) == 0 && entry.path().extension() == ".tree")
+            files.push_back(entry.path().string());
+    }
+    std::sort(files.begin(), files.end());
+    if (files.empty())
+        fail("no ", set, " trees in ", dir);
+    return files;
+}
+
+SetResult simulate_set(const SetOptions& options)
+{
+    Method method = read_method(options.method_path);
+
+    // tables and netlists
+    std::map<std::string, CellChar> tables;
+    std::map<std::string, KitHeader> headers;
+    std::map<std::string, std::string> netlists;
+    for (const std::string& cell : options.cells) {
+        KitHeader header = load_kit_header(options.kit, library_of_cell(cell), options.corner);
+        if (options.signoff)
+            check_corner(header, env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS"),
+                         parse_number(env("SIGNOFF_VDD"), "SIGNOFF_VDD"),
+                         parse_number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP"));
+        CellChar table = read_char_csv(options.char_dir + "/" + cell + ".csv", header);
+        std::string netlist = options.netlist_file.empty()
+                                  ? options.netlist_dir + "/" + cell + ".spice"
+                                  : options.netlist_file;
+        std::string hash = sha256_hex(read_subckt(netlist, cell));
+        if (hash != table.netlist_sha256)
+            fail(netlist, ": the subcircuit ", cell,
+                 " differs from the netlist its tables were characterised on (sha256 ", hash,
+                 " against ", table.netlist_sha256, "); re-characterise or extract again");
+        tables[cell] = table;
+        headers[cell] = header;
+        netlists[cell] = netlist;
+    }
+
+    // model header
+    fs::create_directories(options.runs_dir);
+    std::string header_file = options.header_file;
+    if (header_file.empty()) {
+        const KitHeader& first = headers.at(options.cells.front());
+        header_file = fs::absolute(options.runs_dir + "/header.spice").string();
+        write_file(header_file, model_header_text(options.kit, {options.corner, first.process,
+                                                               first.voltage, first.temperature}));
+    }
+
+    // points
+    std::vector<Tree> trees;
+    for (const std::string& file : tree_files(options.trees_dir, options.set))
+        trees.push_back(read_tree(file));
+    std::vector<Pi> pis;
+    for (const Tree& tree : trees)
+        pis.push_back(reduce_tree(tree).front());
+
+    struct Job {
+        const ArcTables* arc;
+        size_t tree;
+        double slew;
+    };
+    std::vector<Job> jobs;
+    for (const std::string& cell : options.cells)
+        for (const ArcTables& arc : tables.at(cell).arcs)
+            for (size_t t = 0; t < trees.size(); ++t)
+                for (double slew : trees[t].slews)
+                    jobs.push_back({&arc, t, slew});
+
+    SetResult result;
+    std::vector<BenchPoint> points(jobs.size());
+    std::vector<std::string> failures(jobs.size());
+    std::cerr << options.set << ": " << jobs.size() << " points on " << options.workers
+              << " workers\n";
+    try {
+        run_jobs(jobs.size(), options.workers, options.set, [&](size_t index, int worker) {
+            const Job& job = jobs[index];
+            BenchPoint& point = points[index];
+            point.arc = job.arc->key;
+            point.tree = trees[job.tree].name;
+            point.slew = job.slew;
+            point.pi = pis[job.tree];
+
+            RefPoint ref;
+            ref.arc = job.arc->key;
+            ref.tree = &trees[job.tree];
+            ref.slew = job.slew;
+            RefSetup setup;
+            setup.header_file = header_file;
+            setup.netlist_file = fs::absolute(netlists.at(point.arc.cell)).string();
+            setup.vdd = headers.at(point.arc.cell).voltage;
+            std::string dir = options.runs_dir + "/w" + std::to_string(worker);
+            prepare_run_folder(dir);
+            try {
+                point.reference = run_reference(ref, point.pi, setup, dir);
+            } catch (const Error& error) {
+                failures[index] = point.arc.name() + " " + point.tree + " slew " +
+                                  spice_number(point.slew * 1e12) + " ps: " + error.what();
+                throw;
+            }
+            evaluate_estimates(point, *job.arc, method);
+        });
+    } catch (const Error&) {
+        // each failed point is listed below; the others are kept
+    }
+    for (size_t i = 0; i < jobs.size(); ++i) {
+        if (failures[i].empty())
+            result.points.push_back(points[i]);
+        else
+            result.failures.push_back(failures[i]);
+    }
+    return result;
+}
+
+SetOptions set_options(const Args& args, const std::string& set)
+{
+    SetOptions options;
+    options.kit = args.get("kit", "sky130");
+    options.corner = args.get("corner", "ss_n40C_1v44");
+    options.cells = args.list("cells");
+    if (options.cells.empty())
+        options.cells = {"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hdll__buf_8"};
+    options.char_dir = args.get("char", "data/char/" + options.corner);
+    options.trees_dir = args.get("trees", "tests/cases/trees");
+    options.set = args.get("set", set);
+    options.method_path = args.get("method", "data/method/" + options.corner + ".csv");
+    options.netlist_dir = args.get("netlists", "build/extracted");
+    options.runs_dir = args.get("runs", "build/" + options.set + "/runs");
+    options.workers = args.get_int("workers", default_workers());
+    return options;
+}
+
+void print_failures(const std::vector<std::string>& failures)
+{
+    if (failures.empty())
+        return;
+    std::cerr << failures.size() << " reference runs failed:\n";
+    for (const std::string& line : failures)
+        std::cerr << "  " << line << "\n";
+}
+
+// simulate: references and estimates of one set into a points file
+int run_simulate(const std::vector<std::string>& words)
+{
+    Args args(words, {});
+    SetOptions options = set_options(args, "fit");
+    std::string out = args.get("out", "build/" + options.set + "/points.csv");
+    SetResult result = simulate_set(options);
+    write_points_csv(out, result.points);
+    std::cerr << "wrote " << out << " (" << result.points.size() << " points)\n";
+    print_failures(result.failures);
+    return result.failures.empty() ? 0 : 1;
+}
+
+// heldout: the unseen set, as signoff's command bench or as the main job
+int run_heldout(const std::vector<std::string>& words)
+{
+    Args args(words, {"signoff"});
+    SetOptions options = set_options(args, "unseen");
+    options.signoff = args.has("signoff");
+    if (options.signoff) {
+        options.header_file = env("SIGNOFF_HEADER");
+        options.netlist_file = env("SIGNOFF_NETLIST");
+        options.corner = env("SIGNOFF_CORNER");
+        options.runs_dir = args.get("runs", env("SIGNOFF_DIR") + "/runs");
+    }
+    std::string supported_path = args.get("supported", "data/supported/" + options.corner + ".csv");
+    std::vector<std::string> supported = read_supported(supported_path);
+    Method method = read_method(options.method_path);
+
+    SetResult result = simulate_set(options);
+    std::string out = args.get("out", options.signoff ? env("SIGNOFF_DIR") + "/points.csv"
+                                                      : "build/unseen/points.csv");
+    write_points_csv(out, result.points);
+
+    Figures figures = compute_figures(result.points, supported, method.primary, options.cells);
+    print_figures(std::cout, figures);
+    print_misses(std::cout, result.points, supported, method.primary);
+    print_failures(result.failures);
+
+    if (args.has("report")) {
+        std::ostringstream command;
+        command << "numpisheet heldout";
+        for (const std::string& word : words)
+            command << " " << word;
+        write_report(args.get("report"), result.points, supported, method, command.str());
+        std::cerr << "wrote " << args.get("report") << "\n";
+    }
+    return result.failures.empty() ? 0 : 1;
+}
+
+// report: from a points file already simulated
+int run_report(const std::vector<std::string>& words)
+{
+    Args args(words, {});
+    std::string corner = args.get("corner", "ss_n40C_1v44");
+    std::vector<BenchPoint> points = read_points_csv(args.get("points"));
+    std::vector<std::string> supported =
+        read_supported(args.get("supported", "data/supported/" + corner + ".csv"));
+    Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
+    std::string command = args.get("command", "numpisheet report --points " + args.get("points"));
+    write_report(args.get("out"), points, supported, method, command);
+    return 0;
+}
+
+const bool registered_simulate =
+    register_command("simulate", "references and estimates of a tree set", run_simulate);
+const bool registered_heldout =
+    register_command("heldout", "unseen set: figures, misses, report (--signoff under signoff)",
+                     run_heldout);
+const bool registered_report = register_command("report", "report from a points file", run_report);
+
+}  // namespace
+
+}  // namespace numpisheet

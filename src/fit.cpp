@@ -1,0 +1,190 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <limits>
+#include <map>
+#include <sstream>
+
+#include "bench.hpp"
+#include "cli.hpp"
+#include "error.hpp"
+#include "kit.hpp"
+#include "report.hpp"
+#include "spice.hpp"
+
+namespace numpisheet {
+
+namespace {
+
+struct Score {
+    double worst = 0;
+    double median = 0;
+    double worst_ceff_pct = 0;
+    size_t misses = 0;
+    size_t failed = 0;
+};
+
+Score score(const std::vector<BenchPoint>& points, Estimator estimator)
+{
+    Score result;
+    std::vector<double> ratios;
+    for (const BenchPoint& point : points) {
+        for (const Estimate& estimate : point.estimates) {
+            if (estimate.estimator != estimator)
+                continue;
+            if (!estimate.ok) {
+                ++result.failed;
+                ++result.misses;
+                result.worst = std::numeric_limits<double>::infinity();
+                continue;
+            }
+            ratios.push_back(estimate.ratio);
+            result.worst = std::max(result.worst, estimate.ratio);
+            result.worst_ceff_pct = std::max(result.worst_ceff_pct, std::fabs(estimate.ceff_error) * 100);
+            result.misses += estimate.ratio > 1;
+        }
+    }
+    if (!ratios.empty()) {
+        std::sort(ratios.begin(), ratios.end());
+        result.median = ratios[ratios.size() / 2];
+    }
+    return result;
+}
+
+// Ceff of a blended estimator is a + b N, so the least-squares N of the relative Ceff
+// error has a closed form. Points whose estimate fails at N = 0 or 1 are left out.
+double fit_numerator(std::vector<BenchPoint>& points, const std::map<std::string, const ArcTables*>& arcs,
+                     Estimator estimator, size_t& used)
+{
+    double numerator = 0, denominator = 0;
+    used = 0;
+    for (BenchPoint& point : points) {
+        const ArcTables& arc = *arcs.at(point.arc.name());
+        CeffSettings settings;
+        try {
+            settings.km_numerator = 0;
+            double a = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff;
+            settings.km_numerator = 1;
+            double b = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff - a;
+            double reference = point.reference.ceff;
+            numerator += (b / reference) * ((reference - a) / reference);
+            denominator += (b / reference) * (b / reference);
+            ++used;
+        } catch (const Error&) {
+        }
+    }
+    if (used == 0 || denominator == 0)
+        fail("no fitting point gives a Kahng-Muddu term for ", estimator_name(estimator));
+    return numerator / denominator;
+}
+
+int run_fit(const std::vector<std::string>& words)
+{
+    Args args(words, {});
+    std::string kit = args.get("kit", "sky130");
+    std::string corner = args.get("corner", "ss_n40C_1v44");
+    std::string points_path = args.get("points", "build/fit/points.csv");
+    std::string char_dir = args.get("char", "data/char/" + corner);
+    std::string out = args.get("out", "data/method/" + corner + ".csv");
+    std::string report = args.get("report", "doc/reports/fit.txt");
+
+    std::vector<BenchPoint> points = read_points_csv(points_path);
+    if (points.empty())
+        fail(points_path, ": no points");
+
+    // tables of the cells in the file
+    std::map<std::string, CellChar> tables;
+    std::map<std::string, const ArcTables*> arcs;
+    for (const BenchPoint& point : points) {
+        const std::string& cell = point.arc.cell;
+        if (!tables.count(cell)) {
+            KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
+            tables[cell] = read_char_csv(char_dir + "/" + cell + ".csv", header);
+        }
+    }
+    for (const BenchPoint& point : points)
+        arcs[point.arc.name()] = &tables.at(point.arc.cell).arc(point.arc.related_pin, point.arc.sense,
+                                                                 point.arc.edge, point.arc.when);
+
+    // numerators, then every estimate again
+    Method method;
+    size_t used_step = 0, used_ramp = 0;
+    method.km_numerator_step = fit_numerator(points, arcs, Estimator::thesis_step, used_step);
+    method.km_numerator_ramp = fit_numerator(points, arcs, Estimator::thesis_ramp, used_ramp);
+    for (BenchPoint& point : points)
+        evaluate_estimates(point, *arcs.at(point.arc.name()), method);
+
+    // primary: least worst ratio among the candidates that beat the lumped baseline
+    Score lumped = score(points, Estimator::lumped);
+    const std::vector<Estimator> candidates = {Estimator::thesis_ramp, Estimator::thesis_step,
+                                               Estimator::unblended, Estimator::iterated};
+    std::ostringstream text;
+    std::ostringstream command;
+    command << "numpisheet fit";
+    for (const std::string& word : words)
+        command << " " << word;
+    text << "Fitting-set report\n==================\n\n";
+    text << "Generated by `" << command.str() << "` at commit " << source_commit()
+         << " from " << points.size() << " points. Rerun that command instead of editing this file.\n\n";
+    text << "Kahng-Muddu numerator N (least squares on the relative Ceff error): "
+         << spice_number(method.km_numerator_step) << " for the step form (" << used_step
+         << " points), " << spice_number(method.km_numerator_ramp) << " for the ramp form ("
+         << used_ramp << " points).\n\n";
+    text << "| estimator    | worst ratio | median ratio | misses | failed | worst Ceff err % | beats lumped |\n";
+    text << "|--------------|-------------|--------------|--------|--------|------------------|--------------|\n";
+    double best = std::numeric_limits<double>::infinity();
+    bool chosen = false;
+    for (Estimator estimator : all_estimators()) {
+        Score result = score(points, estimator);
+        bool beats = estimator != Estimator::lumped && result.worst < lumped.worst &&
+                     result.median < lumped.median;
+        bool candidate = std::find(candidates.begin(), candidates.end(), estimator) != candidates.end();
+        char row[200];
+        std::snprintf(row, sizeof row, "| %-12s | %11.3f | %12.3f | %6zu | %6zu | %16.2f | %-12s |\n",
+                      estimator_name(estimator), result.worst, result.median, result.misses,
+                      result.failed, result.worst_ceff_pct,
+                      estimator == Estimator::lumped ? "baseline" : (beats ? "yes" : "no"));
+        text << row;
+        if (candidate && beats && result.worst < best) {
+            best = result.worst;
+            method.primary = estimator;
+            chosen = true;
+        }
+    }
+    if (!chosen)
+        fail("no candidate estimator beats the lumped baseline on the fitting set");
+    text << "\nPrimary estimator: " << estimator_name(method.primary)
+         << " (least worst ratio among thesis_ramp, thesis_step, unblended and iterated that beat "
+            "the lumped baseline in worst and median ratio).\n\n";
+
+    // drive resistance at Ctotal and at the final Ceff
+    text << "Drive resistance, Rs at Ctotal against Rs at the iterated Ceff (ohm):\n\n";
+    text << "| arc | points | median Rs(Ctotal) | median Rs(Ceff) |\n|---|---|---|---|\n";
+    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> rs;
+    for (const BenchPoint& point : points)
+        for (const Estimate& estimate : point.estimates)
+            if (estimate.estimator == Estimator::iterated && estimate.ok) {
+                rs[point.arc.name()].first.push_back(point.rs_total);
+                rs[point.arc.name()].second.push_back(estimate.rs);
+            }
+    for (auto& [arc, values] : rs) {
+        std::sort(values.first.begin(), values.first.end());
+        std::sort(values.second.begin(), values.second.end());
+        char row[300];
+        std::snprintf(row, sizeof row, "| %s | %zu | %.0f | %.0f |\n", arc.c_str(), values.first.size(),
+                      values.first[values.first.size() / 2], values.second[values.second.size() / 2]);
+        text << row;
+    }
+
+    write_method(out, method, command.str());
+    write_file(report, text.str());
+    std::cout << text.str();
+    return 0;
+}
+
+const bool registered = register_command("fit", "fit N and choose the primary estimator", run_fit);
+
+}  // namespace
+
+}  // namespace numpisheet

@@ -1,0 +1,310 @@
+#include "report.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iomanip>
+#include <limits>
+#include <ostream>
+#include <set>
+#include <sstream>
+
+#include "error.hpp"
+#include "spice.hpp"
+
+namespace numpisheet {
+
+namespace {
+
+const double infinity = std::numeric_limits<double>::infinity();
+
+const Estimate& estimate_of(const BenchPoint& point, Estimator estimator)
+{
+    for (const Estimate& estimate : point.estimates)
+        if (estimate.estimator == estimator)
+            return estimate;
+    fail("point ", point.arc.name(), " ", point.tree, " has no ", estimator_name(estimator),
+         " estimate");
+}
+
+bool is_supported(const std::vector<std::string>& supported, const ArcKey& arc)
+{
+    return std::find(supported.begin(), supported.end(), arc.name()) != supported.end();
+}
+
+double ratio_or_infinity(const Estimate& estimate) { return estimate.ok ? estimate.ratio : infinity; }
+
+double ceff_pct_or_infinity(const Estimate& estimate)
+{
+    return estimate.ok ? std::fabs(estimate.ceff_error) * 100 : infinity;
+}
+
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        return std::nan("");
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+std::string fixed(double value, int digits)
+{
+    if (std::isinf(value))
+        return "failed";
+    if (std::isnan(value))
+        return "-";
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
+}  // namespace
+
+std::string figure_name(const std::string& arc_name)
+{
+    std::string name;
+    for (char c : arc_name)
+        name += std::isalnum(static_cast<unsigned char>(c)) ? c : '_';
+    while (!name.empty() && name.back() == '_')
+        name.pop_back();
+    return name;
+}
+
+std::string source_commit()
+{
+    std::string commit = "unknown";
+    if (FILE* pipe = popen("git rev-parse --short=12 HEAD 2>/dev/null", "r")) {
+        char buffer[64] = {0};
+        if (fgets(buffer, sizeof buffer, pipe))
+            commit = std::string(buffer);
+        pclose(pipe);
+    }
+    commit.erase(commit.find_last_not_of(" \n\r") + 1);
+    if (commit.empty())
+        commit = "unknown";
+    if (commit != "unknown") {
+        if (FILE* pipe = popen("git status --porcelain --untracked-files=no 2>/dev/null", "r")) {
+            char buffer[8] = {0};
+            if (fgets(buffer, sizeof buffer, pipe))
+                commit += "-dirty";
+            pclose(pipe);
+        }
+    }
+    return commit;
+}
+
+Figures compute_figures(const std::vector<BenchPoint>& points,
+                        const std::vector<std::string>& supported, Estimator primary,
+                        const std::vector<std::string>& cells)
+{
+    Figures figures;
+    std::map<std::string, std::set<std::string>> arcs_seen;
+    for (const BenchPoint& point : points) {
+        arcs_seen[point.arc.cell].insert(point.arc.name());
+        const Estimate& main = estimate_of(point, primary);
+        const Estimate& empirical = estimate_of(point, Estimator::empirical);
+        if (!is_supported(supported, point.arc)) {
+            std::string name = figure_name(point.arc.name());
+            double& worst = figures.dropped_worst[name];
+            worst = std::max(worst, ratio_or_infinity(main));
+            ++figures.dropped_points[name];
+            continue;
+        }
+        ++figures.points;
+        figures.worst_delay_ratio = std::max(figures.worst_delay_ratio, ratio_or_infinity(main));
+        figures.ceff_worst_pct = std::max(figures.ceff_worst_pct, ceff_pct_or_infinity(main));
+        figures.pi_worst_delay_ratio =
+            std::max(figures.pi_worst_delay_ratio,
+                     delay_ratio(point.reference.pi_delay, point.reference.tree_delay));
+        figures.empirical_worst_delay_ratio =
+            std::max(figures.empirical_worst_delay_ratio, ratio_or_infinity(empirical));
+        figures.empirical_ceff_worst_pct =
+            std::max(figures.empirical_ceff_worst_pct, ceff_pct_or_infinity(empirical));
+    }
+    for (const std::string& cell : cells) {
+        auto found = arcs_seen.find(cell);
+        if (found == arcs_seen.end())
+            continue;
+        bool all = std::all_of(found->second.begin(), found->second.end(), [&](const std::string& arc) {
+            return std::find(supported.begin(), supported.end(), arc) != supported.end();
+        });
+        if (all)
+            ++figures.cells;
+    }
+    return figures;
+}
+
+void print_figures(std::ostream& out, const Figures& figures)
+{
+    auto line = [&](const std::string& name, double value) {
+        out << name << " = ";
+        if (std::isinf(value))
+            out << "inf";
+        else
+            out << std::setprecision(6) << value;
+        out << "\n";
+    };
+    line("points", static_cast<double>(figures.points));
+    line("cells", static_cast<double>(figures.cells));
+    if (figures.points > 0) {
+        line("worst_delay_ratio", figures.worst_delay_ratio);
+        line("pi_worst_delay_ratio", figures.pi_worst_delay_ratio);
+        line("ceff_worst_pct", figures.ceff_worst_pct);
+        line("empirical_worst_delay_ratio", figures.empirical_worst_delay_ratio);
+        line("empirical_ceff_worst_pct", figures.empirical_ceff_worst_pct);
+    }
+    for (const auto& [name, worst] : figures.dropped_worst) {
+        line("dropped_" + name + "_points", static_cast<double>(figures.dropped_points.at(name)));
+        line("dropped_" + name + "_worst_delay_ratio", worst);
+    }
+}
+
+void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
+                  const std::vector<std::string>& supported, Estimator primary)
+{
+    std::vector<std::string> lines;
+    for (const BenchPoint& point : points) {
+        const Estimate& main = estimate_of(point, primary);
+        double pi_ratio = delay_ratio(point.reference.pi_delay, point.reference.tree_delay);
+        std::string where = point.arc.name() + " tree " + point.tree + " slew " +
+                            fixed(point.slew * 1e12, 1) + " ps" +
+                            (is_supported(supported, point.arc) ? "" : " (arc not supported)");
+        if (!main.ok)
+            lines.push_back(where + ": " + estimator_name(primary) + " failed: " + main.failure);
+        else if (main.ratio > 1)
+            lines.push_back(where + ": " + estimator_name(primary) + " ratio " + fixed(main.ratio, 3) +
+                            " (" + fixed(main.delay * 1e12, 1) + " ps against " +
+                            fixed(point.reference.tree_delay * 1e12, 1) + " ps)");
+        if (pi_ratio > 1)
+            lines.push_back(where + ": pi playback ratio " + fixed(pi_ratio, 3));
+    }
+    out << "# misses: " << lines.size() << "\n";
+    for (const std::string& line : lines)
+        out << "#   " << line << "\n";
+}
+
+void write_report(const std::string& path, const std::vector<BenchPoint>& points,
+                  const std::vector<std::string>& supported, const Method& method,
+                  const std::string& command)
+{
+    std::ostringstream text;
+    text << "Unseen-set report\n=================\n\n";
+    text << "Generated by `" << command << "` at commit " << source_commit()
+         << ". Rerun that command instead of editing this file.\n\n";
+    text << "Primary estimator: " << estimator_name(method.primary)
+         << ". Kahng-Muddu numerator N: " << spice_number(method.km_numerator_step)
+         << " (step), " << spice_number(method.km_numerator_ramp) << " (ramp).\n";
+    text << "Delay ratio = |delay - ngspice| / max(2 ps, 5% of ngspice); a point misses above 1.\n";
+    text << "Ceff error = (Ceff - reference Ceff) / reference Ceff.\n\n";
+
+    std::vector<std::string> cells;
+    for (const BenchPoint& point : points)
+        if (std::find(cells.begin(), cells.end(), point.arc.cell) == cells.end())
+            cells.push_back(point.arc.cell);
+
+    // summary table
+    for (const std::string& cell : cells) {
+        text << cell << "\n" << std::string(cell.size(), '-') << "\n\n";
+        size_t count = 0;
+        for (const BenchPoint& point : points)
+            count += point.arc.cell == cell;
+        text << "Points: " << count << ".\n\n";
+        text << "| estimator    | worst ratio | median ratio | misses | worst Ceff err % | median Ceff err % |\n";
+        text << "|--------------|-------------|--------------|--------|------------------|-------------------|\n";
+        for (Estimator estimator : all_estimators()) {
+            std::vector<double> ratios, errors;
+            double worst_ratio = 0, worst_error = 0;
+            size_t misses = 0;
+            for (const BenchPoint& point : points) {
+                if (point.arc.cell != cell)
+                    continue;
+                const Estimate& estimate = estimate_of(point, estimator);
+                double ratio = ratio_or_infinity(estimate);
+                worst_ratio = std::max(worst_ratio, ratio);
+                misses += ratio > 1;
+                if (estimate.ok) {
+                    ratios.push_back(estimate.ratio);
+                    errors.push_back(estimate.ceff_error * 100);
+                    if (std::fabs(estimate.ceff_error * 100) > std::fabs(worst_error))
+                        worst_error = estimate.ceff_error * 100;
+                } else {
+                    worst_error = infinity;
+                }
+            }
+            char row[200];
+            std::snprintf(row, sizeof row, "| %-12s | %11s | %12s | %6zu | %16s | %17s |\n",
+                          estimator_name(estimator), fixed(worst_ratio, 3).c_str(),
+                          fixed(median(ratios), 3).c_str(), misses, fixed(worst_error, 2).c_str(),
+                          fixed(median(errors), 2).c_str());
+            text << row;
+        }
+        text << "\n";
+
+        // histograms of signed delay error
+        const std::vector<double> edges = {-20, -10, -5, -2, 0, 2, 5, 10, 20};
+        text << "Signed driver delay error (%), points per bin:\n\n";
+        text << "| estimator    | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
+        text << "|--------------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
+        for (Estimator estimator : all_estimators()) {
+            std::vector<size_t> bins(edges.size() + 1, 0);
+            size_t failed = 0;
+            for (const BenchPoint& point : points) {
+                if (point.arc.cell != cell)
+                    continue;
+                const Estimate& estimate = estimate_of(point, estimator);
+                if (!estimate.ok) {
+                    ++failed;
+                    continue;
+                }
+                double error = (estimate.delay - point.reference.tree_delay) /
+                               point.reference.tree_delay * 100;
+                size_t bin = std::upper_bound(edges.begin(), edges.end(), error) - edges.begin();
+                ++bins[bin];
+            }
+            char row[240];
+            std::snprintf(row, sizeof row,
+                          "| %-12s | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
+                          estimator_name(estimator), bins[0], bins[1], bins[2], bins[3], bins[4],
+                          bins[5], bins[6], bins[7], bins[8], bins[9], failed);
+            text << row;
+        }
+        text << "\n";
+
+        double pi_worst = 0;
+        for (const BenchPoint& point : points)
+            if (point.arc.cell == cell)
+                pi_worst = std::max(pi_worst, delay_ratio(point.reference.pi_delay,
+                                                          point.reference.tree_delay));
+        text << "Pi playback worst ratio: " << fixed(pi_worst, 3) << ".\n\n";
+    }
+
+    // arcs
+    text << "Arcs\n----\n\n| arc | supported | points | worst ratio (" << estimator_name(method.primary)
+         << ") |\n|---|---|---|---|\n";
+    std::vector<std::string> arcs;
+    for (const BenchPoint& point : points)
+        if (std::find(arcs.begin(), arcs.end(), point.arc.name()) == arcs.end())
+            arcs.push_back(point.arc.name());
+    for (const std::string& arc : arcs) {
+        size_t count = 0;
+        double worst = 0;
+        for (const BenchPoint& point : points) {
+            if (point.arc.name() != arc)
+                continue;
+            ++count;
+            worst = std::max(worst, ratio_or_infinity(estimate_of(point, method.primary)));
+        }
+        bool in = std::find(supported.begin(), supported.end(), arc) != supported.end();
+        text << "| " << arc << " | " << (in ? "yes" : "no") << " | " << count << " | "
+             << fixed(worst, 3) << " |\n";
+    }
+    text << "\n";
+
+    std::ostringstream misses;
+    print_misses(misses, points, supported, method.primary);
+    text << "Misses\n------\n\n```\n" << misses.str() << "```\n";
+    write_file(path, text.str());
+}
+
+}  // namespace numpisheet

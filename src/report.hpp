@@ -1,0 +1,47 @@
+#pragma once
+
+#include <iosfwd>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+
+namespace numpisheet {
+
+// The figures that the locked rows name, over the supported arcs.
+struct Figures {
+    size_t points = 0;                     // supported points simulated
+    size_t cells = 0;                      // cells with every arc supported and simulated
+    double worst_delay_ratio = 0;          // primary estimator
+    double pi_worst_delay_ratio = 0;
+    double ceff_worst_pct = 0;             // primary, |Ceff error|
+    double empirical_worst_delay_ratio = 0;
+    double empirical_ceff_worst_pct = 0;
+    std::map<std::string, double> dropped_worst;   // arcs out of the supported set
+    std::map<std::string, size_t> dropped_points;
+};
+
+// A failed estimate makes its figure infinite, which no bound accepts.
+Figures compute_figures(const std::vector<BenchPoint>& points,
+                        const std::vector<std::string>& supported, Estimator primary,
+                        const std::vector<std::string>& cells);
+
+// name = value lines; with no supported point, no ratio is printed.
+void print_figures(std::ostream& out, const Figures& figures);
+
+// Every point over a bound, primary estimator and pi playback, supported or not.
+void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
+                  const std::vector<std::string>& supported, Estimator primary);
+
+void write_report(const std::string& path, const std::vector<BenchPoint>& points,
+                  const std::vector<std::string>& supported, const Method& method,
+                  const std::string& command);
+
+// Name of a figure for an arc: letters, digits and underscores only.
+std::string figure_name(const std::string& arc_name);
+
+// Commit of the working tree, with "-dirty" when it has changes; "unknown" outside git.
+std::string source_commit();
+
+}  // namespace numpisheet
