@@ -24,6 +24,9 @@ struct RefSetup {
     int sections_per_wire = 20;   // pi-sections
     double ceff_tolerance = 1e-3; // relative, secant search
     int max_secant_runs = 12;
+    double stop_time = 0;         // transient stop, s; 0 estimates it from the tree and slew
+    int stop_retries = 2;         // doublings of the stop when a measure runs out of time
+    std::string deck_template;    // "" finds decks/tree_ref.sp
 };
 
 struct RefResult {

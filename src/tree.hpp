@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "kit.hpp"
+#include "table.hpp"
 
 namespace numpisheet {
 
@@ -57,5 +58,10 @@ struct TreeLimits {
 Tree generate_tree(const std::string& name, const std::string& set, std::uint64_t seed,
                    const std::map<std::string, LayerRC>& layers, const TreeLimits& limits,
                    const std::string& sink_pin, double sink_c);
+
+// Fills max_total_c (smallest load-axis end), the slew range that every cell covers and the
+// union of their grid slews; limiting_cell names the cell with the smallest load end.
+void limits_from_cells(const std::vector<CellChar>& cells, TreeLimits& limits,
+                       std::string* limiting_cell = nullptr);
 
 }  // namespace numpisheet

@@ -1,0 +1,297 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+
+#include "error.hpp"
+#include "pimodel.hpp"
+#include "reference.hpp"
+#include "spice.hpp"
+
+using namespace numpisheet;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string root = NUMPISHEET_ROOT;
+const std::string cases = root + "/tests/cases/reference/";
+
+// left in place after the run, so the deck and log can be read
+std::string run_folder(const std::string& name)
+{
+    std::string dir = root + "/build/ref-unit/" + name;
+    fs::remove_all(dir);
+    prepare_run_folder(dir);
+    return dir;
+}
+
+ArcKey arc_of(const std::string& cell, Edge edge, Sense sense = Sense::positive)
+{
+    ArcKey arc;
+    arc.cell = cell;
+    arc.related_pin = "A";
+    arc.pin = "X";
+    arc.sense = sense;
+    arc.edge = edge;
+    return arc;
+}
+
+Tree single_wire(double r, double c, double sink_c)
+{
+    Tree tree;
+    tree.name = "single_wire";
+    tree.set = "fit";
+    tree.node_count = 2;
+    tree.wires = {{0, 1, "met1", 100, r, c}};
+    tree.sinks = {{1, "open", sink_c}};
+    tree.slews = {1e-10};
+    return tree;
+}
+
+Tree lumped_tree(double c)
+{
+    Tree tree;
+    tree.name = "lumped";
+    tree.set = "fit";
+    tree.node_count = 1;
+    tree.sinks = {{0, "load", c}};
+    tree.slews = {1e-10};
+    return tree;
+}
+
+// linear stand-in driver, no kit models
+RefSetup resistor_setup()
+{
+    RefSetup setup;
+    setup.netlist_file = cases + "resistor_driver.spice";
+    setup.vdd = 1.44;
+    return setup;
+}
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+// deck text
+
+TEST(ReferenceDeck, EdgesFollowTheSense)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    Pi pi = reduce_tree(tree).at(0);
+    RefSetup setup = resistor_setup();
+
+    RefPoint point{arc_of("rdriver", Edge::fall), &tree, 1e-10};
+    std::string falling = reference_deck(point, pi, setup);
+    EXPECT_EQ(falling.rfind("* numpisheet reference: rdriver ", 0), 0u);
+    EXPECT_NE(falling.find("PWL(0 1.44 1e-10 1.44"), std::string::npos);
+    EXPECT_NE(falling.find("meas tran t_in when v(in)=0.72 fall=1"), std::string::npos);
+    EXPECT_NE(falling.find("meas tran t_tree when v(n0)=0.72 fall=1"), std::string::npos);
+
+    point.arc = arc_of("rdriver", Edge::rise, Sense::negative);
+    std::string inverted = reference_deck(point, pi, setup);
+    EXPECT_NE(inverted.find("meas tran t_in when v(in)=0.72 fall=1"), std::string::npos);
+    EXPECT_NE(inverted.find("meas tran t_tree when v(n0)=0.72 rise=1"), std::string::npos);
+    EXPECT_EQ(inverted.find("{{"), std::string::npos);
+}
+
+TEST(ReferenceDeck, LadderCarriesTheWireTotals)
+{
+    Tree tree = single_wire(1e3, 100e-15, 2e-15);
+    RefSetup setup = resistor_setup();
+    setup.sections_per_wire = 7;
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10};
+    std::string deck = reference_deck(point, reduce_tree(tree).at(0), setup);
+
+    double r = 0;
+    double c = 0;
+    int resistors = 0;
+    std::istringstream lines(deck);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string name, a, b, value;
+        words >> name >> a >> b >> value;
+        if (name.rfind("Rw", 0) == 0) {
+            r += std::stod(value);
+            ++resistors;
+        } else if (name.rfind("Ct", 0) == 0) {
+            c += std::stod(value);
+        }
+    }
+    EXPECT_EQ(resistors, 7);
+    EXPECT_NEAR(r, 1e3, 1e-6);
+    EXPECT_NEAR(c, 102e-15, 1e-21);
+}
+
+TEST(ReferenceDeck, SideInputsFollowWhen)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    RefSetup setup = resistor_setup();
+    setup.netlist_file = cases + "side_input_driver.spice";
+    RefPoint point{arc_of("rside", Edge::rise), &tree, 1e-10};
+
+    point.arc.when = "!B";
+    EXPECT_NE(reference_deck(point, reduce_tree(tree).at(0), setup).find("Xtree in 0 0 0 vpwr vpwr n0 rside"),
+              std::string::npos);
+    point.arc.when = "B";
+    EXPECT_NE(reference_deck(point, reduce_tree(tree).at(0), setup).find("Xtree in vpwr 0 0 vpwr vpwr n0 rside"),
+              std::string::npos);
+    point.arc.when = "";
+    std::string message = error_of([&] { reference_deck(point, reduce_tree(tree).at(0), setup); });
+    EXPECT_NE(message.find("port B"), std::string::npos) << message;
+    point.arc.when = "B|!B";
+    EXPECT_THROW(reference_deck(point, reduce_tree(tree).at(0), setup), Error);
+}
+
+TEST(ReferenceDeck, GarbledTemplateNamesTheFile)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    RefSetup setup = resistor_setup();
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10};
+    std::string dir = run_folder("template");
+    std::string original = read_file(root + "/decks/tree_ref.sp");
+
+    setup.deck_template = dir + "/no_tree.sp";
+    std::string without = original;
+    without.replace(without.find("{{TREE_NETLIST}}"), 16, "");
+    write_file(setup.deck_template, without);
+    std::string message = error_of([&] { reference_deck(point, reduce_tree(tree).at(0), setup); });
+    EXPECT_NE(message.find(setup.deck_template), std::string::npos) << message;
+    EXPECT_NE(message.find("TREE_NETLIST"), std::string::npos) << message;
+
+    setup.deck_template = dir + "/unknown.sp";
+    write_file(setup.deck_template, original + "* {{SPARE}}\n");
+    message = error_of([&] { reference_deck(point, reduce_tree(tree).at(0), setup); });
+    EXPECT_NE(message.find(setup.deck_template + " line "), std::string::npos) << message;
+    EXPECT_NE(message.find("{{SPARE}}"), std::string::npos) << message;
+
+    setup.deck_template = dir + "/absent.sp";
+    message = error_of([&] { reference_deck(point, reduce_tree(tree).at(0), setup); });
+    EXPECT_NE(message.find("absent.sp"), std::string::npos) << message;
+}
+
+TEST(ReferenceDeck, NetlistWithoutTheDriverFails)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    RefSetup setup = resistor_setup();
+    RefPoint point{arc_of("sky130_fd_sc_hd__buf_8", Edge::rise), &tree, 1e-10};
+    std::string message = error_of([&] { run_reference(point, reduce_tree(tree).at(0), setup, run_folder("nodriver")); });
+    EXPECT_NE(message.find("resistor_driver.spice"), std::string::npos) << message;
+    EXPECT_NE(message.find("sky130_fd_sc_hd__buf_8"), std::string::npos) << message;
+}
+
+// runs with the linear driver
+
+TEST(ReferenceRun, OpenWireMatchesElmore)
+{
+    // Hand calculation. A 1 kohm driver R_d feeds an open wire of R = 1 kohm and C = 100 fF.
+    // Under a linear ramp much slower than the circuit, each node lags the input by its
+    // Elmore delay: the driver pin by R_d C = 1e3 * 100e-15 = 100 ps, and the far end the
+    // pin by R C / 2 = 1e3 * 100e-15 / 2 = 50 ps. The ramp is 10 ns (20-80 slew 6 ns), so
+    // its midpoint comes 5 ns after the start, at least 25 times the slowest time constant,
+    // which is below (R_d + R) C = 200 ps. A pi-section ladder keeps the Elmore delay of the
+    // line exactly: with N sections the far end sees sum_k (R/N)(C - (k - 1/2) C/N) = R C / 2.
+    Tree tree = single_wire(1e3, 100e-15, 0);
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9};
+    RefResult result = run_reference(point, reduce_tree(tree).at(0), resistor_setup(), run_folder("elmore"));
+
+    ASSERT_EQ(result.sink_delay.size(), 1u);
+    std::printf("open wire: sink delay %.6g s, driver delay %.6g s, pi %.6g s, ceff %.6g F\n",
+                result.sink_delay[0], result.tree_delay, result.pi_delay, result.ceff);
+    EXPECT_NEAR(result.sink_delay[0], 50e-12, 50e-12 * 1e-3);
+    EXPECT_NEAR(result.tree_delay, 100e-12, 100e-12 * 1e-3);
+    EXPECT_NEAR(result.pi_delay, 100e-12, 100e-12 * 1e-3);
+    EXPECT_NEAR(result.ceff, 100e-15, 100e-15 * 1e-3);
+}
+
+TEST(ReferenceRun, ShortStopFailsAfterItsRetries)
+{
+    Tree tree = single_wire(1e3, 100e-15, 0);
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9};
+    RefSetup setup = resistor_setup();
+    // the ramp starts at 100 ps, so 40 ps and its one doubling see no crossing
+    setup.stop_time = 40e-12;
+    setup.stop_retries = 1;
+    std::string message = error_of([&] { run_reference(point, reduce_tree(tree).at(0), setup, run_folder("short")); });
+    EXPECT_NE(message.find("failed"), std::string::npos) << message;
+    EXPECT_NE(message.find("after 1 longer stops"), std::string::npos) << message;
+    EXPECT_NE(message.find("rdriver/A/X"), std::string::npos) << message;
+
+    // a stop that covers the edge after two doublings
+    setup.stop_time = 3e-9;
+    setup.stop_retries = 2;
+    RefResult result = run_reference(point, reduce_tree(tree).at(0), setup, run_folder("retried"));
+    EXPECT_NEAR(result.sink_delay[0], 50e-12, 50e-12 * 1e-3);
+}
+
+TEST(ReferenceRun, SecantOutOfRunsIsAnError)
+{
+    // a 10 kohm wire behind a 1 kohm driver shields most of its 100 fF from a fast edge
+    Tree tree = single_wire(10e3, 100e-15, 0);
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 20e-12};
+    RefSetup setup = resistor_setup();
+    setup.max_secant_runs = 2;
+    std::string message = error_of([&] { run_reference(point, reduce_tree(tree).at(0), setup, run_folder("secant")); });
+    EXPECT_NE(message.find("within 2 runs"), std::string::npos) << message;
+
+    setup.max_secant_runs = 12;
+    RefResult result = run_reference(point, reduce_tree(tree).at(0), setup, run_folder("secant12"));
+    EXPECT_LT(result.ceff, 0.9 * tree.total_c());
+    EXPECT_GT(result.secant_runs, 2);
+    EXPECT_LE(result.secant_runs, 12);
+}
+
+// the kit's buf_8 on a small met1 tree
+
+TEST(ReferenceRun, SecantCeffReproducesTheTreeDelay)
+{
+    std::string cell = "sky130_fd_sc_hd__buf_8";
+    std::string netlist = root + "/build/extracted/" + cell + ".spice";
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing: run signoff extract first";
+
+    std::string dir = run_folder("buf8");
+    RefSetup setup;
+    setup.netlist_file = netlist;
+    setup.vdd = 1.44;
+    setup.header_file = dir + "/header.spice";
+    write_file(setup.header_file, model_header_text("sky130", {"ss_n40C_1v44", "ss", 1.44, -40}));
+
+    // 600 um of met1 (0.892857 ohm/um, 84.743 aF/um) to two sinks of 2.3 fF
+    Tree tree;
+    tree.name = "met1_small";
+    tree.set = "fit";
+    tree.node_count = 4;
+    tree.wires = {{0, 1, "met1", 300, 267.857, 25.4229e-15},
+                  {1, 2, "met1", 200, 178.571, 16.9486e-15},
+                  {1, 3, "met1", 100, 89.2857, 8.4743e-15}};
+    tree.sinks = {{2, "sky130_fd_sc_hd__buf_8/A", 2.3e-15}, {3, "sky130_fd_sc_hd__buf_8/A", 2.3e-15}};
+    tree.slews = {150e-12};
+    Pi pi = reduce_tree(tree).at(0);
+
+    RefPoint point{arc_of(cell, Edge::rise), &tree, 150e-12};
+    RefResult result = run_reference(point, pi, setup, dir);
+    EXPECT_GT(result.tree_delay, 0);
+    EXPECT_LT(result.ceff, tree.total_c());
+    EXPECT_LE(result.secant_runs, 12);
+    ASSERT_EQ(result.sink_delay.size(), 2u);
+    EXPECT_GT(result.sink_delay[0], 0);
+    EXPECT_GT(result.sink_slew[1], 0);
+
+    // the same driver on a lumped load equal to the secant's Ceff
+    Tree lumped = lumped_tree(result.ceff);
+    RefPoint again{arc_of(cell, Edge::rise), &lumped, 150e-12};
+    RefResult check = run_reference(again, reduce_tree(lumped).at(0), setup, dir);
+    std::printf("buf_8 rise on %s: tree %.6g s, pi %.6g s, lumped %.6g s, ceff %.6g of %.6g F in %d runs, "
+                "lumped at ceff %.6g s\n",
+                tree.name.c_str(), result.tree_delay, result.pi_delay, result.lumped_delay, result.ceff,
+                tree.total_c(), result.secant_runs, check.tree_delay);
+    EXPECT_NEAR(check.tree_delay, result.tree_delay, 1e-3 * result.tree_delay);
+}
