@@ -7,6 +7,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -70,8 +71,13 @@ Method read_method(const std::string& path)
         if (record.size() != 3)
             fail(where, ": expected 'key,value'");
         const std::string& key = record[0];
-        if (key == "primary")
-            method.primary = parse_estimator(record[1]);
+        if (key == "primary") {
+            try {
+                method.primary = parse_estimator(record[1]);
+            } catch (const Error& error) {
+                fail(where, ": ", error.what());
+            }
+        }
         else if (key == "km_numerator_step")
             method.km_numerator_step = parse_number(record[1], where);
         else if (key == "km_numerator_ramp")
@@ -139,6 +145,83 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
         }
         point.estimates.push_back(estimate);
     }
+}
+
+// fitting
+
+double least_squares_numerator(const std::vector<double>& a, const std::vector<double>& b,
+                               const std::vector<double>& reference)
+{
+    if (a.size() != b.size() || a.size() != reference.size())
+        fail("least_squares_numerator: ", a.size(), ", ", b.size(), " and ", reference.size(),
+             " values");
+    double numerator = 0, denominator = 0;
+    for (size_t i = 0; i < a.size(); ++i) {
+        if (!(reference[i] > 0))
+            fail("least_squares_numerator: reference Ceff ", reference[i], " at point ", i);
+        numerator += (b[i] / reference[i]) * ((reference[i] - a[i]) / reference[i]);
+        denominator += (b[i] / reference[i]) * (b[i] / reference[i]);
+    }
+    if (!(denominator > 0))
+        fail("least_squares_numerator: the Kahng-Muddu term is zero at every point");
+    return numerator / denominator;
+}
+
+EstimatorScore score_estimator(const std::vector<BenchPoint>& points, Estimator estimator)
+{
+    EstimatorScore score;
+    score.estimator = estimator;
+    std::vector<double> ratios;
+    for (const BenchPoint& point : points) {
+        for (const Estimate& estimate : point.estimates) {
+            if (estimate.estimator != estimator)
+                continue;
+            if (!estimate.ok) {
+                ++score.failed;
+                ++score.misses;
+                score.worst = std::numeric_limits<double>::infinity();
+                continue;
+            }
+            ratios.push_back(estimate.ratio);
+            score.worst = std::max(score.worst, estimate.ratio);
+            score.worst_ceff_pct = std::max(score.worst_ceff_pct, std::fabs(estimate.ceff_error) * 100);
+            score.misses += estimate.ratio > 1;
+        }
+    }
+    if (ratios.empty())
+        fail("no ", estimator_name(estimator), " estimate came out at any point");
+    std::sort(ratios.begin(), ratios.end());
+    size_t middle = ratios.size() / 2;
+    score.median = ratios.size() % 2 ? ratios[middle] : 0.5 * (ratios[middle - 1] + ratios[middle]);
+    return score;
+}
+
+bool beats_lumped(const EstimatorScore& score, const EstimatorScore& lumped)
+{
+    return score.estimator != Estimator::lumped && score.worst < lumped.worst &&
+           score.median < lumped.median;
+}
+
+Estimator choose_primary(const std::vector<EstimatorScore>& scores)
+{
+    const EstimatorScore* lumped = nullptr;
+    for (const EstimatorScore& score : scores)
+        if (score.estimator == Estimator::lumped)
+            lumped = &score;
+    if (!lumped)
+        fail("choose_primary: no lumped baseline");
+    const std::vector<Estimator> candidates = {Estimator::thesis_ramp, Estimator::thesis_step,
+                                               Estimator::unblended, Estimator::iterated};
+    const EstimatorScore* best = nullptr;
+    for (const EstimatorScore& score : scores) {
+        bool candidate =
+            std::find(candidates.begin(), candidates.end(), score.estimator) != candidates.end();
+        if (candidate && beats_lumped(score, *lumped) && (!best || score.worst < best->worst))
+            best = &score;
+    }
+    if (!best)
+        fail("no candidate estimator beats the lumped baseline on the fitting set");
+    return best->estimator;
 }
 
 // points file

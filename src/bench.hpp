@@ -49,6 +49,27 @@ void write_method(const std::string& path, const Method& method, const std::stri
 // Arcs in the supported set, by ArcKey::name().
 std::vector<std::string> read_supported(const std::string& path);
 
+// Ceff of a blended estimator is a + b N; the N that minimises the summed squared
+// relative Ceff error over the points.
+double least_squares_numerator(const std::vector<double>& a, const std::vector<double>& b,
+                               const std::vector<double>& reference);
+
+struct EstimatorScore {
+    Estimator estimator = Estimator::lumped;
+    double worst = 0;          // delay ratio, infinite when a point failed
+    double median = 0;
+    double worst_ceff_pct = 0;
+    size_t misses = 0;
+    size_t failed = 0;
+};
+
+EstimatorScore score_estimator(const std::vector<BenchPoint>& points, Estimator estimator);
+
+// A candidate must beat the lumped baseline in worst and median ratio; among those the
+// least worst ratio wins. No candidate left is an error.
+bool beats_lumped(const EstimatorScore& score, const EstimatorScore& lumped);
+Estimator choose_primary(const std::vector<EstimatorScore>& scores);
+
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
 
 void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points);

@@ -2,7 +2,6 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
-#include <limits>
 #include <map>
 #include <sstream>
 
@@ -17,66 +16,28 @@ namespace numpisheet {
 
 namespace {
 
-struct Score {
-    double worst = 0;
-    double median = 0;
-    double worst_ceff_pct = 0;
-    size_t misses = 0;
-    size_t failed = 0;
-};
-
-Score score(const std::vector<BenchPoint>& points, Estimator estimator)
+// Points whose blended estimate fails at N = 0 or 1 are left out of the fit.
+double fit_numerator(const std::vector<BenchPoint>& points,
+                     const std::map<std::string, const ArcTables*>& arcs, Estimator estimator,
+                     size_t& used)
 {
-    Score result;
-    std::vector<double> ratios;
+    std::vector<double> a, b, reference;
     for (const BenchPoint& point : points) {
-        for (const Estimate& estimate : point.estimates) {
-            if (estimate.estimator != estimator)
-                continue;
-            if (!estimate.ok) {
-                ++result.failed;
-                ++result.misses;
-                result.worst = std::numeric_limits<double>::infinity();
-                continue;
-            }
-            ratios.push_back(estimate.ratio);
-            result.worst = std::max(result.worst, estimate.ratio);
-            result.worst_ceff_pct = std::max(result.worst_ceff_pct, std::fabs(estimate.ceff_error) * 100);
-            result.misses += estimate.ratio > 1;
-        }
-    }
-    if (!ratios.empty()) {
-        std::sort(ratios.begin(), ratios.end());
-        result.median = ratios[ratios.size() / 2];
-    }
-    return result;
-}
-
-// Ceff of a blended estimator is a + b N, so the least-squares N of the relative Ceff
-// error has a closed form. Points whose estimate fails at N = 0 or 1 are left out.
-double fit_numerator(std::vector<BenchPoint>& points, const std::map<std::string, const ArcTables*>& arcs,
-                     Estimator estimator, size_t& used)
-{
-    double numerator = 0, denominator = 0;
-    used = 0;
-    for (BenchPoint& point : points) {
         const ArcTables& arc = *arcs.at(point.arc.name());
         CeffSettings settings;
         try {
             settings.km_numerator = 0;
-            double a = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff;
+            double base = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff;
             settings.km_numerator = 1;
-            double b = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff - a;
-            double reference = point.reference.ceff;
-            numerator += (b / reference) * ((reference - a) / reference);
-            denominator += (b / reference) * (b / reference);
-            ++used;
+            double slope = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff - base;
+            a.push_back(base);
+            b.push_back(slope);
+            reference.push_back(point.reference.ceff);
         } catch (const Error&) {
         }
     }
-    if (used == 0 || denominator == 0)
-        fail("no fitting point gives a Kahng-Muddu term for ", estimator_name(estimator));
-    return numerator / denominator;
+    used = a.size();
+    return least_squares_numerator(a, b, reference);
 }
 
 int run_fit(const std::vector<std::string>& words)
@@ -87,7 +48,7 @@ int run_fit(const std::vector<std::string>& words)
     std::string points_path = args.get("points", "build/fit/points.csv");
     std::string char_dir = args.get("char", "data/char/" + corner);
     std::string out = args.get("out", "data/method/" + corner + ".csv");
-    std::string report = args.get("report", "doc/reports/fit.txt");
+    std::string report = args.get("report", "doc/reports/fit.md");
 
     std::vector<BenchPoint> points = read_points_csv(points_path);
     if (points.empty())
@@ -112,57 +73,50 @@ int run_fit(const std::vector<std::string>& words)
     size_t used_step = 0, used_ramp = 0;
     method.km_numerator_step = fit_numerator(points, arcs, Estimator::thesis_step, used_step);
     method.km_numerator_ramp = fit_numerator(points, arcs, Estimator::thesis_ramp, used_ramp);
-    for (BenchPoint& point : points)
+    std::vector<BenchPoint> fitted = points;
+    for (BenchPoint& point : fitted)
         evaluate_estimates(point, *arcs.at(point.arc.name()), method);
 
-    // primary: least worst ratio among the candidates that beat the lumped baseline
-    Score lumped = score(points, Estimator::lumped);
-    const std::vector<Estimator> candidates = {Estimator::thesis_ramp, Estimator::thesis_step,
-                                               Estimator::unblended, Estimator::iterated};
-    std::ostringstream text;
+    std::vector<EstimatorScore> scores;
+    for (Estimator estimator : all_estimators())
+        scores.push_back(score_estimator(fitted, estimator));
+    method.primary = choose_primary(scores);
+
+    // report
     std::ostringstream command;
     command << "numpisheet fit";
     for (const std::string& word : words)
         command << " " << word;
+    std::ostringstream text;
     text << "Fitting-set report\n==================\n\n";
-    text << "Generated by `" << command.str() << "` at commit " << source_commit()
-         << " from " << points.size() << " points. Rerun that command instead of editing this file.\n\n";
+    text << "Generated by `" << command.str() << "` at commit " << source_commit() << " from "
+         << points.size() << " points of `" << points_path
+         << "`. Rerun that command instead of editing this file.\n\n";
     text << "Kahng-Muddu numerator N (least squares on the relative Ceff error): "
          << spice_number(method.km_numerator_step) << " for the step form (" << used_step
          << " points), " << spice_number(method.km_numerator_ramp) << " for the ramp form ("
          << used_ramp << " points).\n\n";
     text << "| estimator    | worst ratio | median ratio | misses | failed | worst Ceff err % | beats lumped |\n";
     text << "|--------------|-------------|--------------|--------|--------|------------------|--------------|\n";
-    double best = std::numeric_limits<double>::infinity();
-    bool chosen = false;
-    for (Estimator estimator : all_estimators()) {
-        Score result = score(points, estimator);
-        bool beats = estimator != Estimator::lumped && result.worst < lumped.worst &&
-                     result.median < lumped.median;
-        bool candidate = std::find(candidates.begin(), candidates.end(), estimator) != candidates.end();
+    const EstimatorScore& lumped = scores.back();
+    for (const EstimatorScore& score : scores) {
         char row[200];
         std::snprintf(row, sizeof row, "| %-12s | %11.3f | %12.3f | %6zu | %6zu | %16.2f | %-12s |\n",
-                      estimator_name(estimator), result.worst, result.median, result.misses,
-                      result.failed, result.worst_ceff_pct,
-                      estimator == Estimator::lumped ? "baseline" : (beats ? "yes" : "no"));
+                      estimator_name(score.estimator), score.worst, score.median, score.misses,
+                      score.failed, score.worst_ceff_pct,
+                      score.estimator == Estimator::lumped ? "baseline"
+                                                           : (beats_lumped(score, lumped) ? "yes" : "no"));
         text << row;
-        if (candidate && beats && result.worst < best) {
-            best = result.worst;
-            method.primary = estimator;
-            chosen = true;
-        }
     }
-    if (!chosen)
-        fail("no candidate estimator beats the lumped baseline on the fitting set");
     text << "\nPrimary estimator: " << estimator_name(method.primary)
-         << " (least worst ratio among thesis_ramp, thesis_step, unblended and iterated that beat "
-            "the lumped baseline in worst and median ratio).\n\n";
+         << ", the least worst ratio among thesis_ramp, thesis_step, unblended and iterated that "
+            "beat the lumped baseline in worst and median ratio.\n\n";
 
     // drive resistance at Ctotal and at the final Ceff
     text << "Drive resistance, Rs at Ctotal against Rs at the iterated Ceff (ohm):\n\n";
     text << "| arc | points | median Rs(Ctotal) | median Rs(Ceff) |\n|---|---|---|---|\n";
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> rs;
-    for (const BenchPoint& point : points)
+    for (const BenchPoint& point : fitted)
         for (const Estimate& estimate : point.estimates)
             if (estimate.estimator == Estimator::iterated && estimate.ok) {
                 rs[point.arc.name()].first.push_back(point.rs_total);
