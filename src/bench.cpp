@@ -147,6 +147,15 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     }
 }
 
+void check_characterised_netlist(const CellChar& table, const std::string& netlist)
+{
+    std::string hash = sha256_hex(read_subckt(netlist, table.cell));
+    if (hash != table.netlist_sha256)
+        fail(netlist, ": the subcircuit ", table.cell,
+             " differs from the netlist its tables were characterised on (sha256 ", hash,
+             " against ", table.netlist_sha256, "); re-characterise or extract again");
+}
+
 // fitting
 
 double least_squares_numerator(const std::vector<double>& a, const std::vector<double>& b,

@@ -49,6 +49,9 @@ void write_method(const std::string& path, const Method& method, const std::stri
 // Arcs in the supported set, by ArcKey::name().
 std::vector<std::string> read_supported(const std::string& path);
 
+// Stops when the cell's subcircuit in the netlist is not the one its tables came from.
+void check_characterised_netlist(const CellChar& table, const std::string& netlist);
+
 // Ceff of a blended estimator is a + b N; the N that minimises the summed squared
 // relative Ceff error over the points.
 double least_squares_numerator(const std::vector<double>& a, const std::vector<double>& b,

@@ -94,11 +94,7 @@ SetResult simulate_set(const SetOptions& options)
         std::string netlist = options.netlist_file.empty()
                                   ? options.netlist_dir + "/" + cell + ".spice"
                                   : options.netlist_file;
-        std::string hash = sha256_hex(read_subckt(netlist, cell));
-        if (hash != table.netlist_sha256)
-            fail(netlist, ": the subcircuit ", cell,
-                 " differs from the netlist its tables were characterised on (sha256 ", hash,
-                 " against ", table.netlist_sha256, "); re-characterise or extract again");
+        check_characterised_netlist(table, netlist);
         tables[cell] = table;
         headers[cell] = header;
         netlists[cell] = netlist;

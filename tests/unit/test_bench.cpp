@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "bench.hpp"
+#include "kit.hpp"
 #include "error.hpp"
 #include "report.hpp"
 #include "spice.hpp"
@@ -214,4 +215,24 @@ TEST(Fit, PrimaryIsTheLeastWorstInEitherOrder)
     EstimatorScore poor{Estimator::thesis_step, 6.0, 0.2};
     EXPECT_THROW(choose_primary({lumped, poor}), Error);
     EXPECT_THROW(choose_primary({ramp, iterated}), Error);
+}
+
+TEST(Netlist, OnlyTheCharacterisedNetlistIsAccepted)
+{
+    KitHeader header = load_kit_header("sky130", "hd", "ss_n40C_1v44");
+    CellChar table =
+        read_char_csv(root + "/data/char/ss_n40C_1v44/sky130_fd_sc_hd__buf_8.csv", header);
+    std::string extracted = root + "/build/extracted/sky130_fd_sc_hd__buf_8.spice";
+    ASSERT_TRUE(std::filesystem::exists(extracted)) << "run signoff extract first";
+    EXPECT_NO_THROW(check_characterised_netlist(table, extracted));
+
+    std::string other = root + "/tests/cases/bench/other_buf_8.spice";
+    try {
+        check_characterised_netlist(table, other);
+        ADD_FAILURE() << "another netlist was accepted";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("differs from the netlist"), std::string::npos);
+    }
+    table.cell = "sky130_fd_sc_hd__buf_4";
+    EXPECT_THROW(check_characterised_netlist(table, extracted), Error);
 }

@@ -1,0 +1,1248 @@
+// Characterisation of a cell from its extracted netlist. For each arc we find where the
+// load axis ends (output transition at the library's limit), simulate a log-spaced grid in
+// ngspice, and refine it by midpoints until linear interpolation holds to 0.5%. Input pin
+// capacitance is charge over swing.
+
+#include "characterise.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+#include "cli.hpp"
+#include "error.hpp"
+#include "spice.hpp"
+
+namespace fs = std::filesystem;
+
+namespace numpisheet {
+
+std::string ArcSpec::when() const
+{
+    std::string text;
+    for (const auto& [pin, level] : side) {
+        if (!text.empty())
+            text += "&";
+        text += (level ? "" : "!") + pin;
+    }
+    return text;
+}
+
+std::vector<ArcSpec> cell_arcs(const std::string& cell)
+{
+    library_of_cell(cell);
+    std::string kind = cell.substr(cell.find("__") + 2);
+    if (kind == "buf_8")
+        return {ArcSpec{"A", "X", Sense::positive, {}}};
+    fail("cell ", cell, ": no arcs are defined for characterisation (only buf_8 so far)");
+}
+
+// setup
+
+namespace {
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string upper(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
+bool is_power(const std::string& port)
+{
+    std::string name = upper(port);
+    return name == "VPWR" || name == "VPB" || name == "VGND" || name == "VNB";
+}
+
+std::string net_of(const std::string& port)
+{
+    std::string name = upper(port);
+    if (name == "VPWR" || name == "VPB")
+        return "vpwr";
+    if (name == "VGND" || name == "VNB")
+        return "vgnd";
+    return lower(port);
+}
+
+std::string number(double value) { return spice_number(value); }
+
+std::string number_list(const std::vector<double>& values)
+{
+    std::string text;
+    for (double value : values)
+        text += (text.empty() ? "" : " ") + number(value);
+    return text;
+}
+
+std::string index_list(size_t count)
+{
+    std::string text;
+    for (size_t k = 1; k <= count; ++k)
+        text += (k == 1 ? "" : " ") + std::to_string(k);
+    return text;
+}
+
+// Round to a few significant digits through text, so that a CSV written with more
+// digits gives back exactly the grid that was simulated.
+double round_digits(double value, int digits)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*g", digits, value);
+    return std::strtod(buffer, nullptr);
+}
+
+double round_down_digits(double value, int digits)
+{
+    if (!(value > 0))
+        return value;
+    double scale = std::pow(10.0, std::floor(std::log10(value)) - (digits - 1));
+    double rounded = round_digits(std::floor(value / scale * (1 + 1e-12)) * scale, digits);
+    return rounded > value ? round_digits(rounded - scale, digits) : rounded;
+}
+
+std::string ps(double seconds)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.4g ps", seconds * 1e12);
+    return buffer;
+}
+
+std::string ff(double farads)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.4g fF", farads * 1e15);
+    return buffer;
+}
+
+}  // namespace
+
+CharSetup make_char_setup(const std::string& kit, const std::string& corner, const std::string& cell,
+                          const std::string& netlists, const std::string& decks)
+{
+    CharSetup setup;
+    setup.kit = kit;
+    setup.corner = corner;
+    setup.cell = cell;
+    setup.header = load_kit_header(kit, library_of_cell(cell), corner);
+    if (!(setup.header.voltage > 0))
+        fail(setup.header.file, ": supply voltage ", setup.header.voltage, " is not positive");
+    setup.netlist = fs::absolute(fs::path(netlists) / (cell + ".spice")).lexically_normal().string();
+    if (!fs::is_regular_file(setup.netlist))
+        fail("extracted netlist ", setup.netlist, " is missing (run signoff extract first)");
+    std::string subckt = read_subckt(setup.netlist, cell);
+    setup.netlist_sha256 = sha256_hex(subckt);
+
+    std::istringstream first(subckt.substr(0, subckt.find('\n')));
+    std::string word;
+    first >> word >> word;
+    while (first >> word)
+        setup.ports.push_back(word);
+    if (setup.ports.empty())
+        fail(setup.netlist, ": subcircuit ", cell, " has no ports");
+    setup.decks = decks;
+    return setup;
+}
+
+std::string fill_template(const std::string& path, const std::map<std::string, std::string>& values)
+{
+    std::string text = read_file(path);
+    if (text.empty() || text[0] != '*')
+        fail(path, " line 1: a deck template must begin with a comment title line");
+    for (const auto& [key, value] : values) {
+        std::string mark = "@" + key + "@";
+        size_t at = text.find(mark);
+        if (at == std::string::npos)
+            fail(path, ": placeholder ", mark, " is missing");
+        for (; at != std::string::npos; at = text.find(mark, at + value.size()))
+            text.replace(at, mark.size(), value);
+    }
+
+    // anything of the form @WORD@ left is a placeholder nobody filled
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        size_t open = line.find('@');
+        if (open == std::string::npos)
+            continue;
+        size_t close = line.find('@', open + 1);
+        if (close == std::string::npos)
+            continue;
+        std::string key = line.substr(open + 1, close - open - 1);
+        bool word = !key.empty() && std::all_of(key.begin(), key.end(), [](char c) {
+            return std::isupper(static_cast<unsigned char>(c)) || std::isdigit(static_cast<unsigned char>(c)) ||
+                   c == '_';
+        });
+        if (word)
+            fail(path, " line ", number, ": placeholder @", key, "@ has no value");
+    }
+    return text;
+}
+
+void prepare_char_folder(const CharSetup& setup, const std::string& dir)
+{
+    prepare_run_folder(dir);
+    SpiceCorner corner{setup.corner, setup.header.process, setup.header.voltage, setup.header.temperature};
+    std::string text = model_header_text(setup.kit, corner);
+    std::string path = dir + "/header.spice";
+    if (!fs::exists(path) || read_file(path) != text)
+        write_file(path, text);
+}
+
+// decks
+
+namespace {
+
+// Instance ports and side-input sources; every port that is not a supply must be the
+// driven pin, a side input or an output.
+struct Wiring {
+    std::string ports;
+    std::string side_sources;
+};
+
+Wiring wire_cell(const CharSetup& setup, const std::string& driven, const std::map<std::string, int>& side,
+                 const std::set<std::string>& outputs)
+{
+    Wiring wiring;
+    std::set<std::string> seen;
+    for (const std::string& port : setup.ports) {
+        wiring.ports += (wiring.ports.empty() ? "" : " ") + net_of(port);
+        if (is_power(port))
+            continue;
+        seen.insert(port);
+        if (port == driven || outputs.count(port))
+            continue;
+        auto level = side.find(port);
+        if (level == side.end())
+            fail(setup.netlist, ": port ", port, " of ", setup.cell, " is neither driven, held nor an output");
+        wiring.side_sources += "Vside_" + lower(port) + " " + net_of(port) + " 0 " +
+                               number(level->second ? setup.header.voltage : 0.0) + "\n";
+    }
+    std::set<std::string> named = outputs;
+    named.insert(driven);
+    for (const auto& [pin, level] : side)
+        named.insert(pin);
+    for (const std::string& pin : named)
+        if (!seen.count(pin))
+            fail(setup.netlist, ": ", setup.cell, " has no port ", pin);
+    return wiring;
+}
+
+std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, Edge edge, const std::vector<CharPoint>& points)
+{
+    const KitHeader& header = setup.header;
+    bool output_rise = edge == Edge::rise;
+    bool input_rise = arc.sense == Sense::positive ? output_rise : !output_rise;
+    double vdd = header.voltage;
+
+    std::vector<double> slews, loads, stops;
+    for (const CharPoint& point : points) {
+        slews.push_back(point.slew);
+        loads.push_back(point.load);
+        stops.push_back(point.stop);
+    }
+
+    Wiring wiring = wire_cell(setup, arc.related_pin, arc.side, {arc.pin});
+    std::map<std::string, std::string> values = {
+        {"CELL", setup.cell},
+        {"RELATED", net_of(arc.related_pin)},
+        {"PIN", net_of(arc.pin)},
+        {"WHEN", arc.side.empty() ? "" : "when " + arc.when()},
+        {"EDGE", edge_name(edge)},
+        {"NETLIST", setup.netlist},
+        {"TSTART", number(char_ramp_start)},
+        {"VDD", number(vdd)},
+        {"SIDE_INPUTS", wiring.side_sources},
+        {"FROM", number(input_rise ? 0.0 : vdd)},
+        {"TO", number(input_rise ? vdd : 0.0)},
+        {"PORTS", wiring.ports},
+        {"SLEWS", number_list(slews)},
+        {"LOADS", number_list(loads)},
+        {"STOPS", number_list(stops)},
+        {"INDICES", index_list(points.size())},
+        {"STEP", number(setup.step)},
+        {"IN_TRIP", number(vdd * (input_rise ? header.input_threshold_rise : header.input_threshold_fall))},
+        {"IN_EDGE", input_rise ? "rise" : "fall"},
+        {"OUT_TRIP", number(vdd * (output_rise ? header.output_threshold_rise : header.output_threshold_fall))},
+        {"OUT_90", number(vdd * (output_rise ? 0.9 : 0.1))},
+        {"OUT_EDGE", output_rise ? "rise" : "fall"},
+        {"SLEW_LOWER", number(vdd * (output_rise ? header.slew_lower_rise : header.slew_lower_fall))},
+        {"SLEW_UPPER", number(vdd * (output_rise ? header.slew_upper_rise : header.slew_upper_fall))},
+    };
+    return fill_template(setup.decks + "/char_arc.sp", values);
+}
+
+// A failed .measure prints "... failed!"; only that is worth a longer stop time.
+bool measure_failed(const std::string& log)
+{
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos)
+            return true;
+    return false;
+}
+
+std::string first_error(const std::string& log)
+{
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.find("Error") != std::string::npos || line.find("failed!") != std::string::npos)
+            return line;
+    return "";
+}
+
+}  // namespace
+
+std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, Edge edge,
+                                        const std::vector<CharPoint>& points, const std::string& dir,
+                                        const std::string& deck_name)
+{
+    const int retries = 2;
+    std::vector<CharValues> results(points.size());
+    std::vector<size_t> pending(points.size());
+    for (size_t k = 0; k < points.size(); ++k)
+        pending[k] = k;
+    std::vector<CharPoint> trial = points;
+
+    for (int attempt = 0; !pending.empty(); ++attempt) {
+        std::vector<CharPoint> batch;
+        for (size_t k : pending)
+            batch.push_back(trial[k]);
+        std::string deck = deck_name + (attempt ? "_retry" + std::to_string(attempt) : "") + ".sp";
+        write_file(dir + "/" + deck, arc_deck(setup, arc, edge, batch));
+
+        std::map<std::string, double> values;
+        std::string error;
+        std::string log_path = dir + "/" + fs::path(deck).stem().string() + ".log";
+        try {
+            values = run_ngspice(dir, deck).values;
+        } catch (const Error& failure) {
+            // only a failed .measure leaves the other points of the deck usable
+            error = failure.what();
+            if (!fs::exists(log_path) || !measure_failed(read_file(log_path)))
+                throw;
+            values = parse_spice_values(read_file(log_path));
+        }
+
+        std::vector<size_t> missing;
+        for (size_t n = 0; n < pending.size(); ++n) {
+            std::string k = std::to_string(n + 1);
+            const char* names[3] = {"delay_", "t90_", "transition_"};
+            bool complete = true;
+            for (const char* name : names)
+                complete = complete && values.count(name + k) && std::isfinite(values.at(name + k));
+            if (!complete) {
+                missing.push_back(pending[n]);
+                continue;
+            }
+            CharValues& result = results[pending[n]];
+            result.delay = values.at("delay_" + k);
+            result.t90 = values.at("t90_" + k);
+            result.transition = values.at("transition_" + k);
+            if (!(result.transition > 0) || !(result.t90 > result.delay))
+                fail(log_path, ": point ", n + 1, " (slew ", ps(batch[n].slew), ", load ", ff(batch[n].load),
+                     ") gives transition ", ps(result.transition), ", delay ", ps(result.delay), " and t90 ",
+                     ps(result.t90));
+        }
+        if (missing.empty()) {
+            if (!error.empty())
+                fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " ", edge_name(edge), ": ", error);
+            break;
+        }
+
+        std::string log = fs::exists(log_path) ? read_file(log_path) : "";
+        const CharPoint& first = trial[missing.front()];
+        if (attempt >= retries || !measure_failed(log))
+            fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " ", edge_name(edge), ": ", missing.size(),
+                 " point(s) failed, first at slew ", ps(first.slew), " load ", ff(first.load), " stop ",
+                 ps(first.stop), " after ", attempt, " retries: ",
+                 error.empty() ? first_error(log) : error, " (see ", log_path, ")");
+        for (size_t k : missing)
+            trial[k].stop *= 2;
+        pending = missing;
+    }
+    return results;
+}
+
+// pin capacitance
+
+namespace {
+
+// Side levels and outputs for a deck that drives one input pin: those of the first arc
+// from that pin.
+const ArcSpec& arc_from(const CharSetup& setup, const std::string& pin)
+{
+    static std::map<std::string, std::vector<ArcSpec>> cache;
+    static std::mutex lock;
+    std::lock_guard<std::mutex> guard(lock);
+    auto& arcs = cache[setup.cell];
+    if (arcs.empty())
+        arcs = cell_arcs(setup.cell);
+    for (const ArcSpec& arc : arcs)
+        if (arc.related_pin == pin)
+            return arc;
+    fail(setup.cell, ": no arc starts at pin ", pin);
+}
+
+std::set<std::string> outputs_of(const CharSetup& setup)
+{
+    std::set<std::string> outputs;
+    for (const ArcSpec& arc : cell_arcs(setup.cell))
+        outputs.insert(arc.pin);
+    return outputs;
+}
+
+}  // namespace
+
+double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, double slew, const std::string& dir)
+{
+    const ArcSpec& arc = arc_from(setup, pin);
+    Wiring wiring = wire_cell(setup, pin, arc.side, outputs_of(setup));
+    double full = slew / 0.6;
+    double settle = 3e-9;
+    double split = char_ramp_start + full + settle;
+    double stop = split + full + settle;
+    std::map<std::string, std::string> values = {
+        {"CELL", setup.cell},
+        {"PIN", net_of(pin)},
+        {"NETLIST", setup.netlist},
+        {"TSTART", number(char_ramp_start)},
+        {"TFULL", number(full)},
+        {"SETTLE", number(settle)},
+        {"VDD", number(setup.header.voltage)},
+        {"SIDE_INPUTS", wiring.side_sources},
+        {"PORTS", wiring.ports},
+        {"STEP", number(setup.step)},
+        {"STOP", number(stop)},
+        {"SPLIT", number(split)},
+    };
+    std::string deck = "pin_" + lower(pin) + ".sp";
+    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_pin.sp", values));
+    SpiceResult result = run_ngspice(dir, deck);
+    double capacitance = result.value("capacitance");
+    if (!(capacitance > 0))
+        fail(result.log_path, ": pin ", pin, " capacitance ", capacitance, " F is not positive");
+    return capacitance;
+}
+
+double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bias_points, double frequency,
+                          const std::string& dir)
+{
+    if (bias_points < 2)
+        fail("pin capacitance by AC needs at least 2 bias points, not ", bias_points);
+    const ArcSpec& arc = arc_from(setup, pin);
+    Wiring wiring = wire_cell(setup, pin, arc.side, outputs_of(setup));
+    std::vector<double> biases;
+    for (int n = 0; n < bias_points; ++n)
+        biases.push_back(setup.header.voltage * n / (bias_points - 1));
+    std::map<std::string, std::string> values = {
+        {"CELL", setup.cell},
+        {"PIN", net_of(pin)},
+        {"NETLIST", setup.netlist},
+        {"VDD", number(setup.header.voltage)},
+        {"SIDE_INPUTS", wiring.side_sources},
+        {"PORTS", wiring.ports},
+        {"BIASES", number_list(biases)},
+        {"INDICES", index_list(biases.size())},
+        {"FREQUENCY", number(frequency)},
+    };
+    std::string deck = "pin_ac_" + lower(pin) + ".sp";
+    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_pin_ac.sp", values));
+    SpiceResult result = run_ngspice(dir, deck);
+
+    // trapezoids over the bias
+    double area = 0;
+    for (int n = 1; n < bias_points; ++n) {
+        double left = result.value("capacitance_" + std::to_string(n));
+        double right = result.value("capacitance_" + std::to_string(n + 1));
+        area += 0.5 * (left + right) * (biases[n] - biases[n - 1]);
+    }
+    return area / setup.header.voltage;
+}
+
+// grid
+
+double find_load_end(const std::function<double(double)>& transition, double target, double first_high,
+                     const std::string& context)
+{
+    double low = 0;
+    double f_low = transition(low) - target;
+    if (f_low >= 0)
+        fail(context, ": output transition ", ps(f_low + target), " at no load already reaches the limit ",
+             ps(target));
+    double high = first_high;
+    double f_high = transition(high) - target;
+    for (int doubling = 0; f_high < 0; ++doubling) {
+        if (doubling >= 8)
+            fail(context, ": output transition stays below ", ps(target), " up to ", ff(high));
+        low = high;
+        f_low = f_high;
+        high *= 2;
+        f_high = transition(high) - target;
+    }
+
+    // Illinois regula falsi, limited by count
+    int side = 0;
+    for (int step = 0; step < 12; ++step) {
+        double load = (low * f_high - high * f_low) / (f_high - f_low);
+        double f = transition(load) - target;
+        if (std::abs(f) <= 1e-3 * target)
+            return load;
+        if (f < 0) {
+            low = load;
+            f_low = f;
+            if (side == -1)
+                f_high /= 2;
+            side = -1;
+        } else {
+            high = load;
+            f_high = f;
+            if (side == 1)
+                f_low /= 2;
+            side = 1;
+        }
+    }
+    fail(context, ": load search did not bring the output transition within 0.1% of ", ps(target),
+         " in 12 steps");
+}
+
+double axis_load_end(double rise, double fall) { return round_down_digits(std::min(rise, fall), 3); }
+
+std::vector<double> initial_slew_axis(double first, double last, int points)
+{
+    if (points < 2 || !(first > 0) || !(last > first))
+        fail("slew axis from ", ps(first), " to ", ps(last), " in ", points, " points is not an axis");
+    std::vector<double> axis{first};
+    for (int i = 1; i + 1 < points; ++i)
+        axis.push_back(round_digits(first * std::pow(last / first, double(i) / (points - 1)), 4));
+    axis.push_back(last);
+    return axis;
+}
+
+std::vector<double> initial_load_axis(double last, int points)
+{
+    if (points < 2 || !(last > 0))
+        fail("load axis to ", ff(last), " in ", points, " points is not an axis");
+    std::vector<double> axis{0.0};
+    for (int i = 1; i + 1 < points; ++i)
+        axis.push_back(round_digits(last / std::pow(2.0, points - 1 - i), 4));
+    axis.push_back(last);
+    return axis;
+}
+
+double grid_midpoint(double low, double high)
+{
+    double middle = low > 0 ? std::sqrt(low * high) : 0.5 * (low + high);
+    return round_digits(middle, 4);
+}
+
+namespace {
+
+double worst_relative(const CharValues& simulated, const CharValues& low, const CharValues& high, double fraction,
+                      std::string& quantity)
+{
+    double worst = 0;
+    auto check = [&](double sim, double a, double b, const char* name) {
+        double interpolated = a + (b - a) * fraction;
+        double error = std::abs(sim - interpolated) / std::abs(sim);
+        if (error > worst) {
+            worst = error;
+            quantity = name;
+        }
+    };
+    check(simulated.delay, low.delay, high.delay, "delay");
+    check(simulated.transition, low.transition, high.transition, "transition");
+    check(simulated.t90, low.t90, high.t90, "t90");
+    return worst;
+}
+
+struct Miss {
+    double error = 0;
+    size_t index = 0;
+    std::string where;
+};
+
+// Adds the midpoints of the largest misses first, as far as the limit allows.
+size_t add_midpoints(std::vector<Miss> misses, std::vector<double>& axis, const std::vector<double>& middles,
+                     int max_points, bool& limited)
+{
+    std::sort(misses.begin(), misses.end(), [](const Miss& a, const Miss& b) {
+        return a.error != b.error ? a.error > b.error : a.index < b.index;
+    });
+    size_t room = max_points > static_cast<int>(axis.size()) ? max_points - axis.size() : 0;
+    if (misses.size() > room)
+        limited = true;
+    size_t added = std::min(room, misses.size());
+    for (size_t m = 0; m < added; ++m)
+        axis.push_back(middles[misses[m].index]);
+    std::sort(axis.begin(), axis.end());
+    return added;
+}
+
+}  // namespace
+
+Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, const CharOptions& options,
+                       const GridSimulator& simulate, GridValues& values, const std::string& label)
+{
+    Refinement result;
+    auto at = [&](int edge, double slew, double load) -> const CharValues& {
+        auto found = values.find(GridKey{edge, slew, load});
+        if (found == values.end())
+            fail(label, ": no simulated value at slew ", ps(slew), ", load ", ff(load));
+        return found->second;
+    };
+    auto describe = [](int edge, double slew, double load, const std::string& quantity) {
+        return std::string(edge == 0 ? "rise" : "fall") + " " + quantity + " at table slew " + ps(slew) +
+               ", load " + ff(load);
+    };
+
+    for (;;) {
+        ++result.rounds;
+        std::vector<double> slew_middles, load_middles;
+        for (size_t i = 0; i + 1 < slews.size(); ++i)
+            slew_middles.push_back(grid_midpoint(slews[i], slews[i + 1]));
+        for (size_t j = 0; j + 1 < loads.size(); ++j)
+            load_middles.push_back(grid_midpoint(loads[j], loads[j + 1]));
+
+        std::set<GridKey> wanted;
+        for (int edge = 0; edge < 2; ++edge) {
+            for (double slew : slews) {
+                for (double load : loads)
+                    wanted.insert({edge, slew, load});
+                for (double load : load_middles)
+                    wanted.insert({edge, slew, load});
+            }
+            for (double slew : slew_middles)
+                for (double load : loads)
+                    wanted.insert({edge, slew, load});
+        }
+        std::set<GridKey> missing;
+        for (const GridKey& key : wanted)
+            if (!values.count(key))
+                missing.insert(key);
+        if (!missing.empty())
+            simulate(missing, values);
+
+        // each interval against every point of the other axis
+        std::vector<Miss> slew_misses, load_misses;
+        result.worst_error = 0;
+        auto note = [&](const Miss& miss, std::vector<Miss>& misses) {
+            if (miss.error > result.worst_error) {
+                result.worst_error = miss.error;
+                result.worst_at = miss.where;
+            }
+            if (miss.error > options.tolerance)
+                misses.push_back(miss);
+        };
+        for (size_t i = 0; i < slew_middles.size(); ++i) {
+            Miss miss{0, i, ""};
+            double fraction = (slew_middles[i] - slews[i]) / (slews[i + 1] - slews[i]);
+            for (int edge = 0; edge < 2; ++edge)
+                for (double load : loads) {
+                    std::string quantity;
+                    double error = worst_relative(at(edge, slew_middles[i], load), at(edge, slews[i], load),
+                                                  at(edge, slews[i + 1], load), fraction, quantity);
+                    if (error > miss.error)
+                        miss = {error, i, describe(edge, slew_middles[i], load, quantity)};
+                }
+            note(miss, slew_misses);
+        }
+        for (size_t j = 0; j < load_middles.size(); ++j) {
+            Miss miss{0, j, ""};
+            double fraction = (load_middles[j] - loads[j]) / (loads[j + 1] - loads[j]);
+            for (int edge = 0; edge < 2; ++edge)
+                for (double slew : slews) {
+                    std::string quantity;
+                    double error = worst_relative(at(edge, slew, load_middles[j]), at(edge, slew, loads[j]),
+                                                  at(edge, slew, loads[j + 1]), fraction, quantity);
+                    if (error > miss.error)
+                        miss = {error, j, describe(edge, slew, load_middles[j], quantity)};
+                }
+            note(miss, load_misses);
+        }
+
+        bool limited = false;
+        size_t added = add_midpoints(slew_misses, slews, slew_middles, options.max_points, limited);
+        added += add_midpoints(load_misses, loads, load_middles, options.max_points, limited);
+        std::cerr << label << ": refinement round " << result.rounds << ", " << slews.size() << " slews by "
+                  << loads.size() << " loads, worst midpoint error " << result.worst_error * 100 << "% ("
+                  << result.worst_at << ")\n";
+        if (added == 0) {
+            result.stopped_by_limit = limited;
+            break;
+        }
+    }
+    result.slews = slews;
+    result.loads = loads;
+    return result;
+}
+
+namespace {
+
+struct LoadSearch {
+    double load_end[2] = {0, 0};             // rise, fall
+    double t90_zero[2] = {0, 0};             // t90 at no load, slowest input
+    double t90_slope[2] = {0, 0};            // largest (t90(L) - t90(0)) / L seen
+    int runs = 0;
+};
+
+int edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
+
+// Stop times before the grid is known are generous; a short one costs a retry.
+double search_stop(double slew, double load) { return char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load; }
+
+LoadSearch search_load_end(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options)
+{
+    const KitHeader& header = setup.header;
+    double slew = header.table_to_physical_slew(header.max_transition);
+    double target = header.table_to_physical_slew(header.max_transition);
+    LoadSearch search;
+    std::mutex lock;
+    std::string base = options.runs + "/" + setup.cell;
+
+    run_jobs(2, std::min(options.workers, 2), setup.cell + " load search", [&](size_t index, int) {
+        Edge edge = index == 0 ? Edge::rise : Edge::fall;
+        std::string dir = base + "/search_" + edge_name(edge);
+        prepare_char_folder(setup, dir);
+        int runs = 0;
+        std::vector<std::pair<double, CharValues>> seen;
+        auto transition = [&](double load) {
+            std::string deck = "search_" + std::to_string(++runs);
+            CharValues values =
+                simulate_points(setup, arc, edge, {{slew, load, search_stop(slew, load)}}, dir, deck)[0];
+            seen.emplace_back(load, values);
+            return values.transition;
+        };
+        double load = find_load_end(transition, target, 0.25e-12,
+                                    setup.cell + " " + arc.related_pin + " to " + arc.pin + " " + edge_name(edge));
+
+        std::lock_guard<std::mutex> guard(lock);
+        search.load_end[edge_index(edge)] = load;
+        search.runs += runs;
+        double zero = seen.front().second.t90;
+        int e = edge_index(edge);
+        search.t90_zero[e] = zero;
+        for (const auto& [at, values] : seen)
+            if (at > 0)
+                search.t90_slope[e] = std::max(search.t90_slope[e], (values.t90 - zero) / at);
+    });
+    return search;
+}
+
+// Simulates the keys in fixed chunks, so that the decks do not depend on the worker count.
+void simulate_grid(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options, const LoadSearch& search,
+                   const std::set<GridKey>& wanted, GridValues& values, int& decks)
+{
+    auto stop_for = [&](Edge edge, double slew, double load) {
+        int e = edge_index(edge);
+        return char_ramp_start + slew / 0.6 + 0.5e-9 + 2 * (search.t90_zero[e] + search.t90_slope[e] * load);
+    };
+    std::vector<std::pair<Edge, std::vector<GridKey>>> chunks;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        std::vector<GridKey> keys;
+        for (const GridKey& key : wanted)
+            if (std::get<0>(key) == edge_index(edge))
+                keys.push_back(key);
+        for (size_t start = 0; start < keys.size(); start += options.chunk)
+            chunks.emplace_back(edge, std::vector<GridKey>(keys.begin() + start,
+                                                           keys.begin() + std::min(keys.size(), start + options.chunk)));
+    }
+
+    std::string base = options.runs + "/" + setup.cell;
+    for (int worker = 0; worker < options.workers; ++worker)
+        prepare_char_folder(setup, base + "/w" + std::to_string(worker));
+    int first_deck = decks;
+    decks += static_cast<int>(chunks.size());
+    std::mutex lock;
+    run_jobs(chunks.size(), options.workers, setup.cell + " grid", [&](size_t index, int worker) {
+        const auto& [edge, keys] = chunks[index];
+        std::vector<CharPoint> points;
+        for (const GridKey& key : keys) {
+            double slew = setup.header.table_to_physical_slew(std::get<1>(key));
+            double load = std::get<2>(key);
+            points.push_back({slew, load, stop_for(edge, slew, load)});
+        }
+        std::string dir = base + "/w" + std::to_string(worker);
+        std::string deck = std::string("points_") + edge_name(edge) + "_" + std::to_string(first_deck + index);
+        std::vector<CharValues> results = simulate_points(setup, arc, edge, points, dir, deck);
+        std::lock_guard<std::mutex> guard(lock);
+        for (size_t n = 0; n < keys.size(); ++n)
+            values[keys[n]] = results[n];
+    });
+}
+
+// Axes of an earlier table of the same arc, and stop times from its t90 at the slowest input.
+Refinement given_axes(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options, LoadSearch& search)
+{
+    std::string path = options.axes_from + "/" + setup.cell + ".csv";
+    CellChar earlier = read_char_csv(path, setup.header);
+    Refinement grid;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        const Table2D& t90 = earlier.arc(arc.related_pin, arc.sense, edge, arc.when()).t90;
+        if (grid.slews.empty()) {
+            for (double slew : t90.slew)
+                grid.slews.push_back(round_digits(setup.header.physical_to_table_slew(slew), 7));
+            grid.loads = t90.load;
+        } else if (t90.load != grid.loads || t90.slew.size() != grid.slews.size()) {
+            fail(path, ": the rise and fall tables of ", arc.related_pin, " to ", arc.pin, " have different axes");
+        }
+        size_t last = t90.slew.size() - 1;
+        double zero = t90.at(last, 0);
+        search.t90_zero[edge_index(edge)] = zero;
+        search.t90_slope[edge_index(edge)] = (t90.at(last, t90.load.size() - 1) - zero) / t90.load.back();
+    }
+    return grid;
+}
+
+}  // namespace
+
+CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report)
+{
+    auto started = std::chrono::steady_clock::now();
+    const KitHeader& header = setup.header;
+    if (options.initial_points < 3 || options.max_points < options.initial_points)
+        fail("characterise: ", options.initial_points, " initial and ", options.max_points,
+             " most points an axis do not make a grid");
+
+    CellChar result;
+    result.cell = setup.cell;
+    result.corner = setup.corner;
+    result.netlist_sha256 = setup.netlist_sha256;
+    report.cell = setup.cell;
+
+    for (const ArcSpec& arc : cell_arcs(setup.cell)) {
+        ArcGridReport arc_report;
+        arc_report.arc = setup.cell + "/" + arc.related_pin + "/" + arc.pin + "/" + sense_name(arc.sense) +
+                         (arc.side.empty() ? "" : "[" + arc.when() + "]");
+
+        GridValues values;
+        int decks = 0;
+        LoadSearch search;
+        Refinement grid;
+        if (options.axes_from.empty()) {
+            search = search_load_end(setup, arc, options);
+            arc_report.load_end_rise = search.load_end[0];
+            arc_report.load_end_fall = search.load_end[1];
+            arc_report.load_search_runs = search.runs;
+            arc_report.load_end = axis_load_end(search.load_end[0], search.load_end[1]);
+            GridSimulator simulate = [&](const std::set<GridKey>& wanted, GridValues& into) {
+                simulate_grid(setup, arc, options, search, wanted, into, decks);
+            };
+            grid = refine_grid(initial_slew_axis(options.min_slew, header.max_transition, options.initial_points),
+                               initial_load_axis(arc_report.load_end, options.initial_points), options, simulate,
+                               values, arc_report.arc);
+        } else {
+            grid = given_axes(setup, arc, options, search);
+            arc_report.load_end = grid.loads.back();
+            std::set<GridKey> wanted;
+            for (int edge = 0; edge < 2; ++edge)
+                for (double slew : grid.slews)
+                    for (double load : grid.loads)
+                        wanted.insert({edge, slew, load});
+            simulate_grid(setup, arc, options, search, wanted, values, decks);
+        }
+        arc_report.slew_points = grid.slews.size();
+        arc_report.load_points = grid.loads.size();
+        arc_report.rounds = grid.rounds;
+        arc_report.stopped_by_limit = grid.stopped_by_limit;
+        arc_report.worst_error = grid.worst_error;
+        arc_report.worst_at = grid.worst_at;
+        arc_report.simulated_points = values.size();
+
+        // tables
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            ArcTables tables;
+            tables.key = {setup.cell, arc.related_pin, arc.pin, arc.sense, arc.when(), edge};
+            for (Table2D* table : {&tables.delay, &tables.transition, &tables.t90}) {
+                for (double slew : grid.slews)
+                    table->slew.push_back(header.table_to_physical_slew(slew));
+                table->load = grid.loads;
+            }
+            for (double slew : grid.slews)
+                for (double load : grid.loads) {
+                    const CharValues& point = values.at(GridKey{edge_index(edge), slew, load});
+                    tables.delay.value.push_back(point.delay);
+                    tables.transition.value.push_back(point.transition);
+                    tables.t90.value.push_back(point.t90);
+                }
+            result.arcs.push_back(std::move(tables));
+        }
+        report.arcs.push_back(arc_report);
+    }
+
+    // input pins
+    std::set<std::string> inputs;
+    for (const ArcSpec& arc : cell_arcs(setup.cell))
+        inputs.insert(arc.related_pin);
+    std::string dir = options.runs + "/" + setup.cell + "/pins";
+    prepare_char_folder(setup, dir);
+    for (const std::string& pin : inputs) {
+        double capacitance = pin_capacitance_charge(setup, pin, options.pin_slew, dir);
+        result.pin_cap.emplace_back(pin, capacitance);
+        report.pin_cap.emplace_back(pin, capacitance);
+    }
+
+    report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return result;
+}
+
+// comparison with a committed copy
+
+std::vector<std::string> compare_char(const CellChar& fresh, const CellChar& committed)
+{
+    std::vector<std::string> misses;
+    std::string cell = committed.cell;
+    if (fresh.cell != committed.cell)
+        misses.push_back("cell " + fresh.cell + " against " + committed.cell);
+    if (fresh.netlist_sha256 != committed.netlist_sha256)
+        misses.push_back(cell + ": netlist_sha256 " + fresh.netlist_sha256 + " against " + committed.netlist_sha256);
+
+    for (const auto& [pin, value] : committed.pin_cap) {
+        auto found = std::find_if(fresh.pin_cap.begin(), fresh.pin_cap.end(),
+                                  [&](const auto& entry) { return entry.first == pin; });
+        if (found == fresh.pin_cap.end())
+            misses.push_back(cell + ": no capacitance for pin " + pin);
+        else if (!(std::abs(found->second - value) <= 0.01 * std::abs(value)))
+            misses.push_back(cell + ": pin " + pin + " capacitance " + ff(found->second) + " against " + ff(value));
+    }
+    if (fresh.pin_cap.size() != committed.pin_cap.size())
+        misses.push_back(cell + ": " + std::to_string(fresh.pin_cap.size()) + " pin capacitances against " +
+                         std::to_string(committed.pin_cap.size()));
+
+    if (fresh.arcs.size() != committed.arcs.size())
+        misses.push_back(cell + ": " + std::to_string(fresh.arcs.size()) + " arc edges against " +
+                         std::to_string(committed.arcs.size()));
+    for (const ArcTables& old : committed.arcs) {
+        const ArcKey& key = old.key;
+        const ArcTables* now = nullptr;
+        for (const ArcTables& candidate : fresh.arcs)
+            if (candidate.key.name() == key.name())
+                now = &candidate;
+        if (!now) {
+            misses.push_back(key.name() + ": missing");
+            continue;
+        }
+        const char* names[3] = {"delay", "transition", "t90"};
+        const Table2D* olds[3] = {&old.delay, &old.transition, &old.t90};
+        const Table2D* nows[3] = {&now->delay, &now->transition, &now->t90};
+        for (int t = 0; t < 3; ++t) {
+            const Table2D& a = *nows[t];
+            const Table2D& b = *olds[t];
+            std::string table = key.name() + " " + names[t];
+            if (a.slew.size() != b.slew.size() || a.load.size() != b.load.size()) {
+                misses.push_back(table + ": " + std::to_string(a.slew.size()) + " by " + std::to_string(a.load.size()) +
+                                 " points against " + std::to_string(b.slew.size()) + " by " +
+                                 std::to_string(b.load.size()));
+                continue;
+            }
+            // axes come from the same rounded text, so they agree to far better than a part in 1e6
+            bool same_axes = true;
+            for (size_t i = 0; i < a.slew.size(); ++i)
+                same_axes = same_axes && std::abs(a.slew[i] - b.slew[i]) <= 1e-6 * b.slew[i];
+            for (size_t j = 0; j < a.load.size(); ++j)
+                same_axes = same_axes && std::abs(a.load[j] - b.load[j]) <= 1e-6 * b.load.back();
+            if (!same_axes) {
+                misses.push_back(table + ": axes differ");
+                continue;
+            }
+            for (size_t i = 0; i < a.slew.size(); ++i)
+                for (size_t j = 0; j < a.load.size(); ++j) {
+                    double now_value = a.at(i, j), old_value = b.at(i, j);
+                    double allowed = std::max(0.01 * std::abs(old_value), 0.5e-12);
+                    if (!(std::abs(now_value - old_value) <= allowed))
+                        misses.push_back(table + " at slew " + ps(b.slew[i]) + ", load " + ff(b.load[j]) + ": " +
+                                         ps(now_value) + " against " + ps(old_value));
+                }
+        }
+    }
+    return misses;
+}
+
+// step study
+
+std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, double load_end,
+                                  const std::vector<double>& steps, const CharOptions& options)
+{
+    const KitHeader& header = setup.header;
+    double slow = header.table_to_physical_slew(header.max_transition);
+    double fast = header.table_to_physical_slew(options.min_slew);
+    std::vector<CharPoint> points;
+    for (double slew : {fast, slow})
+        for (double load : {0.0, load_end})
+            points.push_back({slew, load, char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load});
+
+    // every step and edge in its own deck
+    std::vector<std::vector<CharValues>> results(steps.size() * 2);
+    std::string base = options.runs + "/" + setup.cell + "/steps";
+    run_jobs(results.size(), options.workers, setup.cell + " step study", [&](size_t index, int) {
+        CharSetup trial = setup;
+        trial.step = steps[index / 2];
+        Edge edge = index % 2 == 0 ? Edge::rise : Edge::fall;
+        std::string dir = base + "/s" + std::to_string(index);
+        prepare_char_folder(trial, dir);
+        results[index] = simulate_points(trial, arc, edge, points, dir, std::string("step_") + edge_name(edge));
+    });
+
+    std::vector<StepTrial> trials;
+    for (size_t k = 0; k + 1 < steps.size(); ++k) {
+        StepTrial trial;
+        trial.step = steps[k];
+        trial.passed = true;
+        double worst_ratio = -1;
+        for (int e = 0; e < 2; ++e)
+            for (size_t p = 0; p < points.size(); ++p) {
+                const CharValues& coarse = results[2 * k + e][p];
+                const CharValues& fine = results[2 * (k + 1) + e][p];
+                auto compare = [&](double a, double b, const char* name) {
+                    double change = std::abs(a - b);
+                    double allowed = std::max(1e-3 * std::abs(b), 0.1e-12);
+                    if (change > allowed)
+                        trial.passed = false;
+                    if (change / allowed > worst_ratio) {
+                        worst_ratio = change / allowed;
+                        trial.worst_change = change;
+                        trial.worst_relative = change / std::abs(b);
+                        trial.worst_at = std::string(e == 0 ? "rise" : "fall") + " " + name + ", input " +
+                                         ps(points[p].slew) + ", load " + ff(points[p].load);
+                    }
+                };
+                compare(coarse.delay, fine.delay, "delay");
+                compare(coarse.transition, fine.transition, "transition");
+                compare(coarse.t90, fine.t90, "t90");
+            }
+        trials.push_back(trial);
+    }
+    return trials;
+}
+
+
+// command
+
+namespace {
+
+std::string join(const std::vector<std::string>& words)
+{
+    std::string text;
+    for (const std::string& word : words)
+        text += (text.empty() ? "" : " ") + word;
+    return text;
+}
+
+std::string format(const char* pattern, double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, pattern, value);
+    return buffer;
+}
+
+// The tables' first line names the options that shape them, not where they were written.
+std::string generator_of(const CharSetup& setup, const CharOptions& options, const std::string& netlists)
+{
+    std::string text = "numpisheet characterise --kit " + setup.kit + " --corner " + setup.corner + " --cell " +
+                       setup.cell + " --netlists " + netlists;
+    if (setup.step != 2.5e-12)
+        text += " --step " + number(setup.step);
+    CharOptions defaults;
+    if (options.initial_points != defaults.initial_points)
+        text += " --initial-points " + std::to_string(options.initial_points);
+    if (options.max_points != defaults.max_points)
+        text += " --max-points " + std::to_string(options.max_points);
+    if (!options.axes_from.empty())
+        text += " --axes-from " + options.axes_from;
+    return text;
+}
+
+void add_comment(const std::string& path, const std::string& comment)
+{
+    std::string text = read_file(path);
+    size_t end = text.find('\n');
+    write_file(path, text.substr(0, end + 1) + "# " + comment + "\n" + text.substr(end + 1));
+}
+
+std::string report_text(const std::string& command, const std::vector<CellReport>& cells,
+                        const std::vector<std::pair<std::string, std::vector<StepTrial>>>& studies,
+                        const CharSetup& first, const CharOptions& options, double seconds)
+{
+    std::ostringstream text;
+    text << "Characterisation of the buf_8 pair at " << first.corner << "\n";
+    text << "Generated by: " << command << "\n\n";
+
+    text << "Each table comes from our own ngspice runs of the cell's extracted netlist, driven by a\n"
+            "linear ramp through the input's 20-80 slew and loaded with a lumped capacitor. The slew axis\n"
+            "runs from 10 ps to the header's default_max_transition in table units, and the load axis from\n"
+            "0 to the load at which our own output transition reaches that limit at the slowest input,\n"
+            "taken for the weaker edge and rounded down to three digits. The step is a fixed "
+         << ps(first.step) << " maximum.\n\n";
+
+    if (!studies.empty()) {
+        text << "Step halving\n\n";
+        text << "Each step is held against half of itself at the grid's corners (fastest and slowest\n"
+                "input, no load and the axis end, both edges). It passes when no delay, transition or t90\n"
+                "moves by more than 0.1% or 0.1 ps. Inputs are given here as physical 20-80 times.\n\n";
+        text << "cell                          step     worst change  relative  result  at\n";
+        for (const auto& [cell, trials] : studies)
+            for (const StepTrial& trial : trials) {
+                char line[400];
+                std::snprintf(line, sizeof line, "%-29s %-8s %-13s %-9s %-7s %s\n", cell.c_str(),
+                              ps(trial.step).c_str(), ps(trial.worst_change).c_str(),
+                              format("%.3f%%", trial.worst_relative * 100).c_str(),
+                              trial.passed ? "pass" : "fail", trial.worst_at.c_str());
+                text << line;
+            }
+        text << "\n";
+    }
+
+    text << "Load axis\n\n";
+    text << "arc                                              rise end     fall end     axis end     search runs\n";
+    for (const CellReport& cell : cells)
+        for (const ArcGridReport& arc : cell.arcs) {
+            char line[400];
+            std::snprintf(line, sizeof line, "%-48s %-12s %-12s %-12s %d\n", arc.arc.c_str(),
+                          ff(arc.load_end_rise).c_str(), ff(arc.load_end_fall).c_str(), ff(arc.load_end).c_str(),
+                          arc.load_search_runs);
+            text << line;
+        }
+    text << "\n";
+
+    text << "Grid refinement\n\n";
+    text << "An interval gains its midpoint while the simulated delay, transition or t90 there differs\n"
+            "from the linear interpolation by more than "
+         << format("%g%%", options.tolerance * 100) << " at any point of the other axis, on either edge.\n"
+         << "Each axis starts with " << options.initial_points << " points and holds at most " << options.max_points
+         << ". The last column but one is the\nworst midpoint error of the last round, and \"simulated\" counts "
+            "every point run, midpoints included.\n\n";
+    text << "arc                                              slews  loads  rounds  simulated  worst left  result\n";
+    for (const CellReport& cell : cells)
+        for (const ArcGridReport& arc : cell.arcs) {
+            char line[400];
+            std::snprintf(line, sizeof line, "%-48s %-6zu %-6zu %-7d %-10zu %-11s %s\n", arc.arc.c_str(),
+                          arc.slew_points, arc.load_points, arc.rounds, arc.simulated_points,
+                          format("%.3f%%", arc.worst_error * 100).c_str(),
+                          arc.stopped_by_limit ? "stopped by the point limit" : "converged");
+            text << line;
+            text << "    worst at " << arc.worst_at << "\n";
+        }
+    text << "\n";
+
+    text << "Input pin capacitance\n\n";
+    text << "Charge over swing on the driven pin at a " << ps(CharOptions().pin_slew)
+         << " input 20-80 time and no load, both edges averaged.\n\n";
+    for (const CellReport& cell : cells)
+        for (const auto& [pin, value] : cell.pin_cap)
+            text << "  " << cell.cell << " " << pin << "  " << ff(value) << "\n";
+    text << "\n";
+
+    text << "Run time\n\n";
+    for (const CellReport& cell : cells)
+        text << "  " << cell.cell << "  " << format("%.0f s", cell.seconds) << "\n";
+    text << "  whole command  " << format("%.0f s", seconds) << " on " << options.workers
+         << " ngspice processes of one thread\n";
+    return text.str();
+}
+
+int run_characterise(const std::vector<std::string>& words)
+{
+    Args args(words, {"step-study"});
+    auto started = std::chrono::steady_clock::now();
+    std::string kit = args.get("kit", "sky130");
+    std::string corner = args.get("corner");
+    std::vector<std::string> cells = args.list("cell");
+    if (cells.empty())
+        fail("option --cell is required");
+    std::string netlists = args.get("netlists", "build/extracted");
+    std::string out = args.get("out");
+    std::string decks = args.get("decks", "decks");
+
+    CharOptions options;
+    options.runs = args.get("runs", "build/char");
+    options.workers = args.get_int("workers", 1);
+    options.initial_points = args.get_int("initial-points", options.initial_points);
+    options.max_points = args.get_int("max-points", options.max_points);
+    options.axes_from = args.get("axes-from", "");
+    double step = args.get_double("step", 2.5e-12);
+    if (options.workers < 1)
+        fail("option --workers needs at least 1");
+    if (!(step > 0))
+        fail("option --step needs a positive time");
+
+    std::string command = "numpisheet characterise " + join(words);
+    std::vector<CellReport> reports;
+    std::vector<std::pair<std::string, std::vector<StepTrial>>> studies;
+    CharSetup first;
+    size_t compare_failures = 0;
+    for (const std::string& cell : cells) {
+        CharSetup setup = make_char_setup(kit, corner, cell, netlists, decks);
+        setup.step = step;
+        if (reports.empty())
+            first = setup;
+        CellReport report;
+        CellChar tables = characterise_cell(setup, options, report);
+
+        std::string path = out + "/" + cell + ".csv";
+        write_char_csv(path, tables, setup.header, generator_of(setup, options, netlists));
+        for (const ArcGridReport& arc : report.arcs)
+            if (arc.stopped_by_limit)
+                add_comment(path, "grid refinement of " + arc.arc + " stopped at " + std::to_string(options.max_points) +
+                                      " points an axis with " + format("%.3f%%", arc.worst_error * 100) +
+                                      " left at " + arc.worst_at);
+        if (args.has("compare")) {
+            std::string committed_path = args.get("compare") + "/" + cell + ".csv";
+            std::vector<std::string> misses =
+                compare_char(read_char_csv(path, setup.header), read_char_csv(committed_path, setup.header));
+            for (const std::string& miss : misses)
+                std::cerr << path << " against " << committed_path << ": " << miss << "\n";
+            if (!misses.empty())
+                compare_failures += misses.size();
+            else
+                std::cout << path << ": agrees with " << committed_path << " within 1% or 0.5 ps\n";
+        }
+        std::cout << path << ": " << report.arcs.front().slew_points << " slews by "
+                  << report.arcs.front().load_points << " loads, load axis to " << ff(report.arcs.front().load_end)
+                  << ", " << format("%.0f s", report.seconds) << "\n";
+
+        if (args.has("step-study")) {
+            std::vector<double> steps = {10e-12, 5e-12, 2.5e-12, 1.25e-12};
+            const ArcSpec arc = cell_arcs(cell).front();
+            studies.emplace_back(cell, step_study(setup, arc, report.arcs.front().load_end, steps, options));
+            for (const StepTrial& trial : studies.back().second)
+                std::cout << cell << ": step " << ps(trial.step) << " against half: " << ps(trial.worst_change)
+                          << " (" << format("%.3f%%", trial.worst_relative * 100) << ") at " << trial.worst_at
+                          << (trial.passed ? ", pass" : ", fail") << "\n";
+        }
+        reports.push_back(report);
+    }
+
+    if (args.has("report")) {
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        write_file(args.get("report"), report_text(command, reports, studies, first, options, seconds));
+    }
+    if (compare_failures)
+        fail(compare_failures, " value(s) differ from the committed tables");
+    return 0;
+}
+
+const bool registered = register_command(
+    "characterise", "tables of delay, transition and t90, and pin capacitance, from ngspice", run_characterise);
+
+}  // namespace
+
+}  // namespace numpisheet

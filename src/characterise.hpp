@@ -1,0 +1,175 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <set>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "kit.hpp"
+#include "table.hpp"
+
+namespace numpisheet {
+
+// One timing arc, with the level (0 or 1) of every side input held during its runs.
+struct ArcSpec {
+    std::string related_pin;
+    std::string pin;
+    Sense sense = Sense::positive;
+    std::map<std::string, int> side;
+
+    std::string when() const;                // Liberty form, "B&!C"; "" without side inputs
+};
+
+// The arcs we characterise for a cell; a cell we have no arcs for is an error.
+std::vector<ArcSpec> cell_arcs(const std::string& cell);
+
+// Everything the decks of one cell need.
+struct CharSetup {
+    std::string kit;
+    std::string corner;
+    std::string cell;
+    KitHeader header;
+    std::string netlist;                     // absolute path of the extracted netlist
+    std::string netlist_sha256;              // of the cell's .subckt text
+    std::vector<std::string> ports;          // .subckt port order
+    std::string decks;                       // folder of the deck templates
+    double step = 2.5e-12;                   // transient maximum step, s
+};
+
+CharSetup make_char_setup(const std::string& kit, const std::string& corner, const std::string& cell,
+                          const std::string& netlists, const std::string& decks);
+
+// Replaces every @KEY@ of a template. A missing file, a first line that is not a
+// comment title, a key absent from the template or a placeholder left over is an
+// error naming the file (and line).
+std::string fill_template(const std::string& path, const std::map<std::string, std::string>& values);
+
+// Run folder with .spiceinit and header.spice, the model section at the header's corner.
+void prepare_char_folder(const CharSetup& setup, const std::string& dir);
+
+struct CharPoint {
+    double slew = 0;                         // physical 20-80 input time, s
+    double load = 0;                         // F
+    double stop = 0;                         // transient stop time, s
+};
+
+struct CharValues {
+    double delay = 0;                        // input 50% to output 50%
+    double transition = 0;                   // output 20-80, physical
+    double t90 = 0;                          // input 50% to output 90% (10% falling)
+};
+
+// Input ramp start in every characterisation deck, s.
+constexpr double char_ramp_start = 50e-12;
+
+// One ngspice process for all points of one arc and output edge. A point whose
+// .measure fails is run again with twice the stop time, at most twice; then it fails.
+std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, Edge edge,
+                                        const std::vector<CharPoint>& points, const std::string& dir,
+                                        const std::string& deck_name);
+
+// Charge over swing on the driven pin, both edges averaged, over vdd; F.
+double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, double slew,
+                              const std::string& dir);
+
+// Small-signal C of the pin (imaginary input current at frequency) at bias_points evenly
+// spaced input levels from 0 to vdd, integrated over the bias by trapezoids and divided
+// by vdd; F. For a slow ramp this equals the charge over swing.
+double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bias_points,
+                          double frequency, const std::string& dir);
+
+struct CharOptions {
+    std::string runs = "build/char";         // run folders, one a worker
+    int workers = 1;
+    int initial_points = 7;                  // on each axis, load 0 included
+    int max_points = 25;                     // on each axis
+    double tolerance = 0.005;                // midpoint against interpolation, relative
+    double min_slew = 10e-12;                // table units, s
+    double pin_slew = 100e-12;               // physical, s, for the pin capacitance
+    int chunk = 8;                           // points a deck
+    std::string axes_from;                   // folder of earlier tables whose axes are simulated again, no search
+};
+
+// Load at which transition(load) reaches target: no load first, then first_high doubled
+// at most 8 times to bracket it, then Illinois regula falsi to 0.1% of target in at most
+// 12 steps. Failing any of these is an error naming context.
+double find_load_end(const std::function<double(double)>& transition, double target, double first_high,
+                     const std::string& context);
+
+// End of the load axis: the lesser of the two edges' loads, rounded down to 3 digits.
+double axis_load_end(double rise, double fall);
+
+// Log-spaced, inner points rounded to 4 digits; the load axis starts at 0 and halves
+// down from its end.
+std::vector<double> initial_slew_axis(double first, double last, int points);
+std::vector<double> initial_load_axis(double last, int points);
+
+// Geometric midpoint of an interval, arithmetic when it starts at 0; 4 digits.
+double grid_midpoint(double low, double high);
+
+using GridKey = std::tuple<int, double, double>;            // edge (0 rise, 1 fall), table slew, load
+using GridValues = std::map<GridKey, CharValues>;
+using GridSimulator = std::function<void(const std::set<GridKey>&, GridValues&)>;
+
+struct Refinement {
+    std::vector<double> slews;
+    std::vector<double> loads;
+    int rounds = 0;
+    bool stopped_by_limit = false;
+    double worst_error = 0;                  // of the last round, relative
+    std::string worst_at;
+};
+
+// Midpoint refinement: every round tests the midpoint of every interval on both axes
+// against linear interpolation at every point of the other axis, both edges, and adds
+// the midpoints that miss by more than the tolerance, largest misses first, until none
+// is added or the axis holds max_points.
+Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, const CharOptions& options,
+                       const GridSimulator& simulate, GridValues& values, const std::string& label);
+
+// What the grid search and refinement of one arc came to.
+struct ArcGridReport {
+    std::string arc;                         // sky130_fd_sc_hd__buf_8/A/X/positive_unate
+    double load_end_rise = 0;                // load at which the output transition reaches the limit, F
+    double load_end_fall = 0;
+    double load_end = 0;                     // axis end: the lesser, rounded down
+    int load_search_runs = 0;
+    size_t slew_points = 0;
+    size_t load_points = 0;
+    int rounds = 0;
+    bool stopped_by_limit = false;
+    double worst_error = 0;                  // of the last round, relative
+    std::string worst_at;
+    size_t simulated_points = 0;
+};
+
+struct CellReport {
+    std::string cell;
+    std::vector<ArcGridReport> arcs;
+    std::vector<std::pair<std::string, double>> pin_cap;
+    double seconds = 0;
+};
+
+CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report);
+
+// Differences between fresh tables and a committed copy: axes, netlist hash and pin
+// capacitances must agree, every time within 1% or 0.5 ps and every capacitance
+// within 1%. One line for each disagreement; none when they agree.
+std::vector<std::string> compare_char(const CellChar& fresh, const CellChar& committed);
+
+// Halving run of the transient step at the corners of a grid: the largest change of
+// delay, transition or t90 between step and step/2.
+struct StepTrial {
+    double step = 0;
+    double worst_change = 0;                 // s
+    double worst_relative = 0;
+    std::string worst_at;
+    bool passed = false;                     // every change within 0.1% or 0.1 ps
+};
+
+std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, double load_end,
+                                  const std::vector<double>& steps, const CharOptions& options);
+
+}  // namespace numpisheet
