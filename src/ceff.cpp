@@ -1,5 +1,6 @@
 #include "ceff.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 
@@ -328,34 +329,82 @@ double lumped_slew(double c, double rs, double tr)
     return lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2);
 }
 
-// Source ramp whose single-capacitor response has the given 20-80 output slew.
-// The slew rises with the ramp, from Rs C ln 4 for a step towards 0.6 TR.
-double matching_ramp(double c, double rs, double slew)
+// 20-80 slew of one capacitor behind a ramp, in units of tau, against x = TR / tau
+double unit_slew(double x)
 {
-    if (!(slew > 0))
-        fail("source ramp for an output slew of ", slew, " s");
-
-    // No ramp gives less than the step's Rs C ln 4, so a faster table slew takes the step.
-    if (slew <= lumped_slew(c, rs, 0))
-        return 0;
-
-    double low = 0;
-    double high = slew / 0.6;
-    for (int growth = 0; lumped_slew(c, rs, high) < slew; ++growth) {
-        if (growth > 100)
-            fail("no source ramp gives an output slew of ", slew, " s");
-        low = high;
-        high *= 2;
-    }
-    for (int step = 0; step < 200 && high - low > 1e-12 * high; ++step) {
-        double middle = 0.5 * (low + high);
-        if (lumped_slew(c, rs, middle) < slew)
-            low = middle;
-        else
-            high = middle;
-    }
-    return 0.5 * (low + high);
+    return lumped_slew(1, 1, x);
 }
+
+// (C / slew) d slew / dC at a fixed ramp, which is 1 - x f'(x) / f(x) for f = unit_slew.
+// It is exactly 1 while the ramp ends before the 20% crossing (x below about 0.4), and it
+// falls towards 0 for a slow ramp, whose output follows the input.
+double unit_slew_load_slope(double x)
+{
+    if (x == 0)
+        return 1;
+    const double step = 1e-4;
+    return 1 - (unit_slew(x * (1 + step)) - unit_slew(x * (1 - step))) / (2 * step * unit_slew(x));
+}
+
+}  // namespace
+
+// The load slope is a central difference over 5% either side, narrowed to stay centred near
+// the ends of the load axis, and one-sided within 0.1% of an end.
+TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
+{
+    std::string context = arc.key.name();
+    if (!finite(c) || c <= 0)
+        fail(context, ": Thevenin source at load ", c, " F: the load must be positive");
+    const Table2D& table = arc.transition;
+    std::string name = context + " transition";
+    double output = table.lookup(slew, c, name);
+    if (!finite(output) || output <= 0)
+        fail(name, ": slew ", output, " s at load ", c, " F");
+    double half = std::min({0.05 * c, c - table.load.front(), table.load.back() - c});
+    double low = c - half;
+    double high = c + half;
+    if (half < 1e-3 * c) {
+        low = std::max(0.95 * c, table.load.front());
+        high = std::min(1.05 * c, table.load.back());
+    }
+    if (!(high > low))
+        fail(name, ": no load interval around ", c, " F");
+    double gradient = (table.lookup(slew, high, name) - table.lookup(slew, low, name)) / (high - low);
+    double target = c * gradient / output;
+    if (!finite(target) || target <= 0)
+        fail(name, ": slew ", output, " s does not rise with load at ", c, " F (slope ", gradient,
+             " s/F)");
+
+    // Every ramp below x = 0.4 gives the step's slew, so a relative slope within 1e-6 of 1
+    // (the table's own rounding) or above it takes the step.
+    double x = 0;
+    if (target < 1 - 1e-6) {
+        double below = 1e-3;
+        double above = 1;
+        for (int growth = 0; unit_slew_load_slope(above) > target; ++growth) {
+            if (growth > 60)
+                fail(name, ": no source ramp gives a relative load slope of ", target);
+            below = above;
+            above *= 2;
+        }
+        for (int step = 0; step < 200 && above > below * (1 + 1e-12); ++step) {
+            double middle = std::sqrt(below * above);
+            if (unit_slew_load_slope(middle) > target)
+                below = middle;
+            else
+                above = middle;
+        }
+        x = std::sqrt(below * above);
+    }
+
+    double tau = output / unit_slew(x);
+    TheveninSource source;
+    source.rs = tau / c;
+    source.tr = x * tau;
+    return source;
+}
+
+namespace {
 
 void check_settings(const CeffSettings& settings)
 {
@@ -420,12 +469,11 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
     case Estimator::iterated: {
         double c = c_total;
         for (int round = 1; round <= settings.max_rounds; ++round) {
-            double rs = drive_resistance(arc, slew, c);
-            double source = matching_ramp(c, rs, arc.transition.lookup(slew, c, context + " transition"));
-            double th = pi_trip_time_limited(pi, rs, source, 0.5, steps);
-            double next = th / (ramp_k2(th, source) * rs);
+            TheveninSource source = thevenin_source(arc, slew, c);
+            double th = pi_trip_time_limited(pi, source.rs, source.tr, 0.5, steps);
+            double next = th / (ramp_k2(th, source.tr) * source.rs);
             // Rs is the one at the last round's C, within the tolerance of the result
-            result.rs = rs;
+            result.rs = source.rs;
             result.th = th;
             result.rounds = round;
             result.ceff = next;

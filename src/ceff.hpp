@@ -28,6 +28,16 @@ double km_blend(double c_total, double c_x, double dld, double dnl, double numer
 // Empirical closed form of the thesis, section 5.
 double empirical_ceff(const Pi& pi, double rs, double tr);
 
+// Source ramp TR and Rs for which one capacitor c has the table's 20-80 slew at (slew, c) and
+// the same load slope of that slew. A relative slope (c / slew) d slew / dc above 1 - 1e-6
+// gives the step, TR = 0.
+struct TheveninSource {
+    double rs = 0;   // ohm
+    double tr = 0;   // s, 0-100% ramp time
+};
+
+TheveninSource thevenin_source(const ArcTables& arc, double slew, double c);
+
 struct CeffResult {
     Estimator estimator = Estimator::lumped;
     double ceff = 0;       // F, reported as computed, never clamped
