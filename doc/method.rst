@@ -1,0 +1,111 @@
+Method
+======
+
+numpisheet reduces the RC tree of a net to a pi model, finds the effective capacitance (Ceff) that the driving cell sees, and reads the driver's delay and slew from tables that we characterise ourselves with ngspice at ss_n40C_1v44. The method follows Strojwas, "An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates" (sections 2 to 5), with one refinement of ours that became the primary estimator. Everything below is built for the sky130_fd_sc_hd and sky130_fd_sc_hdll buf_8 pair; the other cells of the plan stand in ``signoff/pending``.
+
+Corner and tables
+-----------------
+
+The corner is configured by name. Voltage, temperature, thresholds, units and the slew derate are read from each library's own Liberty header, and the process (``ss``) from ``default_operating_conditions`` and the library name, because every header says ``nom_process : 1.0``. The two libraries derate slew differently (1.0 for hd, 0.75 for hdll), so inside the tool every slew is the physical 20-80 time, and each library's derate turns it into its table index only in the CSV files.
+
+The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The grid, the step-halving run and the refinement are in ``doc/reports/characterisation.txt``. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
+
+.. list-table:: Tables of one arc and edge (CSV in library units)
+   :header-rows: 1
+
+   * - Table
+     - Content
+   * - ``cell_rise``, ``cell_fall``
+     - input 50% to output 50%
+   * - ``rise_transition``, ``fall_transition``
+     - output 20-80 time divided by the library's slew derate
+   * - ``rise_t90``, ``fall_t90``
+     - input 50% to output 90% of the swing
+   * - ``capacitance``
+     - input pin capacitance, charge over swing
+
+Pi model
+--------
+
+Each wire carries its total R and C from the technology LEF's per-micron values at minimum width, distributed evenly. The reduction walks from the sinks to the driver and keeps a pi model (C1 near, R, C2 far) at every node, built from the first three moments of the driving-point admittance (section 4 of the thesis): moments add for branches in parallel, and a wire in series with a pi gives the moments of the distributed line loaded by it. A subtree with no resistance is carried as a lumped capacitance. The rules agree with an Eigen MNA solve of the same trees to better than 1e-9 (``PiModel.RulesMatchLadderOnRandomTrees``), and an open wire gives C1 = C/6, C2 = 5C/6 and R = 12R/25.
+
+Effective capacitance
+---------------------
+
+The driver is replaced by a Thevenin source, a ramp of full-swing time TR through a resistance Rs, and the 50% time TH of that source into the pi is solved in closed form (section 2) with a bracketed Newton iteration. Each estimator turns TH into a capacitance in its own way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimator
+     - Rs and TR
+     - Ceff
+   * - ``thesis_step``
+     - Rs = (t90 - t50) / (Ctotal ln 5) from the tables at Ctotal; step source
+     - Cstep = TH / (Rs ln 2), then the Kahng-Muddu term
+   * - ``thesis_ramp``
+     - Rs as above; TR = input 20-80 time / 0.6
+     - Cramp = TH / (k2 Rs) from the single-capacitor ramp equation, then the Kahng-Muddu term
+   * - ``unblended``
+     - as ``thesis_ramp``
+     - Cramp
+   * - ``empirical``
+     - as ``thesis_ramp``
+     - C1 + C2 / (1 + 8.5 R^2 C2 / (Rs TR)) (section 5)
+   * - ``iterated``
+     - Rs and TR fitted to the tables at the current Ceff (below)
+     - Cramp under that source, repeated until Ceff moves by less than 0.1%, at most 20 rounds
+   * - ``lumped``
+     - none
+     - Ctotal
+
+A lumped root, or R C2 below 1e-6 of Rs Ctotal, gives Ceff = Ctotal for every estimator. Values are reported as computed and never clamped. A Ceff that leaves the table (a negative value from the blend, for example) fails that point's lookup and is counted as a miss of that estimator.
+
+The Kahng-Muddu term
+~~~~~~~~~~~~~~~~~~~~
+
+The OCR copy of the thesis damages the Kahng-Muddu formula. What survives is
+
+    Ceff = Ctotal - 5 (Ctotal - Cx) + (Ctotal - Cx) N / (1 + DLD / DNL)
+
+where Cx is Cstep or Cramp, DLD the table delay at Ctotal, DNL the table delay at no load, and the numerator N is unreadable. The factor 5 is borne out by the thesis's Table 1: computing Cramp for each row from its Rs, pi and ramp, the algorithm column gives (Ctotal - Ceff) / (Ctotal - Cramp) between 4.605 and 4.831 on the six rows where Ctotal - Cramp exceeds 5 fF (``Table1.AlgorithmColumnShieldingRatio``). The blend therefore extrapolates the shielding rather than holding Ceff between Cx and Ctotal.
+
+N is the one constant of the thesis method that we fit, on the fitting trees only, as the least-squares solution of the relative Ceff error (Ceff is linear in N). The fitted values are in ``data/method/ss_n40C_1v44.csv`` and ``doc/reports/fit.md``: about 10 for both forms, so that with DLD/DNL near 1 the term nearly cancels the factor 5. In the limits, Cx = Ctotal gives Ctotal for any N, and a large DLD/DNL gives Ctotal - 5 (Ctotal - Cx), which goes below zero whenever Cx is under 80% of Ctotal.
+
+The iterated source
+~~~~~~~~~~~~~~~~~~~
+
+The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp, which is the reason its forms miss at this corner: on buf_8 the output at 50% is still inside the input ramp and the transistor is far from a linear resistor. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Below TR/tau of about 0.4 the slew of a ramp equals that of a step, so a slope that the map cannot invert takes the step. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
+
+This rule was chosen among seven variants on the fitting set (the first rule took Rs from t50 and t90 at the current C and TR from the slew alone). It has no fitted constant. A review of it with worked cases is in ``doc/design_review.rst``.
+
+Primary estimator
+-----------------
+
+The primary estimator, whose delays the tool writes, is chosen once on the fitting set: the least worst delay ratio among ``thesis_ramp``, ``thesis_step``, ``unblended`` and ``iterated`` that beat the lumped baseline in both worst and median ratio. It is ``iterated``; the fitting-set table that chose it is ``doc/reports/fit.md``. Every estimator is reported beside it on the unseen trees (``doc/reports/unseen_buf_8.md``), so that the thesis method's own error at this corner stays visible.
+
+Limits of each estimator
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimator
+     - Where it fails at this corner
+   * - ``thesis_step``, ``thesis_ramp``
+     - Strongly shielded nets (long met1 and met2): the factor-5 extrapolation drives Ceff below C1 or below zero, and the point leaves the table.
+   * - ``unblended``
+     - Long nets, where Rs at Ctotal misstates the driver: Cramp is far low on the falling edge.
+   * - ``empirical``
+     - Its constant 8.5 belongs to the thesis's 0.6 um process; on slow buf_8 edges it over-shields.
+   * - ``iterated``
+     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). Where TR/tau lies above about 10 the slope carries little information. The driver slew it reports is the table slew at the 50%-matched Ceff, which misstates the slew of a shielded net (``todo:driver_slew``).
+   * - ``lumped``
+     - Every net with resistive shielding.
+
+Reference
+---------
+
+The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
+
+Trees are random with fixed seeds, one layer per tree (met1, met2 or li1), with one to four sinks of our own measured buf_8 A capacitance, up to about 3 mm of met1 and met2 and the li1 length of equal resistance, and with a total load inside the smaller load axis of the two cells. The fitting set (40 trees, seeds 1 to 40) chose N and the primary estimator and the iterated rule; the unseen set (100 trees, seeds 1001 to 1100, input slews at least 2% away from every grid slew) is only measured, by the ``heldout`` bench under signoff and by ``tools/main_job``.
