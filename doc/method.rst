@@ -75,7 +75,7 @@ N is the one constant of the thesis method that we fit, on the fitting trees onl
 The iterated source
 ~~~~~~~~~~~~~~~~~~~
 
-The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp, which is the reason its forms miss at this corner: on buf_8 the output at 50% is still inside the input ramp and the transistor is far from a linear resistor. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Below TR/tau of about 0.4 the slew of a ramp equals that of a step, so a slope that the map cannot invert takes the step. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
+The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp as the source ramp. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Below TR/tau of about 0.4 the slew of a ramp equals that of a step, so a slope that the map cannot invert takes the step. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
 
 This rule was chosen among seven variants on the fitting set (the first rule took Rs from t50 and t90 at the current C and TR from the slew alone). It has no fitted constant. A review of it with worked cases is in ``doc/design_review.rst``.
 
@@ -95,9 +95,9 @@ Limits of each estimator
    * - ``thesis_step``, ``thesis_ramp``
      - Strongly shielded nets (long met1 and met2): the factor-5 extrapolation drives Ceff below C1 or below zero, and the point leaves the table.
    * - ``unblended``
-     - Long nets, where Rs at Ctotal misstates the driver: Cramp is far low on the falling edge.
+     - Long nets, where Rs at Ctotal misstates the driver: on the fitting set Cramp errs both ways on both edges.
    * - ``empirical``
-     - Its constant 8.5 belongs to the thesis's 0.6 um process; on slow buf_8 edges it over-shields.
+     - Its constant 8.5 was found on the thesis's own HSPICE runs; on the fitting set it over-shields (Ceff low) on long nets of both edges.
    * - ``iterated``
      - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). Where TR/tau lies above about 10 the slope carries little information. The driver slew it reports is the table slew at the 50%-matched Ceff, which misstates the slew of a shielded net (``todo:driver_slew``).
    * - ``lumped``

@@ -113,7 +113,7 @@ int run_fit(const std::vector<std::string>& words)
             "beat the lumped baseline in worst and median ratio.\n\n";
 
     // drive resistance at Ctotal and at the final Ceff
-    text << "Drive resistance, Rs at Ctotal against Rs at the iterated Ceff (ohm):\n\n";
+    text << "Drive resistance: Rs from t50 and t90 at Ctotal (thesis forms) against the Rs of the iterated source at its final Ceff (ohm):\n\n";
     text << "| arc | points | median Rs(Ctotal) | median Rs(Ceff) |\n|---|---|---|---|\n";
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> rs;
     for (const BenchPoint& point : fitted)
