@@ -131,6 +131,8 @@ int run_fit(const std::vector<std::string>& words)
         text << row;
     }
 
+    if (args.has("evaluated"))
+        write_points_csv(args.get("evaluated"), fitted);
     write_method(out, method, command.str());
     write_file(report, text.str());
     std::cout << text.str();
