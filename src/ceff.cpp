@@ -336,14 +336,32 @@ double unit_slew(double x)
 }
 
 // (C / slew) d slew / dC at a fixed ramp, which is 1 - x f'(x) / f(x) for f = unit_slew.
-// It is exactly 1 while the ramp ends before the 20% crossing (x below about 0.4), and it
-// falls towards 0 for a slow ramp, whose output follows the input.
+// It is exactly 1 while the ramp ends before the 20% crossing (x up to flat_ramp_end()),
+// and it falls towards 0 for a slow ramp, whose output follows the input.
 double unit_slew_load_slope(double x)
 {
     if (x == 0)
         return 1;
     const double step = 1e-4;
     return 1 - (unit_slew(x * (1 + step)) - unit_slew(x * (1 - step))) / (2 * step * unit_slew(x));
+}
+
+// Longest ramp that ends before the output reaches 20%: (1 - exp(-x)) / x = 0.8, x = 0.4642.
+// Every ramp up to it gives the step's slew, so the table cannot tell them apart.
+double flat_ramp_end()
+{
+    static const double end = [] {
+        double low = 0.01, high = 2;
+        for (int step = 0; step < 100; ++step) {
+            double middle = 0.5 * (low + high);
+            if ((1 - std::exp(-middle)) / middle > 0.8)
+                low = middle;
+            else
+                high = middle;
+        }
+        return 0.5 * (low + high);
+    }();
+    return end;
 }
 
 }  // namespace
@@ -375,11 +393,14 @@ TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
         fail(name, ": slew ", output, " s does not rise with load at ", c, " F (slope ", gradient,
              " s/F)");
 
-    // Every ramp below x = 0.4 gives the step's slew, so a relative slope within 1e-6 of 1
-    // (the table's own rounding) or above it takes the step.
-    double x = 0;
+    // A relative slope within 1e-6 of 1 (the table's own rounding) takes the longest ramp of
+    // the flat part, so the source moves continuously as the slope leaves 1.
+    if (target > 1 + 1e-6)
+        fail(name, ": slew ", output, " s rises faster than in proportion to load at ", c,
+             " F (relative slope ", target, "); no Thevenin source gives that");
+    double x = flat_ramp_end();
     if (target < 1 - 1e-6) {
-        double below = 1e-3;
+        double below = flat_ramp_end();
         double above = 1;
         for (int growth = 0; unit_slew_load_slope(above) > target; ++growth) {
             if (growth > 60)

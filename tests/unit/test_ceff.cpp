@@ -511,12 +511,17 @@ TEST(Ceff, TheveninSourceHandCalculation)
 {
     // At 200 ps the rows blend to 70 ps at 50 fF and 530 ps at 200 fF, so at 100 fF the slew
     // is 70 + 460 * 50 / 150 = 223.333 ps and the slope 460 ps / 150 fF. The relative slope
-    // 100 * 460 / 150 / 223.333 = 1.373 is above 1, so the source is a step with
-    // Rs = 223.333 ps / (100 fF ln 4) = 1611.009 ohm.
+    // 100 * 460 / 150 / 223.333 = 1.373 is above 1, which no single RC under a ramp gives.
     ArcTables arc = toy_transition({60, 420}, {80, 640});
-    TheveninSource step = thevenin_source(arc, 200e-12, 100e-15);
-    EXPECT_EQ(step.tr, 0);
-    EXPECT_NEAR(step.rs, 1611.009, 0.001);
+    EXPECT_THROW(thevenin_source(arc, 200e-12, 100e-15), Error);
+
+    // 4 ps/fF through the origin: relative slope exactly 1, the flat part. The source is the
+    // longest ramp of the flat part, x = 0.4642 ((1 - exp(-x)) / x = 0.8), whose slew is the
+    // step's tau ln 4, so Rs = 400 ps / (100 fF ln 4) = 2885.390 ohm and TR = 0.4642 tau.
+    arc = toy_transition({200, 800}, {230, 900});
+    TheveninSource flat = thevenin_source(arc, 100e-12, 100e-15);
+    EXPECT_NEAR(flat.rs, 2885.390, 0.001);
+    EXPECT_NEAR(flat.tr / (flat.rs * 100e-15), 0.4642, 1e-4);
 
     // Relative slope 0.5 at 100 fF: 400 ps of intercept and 4 ps/fF. The source must give
     // both the slew and the relative slope back.
@@ -527,28 +532,30 @@ TEST(Ceff, TheveninSourceHandCalculation)
     EXPECT_NEAR(relative_model_slope(100e-15, ramp), 0.5, 1e-4);
 }
 
-TEST(Ceff, TheveninSourceEitherSideOfTheStep)
+TEST(Ceff, TheveninSourceEitherSideOfTheFlatPart)
 {
     // 4 ps/fF through 50 and 200 fF, so 400 ps at 100 fF, with an intercept of -0.4 or +0.4 ps:
-    // relative slopes 400 / 399.6 = 1.001 (the step) and 400 / 400.4 = 0.999 (a short ramp)
+    // relative slopes 400 / 399.6 = 1.001 (refused) and 400 / 400.4 = 0.999 (a ramp just
+    // past the flat part)
     ArcTables above = toy_transition({199.6, 799.6}, {230, 900});
-    TheveninSource step = thevenin_source(above, 100e-12, 100e-15);
-    EXPECT_EQ(step.tr, 0);
-    EXPECT_NEAR(step.rs, 399.6e-12 / (100e-15 * std::log(4.0)), 1e-6);
+    EXPECT_THROW(thevenin_source(above, 100e-12, 100e-15), Error);
 
     ArcTables below = toy_transition({200.4, 800.4}, {230, 900});
     TheveninSource ramp = thevenin_source(below, 100e-12, 100e-15);
     double x = ramp.tr / (ramp.rs * 100e-15);
-    EXPECT_GT(x, 0.3);
+    EXPECT_GT(x, 0.4642);
     EXPECT_LT(x, 0.6);
     EXPECT_NEAR(relative_model_slope(100e-15, ramp), 0.999, 1e-4);
 
-    // the same line with relative slopes of 1 - 0.5e-6 and 1 - 2e-6, either side of the cut:
-    // intercepts of 400 (1 / slope - 1) = 0.0002 and 0.0008 ps
+    // relative slopes of 1 + 0.5e-6 and 1 - 0.5e-6 take the flat part's end, 1 + 2e-6 is
+    // refused and 1 - 2e-6 gives a ramp just past it: intercepts of 400 (1 / slope - 1) ps
+    TheveninSource high = thevenin_source(toy_transition({199.9998, 799.9998}, {230, 900}), 100e-12, 100e-15);
     TheveninSource inside = thevenin_source(toy_transition({200.0002, 800.0002}, {230, 900}), 100e-12, 100e-15);
-    EXPECT_EQ(inside.tr, 0);
+    EXPECT_NEAR(high.tr / (high.rs * 100e-15), 0.4642, 1e-4);
+    EXPECT_NEAR(inside.tr / (inside.rs * 100e-15), 0.4642, 1e-4);
+    EXPECT_THROW(thevenin_source(toy_transition({199.9992, 799.9992}, {230, 900}), 100e-12, 100e-15), Error);
     TheveninSource past = thevenin_source(toy_transition({200.0008, 800.0008}, {230, 900}), 100e-12, 100e-15);
-    EXPECT_GT(past.tr, 0);
+    EXPECT_GT(past.tr / (past.rs * 100e-15), inside.tr / (inside.rs * 100e-15));
     EXPECT_LT(past.tr, 0.5 * past.rs * 100e-15);
 }
 
