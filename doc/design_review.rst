@@ -105,3 +105,51 @@ The second review read the plan and the specification without simulating. Each c
      - high
      - A ``paths`` bench compares OpenSTA's SDF path delays with ngspice on both libraries' netlists, under a project ``[[spec]]`` row of at most 10%, with its time in the CI table.
      - Not built yet (``todo:paths``).
+
+Iterated source rule
+--------------------
+
+The iterated estimator now fits its Thevenin source to the transition table at the current Ceff. One capacitor C behind a ramp TR through Rs has a 20-80 slew of tau f(x), with tau = Rs C and x = TR / tau, and a relative load slope (C / slew) d slew / dC of g(x) = 1 - x f'(x) / f(x). The table's slew and relative slope at (slew, C) give x, then tau, then Rs and TR (``thevenin_source``). The cases below were worked with a scratch program linked against the core objects and, for the sources of IS-1, with a separate Python script that reads the CSV tables and refits the source on its own. The points and tables are the fitting points of the study and ``data/char/ss_n40C_1v44``. No unseen tree was read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 42 26
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - IS-1 the slope map
+     - g(x) on 6001 log-spaced x from 0.001 to 1000. Sources at a near-step and a slow-ramp point of the hd buf_8 tables, from ``thevenin_source`` and from the script. Toy rows with relative slopes of 1e-3, 1e-6 and 1e-9.
+     - g is exactly 1 up to x = 0.4642 (the root of 0.8 x - 1 + exp(-x) = 0, where the ramp ends at the 20% crossing) and falls strictly from there to x = 113 (g = 2e-11). Past that the difference is noise of 3e-12. g(1) = 0.870, g(4) = 0.205, g(10) = 0.0268, g(20) = 0.0028. At the grid points the tables give 0.126 to 0.993 (hd rise), 0.048 to 0.980 (hd fall), 0.223 to 0.989 (hdll rise) and 0.070 to 0.955 (hdll fall), so no point takes the step. hd rise at 10.001 ps and 1300 fF: g = 0.99277, x = 0.5009, Rs = 2742.275 ohm, TR = 1785.65 ps. hd fall at 5000 ps and 2 fF: g = 0.01994, x = 11.22, Rs = 8119.60 ohm, TR = 182.26 ps. The script gives the same Rs to 1e-8 at both points. The toy rows give x = 25.0, 59.0 and 93.4, each with its slope returned, and TR tends to the table slew over 0.6.
+     - Holds. The code comments put the flat part below "about 0.4". It ends at 0.464.
+   * - IS-2 the step cut
+     - One round on the pi (20 fF, 2 kohm, 80 fF) with toy rows of 4 ps/fF whose relative slopes at 100 fF are 1 - 0.5e-6 and 1 - 2e-6.
+     - The first takes the step and gives 59.403 fF. The second gives x = 0.4642 and 59.279 fF, a jump of 0.21% for a change of 1.5e-6 in the table. Every x up to 0.4642 fits the slew and the slope equally well, so the table does not fix TR there.
+     - Minor fault. We propose to take x = 0.4642 instead of the step for the whole flat part, so that the source is continuous at the cut. No table point reaches it today.
+   * - IS-3 relative slope above 1
+     - ``thevenin_source`` on the rows of ``Ceff.TheveninSourceHandCalculation`` (60, 420 and 80, 640 ps) at 200 ps and 100 fF.
+     - The relative slope is 1.373, and the step with Rs = 1611.0 ohm is returned without a message. That source's own relative slope is 1, which is 27% below the table's.
+     - Fault (low). We propose to stop with the transition table named when the relative slope exceeds 1 + 1e-6, as is already done for a falling slew. The hand calculation test would then expect that error. No real table point has a relative slope above 0.993.
+   * - IS-4 the slope window at the load ends
+     - Rounds on fit_24 (a short li1 tree, hd rise, 13.7 ps). A 30 um li1 wire into 1.7 fF. ``thevenin_source`` at 1300 fF and 1310 fF on hd rise at 10.001 ps.
+     - Both load axes start at 0, so the window is never narrowed at the low end. It is narrowed above 1247.6 fF (hd) and 815.2 fF (hdll). fit_24 settles in 4 rounds (16.26, 12.35, 12.06, 12.036 and 12.034 fF) with Rs rising from 3568 to 3813 ohm. That is 10.24% above the ngspice-matched 10.916 fF, and the delay is 150.79 ps against 147.52 ps (ratio 0.445). The li1 wire settles at 4.054 fF with Rs = 5508 ohm. The window at 1300 fF runs from 1290 to 1310 fF and gives Rs = 2742.28 ohm. At 1310 fF it is one-sided from 1244.5 fF and gives 2742.13 ohm. Lookups are linear within each load interval, so every window inside one interval returns that interval's chord. The window matters only within 5% of a grid node, and at both axis ends of our tables it always lies inside the last interval (655 to 1310 fF and 428 to 856 fF). For the same reason the study's results do not move with the window width.
+     - Holds. At small loads the chord's intercept drives Rs up (8.1 kohm at 2 fF), so shielding is underestimated. Every fitting point with a Ceff error above 6% lies between 7 and 25 fF, and the delay ratio there stays at or below 0.45. ``Ceff.TheveninSourceAtTheAxisEnds`` uses rows that are linear in the load, where every window gives the same source, so it cannot catch a wrong window. We propose a row with a kink inside 5% of the axis end.
+   * - IS-5 ideal driver, exact answer
+     - Tables made from the closed-form RC ramp response (the grid of ``Ceff.IteratedRecoversAnIdealDriver*``). The exact Ceff comes from ``pi_trip_time`` under the ideal source. Four drivers and pis that are not in the tests.
+     - 2500 ohm at 600 ps, pi (25 fF, 4 kohm, 300 fF): 121.6075 against 121.6035 fF (+0.003%), 2 rounds. 900 ohm at 90 ps, (80 fF, 300 ohm, 120 fF): 181.8734 against 181.8826 fF (-0.005%). 1200 ohm at 1900 ps, (10 fF, 6 kohm, 500 fF): 207.6216 against 207.6517 fF (-0.014%), 3 rounds, final x = 12.6. 3000 ohm at 15 ps, (5 fF, 8 kohm, 60 fF): 6.5435 against 6.5434 fF, where the first round takes the step.
+     - Holds.
+   * - IS-6 weak rising edge on long met1
+     - Rounds on fit_7 and fit_14 (hd buf_8 rise, both slews), then all 320 fitting points.
+     - fit_7 at 247.5 ps goes through C = 271.77, 215.22, 216.64 and 216.60 fF, with Rs = 2805.2, 2823.9 and 2823.4 ohm and TR = 475.1, 401.0 and 402.9 ps. Ceff is 4.41% high, the delay 845.50 ps against 820.18 ps (ratio 0.617, was 1.016). fit_14 at 58.0 ps goes through 223.78, 169.51, 171.20 and 171.14 fF, with Rs = 2820.6, 2847.1 and 2846.1 ohm and TR = 412.3, 340.2 and 342.4 ps. Ceff is 3.14% high, the delay 623.50 ps against 608.99 ps (ratio 0.476, was 1.230). TR comes from the cell's output stage and barely moves with the input slew. Over the 320 points the worst ratio is 0.725 (fit_37, hdll rise), the median 0.036, with no miss, no failure, at most 5 rounds and a final x from 0.657 to 4.681.
+     - Holds. Ceff stays 3 to 4.4% high on these edges.
+   * - IS-7 rounds and grid nodes
+     - ``estimate_ceff`` on 12 families of 4001 pis (r from 10 ohm to 100 kohm, steps of 0.23%) on both tables and edges, with Ctotal from 12 to 1300 fF.
+     - At most 5 rounds and no failure. The largest change of Ceff between neighbours is 0.86%, on a 1300 fF family where Ceff near 280 fF falls about 0.85% per step of r all through that range. In the small families, whose Ceff crosses the nodes at 5.12, 10.24 and 20.47 fF (hd) or 6.685 and 13.37 fF (hdll), no step exceeds 0.13%, because the window that straddles a node blends the two chords. In the 1300 fF family the 0.1% round tolerance leaves Ceff within 0.007% of a run settled to 1e-9.
+     - Holds.
+   * - IS-8 bad tables
+     - ``Ceff.TheveninSourceBadTablesFail`` (flat, falling, NaN and negative rows, no load and a load past the axis).
+     - Each stops with the arc and its transition table named. The point fails and takes no default.
+     - Holds. The existing listed miss ``Ceff.TheveninSourceOfAnIdealDriverSlowInputCorners`` (Rs +1.01% at x = 30, TR +1.64% at 990 fF) comes from interpolating an exponentially small load term, and no fitting point ends above x = 4.7.
+
+IS-2 and IS-3 were fixed as proposed: a relative slope within 1e-6 of 1 now takes x = 0.4642, and a slope above 1 + 1e-6 stops with the transition table named (``Ceff.TheveninSourceHandCalculation``, ``Ceff.TheveninSourceEitherSideOfTheFlatPart``). The fitting-set figures did not move. The kinked-row test that IS-4 proposes is not written yet, and the Ceff error of small nets that IS-4 shows is described in ``doc/method.rst``.

@@ -75,7 +75,7 @@ N is the one constant of the thesis method that we fit, on the fitting trees onl
 The iterated source
 ~~~~~~~~~~~~~~~~~~~
 
-The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp as the source ramp. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Below TR/tau of about 0.4 the slew of a ramp equals that of a step, so a slope that the map cannot invert takes the step. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
+The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp as the source ramp. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Up to TR/tau = 0.4642, where the ramp ends at the output's 20% crossing, the slew of a ramp equals that of a step, so a relative slope of 1 takes that longest flat ramp, and a slope above 1 is an error. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
 
 This rule was chosen among seven variants on the fitting set (the first rule took Rs from t50 and t90 at the current C and TR from the slew alone). It has no fitted constant. A review of it with worked cases is in ``doc/design_review.rst``.
 
@@ -99,7 +99,7 @@ Limits of each estimator
    * - ``empirical``
      - Its constant 8.5 was found on the thesis's own HSPICE runs; on the fitting set it over-shields (Ceff low) on long nets of both edges.
    * - ``iterated``
-     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). Where TR/tau lies above about 10 the slope carries little information. The driver slew it reports is the table slew at the 50%-matched Ceff, which misstates the slew of a shielded net (``todo:driver_slew``).
+     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). On small nets (Ceff of 7 to 25 fF) the table's slope near load 0 drives Rs up and Ceff runs up to about 10% high, although the delay stays within its bound there. Where TR/tau lies above about 10 the slope carries little information. The driver slew it reports is the table slew at the 50%-matched Ceff, which misstates the slew of a shielded net (``todo:driver_slew``).
    * - ``lumped``
      - Every net with resistive shielding.
 

@@ -38,6 +38,7 @@ struct SetOptions {
     std::string netlist_dir = "build/extracted";
     std::string runs_dir;
     int workers = 1;
+    bool first_slew_only = false;   // the bench's fixed sample: the first slew of each tree
     bool signoff = false;
 };
 
@@ -127,8 +128,8 @@ SetResult simulate_set(const SetOptions& options)
     for (const std::string& cell : options.cells)
         for (const ArcTables& arc : tables.at(cell).arcs)
             for (size_t t = 0; t < trees.size(); ++t)
-                for (double slew : trees[t].slews)
-                    jobs.push_back({&arc, t, slew});
+                for (size_t k = 0; k < (options.first_slew_only ? 1 : trees[t].slews.size()); ++k)
+                    jobs.push_back({&arc, t, trees[t].slews.at(k)});
 
     SetResult result;
     std::vector<BenchPoint> points(jobs.size());
@@ -190,6 +191,10 @@ SetOptions set_options(const Args& args, const std::string& set)
     options.netlist_dir = args.get("netlists", "build/extracted");
     options.runs_dir = args.get("runs", "build/" + options.set + "/runs");
     options.workers = args.get_int("workers", default_workers());
+    std::string slews = args.get("slews", "all");
+    if (slews != "all" && slews != "first")
+        fail("--slews takes 'all' or 'first', not '", slews, "'");
+    options.first_slew_only = slews == "first";
     return options;
 }
 
