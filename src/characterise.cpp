@@ -289,16 +289,57 @@ std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, Edge edge, cons
     return fill_template(setup.decks + "/char_arc.sp", values);
 }
 
-// A failed .measure prints "... failed!"; only that is worth a longer stop time.
-bool measure_failed(const std::string& log)
+double number_after(const std::string& line, const std::string& key)
 {
+    size_t at = line.find(key);
+    return at == std::string::npos ? NAN : std::strtod(line.c_str() + at + key.size(), nullptr);
+}
+
+}  // namespace
+
+DeckTrouble read_deck_trouble(const std::string& log, const std::vector<CharPoint>& points)
+{
+    DeckTrouble trouble;
+    std::vector<std::pair<size_t, std::string>> errors;
+    size_t current = 0;
     std::istringstream lines(log);
     std::string line;
-    while (std::getline(lines, line))
-        if (line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos)
-            return true;
-    return false;
+    while (std::getline(lines, line)) {
+        if (line.rfind("char_point = ", 0) == 0) {
+            current = std::strtoul(line.c_str() + 13, nullptr, 10);
+            continue;
+        }
+        bool stopped = line.find("Timestep too small") != std::string::npos;
+        bool measure = line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos;
+        if ((stopped || measure) && current == 0) {
+            if (trouble.unexplained.empty())
+                trouble.unexplained = line;
+        } else if (stopped) {
+            double time = number_after(line, "time = ");
+            bool at_stop = current >= 1 && current <= points.size() &&
+                           std::abs(time - points[current - 1].stop) <= 1e-4 * points[current - 1].stop;
+            if (at_stop)
+                ++trouble.slivers;
+            else
+                trouble.points.insert(current);
+        } else if (measure) {
+            trouble.points.insert(current);
+        } else if (line.find("Error") != std::string::npos) {
+            errors.emplace_back(current, line);
+        }
+    }
+
+    // a failed point explains the errors that follow from it; an aborted last run leaves one more
+    for (const auto& [point, text] : errors) {
+        bool explained = trouble.points.count(point) ||
+                         (trouble.slivers > 0 && text.find("incomplete or empty netlist") != std::string::npos);
+        if (!explained && trouble.unexplained.empty())
+            trouble.unexplained = text;
+    }
+    return trouble;
 }
+
+namespace {
 
 std::string first_error(const std::string& log)
 {
@@ -331,23 +372,28 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
         write_file(dir + "/" + deck, arc_deck(setup, arc, edge, batch));
 
         std::map<std::string, double> values;
+        DeckTrouble trouble;
         std::string error;
         std::string log_path = dir + "/" + fs::path(deck).stem().string() + ".log";
         try {
             values = run_ngspice(dir, deck).values;
         } catch (const Error& failure) {
-            // only a failed .measure leaves the other points of the deck usable
+            // only trouble within single points leaves the others of the deck usable
             error = failure.what();
-            if (!fs::exists(log_path) || !measure_failed(read_file(log_path)))
+            if (!fs::exists(log_path))
                 throw;
-            values = parse_spice_values(read_file(log_path));
+            std::string log = read_file(log_path);
+            trouble = read_deck_trouble(log, batch);
+            if (!trouble.unexplained.empty() || (trouble.points.empty() && trouble.slivers == 0))
+                throw;
+            values = parse_spice_values(log);
         }
 
         std::vector<size_t> missing;
         for (size_t n = 0; n < pending.size(); ++n) {
             std::string k = std::to_string(n + 1);
             const char* names[3] = {"delay_", "t90_", "transition_"};
-            bool complete = true;
+            bool complete = !trouble.points.count(n + 1);
             for (const char* name : names)
                 complete = complete && values.count(name + k) && std::isfinite(values.at(name + k));
             if (!complete) {
@@ -363,15 +409,12 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
                      ") gives transition ", ps(result.transition), ", delay ", ps(result.delay), " and t90 ",
                      ps(result.t90));
         }
-        if (missing.empty()) {
-            if (!error.empty())
-                fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " ", edge_name(edge), ": ", error);
+        if (missing.empty())
             break;
-        }
 
         std::string log = fs::exists(log_path) ? read_file(log_path) : "";
         const CharPoint& first = trial[missing.front()];
-        if (attempt >= retries || !measure_failed(log))
+        if (attempt >= retries)
             fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " ", edge_name(edge), ": ", missing.size(),
                  " point(s) failed, first at slew ", ps(first.slew), " load ", ff(first.load), " stop ",
                  ps(first.stop), " after ", attempt, " retries: ",

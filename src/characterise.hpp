@@ -65,10 +65,23 @@ struct CharValues {
 constexpr double char_ramp_start = 50e-12;
 
 // One ngspice process for all points of one arc and output edge. A point whose
-// .measure fails is run again with twice the stop time, at most twice; then it fails.
+// .measure fails or whose transient stops before its stop time is run again with twice
+// the stop time, at most twice; then it fails. Any other error fails the whole deck.
 std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, Edge edge,
                                         const std::vector<CharPoint>& points, const std::string& dir,
                                         const std::string& deck_name);
+
+// How the points of a deck (numbered from 1) fared, read from its log. ngspice can end
+// a transient with "Timestep too small" when its last step shrinks to a rounding sliver
+// just short of the stop time; such a run (within 1e-4 of its stop) covered its interval
+// and counts as a sliver, not as trouble.
+struct DeckTrouble {
+    std::set<size_t> points;                 // transient stopped early or .measure failed
+    size_t slivers = 0;
+    std::string unexplained;                 // first error line that no point accounts for
+};
+
+DeckTrouble read_deck_trouble(const std::string& log, const std::vector<CharPoint>& points);
 
 // Charge over swing on the driven pin, both edges averaged, over vdd; F.
 double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, double slew,
