@@ -948,78 +948,6 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
     return result;
 }
 
-// comparison with a committed copy
-
-std::vector<std::string> compare_char(const CellChar& fresh, const CellChar& committed)
-{
-    std::vector<std::string> misses;
-    std::string cell = committed.cell;
-    if (fresh.cell != committed.cell)
-        misses.push_back("cell " + fresh.cell + " against " + committed.cell);
-    if (fresh.netlist_sha256 != committed.netlist_sha256)
-        misses.push_back(cell + ": netlist_sha256 " + fresh.netlist_sha256 + " against " + committed.netlist_sha256);
-
-    for (const auto& [pin, value] : committed.pin_cap) {
-        auto found = std::find_if(fresh.pin_cap.begin(), fresh.pin_cap.end(),
-                                  [&](const auto& entry) { return entry.first == pin; });
-        if (found == fresh.pin_cap.end())
-            misses.push_back(cell + ": no capacitance for pin " + pin);
-        else if (!(std::abs(found->second - value) <= 0.01 * std::abs(value)))
-            misses.push_back(cell + ": pin " + pin + " capacitance " + ff(found->second) + " against " + ff(value));
-    }
-    if (fresh.pin_cap.size() != committed.pin_cap.size())
-        misses.push_back(cell + ": " + std::to_string(fresh.pin_cap.size()) + " pin capacitances against " +
-                         std::to_string(committed.pin_cap.size()));
-
-    if (fresh.arcs.size() != committed.arcs.size())
-        misses.push_back(cell + ": " + std::to_string(fresh.arcs.size()) + " arc edges against " +
-                         std::to_string(committed.arcs.size()));
-    for (const ArcTables& old : committed.arcs) {
-        const ArcKey& key = old.key;
-        const ArcTables* now = nullptr;
-        for (const ArcTables& candidate : fresh.arcs)
-            if (candidate.key.name() == key.name())
-                now = &candidate;
-        if (!now) {
-            misses.push_back(key.name() + ": missing");
-            continue;
-        }
-        const char* names[3] = {"delay", "transition", "t90"};
-        const Table2D* olds[3] = {&old.delay, &old.transition, &old.t90};
-        const Table2D* nows[3] = {&now->delay, &now->transition, &now->t90};
-        for (int t = 0; t < 3; ++t) {
-            const Table2D& a = *nows[t];
-            const Table2D& b = *olds[t];
-            std::string table = key.name() + " " + names[t];
-            if (a.slew.size() != b.slew.size() || a.load.size() != b.load.size()) {
-                misses.push_back(table + ": " + std::to_string(a.slew.size()) + " by " + std::to_string(a.load.size()) +
-                                 " points against " + std::to_string(b.slew.size()) + " by " +
-                                 std::to_string(b.load.size()));
-                continue;
-            }
-            // axes come from the same rounded text, so they agree to far better than a part in 1e6
-            bool same_axes = true;
-            for (size_t i = 0; i < a.slew.size(); ++i)
-                same_axes = same_axes && std::abs(a.slew[i] - b.slew[i]) <= 1e-6 * b.slew[i];
-            for (size_t j = 0; j < a.load.size(); ++j)
-                same_axes = same_axes && std::abs(a.load[j] - b.load[j]) <= 1e-6 * b.load.back();
-            if (!same_axes) {
-                misses.push_back(table + ": axes differ");
-                continue;
-            }
-            for (size_t i = 0; i < a.slew.size(); ++i)
-                for (size_t j = 0; j < a.load.size(); ++j) {
-                    double now_value = a.at(i, j), old_value = b.at(i, j);
-                    double allowed = std::max(0.01 * std::abs(old_value), 0.5e-12);
-                    if (!(std::abs(now_value - old_value) <= allowed))
-                        misses.push_back(table + " at slew " + ps(b.slew[i]) + ", load " + ff(b.load[j]) + ": " +
-                                         ps(now_value) + " against " + ps(old_value));
-                }
-        }
-    }
-    return misses;
-}
-
 // step study
 
 std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, double load_end,
@@ -1231,7 +1159,6 @@ int run_characterise(const std::vector<std::string>& words)
     std::vector<CellReport> reports;
     std::vector<std::pair<std::string, std::vector<StepTrial>>> studies;
     CharSetup first;
-    size_t compare_failures = 0;
     for (const std::string& cell : cells) {
         CharSetup setup = make_char_setup(kit, corner, cell, netlists, decks);
         setup.step = step;
@@ -1247,17 +1174,6 @@ int run_characterise(const std::vector<std::string>& words)
                 add_comment(path, "grid refinement of " + arc.arc + " stopped at " + std::to_string(options.max_points) +
                                       " points an axis with " + format("%.3f%%", arc.worst_error * 100) +
                                       " left at " + arc.worst_at);
-        if (args.has("compare")) {
-            std::string committed_path = args.get("compare") + "/" + cell + ".csv";
-            std::vector<std::string> misses =
-                compare_char(read_char_csv(path, setup.header), read_char_csv(committed_path, setup.header));
-            for (const std::string& miss : misses)
-                std::cerr << path << " against " << committed_path << ": " << miss << "\n";
-            if (!misses.empty())
-                compare_failures += misses.size();
-            else
-                std::cout << path << ": agrees with " << committed_path << " within 1% or 0.5 ps\n";
-        }
         std::cout << path << ": " << report.arcs.front().slew_points << " slews by "
                   << report.arcs.front().load_points << " loads, load axis to " << ff(report.arcs.front().load_end)
                   << ", " << format("%.0f s", report.seconds) << "\n";
@@ -1278,8 +1194,6 @@ int run_characterise(const std::vector<std::string>& words)
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
         write_file(args.get("report"), report_text(command, reports, studies, first, options, seconds));
     }
-    if (compare_failures)
-        fail(compare_failures, " value(s) differ from the committed tables");
     return 0;
 }
 

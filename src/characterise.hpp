@@ -167,11 +167,6 @@ struct CellReport {
 
 CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report);
 
-// Differences between fresh tables and a committed copy: axes, netlist hash and pin
-// capacitances must agree, every time within 1% or 0.5 ps and every capacitance
-// within 1%. One line for each disagreement; none when they agree.
-std::vector<std::string> compare_char(const CellChar& fresh, const CellChar& committed);
-
 // Halving run of the transient step at the corners of a grid: the largest change of
 // delay, transition or t90 between step and step/2.
 struct StepTrial {

@@ -1,0 +1,474 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <string>
+
+#include "characterise.hpp"
+#include "error.hpp"
+#include "spice.hpp"
+#include "table.hpp"
+
+namespace fs = std::filesystem;
+using namespace numpisheet;
+
+namespace {
+
+const std::string root = NUMPISHEET_ROOT;
+const std::string corner = "ss_n40C_1v44";
+const std::string hd_buf = "sky130_fd_sc_hd__buf_8";
+const std::string hdll_buf = "sky130_fd_sc_hdll__buf_8";
+
+std::string fresh_folder(const std::string& name)
+{
+    std::string dir = root + "/build/char-test/" + name;
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    return dir;
+}
+
+// Extracted netlists come from signoff extract; a missing one fails the test.
+CharSetup setup_of(const std::string& cell)
+{
+    return make_char_setup("sky130", corner, cell, root + "/build/extracted", root + "/decks");
+}
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+std::string replace_once(std::string text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos)
+        text.replace(at, from.size(), to);
+    return text;
+}
+
+}  // namespace
+
+// arcs and setup
+
+TEST(Characterise, WhenListsSideLevels)
+{
+    ArcSpec arc{"A1", "Y", Sense::negative, {{"B1", 1}, {"A2", 0}}};
+    EXPECT_EQ(arc.when(), "!A2&B1");
+    EXPECT_EQ((ArcSpec{"A", "X", Sense::positive, {}}).when(), "");
+}
+
+TEST(Characterise, ArcsOfBufferOnly)
+{
+    auto arcs = cell_arcs(hd_buf);
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].related_pin, "A");
+    EXPECT_EQ(arcs[0].pin, "X");
+    EXPECT_EQ(arcs[0].sense, Sense::positive);
+    EXPECT_TRUE(arcs[0].side.empty());
+    EXPECT_NE(error_of([] { cell_arcs("sky130_fd_sc_hd__nand2_1"); }).find("nand2_1"), std::string::npos);
+    EXPECT_FALSE(error_of([] { cell_arcs("nokit__buf_8"); }).empty());
+}
+
+TEST(Characterise, SetupReadsHeaderAndNetlist)
+{
+    CharSetup setup = setup_of(hd_buf);
+    EXPECT_EQ(setup.header.process, "ss");
+    EXPECT_DOUBLE_EQ(setup.header.voltage, 1.44);
+    EXPECT_EQ(setup.netlist_sha256, sha256_hex(read_subckt(setup.netlist, hd_buf)));
+    EXPECT_EQ(setup.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "X"}));
+
+    std::string missing = root + "/build/char-test/no-netlists";
+    std::string error = error_of([&] { make_char_setup("sky130", corner, hd_buf, missing, root + "/decks"); });
+    EXPECT_NE(error.find(missing), std::string::npos) << error;
+    EXPECT_FALSE(error_of([] { make_char_setup("nokit", corner, hd_buf, root + "/build/extracted", "decks"); }).empty());
+}
+
+// deck templates
+
+TEST(Characterise, TemplateErrorsNameTheFile)
+{
+    std::string dir = fresh_folder("templates");
+    std::string good = read_file(root + "/decks/char_arc.sp");
+
+    std::string missing = dir + "/absent.sp";
+    EXPECT_NE(error_of([&] { fill_template(missing, {}); }).find(missing), std::string::npos);
+
+    std::string untitled = dir + "/untitled.sp";
+    write_file(untitled, good.substr(good.find('\n') + 1));
+    std::string error = error_of([&] { fill_template(untitled, {}); });
+    EXPECT_NE(error.find(untitled + " line 1"), std::string::npos) << error;
+
+    std::string leftover = dir + "/leftover.sp";
+    write_file(leftover, "* title\nR1 a 0 1k\nR2 a b @RESISTANCE@\n");
+    error = error_of([&] { fill_template(leftover, {}); });
+    EXPECT_NE(error.find(leftover + " line 3"), std::string::npos) << error;
+    EXPECT_NE(error.find("@RESISTANCE@"), std::string::npos) << error;
+
+    EXPECT_EQ(fill_template(leftover, {{"RESISTANCE", "2k"}}), "* title\nR1 a 0 1k\nR2 a b 2k\n");
+    error = error_of([&] { fill_template(leftover, {{"RESISTANCE", "2k"}, {"CAPACITANCE", "1f"}}); });
+    EXPECT_NE(error.find(leftover), std::string::npos) << error;
+    EXPECT_NE(error.find("@CAPACITANCE@"), std::string::npos) << error;
+}
+
+TEST(Characterise, GarbledOrMissingArcTemplateStopsTheRun)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("garbled");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+    std::vector<CharPoint> point{{100e-12, 0, 2e-9}};
+
+    // no template
+    setup.decks = dir + "/empty";
+    fs::create_directories(setup.decks);
+    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "missing"); });
+    EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
+
+    // a placeholder the code fills is gone
+    setup.decks = dir + "/garbled";
+    write_file(setup.decks + "/char_arc.sp", replace_once(read_file(root + "/decks/char_arc.sp"), "@SLEWS@", "1e-10"));
+    error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "garbled"); });
+    EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
+    EXPECT_NE(error.find("@SLEWS@"), std::string::npos) << error;
+}
+
+// axes
+
+TEST(Characterise, InitialAxesAreLogSpaced)
+{
+    auto slews = initial_slew_axis(10e-12, 5e-9, 7);
+    ASSERT_EQ(slews.size(), 7u);
+    EXPECT_EQ(slews.front(), 10e-12);
+    EXPECT_EQ(slews.back(), 5e-9);
+    double ratio = std::pow(500.0, 1.0 / 6);
+    for (size_t i = 1; i < slews.size(); ++i)
+        EXPECT_NEAR(slews[i] / slews[i - 1], ratio, 2e-3 * ratio) << i;
+
+    auto loads = initial_load_axis(1.31e-12, 7);
+    ASSERT_EQ(loads.size(), 7u);
+    EXPECT_EQ(loads.front(), 0.0);
+    EXPECT_EQ(loads.back(), 1.31e-12);
+    EXPECT_DOUBLE_EQ(loads[1], 4.094e-14);   // 1.31 pF / 32, 4 digits
+    for (size_t i = 2; i < loads.size(); ++i)
+        EXPECT_NEAR(loads[i] / loads[i - 1], 2.0, 1e-3) << i;
+
+    EXPECT_THROW(initial_slew_axis(10e-12, 5e-9, 1), Error);
+    EXPECT_THROW(initial_slew_axis(5e-9, 5e-9, 7), Error);
+    EXPECT_THROW(initial_load_axis(0, 7), Error);
+
+    EXPECT_DOUBLE_EQ(grid_midpoint(0, 2e-15), 1e-15);
+    EXPECT_DOUBLE_EQ(grid_midpoint(1e-11, 4e-11), 2e-11);
+    EXPECT_DOUBLE_EQ(grid_midpoint(1e-11, 3e-11), 1.732e-11);
+}
+
+TEST(Characterise, LoadAxisEndIsTheLesserRoundedDown)
+{
+    EXPECT_DOUBLE_EQ(axis_load_end(1.3179e-12, 1.4e-12), 1.31e-12);
+    EXPECT_DOUBLE_EQ(axis_load_end(1.4e-12, 1.3179e-12), 1.31e-12);
+    EXPECT_DOUBLE_EQ(axis_load_end(1.31e-12, 2e-12), 1.31e-12);
+    EXPECT_DOUBLE_EQ(axis_load_end(9.999e-14, 2e-12), 9.99e-14);
+}
+
+TEST(Characterise, LoadSearchFindsTheTransitionLimit)
+{
+    const double target = 5e-9;
+    int runs = 0;
+    // 0.1 ns + 4 ns/pF: the limit is at 1.225 pF
+    auto linear = [&](double load) {
+        ++runs;
+        return 0.1e-9 + 4e3 * load;
+    };
+    double load = find_load_end(linear, target, 0.25e-12, "linear");
+    EXPECT_NEAR(load, 1.225e-12, 1.25e-15);   // 0.1% of 5 ns over 4 ns/pF
+    EXPECT_LE(runs, 2 + 3 + 12);
+
+    auto curved = [](double load) { return 0.05e-9 + 5e-9 * std::pow(load / 2e-12, 1.3); };
+    EXPECT_NEAR(curved(find_load_end(curved, target, 0.25e-12, "curved")), target, 1e-3 * target);
+
+    // reached after the eighth doubling (64 pF), and just not
+    auto reached = [&](double load) { return target * load / 60e-12; };
+    EXPECT_NEAR(find_load_end(reached, target, 0.25e-12, "reached"), 60e-12, 0.06e-12);
+    auto short_of = [&](double load) { return target * load / 65e-12; };
+    std::string error = error_of([&] { find_load_end(short_of, target, 0.25e-12, "short of"); });
+    EXPECT_NE(error.find("short of"), std::string::npos) << error;
+
+    // at the limit with no load
+    auto saturated = [&](double) { return target; };
+    EXPECT_NE(error_of([&] { find_load_end(saturated, target, 0.25e-12, "saturated"); }).find("no load"),
+              std::string::npos);
+}
+
+// refinement on made-up values
+
+namespace {
+
+GridSimulator simulator(const std::function<double(double slew, double load)>& delay)
+{
+    return [delay](const std::set<GridKey>& wanted, GridValues& values) {
+        for (const GridKey& key : wanted) {
+            double value = delay(std::get<1>(key), std::get<2>(key));
+            values[key] = {value, value, 2 * value};
+        }
+    };
+}
+
+CharOptions few_points(int max_points)
+{
+    CharOptions options;
+    options.max_points = max_points;
+    return options;
+}
+
+}  // namespace
+
+TEST(Characterise, RefinementLeavesAPlaneAlone)
+{
+    GridValues values;
+    auto plane = simulator([](double slew, double load) { return 1e-10 + 0.5 * slew + 2e3 * load; });
+    Refinement grid = refine_grid({1e-11, 1e-10, 1e-9}, {0, 1e-13, 1e-12}, few_points(25), plane, values, "plane");
+    EXPECT_EQ(grid.rounds, 1);
+    EXPECT_EQ(grid.slews.size(), 3u);
+    EXPECT_EQ(grid.loads.size(), 3u);
+    EXPECT_FALSE(grid.stopped_by_limit);
+    EXPECT_LT(grid.worst_error, 1e-12);
+}
+
+TEST(Characterise, RefinementThresholdIsHalfAPercent)
+{
+    // 1 + c x^2 on [0, 1]: the midpoint misses by (c/4) / (1 + c/4)
+    auto bowl = [](double miss) {
+        double c = 4 * miss / (1 - miss);
+        return simulator([c](double, double load) {
+            double x = load / 1e-12;
+            return 1e-10 * (1 + c * x * x);
+        });
+    };
+    GridValues past;
+    Refinement grid = refine_grid({1e-11, 2e-11}, {0, 1e-12}, few_points(25), bowl(0.0051), past, "past");
+    EXPECT_EQ(grid.loads, (std::vector<double>{0, 0.5e-12, 1e-12}));
+    EXPECT_EQ(grid.slews.size(), 2u);
+    EXPECT_EQ(grid.rounds, 2);
+
+    GridValues inside;
+    grid = refine_grid({1e-11, 2e-11}, {0, 1e-12}, few_points(25), bowl(0.0049), inside, "inside");
+    EXPECT_EQ(grid.loads.size(), 2u);
+    EXPECT_NEAR(grid.worst_error, 0.0049, 1e-6);
+}
+
+TEST(Characterise, RefinementSplitsTheLargerMissFirst)
+{
+    // a bump in each load interval, zero at the grid points
+    auto bumps = [](double first, double second) {
+        return simulator([first, second](double, double load) {
+            double x = load / 1e-12;
+            double bump = x <= 1 ? first * x * (1 - x) : second * (x - 1) * (2 - x);
+            return 1e-10 * (1 + bump);
+        });
+    };
+    for (bool larger_first : {true, false}) {
+        GridValues values;
+        Refinement grid = refine_grid({1e-11, 2e-11}, {0, 1e-12, 2e-12}, few_points(4),
+                                      larger_first ? bumps(0.1, 0.05) : bumps(0.05, 0.1), values, "bumps");
+        ASSERT_EQ(grid.loads.size(), 4u);
+        EXPECT_DOUBLE_EQ(grid.loads[larger_first ? 1 : 2], larger_first ? 0.5e-12 : grid_midpoint(1e-12, 2e-12));
+        EXPECT_TRUE(grid.stopped_by_limit);
+        EXPECT_GT(grid.worst_error, 0.005);
+    }
+}
+
+TEST(Characterise, RefinementNeedsEveryValue)
+{
+    GridValues values;
+    GridSimulator lazy = [](const std::set<GridKey>&, GridValues&) {};
+    std::string error = error_of([&] { refine_grid({1e-11, 2e-11}, {0, 1e-12}, few_points(25), lazy, values, "lazy"); });
+    EXPECT_NE(error.find("lazy"), std::string::npos) << error;
+}
+
+// comparison with the committed copy
+
+namespace {
+
+CellChar small_char()
+{
+    CellChar cell;
+    cell.cell = hd_buf;
+    cell.corner = corner;
+    cell.netlist_sha256 = "abc";
+    cell.pin_cap = {{"A", 6.5e-15}};
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        ArcTables tables;
+        tables.key = {hd_buf, "A", "X", Sense::positive, "", edge};
+        Table2D table{{10e-12, 100e-12}, {0, 1e-13}, {20e-12, 1e-9, 30e-12, 1.2e-9}};
+        tables.delay = tables.transition = tables.t90 = table;
+        cell.arcs.push_back(tables);
+    }
+    return cell;
+}
+
+}  // namespace
+
+TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("retry");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+    CharPoint point{10e-12, 0, 2e-9};
+    CharValues full = simulate_points(setup, arc, Edge::rise, {point}, dir, "full")[0];
+    double t90_time = char_ramp_start + point.slew / 0.6 / 2 + full.t90;
+
+    // two doublings reach the output's 90% crossing, and just do not
+    point.stop = t90_time / 4 * 1.05;
+    CharValues retried = simulate_points(setup, arc, Edge::rise, {point}, dir, "reached")[0];
+    EXPECT_NEAR(retried.delay, full.delay, 1e-3 * full.delay);
+    EXPECT_NEAR(retried.t90, full.t90, 1e-3 * full.t90);
+
+    point.stop = t90_time / 4 * 0.95;
+    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {point}, dir, "short"); });
+    EXPECT_NE(error.find("after 2 retries"), std::string::npos) << error;
+}
+
+TEST(Characterise, DeckTroubleSeparatesSliversFromFailures)
+{
+    std::vector<CharPoint> points{{1e-10, 0, 2e-9}, {1e-10, 1e-13, 4e-9}};
+    auto stopped = [](double time) {
+        char line[200];
+        std::snprintf(line, sizeof line,
+                      "doAnalyses: TRAN:  Timestep too small; time = %.5g, timestep = 3.125e-24: trouble with node "
+                      "\"vin#branch\"\n\ntran simulation(s) aborted\n",
+                      time);
+        return std::string(line);
+    };
+    std::string first = "char_point = 1\ndelay_1 = 1e-10\n";
+    std::string tail = "delay_2 = 2e-10\nError: incomplete or empty netlist\n";
+
+    // at the stop time, and just short of the 1e-4 window
+    DeckTrouble trouble = read_deck_trouble(first + "char_point = 2\n" + stopped(4e-9 * (1 - 0.5e-4)) + tail, points);
+    EXPECT_TRUE(trouble.points.empty());
+    EXPECT_EQ(trouble.slivers, 1u);
+    EXPECT_TRUE(trouble.unexplained.empty()) << trouble.unexplained;
+
+    trouble = read_deck_trouble(first + "char_point = 2\n" + stopped(4e-9 * (1 - 2e-4)) + tail, points);
+    EXPECT_EQ(trouble.points, (std::set<size_t>{2}));
+    EXPECT_EQ(trouble.slivers, 0u);
+    EXPECT_TRUE(trouble.unexplained.empty()) << trouble.unexplained;
+
+    // the first point's stop is not the second's
+    trouble = read_deck_trouble("char_point = 1\n" + stopped(4e-9) + "char_point = 2\n", points);
+    EXPECT_EQ(trouble.points, (std::set<size_t>{1}));
+
+    // a failed measure and the errors it drags along
+    trouble = read_deck_trouble(first + "char_point = 2\nError: measure  t50  when(WHEN) : out of interval\n"
+                                        " meas tran t50 when v(x)=0.72 rise=1 failed!\nError: &t50: no such variable.\n",
+                                points);
+    EXPECT_EQ(trouble.points, (std::set<size_t>{2}));
+    EXPECT_TRUE(trouble.unexplained.empty()) << trouble.unexplained;
+
+    // anything else
+    trouble = read_deck_trouble("Error: unknown model nokit_fet\n" + first, points);
+    EXPECT_NE(trouble.unexplained.find("nokit_fet"), std::string::npos);
+    trouble = read_deck_trouble(first + "Error: incomplete or empty netlist\n", points);
+    EXPECT_NE(trouble.unexplained.find("incomplete"), std::string::npos);
+}
+
+// This point's transient ended with "Timestep too small" at its own stop time in a full
+// run, and again at twice that stop.
+TEST(Characterise, TransientStoppedAtItsStopTimeCounts)
+{
+    CharSetup setup = setup_of(hdll_buf);
+    std::string dir = fresh_folder("sliver");
+    prepare_char_folder(setup, dir);
+    CharPoint point{2.23425e-09, 3.599e-13, 1.15749927e-08};
+    CharValues values = simulate_points(setup, cell_arcs(hdll_buf).front(), Edge::rise, {point}, dir, "sliver")[0];
+    EXPECT_NE(read_file(dir + "/sliver.log").find("Timestep too small"), std::string::npos);
+    EXPECT_FALSE(fs::exists(dir + "/sliver_retry1.log"));
+    EXPECT_GT(values.delay, 0);
+    EXPECT_GT(values.t90, values.delay);
+}
+
+TEST(Characterise, BrokenNetlistFailsWithoutRetry)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("broken");
+    prepare_char_folder(setup, dir);
+    std::string text = read_file(setup.netlist);
+    size_t at = text.find("sky130_fd_pr__nfet_01v8");
+    ASSERT_NE(at, std::string::npos);
+    setup.netlist = dir + "/broken.spice";
+    write_file(setup.netlist, text.replace(at, 23, "nokit_missing_model_fet"));
+
+    std::string error = error_of([&] {
+        simulate_points(setup, cell_arcs(hd_buf).front(), Edge::rise, {{100e-12, 0, 2e-9}}, dir, "broken");
+    });
+    EXPECT_NE(error.find(dir + "/broken.log"), std::string::npos) << error;
+    EXPECT_EQ(error.find("retries"), std::string::npos) << error;
+}
+
+// Charge over swing against the small-signal capacitance integrated over the input
+// bias: for a quasi-static ramp both are (1/vdd) times the integral of C(v) dv, Miller
+// peak at the input stage's trip point included. The AC integral moved by 0.3% between
+// 145 and 289 bias points in a trial, so 2% holds the method with room and still
+// catches a lost edge, a wrong window or a factor of 2. The rail-only AC average is
+// not used because it misses that peak (7.6% low on hd buf_8).
+TEST(Characterise, PinCapacitanceAgreesWithAc)
+{
+    for (const std::string& cell : {hd_buf, hdll_buf}) {
+        CharSetup setup = setup_of(cell);
+        std::string dir = fresh_folder("pin-" + cell);
+        prepare_char_folder(setup, dir);
+        double charge = pin_capacitance_charge(setup, "A", 100e-12, dir);
+        double ac = pin_capacitance_ac(setup, "A", 289, 1e5, dir);
+        std::cout << cell << " A: charge over swing " << charge * 1e15 << " fF, AC over the bias " << ac * 1e15
+                  << " fF\n";
+        EXPECT_GT(charge, 1e-15) << cell;
+        EXPECT_LT(charge, 50e-15) << cell;
+        EXPECT_NEAR(charge, ac, 0.02 * ac) << cell << ": charge " << charge * 1e15 << " fF, AC " << ac * 1e15
+                                           << " fF";
+    }
+}
+
+// The committed table at a slew and a load a third of the way into interior intervals,
+// against a direct run there.
+TEST(Characterise, CommittedTableMatchesADirectRunOffTheGrid)
+{
+    CharSetup setup = setup_of(hd_buf);
+    CellChar table = read_char_csv(root + "/data/char/" + corner + "/" + hd_buf + ".csv", setup.header);
+    EXPECT_EQ(table.netlist_sha256, setup.netlist_sha256);
+    std::string dir = fresh_folder("off-grid");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        const ArcTables& tables = table.arc("A", Sense::positive, edge);
+        const std::vector<double>& slews = tables.delay.slew;
+        const std::vector<double>& loads = tables.delay.load;
+        ASSERT_GE(slews.size(), 4u);
+        ASSERT_GE(loads.size(), 4u);
+        size_t i = slews.size() / 2, j = loads.size() / 2;
+        double slew = slews[i] + (slews[i + 1] - slews[i]) / 3;
+        double load = loads[j] + (loads[j + 1] - loads[j]) / 3;
+
+        std::string context = "hd buf_8 " + std::string(edge_name(edge));
+        double delay = tables.delay.lookup(slew, load, context);
+        double transition = tables.transition.lookup(slew, load, context);
+        double t90 = tables.t90.lookup(slew, load, context);
+        double stop = char_ramp_start + slew / 0.6 + 3 * t90;
+        CharValues run = simulate_points(setup, arc, edge, {{slew, load, stop}}, dir, edge_name(edge))[0];
+        std::cout << context << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF: delay " << delay * 1e12
+                  << " against " << run.delay * 1e12 << " ps, transition " << transition * 1e12 << " against "
+                  << run.transition * 1e12 << " ps, t90 " << t90 * 1e12 << " against " << run.t90 * 1e12 << " ps\n";
+
+        EXPECT_NEAR(delay, run.delay, 0.005 * run.delay) << context;
+        EXPECT_NEAR(transition, run.transition, 0.005 * run.transition) << context;
+        EXPECT_NEAR(t90, run.t90, 0.005 * run.t90) << context;
+    }
+}
