@@ -210,7 +210,7 @@ void print_failures(const std::vector<std::string>& failures)
 // simulate: references and estimates of one set into a points file
 int run_simulate(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "workers"});
     SetOptions options = set_options(args, "fit");
     std::string out = args.get("out", "build/" + options.set + "/points.csv");
     SetResult result = simulate_set(options);
@@ -223,7 +223,7 @@ int run_simulate(const std::vector<std::string>& words)
 // heldout: the unseen set, as signoff's command bench or as the main job
 int run_heldout(const std::vector<std::string>& words)
 {
-    Args args(words, {"signoff"});
+    Args args(words, {"signoff"}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "workers"});
     SetOptions options = set_options(args, "unseen");
     options.signoff = args.has("signoff");
     if (options.signoff) {
@@ -260,7 +260,7 @@ int run_heldout(const std::vector<std::string>& words)
 // report: from a points file already simulated
 int run_report(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"command", "corner", "method", "out", "points", "supported"});
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::vector<BenchPoint> points = read_points_csv(args.get("points"));
     std::vector<std::string> supported =

@@ -1132,7 +1132,7 @@ std::string report_text(const std::string& command, const std::vector<CellReport
 
 int run_characterise(const std::vector<std::string>& words)
 {
-    Args args(words, {"step-study"});
+    Args args(words, {"step-study"}, {"axes-from", "cell", "corner", "decks", "initial-points", "kit", "max-points", "netlists", "out", "report", "runs", "step", "workers"});
     auto started = std::chrono::steady_clock::now();
     std::string kit = args.get("kit", "sky130");
     std::string corner = args.get("corner");

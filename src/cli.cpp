@@ -12,7 +12,8 @@
 
 namespace numpisheet {
 
-Args::Args(const std::vector<std::string>& words, const std::vector<std::string>& flags)
+Args::Args(const std::vector<std::string>& words, const std::vector<std::string>& flags,
+           const std::vector<std::string>& options)
 {
     for (size_t i = 0; i < words.size(); ++i) {
         const std::string& word = words[i];
@@ -22,6 +23,14 @@ Args::Args(const std::vector<std::string>& words, const std::vector<std::string>
         if (std::find(flags.begin(), flags.end(), key) != flags.end()) {
             values_[key].push_back("1");
             continue;
+        }
+        if (std::find(options.begin(), options.end(), key) == options.end()) {
+            std::string known;
+            for (const std::string& name : flags)
+                known += " --" + name;
+            for (const std::string& name : options)
+                known += " --" + name;
+            fail("unknown option --", key, " (known:", known, ")");
         }
         if (i + 1 >= words.size())
             fail("option --", key, " needs a value");

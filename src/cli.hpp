@@ -10,7 +10,9 @@ namespace numpisheet {
 // --key value and --flag arguments of one sub-command; anything else is an error.
 class Args {
 public:
-    Args(const std::vector<std::string>& words, const std::vector<std::string>& flags);
+    // An option outside flags and options is an error, so a mistyped one is not ignored.
+    Args(const std::vector<std::string>& words, const std::vector<std::string>& flags,
+         const std::vector<std::string>& options);
 
     bool has(const std::string& key) const;
     std::string get(const std::string& key) const;                 // required

@@ -42,7 +42,7 @@ double fit_numerator(const std::vector<BenchPoint>& points,
 
 int run_fit(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"char", "corner", "evaluated", "kit", "out", "points", "report"});
     std::string kit = args.get("kit", "sky130");
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string points_path = args.get("points", "build/fit/points.csv");

@@ -527,7 +527,7 @@ namespace {
 
 int run_kit(const std::vector<std::string>& words)
 {
-    Args args(words, {"lef"});
+    Args args(words, {"lef"}, {"corner", "header", "kit", "library", "process", "temperature", "vdd"});
     KitHeader header = args.has("header")
                            ? read_kit_header(args.get("header"))
                            : load_kit_header(args.get("kit", "sky130"), args.get("library"),

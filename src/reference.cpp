@@ -418,7 +418,7 @@ namespace {
 
 int run_reference_command(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"cell", "corner", "edge", "header", "netlist", "pin", "related-pin", "runs", "sections", "sense", "slew", "tree", "when"});
     std::string cell = args.get("cell");
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string runs = args.get("runs", "build/ref-cli");
@@ -467,7 +467,7 @@ int run_reference_command(const std::vector<std::string>& words)
 // and the doubled number of pi-sections, both edges, every slew of each tree.
 int run_ladder_command(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"cells", "corner", "netlists", "out", "runs", "sections", "trees", "workers"});
     std::vector<std::string> cells = args.list("cells");
     if (cells.empty())
         fail("--cells needs at least one driver cell");

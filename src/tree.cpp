@@ -514,7 +514,7 @@ constexpr double longest_metal_um = 3000;
 
 int run_trees(const std::vector<std::string>& words)
 {
-    Args args(words, {});
+    Args args(words, {}, {"cells", "char", "corner", "count", "first-seed", "max-tries", "out", "set", "sink-pin", "slews"});
     std::string set = args.get("set");
     if (set != "fit" && set != "unseen")
         fail("--set must be fit or unseen, not '", set, "'");
