@@ -297,8 +297,12 @@ std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& 
     double ramp = point.slew / (high_fraction - low_fraction);
     double stop = setup.stop_time > 0 ? setup.stop_time : estimated_stop(point);
 
-    // ngspice runs in the run folder, so a relative header path would miss
-    std::string header_file = setup.header_file.empty() ? "" : fs::absolute(setup.header_file).string();
+    // ngspice runs in the run folder, so a relative header path would miss. A bare file name
+    // is a copy in the run folder, which run_reference makes because circbyline lowercases
+    // the path it includes and signoff's run folders hold upper-case letters.
+    std::string header_file = setup.header_file;
+    if (!header_file.empty() && fs::path(header_file).has_parent_path())
+        header_file = fs::absolute(header_file).string();
 
     std::ostringstream sink_measures, sink_reports;
     const char* out_edge = output_rises ? "rise" : "fall";
@@ -360,6 +364,10 @@ RefResult run_reference(const RefPoint& point, const Pi& pi, const RefSetup& set
                         spice_number(point.slew) + " s";
 
     RefSetup attempt = setup;
+    if (!setup.header_file.empty()) {
+        write_file(dir + "/model_header.spice", read_file(setup.header_file));
+        attempt.header_file = "model_header.spice";
+    }
     if (!(attempt.stop_time > 0))
         attempt.stop_time = estimated_stop(point);
     SpiceResult result;

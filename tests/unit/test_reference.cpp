@@ -257,7 +257,8 @@ TEST(ReferenceRun, SecantCeffReproducesTheTreeDelay)
     std::string netlist = root + "/build/extracted/" + cell + ".spice";
     ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing: run signoff extract first";
 
-    std::string dir = run_folder("buf8");
+    // upper-case letters in the path, as signoff's run folders have
+    std::string dir = run_folder("buf8_ss_n40C_1v44");
     RefSetup setup;
     setup.netlist_file = netlist;
     setup.vdd = 1.44;
