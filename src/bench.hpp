@@ -75,7 +75,10 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores);
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
 
-void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points);
+// The first line names the run that made the points: command and commit.
+void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points,
+                      const std::string& generator);
+std::string points_generator(const std::string& path);
 std::vector<BenchPoint> read_points_csv(const std::string& path);
 
 }  // namespace numpisheet

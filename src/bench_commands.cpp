@@ -47,6 +47,15 @@ struct SetResult {
     std::vector<std::string> failures;   // reference runs that failed, one line each
 };
 
+// the command as typed, for the files it writes
+std::string command_line(const std::string& command, const std::vector<std::string>& words)
+{
+    std::string line = command;
+    for (const std::string& word : words)
+        line += " " + word;
+    return line;
+}
+
 std::string env(const char* name)
 {
     const char* value = std::getenv(name);
@@ -214,7 +223,7 @@ int run_simulate(const std::vector<std::string>& words)
     SetOptions options = set_options(args, "fit");
     std::string out = args.get("out", "build/" + options.set + "/points.csv");
     SetResult result = simulate_set(options);
-    write_points_csv(out, result.points);
+    write_points_csv(out, result.points, command_line("numpisheet simulate", words) + " at commit " + source_commit());
     std::cerr << "wrote " << out << " (" << result.points.size() << " points)\n";
     print_failures(result.failures);
     return result.failures.empty() ? 0 : 1;
@@ -239,7 +248,7 @@ int run_heldout(const std::vector<std::string>& words)
     SetResult result = simulate_set(options);
     std::string out = args.get("out", options.signoff ? env("SIGNOFF_DIR") + "/points.csv"
                                                       : "build/unseen/points.csv");
-    write_points_csv(out, result.points);
+    write_points_csv(out, result.points, command_line("numpisheet heldout", words) + " at commit " + source_commit());
 
     Figures figures = compute_figures(result.points, supported, method.primary, options.cells);
     print_figures(std::cout, figures);
@@ -247,11 +256,8 @@ int run_heldout(const std::vector<std::string>& words)
     print_failures(result.failures);
 
     if (args.has("report")) {
-        std::ostringstream command;
-        command << "numpisheet heldout";
-        for (const std::string& word : words)
-            command << " " << word;
-        write_report(args.get("report"), result.points, supported, method, command.str());
+        write_report(args.get("report"), result.points, supported, method,
+                     "`" + command_line("numpisheet heldout", words) + "` at commit " + source_commit());
         std::cerr << "wrote " << args.get("report") << "\n";
     }
     return result.failures.empty() ? 0 : 1;
@@ -266,7 +272,7 @@ int run_report(const std::vector<std::string>& words)
     std::vector<std::string> supported =
         read_supported(args.get("supported", "data/supported/" + corner + ".csv"));
     Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
-    std::string command = args.get("command", "numpisheet report --points " + args.get("points"));
+    std::string command = args.get("command", points_generator(args.get("points")));
     write_report(args.get("out"), points, supported, method, command);
     return 0;
 }

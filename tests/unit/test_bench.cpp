@@ -169,7 +169,8 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     std::string path = std::filesystem::temp_directory_path() / "numpisheet_points.csv";
     std::vector<BenchPoint> points = {point(hd, Edge::rise, 300, 310, 301, 320)};
     points[0].pi = {false, 10e-15, 500, 90e-15, 100e-15, {}};
-    write_points_csv(path, points);
+    write_points_csv(path, points, "test");
+    EXPECT_EQ(points_generator(path), "test");
     std::vector<BenchPoint> back = read_points_csv(path);
     ASSERT_EQ(back.size(), 1u);
     EXPECT_EQ(back[0].arc.name(), points[0].arc.name());
