@@ -7,10 +7,13 @@
 #include <iostream>
 #include <string>
 
+#include "support.hpp"
 #include "characterise.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 #include "table.hpp"
+
+using numpisheet::testing::error_of;
 
 namespace fs = std::filesystem;
 using namespace numpisheet;
@@ -34,16 +37,6 @@ std::string fresh_folder(const std::string& name)
 CharSetup setup_of(const std::string& cell)
 {
     return make_char_setup("sky130", corner, cell, root + "/build/extracted", root + "/decks");
-}
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
 }
 
 std::string replace_once(std::string text, const std::string& from, const std::string& to)

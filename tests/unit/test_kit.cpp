@@ -8,6 +8,7 @@
 #include <functional>
 #include <stdexcept>
 
+#include "support.hpp"
 #include "error.hpp"
 #include "kit.hpp"
 #include "spice.hpp"
@@ -19,43 +20,8 @@ namespace {
 
 const std::string cases = std::string(NUMPISHEET_ROOT) + "/tests/cases/kit/";
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
 
-#define EXPECT_ERROR_HAS(action, ...)                                      \
-    do {                                                                   \
-        std::string text_ = error_of([&] { action; });                     \
-        ASSERT_FALSE(text_.empty()) << "no error from " #action;           \
-        for (const char* part_ : {__VA_ARGS__})                            \
-            EXPECT_NE(text_.find(part_), std::string::npos)                \
-                << "'" << part_ << "' is not in: " << text_;               \
-    } while (0)
-
-// One folder a process, removed at exit, so parallel runs of the tests do not collide
-struct ScratchRoot {
-    fs::path path = fs::path(::testing::TempDir()) / ("numpisheet_kit_" + std::to_string(getpid()));
-    ~ScratchRoot()
-    {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
-
-fs::path scratch(const std::string& name)
-{
-    static ScratchRoot root;
-    fs::path dir = root.path / name;
-    fs::remove_all(dir);
-    fs::create_directories(dir);
-    return dir;
-}
+fs::path scratch(const std::string& name) { return numpisheet::testing::scratch_folder("kit", name); }
 
 // Points PDK_ROOT at another folder for one test.
 class PdkRoot {

@@ -4,10 +4,13 @@
 #include <cstdio>
 #include <filesystem>
 
+#include "support.hpp"
 #include "error.hpp"
 #include "pimodel.hpp"
 #include "reference.hpp"
 #include "spice.hpp"
+
+using numpisheet::testing::error_of;
 
 using namespace numpisheet;
 namespace fs = std::filesystem;
@@ -67,16 +70,6 @@ RefSetup resistor_setup()
     setup.netlist_file = cases + "resistor_driver.spice";
     setup.vdd = 1.44;
     return setup;
-}
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
 }
 
 }  // namespace

@@ -7,6 +7,7 @@
 #include <limits>
 #include <sstream>
 
+#include "support.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 #include "table.hpp"
@@ -20,24 +21,6 @@ const std::string cases = std::string(NUMPISHEET_ROOT) + "/tests/cases/tables/";
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
-
-#define EXPECT_ERROR_HAS(action, ...)                                      \
-    do {                                                                   \
-        std::string text_ = error_of([&] { action; });                     \
-        ASSERT_FALSE(text_.empty()) << "no error from " #action;           \
-        for (const char* part_ : {__VA_ARGS__})                            \
-            EXPECT_NE(text_.find(part_), std::string::npos)                \
-                << "'" << part_ << "' is not in: " << text_;               \
-    } while (0)
 
 // 3 slews by 4 loads, every corner different and the surface not a plane
 //            0 fF   5 fF   20 fF   80 fF
@@ -72,24 +55,7 @@ KitHeader hdll_like_header()
     return header;
 }
 
-// One folder a process, removed at exit, so parallel runs of the tests do not collide
-struct ScratchRoot {
-    fs::path path = fs::path(::testing::TempDir()) / ("numpisheet_table_" + std::to_string(getpid()));
-    ~ScratchRoot()
-    {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
-
-fs::path scratch(const std::string& name)
-{
-    static ScratchRoot root;
-    fs::path dir = root.path / name;
-    fs::remove_all(dir);
-    fs::create_directories(dir);
-    return dir;
-}
+fs::path scratch(const std::string& name) { return numpisheet::testing::scratch_folder("table", name); }
 
 }  // namespace
 
