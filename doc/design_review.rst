@@ -152,4 +152,4 @@ The iterated estimator now fits its Thevenin source to the transition table at t
      - Each stops with the arc and its transition table named. The point fails and takes no default.
      - Holds. The existing listed miss ``Ceff.TheveninSourceOfAnIdealDriverSlowInputCorners`` (Rs +1.01% at x = 30, TR +1.64% at 990 fF) comes from interpolating an exponentially small load term, and no fitting point ends above x = 4.7.
 
-IS-2 and IS-3 were fixed as proposed: a relative slope within 1e-6 of 1 now takes x = 0.4642, and a slope above 1 + 1e-6 stops with the transition table named (``Ceff.TheveninSourceHandCalculation``, ``Ceff.TheveninSourceEitherSideOfTheFlatPart``). The fitting-set figures did not move. The kinked-row test that IS-4 proposes is not written yet, and the Ceff error of small nets that IS-4 shows is described in ``doc/method.rst``.
+IS-2 and IS-3 were fixed as proposed: a relative slope within 1e-6 of 1 now takes x = 0.4642, and a slope above 1 + 1e-6 stops with the transition table named (``Ceff.TheveninSourceHandCalculation``, ``Ceff.TheveninSourceEitherSideOfTheFlatPart``). The fitting-set figures did not move. The kinked-row case that IS-4 proposes is ``Ceff.TheveninSourceWindowOnAKinkedRowAtTheAxisEnd``, and the Ceff error of small nets that IS-4 shows is described in ``doc/method.rst`` and stands on the pending list under the stretch figure ``ceff_worst_pct``.

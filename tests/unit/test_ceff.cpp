@@ -585,6 +585,27 @@ TEST(Ceff, TheveninSourceAtTheAxisEnds)
     }
 }
 
+TEST(Ceff, TheveninSourceWindowOnAKinkedRowAtTheAxisEnd)
+{
+    // Slope 2 ps/fF from 100 to 290 fF, then 1 ps/fF to the axis end at 300 fF, on both slew
+    // rows. At 295 fF the window narrows to 290..300 fF, the last interval alone, so the slope
+    // is 1 ps/fF. At 300 fF it is one-sided over 285..300 fF and takes the chord
+    // (5 fF * 2 + 10 fF * 1) / 15 fF = 1.3333 ps/fF. Slews: 420 ps at 290 fF, 425 at 295,
+    // 430 at 300, so the relative slopes are 295 / 425 = 0.69412 and 300 * 1.3333 / 430 = 0.93023.
+    ArcTables arc;
+    arc.key.cell = "kinked_driver";
+    arc.transition.slew = {100e-12, 300e-12};
+    arc.transition.load = {100e-15, 290e-15, 300e-15};
+    for (int row = 0; row < 2; ++row)
+        for (double value : {40e-12, 420e-12, 430e-12})
+            arc.transition.value.push_back(value);
+
+    TheveninSource inside = thevenin_source(arc, 200e-12, 295e-15);
+    EXPECT_NEAR(relative_model_slope(295e-15, inside), 295.0 / 425.0, 1e-4);
+    TheveninSource end = thevenin_source(arc, 200e-12, 300e-15);
+    EXPECT_NEAR(relative_model_slope(300e-15, end), 300.0 * (20.0 / 15.0) / 430.0, 1e-4);
+}
+
 TEST(Ceff, TheveninSourceBadTablesFail)
 {
     auto message = [](const ArcTables& arc, double c) {
