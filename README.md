@@ -31,6 +31,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet characterise` | writes the delay, transition and t90 tables and pin capacitances of cells |
 | `numpisheet trees` | generates a tree set from fixed seeds |
 | `numpisheet reference` | runs one ngspice reference point |
+| `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
 | `numpisheet simulate` | runs a whole tree set and writes its points file |
 | `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set |
 | `numpisheet heldout` | runs the unseen set and prints the figures; `--signoff` under the bench |
