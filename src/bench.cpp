@@ -14,6 +14,7 @@
 #include <thread>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "drive.hpp"
 #include "error.hpp"
 #include "kit.hpp"
@@ -35,27 +36,10 @@ namespace {
 
 std::vector<std::vector<std::string>> read_records(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        fail("cannot read ", path);
     std::vector<std::vector<std::string>> records;
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::vector<std::string> fields;
-        std::stringstream stream(line);
-        std::string field;
-        while (std::getline(stream, field, ','))
-            fields.push_back(field);
-        if (!line.empty() && line.back() == ',')
-            fields.push_back("");
-        fields.push_back(path + " line " + std::to_string(number));
-        records.push_back(fields);
+    for (CsvRecord& record : read_csv_records(path)) {
+        record.fields.push_back(path + " line " + std::to_string(record.line));
+        records.push_back(record.fields);
     }
     return records;
 }

@@ -9,6 +9,7 @@
 #include <tuple>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
@@ -294,7 +295,6 @@ void write_char_csv(const std::string& path, const CellChar& cell, const KitHead
 CellChar read_char_csv(const std::string& path, const KitHeader& header)
 {
     check_units(header, path);
-    std::string content = read_file(path);
 
     struct Grid {
         std::map<std::pair<double, double>, double> points;
@@ -308,24 +308,9 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
 
     CellChar cell;
     std::map<std::string, int> record_lines;
-    std::istringstream stream(content);
-    std::string line;
-    int number = 0;
-
-    while (std::getline(stream, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.empty() || line[0] == '#')
-            continue;
-
-        std::vector<std::string> fields;
-        std::string field;
-        std::istringstream split(line);
-        while (std::getline(split, field, ','))
-            fields.push_back(field);
-        if (line.back() == ',')
-            fields.push_back("");
+    for (const CsvRecord& csv : read_csv_records(path)) {
+        const std::vector<std::string>& fields = csv.fields;
+        const int number = csv.line;
 
         std::ostringstream where_text;
         where_text << path << " line " << number;

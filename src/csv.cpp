@@ -1,0 +1,33 @@
+#include "csv.hpp"
+
+#include <sstream>
+
+#include "spice.hpp"
+
+namespace numpisheet {
+
+std::vector<CsvRecord> read_csv_records(const std::string& path)
+{
+    std::istringstream in(read_file(path));
+    std::vector<CsvRecord> records;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.empty() || line[0] == '#')
+            continue;
+        CsvRecord record;
+        record.line = number;
+        std::istringstream split(line);
+        for (std::string field; std::getline(split, field, ',');)
+            record.fields.push_back(field);
+        if (line.back() == ',')
+            record.fields.push_back("");
+        records.push_back(record);
+    }
+    return records;
+}
+
+}  // namespace numpisheet

@@ -1,0 +1,18 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace numpisheet {
+
+// One line of a comma-separated file, split as written (a trailing comma gives an empty
+// last field).
+struct CsvRecord {
+    std::vector<std::string> fields;
+    int line = 0;
+};
+
+// Every line that is neither blank nor a '#' comment; an unreadable file is an error.
+std::vector<CsvRecord> read_csv_records(const std::string& path);
+
+}  // namespace numpisheet
