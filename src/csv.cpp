@@ -30,4 +30,13 @@ std::vector<CsvRecord> read_csv_records(const std::string& path)
     return records;
 }
 
+std::vector<std::string> words_before_comment(const std::string& line)
+{
+    std::istringstream stream(line.substr(0, line.find('#')));
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
 }  // namespace numpisheet

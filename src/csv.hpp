@@ -15,4 +15,7 @@ struct CsvRecord {
 // Every line that is neither blank nor a '#' comment; an unreadable file is an error.
 std::vector<CsvRecord> read_csv_records(const std::string& path);
 
+// Whitespace-separated words of a line, up to a '#' comment.
+std::vector<std::string> words_before_comment(const std::string& line);
+
 }  // namespace numpisheet

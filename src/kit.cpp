@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 
 namespace numpisheet {
@@ -445,11 +446,7 @@ std::map<std::string, LayerRC> read_tech_lef(const std::string& path)
     };
 
     while (reader.next(raw)) {
-        std::string text = raw.substr(0, raw.find('#'));
-        std::istringstream stream(text);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
+        std::vector<std::string> words = words_before_comment(raw);
         if (words.empty())
             continue;
         bool ends = words.back() == ";";

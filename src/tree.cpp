@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
@@ -108,11 +109,7 @@ Tree read_tree(const std::string& path)
     std::string raw;
     while (std::getline(in, raw)) {
         ++place.line;
-        std::string text = raw.substr(0, raw.find('#'));
-        std::istringstream stream(text);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
+        std::vector<std::string> words = words_before_comment(raw);
         if (words.empty())
             continue;
         if (end_line)
