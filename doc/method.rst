@@ -108,4 +108,4 @@ Reference
 
 The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
 
-Trees are random with fixed seeds, one layer per tree (met1, met2 or li1), with one to four sinks of our own measured buf_8 A capacitance, up to about 3 mm of met1 and met2 and the li1 length of equal resistance, and with a total load inside the smaller load axis of the two cells. The fitting set (40 trees, seeds 1 to 40) chose N and the primary estimator and the iterated rule; the unseen set (100 trees, seeds 1001 to 1100, input slews at least 2% away from every grid slew) is only measured, by the ``heldout`` bench under signoff and by ``tools/main_job``.
+Trees are random with fixed seeds, one layer per tree (met1, met2 or li1), with one to four sinks of our own measured buf_8 A capacitance, up to about 3 mm of met1 and met2 and the li1 length of equal resistance, and with a total load inside the smaller load axis of the two cells. The fitting set (40 trees, seeds 1 to 40) chose N and the primary estimator and the iterated rule; the unseen set (100 trees, seeds 1001 to 1100, input slews at least 2% away from every grid slew) is only measured: by ``tools/main_job`` at both slews of every tree (800 points), and by the ``heldout`` bench under signoff at the first slew of every tree (400 points, to fit CI's time).
