@@ -91,7 +91,7 @@ The second review read the plan and the specification without simulating. Each c
      - Both poles come from the first four moments of the root admittance, which are stable for an RC tree, and only the residues are fitted to each sink's moments. The sink delay ratio gets a bound.
      - Not built yet (``todo:sink_delay``).
    * - R2-2 driver slew at the 50%-matched Ceff
-     - A step through Rs into the open-wire pi (C/6, 0.48 Rs, 5C/6) crosses 20%, 50% and 80% at 0.051, 0.512 and 1.750 Rs C, a 20-80 time of 1.70 Rs C, while a lumped Ceff of 0.739 C gives 1.02 Rs C, 40% short. On the fitting set (first iterated rule) the table slew at the iterated Ceff lies between -34.2% and -0.3% of the ngspice driver-pin slew, with a median of -6.6%, and 196 of 320 points are more than 5% off. The case holds.
+     - A step through Rs into the open-wire pi (C/6, 0.48 Rs, 5C/6) crosses 20%, 50% and 80% at 0.051, 0.512 and 1.750 Rs C, a 20-80 time of 1.70 Rs C, while a lumped Ceff of 0.739 C gives 1.02 Rs C, 40% short. On the fitting set (points of ``numpisheet simulate --set fit`` at commit 9c5b1d24a287) the table slew at the iterated Ceff lies between -39.8% and -0.5% of the ngspice driver-pin slew, with a median of -7.0%, and 203 of 320 points are more than 5% off. The case holds.
      - high
      - The driver slew comes from the 20% and 80% crossings of the solved Thevenin-and-pi response, and the bench bounds it against the ngspice slew that the reference deck already measures.
      - Still open and listed (``todo:driver_slew``). The reference deck measures the driver-pin slew at every point.
