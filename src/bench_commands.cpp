@@ -86,6 +86,11 @@ std::vector<std::string> tree_files(const std::string& dir, const std::string& s
     return files;
 }
 
+std::string point_name(const ArcTables& arc, const Tree& tree, double slew)
+{
+    return arc.key.name() + " " + tree.name + " slew " + spice_number(slew * 1e12) + " ps";
+}
+
 SetResult simulate_set(const SetOptions& options)
 {
     Method method = read_method(options.method_path);
@@ -149,6 +154,8 @@ SetResult simulate_set(const SetOptions& options)
         run_jobs(jobs.size(), options.workers, options.set, [&](size_t index, int worker) {
             const Job& job = jobs[index];
             BenchPoint& point = points[index];
+            // a point counts only once its job has run to the end
+            failures[index] = point_name(*job.arc, trees[job.tree], job.slew) + ": did not finish";
             point.arc = job.arc->key;
             point.tree = trees[job.tree].name;
             point.slew = job.slew;
@@ -167,14 +174,14 @@ SetResult simulate_set(const SetOptions& options)
             try {
                 point.reference = run_reference(ref, point.pi, setup, dir);
             } catch (const Error& error) {
-                failures[index] = point.arc.name() + " " + point.tree + " slew " +
-                                  spice_number(point.slew * 1e12) + " ps: " + error.what();
+                failures[index] = point_name(*job.arc, trees[job.tree], job.slew) + ": " + error.what();
                 throw;
             }
             evaluate_estimates(point, *job.arc, method);
+            failures[index].clear();
         });
     } catch (const Error&) {
-        // each failed point is listed below; the others are kept
+        // each failed or unfinished point is listed below; the others are kept
     }
     for (size_t i = 0; i < jobs.size(); ++i) {
         if (failures[i].empty())
