@@ -2,8 +2,12 @@
 
 #include <unistd.h>
 
+#include <cctype>
 #include <filesystem>
+#include <fstream>
 #include <functional>
+#include <map>
+#include <sstream>
 #include <string>
 #include <system_error>
 
@@ -44,7 +48,98 @@ inline std::filesystem::path scratch_folder(const std::string& suite, const std:
     return dir;
 }
 
+// listed misses
+
+// Rows of the pending list by key. A missing file, a row without a reason, a repeated key
+// or a miss: row that names no Suite.Test is an error naming the file and line.
+inline std::map<std::string, std::string> read_pending(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail(path, ": cannot read the pending list");
+    auto identifier = [](const std::string& text) {
+        if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0])))
+            return false;
+        for (char c : text)
+            if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+                return false;
+        return true;
+    };
+
+    std::map<std::string, std::string> rows;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        std::istringstream words(line);
+        std::string key, reason;
+        words >> key;
+        if (key.empty() || key[0] == '#')
+            continue;
+        std::getline(words >> std::ws, reason);
+        std::string where = path + ":" + std::to_string(number);
+        if (reason.empty())
+            fail(where, ": row ", key, " gives no reason");
+        if (rows.count(key))
+            fail(where, ": row ", key, " is listed twice");
+        if (key.rfind("miss:", 0) == 0) {
+            std::string test = key.substr(5);
+            size_t dot = test.find('.');
+            if (dot == std::string::npos || !identifier(test.substr(0, dot)) || !identifier(test.substr(dot + 1)))
+                fail(where, ": row ", key, " names no test (miss:Suite.Name)");
+        }
+        rows[key] = reason;
+    }
+    return rows;
+}
+
+enum class MissVerdict { pass, skip, fail };
+
+struct ListedMiss {
+    MissVerdict verdict = MissVerdict::fail;
+    std::string message;
+};
+
+// A test whose bound is missed may skip only while the pending list holds miss:TEST, and
+// fails once it meets the bound with the row still there. miss is "" when the bound is met.
+inline ListedMiss judge_listed_miss(const std::string& pending, const std::string& test, const std::string& miss)
+{
+    std::map<std::string, std::string> rows;
+    try {
+        rows = read_pending(pending);
+    } catch (const Error& error) {
+        return {MissVerdict::fail, error.what()};
+    }
+    std::string key = "miss:" + test;
+    auto row = rows.find(key);
+    bool listed = row != rows.end();
+    if (miss.empty() && !listed)
+        return {MissVerdict::pass, ""};
+    if (miss.empty())
+        return {MissVerdict::fail, test + " meets its bound now; remove the row " + key + " from " + pending};
+    if (!listed)
+        return {MissVerdict::fail, test + " misses its bound: " + miss + " (no row " + key + " in " + pending + ")"};
+    return {MissVerdict::skip, "listed miss: " + miss + " (" + pending + ": " + row->second + ")"};
+}
+
+inline std::string pending_list() { return std::string(NUMPISHEET_ROOT) + "/signoff/pending"; }
+
+inline std::string current_test()
+{
+    const ::testing::TestInfo* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    return std::string(info->test_suite_name()) + "." + info->name();
+}
+
 }  // namespace numpisheet::testing
+
+// Ends the test: passes when miss is "", skips or fails as judge_listed_miss says.
+#define MET_OR_LISTED(miss)                                                                            \
+    do {                                                                                               \
+        ::numpisheet::testing::ListedMiss listed_ = ::numpisheet::testing::judge_listed_miss(          \
+            ::numpisheet::testing::pending_list(), ::numpisheet::testing::current_test(), (miss));     \
+        if (listed_.verdict == ::numpisheet::testing::MissVerdict::skip)                               \
+            GTEST_SKIP() << listed_.message;                                                           \
+        if (listed_.verdict == ::numpisheet::testing::MissVerdict::fail)                               \
+            FAIL() << listed_.message;                                                                 \
+    } while (0)
 
 #define EXPECT_ERROR_HAS(action, ...)                                                   \
     do {                                                                                \

@@ -4,12 +4,14 @@
 #include <cstdlib>
 #include <filesystem>
 
+#include "support.hpp"
 #include "ceff.hpp"
 #include "drive.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
 using namespace numpisheet;
+using numpisheet::testing::error_of;
 
 namespace {
 
@@ -503,8 +505,7 @@ TEST(Ceff, TheveninSourceOfAnIdealDriverSlowInputCorners)
             misses += line;
         }
     }
-    if (!misses.empty())
-        GTEST_SKIP() << "listed miss: Thevenin source from ideal 1800 ohm driver tables at 1200 ps:" << misses;
+    MET_OR_LISTED(misses.empty() ? "" : "Thevenin source from ideal 1800 ohm driver tables at 1200 ps:" + misses);
 }
 
 TEST(Ceff, TheveninSourceHandCalculation)

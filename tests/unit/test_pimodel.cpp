@@ -3,7 +3,10 @@
 #include <cmath>
 #include <cstdint>
 #include <random>
+#include <sstream>
+#include <string>
 
+#include "support.hpp"
 #include "error.hpp"
 #include "pimodel.hpp"
 
@@ -46,6 +49,16 @@ Tree random_tree(std::uint64_t seed, int nodes)
 }
 
 double relative(double value, double reference) { return std::abs(value - reference) / std::abs(reference); }
+
+// "" within the bound of 1e-9 relative
+std::string moment_miss(double worst, const std::string& against)
+{
+    if (worst < 1e-9)
+        return "";
+    std::ostringstream text;
+    text << "rules against " << against << " differ by " << worst << " relative, bound 1e-9";
+    return text.str();
+}
 
 Moments richardson(const Tree& tree)
 {
@@ -122,9 +135,7 @@ TEST(PiModel, RulesMatchLadderOnRandomTrees)
                           relative(pi.y.y3, reference.y3)});
     }
     std::printf("worst relative moment error against Richardson ladder: %.3g\n", worst);
-    if (worst >= 1e-9)
-        GTEST_SKIP() << "listed miss: rules against the extrapolated ladder differ by " << worst
-                     << " relative, bound 1e-9";
+    MET_OR_LISTED(moment_miss(worst, "the extrapolated ladder"));
 }
 
 TEST(PiModel, RulesMatchLadderWithShortedWires)
@@ -140,9 +151,7 @@ TEST(PiModel, RulesMatchLadderWithShortedWires)
                           relative(pi.y.y3, reference.y3)});
     }
     std::printf("with shorted wires: worst relative moment error %.3g\n", worst);
-    if (worst >= 1e-9)
-        GTEST_SKIP() << "listed miss: rules against the extrapolated ladder with shorted wires differ by "
-                     << worst << " relative, bound 1e-9";
+    MET_OR_LISTED(moment_miss(worst, "the extrapolated ladder with shorted wires"));
 }
 
 TEST(PiModel, LadderErrorShrinksAsSquareOfSegments)
@@ -179,9 +188,7 @@ TEST(PiModel, RulesMatchLadderExactlyOnLumpedSegments)
     double worst = std::max({relative(pi.y.y1, reference.y1), relative(pi.y.y2, reference.y2),
                              relative(pi.y.y3, reference.y3)});
     std::printf("lumped segments: relative moment error %.3g\n", worst);
-    if (worst >= 1e-9)
-        GTEST_SKIP() << "listed miss: rules against the lumped-segment MNA differ by " << worst
-                     << " relative, bound 1e-9";
+    MET_OR_LISTED(moment_miss(worst, "the lumped-segment MNA"));
 }
 
 TEST(PiModel, ReduceKeepsEveryNode)

@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <sstream>
 
+#include "support.hpp"
 #include "ceff.hpp"
 #include "error.hpp"
 #include "spice.hpp"
@@ -132,10 +133,8 @@ TEST(Table1, AlgorithmColumnShieldingRatio)
         }
     }
     EXPECT_GT(checked, 0);
-    if (!misses.empty()) {
-        std::string list;
-        for (const std::string& miss : misses)
-            list += (list.empty() ? "" : "; ") + miss;
-        GTEST_SKIP() << "listed miss: shielding ratio outside 4.6 to 4.9 on " << list;
-    }
+    std::string list;
+    for (const std::string& miss : misses)
+        list += (list.empty() ? "" : "; ") + miss;
+    MET_OR_LISTED(list.empty() ? "" : "shielding ratio outside 4.6 to 4.9 on " + list);
 }
