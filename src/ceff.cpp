@@ -139,48 +139,13 @@ void check_source(double rs, double tr, double vth)
         fail("trip fraction ", vth, " outside (0, 1)");
 }
 
-// Newton's method kept inside a bisection bracket, limited by count.
 double trip_time(const Response& response, double tr, double vth, int max_steps)
 {
-    double low = 0;
-    if (response.value(low, tr) >= vth)
-        return 0;
-
     double high = tr + std::max(response.tau(), tr);
     if (high <= 0)
         fail("trip time of a source with no ramp and no load");
-    int growth = 0;
-    while (response.value(high, tr) < vth) {
-        if (++growth > 200)
-            fail("no ", vth, " crossing found up to ", high, " s");
-        high *= 2;
-    }
-
-    double t = 0.5 * (low + high);
-    for (int step = 0; step < max_steps; ++step) {
-        double error = response.value(t, tr) - vth;
-        if (error == 0)
-            return t;
-        if (error < 0)
-            low = t;
-        else
-            high = t;
-        if (high - low <= 1e-14 * high)
-            return 0.5 * (low + high);
-
-        double slope = response.slope(t, tr);
-        double next = low - 1;
-        if (slope > 0) {
-            double change = error / slope;
-            if (std::abs(change) <= 1e-14 * t)
-                return t - change;
-            next = t - change;
-        }
-        if (!(next > low && next < high))
-            next = 0.5 * (low + high);
-        t = next;
-    }
-    fail("trip time did not converge in ", max_steps, " steps (bracket ", low, " to ", high, " s)");
+    return rising_crossing([&](double t) { return response.value(t, tr); },
+                           [&](double t) { return response.slope(t, tr); }, high, vth, max_steps);
 }
 
 }  // namespace

@@ -1,8 +1,10 @@
 #pragma once
 
+#include <cmath>
 #include <string>
 #include <vector>
 
+#include "error.hpp"
 #include "pimodel.hpp"
 #include "table.hpp"
 
@@ -13,6 +15,52 @@ enum class Estimator { thesis_step, thesis_ramp, unblended, empirical, iterated,
 const std::vector<Estimator>& all_estimators();
 const char* estimator_name(Estimator estimator);
 Estimator parse_estimator(const std::string& text);
+
+// First time after 0 at which a rising waveform reaches vth: Newton's method kept inside a
+// bisection bracket, which starts at [0, first_high] and doubles at most 200 times. A
+// waveform already at vth at 0 gives 0; more than max_steps steps is an error.
+template <class Value, class Slope>
+double rising_crossing(const Value& value, const Slope& slope, double first_high, double vth, int max_steps)
+{
+    double low = 0;
+    if (value(low) >= vth)
+        return 0;
+
+    double high = first_high;
+    int growth = 0;
+    while (value(high) < vth) {
+        if (++growth > 200)
+            fail("no ", vth, " crossing found up to ", high, " s");
+        high *= 2;
+    }
+
+    double t = 0.5 * (low + high);
+    for (int step = 0; step < max_steps; ++step) {
+        double error = value(t) - vth;
+        if (error == 0)
+            return t;
+        if (error < 0)
+            low = t;
+        else
+            high = t;
+        if (high - low <= 1e-14 * high)
+            return 0.5 * (low + high);
+
+        // a flat or wrong-signed slope falls back to bisection
+        double rate = slope(t);
+        double next = low - 1;
+        if (rate > 0) {
+            double change = error / rate;
+            if (std::abs(change) <= 1e-14 * t)
+                return t - change;
+            next = t - change;
+        }
+        if (!(next > low && next < high))
+            next = 0.5 * (low + high);
+        t = next;
+    }
+    fail("trip time did not converge in ", max_steps, " steps (bracket ", low, " to ", high, " s)");
+}
 
 // Time at which the output of a Thevenin source (ramp 0 to 1 over tr, tr = 0 for a step,
 // through rs) into the pi crosses the fraction vth, measured from the start of the ramp.

@@ -190,6 +190,46 @@ TEST(Ceff, TripTimeAgainstTimeStepping)
     }
 }
 
+TEST(Ceff, CrossingByBisectionStopsAtTheBracketWidth)
+{
+    // v = t with a slope that reads flat, then wrong-signed: every step bisects [0, 1], and the
+    // bracket around 1/3 first shrinks below 1e-14 of its top on the 49th step
+    const double vth = 1.0 / 3;
+    auto ramp = [](double t) { return t; };
+    for (double wrong : {0.0, -1.0}) {
+        auto slope = [wrong](double) { return wrong; };
+        double t = rising_crossing(ramp, slope, 1.0, vth, 49);
+        EXPECT_NEAR(t, vth, 1e-14 * vth) << wrong;
+        EXPECT_NE(error_of([&] { rising_crossing(ramp, slope, 1.0, vth, 48); }).find("did not converge in 48 steps"),
+                  std::string::npos)
+            << wrong;
+    }
+
+    // the true slope: Newton lands on the first step
+    int calls = 0;
+    auto counted = [&](double t) {
+        ++calls;
+        return t;
+    };
+    EXPECT_DOUBLE_EQ(rising_crossing(counted, [](double) { return 1.0; }, 1.0, vth, 2), vth);
+    EXPECT_LE(calls, 4);
+}
+
+TEST(Ceff, CrossingBracketGrowsByDoublingOnly200Times)
+{
+    // v = t / scale crosses 0.5 at 2^200 s, the 200th doubling of 1 s, and just past it
+    auto crossing = [](double scale) {
+        return rising_crossing([scale](double t) { return t / scale; }, [scale](double) { return 1 / scale; }, 1.0,
+                               0.5, 50);
+    };
+    const double last = std::ldexp(1.0, 200);
+    EXPECT_NEAR(crossing(2 * last), last, 1e-12 * last);
+    EXPECT_NE(error_of([&] { crossing(4 * last); }).find("no 0.5 crossing"), std::string::npos);
+
+    // at the threshold from the start
+    EXPECT_EQ(rising_crossing([](double) { return 0.5; }, [](double) { return 0.0; }, 1.0, 0.5, 50), 0);
+}
+
 TEST(Ceff, TripTimeRegimesOfTheRampCase)
 {
     Pi pi = make_pi(40e-15, 900, 160e-15);
