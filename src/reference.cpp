@@ -356,6 +356,35 @@ std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& 
     return fill(template_file, text, values);
 }
 
+RefResult read_reference_result(const SpiceResult& result, size_t sinks, const RefSetup& setup,
+                                const std::string& where)
+{
+    RefResult out;
+    try {
+        out.tree_delay = result.value("tree_delay");
+        out.tree_slew = result.value("tree_slew");
+        out.pi_delay = result.value("pi_delay");
+        out.lumped_delay = result.value("lumped_delay");
+        for (size_t i = 0; i < sinks; ++i) {
+            out.sink_delay.push_back(result.value("sink_delay_" + std::to_string(i)));
+            out.sink_slew.push_back(result.value("sink_slew_" + std::to_string(i)));
+        }
+    } catch (const Error& error) {
+        fail(where, ": ", error.what());
+    }
+    if (!result.has("ceff") || !result.has("secant_runs"))
+        fail(where, ": the secant search did not reach ", spice_number(setup.ceff_tolerance),
+             " within ", setup.max_secant_runs, " runs (see ", result.log_path, ")");
+    out.ceff = result.value("ceff");
+    out.secant_runs = static_cast<int>(result.value("secant_runs"));
+    if (!(out.ceff > 0) || !std::isfinite(out.ceff))
+        fail(where, ": the secant search ended at Ceff = ", out.ceff, " F (see ", result.log_path, ")");
+    for (double delay : {out.tree_delay, out.pi_delay, out.lumped_delay, out.tree_slew})
+        if (!(delay > 0) || !std::isfinite(delay))
+            fail(where, ": a driver delay or slew of ", delay, " s (see ", result.log_path, ")");
+    return out;
+}
+
 RefResult run_reference(const RefPoint& point, const Pi& pi, const RefSetup& setup,
                         const std::string& dir)
 {
@@ -394,30 +423,7 @@ RefResult run_reference(const RefPoint& point, const Pi& pi, const RefSetup& set
         }
     }
 
-    RefResult out;
-    try {
-        out.tree_delay = result.value("tree_delay");
-        out.tree_slew = result.value("tree_slew");
-        out.pi_delay = result.value("pi_delay");
-        out.lumped_delay = result.value("lumped_delay");
-        for (size_t i = 0; i < point.tree->sinks.size(); ++i) {
-            out.sink_delay.push_back(result.value("sink_delay_" + std::to_string(i)));
-            out.sink_slew.push_back(result.value("sink_slew_" + std::to_string(i)));
-        }
-    } catch (const Error& error) {
-        fail(where, ": ", error.what());
-    }
-    if (!result.has("ceff") || !result.has("secant_runs"))
-        fail(where, ": the secant search did not reach ", spice_number(setup.ceff_tolerance),
-             " within ", setup.max_secant_runs, " runs (see ", result.log_path, ")");
-    out.ceff = result.value("ceff");
-    out.secant_runs = static_cast<int>(result.value("secant_runs"));
-    if (!(out.ceff > 0) || !std::isfinite(out.ceff))
-        fail(where, ": the secant search ended at Ceff = ", out.ceff, " F (see ", result.log_path, ")");
-    for (double delay : {out.tree_delay, out.pi_delay, out.lumped_delay, out.tree_slew})
-        if (!(delay > 0) || !std::isfinite(delay))
-            fail(where, ": a driver delay or slew of ", delay, " s (see ", result.log_path, ")");
-    return out;
+    return read_reference_result(result, point.tree->sinks.size(), setup, where);
 }
 
 // command line

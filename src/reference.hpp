@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "pimodel.hpp"
+#include "spice.hpp"
 #include "table.hpp"
 #include "tree.hpp"
 
@@ -41,6 +42,12 @@ struct RefResult {
 };
 
 std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& setup);
+
+// Figures of a finished run, for a tree with the given number of sinks. A missing figure, a
+// secant search that stopped short, or a Ceff, driver delay or driver slew that is not
+// positive and finite is an error naming where and the log.
+RefResult read_reference_result(const SpiceResult& result, size_t sinks, const RefSetup& setup,
+                                const std::string& where);
 
 // Writes the deck into dir (a prepared run folder), runs one ngspice process, parses.
 // A failed run, a failed .measure or a secant search that does not meet its tolerance

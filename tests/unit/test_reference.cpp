@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 
 #include "support.hpp"
 #include "error.hpp"
@@ -288,4 +289,72 @@ TEST(ReferenceRun, SecantCeffReproducesTheTreeDelay)
                 tree.name.c_str(), result.tree_delay, result.pi_delay, result.lumped_delay, result.ceff,
                 tree.total_c(), result.secant_runs, check.tree_delay);
     EXPECT_NEAR(check.tree_delay, result.tree_delay, 1e-3 * result.tree_delay);
+}
+
+// figures of a finished run
+
+namespace {
+
+SpiceResult finished_run()
+{
+    SpiceResult result;
+    result.log_path = "reference.log";
+    result.values = {{"tree_delay", 101e-12}, {"tree_slew", 202e-12},   {"pi_delay", 103e-12},
+                     {"lumped_delay", 134e-12}, {"ceff", 55e-15},      {"secant_runs", 4},
+                     {"sink_delay_0", 7e-12},  {"sink_slew_0", 250e-12}, {"sink_delay_1", 0},
+                     {"sink_slew_1", 203e-12}};
+    return result;
+}
+
+}  // namespace
+
+TEST(ReferenceResult, FiguresLandInTheirFields)
+{
+    RefResult out = read_reference_result(finished_run(), 2, RefSetup{}, "point");
+    EXPECT_EQ(out.tree_delay, 101e-12);
+    EXPECT_EQ(out.tree_slew, 202e-12);
+    EXPECT_EQ(out.pi_delay, 103e-12);
+    EXPECT_EQ(out.lumped_delay, 134e-12);
+    EXPECT_EQ(out.ceff, 55e-15);
+    EXPECT_EQ(out.secant_runs, 4);
+    EXPECT_EQ(out.sink_delay, (std::vector<double>{7e-12, 0}));
+    EXPECT_EQ(out.sink_slew, (std::vector<double>{250e-12, 203e-12}));
+}
+
+TEST(ReferenceResult, DriverFiguresMustBePositiveAndFinite)
+{
+    for (const char* name : {"tree_delay", "tree_slew", "pi_delay", "lumped_delay", "ceff"}) {
+        SpiceResult result = finished_run();
+        result.values[name] = 1e-21;
+        EXPECT_NO_THROW(read_reference_result(result, 2, RefSetup{}, "point")) << name;
+        for (double bad : {0.0, -1e-21, std::nan(""), std::numeric_limits<double>::infinity()}) {
+            result.values[name] = bad;
+            std::string error = error_of([&] { read_reference_result(result, 2, RefSetup{}, "hd point"); });
+            EXPECT_NE(error.find("hd point"), std::string::npos) << name << " " << bad << ": " << error;
+            EXPECT_NE(error.find("reference.log"), std::string::npos) << name << " " << bad << ": " << error;
+        }
+    }
+}
+
+TEST(ReferenceResult, MissingFigureFails)
+{
+    for (const char* name : {"tree_delay", "tree_slew", "pi_delay", "lumped_delay", "sink_delay_1", "sink_slew_0"}) {
+        SpiceResult result = finished_run();
+        result.values.erase(name);
+        std::string error = error_of([&] { read_reference_result(result, 2, RefSetup{}, "hd point"); });
+        EXPECT_NE(error.find("hd point"), std::string::npos) << name << ": " << error;
+        EXPECT_NE(error.find(name), std::string::npos) << name << ": " << error;
+    }
+    RefSetup setup;
+    setup.max_secant_runs = 9;
+    for (const char* name : {"ceff", "secant_runs"}) {
+        SpiceResult result = finished_run();
+        result.values.erase(name);
+        std::string error = error_of([&] { read_reference_result(result, 2, setup, "hd point"); });
+        EXPECT_NE(error.find("within 9 runs"), std::string::npos) << name << ": " << error;
+    }
+
+    // a third sink that the run never measured
+    EXPECT_NE(error_of([] { read_reference_result(finished_run(), 3, RefSetup{}, "p"); }).find("sink_delay_2"),
+              std::string::npos);
 }
