@@ -131,6 +131,21 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     }
 }
 
+std::vector<SetJob> set_jobs(const std::vector<const CellChar*>& cells, const std::vector<Tree>& trees,
+                             bool first_slew_only)
+{
+    for (const Tree& tree : trees)
+        if (tree.slews.empty())
+            fail("tree ", tree.name, " has no input slews");
+    std::vector<SetJob> jobs;
+    for (const CellChar* cell : cells)
+        for (const ArcTables& arc : cell->arcs)
+            for (size_t t = 0; t < trees.size(); ++t)
+                for (size_t k = 0; k < (first_slew_only ? 1 : trees.at(t).slews.size()); ++k)
+                    jobs.push_back({&arc, t, trees.at(t).slews.at(k)});
+    return jobs;
+}
+
 void check_characterised_netlist(const CellChar& table, const std::string& netlist)
 {
     std::string hash = sha256_hex(read_subckt(netlist, table.cell));

@@ -75,6 +75,18 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores);
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
 
+// One reference run of a set: an arc of the driver tables, a tree and one of its slews.
+struct SetJob {
+    const ArcTables* arc = nullptr;
+    size_t tree = 0;
+    double slew = 0;
+};
+
+// Every arc of every cell on every tree, at each of the tree's slews or at its first only,
+// arcs outermost. A tree without slews is an error.
+std::vector<SetJob> set_jobs(const std::vector<const CellChar*>& cells, const std::vector<Tree>& trees,
+                             bool first_slew_only);
+
 // The first line names the run that made the points: command and commit.
 void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points,
                       const std::string& generator);

@@ -133,17 +133,10 @@ SetResult simulate_set(const SetOptions& options)
     for (const Tree& tree : trees)
         pis.push_back(reduce_tree(tree).front());
 
-    struct Job {
-        const ArcTables* arc;
-        size_t tree;
-        double slew;
-    };
-    std::vector<Job> jobs;
+    std::vector<const CellChar*> drivers;
     for (const std::string& cell : options.cells)
-        for (const ArcTables& arc : tables.at(cell).arcs)
-            for (size_t t = 0; t < trees.size(); ++t)
-                for (size_t k = 0; k < (options.first_slew_only ? 1 : trees[t].slews.size()); ++k)
-                    jobs.push_back({&arc, t, trees[t].slews.at(k)});
+        drivers.push_back(&tables.at(cell));
+    std::vector<SetJob> jobs = set_jobs(drivers, trees, options.first_slew_only);
 
     SetResult result;
     std::vector<BenchPoint> points(jobs.size());
@@ -152,7 +145,7 @@ SetResult simulate_set(const SetOptions& options)
               << " workers\n";
     try {
         run_jobs(jobs.size(), options.workers, options.set, [&](size_t index, int worker) {
-            const Job& job = jobs[index];
+            const SetJob& job = jobs[index];
             BenchPoint& point = points[index];
             // a point counts only once its job has run to the end
             failures[index] = point_name(*job.arc, trees[job.tree], job.slew) + ": did not finish";

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <sstream>
 
+#include "support.hpp"
 #include "bench.hpp"
 #include "kit.hpp"
 #include "error.hpp"
@@ -11,6 +12,7 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
+using numpisheet::testing::error_of;
 
 namespace {
 
@@ -218,6 +220,24 @@ TEST(Fit, PrimaryIsTheLeastWorstInEitherOrder)
     EXPECT_THROW(choose_primary({ramp, iterated}), Error);
 }
 
+TEST(Fit, CandidateBeatsTheBaselineOnlyWhenStrictlyBetter)
+{
+    EstimatorScore lumped{Estimator::lumped, 5.0, 0.4};
+    auto beats = [&](double worst, double median) {
+        return beats_lumped({Estimator::iterated, worst, median}, lumped);
+    };
+    EXPECT_TRUE(beats(4.9, 0.39));
+    EXPECT_FALSE(beats(4.9, 0.4));
+    EXPECT_FALSE(beats(5.0, 0.39));
+    EXPECT_FALSE(beats(5.0, 0.4));
+    EXPECT_FALSE(beats(5.1, 0.39));
+    EXPECT_FALSE(beats(4.9, 0.41));
+    EXPECT_FALSE(beats_lumped({Estimator::lumped, 1.0, 0.1}, lumped));
+
+    // a tie in the median leaves no candidate
+    EXPECT_THROW(choose_primary({lumped, {Estimator::iterated, 1.0, 0.4}}), Error);
+}
+
 TEST(Netlist, OnlyTheCharacterisedNetlistIsAccepted)
 {
     KitHeader header = load_kit_header("sky130", "hd", "ss_n40C_1v44");
@@ -236,4 +256,66 @@ TEST(Netlist, OnlyTheCharacterisedNetlistIsAccepted)
     }
     table.cell = "sky130_fd_sc_hd__buf_4";
     EXPECT_THROW(check_characterised_netlist(table, extracted), Error);
+}
+
+// jobs of a tree set
+
+namespace {
+
+CellChar two_edges(const std::string& cell)
+{
+    CellChar table;
+    table.cell = cell;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        ArcTables arc;
+        arc.key = {cell, "A", "X", Sense::positive, "", edge};
+        table.arcs.push_back(arc);
+    }
+    return table;
+}
+
+Tree slewed(const std::string& name, std::vector<double> slews)
+{
+    Tree tree;
+    tree.name = name;
+    tree.slews = slews;
+    return tree;
+}
+
+}  // namespace
+
+TEST(SetJobs, EveryArcTreeAndSlewOnceArcsOutermost)
+{
+    CellChar first = two_edges(hd), second = two_edges(hdll);
+    std::vector<Tree> trees = {slewed("t0", {10e-12, 20e-12}), slewed("t1", {30e-12}),
+                               slewed("t2", {40e-12, 50e-12, 60e-12})};
+
+    std::vector<SetJob> all = set_jobs({&first, &second}, trees, false);
+    ASSERT_EQ(all.size(), 4u * 6u);
+    const std::vector<std::pair<size_t, double>> per_arc = {{0, 10e-12}, {0, 20e-12}, {1, 30e-12},
+                                                            {2, 40e-12}, {2, 50e-12}, {2, 60e-12}};
+    const ArcTables* arcs[] = {&first.arcs[0], &first.arcs[1], &second.arcs[0], &second.arcs[1]};
+    for (size_t n = 0; n < all.size(); ++n) {
+        EXPECT_EQ(all[n].arc, arcs[n / 6]) << n;
+        EXPECT_EQ(all[n].tree, per_arc[n % 6].first) << n;
+        EXPECT_EQ(all[n].slew, per_arc[n % 6].second) << n;
+    }
+
+    std::vector<SetJob> sample = set_jobs({&second, &first}, trees, true);
+    ASSERT_EQ(sample.size(), 4u * 3u);
+    for (size_t n = 0; n < sample.size(); ++n) {
+        EXPECT_EQ(sample[n].arc->key.cell, n < 6 ? hdll : hd) << n;
+        EXPECT_EQ(sample[n].tree, n % 3) << n;
+        EXPECT_EQ(sample[n].slew, trees[n % 3].slews.front()) << n;
+    }
+}
+
+TEST(SetJobs, TreeWithoutSlewsFails)
+{
+    CellChar table = two_edges(hd);
+    std::vector<Tree> trees = {slewed("t0", {10e-12}), slewed("bare", {})};
+    for (bool first_only : {false, true})
+        EXPECT_NE(error_of([&] { set_jobs({&table}, trees, first_only); }).find("tree bare has no input slews"),
+                  std::string::npos);
+    EXPECT_TRUE(set_jobs({&table}, {}, false).empty());
 }
