@@ -293,6 +293,22 @@ TEST(TreeGenerator, BadLimitsFail)
     limits.min_slew = 2 * limits.max_slew;
     EXPECT_THROW(generate_tree("t", "fit", 1, test_layers(), limits, sink_pin, sink_c), Error);
     EXPECT_THROW(generate_tree("t", "other", 1, test_layers(), test_limits(), sink_pin, sink_c), Error);
+
+    // no load limit at all, and the least one, which fails later by count
+    auto load_error = [](double limit) {
+        TreeLimits limits = test_limits();
+        limits.max_total_c = limit;
+        limits.max_tries = 3;
+        try {
+            generate_tree("t", "fit", 1, test_layers(), limits, sink_pin, sink_c);
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    EXPECT_NE(load_error(0).find("load limit 0 F is not positive"), std::string::npos) << load_error(0);
+    EXPECT_NE(load_error(-1e-15).find("is not positive"), std::string::npos);
+    EXPECT_NE(load_error(1e-30).find("after 3 tries"), std::string::npos) << load_error(1e-30);
 }
 
 // limits from the driver tables
