@@ -357,6 +357,14 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
                                         const std::vector<CharPoint>& points, const std::string& dir,
                                         const std::string& deck_name)
 {
+    for (size_t k = 0; k < points.size(); ++k) {
+        const CharPoint& point = points[k];
+        if (!(point.slew > 0) || !(point.load >= 0) || !(point.stop > 0) || !std::isfinite(point.slew) ||
+            !std::isfinite(point.load) || !std::isfinite(point.stop))
+            fail(dir, "/", deck_name, ": point ", k + 1, " has slew ", point.slew, " s, load ", point.load,
+                 " F and stop ", point.stop, " s");
+    }
+
     const int retries = 2;
     std::vector<CharValues> results(points.size());
     std::vector<size_t> pending(points.size());
@@ -739,6 +747,8 @@ Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, con
     return result;
 }
 
+double search_stop(double slew, double load) { return char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load; }
+
 namespace {
 
 struct LoadSearch {
@@ -749,9 +759,6 @@ struct LoadSearch {
 };
 
 int edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
-
-// Stop times before the grid is known are generous; a short one costs a retry.
-double search_stop(double slew, double load) { return char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load; }
 
 LoadSearch search_load_end(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options)
 {
@@ -858,13 +865,22 @@ Refinement given_axes(const CharSetup& setup, const ArcSpec& arc, const CharOpti
 
 }  // namespace
 
+void check_char_options(const CharOptions& options)
+{
+    if (options.initial_points < 3 || options.max_points < options.initial_points)
+        fail("characterise: ", options.initial_points, " initial and ", options.max_points,
+             " most points an axis do not make a grid");
+    if (options.workers < 1)
+        fail("characterise: ", options.workers, " workers, at least 1 needed");
+    if (options.chunk < 1)
+        fail("characterise: chunks of ", options.chunk, " points a deck, at least 1 needed");
+}
+
 CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report)
 {
     auto started = std::chrono::steady_clock::now();
     const KitHeader& header = setup.header;
-    if (options.initial_points < 3 || options.max_points < options.initial_points)
-        fail("characterise: ", options.initial_points, " initial and ", options.max_points,
-             " most points an axis do not make a grid");
+    check_char_options(options);
 
     CellChar result;
     result.cell = setup.cell;
@@ -959,7 +975,7 @@ std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, do
     std::vector<CharPoint> points;
     for (double slew : {fast, slow})
         for (double load : {0.0, load_end})
-            points.push_back({slew, load, char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load});
+            points.push_back({slew, load, search_stop(slew, load)});
 
     // every step and edge in its own deck
     std::vector<std::vector<CharValues>> results(steps.size() * 2);

@@ -64,6 +64,10 @@ struct CharValues {
 // Input ramp start in every characterisation deck, s.
 constexpr double char_ramp_start = 50e-12;
 
+// Transient stop for a point whose t90 is not known yet (load search, step study), s.
+// It is generous because a short stop costs a retry.
+double search_stop(double slew, double load);
+
 // One ngspice process for all points of one arc and output edge. A point whose
 // .measure fails or whose transient stops before its stop time is run again with twice
 // the stop time, at most twice; then it fails. Any other error fails the whole deck.
@@ -104,6 +108,9 @@ struct CharOptions {
     int chunk = 8;                           // points a deck
     std::string axes_from;                   // folder of earlier tables whose axes are simulated again, no search
 };
+
+// Options that cannot make a grid or a run are an error.
+void check_char_options(const CharOptions& options);
 
 // Load at which transition(load) reaches target: no load first, then first_high doubled
 // at most 8 times to bracket it, then Illinois regula falsi to 0.1% of target in at most

@@ -1,11 +1,15 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
 #include <iostream>
+#include <limits>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include "support.hpp"
 #include "characterise.hpp"
@@ -200,6 +204,36 @@ TEST(Characterise, LoadSearchFindsTheTransitionLimit)
               std::string::npos);
 }
 
+// The third run lands exactly 0.1% off the target, on either side, and is taken. One
+// double further out it is not, and the search goes on to a fourth run.
+TEST(Characterise, LoadSearchTakesExactlyTheTolerance)
+{
+    const double target = 1000;
+    ASSERT_EQ(1001.0 - target, 1e-3 * target);
+    ASSERT_EQ(target - 999.0, 1e-3 * target);
+
+    auto search = [&](double third, std::vector<double>& loads) {
+        const std::vector<double> script{500, 2000, third, target};
+        auto transition = [&](double load) {
+            loads.push_back(load);
+            return script[std::min(loads.size(), script.size()) - 1];
+        };
+        return find_load_end(transition, target, 1.0, "scripted");
+    };
+    for (double third : {1001.0, 999.0}) {
+        std::vector<double> loads;
+        double load = search(third, loads);
+        ASSERT_EQ(loads.size(), 3u) << third;
+        EXPECT_EQ(load, loads[2]) << third;
+    }
+    for (double third : {std::nextafter(1001.0, 2000.0), std::nextafter(999.0, 0.0)}) {
+        std::vector<double> loads;
+        double load = search(third, loads);
+        ASSERT_EQ(loads.size(), 4u) << third;
+        EXPECT_EQ(load, loads[3]) << third;
+    }
+}
+
 // refinement on made-up values
 
 namespace {
@@ -278,6 +312,52 @@ TEST(Characterise, RefinementSplitsTheLargerMissFirst)
     }
 }
 
+namespace {
+
+// 1e-10 (1 + a x (1 - x)) with its own amplitude a for each edge, x the position in the
+// first interval of one axis: log on slews 10 to 40 ps, linear on loads 0 to 1 pF.
+GridSimulator edge_bumps(double rise, double fall, bool on_loads)
+{
+    return [=](const std::set<GridKey>& wanted, GridValues& values) {
+        for (const GridKey& key : wanted) {
+            double x = on_loads ? std::get<2>(key) / 1e-12 : std::log(std::get<1>(key) / 1e-11) / std::log(4.0);
+            double value = 1e-10 * (1 + (std::get<0>(key) == 0 ? rise : fall) * x * (1 - x));
+            values[key] = {value, value, 2 * value};
+        }
+    };
+}
+
+}  // namespace
+
+// A tie goes to the first in scan order: rise before fall, then the lower point of the
+// other axis, then delay.
+TEST(Characterise, RefinementNamesTheWorstEdge)
+{
+    struct Case {
+        double rise, fall;
+        bool on_loads;
+        std::string at;
+    };
+    const std::vector<Case> cases{
+        {0.08, 0.04, false, "rise delay at table slew 20 ps, load 0 fF"},
+        {0.04, 0.08, false, "fall delay at table slew 20 ps, load 0 fF"},
+        {0.08, 0.08, false, "rise delay at table slew 20 ps, load 0 fF"},
+        {0.08, 0.04, true, "rise delay at table slew 10 ps, load 500 fF"},
+        {0.04, 0.08, true, "fall delay at table slew 10 ps, load 500 fF"},
+        {0.08, 0.08, true, "rise delay at table slew 10 ps, load 500 fF"},
+    };
+    for (const Case& c : cases) {
+        GridValues values;
+        Refinement grid = refine_grid({1e-11, 4e-11}, {0, 1e-12}, few_points(2),
+                                      edge_bumps(c.rise, c.fall, c.on_loads), values, "edges");
+        double a = std::max(c.rise, c.fall);
+        EXPECT_EQ(grid.rounds, 1) << c.at;
+        EXPECT_TRUE(grid.stopped_by_limit) << c.at;
+        EXPECT_EQ(grid.worst_at, c.at);
+        EXPECT_NEAR(grid.worst_error, (a / 4) / (1 + a / 4), 1e-9) << c.at;
+    }
+}
+
 TEST(Characterise, RefinementNeedsEveryValue)
 {
     GridValues values;
@@ -286,28 +366,92 @@ TEST(Characterise, RefinementNeedsEveryValue)
     EXPECT_NE(error.find("lazy"), std::string::npos) << error;
 }
 
-// comparison with the committed copy
+// options and stop times
 
-namespace {
-
-CellChar small_char()
+TEST(Characterise, OptionsNeedAGridAndAWorker)
 {
-    CellChar cell;
-    cell.cell = hd_buf;
-    cell.corner = corner;
-    cell.netlist_sha256 = "abc";
-    cell.pin_cap = {{"A", 6.5e-15}};
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-        ArcTables tables;
-        tables.key = {hd_buf, "A", "X", Sense::positive, "", edge};
-        Table2D table{{10e-12, 100e-12}, {0, 1e-13}, {20e-12, 1e-9, 30e-12, 1.2e-9}};
-        tables.delay = tables.transition = tables.t90 = table;
-        cell.arcs.push_back(tables);
-    }
-    return cell;
+    CharOptions smallest;
+    smallest.initial_points = 3;
+    smallest.max_points = 3;
+    smallest.workers = 1;
+    smallest.chunk = 1;
+    EXPECT_NO_THROW(check_char_options(smallest));
+    EXPECT_NO_THROW(check_char_options(CharOptions{}));
+
+    auto error_with = [&](const std::function<void(CharOptions&)>& change) {
+        CharOptions options = smallest;
+        change(options);
+        return error_of([&] { check_char_options(options); });
+    };
+    EXPECT_NE(error_with([](CharOptions& o) { o.initial_points = 2; }).find("2 initial"), std::string::npos);
+    EXPECT_NE(error_with([](CharOptions& o) { o.max_points = 2; }).find("2 most"), std::string::npos);
+    EXPECT_NE(error_with([](CharOptions& o) { o.workers = 0; }).find("0 workers"), std::string::npos);
+    EXPECT_NE(error_with([](CharOptions& o) { o.chunk = 0; }).find("0 points a deck"), std::string::npos);
 }
 
-}  // namespace
+// The output's 90% crossing comes slew / 0.6 / 2 after the ramp start plus t90, with
+// table slews converted to physical ones by read_char_csv.
+TEST(Characterise, SearchStopIsPastTheCommittedT90)
+{
+    for (const std::string& cell : {hd_buf, hdll_buf}) {
+        CharSetup setup = setup_of(cell);
+        CellChar table = read_char_csv(root + "/data/char/" + corner + "/" + cell + ".csv", setup.header);
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            const Table2D& t90 = table.arc("A", Sense::positive, edge).t90;
+            ASSERT_EQ(t90.load.front(), 0.0) << cell;
+            for (size_t i = 0; i < t90.slew.size(); ++i)
+                for (size_t j = 0; j < t90.load.size(); ++j) {
+                    double slew = t90.slew[i], load = t90.load[j];
+                    double crossing = char_ramp_start + slew / 0.6 / 2 + t90.at(i, j);
+                    double stop = search_stop(slew, load);
+                    std::ostringstream at;
+                    at << cell << " " << edge_name(edge) << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF";
+                    EXPECT_TRUE(std::isfinite(stop)) << at.str();
+                    EXPECT_GT(stop, crossing) << at.str();
+                }
+        }
+    }
+}
+
+// Steps of 2.5 and 1.25 ps at the corners of a short load axis on hd buf_8. A rise
+// compared with a fall would move the delay by far more than the 0.1% allowed. We cut
+// the slowest input to 0.5 ns because its long transients took most of the run time.
+TEST(Characterise, StepStudyComparesLikeEdges)
+{
+    CharSetup setup = setup_of(hd_buf);
+    setup.header.max_transition = setup.header.physical_to_table_slew(0.5e-9);
+    CharOptions options;
+    options.runs = fresh_folder("steps");
+    options.workers = 2;
+    std::vector<StepTrial> trials = step_study(setup, cell_arcs(hd_buf).front(), 20e-15, {2.5e-12, 1.25e-12}, options);
+    ASSERT_EQ(trials.size(), 1u);
+    const StepTrial& trial = trials[0];
+    std::cout << "hd buf_8 step 2.5 ps against 1.25 ps: " << trial.worst_change * 1e12 << " ps ("
+              << trial.worst_relative * 100 << "%) at " << trial.worst_at << "\n";
+    EXPECT_EQ(trial.step, 2.5e-12);
+    EXPECT_TRUE(trial.passed) << trial.worst_at;
+    EXPECT_GT(trial.worst_change, 0);
+}
+
+// An infinite stop would leave ngspice running without end.
+TEST(Characterise, PointWithoutAFiniteStopFailsBeforeAnyRun)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("bad-points");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+    const CharPoint good{100e-12, 10e-15, 2e-9};
+    const double infinity = std::numeric_limits<double>::infinity();
+    const double nan = std::nan("");
+    const CharPoint bad[] = {{100e-12, 10e-15, infinity}, {100e-12, 10e-15, 0},   {100e-12, 10e-15, -2e-9},
+                             {100e-12, 10e-15, nan},      {0, 10e-15, 2e-9},      {infinity, 10e-15, 2e-9},
+                             {100e-12, -1e-18, 2e-9},     {100e-12, nan, 2e-9}};
+    for (const CharPoint& point : bad) {
+        std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {good, point}, dir, "bad"); });
+        EXPECT_NE(error.find(dir + "/bad: point 2 has slew"), std::string::npos) << error;
+    }
+    EXPECT_FALSE(fs::exists(dir + "/bad.sp"));
+}
 
 TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
 {
