@@ -7,9 +7,11 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <system_error>
+#include <vector>
 
 #include <gtest/gtest.h>
 
@@ -50,15 +52,16 @@ inline std::filesystem::path scratch_folder(const std::string& suite, const std:
 
 // listed misses
 
-// Rows of the pending list by key. A missing file, a row without a reason, a repeated key
-// or a miss: row that names no Suite.Test is an error naming the file and line.
+// Rows of the pending list by key. A missing file, a row without a reason or without a
+// colon in its key, a repeated key, or a miss: row that names no Suite.Name test (or a
+// disabled one) is an error naming the file and line.
 inline std::map<std::string, std::string> read_pending(const std::string& path)
 {
     std::ifstream in(path);
     if (!in)
         fail(path, ": cannot read the pending list");
     auto identifier = [](const std::string& text) {
-        if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0])))
+        if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0])) || text.rfind("DISABLED_", 0) == 0)
             return false;
         for (char c : text)
             if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
@@ -69,6 +72,8 @@ inline std::map<std::string, std::string> read_pending(const std::string& path)
     std::map<std::string, std::string> rows;
     std::string line;
     for (int number = 1; std::getline(in, line); ++number) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
         std::istringstream words(line);
         std::string key, reason;
         words >> key;
@@ -78,13 +83,19 @@ inline std::map<std::string, std::string> read_pending(const std::string& path)
         std::string where = path + ":" + std::to_string(number);
         if (reason.empty())
             fail(where, ": row ", key, " gives no reason");
+        if (key.find(':') == std::string::npos)
+            fail(where, ": row ", key, " has no colon in its key");
         if (rows.count(key))
             fail(where, ": row ", key, " is listed twice");
-        if (key.rfind("miss:", 0) == 0) {
+        std::string lower = key.substr(0, 5);
+        for (char& c : lower)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (lower == "miss:") {
             std::string test = key.substr(5);
             size_t dot = test.find('.');
-            if (dot == std::string::npos || !identifier(test.substr(0, dot)) || !identifier(test.substr(dot + 1)))
-                fail(where, ": row ", key, " names no test (miss:Suite.Name)");
+            if (key.rfind("miss:", 0) != 0 || dot == std::string::npos || !identifier(test.substr(0, dot)) ||
+                !identifier(test.substr(dot + 1)))
+                fail(where, ": row ", key, " names no test that can run (miss:Suite.Name)");
         }
         rows[key] = reason;
     }
@@ -98,8 +109,10 @@ struct ListedMiss {
     std::string message;
 };
 
-// A test whose bound is missed may skip only while the pending list holds miss:TEST, and
-// fails once it meets the bound with the row still there. miss is "" when the bound is met.
+// A test whose bound is missed may skip only while the pending list holds miss:TEST with
+// the measured miss quoted in its reason, so a miss that grows or shrinks fails until the
+// row is brought up to date. A test that meets its bound fails while its row stands. miss
+// is "" when the bound is met.
 inline ListedMiss judge_listed_miss(const std::string& pending, const std::string& test, const std::string& miss)
 {
     std::map<std::string, std::string> rows;
@@ -117,7 +130,30 @@ inline ListedMiss judge_listed_miss(const std::string& pending, const std::strin
         return {MissVerdict::fail, test + " meets its bound now; remove the row " + key + " from " + pending};
     if (!listed)
         return {MissVerdict::fail, test + " misses its bound: " + miss + " (no row " + key + " in " + pending + ")"};
+    if (row->second.find(miss) == std::string::npos)
+        return {MissVerdict::fail, test + " misses its bound by " + miss + ", which the row " + key + " in " + pending +
+                                       " does not state; update the row with the measured miss"};
     return {MissVerdict::skip, "listed miss: " + miss + " (" + pending + ": " + row->second + ")"};
+}
+
+// Tests of this process that asked the pending list.
+inline std::set<std::string>& consulted_tests()
+{
+    static std::set<std::string> tests;
+    return tests;
+}
+
+// miss: rows of tests that ran without asking the list. Such a row could never come off,
+// because only the list's own check fails a listed test that passes.
+inline std::vector<std::string> unconsulted_rows(const std::map<std::string, std::string>& rows,
+                                                 const std::set<std::string>& ran,
+                                                 const std::set<std::string>& consulted)
+{
+    std::vector<std::string> keys;
+    for (const auto& [key, reason] : rows)
+        if (key.rfind("miss:", 0) == 0 && ran.count(key.substr(5)) && !consulted.count(key.substr(5)))
+            keys.push_back(key);
+    return keys;
 }
 
 inline std::string pending_list() { return std::string(NUMPISHEET_ROOT) + "/signoff/pending"; }
@@ -131,15 +167,18 @@ inline std::string current_test()
 }  // namespace numpisheet::testing
 
 // Ends the test: passes when miss is "", skips or fails as judge_listed_miss says.
-#define MET_OR_LISTED(miss)                                                                            \
+#define MET_OR_LISTED_IN(pending, miss)                                                                \
     do {                                                                                               \
+        ::numpisheet::testing::consulted_tests().insert(::numpisheet::testing::current_test());       \
         ::numpisheet::testing::ListedMiss listed_ = ::numpisheet::testing::judge_listed_miss(          \
-            ::numpisheet::testing::pending_list(), ::numpisheet::testing::current_test(), (miss));     \
+            (pending), ::numpisheet::testing::current_test(), (miss));                                 \
         if (listed_.verdict == ::numpisheet::testing::MissVerdict::skip)                               \
             GTEST_SKIP() << listed_.message;                                                           \
         if (listed_.verdict == ::numpisheet::testing::MissVerdict::fail)                               \
             FAIL() << listed_.message;                                                                 \
     } while (0)
+
+#define MET_OR_LISTED(miss) MET_OR_LISTED_IN(::numpisheet::testing::pending_list(), (miss))
 
 #define EXPECT_ERROR_HAS(action, ...)                                                   \
     do {                                                                                \

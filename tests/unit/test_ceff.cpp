@@ -533,19 +533,19 @@ TEST(Ceff, TheveninSourceOfAnIdealDriverSlowInputCorners)
     // At 37 fF the ramp is 30 tau long, so the slew hardly moves with the load. At 990 fF the
     // slope comes from the last load interval, which is centred 3% below the point.
     std::string misses;
+    auto add = [&](const char* pattern, double error, double c) {
+        char line[160];
+        std::snprintf(line, sizeof line, pattern, 100 * error, c * 1e15);
+        misses += (misses.empty() ? "" : "; ") + std::string(line);
+    };
     for (double c : {37e-15, 0.99e-12}) {
         SourceError error = ideal_source_error(1.2e-9, c);
-        char line[160];
-        if (std::abs(error.rs) >= 0.005) {
-            std::snprintf(line, sizeof line, " Rs %+.2f%% at %.0f fF (bound 0.5%%);", 100 * error.rs, c * 1e15);
-            misses += line;
-        }
-        if (error.ramp_checked && std::abs(error.tr) >= 0.01) {
-            std::snprintf(line, sizeof line, " TR %+.2f%% at %.0f fF (bound 1%%);", 100 * error.tr, c * 1e15);
-            misses += line;
-        }
+        if (!(std::abs(error.rs) < 0.005))
+            add("Rs %+.2f%% at %.0f fF (bound 0.5%%)", error.rs, c);
+        if (error.ramp_checked && !(std::abs(error.tr) < 0.01))
+            add("TR %+.2f%% at %.0f fF (bound 1%%)", error.tr, c);
     }
-    MET_OR_LISTED(misses.empty() ? "" : "Thevenin source from ideal 1800 ohm driver tables at 1200 ps:" + misses);
+    MET_OR_LISTED(misses);
 }
 
 TEST(Ceff, TheveninSourceHandCalculation)

@@ -1,3 +1,4 @@
+#include <gtest/gtest-spi.h>
 #include <gtest/gtest.h>
 
 #include <set>
@@ -14,7 +15,9 @@ namespace {
 const std::string rows = "# open items\n"
                          "todo:sdf  SDF writer not built\n"
                          "\n"
-                         "miss:Suite.Listed  bound 1% missed by 1.6% at 990 fF\n";
+                         "miss:Suite.Listed  TR +1.64% at 990 fF (bound 1%); slope from the last load interval\n";
+
+const std::string measured = "TR +1.64% at 990 fF (bound 1%)";
 
 std::string pending_file(const std::string& name, const std::string& text)
 {
@@ -23,14 +26,49 @@ std::string pending_file(const std::string& name, const std::string& text)
     return path;
 }
 
+// At the end of every run: a miss: row of a test that ran without asking the list fails.
+class ListedMissAudit : public ::testing::Environment {
+public:
+    void TearDown() override
+    {
+        std::set<std::string> ran;
+        const ::testing::UnitTest& unit = *::testing::UnitTest::GetInstance();
+        for (int s = 0; s < unit.total_test_suite_count(); ++s) {
+            const ::testing::TestSuite& suite = *unit.GetTestSuite(s);
+            for (int t = 0; t < suite.total_test_count(); ++t)
+                if (suite.GetTestInfo(t)->should_run())
+                    ran.insert(std::string(suite.name()) + "." + suite.GetTestInfo(t)->name());
+        }
+        std::string error = error_of([&] {
+            for (const std::string& key : unconsulted_rows(read_pending(pending_list()), ran, consulted_tests()))
+                ADD_FAILURE() << pending_list() << ": row " << key
+                              << " names a test that ran without asking the pending list, so the row can never come off";
+        });
+        if (!error.empty())
+            ADD_FAILURE() << error;
+    }
+};
+
+const ::testing::Environment* const audit = ::testing::AddGlobalTestEnvironment(new ListedMissAudit);
+
 }  // namespace
 
 TEST(ListedMiss, ListedAndMissingSkips)
 {
-    ListedMiss verdict = judge_listed_miss(pending_file("skip", rows), "Suite.Listed", "TR +1.64%");
+    ListedMiss verdict = judge_listed_miss(pending_file("skip", rows), "Suite.Listed", measured);
     EXPECT_EQ(verdict.verdict, MissVerdict::skip);
-    EXPECT_NE(verdict.message.find("TR +1.64%"), std::string::npos) << verdict.message;
-    EXPECT_NE(verdict.message.find("missed by 1.6% at 990 fF"), std::string::npos) << verdict.message;
+    EXPECT_NE(verdict.message.find(measured), std::string::npos) << verdict.message;
+    EXPECT_NE(verdict.message.find("slope from the last load interval"), std::string::npos) << verdict.message;
+}
+
+TEST(ListedMiss, MissOtherThanTheRowStatesFails)
+{
+    std::string path = pending_file("moved", rows);
+    for (const char* miss : {"TR +2.10% at 990 fF (bound 1%)", "TR +1.20% at 990 fF (bound 1%)", "TR +1.64%x"}) {
+        ListedMiss verdict = judge_listed_miss(path, "Suite.Listed", miss);
+        EXPECT_EQ(verdict.verdict, MissVerdict::fail) << miss;
+        EXPECT_NE(verdict.message.find("update the row"), std::string::npos) << verdict.message;
+    }
 }
 
 TEST(ListedMiss, ListedAndPassingFails)
@@ -48,9 +86,9 @@ TEST(ListedMiss, UnlistedAndMissingFails)
     EXPECT_NE(verdict.message.find("worst 0.31%"), std::string::npos) << verdict.message;
     EXPECT_NE(verdict.message.find("no row miss:Suite.Other"), std::string::npos) << verdict.message;
 
-    // a row for another test, or a todo row, does not list it
-    EXPECT_EQ(judge_listed_miss(path, "Suite.Listedx", "worst").verdict, MissVerdict::fail);
-    EXPECT_EQ(judge_listed_miss(path, "sdf", "worst").verdict, MissVerdict::fail);
+    // a row for a longer or shorter name, or a todo row, does not list it
+    for (const char* test : {"Suite.Listedx", "Suite.List", "Suite.listed", "sdf"})
+        EXPECT_EQ(judge_listed_miss(path, test, measured).verdict, MissVerdict::fail) << test;
 }
 
 TEST(ListedMiss, UnlistedAndPassingPasses)
@@ -66,14 +104,18 @@ TEST(ListedMiss, GarbledOrAbsentListFails)
         {"no_reason", "miss:Suite.Listed\n"},
         {"no_reason_blank", "todo:sdf  \n"},
         {"twice", "miss:Suite.Listed  first\nmiss:Suite.Listed  second\n"},
+        {"no_colon", "todo  no colon\n"},
         {"no_test", "miss:Listed  no dot\n"},
         {"no_name", "miss:Suite.  empty name\n"},
         {"bad_suite", "miss:1Suite.Listed  digit first\n"},
         {"bad_name", "miss:Suite.Listed/0  parameter\n"},
+        {"capital", "Miss:Suite.Other  capital\n"},
+        {"disabled", "miss:Suite.DISABLED_Other  never runs\n"},
+        {"disabled_suite", "miss:DISABLED_Suite.Other  never runs\n"},
     };
     for (auto [name, text] : garbled) {
         std::string path = pending_file(name, rows + text);
-        for (const char* miss : {"", "worst 2%"}) {
+        for (const std::string& miss : {std::string(), measured}) {
             ListedMiss verdict = judge_listed_miss(path, "Suite.Listed", miss);
             EXPECT_EQ(verdict.verdict, MissVerdict::fail) << name;
             EXPECT_NE(verdict.message.find(path + ":5"), std::string::npos) << name << ": " << verdict.message;
@@ -81,11 +123,55 @@ TEST(ListedMiss, GarbledOrAbsentListFails)
     }
 
     std::string absent = (scratch_folder("ListedMiss", "absent") / "pending").string();
-    for (const char* miss : {"", "worst 2%"}) {
+    for (const std::string& miss : {std::string(), measured}) {
         ListedMiss verdict = judge_listed_miss(absent, "Suite.Listed", miss);
         EXPECT_EQ(verdict.verdict, MissVerdict::fail);
         EXPECT_NE(verdict.message.find(absent), std::string::npos) << verdict.message;
     }
+}
+
+TEST(ListedMiss, TabsAndWindowsLineEndsRead)
+{
+    std::string path = pending_file("crlf", "todo:sdf\tnot built\r\n\r\nmiss:Suite.Listed \t" + measured + " \r\n");
+    std::map<std::string, std::string> read = read_pending(path);
+    EXPECT_EQ(read.at("todo:sdf"), "not built");
+    EXPECT_EQ(read.at("miss:Suite.Listed"), measured + " ");
+    EXPECT_EQ(judge_listed_miss(path, "Suite.Listed", measured).verdict, MissVerdict::skip);
+}
+
+TEST(ListedMiss, RowsOfTestsThatNeverAskAreFound)
+{
+    std::map<std::string, std::string> listed = {{"miss:Suite.Asked", "a"},
+                                                 {"miss:Suite.Silent", "b"},
+                                                 {"miss:Suite.NotRun", "c"},
+                                                 {"todo:Suite.Silent", "d"}};
+    std::set<std::string> ran = {"Suite.Asked", "Suite.Silent", "Suite.Plain"};
+    EXPECT_EQ(unconsulted_rows(listed, ran, {"Suite.Asked"}), (std::vector<std::string>{"miss:Suite.Silent"}));
+    EXPECT_TRUE(unconsulted_rows(listed, ran, {"Suite.Asked", "Suite.Silent"}).empty());
+    EXPECT_TRUE(unconsulted_rows(listed, {}, {}).empty());
+}
+
+namespace {
+
+// EXPECT_FATAL_FAILURE's statement can read only globals
+std::string macro_pending;
+
+}  // namespace
+
+TEST(ListedMiss, MacroFailsPassesAndRecordsTheAsk)
+{
+    macro_pending = pending_file("macro", rows);
+    consulted_tests().erase(current_test());
+    EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, "worst 2%"), "no row miss:ListedMiss.MacroFails");
+    EXPECT_TRUE(consulted_tests().count(current_test()));
+
+    macro_pending = pending_file("macro_listed", rows + "miss:ListedMiss.MacroFailsPassesAndRecordsTheAsk  worst 1%\n");
+    EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, ""), "meets its bound now");
+    EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, "worst 3%"), "update the row");
+
+    macro_pending = pending_file("macro_clean", rows);
+    EXPECT_NO_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, ""));
+    EXPECT_FALSE(::testing::Test::IsSkipped());
 }
 
 // A row left behind by a renamed test would never come off the list.

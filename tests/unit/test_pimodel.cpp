@@ -50,6 +50,15 @@ Tree random_tree(std::uint64_t seed, int nodes)
 
 double relative(double value, double reference) { return std::abs(value - reference) / std::abs(reference); }
 
+// NaN wins, so a broken solve cannot hide behind a good one
+double worse(double a, double b) { return std::isnan(a) || std::isnan(b) ? std::nan("") : std::max(a, b); }
+
+double moment_error(const Moments& value, const Moments& reference)
+{
+    return worse(worse(relative(value.y1, reference.y1), relative(value.y2, reference.y2)),
+                 relative(value.y3, reference.y3));
+}
+
 // "" within the bound of 1e-9 relative
 std::string moment_miss(double worst, const std::string& against)
 {
@@ -131,8 +140,7 @@ TEST(PiModel, RulesMatchLadderOnRandomTrees)
         Moments reference = richardson(tree);
         Pi pi = reduce_tree(tree).at(0);
         ASSERT_FALSE(pi.lumped);
-        worst = std::max({worst, relative(pi.y.y1, reference.y1), relative(pi.y.y2, reference.y2),
-                          relative(pi.y.y3, reference.y3)});
+        worst = worse(worst, moment_error(pi.y, reference));
     }
     std::printf("worst relative moment error against Richardson ladder: %.3g\n", worst);
     MET_OR_LISTED(moment_miss(worst, "the extrapolated ladder"));
@@ -147,8 +155,7 @@ TEST(PiModel, RulesMatchLadderWithShortedWires)
             tree.wires[index].r = 0;
         Moments reference = richardson(tree);
         Pi pi = reduce_tree(tree).at(0);
-        worst = std::max({worst, relative(pi.y.y1, reference.y1), relative(pi.y.y2, reference.y2),
-                          relative(pi.y.y3, reference.y3)});
+        worst = worse(worst, moment_error(pi.y, reference));
     }
     std::printf("with shorted wires: worst relative moment error %.3g\n", worst);
     MET_OR_LISTED(moment_miss(worst, "the extrapolated ladder with shorted wires"));
@@ -185,8 +192,7 @@ TEST(PiModel, RulesMatchLadderExactlyOnLumpedSegments)
     }
     Moments reference = ladder_moments(tree, 1);
     Pi pi = reduce_tree(tree).at(0);
-    double worst = std::max({relative(pi.y.y1, reference.y1), relative(pi.y.y2, reference.y2),
-                             relative(pi.y.y3, reference.y3)});
+    double worst = moment_error(pi.y, reference);
     std::printf("lumped segments: relative moment error %.3g\n", worst);
     MET_OR_LISTED(moment_miss(worst, "the lumped-segment MNA"));
 }

@@ -132,7 +132,7 @@ TEST(Table1, AlgorithmColumnShieldingRatio)
             misses.push_back(text.str());
         }
     }
-    EXPECT_GT(checked, 0);
+    EXPECT_EQ(checked, 6);
     std::string list;
     for (const std::string& miss : misses)
         list += (list.empty() ? "" : "; ") + miss;
