@@ -236,7 +236,10 @@ double ramp_k2(double th, double tr)
             double middle = 0.5 * (low + high);
             if (middle <= low || middle >= high)
                 return middle;
-            if (rising(middle) < 0)
+            double value = rising(middle);
+            if (value == 0)
+                return middle;
+            if (value < 0)
                 low = middle;
             else
                 high = middle;
