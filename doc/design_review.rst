@@ -153,3 +153,126 @@ The iterated estimator now fits its Thevenin source to the transition table at t
      - Holds. The existing listed miss ``Ceff.TheveninSourceOfAnIdealDriverSlowInputCorners`` (Rs +1.01% at x = 30, TR +1.64% at 990 fF) comes from interpolating an exponentially small load term, and no fitting point ends above x = 4.7.
 
 IS-2 and IS-3 were fixed as proposed: a relative slope within 1e-6 of 1 now takes x = 0.4642, and a slope above 1 + 1e-6 stops with the transition table named (``Ceff.TheveninSourceHandCalculation``, ``Ceff.TheveninSourceEitherSideOfTheFlatPart``). The fitting-set figures did not move. The kinked-row case that IS-4 proposes is ``Ceff.TheveninSourceWindowOnAKinkedRowAtTheAxisEnd``, and the Ceff error of small nets that IS-4 shows is described in ``doc/method.rst`` and stands on the pending list under the stretch figure ``ceff_worst_pct``.
+
+Review of the buf_8 landing
+---------------------------
+
+The buf_8 landing was run on a clean clone and probed by reading, by short runs and by a mutation trial: 30 random single-token mutants of ``src/*.cpp`` (seed 20261220), each built and run against the unit tests in a copy. Three repairs followed.
+
+Four tests (``PiModel.RulesMatchLadderOnRandomTrees``, ``PiModel.RulesMatchLadderWithShortedWires``, ``PiModel.RulesMatchLadderExactlyOnLumpedSegments``, ``Table1.AlgorithmColumnShieldingRatio``) skipped whenever their bound was missed, so a later break of the rule they hold became a skip. A test may now skip only while ``signoff/pending`` holds a ``miss:Suite.Name`` row for it whose reason quotes the measured miss as the test prints it. An unlisted miss fails, a miss that differs from the quoted one (larger or smaller) fails until the row is updated, a listed test that meets its bound fails until its row is removed, and a missing or garbled pending list fails. Every such test ends in ``MET_OR_LISTED`` from ``tests/unit/support.hpp``, which ``ListedMiss.*`` holds. At the end of every run a row that names a test which ran without asking the list fails the run, and ``ListedMiss.ProjectRowsNameRegisteredTests`` stops a row from outliving a renamed test. With ``a.y1 * rc * rc / 24`` changed to ``/ 20`` in the wire-in-series rule, the first two tests above now fail where they skipped. ``Ceff.TheveninSourceOfAnIdealDriverSlowInputCorners``, which skipped in every run, now has its row.
+
+The trial left 15 mutants alive. Each is listed below with its verdict. A mutant marked killed was applied to a copy of commit 6a67bf3 and the whole unit test binary was run; the test named is the one that failed. The same run left the three equivalent mutants alive, as expected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Mutant
+     - Verdict
+     - Test or reason
+   * - ``ceff.cpp`` ``ramp_k2`` bisection, ``rising(middle) < 0`` to ``<= 0``
+     - equivalent
+     - The bisection now returns a midpoint at which the function is exactly zero, as ``rising_crossing`` does, so the comparison only sees non-zero values and NaN, on which both forms take the same branch. Before that change the two forms gave results up to 6 ulp apart (case RV-2 below). A scratch program that runs both forms of the changed code on 4,000,000 random (TH, TR) pairs gave bit-identical results, and the changed code moves k2 by at most 8.1e-16 relative from the old one.
+   * - ``ceff.cpp`` trip-time bracket stop, ``high - low`` to ``high + low``
+     - killed
+     - ``Ceff.CrossingByBisectionStopsAtTheBracketWidth``. The solver moved into ``rising_crossing`` (``src/ceff.hpp``) so that a waveform with a flat slope can drive it by bisection alone. The bracket around 1/3 shrinks below 1e-14 of its top on step 49, and 48 steps fail.
+   * - ``ceff.cpp`` Newton slope test, ``slope > 0`` to ``>= 0``
+     - equivalent
+     - With a zero slope the mutant divides a non-zero error by zero (a zero error has returned earlier). The next point is infinite, which lies outside the bracket, so both bisect.
+   * - ``reference.cpp`` zero driver delay accepted
+     - killed
+     - ``ReferenceResult.DriverFiguresMustBePositiveAndFinite``, on ``read_reference_result``, which now reads every figure of a finished run.
+   * - ``kit.cpp`` ``split < text.size()`` to ``<=``
+     - equivalent
+     - ``std::string`` returns a null character at ``size()``, which is neither a digit nor a point, so the loop stops at the same place.
+   * - ``characterise.cpp`` worst point of a slew interval, ``>`` to ``>=``
+     - killed
+     - ``Characterise.RefinementNamesTheWorstEdge``, with the rise edge worse, the fall edge worse and a tie on each axis. A tie names the first point in scan order. It kills the same mutant of the load-interval loop.
+   * - ``characterise.cpp`` ``search_stop``, ``3e4 * load`` to ``3e4 / load``
+     - killed
+     - ``Characterise.SearchStopIsPastTheCommittedT90`` (the stop must be finite and lie after the output's 90% crossing at every grid point of both committed buf_8 tables). ``simulate_points`` now also refuses a point whose stop is not positive and finite before any run (``Characterise.PointWithoutAFiniteStopFailsBeforeAnyRun``), because an infinite stop left ngspice running without end.
+   * - ``characterise.cpp`` ``search_stop``, ``+ slew / 0.6`` to ``- slew / 0.6``
+     - killed
+     - ``Characterise.SearchStopIsPastTheCommittedT90``.
+   * - ``characterise.cpp`` step-study stop, ``3e4 * load`` to ``3e4 / load``
+     - removed
+     - The step study wrote the search stop out again. It now calls ``search_stop``, which the test above holds.
+   * - ``characterise.cpp`` step-study edge, ``index % 2`` to ``index % 3``
+     - killed
+     - ``Characterise.StepStudyComparesLikeEdges`` runs the halving study on hd buf_8 (2.5 against 1.25 ps, 20 fF load end, inputs to 0.5 ns) and must pass. A rise compared with a fall moves the delay by 119%.
+   * - ``characterise.cpp`` ``initial_points < 3`` to ``<= 3``
+     - killed
+     - ``Characterise.OptionsNeedAGridAndAWorker``, on ``check_char_options``, which also refuses no workers and empty chunks.
+   * - ``characterise.cpp`` load search tolerance, ``<=`` to ``<``
+     - killed
+     - ``Characterise.LoadSearchTakesExactlyTheTolerance``. A transition exactly 0.1% off the target on either side is taken, and one double further out is not.
+   * - ``tree.cpp`` zero load limit accepted
+     - killed
+     - ``TreeGenerator.BadLimitsFail``.
+   * - ``bench.cpp`` ``score.median < lumped.median`` to ``<=``
+     - killed
+     - ``Fit.CandidateBeatsTheBaselineOnlyWhenStrictlyBetter``.
+   * - ``bench_commands.cpp`` ``t < trees.size()`` to ``<=``
+     - killed
+     - ``SetJobs.EveryArcTreeAndSlewOnceArcsOutermost``, on ``set_jobs``, which now builds the job list of a tree set.
+
+The mutation trial itself is not part of CI. Its 15 survivors are the whole list that the review handed over, and no further draw was made here. The rows for ``ramp_k2`` and for the listed-miss helper were run again at commit f93160a, after the changes that the review below asked for.
+
+A reviewer with no part in these repairs then worked the cases below on a copy of commit 6a67bf3. Each fault was mended, and the repairs were checked with the mutants named in the last column, applied to a copy of commit f93160a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 36 28
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict and repair
+   * - RV-1
+     - The whole unit test binary.
+     - 155 pass, and the one listed test skips with its row quoted.
+     - Holds.
+   * - RV-2
+     - The ``ramp_k2`` mutant against the original on 4,000,000 random (TH, TR).
+     - 1,076,347 results differ, by 1 to 6 ulp (``ramp_k2(2.7348846183237502e-11, 2.4621722187888134e-11)`` gives 1.375315829312286 and 1.3753158293122874). Both sit at the edges of a run of doubles where the computed function is exactly zero.
+     - Minor fault in the claim, since a 4-ulp test can tell them apart. Mended in the code, as the table above says. The mutant is now bit-identical to the original.
+   * - RV-3
+     - The ``rate >= 0`` mutant on zero, negative zero, NaN, infinite and subnormal slopes and 300,000 random cases.
+     - Same results and the same number of calls. The mutant raises the divide-by-zero flag, which nothing in the project reads.
+     - Holds.
+   * - RV-4
+     - The ``split <= text.size()`` mutant on every string of up to 3 characters from a small alphabet, with the library's debug checks and the address and undefined-behaviour sanitisers.
+     - Same split every time, no diagnostics.
+     - Holds.
+   * - RV-5
+     - ``read_pending`` on 24 kinds of row.
+     - Tabs, trailing spaces and CRLF read correctly. A key with a trailing colon, two dots or a parameterised name refuses the whole file. ``miss :Suite.Name`` and ``Miss:Suite.Name`` were taken as rows of other kinds.
+     - Minor. A key without a colon, another spelling of ``miss:`` and a disabled test are now refused (``ListedMiss.GarbledOrAbsentListFails``), and a CR at a line end is dropped (``ListedMiss.TabsAndWindowsLineEndsRead``).
+   * - RV-6
+     - Rows added for a test that never calls the helper and for a disabled test.
+     - The whole suite passed.
+     - Fault, low. A row for a test that ran without asking the list now fails the run at its end (``ListedMiss.RowsOfTestsThatNeverAskAreFound`` on the rule; with a row added for ``Ceff.TripTimeRegimesOfTheRampCase`` the binary exits 1). Rows for disabled tests are refused.
+   * - RV-7
+     - The helper and the Thevenin test read.
+     - A listed test skipped whatever its miss, so a miss could grow unseen, and ``abs(error) >= bound`` let a NaN pass.
+     - Fault, moderate. The row must now quote the measured miss (``ListedMiss.MissOtherThanTheRowStatesFails``), and the guarded tests count NaN as a miss (``!(abs(error) < bound)`` in the Thevenin test, a NaN-keeping worst in the pi-model tests).
+   * - RV-8
+     - Two mutants of ``support.hpp``, the fail branch turned into a skip and rows matched by prefix.
+     - Both survived.
+     - Fault. ``MET_OR_LISTED_IN`` takes the list's path, and ``ListedMiss.MacroFailsPassesAndRecordsTheAsk`` drives its fail and pass branches with ``EXPECT_FATAL_FAILURE``. A test name that is a prefix of a row's name is a case of ``ListedMiss.UnlistedAndMissingFails``. Both mutants are now killed, and so are a row quoted anywhere but its start and an audit that ignores the ask. The skip branch is run by the listed Thevenin test in every run.
+   * - RV-9
+     - The guarded tests read.
+     - ``Table1.AlgorithmColumnShieldingRatio`` needed only one counted row, and ``std::max`` drops a NaN in the pi-model tests.
+     - Minor. The Table 1 test now needs all six rows over 5 fF, and the pi-model worst keeps a NaN.
+   * - RV-10
+     - The new tests read, and the reviewer's own mutants run against them.
+     - Killed: ``search_stop`` without the ramp term, with 3e3 for 3e4 or no margin, the step study comparing a step with itself, an infinite stop accepted, the secant check dropped, trees outermost in ``set_jobs``, a zero sink delay refused. Alive: a search-stop margin of 0.5 ns for 2 ns, because the test holds only that the stop lies after the 90% crossing.
+     - Holds. The margin is a cost choice (a short stop costs a retry), not a rule a test can hold.
+   * - RV-11
+     - The refactors read, and their tests run.
+     - ``trip_time``, ``run_reference`` and ``step_study`` behave as before. ``simulate_set`` now stops on a tree without slews, which ``read_tree`` already refuses. A chunk of 0 points would have looped without end in ``simulate_grid`` and is now refused.
+     - Holds.
+   * - RV-12
+     - The build after the unused test helper was removed.
+     - No warning with ``-Wall -Wextra``.
+     - Holds.
