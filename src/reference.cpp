@@ -382,6 +382,12 @@ RefResult read_reference_result(const SpiceResult& result, size_t sinks, const R
     for (double delay : {out.tree_delay, out.pi_delay, out.lumped_delay, out.tree_slew})
         if (!(delay > 0) || !std::isfinite(delay))
             fail(where, ": a driver delay or slew of ", delay, " s (see ", result.log_path, ")");
+
+    // a sink on the driver pin has no delay of its own, so only finiteness holds here
+    for (size_t i = 0; i < sinks; ++i)
+        if (!std::isfinite(out.sink_delay[i]) || !std::isfinite(out.sink_slew[i]))
+            fail(where, ": sink ", i, " has a delay of ", out.sink_delay[i], " s and a slew of ", out.sink_slew[i],
+                 " s (see ", result.log_path, ")");
     return out;
 }
 

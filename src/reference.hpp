@@ -44,8 +44,9 @@ struct RefResult {
 std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& setup);
 
 // Figures of a finished run, for a tree with the given number of sinks. A missing figure, a
-// secant search that stopped short, or a Ceff, driver delay or driver slew that is not
-// positive and finite is an error naming where and the log.
+// secant search that stopped short, a Ceff, driver delay or driver slew that is not
+// positive and finite, or a sink figure that is not finite is an error naming where and
+// the log.
 RefResult read_reference_result(const SpiceResult& result, size_t sinks, const RefSetup& setup,
                                 const std::string& where);
 

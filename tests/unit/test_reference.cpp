@@ -336,6 +336,20 @@ TEST(ReferenceResult, DriverFiguresMustBePositiveAndFinite)
     }
 }
 
+TEST(ReferenceResult, SinkFiguresMustBeFinite)
+{
+    for (const char* name : {"sink_delay_1", "sink_slew_0"}) {
+        SpiceResult result = finished_run();
+        result.values[name] = -1e-18;
+        EXPECT_NO_THROW(read_reference_result(result, 2, RefSetup{}, "point")) << name;
+        for (double bad : {std::nan(""), -std::numeric_limits<double>::infinity()}) {
+            result.values[name] = bad;
+            std::string error = error_of([&] { read_reference_result(result, 2, RefSetup{}, "hd point"); });
+            EXPECT_NE(error.find("hd point: sink"), std::string::npos) << name << " " << bad << ": " << error;
+        }
+    }
+}
+
 TEST(ReferenceResult, MissingFigureFails)
 {
     for (const char* name : {"tree_delay", "tree_slew", "pi_delay", "lumped_delay", "sink_delay_1", "sink_slew_0"}) {
