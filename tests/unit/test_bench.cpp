@@ -12,7 +12,6 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
-using numpisheet::testing::error_of;
 
 namespace {
 
@@ -315,7 +314,6 @@ TEST(SetJobs, TreeWithoutSlewsFails)
     CellChar table = two_edges(hd);
     std::vector<Tree> trees = {slewed("t0", {10e-12}), slewed("bare", {})};
     for (bool first_only : {false, true})
-        EXPECT_NE(error_of([&] { set_jobs({&table}, trees, first_only); }).find("tree bare has no input slews"),
-                  std::string::npos);
+        EXPECT_ERROR_HAS(set_jobs({&table}, trees, first_only), "tree bare has no input slews");
     EXPECT_TRUE(set_jobs({&table}, {}, false).empty());
 }

@@ -11,7 +11,6 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
-using numpisheet::testing::error_of;
 
 namespace {
 
@@ -200,9 +199,7 @@ TEST(Ceff, CrossingByBisectionStopsAtTheBracketWidth)
         auto slope = [wrong](double) { return wrong; };
         double t = rising_crossing(ramp, slope, 1.0, vth, 49);
         EXPECT_NEAR(t, vth, 1e-14 * vth) << wrong;
-        EXPECT_NE(error_of([&] { rising_crossing(ramp, slope, 1.0, vth, 48); }).find("did not converge in 48 steps"),
-                  std::string::npos)
-            << wrong;
+        EXPECT_ERROR_HAS(rising_crossing(ramp, slope, 1.0, vth, 48), "did not converge in 48 steps");
     }
 
     // the true slope: Newton lands on the first step
@@ -224,7 +221,7 @@ TEST(Ceff, CrossingBracketGrowsByDoublingOnly200Times)
     };
     const double last = std::ldexp(1.0, 200);
     EXPECT_NEAR(crossing(2 * last), last, 1e-12 * last);
-    EXPECT_NE(error_of([&] { crossing(4 * last); }).find("no 0.5 crossing"), std::string::npos);
+    EXPECT_ERROR_HAS(crossing(4 * last), "no 0.5 crossing");
 
     // at the threshold from the start
     EXPECT_EQ(rising_crossing([](double) { return 0.5; }, [](double) { return 0.0; }, 1.0, 0.5, 50), 0);

@@ -26,21 +26,28 @@ std::string pending_file(const std::string& name, const std::string& text)
     return path;
 }
 
+// Suite.Name of every test of this build, or of those this run selected
+std::set<std::string> test_names(bool selected_only)
+{
+    std::set<std::string> names;
+    const ::testing::UnitTest& unit = *::testing::UnitTest::GetInstance();
+    for (int s = 0; s < unit.total_test_suite_count(); ++s) {
+        const ::testing::TestSuite& suite = *unit.GetTestSuite(s);
+        for (int t = 0; t < suite.total_test_count(); ++t)
+            if (!selected_only || suite.GetTestInfo(t)->should_run())
+                names.insert(std::string(suite.name()) + "." + suite.GetTestInfo(t)->name());
+    }
+    return names;
+}
+
 // At the end of every run: a miss: row of a test that ran without asking the list fails.
 class ListedMissAudit : public ::testing::Environment {
 public:
     void TearDown() override
     {
-        std::set<std::string> ran;
-        const ::testing::UnitTest& unit = *::testing::UnitTest::GetInstance();
-        for (int s = 0; s < unit.total_test_suite_count(); ++s) {
-            const ::testing::TestSuite& suite = *unit.GetTestSuite(s);
-            for (int t = 0; t < suite.total_test_count(); ++t)
-                if (suite.GetTestInfo(t)->should_run())
-                    ran.insert(std::string(suite.name()) + "." + suite.GetTestInfo(t)->name());
-        }
         std::string error = error_of([&] {
-            for (const std::string& key : unconsulted_rows(read_pending(pending_list()), ran, consulted_tests()))
+            for (const std::string& key :
+                 unconsulted_rows(read_pending(pending_list()), test_names(true), consulted_tests()))
                 ADD_FAILURE() << pending_list() << ": row " << key
                               << " names a test that ran without asking the pending list, so the row can never come off";
         });
@@ -177,13 +184,7 @@ TEST(ListedMiss, MacroFailsPassesAndRecordsTheAsk)
 // A row left behind by a renamed test would never come off the list.
 TEST(ListedMiss, ProjectRowsNameRegisteredTests)
 {
-    std::set<std::string> tests;
-    const ::testing::UnitTest& unit = *::testing::UnitTest::GetInstance();
-    for (int s = 0; s < unit.total_test_suite_count(); ++s) {
-        const ::testing::TestSuite& suite = *unit.GetTestSuite(s);
-        for (int t = 0; t < suite.total_test_count(); ++t)
-            tests.insert(std::string(suite.name()) + "." + suite.GetTestInfo(t)->name());
-    }
+    std::set<std::string> tests = test_names(false);
     for (const auto& [key, reason] : read_pending(pending_list())) {
         if (key.rfind("miss:", 0) == 0) {
             EXPECT_TRUE(tests.count(key.substr(5))) << key << " names no test of this build";

@@ -9,6 +9,7 @@
 #include "kit.hpp"
 #include "table.hpp"
 #include "spice.hpp"
+#include "support.hpp"
 #include "tree.hpp"
 
 using namespace numpisheet;
@@ -295,20 +296,18 @@ TEST(TreeGenerator, BadLimitsFail)
     EXPECT_THROW(generate_tree("t", "other", 1, test_layers(), test_limits(), sink_pin, sink_c), Error);
 
     // no load limit at all, and the least one, which fails later by count
-    auto load_error = [](double limit) {
+    auto with_load_limit = [](double limit) {
         TreeLimits limits = test_limits();
         limits.max_total_c = limit;
         limits.max_tries = 3;
-        try {
-            generate_tree("t", "fit", 1, test_layers(), limits, sink_pin, sink_c);
-        } catch (const Error& error) {
-            return std::string(error.what());
-        }
-        return std::string();
+        return limits;
     };
-    EXPECT_NE(load_error(0).find("load limit 0 F is not positive"), std::string::npos) << load_error(0);
-    EXPECT_NE(load_error(-1e-15).find("is not positive"), std::string::npos);
-    EXPECT_NE(load_error(1e-30).find("after 3 tries"), std::string::npos) << load_error(1e-30);
+    EXPECT_ERROR_HAS(generate_tree("t", "fit", 1, test_layers(), with_load_limit(0), sink_pin, sink_c),
+                     "load limit 0 F is not positive");
+    EXPECT_ERROR_HAS(generate_tree("t", "fit", 1, test_layers(), with_load_limit(-1e-15), sink_pin, sink_c),
+                     "is not positive");
+    EXPECT_ERROR_HAS(generate_tree("t", "fit", 1, test_layers(), with_load_limit(1e-30), sink_pin, sink_c),
+                     "after 3 tries");
 }
 
 // limits from the driver tables
@@ -390,11 +389,11 @@ int trees_command(const std::vector<std::string>& words, std::string& errors)
     std::vector<char*> argv;
     for (std::string& word : all)
         argv.push_back(word.data());
-    testing::internal::CaptureStdout();
-    testing::internal::CaptureStderr();
+    ::testing::internal::CaptureStdout();
+    ::testing::internal::CaptureStderr();
     int status = dispatch(static_cast<int>(argv.size()), argv.data());
-    testing::internal::GetCapturedStdout();
-    errors = testing::internal::GetCapturedStderr();
+    ::testing::internal::GetCapturedStdout();
+    errors = ::testing::internal::GetCapturedStderr();
     return status;
 }
 
