@@ -61,7 +61,7 @@ int run_fit(const std::vector<std::string>& words)
         const std::string& cell = point.arc.cell;
         if (!tables.count(cell)) {
             KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
-            tables[cell] = read_char_csv(char_dir + "/" + cell + ".csv", header);
+            tables[cell] = read_cell_char(char_dir, cell, header);
         }
     }
     for (const BenchPoint& point : points)

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <map>
 #include <set>
 #include <sstream>
@@ -142,6 +143,31 @@ const ArcTables& CellChar::arc(const std::string& related_pin, Sense sense, Edge
     return *match;
 }
 
+std::string ArcTables::state_near(double slew_query, double load_query) const
+{
+    if (state.empty())
+        return "";
+    const Table2D& grid = delay;
+    if (state.size() != grid.slew.size() * grid.load.size() || grid.slew.size() < 2 || grid.load.size() < 2)
+        fail(key.name(), ": ", state.size(), " side states on a ", grid.slew.size(), " by ", grid.load.size(),
+             " table");
+    double slew_span = std::log(grid.slew.back() / grid.slew.front());
+    double load_span = grid.load.back() - grid.load.front();
+    double best = INFINITY;
+    size_t best_index = 0;
+    for (size_t i = 0; i < grid.slew.size(); ++i)
+        for (size_t j = 0; j < grid.load.size(); ++j) {
+            double u = std::log(slew_query / grid.slew[i]) / slew_span;
+            double v = (load_query - grid.load[j]) / load_span;
+            double distance = u * u + v * v;
+            if (distance < best) {
+                best = distance;
+                best_index = i * grid.load.size() + j;
+            }
+        }
+    return state[best_index];
+}
+
 double CellChar::capacitance(const std::string& pin) const
 {
     for (const auto& [name, value] : pin_cap)
@@ -276,6 +302,40 @@ void write_char_csv(const std::string& path, const CellChar& cell, const KitHead
         check_field(key.pin, "pin", context);
         check_field(key.when, "when", context);
         std::string prefix = key.related_pin + "," + key.pin + "," + sense_name(key.sense) + "," + key.when;
+        auto axis_point = [&](size_t i, size_t j) {
+            return format("%.7g", header.physical_to_table_slew(arc->delay.slew[i]) / header.time_unit) + "," +
+                   format("%.7g", arc->delay.load[j] / header.cap_unit);
+        };
+        if (!arc->max_step.value.empty()) {
+            check_table(arc->max_step, context + " max_step");
+            if (arc->max_step.slew != arc->delay.slew || arc->max_step.load != arc->delay.load)
+                fail(context, ": max_step has other axes than the delay table");
+            const ArcTables* rise = key.edge == Edge::rise ? arc : nullptr;
+            for (const ArcTables* other : order)
+                if (arc_id(other->key) == arc_id(key) && other->key.edge == Edge::rise)
+                    rise = other;
+            if (rise->max_step.value != arc->max_step.value)
+                fail(context, ": the two edges have different max_step tables");
+            // the step belongs to the point, so it is written once, with the rise tables
+            if (key.edge == Edge::rise)
+                for (size_t i = 0; i < arc->delay.slew.size(); ++i)
+                    for (size_t j = 0; j < arc->delay.load.size(); ++j)
+                        text << "max_step," << prefix << "," << axis_point(i, j) << ","
+                             << format("%.7g", arc->max_step.at(i, j) / header.time_unit) << "\n";
+        }
+        if (!arc->state.empty()) {
+            if (arc->state.size() != arc->delay.value.size())
+                fail(context, ": ", arc->state.size(), " side states for ", arc->delay.value.size(), " points");
+            const char* record = key.edge == Edge::rise ? "rise_state" : "fall_state";
+            for (size_t i = 0; i < arc->delay.slew.size(); ++i)
+                for (size_t j = 0; j < arc->delay.load.size(); ++j) {
+                    const std::string& state = arc->state[i * arc->delay.load.size() + j];
+                    check_field(state, "side state", context);
+                    if (state.empty())
+                        fail(context, ": empty side state at point (", i, ", ", j, ")");
+                    text << record << "," << prefix << "," << axis_point(i, j) << "," << state << "\n";
+                }
+        }
         for (Kind kind : {Kind::delay, Kind::transition, Kind::t90}) {
             const Table2D& table = table_of(*arc, kind);
             check_table(table, context + " " + table_name(kind, key.edge));
@@ -302,6 +362,8 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
     };
     struct FileArc {
         std::map<std::pair<int, int>, Grid> tables;   // (kind, edge)
+        Grid max_step;
+        std::map<std::pair<double, double>, std::string> states[2];   // rise, fall
         int first_line = 0;
     };
     std::map<ArcId, FileArc> arcs;
@@ -353,9 +415,11 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
             continue;
         }
 
-        Kind kind;
-        Edge edge;
-        if (!parse_table_name(record, kind, edge))
+        Kind kind = Kind::delay;
+        Edge edge = Edge::rise;
+        bool is_step = record == "max_step";
+        bool is_state = record == "rise_state" || record == "fall_state";
+        if (!is_step && !is_state && !parse_table_name(record, kind, edge))
             fail(where, ": unknown record '", record, "'");
         expect_fields(8);
         Sense sense;
@@ -368,12 +432,19 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
             fail(where, ": related pin or pin is empty");
         double slew_index = parse_number(fields[5], where + ": index_1");
         double load_index = parse_number(fields[6], where + ": index_2");
-        double value = parse_number(fields[7], where + ": value");
-
         FileArc& arc = arcs[ArcId{fields[1], fields[2], static_cast<int>(sense), fields[4]}];
         if (arc.first_line == 0)
             arc.first_line = number;
-        Grid& grid = arc.tables[{static_cast<int>(kind), static_cast<int>(edge)}];
+        if (is_state) {
+            if (fields[7].empty())
+                fail(where, ": empty side state");
+            int side = record == "rise_state" ? 0 : 1;
+            if (!arc.states[side].emplace(std::make_pair(slew_index, load_index), fields[7]).second)
+                fail(where, ": point (", fields[5], ", ", fields[6], ") of ", record, " is given twice");
+            continue;
+        }
+        double value = parse_number(fields[7], where + ": value");
+        Grid& grid = is_step ? arc.max_step : arc.tables[{static_cast<int>(kind), static_cast<int>(edge)}];
         if (grid.first_line == 0)
             grid.first_line = number;
         if (!grid.points.emplace(std::make_pair(slew_index, load_index), value).second)
@@ -425,10 +496,112 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
                 check_table(table, path + " line " + std::to_string(grid.first_line) + ": " +
                                        table_name(kind, edge) + " of arc " + tables.key.name());
             }
+
+            // step and side state: on the delay table's points, exactly
+            const Grid& delay = file_arc.tables.at({static_cast<int>(Kind::delay), static_cast<int>(edge)});
+            auto same_points = [&](const auto& points, const char* record) {
+                bool same = points.size() == delay.points.size();
+                for (auto at = points.begin(); same && at != points.end(); ++at)
+                    same = delay.points.count(at->first) > 0;
+                if (!same)
+                    fail(path, " line ", file_arc.first_line, ": the ", record, " points of arc ",
+                         tables.key.name(), " are not those of its ", table_name(Kind::delay, edge), " table");
+            };
+            if (!file_arc.max_step.points.empty()) {
+                same_points(file_arc.max_step.points, "max_step");
+                tables.max_step.slew = tables.delay.slew;
+                tables.max_step.load = tables.delay.load;
+                for (const auto& [point, value] : delay.points)
+                    tables.max_step.value.push_back(file_arc.max_step.points.at(point) * header.time_unit);
+                check_table(tables.max_step, path + ": max_step of arc " + tables.key.name());
+            }
+            const auto& states = file_arc.states[edge == Edge::rise ? 0 : 1];
+            if (!states.empty() || !file_arc.states[edge == Edge::rise ? 1 : 0].empty()) {
+                same_points(states, edge == Edge::rise ? "rise_state" : "fall_state");
+                for (const auto& [point, value] : delay.points)
+                    tables.state.push_back(states.at(point));
+            }
             cell.arcs.push_back(std::move(tables));
         }
     }
     return cell;
+}
+
+std::string char_file_name(const std::string& cell, const std::string& related_pin, Sense sense)
+{
+    return cell + "." + related_pin + "." + sense_name(sense) + ".csv";
+}
+
+CellChar read_cell_char(const std::string& dir, const std::string& cell, const KitHeader& header)
+{
+    namespace fs = std::filesystem;
+    if (!fs::is_directory(dir))
+        fail("no table folder ", dir);
+    std::vector<std::string> paths;
+    for (const auto& entry : fs::directory_iterator(dir)) {
+        std::string name = entry.path().filename().string();
+        if (name.rfind(cell + ".", 0) == 0 && entry.path().extension() == ".csv")
+            paths.push_back(entry.path().string());
+    }
+    std::sort(paths.begin(), paths.end());
+    if (paths.empty())
+        fail(dir, ": no table file of ", cell, " (", cell, ".PIN.SENSE.csv)");
+
+    CellChar merged;
+    std::map<std::string, std::pair<double, std::string>> caps;   // value, file
+    for (const std::string& path : paths) {
+        CellChar part = read_char_csv(path, header);
+        if (part.cell != cell)
+            fail(path, ": holds cell ", part.cell, ", not ", cell);
+        std::set<std::pair<std::string, int>> arcs;
+        for (const ArcTables& arc : part.arcs)
+            arcs.insert({arc.key.related_pin, static_cast<int>(arc.key.sense)});
+        const ArcKey& key = part.arcs.front().key;
+        if (arcs.size() != 1 || fs::path(path).filename().string() != char_file_name(cell, key.related_pin, key.sense))
+            fail(path, ": a table file holds exactly the arc of its name, CELL.RELATED.SENSE.csv");
+        if (merged.cell.empty()) {
+            merged.cell = part.cell;
+            merged.corner = part.corner;
+            merged.netlist_sha256 = part.netlist_sha256;
+        } else if (part.corner != merged.corner || part.netlist_sha256 != merged.netlist_sha256) {
+            fail(path, ": corner or netlist differs from ", paths.front());
+        }
+        for (const auto& [pin, value] : part.pin_cap) {
+            auto found = caps.find(pin);
+            if (found == caps.end()) {
+                caps[pin] = {value, path};
+                merged.pin_cap.emplace_back(pin, value);
+            } else if (found->second.first != value) {
+                fail(path, ": capacitance of pin ", pin, " differs from the one in ", found->second.second);
+            }
+        }
+        for (ArcTables& arc : part.arcs)
+            merged.arcs.push_back(std::move(arc));
+    }
+    return merged;
+}
+
+std::vector<std::string> write_cell_char(const std::string& dir, const CellChar& cell, const KitHeader& header,
+                                         const std::string& generator)
+{
+    std::map<std::pair<std::string, int>, CellChar> parts;
+    for (const ArcTables& arc : cell.arcs) {
+        CellChar& part = parts[{arc.key.related_pin, static_cast<int>(arc.key.sense)}];
+        if (part.cell.empty()) {
+            part.cell = cell.cell;
+            part.corner = cell.corner;
+            part.netlist_sha256 = cell.netlist_sha256;
+            part.pin_cap.emplace_back(arc.key.related_pin, cell.capacitance(arc.key.related_pin));
+        }
+        part.arcs.push_back(arc);
+    }
+    std::vector<std::string> paths;
+    for (const auto& [id, part] : parts) {
+        std::string path = dir + "/" + char_file_name(cell.cell, id.first, static_cast<Sense>(id.second));
+        write_char_csv(path, part, header, generator);
+        paths.push_back(path);
+    }
+    return paths;
 }
 
 }  // namespace numpisheet

@@ -43,6 +43,15 @@ struct ArcTables {
     Table2D delay;        // input 50% to output 50%: cell_rise / cell_fall
     Table2D transition;   // output 20-80 time, physical: rise_transition / fall_transition
     Table2D t90;          // input 50% to output 90% (10% on a fall): rise_t90 / fall_t90
+    Table2D max_step;     // transient maximum step of each point: max_step; empty in older files
+
+    // Where the arc has several side states of its sense, the one kept at each point
+    // (the slowest), row-major like the tables: rise_state / fall_state. Empty otherwise.
+    std::vector<std::string> state;
+
+    // The state kept at the grid point nearest to the query, log slew and linear load
+    // scaled by their axes; "" without states.
+    std::string state_near(double slew_query, double load_query) const;
 };
 
 struct CellChar {
@@ -61,5 +70,19 @@ struct CellChar {
 CellChar read_char_csv(const std::string& path, const KitHeader& header);
 void write_char_csv(const std::string& path, const CellChar& cell, const KitHeader& header,
                     const std::string& generator);
+
+// One file for each cell, related pin and sense: CELL.RELATED.SENSE.csv, e.g.
+// sky130_fd_sc_hd__xor2_1.A.negative_unate.csv. It holds both edges of that arc and the
+// related pin's capacitance.
+std::string char_file_name(const std::string& cell, const std::string& related_pin, Sense sense);
+
+// Every file of the cell in dir, merged. No file, a file whose content is not the arc
+// its name gives, or two files that disagree on the netlist or a pin's capacitance is an
+// error naming the file.
+CellChar read_cell_char(const std::string& dir, const std::string& cell, const KitHeader& header);
+
+// Splits the cell into its files; returns their paths, sorted.
+std::vector<std::string> write_cell_char(const std::string& dir, const CellChar& cell, const KitHeader& header,
+                                         const std::string& generator);
 
 }  // namespace numpisheet

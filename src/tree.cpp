@@ -533,14 +533,14 @@ int run_trees(const std::vector<std::string>& words)
     std::vector<CellChar> cells;
     for (const std::string& name : cell_names) {
         KitHeader header = load_kit_header("sky130", library_of_cell(name), corner);
-        cells.push_back(read_char_csv(char_dir + "/" + name + ".csv", header));
+        cells.push_back(read_cell_char(char_dir, name, header));
     }
     size_t slash = sink_pin.find('/');
     if (slash == std::string::npos)
         fail("--sink-pin '", sink_pin, "' is not CELL/PIN");
     std::string sink_cell = sink_pin.substr(0, slash);
     KitHeader sink_header = load_kit_header("sky130", library_of_cell(sink_cell), corner);
-    CellChar sink_char = read_char_csv(char_dir + "/" + sink_cell + ".csv", sink_header);
+    CellChar sink_char = read_cell_char(char_dir, sink_cell, sink_header);
     double sink_c = sink_char.capacitance(sink_pin.substr(slash + 1));
 
     // limits

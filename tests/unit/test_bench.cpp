@@ -241,7 +241,7 @@ TEST(Netlist, OnlyTheCharacterisedNetlistIsAccepted)
 {
     KitHeader header = load_kit_header("sky130", "hd", "ss_n40C_1v44");
     CellChar table =
-        read_char_csv(root + "/data/char/ss_n40C_1v44/sky130_fd_sc_hd__buf_8.csv", header);
+        read_cell_char(root + "/data/char/ss_n40C_1v44", "sky130_fd_sc_hd__buf_8", header);
     std::string extracted = root + "/build/extracted/sky130_fd_sc_hd__buf_8.spice";
     ASSERT_TRUE(std::filesystem::exists(extracted)) << "run signoff extract first";
     EXPECT_NO_THROW(check_characterised_netlist(table, extracted));

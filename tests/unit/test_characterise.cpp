@@ -395,7 +395,7 @@ TEST(Characterise, SearchStopIsPastTheCommittedT90)
 {
     for (const std::string& cell : {hd_buf, hdll_buf}) {
         CharSetup setup = setup_of(cell);
-        CellChar table = read_char_csv(root + "/data/char/" + corner + "/" + cell + ".csv", setup.header);
+        CellChar table = read_cell_char(root + "/data/char/" + corner, cell, setup.header);
         for (Edge edge : {Edge::rise, Edge::fall}) {
             const Table2D& t90 = table.arc("A", Sense::positive, edge).t90;
             ASSERT_EQ(t90.load.front(), 0.0) << cell;
@@ -578,7 +578,7 @@ TEST(Characterise, PinCapacitanceAgreesWithAc)
 TEST(Characterise, CommittedTableMatchesADirectRunOffTheGrid)
 {
     CharSetup setup = setup_of(hd_buf);
-    CellChar table = read_char_csv(root + "/data/char/" + corner + "/" + hd_buf + ".csv", setup.header);
+    CellChar table = read_cell_char(root + "/data/char/" + corner, hd_buf, setup.header);
     EXPECT_EQ(table.netlist_sha256, setup.netlist_sha256);
     std::string dir = fresh_folder("off-grid");
     prepare_char_folder(setup, dir);

@@ -379,7 +379,7 @@ void write_cell(const std::string& dir, const std::string& cell, const std::stri
     fall.key.edge = Edge::fall;
     table.arcs[0].key.edge = Edge::rise;
     table.arcs.push_back(fall);
-    write_char_csv(dir + "/" + cell + ".csv", table, header, "test_tree write_cell");
+    write_cell_char(dir, table, header, "test_tree write_cell");
 }
 
 int trees_command(const std::vector<std::string>& words, std::string& errors)
@@ -469,8 +469,7 @@ TEST(TreeSets, CommittedSetsFitTheCommittedTables)
     std::string char_dir = root + "/data/char/ss_n40C_1v44";
     std::vector<CellChar> cells;
     for (const auto& [cell, library] : {std::pair<std::string, std::string>{hd_cell, "hd"}, {hdll_cell, "hdll"}})
-        cells.push_back(read_char_csv(char_dir + "/" + cell + ".csv",
-                                      load_kit_header("sky130", library, "ss_n40C_1v44")));
+        cells.push_back(read_cell_char(char_dir, cell, load_kit_header("sky130", library, "ss_n40C_1v44")));
     TreeLimits limits;
     limits_from_cells(cells, limits);
     double pin_c = cells[0].capacitance("A");
