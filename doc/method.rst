@@ -108,4 +108,35 @@ Reference
 
 The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
 
-Trees are random with fixed seeds, one layer per tree (met1, met2 or li1), with one to four sinks of our own measured buf_8 A capacitance, up to about 3 mm of met1 and met2 and the li1 length of equal resistance, and with a total load inside the smaller load axis of the two cells. The fitting set (40 trees, seeds 1 to 40) chose N and the primary estimator and the iterated rule; the unseen set (100 trees, seeds 1001 to 1100, input slews at least 2% away from every grid slew) is only measured: by ``tools/main_job`` at both slews of every tree (800 points), and by the ``heldout`` bench under signoff at the first slew of every tree (400 points, to fit CI's time).
+Trees
+~~~~~
+
+Trees are random with fixed seeds, one layer per tree (met1, met2 or li1), with one to four sinks. Every cell has its own trees under ``tests/cases/trees/CELL/``, drawn inside its own load axis, because the drives differ by about eight times. A set sized for buf_8 would take xor2_1 off its table (xor2_1 reaches a 5 ns output transition at 60 to 70 fF, buf_8 at 856 fF on hdll and 1310 fF on hd), and a set sized for xor2_1 would leave buf_8 without its long nets. ``numpisheet trees --cell CELL`` takes the load limit, the slew range and the grid slews from that cell's tables alone, and its sinks are the cell's own first input pin by name (A, or A0 on mux2_1) with our measured capacitance. A tree may have up to 3 mm of met1 or met2, or the li1 length of equal resistance (35.6 um), and each limit is cut to the length whose wire capacitance alone fills the load axis (708 um of met1 at 60 fF), so that the weak cells still get trees across their whole axis and not mostly li1 stubs. Every tree has two input slews, and an unseen slew lies at least 2% away from every grid slew of its cell.
+
+Seeds are written in each tree file, and no seed is used twice, except that the buf_8 pair shares one set. That set was drawn before trees were kept per cell, inside both buf_8 axes and with the hd buf_8 A pin as its sink, and the hdll folder holds a copy of it.
+
+.. list-table:: Seeds of the tree sets
+   :header-rows: 1
+
+   * - Cell
+     - Fitting trees
+     - Unseen trees
+   * - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hdll__buf_8
+     - 40, seeds 1 to 40
+     - 100, seeds 1001 to 1100
+   * - sky130_fd_sc_hd__xor2_1
+     - 10, seeds 2001 to 2010
+     - 25, seeds 2101 to 2125
+   * - sky130_fd_sc_hdll__xor2_1
+     - 10, seeds 3001 to 3010
+     - 25, seeds 3101 to 3125
+   * - sky130_fd_sc_hd__mux2_1
+     - 10, seeds 4001 to 4010
+     - 25, seeds 4101 to 4125
+   * - sky130_fd_sc_hdll__mux2_1
+     - 10, seeds 5001 to 5010
+     - 25, seeds 5101 to 5125
+
+For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder. The xor2_1 and mux2_1 sets are drawn once their tables are committed.
+
+The fitting set chose N, the primary estimator and the iterated rule, on the buf_8 pair. The unseen set is only measured: by ``tools/main_job`` at both slews of every tree (800 points on the buf_8 pair), and by the ``heldout`` bench under signoff at the first slew of every tree (400 points, to fit CI's time).

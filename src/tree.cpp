@@ -499,19 +499,74 @@ void limits_from_cells(const std::vector<CellChar>& cells, TreeLimits& limits,
         fail("tree limits: the cells' slew axes do not overlap");
 }
 
+std::map<std::string, double> length_limits(const std::map<std::string, LayerRC>& layers,
+                                            double max_total_c)
+{
+    // li1 has about 84 times the resistance of met1, so its limit is near 36 um
+    constexpr double longest_metal_um = 3000;
+    for (const char* layer : {"met1", "met2", "li1"}) {
+        auto found = layers.find(layer);
+        if (found == layers.end())
+            fail("tree length limits: no layer ", layer);
+        if (!(found->second.r_per_um > 0) || !(found->second.c_per_um > 0))
+            fail("tree length limits: layer ", layer, " has no positive R and C per micron");
+    }
+    if (!(max_total_c > 0))
+        fail("tree length limits: load limit ", max_total_c, " F is not positive");
+
+    std::map<std::string, double> limits;
+    limits["met1"] = longest_metal_um;
+    limits["met2"] = longest_metal_um;
+    limits["li1"] = std::round(longest_metal_um * layers.at("met1").r_per_um / layers.at("li1").r_per_um * 10) / 10;
+    for (auto& [layer, limit] : limits) {
+        double filled = std::floor(max_total_c / layers.at(layer).c_per_um * 10) / 10;
+        limit = std::min(limit, filled);
+        if (!(limit > 0))
+            fail("tree length limits: ", layer, " under ", max_total_c, " F rounds to no length");
+    }
+    return limits;
+}
+
 // command line
 
 namespace {
 
 namespace fs = std::filesystem;
 
-// Whole-tree length limits: met1 and met2 up to 3 mm, li1 up to the length with the
-// resistance of 3 mm of met1 (about 36 um, because li1 has 84 times the resistance).
-constexpr double longest_metal_um = 3000;
+// Seeds stay apart between the sets of a cell and between cells. The folders beside out
+// hold the other cells' trees, one folder a cell.
+void check_seeds_free(const std::string& out, const std::string& set, std::uint64_t first, int count)
+{
+    fs::path own = fs::path(out).lexically_normal();
+    if (own.filename().empty())
+        own = own.parent_path();
+    std::vector<fs::path> folders;
+    if (fs::is_directory(own))
+        folders.push_back(own);
+    if (!own.parent_path().empty() && fs::is_directory(own.parent_path()))
+        for (const auto& entry : fs::directory_iterator(own.parent_path()))
+            if (entry.is_directory() && entry.path().filename() != own.filename())
+                folders.push_back(entry.path());
+
+    for (const fs::path& folder : folders) {
+        bool same_cell = folder == own;
+        for (const auto& entry : fs::directory_iterator(folder)) {
+            if (entry.path().extension() != ".tree")
+                continue;
+            Tree existing = read_tree(entry.path().string());
+            if (same_cell && existing.set == set)
+                continue;
+            if (existing.seed >= first && existing.seed < first + static_cast<std::uint64_t>(count))
+                fail(entry.path().string(), ": seed ", existing.seed, " of the ", existing.set, " set",
+                     same_cell ? "" : " of another cell", " lies inside the requested ", set, " seeds");
+        }
+    }
+}
 
 int run_trees(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"cells", "char", "corner", "count", "first-seed", "max-tries", "out", "set", "sink-pin", "slews"});
+    Args args(words, {}, {"cell", "char", "corner", "count", "first-seed", "max-tries", "out", "set", "sink-pin", "slews"});
+    std::string cell = args.get("cell");
     std::string set = args.get("set");
     if (set != "fit" && set != "unseen")
         fail("--set must be fit or unseen, not '", set, "'");
@@ -519,64 +574,41 @@ int run_trees(const std::vector<std::string>& words)
     int count = args.get_int("count", 0);
     if (first_seed < 0 || count < 1)
         fail("--first-seed must be a whole number >= 0 and --count at least 1");
-    std::string out = args.get("out");
-    std::string char_dir = args.get("char");
-    std::string corner = args.get("corner", fs::path(char_dir).lexically_normal().filename().string());
-    if (corner.empty())
-        corner = fs::path(char_dir).lexically_normal().parent_path().filename().string();
-    std::vector<std::string> cell_names = args.list("cells");
-    if (cell_names.empty())
-        fail("--cells needs at least one driver cell");
-    std::string sink_pin = args.get("sink-pin", "sky130_fd_sc_hd__buf_8/A");
+    std::string corner = args.get("corner", "ss_n40C_1v44");
+    std::string char_dir = args.get("char", "data/char/" + corner);
+    std::string out = args.get("out", "tests/cases/trees/" + cell);
 
-    // driver tables and the sink pin
-    std::vector<CellChar> cells;
-    for (const std::string& name : cell_names) {
-        KitHeader header = load_kit_header("sky130", library_of_cell(name), corner);
-        cells.push_back(read_cell_char(char_dir, name, header));
-    }
+    // the cell's own tables, and its first input pin as the sink
+    KitHeader header = load_kit_header("sky130", library_of_cell(cell), corner);
+    CellChar table = read_cell_char(char_dir, cell, header);
+    if (table.pin_cap.empty())
+        fail(cell, ": no input pin capacitance in ", char_dir);
+    std::string sink_pin = args.get("sink-pin", cell + "/" + table.pin_cap.front().first);
     size_t slash = sink_pin.find('/');
-    if (slash == std::string::npos)
+    if (slash == std::string::npos || slash == 0 || slash + 1 == sink_pin.size())
         fail("--sink-pin '", sink_pin, "' is not CELL/PIN");
     std::string sink_cell = sink_pin.substr(0, slash);
-    KitHeader sink_header = load_kit_header("sky130", library_of_cell(sink_cell), corner);
-    CellChar sink_char = read_cell_char(char_dir, sink_cell, sink_header);
+    CellChar sink_char = sink_cell == cell
+                             ? table
+                             : read_cell_char(char_dir, sink_cell,
+                                              load_kit_header("sky130", library_of_cell(sink_cell), corner));
     double sink_c = sink_char.capacitance(sink_pin.substr(slash + 1));
 
-    // limits
+    // limits from this cell alone
     auto layers = read_tech_lef(tech_lef_path("sky130"));
     TreeLimits limits;
     limits.layers = {"met1", "met2", "li1"};
-    for (const std::string& layer : limits.layers)
-        if (!layers.count(layer))
-            fail(tech_lef_path("sky130"), ": no layer ", layer);
-    limits.max_length_um["met1"] = longest_metal_um;
-    limits.max_length_um["met2"] = longest_metal_um;
-    limits.max_length_um["li1"] =
-        std::round(longest_metal_um * layers["met1"].r_per_um / layers["li1"].r_per_um * 10) / 10;
     limits.slews_per_tree = args.get_int("slews", 1);
     limits.max_tries = args.get_int("max-tries", limits.max_tries);
-    std::string limiting_cell;
-    limits_from_cells(cells, limits, &limiting_cell);
+    limits_from_cells({table}, limits);
+    limits.max_length_um = length_limits(layers, limits.max_total_c);
 
-    // the other set's seeds stay out of this range
-    std::string other = set == "fit" ? "unseen" : "fit";
-    if (fs::is_directory(out)) {
-        for (const auto& entry : fs::directory_iterator(out)) {
-            if (entry.path().extension() != ".tree" ||
-                entry.path().filename().string().rfind(other + "_", 0) != 0)
-                continue;
-            Tree existing = read_tree(entry.path().string());
-            if (existing.set == other && existing.seed >= static_cast<std::uint64_t>(first_seed) &&
-                existing.seed < static_cast<std::uint64_t>(first_seed + count))
-                fail(entry.path().string(), ": seed ", existing.seed, " of the ", other,
-                     " set lies inside the requested ", set, " seeds");
-        }
-    }
+    check_seeds_free(out, set, static_cast<std::uint64_t>(first_seed), count);
 
     std::string generator = "numpisheet trees";
     for (const std::string& word : words)
         generator += " " + word;
+    fs::create_directories(out);
     for (int i = 0; i < count; ++i) {
         std::uint64_t seed = static_cast<std::uint64_t>(first_seed + i);
         std::string name = set + "_" + std::to_string(seed);
@@ -584,7 +616,7 @@ int run_trees(const std::vector<std::string>& words)
         try {
             tree = generate_tree(name, set, seed, layers, limits, sink_pin, sink_c);
         } catch (const Error& error) {
-            fail(error.what(), "; the load limit is the end of the load axis of ", limiting_cell);
+            fail(error.what(), "; the load limit is the end of the load axis of ", cell);
         }
         write_tree(out + "/" + name + ".tree", tree, generator);
         std::printf("%s %s %.1f um %.4g fF %zu sinks\n", name.c_str(), tree.wires[0].layer.c_str(),
@@ -595,8 +627,8 @@ int run_trees(const std::vector<std::string>& words)
 
 const bool registered = register_command(
     "trees",
-    "write random RC trees (--set fit|unseen --first-seed S --count N --out DIR --cells C,C "
-    "--char DIR --slews K)",
+    "write random RC trees of one driver cell inside its own tables (--cell C --set fit|unseen "
+    "--first-seed S --count N [--out DIR] [--char DIR] [--slews K] [--sink-pin CELL/PIN])",
     run_trees);
 
 }  // namespace

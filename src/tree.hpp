@@ -64,4 +64,9 @@ Tree generate_tree(const std::string& name, const std::string& set, std::uint64_
 void limits_from_cells(const std::vector<CellChar>& cells, TreeLimits& limits,
                        std::string* limiting_cell = nullptr);
 
+// Whole-tree length limits: 3 mm of met1 and met2 and the li1 length of equal resistance,
+// each cut to the length whose wire capacitance alone equals max_total_c, to 0.1 um.
+std::map<std::string, double> length_limits(const std::map<std::string, LayerRC>& layers,
+                                            double max_total_c);
+
 }  // namespace numpisheet

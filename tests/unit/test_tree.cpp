@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <set>
@@ -360,25 +361,56 @@ TEST(TreeLimits, DisjointSlewAxesFail)
     EXPECT_THROW(limits_from_cells({}, limits), Error);
 }
 
+// length limits
+
+TEST(TreeLimits, LengthLimitsTakeTheLesserOfThreeMillimetresAndTheLoadAxis)
+{
+    auto layers = test_layers();
+
+    // 1 pF takes 11800 um of met1, so 3 mm stands; 60 fF takes 708.03 um
+    auto wide = length_limits(layers, 1e-12);
+    EXPECT_EQ(wide.at("met1"), 3000);
+    EXPECT_EQ(wide.at("met2"), 3000);
+    EXPECT_EQ(wide.at("li1"), 35.6);    // 3000 * 0.892857 / 75.2941 = 35.57
+    auto narrow = length_limits(layers, 60e-15);
+    EXPECT_EQ(narrow.at("met1"), 708.0);
+    EXPECT_EQ(narrow.at("met2"), 770.3);   // 60e-15 / 77.8899e-18 = 770.31
+    EXPECT_EQ(narrow.at("li1"), 35.6);
+
+    // just at and just under the load of 3 mm of met1
+    EXPECT_EQ(length_limits(layers, 3000.01 * 84.743e-18).at("met1"), 3000);
+    EXPECT_EQ(length_limits(layers, 2999.99 * 84.743e-18).at("met1"), 2999.9);
+
+    EXPECT_ERROR_HAS(length_limits(layers, 0), "load limit 0 F is not positive");
+    EXPECT_ERROR_HAS(length_limits(layers, 1e-19), "rounds to no length");
+    layers.erase("met2");
+    EXPECT_ERROR_HAS(length_limits(layers, 1e-12), "no layer met2");
+}
+
 // the trees command on small tables of our own
 
 namespace {
 
 void write_cell(const std::string& dir, const std::string& cell, const std::string& library,
-                double load_end, double pin_c)
+                double load_end, const std::vector<std::pair<std::string, double>>& pins)
 {
     KitHeader header = load_kit_header("sky130", library, "ss_n40C_1v44");
-    CellChar table = cell_with_axes(cell, {header.table_to_physical_slew(10e-12),
-                                           header.table_to_physical_slew(300e-12),
-                                           header.table_to_physical_slew(5e-9)},
-                                    {0, load_end / 10, load_end});
+    CellChar arcs = cell_with_axes(cell, {header.table_to_physical_slew(10e-12),
+                                          header.table_to_physical_slew(300e-12),
+                                          header.table_to_physical_slew(5e-9)},
+                                   {0, load_end / 10, load_end});
+    CellChar table = arcs;
+    table.arcs.clear();
     table.corner = "ss_n40C_1v44";
     table.netlist_sha256 = "0";
-    table.pin_cap = {{"A", pin_c}};
-    ArcTables fall = table.arcs[0];
-    fall.key.edge = Edge::fall;
-    table.arcs[0].key.edge = Edge::rise;
-    table.arcs.push_back(fall);
+    table.pin_cap = pins;
+    for (const auto& [pin, c] : pins)
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            ArcTables arc = arcs.arcs[0];
+            arc.key.related_pin = pin;
+            arc.key.edge = edge;
+            table.arcs.push_back(arc);
+        }
     write_cell_char(dir, table, header, "test_tree write_cell");
 }
 
@@ -399,130 +431,355 @@ int trees_command(const std::vector<std::string>& words, std::string& errors)
 
 const std::string hd_cell = "sky130_fd_sc_hd__buf_8";
 const std::string hdll_cell = "sky130_fd_sc_hdll__buf_8";
+const std::string mux_cell = "sky130_fd_sc_hd__mux2_1";
+
+std::vector<Tree> trees_in(const std::string& dir)
+{
+    std::vector<Tree> trees;
+    for (const auto& entry : fs::directory_iterator(dir))
+        trees.push_back(read_tree(entry.path().string()));
+    return trees;
+}
 
 }  // namespace
 
-TEST(TreesCommand, WritesSeededFilesAndKeepsTheSetsApart)
+TEST(TreesCommand, EachCellInsideItsOwnAxisWithItsOwnSink)
 {
     std::string base = scratch("command");
     fs::remove_all(base);
     std::string char_dir = base + "/char/ss_n40C_1v44";
-    std::string out = base + "/trees";
-    write_cell(char_dir, hd_cell, "hd", 2e-12, 2.5e-15);
-    write_cell(char_dir, hdll_cell, "hdll", 1e-12, 2.2e-15);
+    write_cell(char_dir, hd_cell, "hd", 2e-12, {{"A", 2.5e-15}});
+    write_cell(char_dir, hdll_cell, "hdll", 50e-15, {{"A", 2.2e-15}});
 
     std::string errors;
-    ASSERT_EQ(trees_command({"--set", "fit", "--first-seed", "1", "--count", "3", "--out", out,
-                             "--cells", hd_cell + "," + hdll_cell, "--char", char_dir, "--slews", "2"},
+    ASSERT_EQ(trees_command({"--cell", hd_cell, "--set", "fit", "--first-seed", "1", "--count", "12", "--out",
+                             base + "/trees/" + hd_cell, "--char", char_dir, "--slews", "2"},
                             errors),
               0)
         << errors;
-    for (int seed = 1; seed <= 3; ++seed) {
-        std::string path = out + "/fit_" + std::to_string(seed) + ".tree";
+    ASSERT_EQ(trees_command({"--cell", hdll_cell, "--set", "fit", "--first-seed", "101", "--count", "12",
+                             "--out", base + "/trees/" + hdll_cell, "--char", char_dir},
+                            errors),
+              0)
+        << errors;
+
+    // the strong cell keeps nets past the weak cell's axis, and the weak one stays in its own
+    double largest_hd = 0;
+    for (int seed = 1; seed <= 12; ++seed) {
+        std::string path = base + "/trees/" + hd_cell + "/fit_" + std::to_string(seed) + ".tree";
         Tree tree = read_tree(path);
         EXPECT_EQ(tree.seed, static_cast<std::uint64_t>(seed));
         EXPECT_EQ(tree.slews.size(), 2u);
         EXPECT_EQ(tree.sinks.at(0).pin, hd_cell + "/A");
         EXPECT_DOUBLE_EQ(tree.sinks.at(0).c, 2.5e-15);
-        EXPECT_LE(tree.total_c(), 1e-12);
-        EXPECT_EQ(read_file(path).rfind("# Generated by numpisheet trees --set fit --first-seed 1", 0), 0u);
+        EXPECT_LE(tree.total_c(), 2e-12);
+        largest_hd = std::max(largest_hd, tree.total_c());
+        EXPECT_EQ(read_file(path).rfind("# Generated by numpisheet trees --cell " + hd_cell + " --set fit", 0), 0u);
     }
+    EXPECT_GT(largest_hd, 50e-15);
+    for (const Tree& tree : trees_in(base + "/trees/" + hdll_cell)) {
+        EXPECT_EQ(tree.slews.size(), 1u);
+        EXPECT_EQ(tree.sinks.at(0).pin, hdll_cell + "/A");
+        EXPECT_DOUBLE_EQ(tree.sinks.at(0).c, 2.2e-15);
+        EXPECT_LE(tree.total_c(), 50e-15);
+        EXPECT_LE(tree.wire_length_um(), 590.1);   // 50 fF of met1
+    }
+}
 
-    // unseen seeds may not overlap the fitting seeds
-    EXPECT_EQ(trees_command({"--set", "unseen", "--first-seed", "3", "--count", "2", "--out", out,
-                             "--cells", hd_cell, "--char", char_dir},
-                            errors),
-              1);
-    EXPECT_NE(errors.find("fit_3.tree: seed 3 of the fit set"), std::string::npos) << errors;
-    EXPECT_FALSE(fs::exists(out + "/unseen_3.tree"));
-    ASSERT_EQ(trees_command({"--set", "unseen", "--first-seed", "4", "--count", "2", "--out", out,
-                             "--cells", hd_cell, "--char", char_dir},
+TEST(TreesCommand, SinkIsTheFirstInputPinByNameUnlessGiven)
+{
+    std::string base = scratch("sink");
+    fs::remove_all(base);
+    std::string char_dir = base + "/char/ss_n40C_1v44";
+    write_cell(char_dir, mux_cell, "hd", 200e-15, {{"S", 3.3e-15}, {"A1", 1.6e-15}, {"A0", 1.5e-15}});
+    write_cell(char_dir, hd_cell, "hd", 2e-12, {{"A", 2.5e-15}});
+
+    std::string errors;
+    std::string out = base + "/trees/" + mux_cell;
+    ASSERT_EQ(trees_command({"--cell", mux_cell, "--set", "unseen", "--first-seed", "7", "--count", "2",
+                             "--out", out, "--char", char_dir, "--slews", "2"},
                             errors),
               0)
         << errors;
-    EXPECT_EQ(read_tree(out + "/unseen_5.tree").set, "unseen");
+    for (const Tree& tree : trees_in(out))
+        for (const Sink& sink : tree.sinks) {
+            EXPECT_EQ(sink.pin, mux_cell + "/A0");
+            EXPECT_DOUBLE_EQ(sink.c, 1.5e-15);
+        }
+
+    ASSERT_EQ(trees_command({"--cell", mux_cell, "--set", "unseen", "--first-seed", "7", "--count", "2",
+                             "--out", out, "--char", char_dir, "--sink-pin", hd_cell + "/A"},
+                            errors),
+              0)
+        << errors;
+    for (const Tree& tree : trees_in(out))
+        EXPECT_EQ(tree.sinks.at(0).pin, hd_cell + "/A");
+
+    for (const char* bad : {"A0", "/A", "sky130_fd_sc_hd__mux2_1/"}) {
+        EXPECT_EQ(trees_command({"--cell", mux_cell, "--set", "fit", "--first-seed", "1", "--count", "1",
+                                 "--out", out, "--char", char_dir, "--sink-pin", bad},
+                                errors),
+                  1);
+        EXPECT_NE(errors.find("is not CELL/PIN"), std::string::npos) << errors;
+    }
+    EXPECT_EQ(trees_command({"--cell", mux_cell, "--set", "fit", "--first-seed", "1", "--count", "1", "--out",
+                             out, "--char", char_dir, "--sink-pin", mux_cell + "/B"},
+                            errors),
+              1);
+    EXPECT_NE(errors.find("no capacitance for pin B"), std::string::npos) << errors;
 }
 
-TEST(TreesCommand, LoadLimitFailureNamesTheLimitingCell)
+TEST(TreesCommand, SeedsStayApartBetweenSetsAndCells)
+{
+    std::string base = scratch("seeds");
+    fs::remove_all(base);
+    std::string char_dir = base + "/char/ss_n40C_1v44";
+    write_cell(char_dir, hd_cell, "hd", 2e-12, {{"A", 2.5e-15}});
+    write_cell(char_dir, hdll_cell, "hdll", 1e-12, {{"A", 2.2e-15}});
+    std::string hd_out = base + "/trees/" + hd_cell;
+    std::string hdll_out = base + "/trees/" + hdll_cell;
+    auto run = [&](const std::string& cell, const std::string& out, const std::string& set, int first, int count,
+                   std::string& errors) {
+        return trees_command({"--cell", cell, "--set", set, "--first-seed", std::to_string(first), "--count",
+                              std::to_string(count), "--out", out, "--char", char_dir},
+                             errors);
+    };
+
+    std::string errors;
+    ASSERT_EQ(run(hd_cell, hd_out, "fit", 1, 3, errors), 0) << errors;
+
+    // the same cell's other set, then another cell, one seed past the end of the first set
+    EXPECT_EQ(run(hd_cell, hd_out, "unseen", 3, 2, errors), 1);
+    EXPECT_NE(errors.find("fit_3.tree: seed 3 of the fit set lies inside the requested unseen seeds"),
+              std::string::npos)
+        << errors;
+    EXPECT_FALSE(fs::exists(hd_out + "/unseen_3.tree"));
+    EXPECT_EQ(run(hdll_cell, hdll_out, "fit", 3, 2, errors), 1);
+    EXPECT_NE(errors.find("seed 3 of the fit set of another cell"), std::string::npos) << errors;
+    EXPECT_FALSE(fs::exists(hdll_out));
+    ASSERT_EQ(run(hd_cell, hd_out, "unseen", 4, 2, errors), 0) << errors;
+    ASSERT_EQ(run(hdll_cell, hdll_out, "fit", 6, 2, errors), 0) << errors;
+    EXPECT_EQ(read_tree(hd_out + "/unseen_5.tree").set, "unseen");
+
+    // a set of its own may be drawn again
+    EXPECT_EQ(run(hd_cell, hd_out, "fit", 1, 3, errors), 0) << errors;
+
+    // a garbled tree beside the output cannot be checked, so the command stops
+    write_file(base + "/trees/" + hdll_cell + "/fit_99.tree", "tree fit_99\nset fit\n");
+    EXPECT_EQ(run(hd_cell, hd_out, "fit", 1, 3, errors), 1);
+    EXPECT_NE(errors.find("fit_99.tree"), std::string::npos) << errors;
+}
+
+TEST(TreesCommand, MissingTablesOrLoadLimitFailNamingTheCell)
 {
     std::string base = scratch("tight");
     fs::remove_all(base);
     std::string char_dir = base + "/char/ss_n40C_1v44";
-    write_cell(char_dir, hd_cell, "hd", 2e-12, 2.5e-15);
-    write_cell(char_dir, hdll_cell, "hdll", 1e-15, 2.2e-15);
-    for (const std::string& cells : {hd_cell + "," + hdll_cell, hdll_cell + "," + hd_cell}) {
-        std::string errors;
-        EXPECT_EQ(trees_command({"--set", "fit", "--first-seed", "1", "--count", "1", "--out",
-                                 base + "/trees", "--cells", cells, "--char", char_dir,
-                                 "--max-tries", "20"},
-                                errors),
-                  1);
-        EXPECT_NE(errors.find("load limit 1e-15 F after 20 tries"), std::string::npos) << errors;
-        EXPECT_NE(errors.find("load axis of " + hdll_cell), std::string::npos) << errors;
-    }
+    write_cell(char_dir, hdll_cell, "hdll", 1e-15, {{"A", 2.2e-15}});
+
+    std::string errors;
+    EXPECT_EQ(trees_command({"--cell", hdll_cell, "--set", "fit", "--first-seed", "1", "--count", "1", "--out",
+                             base + "/trees/" + hdll_cell, "--char", char_dir, "--max-tries", "20"},
+                            errors),
+              1);
+    EXPECT_NE(errors.find("load limit 1e-15 F after 20 tries"), std::string::npos) << errors;
+    EXPECT_NE(errors.find("load axis of " + hdll_cell), std::string::npos) << errors;
+
+    EXPECT_EQ(trees_command({"--cell", hd_cell, "--set", "fit", "--first-seed", "1", "--count", "1", "--out",
+                             base + "/trees/" + hd_cell, "--char", char_dir},
+                            errors),
+              1);
+    EXPECT_NE(errors.find("no table file of " + hd_cell), std::string::npos) << errors;
+    EXPECT_EQ(trees_command({"--set", "fit", "--first-seed", "1", "--count", "1", "--char", char_dir}, errors), 1);
+    EXPECT_NE(errors.find("--cell is required"), std::string::npos) << errors;
 }
 
 // the committed sets against the committed tables
 
+namespace {
+
+struct SeedRange {
+    std::uint64_t first = 0;
+    std::uint64_t count = 0;
+};
+
+struct CellSeeds {
+    SeedRange fit;
+    SeedRange unseen;
+};
+
+// doc/method.rst gives the same table; the buf_8 pair shares one set
+const std::map<std::string, CellSeeds> committed_seeds = {
+    {"sky130_fd_sc_hd__buf_8", {{1, 40}, {1001, 100}}},
+    {"sky130_fd_sc_hdll__buf_8", {{1, 40}, {1001, 100}}},
+    {"sky130_fd_sc_hd__xor2_1", {{2001, 10}, {2101, 25}}},
+    {"sky130_fd_sc_hdll__xor2_1", {{3001, 10}, {3101, 25}}},
+    {"sky130_fd_sc_hd__mux2_1", {{4001, 10}, {4101, 25}}},
+    {"sky130_fd_sc_hdll__mux2_1", {{5001, 10}, {5101, 25}}},
+};
+
+const std::string committed_trees = root + "/tests/cases/trees";
+const std::string committed_char = root + "/data/char/ss_n40C_1v44";
+
+CellChar committed_table(const std::string& cell)
+{
+    return read_cell_char(committed_char, cell, load_kit_header("sky130", library_of_cell(cell), "ss_n40C_1v44"));
+}
+
+// the file without its first line, which names the output folder
+std::string body(const std::string& path)
+{
+    std::string text = read_file(path);
+    return text.substr(text.find('\n') + 1);
+}
+
+std::vector<std::string> committed_cells()
+{
+    std::vector<std::string> cells;
+    for (const auto& entry : fs::directory_iterator(committed_trees))
+        cells.push_back(entry.path().filename().string());
+    std::sort(cells.begin(), cells.end());
+    return cells;
+}
+
+}  // namespace
+
 TEST(TreeSets, CommittedSetsFitTheCommittedTables)
 {
-    std::string char_dir = root + "/data/char/ss_n40C_1v44";
-    std::vector<CellChar> cells;
-    for (const auto& [cell, library] : {std::pair<std::string, std::string>{hd_cell, "hd"}, {hdll_cell, "hdll"}})
-        cells.push_back(read_cell_char(char_dir, cell, load_kit_header("sky130", library, "ss_n40C_1v44")));
-    TreeLimits limits;
-    limits_from_cells(cells, limits);
-    double pin_c = cells[0].capacitance("A");
+    std::vector<std::string> cells = committed_cells();
+    EXPECT_TRUE(std::count(cells.begin(), cells.end(), hd_cell)) << "no folder of " << hd_cell;
+    EXPECT_TRUE(std::count(cells.begin(), cells.end(), hdll_cell)) << "no folder of " << hdll_cell;
 
-    std::map<std::string, std::set<std::uint64_t>> seeds;
-    int points = 0;
-    for (const auto& entry : fs::directory_iterator(root + "/tests/cases/trees")) {
-        if (entry.path().extension() != ".tree")
-            continue;
-        Tree tree = read_tree(entry.path().string());
-        SCOPED_TRACE(entry.path().string());
-        EXPECT_EQ(entry.path().stem().string(), tree.set + "_" + std::to_string(tree.seed));
-        seeds[tree.set].insert(tree.seed);
-        EXPECT_LE(tree.total_c(), limits.max_total_c);
-        for (const Sink& sink : tree.sinks)
-            EXPECT_EQ(sink.c, pin_c);
-        for (double slew : tree.slews) {
-            EXPECT_GE(slew, limits.min_slew);
-            EXPECT_LE(slew, limits.max_slew);
-            if (tree.set == "unseen") {
-                ++points;
+    std::map<std::string, CellChar> sink_tables;
+    std::map<std::uint64_t, std::pair<std::string, std::string>> owners;   // seed: cell, file body
+    for (const std::string& cell : cells) {
+        SCOPED_TRACE(cell);
+        std::string folder = committed_trees + "/" + cell;
+        ASSERT_TRUE(fs::is_directory(folder)) << folder << " is not a cell folder";
+        ASSERT_TRUE(committed_seeds.count(cell)) << cell << " has no seed range";
+        CellChar table = committed_table(cell);
+        TreeLimits limits;
+        limits_from_cells({table}, limits);
+
+        std::map<std::string, std::set<std::uint64_t>> seeds;
+        for (const auto& entry : fs::directory_iterator(folder)) {
+            ASSERT_EQ(entry.path().extension(), ".tree") << entry.path();
+            Tree tree = read_tree(entry.path().string());
+            SCOPED_TRACE(entry.path().string());
+            EXPECT_EQ(entry.path().stem().string(), tree.set + "_" + std::to_string(tree.seed));
+            seeds[tree.set].insert(tree.seed);
+            EXPECT_LE(tree.total_c(), limits.max_total_c);
+            for (const Sink& sink : tree.sinks) {
+                std::string sink_cell = sink.pin.substr(0, sink.pin.find('/'));
+                if (!sink_tables.count(sink_cell))
+                    sink_tables[sink_cell] = committed_table(sink_cell);
+                EXPECT_EQ(sink.c, sink_tables.at(sink_cell).capacitance(sink.pin.substr(sink.pin.find('/') + 1)));
+            }
+            EXPECT_EQ(tree.slews.size(), 2u);
+            for (double slew : tree.slews) {
+                EXPECT_GE(slew, limits.min_slew);
+                EXPECT_LE(slew, limits.max_slew);
+                if (tree.set != "unseen")
+                    continue;
                 for (double grid : limits.grid_slews)
                     EXPECT_GE(std::abs(slew / grid - 1), 0.02) << slew << " near grid slew " << grid;
             }
+
+            // a seed of two cells only where one set is shared as a copy
+            auto [owner, fresh] = owners.insert({tree.seed, {cell, body(entry.path().string())}});
+            if (!fresh && owner->second.first != cell) {
+                EXPECT_EQ(owner->second.second, body(entry.path().string()))
+                    << "seed " << tree.seed << " also draws another tree for " << owner->second.first;
+            }
         }
+
+        const CellSeeds& expected = committed_seeds.at(cell);
+        for (const auto& [set, range] : {std::pair<std::string, SeedRange>{"fit", expected.fit}, {"unseen", expected.unseen}}) {
+            std::set<std::uint64_t> wanted;
+            for (std::uint64_t seed = range.first; seed < range.first + range.count; ++seed)
+                wanted.insert(seed);
+            EXPECT_EQ(seeds[set], wanted) << set;
+        }
+        for (std::uint64_t seed : seeds["fit"])
+            EXPECT_EQ(seeds["unseen"].count(seed), 0u) << seed;
     }
-    EXPECT_EQ(seeds["fit"].size(), 40u);
-    EXPECT_EQ(seeds["unseen"].size(), 100u);
-    EXPECT_EQ(points, 200);
-    for (std::uint64_t seed : seeds["fit"])
-        EXPECT_EQ(seeds["unseen"].count(seed), 0u) << seed;
+}
+
+TEST(TreeSets, SeedRangesAreApartExceptTheSharedBufferSet)
+{
+    struct Entry {
+        std::string cell;
+        std::string set;
+        SeedRange range;
+    };
+    auto buffer = [](const std::string& cell) { return cell.find("__buf_8") != std::string::npos; };
+    std::vector<Entry> entries;
+    for (const auto& [cell, seeds] : committed_seeds) {
+        EXPECT_EQ(seeds.fit.count, buffer(cell) ? 40u : 10u) << cell;
+        EXPECT_EQ(seeds.unseen.count, buffer(cell) ? 100u : 25u) << cell;
+        entries.push_back({cell, "fit", seeds.fit});
+        entries.push_back({cell, "unseen", seeds.unseen});
+    }
+    for (size_t i = 0; i < entries.size(); ++i)
+        for (size_t j = i + 1; j < entries.size(); ++j) {
+            const Entry& a = entries[i];
+            const Entry& b = entries[j];
+            bool overlap = a.range.first < b.range.first + b.range.count && b.range.first < a.range.first + a.range.count;
+            bool shared = buffer(a.cell) && buffer(b.cell) && a.set == b.set && a.range.first == b.range.first &&
+                          a.range.count == b.range.count;
+            EXPECT_TRUE(!overlap || shared) << a.cell << " " << a.set << " meets " << b.cell << " " << b.set;
+        }
 }
 
 TEST(TreeSets, CommittedFilesRegenerateFromTheirSeeds)
 {
     std::string out = scratch("regenerated");
     fs::remove_all(out);
-    std::string char_dir = root + "/data/char/ss_n40C_1v44";
-    std::string errors;
-    for (const auto& [set, first] : {std::pair<std::string, std::string>{"fit", "1"}, {"unseen", "1001"}}) {
-        ASSERT_EQ(trees_command({"--set", set, "--first-seed", first, "--count", "4", "--out", out,
-                                 "--cells", hd_cell + "," + hdll_cell, "--char", char_dir, "--slews", "2"},
-                                errors),
-                  0)
-            << errors;
+
+    // the buf_8 set predates the per-cell command: both buf_8 axes, the hd pin as the sink
+    auto layers = read_tech_lef(tech_lef_path("sky130"));
+    TreeLimits limits;
+    limits.layers = {"met1", "met2", "li1"};
+    limits.slews_per_tree = 2;
+    limits_from_cells({committed_table(hd_cell), committed_table(hdll_cell)}, limits);
+    limits.max_length_um = length_limits(layers, limits.max_total_c);
+    double pin_c = committed_table(hd_cell).capacitance("A");
+    for (const auto& [set, first] : {std::pair<std::string, int>{"fit", 1}, {"unseen", 1001}}) {
         for (int i = 0; i < 4; ++i) {
-            std::string name = set + "_" + std::to_string(std::stoi(first) + i) + ".tree";
-            // the first line names the output folder, so it is left out
-            auto body = [](const std::string& path) {
-                std::string text = read_file(path);
-                return text.substr(text.find('\n') + 1);
-            };
-            EXPECT_EQ(body(out + "/" + name), body(root + "/tests/cases/trees/" + name)) << name;
+            std::string name = set + "_" + std::to_string(first + i);
+            Tree tree = generate_tree(name, set, first + i, layers, limits, hd_cell + "/A", pin_c);
+            write_tree(out + "/" + name + ".tree", tree, "test_tree");
+            EXPECT_EQ(body(out + "/" + name + ".tree"), body(committed_trees + "/" + hd_cell + "/" + name + ".tree"))
+                << name;
+        }
+    }
+
+    // the hdll folder is a copy of the hd one
+    for (const auto& entry : fs::directory_iterator(committed_trees + "/" + hd_cell)) {
+        std::string copy = committed_trees + "/" + hdll_cell + "/" + entry.path().filename().string();
+        ASSERT_TRUE(fs::exists(copy)) << copy;
+        EXPECT_EQ(read_file(copy), read_file(entry.path().string())) << copy;
+    }
+    EXPECT_EQ(trees_in(committed_trees + "/" + hdll_cell).size(), trees_in(committed_trees + "/" + hd_cell).size());
+
+    // every other cell from the command, two trees of each set
+    std::string errors;
+    for (const std::string& cell : committed_cells()) {
+        if (cell == hd_cell || cell == hdll_cell)
+            continue;
+        const CellSeeds& seeds = committed_seeds.at(cell);
+        for (const auto& [set, range] : {std::pair<std::string, SeedRange>{"fit", seeds.fit}, {"unseen", seeds.unseen}}) {
+            ASSERT_EQ(trees_command({"--cell", cell, "--set", set, "--first-seed", std::to_string(range.first),
+                                     "--count", "2", "--out", out + "/" + cell, "--char", committed_char,
+                                     "--slews", "2"},
+                                    errors),
+                      0)
+                << errors;
+            for (std::uint64_t seed = range.first; seed < range.first + 2; ++seed) {
+                std::string name = set + "_" + std::to_string(seed) + ".tree";
+                EXPECT_EQ(body(out + "/" + cell + "/" + name), body(committed_trees + "/" + cell + "/" + name))
+                    << cell << " " << name;
+            }
         }
     }
 }

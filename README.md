@@ -29,7 +29,7 @@ On a fresh machine (Debian, root), from the repository's root:
 |---|---|
 | `numpisheet kit` | prints a kit Liberty header as read |
 | `numpisheet characterise` | writes the delay, transition and t90 tables and pin capacitances of cells |
-| `numpisheet trees` | generates a tree set from fixed seeds |
+| `numpisheet trees` | generates one cell's tree set from fixed seeds, inside that cell's own tables |
 | `numpisheet reference` | runs one ngspice reference point |
 | `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
 | `numpisheet simulate` | runs a whole tree set and writes its points file |
