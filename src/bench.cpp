@@ -131,19 +131,50 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     }
 }
 
-std::vector<SetJob> set_jobs(const std::vector<const CellChar*>& cells, const std::vector<Tree>& trees,
-                             bool first_slew_only)
+std::vector<SetJob> set_jobs(const std::vector<CellTrees>& cells, bool first_slew_only)
 {
-    for (const Tree& tree : trees)
-        if (tree.slews.empty())
-            fail("tree ", tree.name, " has no input slews");
     std::vector<SetJob> jobs;
-    for (const CellChar* cell : cells)
-        for (const ArcTables& arc : cell->arcs)
-            for (size_t t = 0; t < trees.size(); ++t)
-                for (size_t k = 0; k < (first_slew_only ? 1 : trees.at(t).slews.size()); ++k)
-                    jobs.push_back({&arc, t, trees.at(t).slews.at(k)});
+    for (const CellTrees& cell : cells) {
+        for (const Tree& tree : cell.trees)
+            if (tree.slews.empty())
+                fail("tree ", tree.name, " of ", cell.cell->cell, " has no input slews");
+        for (const ArcTables& arc : cell.cell->arcs)
+            for (const Tree& tree : cell.trees)
+                for (size_t k = 0; k < (first_slew_only ? 1 : tree.slews.size()); ++k)
+                    jobs.push_back({&arc, &tree, tree.slews.at(k)});
+    }
     return jobs;
+}
+
+std::vector<Tree> read_tree_set(const std::string& dir, const std::string& set)
+{
+    if (!fs::is_directory(dir))
+        fail("no tree folder ", dir);
+    std::vector<Tree> trees;
+    for (const auto& entry : fs::directory_iterator(dir)) {
+        std::string name = entry.path().filename().string();
+        if (name.rfind(set + "_", 0) != 0 || entry.path().extension() != ".tree")
+            continue;
+        trees.push_back(read_tree(entry.path().string()));
+        if (trees.back().set != set)
+            fail(entry.path().string(), ": a tree of the ", trees.back().set, " set under the name of the ", set,
+                 " set");
+    }
+    if (trees.empty())
+        fail("no ", set, " trees in ", dir);
+    std::sort(trees.begin(), trees.end(), [](const Tree& a, const Tree& b) { return a.seed < b.seed; });
+    return trees;
+}
+
+std::vector<Tree> first_trees(std::vector<Tree> trees, size_t count, const std::string& cell)
+{
+    if (count < 1)
+        fail(cell, ": a sample of ", count, " trees is empty");
+    if (trees.size() < count)
+        fail(cell, ": ", count, " trees asked for, ", trees.size(), " in its set");
+    std::sort(trees.begin(), trees.end(), [](const Tree& a, const Tree& b) { return a.seed < b.seed; });
+    trees.resize(count);
+    return trees;
 }
 
 void check_characterised_netlist(const CellChar& table, const std::string& netlist)

@@ -75,17 +75,30 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores);
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
 
-// One reference run of a set: an arc of the driver tables, a tree and one of its slews.
+// The trees of one driver cell, from its own folder.
+struct CellTrees {
+    const CellChar* cell = nullptr;
+    std::vector<Tree> trees;
+};
+
+// One reference run of a set: an arc of the driver tables, a tree of its cell and one of the
+// tree's slews.
 struct SetJob {
     const ArcTables* arc = nullptr;
-    size_t tree = 0;
+    const Tree* tree = nullptr;
     double slew = 0;
 };
 
-// Every arc of every cell on every tree, at each of the tree's slews or at its first only,
-// arcs outermost. A tree without slews is an error.
-std::vector<SetJob> set_jobs(const std::vector<const CellChar*>& cells, const std::vector<Tree>& trees,
-                             bool first_slew_only);
+// Every arc of each cell on every tree of that cell, at each of the tree's slews or at its
+// first only; cells, then arcs, outermost. A tree without slews is an error.
+std::vector<SetJob> set_jobs(const std::vector<CellTrees>& cells, bool first_slew_only);
+
+// Every SET_*.tree of a folder, by seed. No folder, no tree or a tree of another set is an
+// error naming the file.
+std::vector<Tree> read_tree_set(const std::string& dir, const std::string& set);
+
+// The first count trees by seed; fewer than count is an error naming the cell.
+std::vector<Tree> first_trees(std::vector<Tree> trees, size_t count, const std::string& cell);
 
 // The first line names the run that made the points: command and commit.
 void write_points_csv(const std::string& path, const std::vector<BenchPoint>& points,

@@ -30,7 +30,7 @@ struct SetOptions {
     std::string corner = "ss_n40C_1v44";
     std::vector<std::string> cells;
     std::string char_dir;
-    std::string trees_dir;
+    std::string trees_dir;        // one folder a cell below it
     std::string set;
     std::string method_path;
     std::string header_file;      // given: signoff's; empty: our own expansion
@@ -39,10 +39,12 @@ struct SetOptions {
     std::string runs_dir;
     int workers = 1;
     bool first_slew_only = false;   // the bench's fixed sample: the first slew of each tree
+    int trees_per_cell = 0;         // the first N trees of each cell by seed; 0 takes them all
     bool signoff = false;
 };
 
 struct SetResult {
+    std::vector<std::string> arcs;       // every arc of the cells, by ArcKey::name()
     std::vector<BenchPoint> points;
     std::vector<std::string> failures;   // reference runs that failed, one line each
 };
@@ -68,22 +70,6 @@ int default_workers()
 {
     unsigned cores = std::thread::hardware_concurrency();
     return cores ? static_cast<int>(cores) : 1;
-}
-
-std::vector<std::string> tree_files(const std::string& dir, const std::string& set)
-{
-    std::vector<std::string> files;
-    if (!fs::is_directory(dir))
-        fail("no tree folder ", dir);
-    for (const auto& entry : fs::directory_iterator(dir)) {
-        std::string name = entry.path().filename().string();
-        if (name.rfind(set + "_", 0) == 0 && entry.path().extension() == ".tree")
-            files.push_back(entry.path().string());
-    }
-    std::sort(files.begin(), files.end());
-    if (files.empty())
-        fail("no ", set, " trees in ", dir);
-    return files;
 }
 
 std::string point_name(const ArcTables& arc, const Tree& tree, double slew)
@@ -125,20 +111,24 @@ SetResult simulate_set(const SetOptions& options)
                                                                first.voltage, first.temperature}));
     }
 
-    // points
-    std::vector<Tree> trees;
-    for (const std::string& file : tree_files(options.trees_dir, options.set))
-        trees.push_back(read_tree(file));
-    std::vector<Pi> pis;
-    for (const Tree& tree : trees)
-        pis.push_back(reduce_tree(tree).front());
-
-    std::vector<const CellChar*> drivers;
-    for (const std::string& cell : options.cells)
-        drivers.push_back(&tables.at(cell));
-    std::vector<SetJob> jobs = set_jobs(drivers, trees, options.first_slew_only);
+    // trees of each cell, from its own folder
+    std::vector<CellTrees> sets;
+    for (const std::string& cell : options.cells) {
+        std::vector<Tree> trees = read_tree_set(options.trees_dir + "/" + cell, options.set);
+        if (options.trees_per_cell > 0)
+            trees = first_trees(trees, static_cast<size_t>(options.trees_per_cell), cell);
+        sets.push_back({&tables.at(cell), trees});
+    }
+    std::map<const Tree*, Pi> pis;
+    for (const CellTrees& set : sets)
+        for (const Tree& tree : set.trees)
+            pis[&tree] = reduce_tree(tree).front();
+    std::vector<SetJob> jobs = set_jobs(sets, options.first_slew_only);
 
     SetResult result;
+    for (const CellTrees& set : sets)
+        for (const ArcTables& arc : set.cell->arcs)
+            result.arcs.push_back(arc.key.name());
     std::vector<BenchPoint> points(jobs.size());
     std::vector<std::string> failures(jobs.size());
     std::cerr << options.set << ": " << jobs.size() << " points on " << options.workers
@@ -148,15 +138,15 @@ SetResult simulate_set(const SetOptions& options)
             const SetJob& job = jobs[index];
             BenchPoint& point = points[index];
             // a point counts only once its job has run to the end
-            failures[index] = point_name(*job.arc, trees[job.tree], job.slew) + ": did not finish";
+            failures[index] = point_name(*job.arc, *job.tree, job.slew) + ": did not finish";
             point.arc = job.arc->key;
-            point.tree = trees[job.tree].name;
+            point.tree = job.tree->name;
             point.slew = job.slew;
-            point.pi = pis[job.tree];
+            point.pi = pis.at(job.tree);
 
             RefPoint ref;
             ref.arc = job.arc->key;
-            ref.tree = &trees[job.tree];
+            ref.tree = job.tree;
             ref.slew = job.slew;
             RefSetup setup;
             setup.header_file = header_file;
@@ -167,7 +157,7 @@ SetResult simulate_set(const SetOptions& options)
             try {
                 point.reference = run_reference(ref, point.pi, setup, dir);
             } catch (const Error& error) {
-                failures[index] = point_name(*job.arc, trees[job.tree], job.slew) + ": " + error.what();
+                failures[index] = point_name(*job.arc, *job.tree, job.slew) + ": " + error.what();
                 throw;
             }
             evaluate_estimates(point, *job.arc, method);
@@ -204,6 +194,16 @@ SetOptions set_options(const Args& args, const std::string& set)
     if (slews != "all" && slews != "first")
         fail("--slews takes 'all' or 'first', not '", slews, "'");
     options.first_slew_only = slews == "first";
+
+    // the bench's fixed sample: the first N trees of each cell at their first slew
+    if (args.has("trees-per-cell")) {
+        options.trees_per_cell = args.get_int("trees-per-cell", 0);
+        if (options.trees_per_cell < 1)
+            fail("--trees-per-cell needs at least 1 tree, not '", args.get("trees-per-cell"), "'");
+        if (args.has("slews") && slews != "first")
+            fail("--trees-per-cell takes the first slew of each tree, so --slews ", slews, " contradicts it");
+        options.first_slew_only = true;
+    }
     return options;
 }
 
@@ -219,7 +219,7 @@ void print_failures(const std::vector<std::string>& failures)
 // simulate: references and estimates of one set into a points file
 int run_simulate(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "workers"});
+    Args args(words, {}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "trees-per-cell", "workers"});
     SetOptions options = set_options(args, "fit");
     std::string out = args.get("out", "build/" + options.set + "/points.csv");
     SetResult result = simulate_set(options);
@@ -232,7 +232,7 @@ int run_simulate(const std::vector<std::string>& words)
 // heldout: the unseen set, as signoff's command bench or as the main job
 int run_heldout(const std::vector<std::string>& words)
 {
-    Args args(words, {"signoff"}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "workers"});
+    Args args(words, {"signoff"}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "trees-per-cell", "workers"});
     SetOptions options = set_options(args, "unseen");
     options.signoff = args.has("signoff");
     if (options.signoff) {
@@ -252,6 +252,7 @@ int run_heldout(const std::vector<std::string>& words)
 
     Figures figures = compute_figures(result.points, supported, method.primary, options.cells);
     print_figures(std::cout, figures);
+    print_arcs(std::cout, result.points, result.arcs, supported, method.primary);
     print_misses(std::cout, result.points, supported, method.primary);
     print_failures(result.failures);
 

@@ -160,6 +160,36 @@ void print_figures(std::ostream& out, const Figures& figures)
     }
 }
 
+void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
+                const std::vector<std::string>& arcs, const std::vector<std::string>& supported,
+                Estimator primary)
+{
+    std::vector<std::string> names = arcs;
+    for (const BenchPoint& point : points)
+        if (std::find(names.begin(), names.end(), point.arc.name()) == names.end())
+            names.push_back(point.arc.name());
+
+    for (const std::string& name : names) {
+        size_t count = 0;
+        double worst = 0;
+        for (const BenchPoint& point : points) {
+            if (point.arc.name() != name)
+                continue;
+            ++count;
+            worst = std::max(worst, ratio_or_infinity(estimate_of(point, primary)));
+        }
+        bool in = std::find(supported.begin(), supported.end(), name) != supported.end();
+        out << "arc " << name << " points " << count << " worst_delay_ratio ";
+        if (count == 0)
+            out << "none";
+        else if (std::isinf(worst))
+            out << "inf";
+        else
+            out << std::setprecision(6) << worst;
+        out << (in ? " supported" : " not_supported") << "\n";
+    }
+}
+
 void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, Estimator primary)
 {

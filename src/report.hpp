@@ -30,6 +30,13 @@ Figures compute_figures(const std::vector<BenchPoint>& points,
 // name = value lines; with no supported point, no ratio is printed.
 void print_figures(std::ostream& out, const Figures& figures);
 
+// One line an arc sense and edge, supported or not, under its ArcKey::name(): its point
+// count and the worst delay ratio of the primary estimator. The lines are not name = value,
+// so no bench reads them as figures. Arcs of points outside arcs follow at the end.
+void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
+                const std::vector<std::string>& arcs, const std::vector<std::string>& supported,
+                Estimator primary);
+
 // Every point over a bound, primary estimator and pi playback, supported or not.
 void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, Estimator primary);

@@ -6,6 +6,7 @@
 
 #include "support.hpp"
 #include "bench.hpp"
+#include "cli.hpp"
 #include "kit.hpp"
 #include "error.hpp"
 #include "report.hpp"
@@ -273,39 +274,86 @@ CellChar two_edges(const std::string& cell)
     return table;
 }
 
-Tree slewed(const std::string& name, std::vector<double> slews)
+struct SenseOf {
+    std::string pin;
+    Sense sense;
+    std::string when;
+};
+
+// four senses, both edges: xor2_1 and mux2_1 have 8 arc-edges each
+CellChar eight_arcs(const std::string& cell, const std::vector<SenseOf>& senses)
+{
+    CellChar table;
+    table.cell = cell;
+    for (const SenseOf& sense : senses)
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            ArcTables arc;
+            arc.key = {cell, sense.pin, "X", sense.sense, sense.when, edge};
+            table.arcs.push_back(arc);
+        }
+    return table;
+}
+
+Tree slewed(const std::string& name, std::vector<double> slews, std::uint64_t seed = 0)
 {
     Tree tree;
     tree.name = name;
+    tree.seed = seed;
     tree.slews = slews;
     return tree;
 }
 
+// count trees of seeds first, first + 1, ..., given out of order
+std::vector<Tree> shuffled_set(std::uint64_t first, size_t count)
+{
+    std::vector<Tree> trees;
+    for (size_t i = 0; i < count; ++i) {
+        std::uint64_t seed = first + (i * 7) % count;
+        trees.push_back(slewed("unseen_" + std::to_string(seed), {1e-12 * seed, 2e-12 * seed}, seed));
+    }
+    return trees;
+}
+
 }  // namespace
 
-TEST(SetJobs, EveryArcTreeAndSlewOnceArcsOutermost)
+TEST(SetJobs, EveryArcOnEveryTreeOfItsOwnCell)
 {
     CellChar first = two_edges(hd), second = two_edges(hdll);
-    std::vector<Tree> trees = {slewed("t0", {10e-12, 20e-12}), slewed("t1", {30e-12}),
-                               slewed("t2", {40e-12, 50e-12, 60e-12})};
+    std::vector<CellTrees> sets = {
+        {&first, {slewed("t0", {10e-12, 20e-12}), slewed("t1", {30e-12})}},
+        {&second, {slewed("u0", {40e-12, 50e-12, 60e-12})}},
+    };
 
-    std::vector<SetJob> all = set_jobs({&first, &second}, trees, false);
-    ASSERT_EQ(all.size(), 4u * 6u);
-    const std::vector<std::pair<size_t, double>> per_arc = {{0, 10e-12}, {0, 20e-12}, {1, 30e-12},
-                                                            {2, 40e-12}, {2, 50e-12}, {2, 60e-12}};
-    const ArcTables* arcs[] = {&first.arcs[0], &first.arcs[1], &second.arcs[0], &second.arcs[1]};
+    std::vector<SetJob> all = set_jobs(sets, false);
+    ASSERT_EQ(all.size(), 2u * 3u + 2u * 3u);
+    struct Expected {
+        const ArcTables* arc;
+        const Tree* tree;
+        double slew;
+    };
+    const Tree& t0 = sets[0].trees[0];
+    const Tree& t1 = sets[0].trees[1];
+    const Tree& u0 = sets[1].trees[0];
+    const std::vector<Expected> expected = {
+        {&first.arcs[0], &t0, 10e-12},  {&first.arcs[0], &t0, 20e-12},  {&first.arcs[0], &t1, 30e-12},
+        {&first.arcs[1], &t0, 10e-12},  {&first.arcs[1], &t0, 20e-12},  {&first.arcs[1], &t1, 30e-12},
+        {&second.arcs[0], &u0, 40e-12}, {&second.arcs[0], &u0, 50e-12}, {&second.arcs[0], &u0, 60e-12},
+        {&second.arcs[1], &u0, 40e-12}, {&second.arcs[1], &u0, 50e-12}, {&second.arcs[1], &u0, 60e-12},
+    };
     for (size_t n = 0; n < all.size(); ++n) {
-        EXPECT_EQ(all[n].arc, arcs[n / 6]) << n;
-        EXPECT_EQ(all[n].tree, per_arc[n % 6].first) << n;
-        EXPECT_EQ(all[n].slew, per_arc[n % 6].second) << n;
+        EXPECT_EQ(all[n].arc, expected[n].arc) << n;
+        EXPECT_EQ(all[n].tree, expected[n].tree) << n;
+        EXPECT_EQ(all[n].slew, expected[n].slew) << n;
     }
 
-    std::vector<SetJob> sample = set_jobs({&second, &first}, trees, true);
-    ASSERT_EQ(sample.size(), 4u * 3u);
+    // jobs point into the sets, so the swapped copy must outlive them
+    std::vector<CellTrees> swapped = {sets[1], sets[0]};
+    std::vector<SetJob> sample = set_jobs(swapped, true);
+    ASSERT_EQ(sample.size(), 2u * 1u + 2u * 2u);
     for (size_t n = 0; n < sample.size(); ++n) {
-        EXPECT_EQ(sample[n].arc->key.cell, n < 6 ? hdll : hd) << n;
-        EXPECT_EQ(sample[n].tree, n % 3) << n;
-        EXPECT_EQ(sample[n].slew, trees[n % 3].slews.front()) << n;
+        EXPECT_EQ(sample[n].arc->key.cell, n < 2 ? hdll : hd) << n;
+        EXPECT_EQ(sample[n].tree->name, n < 2 ? "u0" : (n % 2 ? "t1" : "t0")) << n;
+        EXPECT_EQ(sample[n].slew, sample[n].tree->slews.front()) << n;
     }
 }
 
@@ -313,7 +361,171 @@ TEST(SetJobs, TreeWithoutSlewsFails)
 {
     CellChar table = two_edges(hd);
     std::vector<Tree> trees = {slewed("t0", {10e-12}), slewed("bare", {})};
+    std::string message = "tree bare of " + hd + " has no input slews";
     for (bool first_only : {false, true})
-        EXPECT_ERROR_HAS(set_jobs({&table}, trees, first_only), "tree bare has no input slews");
-    EXPECT_TRUE(set_jobs({&table}, {}, false).empty());
+        EXPECT_ERROR_HAS(set_jobs({{&table, trees}}, first_only), message.c_str());
+    EXPECT_TRUE(set_jobs({{&table, {}}}, false).empty());
+}
+
+TEST(SetJobs, TwelveTreesPerCellGiveEveryArcEdgeTwelvePoints)
+{
+    const Sense positive = Sense::positive, negative = Sense::negative;
+    std::vector<CellChar> cells = {two_edges(hd), two_edges(hdll)};
+    for (const char* cell : {"sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hdll__xor2_1"})
+        cells.push_back(eight_arcs(cell, {{"A", positive, "!B"}, {"A", negative, "B"}, {"B", positive, "!A"},
+                                          {"B", negative, "A"}}));
+    for (const char* cell : {"sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hdll__mux2_1"})
+        cells.push_back(eight_arcs(cell, {{"A0", positive, "!S"}, {"A1", positive, "S"}, {"S", positive, "!A0&A1"},
+                                          {"S", negative, "A0&!A1"}}));
+
+    std::vector<CellTrees> sets;
+    std::uint64_t first = 1001;
+    for (const CellChar& cell : cells) {
+        size_t size = cell.arcs.size() == 2 ? 100 : 25;
+        sets.push_back({&cell, first_trees(shuffled_set(first, size), 12, cell.cell)});
+        first += 1000;
+    }
+    std::vector<SetJob> jobs = set_jobs(sets, true);
+    EXPECT_EQ(jobs.size(), 432u);
+
+    std::map<std::string, std::set<std::uint64_t>> seeds;
+    for (const SetJob& job : jobs) {
+        seeds[job.arc->key.name()].insert(job.tree->seed);
+        EXPECT_EQ(job.slew, job.tree->slews.front());
+    }
+    EXPECT_EQ(seeds.size(), 2u * 2u + 4u * 8u);
+    first = 1001;
+    for (const CellChar& cell : cells) {
+        std::set<std::uint64_t> lowest;
+        for (std::uint64_t seed = first; seed < first + 12; ++seed)
+            lowest.insert(seed);
+        for (const ArcTables& arc : cell.arcs)
+            EXPECT_EQ(seeds[arc.key.name()], lowest) << arc.key.name();
+        first += 1000;
+    }
+}
+
+TEST(SetJobs, FirstTreesBySeedInEitherOrder)
+{
+    std::vector<Tree> trees = {slewed("b", {1e-12}, 12), slewed("a", {1e-12}, 9), slewed("c", {1e-12}, 100)};
+    for (bool reverse : {false, true}) {
+        std::vector<Tree> given = trees;
+        if (reverse)
+            std::reverse(given.begin(), given.end());
+        std::vector<Tree> two = first_trees(given, 2, hd);
+        ASSERT_EQ(two.size(), 2u);
+        EXPECT_EQ(two[0].seed, 9u);
+        EXPECT_EQ(two[1].seed, 12u);
+    }
+    EXPECT_EQ(first_trees(trees, 3, hd).size(), 3u);
+    EXPECT_ERROR_HAS(first_trees(trees, 4, hd), hd.c_str(), "4 trees asked for, 3 in its set");
+    EXPECT_ERROR_HAS(first_trees(trees, 0, hd), "is empty");
+}
+
+TEST(TreeSet, ReadBySeedAndRefuseStrays)
+{
+    namespace fs = std::filesystem;
+    fs::path dir = numpisheet::testing::scratch_folder("TreeSet", "set");
+    auto tree_text = [](const std::string& set, int seed) {
+        return "tree " + set + "_" + std::to_string(seed) + "\nset " + set + "\nseed " + std::to_string(seed) +
+               "\nnodes 2\nwire 0 1 met1 10 8.9 8.5e-16\nsink 1 a/A 1e-15\nslews 1e-10\nend\n";
+    };
+    // 999 sorts after 1000 by name, not by seed
+    for (int seed : {1000, 999, 1001})
+        write_file((dir / ("unseen_" + std::to_string(seed) + ".tree")).string(), tree_text("unseen", seed));
+    write_file((dir / "fit_5.tree").string(), tree_text("fit", 5));
+    write_file((dir / "notes.txt").string(), "not a tree\n");
+
+    std::vector<Tree> unseen = read_tree_set(dir.string(), "unseen");
+    ASSERT_EQ(unseen.size(), 3u);
+    EXPECT_EQ(unseen[0].seed, 999u);
+    EXPECT_EQ(unseen[1].seed, 1000u);
+    EXPECT_EQ(unseen[2].seed, 1001u);
+    EXPECT_EQ(read_tree_set(dir.string(), "fit").size(), 1u);
+
+    EXPECT_ERROR_HAS(read_tree_set((dir / "absent").string(), "unseen"), "no tree folder");
+    fs::path empty = numpisheet::testing::scratch_folder("TreeSet", "empty");
+    EXPECT_ERROR_HAS(read_tree_set(empty.string(), "unseen"), "no unseen trees in");
+
+    write_file((dir / "unseen_7.tree").string(), tree_text("fit", 7));
+    EXPECT_ERROR_HAS(read_tree_set(dir.string(), "unseen"), "unseen_7.tree: a tree of the fit set");
+    write_file((dir / "unseen_7.tree").string(), "tree unseen_7\nset unseen\n");
+    EXPECT_ERROR_HAS(read_tree_set(dir.string(), "unseen"), "unseen_7.tree", "no 'end' line");
+}
+
+// arc lines of the bench
+
+TEST(ArcLines, EveryArcUnderItsOwnNameSupportedOrNot)
+{
+    std::string rise = hd + "/A/X/positive_unate/rise";
+    std::string fall = hd + "/A/X/positive_unate/fall";
+    std::string idle = hdll + "/A/X/positive_unate/rise";
+    BenchPoint small = point(hd, Edge::rise, 100, 102, 100, 100);
+    BenchPoint large = point(hd, Edge::rise, 100, 104, 100, 100);
+    BenchPoint other = point(hd, Edge::fall, 100, 101, 100, 100);
+    for (bool swap : {false, true}) {
+        std::vector<BenchPoint> points = swap ? std::vector<BenchPoint>{large, other, small}
+                                              : std::vector<BenchPoint>{small, other, large};
+        std::ostringstream out;
+        print_arcs(out, points, {rise, fall, idle}, {fall}, Estimator::iterated);
+        EXPECT_EQ(out.str(), "arc " + rise + " points 2 worst_delay_ratio 0.8 not_supported\n" +
+                             "arc " + fall + " points 1 worst_delay_ratio 0.2 supported\n" +
+                             "arc " + idle + " points 0 worst_delay_ratio none not_supported\n");
+    }
+
+    // a failed estimate is infinite, and an arc missing from the list still gets its line
+    BenchPoint failed = point(hdll, Edge::fall, 100, 101, 100, 100);
+    for (Estimate& e : failed.estimates)
+        if (e.estimator == Estimator::iterated)
+            e.ok = false;
+    std::ostringstream out;
+    print_arcs(out, {failed}, {}, {}, Estimator::iterated);
+    EXPECT_EQ(out.str(), "arc " + hdll + "/A/X/positive_unate/fall points 1 worst_delay_ratio inf not_supported\n");
+}
+
+// the bench's sample options, refused before any run
+
+namespace {
+
+int command(const std::vector<std::string>& words, std::string& errors)
+{
+    std::vector<std::string> all = {"numpisheet"};
+    all.insert(all.end(), words.begin(), words.end());
+    std::vector<char*> argv;
+    for (std::string& word : all)
+        argv.push_back(word.data());
+    ::testing::internal::CaptureStdout();
+    ::testing::internal::CaptureStderr();
+    int status = dispatch(static_cast<int>(argv.size()), argv.data());
+    ::testing::internal::GetCapturedStdout();
+    errors = ::testing::internal::GetCapturedStderr();
+    return status;
+}
+
+}  // namespace
+
+TEST(HeldoutOptions, TreesPerCellNeedsATreeTheFirstSlewAndEnoughTrees)
+{
+    std::string runs = numpisheet::testing::scratch_folder("HeldoutOptions", "runs").string();
+    std::string errors;
+    std::vector<std::string> base = {"heldout", "--runs", runs, "--out", runs + "/points.csv", "--workers", "1"};
+    auto with = [&](std::vector<std::string> more) {
+        std::vector<std::string> words = base;
+        words.insert(words.end(), more.begin(), more.end());
+        return words;
+    };
+
+    EXPECT_EQ(command(with({"--trees-per-cell", "0"}), errors), 1);
+    EXPECT_NE(errors.find("--trees-per-cell needs at least 1 tree"), std::string::npos) << errors;
+    EXPECT_EQ(command(with({"--trees-per-cell", "2", "--slews", "all"}), errors), 1);
+    EXPECT_NE(errors.find("--slews all contradicts it"), std::string::npos) << errors;
+    EXPECT_EQ(command(with({"--trees-per-cell", "x"}), errors), 1);
+    EXPECT_NE(errors.find("is not a number"), std::string::npos) << errors;
+
+    // one tree past the committed 100 unseen trees of the buf_8 pair
+    ASSERT_TRUE(std::filesystem::exists(root + "/build/extracted/" + hd + ".spice")) << "run signoff extract first";
+    EXPECT_EQ(command(with({"--trees-per-cell", "101", "--cells", hd}), errors), 1);
+    EXPECT_NE(errors.find(hd + ": 101 trees asked for, 100 in its set"), std::string::npos) << errors;
+    EXPECT_EQ(command(with({"--trees-per-cell", "1", "--cells", "sky130_fd_sc_hd__nokit_1"}), errors), 1);
+    EXPECT_NE(errors.find("no table file of sky130_fd_sc_hd__nokit_1"), std::string::npos) << errors;
 }
