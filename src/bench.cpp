@@ -146,6 +146,16 @@ std::vector<SetJob> set_jobs(const std::vector<CellTrees>& cells, bool first_sle
     return jobs;
 }
 
+RefPoint reference_point(const SetJob& job)
+{
+    RefPoint point;
+    point.arc = job.arc->key;
+    point.tree = job.tree;
+    point.slew = job.slew;
+    point.held = job.arc->state_near(job.slew, job.tree->total_c());
+    return point;
+}
+
 std::vector<Tree> read_tree_set(const std::string& dir, const std::string& set)
 {
     if (!fs::is_directory(dir))

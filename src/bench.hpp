@@ -93,6 +93,11 @@ struct SetJob {
 // first only; cells, then arcs, outermost. A tree without slews is an error.
 std::vector<SetJob> set_jobs(const std::vector<CellTrees>& cells, bool first_slew_only);
 
+// The reference point of a job. Its side inputs are held at the arc's when and, for an arc
+// with several side states, at the state kept at the grid point nearest the job's slew and
+// the tree's Ctotal.
+RefPoint reference_point(const SetJob& job);
+
 // Every SET_*.tree of a folder, by seed. No folder, no tree or a tree of another set is an
 // error naming the file.
 std::vector<Tree> read_tree_set(const std::string& dir, const std::string& set);

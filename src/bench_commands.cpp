@@ -144,10 +144,6 @@ SetResult simulate_set(const SetOptions& options)
             point.slew = job.slew;
             point.pi = pis.at(job.tree);
 
-            RefPoint ref;
-            ref.arc = job.arc->key;
-            ref.tree = job.tree;
-            ref.slew = job.slew;
             RefSetup setup;
             setup.header_file = header_file;
             setup.netlist_file = fs::absolute(netlists.at(point.arc.cell)).string();
@@ -155,7 +151,7 @@ SetResult simulate_set(const SetOptions& options)
             std::string dir = options.runs_dir + "/w" + std::to_string(worker);
             prepare_run_folder(dir);
             try {
-                point.reference = run_reference(ref, point.pi, setup, dir);
+                point.reference = run_reference(reference_point(job), point.pi, setup, dir);
             } catch (const Error& error) {
                 failures[index] = point_name(*job.arc, *job.tree, job.slew) + ": " + error.what();
                 throw;

@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "cli.hpp"
@@ -118,8 +119,9 @@ std::map<std::string, bool> side_levels(const std::string& when)
     return levels;
 }
 
-// Port list of one driver copy, in the order of the .subckt line.
-std::string ports(const std::string& subckt, const ArcKey& arc, const std::string& output)
+// Port list of one driver copy, in the order of the .subckt line. The side inputs are held
+// at the arc's when and at the levels of its state; every side input needs a level.
+std::string ports(const std::string& subckt, const ArcKey& arc, const std::string& held, const std::string& output)
 {
     std::istringstream first(subckt.substr(0, subckt.find('\n')));
     std::vector<std::string> words;
@@ -127,8 +129,16 @@ std::string ports(const std::string& subckt, const ArcKey& arc, const std::strin
         words.push_back(word);
 
     std::map<std::string, bool> sides = side_levels(arc.when);
+    for (const auto& [pin, high] : side_levels(held)) {
+        auto found = sides.find(pin);
+        if (found != sides.end() && found->second != high)
+            fail(arc.name(), ": side state '", held, "' contradicts when '", arc.when, "' on pin ", pin);
+        sides[pin] = high;
+    }
+
     bool has_input = false;
     bool has_output = false;
+    std::set<std::string> used;
     std::ostringstream text;
     for (size_t i = 2; i < words.size(); ++i) {
         std::string port = upper(words[i]);
@@ -145,14 +155,18 @@ std::string ports(const std::string& subckt, const ArcKey& arc, const std::strin
             node = "0";
         } else if (sides.count(port)) {
             node = sides[port] ? "vpwr" : "0";
+            used.insert(port);
         } else {
             fail(arc.cell, ": port ", words[i], " is neither the arc's pins, a supply, nor held by when '",
-                 arc.when, "'");
+                 arc.when, "'", held.empty() ? "" : " or the side state '" + held + "'");
         }
         text << (i > 2 ? " " : "") << node;
     }
     if (!has_input || !has_output)
         fail(arc.cell, ": subcircuit has no port ", has_input ? arc.pin : arc.related_pin);
+    for (const auto& [pin, high] : sides)
+        if (!used.count(pin))
+            fail(arc.name(), ": side level ", high ? "" : "!", pin, " names no other input of the subcircuit");
     return text.str();
 }
 
@@ -336,9 +350,9 @@ std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& 
         {"V_END", input_rises ? spice_number(setup.vdd) : "0"},
         {"T_START", spice_number(ramp_start)},
         {"T_END", spice_number(ramp_start + ramp)},
-        {"PORTS_TREE", ports(subckt, arc, "n0")},
-        {"PORTS_PI", ports(subckt, arc, "pi0")},
-        {"PORTS_LUMPED", ports(subckt, arc, "lumped")},
+        {"PORTS_TREE", ports(subckt, arc, point.held, "n0")},
+        {"PORTS_PI", ports(subckt, arc, point.held, "pi0")},
+        {"PORTS_LUMPED", ports(subckt, arc, point.held, "lumped")},
         {"TREE_NETLIST", tree_netlist(tree, setup.sections_per_wire)},
         {"PI_NETLIST", pi_netlist(pi)},
         {"STEP", spice_number(setup.max_step)},
@@ -438,7 +452,7 @@ namespace {
 
 int run_reference_command(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"cell", "corner", "edge", "header", "netlist", "pin", "related-pin", "runs", "sections", "sense", "slew", "tree", "when"});
+    Args args(words, {}, {"cell", "corner", "edge", "header", "held", "netlist", "pin", "related-pin", "runs", "sections", "sense", "slew", "tree", "when"});
     std::string cell = args.get("cell");
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string runs = args.get("runs", "build/ref-cli");
@@ -450,6 +464,7 @@ int run_reference_command(const std::vector<std::string>& words)
     point.arc.pin = args.get("pin", "X");
     point.arc.sense = parse_sense(args.get("sense", "positive_unate"));
     point.arc.when = args.get("when", "");
+    point.held = args.get("held", "");
     point.arc.edge = parse_edge(args.get("edge"));
     point.tree = &tree;
     point.slew = args.get_double("slew", 0);
@@ -623,7 +638,7 @@ const bool ladder_registered = register_command(
 const bool registered = register_command(
     "reference",
     "ngspice reference of one driver on one tree (--tree FILE --cell CELL --edge rise|fall "
-    "--slew S [--netlist F] [--header F] [--runs DIR])",
+    "--slew S [--when W] [--held STATE] [--netlist F] [--header F] [--runs DIR])",
     run_reference_command);
 
 }  // namespace

@@ -15,6 +15,7 @@ struct RefPoint {
     ArcKey arc;                   // driver cell, related pin, output pin, sense, edge, side state
     const Tree* tree = nullptr;
     double slew = 0;              // physical 20-80 input time, s
+    std::string held;             // side levels of the table's state beyond when ("!A1"), "" without states
 };
 
 struct RefSetup {

@@ -529,3 +529,39 @@ TEST(HeldoutOptions, TreesPerCellNeedsATreeTheFirstSlewAndEnoughTrees)
     EXPECT_EQ(command(with({"--trees-per-cell", "1", "--cells", "sky130_fd_sc_hd__nokit_1"}), errors), 1);
     EXPECT_NE(errors.find("no table file of sky130_fd_sc_hd__nokit_1"), std::string::npos) << errors;
 }
+
+// side state of a reference point
+
+TEST(ReferencePoint, StateOfTheNearestGridPoint)
+{
+    ArcTables arc;
+    arc.key = {"sky130_fd_sc_hd__mux2_1", "A0", "X", Sense::positive, "!S", Edge::rise};
+    arc.delay.slew = {10e-12, 1e-9};
+    arc.delay.load = {0, 100e-15};
+    arc.delay.value.assign(4, 1e-10);
+    arc.state = {"!A1", "A1", "A1", "!A1"};
+
+    auto held = [&](double slew, double c) {
+        Tree tree = slewed("t", {slew});
+        tree.sinks = {{0, "a/A", c}};
+        return reference_point({&arc, &tree, slew}).held;
+    };
+    // log slew: 99 ps lies just under the middle of 10 ps and 1 ns, 101 ps just over
+    EXPECT_EQ(held(99e-12, 10e-15), "!A1");
+    EXPECT_EQ(held(99e-12, 90e-15), "A1");
+    EXPECT_EQ(held(101e-12, 10e-15), "A1");
+    EXPECT_EQ(held(101e-12, 90e-15), "!A1");
+
+    Tree tree = slewed("t", {99e-12});
+    tree.sinks = {{0, "a/A", 10e-15}};
+    RefPoint point = reference_point({&arc, &tree, 99e-12});
+    EXPECT_EQ(point.arc.name(), arc.key.name());
+    EXPECT_EQ(point.tree, &tree);
+    EXPECT_EQ(point.slew, 99e-12);
+
+    // an arc without states holds only its when; a state grid of the wrong size fails
+    arc.state.clear();
+    EXPECT_EQ(reference_point({&arc, &tree, 99e-12}).held, "");
+    arc.state = {"A1", "!A1", "A1"};
+    EXPECT_ERROR_HAS(reference_point({&arc, &tree, 99e-12}), "3 side states on a 2 by 2 table");
+}

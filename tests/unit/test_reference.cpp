@@ -83,7 +83,7 @@ TEST(ReferenceDeck, EdgesFollowTheSense)
     Pi pi = reduce_tree(tree).at(0);
     RefSetup setup = resistor_setup();
 
-    RefPoint point{arc_of("rdriver", Edge::fall), &tree, 1e-10};
+    RefPoint point{arc_of("rdriver", Edge::fall), &tree, 1e-10, ""};
     std::string falling = reference_deck(point, pi, setup);
     EXPECT_EQ(falling.rfind("* numpisheet reference: rdriver ", 0), 0u);
     EXPECT_NE(falling.find("PWL(0 1.44 1e-10 1.44"), std::string::npos);
@@ -102,7 +102,7 @@ TEST(ReferenceDeck, LadderCarriesTheWireTotals)
     Tree tree = single_wire(1e3, 100e-15, 2e-15);
     RefSetup setup = resistor_setup();
     setup.sections_per_wire = 7;
-    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10, ""};
     std::string deck = reference_deck(point, reduce_tree(tree).at(0), setup);
 
     double r = 0;
@@ -130,7 +130,7 @@ TEST(ReferenceDeck, SideInputsFollowWhen)
     Tree tree = single_wire(1e3, 100e-15, 1e-15);
     RefSetup setup = resistor_setup();
     setup.netlist_file = cases + "side_input_driver.spice";
-    RefPoint point{arc_of("rside", Edge::rise), &tree, 1e-10};
+    RefPoint point{arc_of("rside", Edge::rise), &tree, 1e-10, ""};
 
     point.arc.when = "!B";
     EXPECT_NE(reference_deck(point, reduce_tree(tree).at(0), setup).find("Xtree in 0 0 0 vpwr vpwr n0 rside"),
@@ -145,11 +145,42 @@ TEST(ReferenceDeck, SideInputsFollowWhen)
     EXPECT_THROW(reference_deck(point, reduce_tree(tree).at(0), setup), Error);
 }
 
+TEST(ReferenceDeck, SideStateHoldsTheOtherDataInput)
+{
+    // ports of rmux: A0 A1 S VGND VNB VPB VPWR X
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    Pi pi = reduce_tree(tree).at(0);
+    RefSetup setup = resistor_setup();
+    setup.netlist_file = cases + "mux_driver.spice";
+    RefPoint point{arc_of("rmux", Edge::rise), &tree, 1e-10, "A1"};
+    point.arc.related_pin = "A0";
+    point.arc.when = "!S";
+
+    std::string high = reference_deck(point, pi, setup);
+    EXPECT_NE(high.find("Xtree in vpwr 0 0 0 vpwr vpwr n0 rmux"), std::string::npos) << high;
+    EXPECT_NE(high.find("Xpi in vpwr 0 0 0 vpwr vpwr pi0 rmux"), std::string::npos);
+    EXPECT_NE(high.find("Xlumped in vpwr 0 0 0 vpwr vpwr lumped rmux"), std::string::npos);
+    point.held = "!A1";
+    EXPECT_NE(reference_deck(point, pi, setup).find("Xtree in 0 0 0 0 vpwr vpwr n0 rmux"), std::string::npos);
+
+    // a side input left without a level, a state against when, and a level of no input
+    point.held = "";
+    EXPECT_ERROR_HAS(reference_deck(point, pi, setup), "port A1 is neither", "when '!S'");
+    point.held = "A1&S";
+    EXPECT_ERROR_HAS(reference_deck(point, pi, setup), "side state 'A1&S' contradicts when '!S' on pin S");
+    point.held = "A1&B";
+    EXPECT_ERROR_HAS(reference_deck(point, pi, setup), "side level B names no other input");
+    point.held = "A0&A1";
+    EXPECT_ERROR_HAS(reference_deck(point, pi, setup), "side level A0 names no other input");
+    point.held = "!";
+    EXPECT_ERROR_HAS(reference_deck(point, pi, setup), "a '!' names no pin");
+}
+
 TEST(ReferenceDeck, GarbledTemplateNamesTheFile)
 {
     Tree tree = single_wire(1e3, 100e-15, 1e-15);
     RefSetup setup = resistor_setup();
-    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10, ""};
     std::string dir = run_folder("template");
     std::string original = read_file(root + "/decks/tree_ref.sp");
 
@@ -176,7 +207,7 @@ TEST(ReferenceDeck, NetlistWithoutTheDriverFails)
 {
     Tree tree = single_wire(1e3, 100e-15, 1e-15);
     RefSetup setup = resistor_setup();
-    RefPoint point{arc_of("sky130_fd_sc_hd__buf_8", Edge::rise), &tree, 1e-10};
+    RefPoint point{arc_of("sky130_fd_sc_hd__buf_8", Edge::rise), &tree, 1e-10, ""};
     std::string message = error_of([&] { run_reference(point, reduce_tree(tree).at(0), setup, run_folder("nodriver")); });
     EXPECT_NE(message.find("resistor_driver.spice"), std::string::npos) << message;
     EXPECT_NE(message.find("sky130_fd_sc_hd__buf_8"), std::string::npos) << message;
@@ -194,7 +225,7 @@ TEST(ReferenceRun, OpenWireMatchesElmore)
     // which is below (R_d + R) C = 200 ps. A pi-section ladder keeps the Elmore delay of the
     // line exactly: with N sections the far end sees sum_k (R/N)(C - (k - 1/2) C/N) = R C / 2.
     Tree tree = single_wire(1e3, 100e-15, 0);
-    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9, ""};
     RefResult result = run_reference(point, reduce_tree(tree).at(0), resistor_setup(), run_folder("elmore"));
 
     ASSERT_EQ(result.sink_delay.size(), 1u);
@@ -209,7 +240,7 @@ TEST(ReferenceRun, OpenWireMatchesElmore)
 TEST(ReferenceRun, ShortStopFailsAfterItsRetries)
 {
     Tree tree = single_wire(1e3, 100e-15, 0);
-    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 6e-9, ""};
     RefSetup setup = resistor_setup();
     // the ramp starts at 100 ps, so 40 ps and its one doubling see no crossing
     setup.stop_time = 40e-12;
@@ -230,7 +261,7 @@ TEST(ReferenceRun, SecantOutOfRunsIsAnError)
 {
     // a 10 kohm wire behind a 1 kohm driver shields most of its 100 fF from a fast edge
     Tree tree = single_wire(10e3, 100e-15, 0);
-    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 20e-12};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 20e-12, ""};
     RefSetup setup = resistor_setup();
     setup.max_secant_runs = 2;
     std::string message = error_of([&] { run_reference(point, reduce_tree(tree).at(0), setup, run_folder("secant")); });
@@ -271,7 +302,7 @@ TEST(ReferenceRun, SecantCeffReproducesTheTreeDelay)
     tree.slews = {150e-12};
     Pi pi = reduce_tree(tree).at(0);
 
-    RefPoint point{arc_of(cell, Edge::rise), &tree, 150e-12};
+    RefPoint point{arc_of(cell, Edge::rise), &tree, 150e-12, ""};
     RefResult result = run_reference(point, pi, setup, dir);
     EXPECT_GT(result.tree_delay, 0);
     EXPECT_LT(result.ceff, tree.total_c());
@@ -282,7 +313,7 @@ TEST(ReferenceRun, SecantCeffReproducesTheTreeDelay)
 
     // the same driver on a lumped load equal to the secant's Ceff
     Tree lumped = lumped_tree(result.ceff);
-    RefPoint again{arc_of(cell, Edge::rise), &lumped, 150e-12};
+    RefPoint again{arc_of(cell, Edge::rise), &lumped, 150e-12, ""};
     RefResult check = run_reference(again, reduce_tree(lumped).at(0), setup, dir);
     std::printf("buf_8 rise on %s: tree %.6g s, pi %.6g s, lumped %.6g s, ceff %.6g of %.6g F in %d runs, "
                 "lumped at ceff %.6g s\n",
