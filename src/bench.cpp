@@ -273,6 +273,74 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores)
     return best->estimator;
 }
 
+// fitting a set
+
+namespace {
+
+// Points whose blended estimate fails at N = 0 or 1 are left out of the fit.
+double fit_numerator(const std::vector<BenchPoint>& points, const std::vector<const ArcTables*>& arcs,
+                     Estimator estimator, size_t& used)
+{
+    std::vector<double> a, b, reference;
+    for (size_t i = 0; i < points.size(); ++i) {
+        const BenchPoint& point = points[i];
+        CeffSettings settings;
+        try {
+            settings.km_numerator = 0;
+            double base = estimate_ceff(estimator, point.pi, *arcs[i], point.slew, settings).ceff;
+            settings.km_numerator = 1;
+            double slope = estimate_ceff(estimator, point.pi, *arcs[i], point.slew, settings).ceff - base;
+            a.push_back(base);
+            b.push_back(slope);
+            reference.push_back(point.reference.ceff);
+        } catch (const Error&) {
+        }
+    }
+    used = a.size();
+    return least_squares_numerator(a, b, reference);
+}
+
+}  // namespace
+
+std::map<std::string, CellChar> tables_of_points(const std::vector<BenchPoint>& points,
+                                                 const std::string& char_dir, const std::string& kit,
+                                                 const std::string& corner)
+{
+    std::map<std::string, CellChar> tables;
+    for (const BenchPoint& point : points) {
+        const std::string& cell = point.arc.cell;
+        if (!tables.count(cell))
+            tables[cell] = read_cell_char(char_dir, cell, load_kit_header(kit, library_of_cell(cell), corner));
+    }
+    return tables;
+}
+
+FitResult fit_method(const std::vector<BenchPoint>& points, const std::map<std::string, CellChar>& tables)
+{
+    if (points.empty())
+        fail("fit: no points");
+
+    // each point's own arc, when included
+    std::vector<const ArcTables*> arcs;
+    for (const BenchPoint& point : points) {
+        auto table = tables.find(point.arc.cell);
+        if (table == tables.end())
+            fail("fit: no tables of ", point.arc.cell, " for ", point.arc.name(), " on ", point.tree);
+        arcs.push_back(&table->second.arc(point.arc.related_pin, point.arc.sense, point.arc.edge, point.arc.when));
+    }
+
+    FitResult fit;
+    fit.method.km_numerator_step = fit_numerator(points, arcs, Estimator::thesis_step, fit.used_step);
+    fit.method.km_numerator_ramp = fit_numerator(points, arcs, Estimator::thesis_ramp, fit.used_ramp);
+    fit.points = points;
+    for (size_t i = 0; i < fit.points.size(); ++i)
+        evaluate_estimates(fit.points[i], *arcs[i], fit.method);
+    for (Estimator estimator : all_estimators())
+        fit.scores.push_back(score_estimator(fit.points, estimator));
+    fit.method.primary = choose_primary(fit.scores);
+    return fit;
+}
+
 // points file
 
 namespace {

@@ -75,6 +75,24 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores);
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
 
+// Tables of every cell that the points name, each read from its own files in char_dir with
+// its own library's header.
+std::map<std::string, CellChar> tables_of_points(const std::vector<BenchPoint>& points,
+                                                 const std::string& char_dir, const std::string& kit,
+                                                 const std::string& corner);
+
+struct FitResult {
+    Method method;
+    size_t used_step = 0;                // points in the least-squares fit of each form
+    size_t used_ramp = 0;
+    std::vector<BenchPoint> points;      // every estimate again, with the fitted numerators
+    std::vector<EstimatorScore> scores;  // all_estimators() order
+};
+
+// Kahng-Muddu numerators by least squares, then the primary estimator, each point on its
+// own cell's arc. A point whose cell or arc has no table is an error naming it.
+FitResult fit_method(const std::vector<BenchPoint>& points, const std::map<std::string, CellChar>& tables);
+
 // The trees of one driver cell, from its own folder.
 struct CellTrees {
     const CellChar* cell = nullptr;

@@ -16,30 +16,6 @@ namespace numpisheet {
 
 namespace {
 
-// Points whose blended estimate fails at N = 0 or 1 are left out of the fit.
-double fit_numerator(const std::vector<BenchPoint>& points,
-                     const std::map<std::string, const ArcTables*>& arcs, Estimator estimator,
-                     size_t& used)
-{
-    std::vector<double> a, b, reference;
-    for (const BenchPoint& point : points) {
-        const ArcTables& arc = *arcs.at(point.arc.name());
-        CeffSettings settings;
-        try {
-            settings.km_numerator = 0;
-            double base = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff;
-            settings.km_numerator = 1;
-            double slope = estimate_ceff(estimator, point.pi, arc, point.slew, settings).ceff - base;
-            a.push_back(base);
-            b.push_back(slope);
-            reference.push_back(point.reference.ceff);
-        } catch (const Error&) {
-        }
-    }
-    used = a.size();
-    return least_squares_numerator(a, b, reference);
-}
-
 int run_fit(const std::vector<std::string>& words)
 {
     Args args(words, {}, {"char", "corner", "evaluated", "kit", "out", "points", "report"});
@@ -54,33 +30,12 @@ int run_fit(const std::vector<std::string>& words)
     if (points.empty())
         fail(points_path, ": no points");
 
-    // tables of the cells in the file
-    std::map<std::string, CellChar> tables;
-    std::map<std::string, const ArcTables*> arcs;
-    for (const BenchPoint& point : points) {
-        const std::string& cell = point.arc.cell;
-        if (!tables.count(cell)) {
-            KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
-            tables[cell] = read_cell_char(char_dir, cell, header);
-        }
-    }
-    for (const BenchPoint& point : points)
-        arcs[point.arc.name()] = &tables.at(point.arc.cell).arc(point.arc.related_pin, point.arc.sense,
-                                                                 point.arc.edge, point.arc.when);
-
-    // numerators, then every estimate again
-    Method method;
-    size_t used_step = 0, used_ramp = 0;
-    method.km_numerator_step = fit_numerator(points, arcs, Estimator::thesis_step, used_step);
-    method.km_numerator_ramp = fit_numerator(points, arcs, Estimator::thesis_ramp, used_ramp);
-    std::vector<BenchPoint> fitted = points;
-    for (BenchPoint& point : fitted)
-        evaluate_estimates(point, *arcs.at(point.arc.name()), method);
-
-    std::vector<EstimatorScore> scores;
-    for (Estimator estimator : all_estimators())
-        scores.push_back(score_estimator(fitted, estimator));
-    method.primary = choose_primary(scores);
+    std::map<std::string, CellChar> tables = tables_of_points(points, char_dir, kit, corner);
+    FitResult fit = fit_method(points, tables);
+    const Method& method = fit.method;
+    const std::vector<BenchPoint>& fitted = fit.points;
+    const std::vector<EstimatorScore>& scores = fit.scores;
+    size_t used_step = fit.used_step, used_ramp = fit.used_ramp;
 
     // report
     std::ostringstream command;

@@ -565,3 +565,152 @@ TEST(ReferencePoint, StateOfTheNearestGridPoint)
     arc.state = {"A1", "!A1", "A1"};
     EXPECT_ERROR_HAS(reference_point({&arc, &tree, 99e-12}), "3 side states on a 2 by 2 table");
 }
+
+// fitting over several cells, each from its own table files
+
+namespace {
+
+// Tables of an ideal driver: the input ramp through rs after a fixed intrinsic delay.
+ArcTables ideal_arc(const ArcKey& key, double rs, double intrinsic)
+{
+    ArcTables arc;
+    arc.key = key;
+    std::vector<double> slews, loads = {0};
+    for (int i = 0; i <= 20; ++i)
+        slews.push_back(10e-12 * std::pow(200.0, i / 20.0));
+    for (int j = 0; j <= 40; ++j)
+        loads.push_back(1e-15 * std::pow(500.0, j / 40.0));
+    for (Table2D* table : {&arc.delay, &arc.t90, &arc.transition}) {
+        table->slew = slews;
+        table->load = loads;
+    }
+    for (double slew : slews)
+        for (double c : loads) {
+            double tr = slew / 0.6;
+            double start = intrinsic - 0.5 * tr;
+            arc.delay.value.push_back(start + lumped_trip_time(c, rs, tr, 0.5));
+            arc.t90.value.push_back(start + lumped_trip_time(c, rs, tr, 0.9));
+            arc.transition.value.push_back(lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2));
+        }
+    return arc;
+}
+
+struct IdealArc {
+    std::string pin;
+    Sense sense;
+    std::string when;
+    double rs;
+};
+
+void write_ideal_cell(const std::string& dir, const std::string& cell, const std::vector<IdealArc>& arcs)
+{
+    KitHeader header = load_kit_header("sky130", library_of_cell(cell), "ss_n40C_1v44");
+    CellChar table;
+    table.cell = cell;
+    table.corner = "ss_n40C_1v44";
+    table.netlist_sha256 = "0";
+    for (const IdealArc& arc : arcs) {
+        if (std::none_of(table.pin_cap.begin(), table.pin_cap.end(), [&](const auto& pin) { return pin.first == arc.pin; }))
+            table.pin_cap.emplace_back(arc.pin, 2e-15);
+        for (Edge edge : {Edge::rise, Edge::fall})
+            table.arcs.push_back(ideal_arc({cell, arc.pin, "X", arc.sense, arc.when, edge}, arc.rs, 30e-12));
+    }
+    write_cell_char(dir, table, header, "test_bench write_ideal_cell");
+}
+
+const std::string xor_hd = "sky130_fd_sc_hd__xor2_1";
+const std::string mux_hdll = "sky130_fd_sc_hdll__mux2_1";
+
+// Points on three pi models at two slews for every arc of the tables; the reference is the
+// iterated estimate on the point's own arc, so that only that arc reproduces it.
+std::vector<BenchPoint> ideal_points(const std::map<std::string, CellChar>& tables)
+{
+    const Pi pis[] = {{false, 5e-15, 500, 40e-15, 45e-15, {}},
+                      {false, 10e-15, 2000, 60e-15, 70e-15, {}},
+                      {false, 2e-15, 100, 20e-15, 22e-15, {}}};
+    std::vector<BenchPoint> points;
+    for (const auto& [cell, table] : tables)
+        for (const ArcTables& arc : table.arcs)
+            for (const Pi& pi : pis)
+                for (double slew : {50e-12, 300e-12}) {
+                    BenchPoint point;
+                    point.arc = arc.key;
+                    point.tree = "t";
+                    point.slew = slew;
+                    point.pi = pi;
+                    point.reference.ceff = estimate_ceff(Estimator::iterated, pi, arc, slew, {}).ceff;
+                    point.reference.tree_delay = arc.delay.lookup(slew, point.reference.ceff, "reference");
+                    points.push_back(point);
+                }
+    return points;
+}
+
+}  // namespace
+
+TEST(FitSet, EveryPointOnItsOwnCellsArc)
+{
+    std::string dir = numpisheet::testing::scratch_folder("FitSet", "char").string();
+    // the two xor2_1 senses of pin A differ only by when, and by a drive of 2.5 times
+    write_ideal_cell(dir, xor_hd, {{"A", Sense::positive, "!B", 2e3}, {"A", Sense::negative, "B", 5e3}});
+    write_ideal_cell(dir, mux_hdll, {{"A0", Sense::positive, "!S", 3e3}, {"S", Sense::negative, "A0&!A1", 4e3}});
+
+    std::vector<BenchPoint> seed_points = {BenchPoint{}, BenchPoint{}};
+    seed_points[0].arc.cell = mux_hdll;
+    seed_points[1].arc.cell = xor_hd;
+    std::map<std::string, CellChar> tables = tables_of_points(seed_points, dir, "sky130", "ss_n40C_1v44");
+    ASSERT_EQ(tables.size(), 2u);
+    EXPECT_EQ(tables.at(xor_hd).arcs.size(), 4u);
+    EXPECT_EQ(tables.at(mux_hdll).arcs.size(), 4u);
+
+    std::vector<BenchPoint> points = ideal_points(tables);
+    ASSERT_EQ(points.size(), 8u * 6u);
+    for (bool reverse : {false, true}) {
+        std::vector<BenchPoint> given = points;
+        if (reverse)
+            std::reverse(given.begin(), given.end());
+        FitResult fit = fit_method(given, tables);
+        EXPECT_EQ(fit.method.primary, Estimator::iterated);
+        ASSERT_EQ(fit.points.size(), given.size());
+        for (const BenchPoint& point : fit.points)
+            for (const Estimate& estimate : point.estimates) {
+                if (estimate.estimator != Estimator::iterated)
+                    continue;
+                EXPECT_TRUE(estimate.ok) << point.arc.name();
+                EXPECT_LT(estimate.ratio, 1e-9) << point.arc.name();
+            }
+        EXPECT_GT(fit.scores.back().worst, 0.1);   // lumped
+    }
+
+    // the other sense of the same pin would not have given the reference
+    auto positive = std::find_if(points.begin(), points.end(), [](const BenchPoint& point) {
+        return point.arc.name() == xor_hd + "/A/X/positive_unate[!B]/rise";
+    });
+    ASSERT_NE(positive, points.end());
+    BenchPoint moved = *positive;
+    moved.arc.sense = Sense::negative;
+    moved.arc.when = "B";
+    FitResult fit = fit_method({moved, points[1], points[2]}, tables);
+    for (const Estimate& estimate : fit.points[0].estimates) {
+        if (estimate.estimator == Estimator::iterated) {
+            EXPECT_GT(estimate.ratio, 1.0);
+        }
+    }
+}
+
+TEST(FitSet, MissingCellOrArcFails)
+{
+    std::string dir = numpisheet::testing::scratch_folder("FitSet", "missing").string();
+    write_ideal_cell(dir, xor_hd, {{"A", Sense::positive, "!B", 2e3}});
+    BenchPoint point;
+    point.arc = {xor_hd, "A", "X", Sense::positive, "!B", Edge::rise};
+    std::map<std::string, CellChar> tables = tables_of_points({point}, dir, "sky130", "ss_n40C_1v44");
+
+    BenchPoint other = point;
+    other.arc.cell = mux_hdll;
+    EXPECT_ERROR_HAS(tables_of_points({point, other}, dir, "sky130", "ss_n40C_1v44"), "no table file of", mux_hdll.c_str());
+    EXPECT_ERROR_HAS(fit_method({point, other}, tables), "fit: no tables of", mux_hdll.c_str());
+    BenchPoint unknown_state = point;
+    unknown_state.arc.when = "B";
+    EXPECT_ERROR_HAS(fit_method({unknown_state}, tables), "no arc from A positive_unate when B");
+    EXPECT_ERROR_HAS(fit_method({}, tables), "fit: no points");
+}
