@@ -97,6 +97,95 @@ std::vector<std::string> read_supported(const std::string& path)
     return arcs;
 }
 
+std::vector<std::string> configured_cells(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("cannot read the signoff configuration ", path);
+
+    std::string section;
+    std::string array;          // text of the cells array, once its key is seen
+    int key_line = 0;
+    bool closed = false;
+    std::string raw;
+    for (int line = 1; std::getline(in, raw); ++line) {
+        // a '#' outside quotes starts a comment
+        std::string text;
+        bool quoted = false;
+        for (char c : raw) {
+            if (c == '"')
+                quoted = !quoted;
+            if (c == '#' && !quoted)
+                break;
+            text += c;
+        }
+        size_t begin = text.find_first_not_of(" \t\r");
+        text = begin == std::string::npos ? "" : text.substr(begin, text.find_last_not_of(" \t\r") - begin + 1);
+
+        if (key_line && !closed) {
+            if (!text.empty() && text[0] == '[')
+                fail(path, " line ", key_line, ": the [library] cells array is not closed before line ", line);
+            array += " " + text;
+            closed = text.find(']') != std::string::npos;
+            continue;
+        }
+        if (!text.empty() && text[0] == '[') {
+            section = text;
+            continue;
+        }
+        if (section != "[library]" || text.rfind("cells", 0) != 0)
+            continue;
+        size_t equals = text.find('=');
+        if (equals == std::string::npos || text.substr(5, equals - 5).find_first_not_of(" \t") != std::string::npos)
+            continue;
+        if (key_line)
+            fail(path, " line ", line, ": a second cells key in [library] (first on line ", key_line, ")");
+        key_line = line;
+        array = text.substr(equals + 1);
+        size_t open = array.find_first_not_of(" \t");
+        if (open == std::string::npos || array[open] != '[')
+            fail(path, " line ", line, ": [library] cells is not an array of cell names");
+        array = array.substr(open + 1);
+        closed = array.find(']') != std::string::npos;
+    }
+    if (!key_line)
+        fail(path, ": no cells key in a [library] table");
+    if (!closed)
+        fail(path, " line ", key_line, ": the [library] cells array is not closed");
+
+    // quoted names, separated by commas
+    std::string body = array.substr(0, array.find(']'));
+    if (array.substr(array.find(']') + 1).find_first_not_of(" \t") != std::string::npos)
+        fail(path, " line ", key_line, ": text after the [library] cells array");
+    std::vector<std::string> cells;
+    std::stringstream items(body);
+    for (std::string item; std::getline(items, item, ',');) {
+        size_t first = item.find_first_not_of(" \t");
+        if (first == std::string::npos)
+            continue;
+        size_t last = item.find_last_not_of(" \t");
+        std::string name = item.substr(first, last - first + 1);
+        if (name.size() < 3 || name.front() != '"' || name.back() != '"' ||
+            name.find_first_of("\" \t", 1) != name.size() - 1)
+            fail(path, " line ", key_line, ": '", name, "' in [library] cells is not one quoted cell name");
+        name = name.substr(1, name.size() - 2);
+        if (std::find(cells.begin(), cells.end(), name) != cells.end())
+            fail(path, " line ", key_line, ": ", name, " is listed twice in [library] cells");
+        cells.push_back(name);
+    }
+    if (cells.empty())
+        fail(path, " line ", key_line, ": [library] cells is empty");
+    return cells;
+}
+
+std::string cell_kind(const std::string& cell)
+{
+    size_t split = cell.find("__");
+    if (split == std::string::npos || split == 0 || split + 2 == cell.size())
+        fail("cell ", cell, " is not LIBRARY__KIND");
+    return cell.substr(split + 2);
+}
+
 // estimates
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method)

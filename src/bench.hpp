@@ -49,6 +49,14 @@ void write_method(const std::string& path, const Method& method, const std::stri
 // Arcs in the supported set, by ArcKey::name().
 std::vector<std::string> read_supported(const std::string& path);
 
+// The cells of a signoff configuration's [library] table, in their order. A missing file,
+// table or key, an array that is not closed or holds anything but quoted names, or a name
+// given twice is an error naming the file and line.
+std::vector<std::string> configured_cells(const std::string& path);
+
+// Kind of a cell, shared by its twins: "xor2_1" for sky130_fd_sc_hd__xor2_1.
+std::string cell_kind(const std::string& cell);
+
 // Stops when the cell's subcircuit in the netlist is not the one its tables came from.
 void check_characterised_netlist(const CellChar& table, const std::string& netlist);
 

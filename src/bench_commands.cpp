@@ -178,7 +178,7 @@ SetOptions set_options(const Args& args, const std::string& set)
     options.corner = args.get("corner", "ss_n40C_1v44");
     options.cells = args.list("cells");
     if (options.cells.empty())
-        options.cells = {"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hdll__buf_8"};
+        options.cells = configured_cells(args.get("config", "signoff/numpisheet.toml"));
     options.char_dir = args.get("char", "data/char/" + options.corner);
     options.trees_dir = args.get("trees", "tests/cases/trees");
     options.set = args.get("set", set);
@@ -215,7 +215,7 @@ void print_failures(const std::vector<std::string>& failures)
 // simulate: references and estimates of one set into a points file
 int run_simulate(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "trees-per-cell", "workers"});
+    Args args(words, {}, {"cells", "char", "config", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "trees-per-cell", "workers"});
     SetOptions options = set_options(args, "fit");
     std::string out = args.get("out", "build/" + options.set + "/points.csv");
     SetResult result = simulate_set(options);
@@ -228,7 +228,7 @@ int run_simulate(const std::vector<std::string>& words)
 // heldout: the unseen set, as signoff's command bench or as the main job
 int run_heldout(const std::vector<std::string>& words)
 {
-    Args args(words, {"signoff"}, {"cells", "char", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "trees-per-cell", "workers"});
+    Args args(words, {"signoff"}, {"cells", "char", "config", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "trees-per-cell", "workers"});
     SetOptions options = set_options(args, "unseen");
     options.signoff = args.has("signoff");
     if (options.signoff) {
@@ -260,17 +260,32 @@ int run_heldout(const std::vector<std::string>& words)
     return result.failures.empty() ? 0 : 1;
 }
 
-// report: from a points file already simulated
+// report: from a points file already simulated, of every cell or of one kind
 int run_report(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"command", "corner", "method", "out", "points", "supported"});
+    Args args(words, {}, {"command", "corner", "kind", "method", "out", "points", "supported"});
     std::string corner = args.get("corner", "ss_n40C_1v44");
-    std::vector<BenchPoint> points = read_points_csv(args.get("points"));
+    std::string points_path = args.get("points");
+    std::vector<BenchPoint> points = read_points_csv(points_path);
+    if (args.has("kind"))
+        points = points_of_kind(points, args.get("kind"));
     std::vector<std::string> supported =
         read_supported(args.get("supported", "data/supported/" + corner + ".csv"));
     Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
-    std::string command = args.get("command", points_generator(args.get("points")));
+    std::string command =
+        args.get("command", "`" + command_line("numpisheet report", words) + "` from the points of `" +
+                                points_generator(points_path) + "`");
     write_report(args.get("out"), points, supported, method, command);
+    std::cerr << "wrote " << args.get("out") << " (" << points.size() << " points)\n";
+    return 0;
+}
+
+// cells: the [library] cells of the signoff configuration, one a line
+int run_cells(const std::vector<std::string>& words)
+{
+    Args args(words, {}, {"config"});
+    for (const std::string& cell : configured_cells(args.get("config", "signoff/numpisheet.toml")))
+        std::cout << cell << "\n";
     return 0;
 }
 
@@ -279,7 +294,9 @@ const bool registered_simulate =
 const bool registered_heldout =
     register_command("heldout", "unseen set: figures, misses, report (--signoff under signoff)",
                      run_heldout);
-const bool registered_report = register_command("report", "report from a points file", run_report);
+const bool registered_report =
+    register_command("report", "report from a points file (--points F --out F [--kind xor2_1])", run_report);
+const bool registered_cells = register_command("cells", "cells of the signoff configuration's [library]", run_cells);
 
 }  // namespace
 

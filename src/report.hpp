@@ -41,6 +41,11 @@ void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
 void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, Estimator primary);
 
+// The points of one cell kind ("xor2_1"), over both libraries. No such point is an error.
+std::vector<BenchPoint> points_of_kind(const std::vector<BenchPoint>& points, const std::string& kind);
+
+// Title, then for each cell its estimators' figures and error histograms, then the arcs and
+// the misses. A report of one cell kind names the kind in its title.
 void write_report(const std::string& path, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, const Method& method,
                   const std::string& command);

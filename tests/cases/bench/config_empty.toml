@@ -1,0 +1,3 @@
+# Made-up signoff configuration with no cell.
+[library]
+cells = []

@@ -10,7 +10,7 @@ On a fresh machine (Debian, root), from the repository's root:
 
 | Purpose | Command |
 |---|---|
-| Main job: the buf_8 pair on the unseen trees, writing the report | `tools/install_packages && tools/main_job` |
+| Main job: every cell of the `[library]` in `signoff/numpisheet.toml` on its unseen trees at both slews, writing one report a cell pair (`doc/reports/unseen_KIND.md`) | `tools/install_packages && tools/main_job` |
 | Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
 
 `tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-characterises the buf_8 pair into `build/`, prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
@@ -34,5 +34,6 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
 | `numpisheet simulate` | runs a whole tree set and writes its points file |
 | `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set |
-| `numpisheet heldout` | runs the unseen set and prints the figures; `--signoff` under the bench |
-| `numpisheet report` | writes a report from a points file |
+| `numpisheet heldout` | runs the unseen set and prints the figures and one line an arc sense and edge; `--signoff` under the bench, `--trees-per-cell N` for the fixed sample |
+| `numpisheet report` | writes a report from a points file, of every cell or of one cell kind (`--kind xor2_1`) |
+| `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
