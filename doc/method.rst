@@ -106,7 +106,7 @@ Limits of each estimator
 Reference
 ---------
 
-The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
+The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. The side inputs of every copy are held at the arc's ``when``, and for an arc whose table kept the slower of several side states point by point (mux2_1 A0 and A1), also at the state kept at the grid point nearest the point's slew and Ctotal. An A0 point of mux2_1 near a grid point where A1 = 1 won, for example, ties S low and A1 high. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
 
 Trees
 ~~~~~
