@@ -21,12 +21,13 @@ set numdgt=10
 set slews = ( @SLEWS@ )
 set loads = ( @LOADS@ )
 set stops = ( @STOPS@ )
+set steps = ( @STEPS@ )
 foreach k @INDICES@
   echo "char_point = $k"
   alterparam slew = $slews[$k]
   alterparam load = $loads[$k]
   reset
-  tran @STEP@ $stops[$k] 0 @STEP@
+  tran $steps[$k] $stops[$k] 0 $steps[$k]
   meas tran tin when v(@RELATED@)=@IN_TRIP@ @IN_EDGE@=1
   meas tran t50 when v(@PIN@)=@OUT_TRIP@ @OUT_EDGE@=1
   meas tran t90 when v(@PIN@)=@OUT_90@ @OUT_EDGE@=1

@@ -26,10 +26,10 @@ namespace fs = std::filesystem;
 
 namespace numpisheet {
 
-std::string ArcSpec::when() const
+std::string levels_text(const Levels& levels)
 {
     std::string text;
-    for (const auto& [pin, level] : side) {
+    for (const auto& [pin, level] : levels) {
         if (!text.empty())
             text += "&";
         text += (level ? "" : "!") + pin;
@@ -37,13 +37,62 @@ std::string ArcSpec::when() const
     return text;
 }
 
+std::string ArcSpec::name(const std::string& cell) const
+{
+    return cell + "/" + related_pin + "/" + pin + "/" + sense_name(sense) + (side.empty() ? "" : "[" + when() + "]");
+}
+
 std::vector<ArcSpec> cell_arcs(const std::string& cell)
 {
     library_of_cell(cell);
     std::string kind = cell.substr(cell.find("__") + 2);
     if (kind == "buf_8")
-        return {ArcSpec{"A", "X", Sense::positive, {}}};
-    fail("cell ", cell, ": no arcs are defined for characterisation (only buf_8 so far)");
+        return {ArcSpec{"A", "X", Sense::positive, {}, {}}};
+    if (kind == "xor2_1")
+        return {ArcSpec{"A", "X", Sense::positive, {{"B", 0}}, {}}, ArcSpec{"A", "X", Sense::negative, {{"B", 1}}, {}},
+                ArcSpec{"B", "X", Sense::positive, {{"A", 0}}, {}}, ArcSpec{"B", "X", Sense::negative, {{"A", 1}}, {}}};
+    if (kind == "mux2_1")
+        return {ArcSpec{"A0", "X", Sense::positive, {{"S", 0}}, {{{"A1", 0}}, {{"A1", 1}}}},
+                ArcSpec{"A1", "X", Sense::positive, {{"S", 1}}, {{{"A0", 0}}, {{"A0", 1}}}},
+                ArcSpec{"S", "X", Sense::positive, {{"A0", 0}, {"A1", 1}}, {}},
+                ArcSpec{"S", "X", Sense::negative, {{"A0", 1}, {"A1", 0}}, {}}};
+    fail("cell ", cell, ": no arcs are defined for characterisation (buf_8, xor2_1 and mux2_1 so far)");
+}
+
+size_t state_count(const ArcSpec& arc) { return arc.states.empty() ? 1 : arc.states.size(); }
+
+Levels run_levels(const ArcSpec& arc, size_t state)
+{
+    if (state >= state_count(arc))
+        fail(arc.related_pin, " to ", arc.pin, ": no side state ", state);
+    Levels levels = arc.side;
+    if (!arc.states.empty())
+        for (const auto& [pin, level] : arc.states[state])
+            if (!levels.emplace(pin, level).second)
+                fail(arc.related_pin, " to ", arc.pin, ": side input ", pin, " is held twice");
+    return levels;
+}
+
+void keep_slowest(const std::vector<GridValues>& states, const std::set<GridKey>& keys, GridValues& into,
+                  std::map<GridKey, size_t>& winners, const std::string& context)
+{
+    if (states.empty())
+        fail(context, ": no side state to choose from");
+    for (const GridKey& key : keys) {
+        size_t best = 0;
+        for (size_t state = 0; state < states.size(); ++state) {
+            auto found = states[state].find(key);
+            if (found == states[state].end())
+                fail(context, ": side state ", state + 1, " has no value at ", std::get<0>(key) ? "fall" : "rise",
+                     ", table slew ", std::get<1>(key) * 1e12, " ps, load ", std::get<2>(key) * 1e15, " fF");
+            if (!std::isfinite(found->second.delay))
+                fail(context, ": side state ", state + 1, " has a delay that is not a number");
+            if (found->second.delay > states[best].at(key).delay)
+                best = state;
+        }
+        into[key] = states[best].at(key);
+        winners[key] = best;
+    }
 }
 
 // setup
@@ -245,26 +294,29 @@ Wiring wire_cell(const CharSetup& setup, const std::string& driven, const std::m
     return wiring;
 }
 
-std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, Edge edge, const std::vector<CharPoint>& points)
+std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, size_t state, Edge edge,
+                     const std::vector<CharPoint>& points)
 {
     const KitHeader& header = setup.header;
     bool output_rise = edge == Edge::rise;
     bool input_rise = arc.sense == Sense::positive ? output_rise : !output_rise;
     double vdd = header.voltage;
 
-    std::vector<double> slews, loads, stops;
+    std::vector<double> slews, loads, stops, steps;
     for (const CharPoint& point : points) {
         slews.push_back(point.slew);
         loads.push_back(point.load);
         stops.push_back(point.stop);
+        steps.push_back(point.step);
     }
 
-    Wiring wiring = wire_cell(setup, arc.related_pin, arc.side, {arc.pin});
+    Levels levels = run_levels(arc, state);
+    Wiring wiring = wire_cell(setup, arc.related_pin, levels, {arc.pin});
     std::map<std::string, std::string> values = {
         {"CELL", setup.cell},
         {"RELATED", net_of(arc.related_pin)},
         {"PIN", net_of(arc.pin)},
-        {"WHEN", arc.side.empty() ? "" : "when " + arc.when()},
+        {"WHEN", levels.empty() ? "" : "with " + levels_text(levels)},
         {"EDGE", edge_name(edge)},
         {"NETLIST", setup.netlist},
         {"TSTART", number(char_ramp_start)},
@@ -277,7 +329,7 @@ std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, Edge edge, cons
         {"LOADS", number_list(loads)},
         {"STOPS", number_list(stops)},
         {"INDICES", index_list(points.size())},
-        {"STEP", number(setup.step)},
+        {"STEPS", number_list(steps)},
         {"IN_TRIP", number(vdd * (input_rise ? header.input_threshold_rise : header.input_threshold_fall))},
         {"IN_EDGE", input_rise ? "rise" : "fall"},
         {"OUT_TRIP", number(vdd * (output_rise ? header.output_threshold_rise : header.output_threshold_fall))},
@@ -353,16 +405,49 @@ std::string first_error(const std::string& log)
 
 }  // namespace
 
-std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, Edge edge,
+namespace {
+
+std::mutex core_lock;
+double core_seconds = 0;
+
+SpiceResult timed_ngspice(const std::string& dir, const std::string& deck)
+{
+    auto started = std::chrono::steady_clock::now();
+    auto account = [&]() {
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        std::lock_guard<std::mutex> guard(core_lock);
+        core_seconds += seconds;
+    };
+    try {
+        SpiceResult result = run_ngspice(dir, deck);
+        account();
+        return result;
+    } catch (...) {
+        account();
+        throw;
+    }
+}
+
+}  // namespace
+
+double ngspice_core_seconds()
+{
+    std::lock_guard<std::mutex> guard(core_lock);
+    return core_seconds;
+}
+
+std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, size_t state, Edge edge,
                                         const std::vector<CharPoint>& points, const std::string& dir,
                                         const std::string& deck_name)
 {
     for (size_t k = 0; k < points.size(); ++k) {
         const CharPoint& point = points[k];
-        if (!(point.slew > 0) || !(point.load >= 0) || !(point.stop > 0) || !std::isfinite(point.slew) ||
-            !std::isfinite(point.load) || !std::isfinite(point.stop))
+        bool good = point.slew > 0 && point.load >= 0 && point.stop > 0 && point.step > 0 &&
+                    std::isfinite(point.slew) && std::isfinite(point.load) && std::isfinite(point.stop) &&
+                    std::isfinite(point.step) && point.step < point.stop;
+        if (!good)
             fail(dir, "/", deck_name, ": point ", k + 1, " has slew ", point.slew, " s, load ", point.load,
-                 " F and stop ", point.stop, " s");
+                 " F, stop ", point.stop, " s and step ", point.step, " s");
     }
 
     const int retries = 2;
@@ -377,14 +462,14 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
         for (size_t k : pending)
             batch.push_back(trial[k]);
         std::string deck = deck_name + (attempt ? "_retry" + std::to_string(attempt) : "") + ".sp";
-        write_file(dir + "/" + deck, arc_deck(setup, arc, edge, batch));
+        write_file(dir + "/" + deck, arc_deck(setup, arc, state, edge, batch));
 
         std::map<std::string, double> values;
         DeckTrouble trouble;
         std::string error;
         std::string log_path = dir + "/" + fs::path(deck).stem().string() + ".log";
         try {
-            values = run_ngspice(dir, deck).values;
+            values = timed_ngspice(dir, deck).values;
         } catch (const Error& failure) {
             // only trouble within single points leaves the others of the deck usable
             error = failure.what();
@@ -423,7 +508,8 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
         std::string log = fs::exists(log_path) ? read_file(log_path) : "";
         const CharPoint& first = trial[missing.front()];
         if (attempt >= retries)
-            fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " ", edge_name(edge), ": ", missing.size(),
+            fail(setup.cell, " ", arc.related_pin, " to ", arc.pin, " with ", levels_text(run_levels(arc, state)), " ",
+                 edge_name(edge), ": ", missing.size(),
                  " point(s) failed, first at slew ", ps(first.slew), " load ", ff(first.load), " stop ",
                  ps(first.stop), " after ", attempt, " retries: ",
                  error.empty() ? first_error(log) : error, " (see ", log_path, ")");
@@ -467,7 +553,7 @@ std::set<std::string> outputs_of(const CharSetup& setup)
 double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, double slew, const std::string& dir)
 {
     const ArcSpec& arc = arc_from(setup, pin);
-    Wiring wiring = wire_cell(setup, pin, arc.side, outputs_of(setup));
+    Wiring wiring = wire_cell(setup, pin, run_levels(arc, 0), outputs_of(setup));
     double full = slew / 0.6;
     double settle = 3e-9;
     double split = char_ramp_start + full + settle;
@@ -482,7 +568,7 @@ double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, do
         {"VDD", number(setup.header.voltage)},
         {"SIDE_INPUTS", wiring.side_sources},
         {"PORTS", wiring.ports},
-        {"STEP", number(setup.step)},
+        {"STEP", number(setup.pin_step)},
         {"STOP", number(stop)},
         {"SPLIT", number(split)},
     };
@@ -501,7 +587,7 @@ double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bi
     if (bias_points < 2)
         fail("pin capacitance by AC needs at least 2 bias points, not ", bias_points);
     const ArcSpec& arc = arc_from(setup, pin);
-    Wiring wiring = wire_cell(setup, pin, arc.side, outputs_of(setup));
+    Wiring wiring = wire_cell(setup, pin, run_levels(arc, 0), outputs_of(setup));
     std::vector<double> biases;
     for (int n = 0; n < bias_points; ++n)
         biases.push_back(setup.header.voltage * n / (bias_points - 1));
@@ -749,16 +835,29 @@ Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, con
 
 double search_stop(double slew, double load) { return char_ramp_start + slew / 0.6 + 2e-9 + 3e4 * load; }
 
+double char_step(double slew, double load)
+{
+    if (!(slew > 0) || !(load >= 0) || !std::isfinite(slew) || !std::isfinite(load))
+        fail("no transient step for slew ", slew, " s and load ", load, " F");
+    return round_digits(2.5e-12 * std::max(1.0, slew / 2.5e-9) * (1 + load / 250e-15), 4);
+}
+
+double grid_stop(double slew, double load, double load_end, double limit)
+{
+    if (!(load_end > 0) || !(limit > 0))
+        fail("no transient stop for an axis end of ", load_end, " F and a limit of ", limit, " s");
+    return char_ramp_start + slew / 0.6 + 2e-9 + 2 * limit * load / load_end;
+}
+
 namespace {
 
+int edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
+
+// Load end of each edge: the least over the arc's side states.
 struct LoadSearch {
-    double load_end[2] = {0, 0};             // rise, fall
-    double t90_zero[2] = {0, 0};             // t90 at no load, slowest input
-    double t90_slope[2] = {0, 0};            // largest (t90(L) - t90(0)) / L seen
+    double load_end[2] = {INFINITY, INFINITY};   // rise, fall
     int runs = 0;
 };
-
-int edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
 
 LoadSearch search_load_end(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options)
 {
@@ -767,45 +866,39 @@ LoadSearch search_load_end(const CharSetup& setup, const ArcSpec& arc, const Cha
     double target = header.table_to_physical_slew(header.max_transition);
     LoadSearch search;
     std::mutex lock;
-    std::string base = options.runs + "/" + setup.cell;
+    std::string base = options.runs + "/" + setup.cell + "/" + arc.related_pin + "_" + sense_name(arc.sense);
+    size_t states = state_count(arc);
 
-    run_jobs(2, std::min(options.workers, 2), setup.cell + " load search", [&](size_t index, int) {
-        Edge edge = index == 0 ? Edge::rise : Edge::fall;
-        std::string dir = base + "/search_" + edge_name(edge);
+    run_jobs(2 * states, std::min<int>(options.workers, 2 * states), setup.cell + " load search",
+             [&](size_t index, int) {
+        Edge edge = index % 2 == 0 ? Edge::rise : Edge::fall;
+        size_t state = index / 2;
+        std::string dir = base + "/search_" + edge_name(edge) + "_" + std::to_string(state);
         prepare_char_folder(setup, dir);
         int runs = 0;
-        std::vector<std::pair<double, CharValues>> seen;
         auto transition = [&](double load) {
             std::string deck = "search_" + std::to_string(++runs);
-            CharValues values =
-                simulate_points(setup, arc, edge, {{slew, load, search_stop(slew, load)}}, dir, deck)[0];
-            seen.emplace_back(load, values);
-            return values.transition;
+            CharPoint point{slew, load, search_stop(slew, load), char_step(slew, load)};
+            return simulate_points(setup, arc, state, edge, {point}, dir, deck)[0].transition;
         };
         double load = find_load_end(transition, target, 0.25e-12,
-                                    setup.cell + " " + arc.related_pin + " to " + arc.pin + " " + edge_name(edge));
-
+                                    setup.cell + " " + arc.related_pin + " to " + arc.pin + " with " +
+                                        levels_text(run_levels(arc, state)) + " " + edge_name(edge));
         std::lock_guard<std::mutex> guard(lock);
-        search.load_end[edge_index(edge)] = load;
+        double& end = search.load_end[edge_index(edge)];
+        end = std::min(end, load);
         search.runs += runs;
-        double zero = seen.front().second.t90;
-        int e = edge_index(edge);
-        search.t90_zero[e] = zero;
-        for (const auto& [at, values] : seen)
-            if (at > 0)
-                search.t90_slope[e] = std::max(search.t90_slope[e], (values.t90 - zero) / at);
     });
     return search;
 }
 
-// Simulates the keys in fixed chunks, so that the decks do not depend on the worker count.
-void simulate_grid(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options, const LoadSearch& search,
-                   const std::set<GridKey>& wanted, GridValues& values, int& decks)
+// Simulates the keys of one side state in fixed chunks, so that the decks do not depend
+// on the worker count.
+void simulate_grid(const CharSetup& setup, const ArcSpec& arc, size_t state, const CharOptions& options,
+                   double load_end, const std::set<GridKey>& wanted, GridValues& values, int& decks,
+                   double& seconds)
 {
-    auto stop_for = [&](Edge edge, double slew, double load) {
-        int e = edge_index(edge);
-        return char_ramp_start + slew / 0.6 + 0.5e-9 + 2 * (search.t90_zero[e] + search.t90_slope[e] * load);
-    };
+    double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
     std::vector<std::pair<Edge, std::vector<GridKey>>> chunks;
     for (Edge edge : {Edge::rise, Edge::fall}) {
         std::vector<GridKey> keys;
@@ -823,42 +916,43 @@ void simulate_grid(const CharSetup& setup, const ArcSpec& arc, const CharOptions
     int first_deck = decks;
     decks += static_cast<int>(chunks.size());
     std::mutex lock;
+    double started = ngspice_core_seconds();
     run_jobs(chunks.size(), options.workers, setup.cell + " grid", [&](size_t index, int worker) {
         const auto& [edge, keys] = chunks[index];
         std::vector<CharPoint> points;
         for (const GridKey& key : keys) {
             double slew = setup.header.table_to_physical_slew(std::get<1>(key));
             double load = std::get<2>(key);
-            points.push_back({slew, load, stop_for(edge, slew, load)});
+            double step = options.fixed_step > 0 ? options.fixed_step : char_step(slew, load);
+            points.push_back({slew, load, grid_stop(slew, load, load_end, limit), step});
         }
         std::string dir = base + "/w" + std::to_string(worker);
-        std::string deck = std::string("points_") + edge_name(edge) + "_" + std::to_string(first_deck + index);
-        std::vector<CharValues> results = simulate_points(setup, arc, edge, points, dir, deck);
+        std::string deck = arc.related_pin + "_" + sense_name(arc.sense) + "_" + std::to_string(state) + "_" +
+                           edge_name(edge) + "_" + std::to_string(first_deck + index);
+        std::vector<CharValues> results = simulate_points(setup, arc, state, edge, points, dir, deck);
         std::lock_guard<std::mutex> guard(lock);
         for (size_t n = 0; n < keys.size(); ++n)
             values[keys[n]] = results[n];
     });
+    seconds += ngspice_core_seconds() - started;
 }
 
-// Axes of an earlier table of the same arc, and stop times from its t90 at the slowest input.
-Refinement given_axes(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options, LoadSearch& search)
+// Axes of the committed table of the same arc.
+Refinement given_axes(const CharSetup& setup, const ArcSpec& arc, const CharOptions& options)
 {
-    std::string path = options.axes_from + "/" + setup.cell + ".csv";
-    CellChar earlier = read_char_csv(path, setup.header);
+    CellChar earlier = read_cell_char(options.axes_from, setup.cell, setup.header);
     Refinement grid;
     for (Edge edge : {Edge::rise, Edge::fall}) {
-        const Table2D& t90 = earlier.arc(arc.related_pin, arc.sense, edge, arc.when()).t90;
+        const Table2D& delay = earlier.arc(arc.related_pin, arc.sense, edge, arc.when()).delay;
+        std::vector<double> slews;
+        for (double slew : delay.slew)
+            slews.push_back(round_digits(setup.header.physical_to_table_slew(slew), 7));
         if (grid.slews.empty()) {
-            for (double slew : t90.slew)
-                grid.slews.push_back(round_digits(setup.header.physical_to_table_slew(slew), 7));
-            grid.loads = t90.load;
-        } else if (t90.load != grid.loads || t90.slew.size() != grid.slews.size()) {
-            fail(path, ": the rise and fall tables of ", arc.related_pin, " to ", arc.pin, " have different axes");
+            grid.slews = slews;
+            grid.loads = delay.load;
+        } else if (delay.load != grid.loads || slews != grid.slews) {
+            fail(options.axes_from, ": the rise and fall tables of ", arc.name(setup.cell), " have different axes");
         }
-        size_t last = t90.slew.size() - 1;
-        double zero = t90.at(last, 0);
-        search.t90_zero[edge_index(edge)] = zero;
-        search.t90_slope[edge_index(edge)] = (t90.at(last, t90.load.size() - 1) - zero) / t90.load.back();
     }
     return grid;
 }
@@ -876,7 +970,8 @@ void check_char_options(const CharOptions& options)
         fail("characterise: chunks of ", options.chunk, " points a deck, at least 1 needed");
 }
 
-CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report)
+CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report,
+                           const std::set<std::string>& only)
 {
     auto started = std::chrono::steady_clock::now();
     const KitHeader& header = setup.header;
@@ -888,36 +983,60 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
     result.netlist_sha256 = setup.netlist_sha256;
     report.cell = setup.cell;
 
+    std::vector<ArcSpec> arcs;
+    std::set<std::string> unknown = only;
     for (const ArcSpec& arc : cell_arcs(setup.cell)) {
-        ArcGridReport arc_report;
-        arc_report.arc = setup.cell + "/" + arc.related_pin + "/" + arc.pin + "/" + sense_name(arc.sense) +
-                         (arc.side.empty() ? "" : "[" + arc.when() + "]");
+        std::string id = arc.related_pin + "/" + sense_name(arc.sense);
+        unknown.erase(id);
+        if (only.empty() || only.count(id))
+            arcs.push_back(arc);
+    }
+    if (!unknown.empty())
+        fail(setup.cell, ": no arc ", *unknown.begin(), " (arcs are given as RELATED/SENSE, A/positive_unate)");
 
+    for (const ArcSpec& arc : arcs) {
+        ArcGridReport arc_report;
+        arc_report.arc = arc.name(setup.cell);
+        size_t states = state_count(arc);
+
+        std::vector<GridValues> state_values(states);
         GridValues values;
+        std::map<GridKey, size_t> winners;
         int decks = 0;
-        LoadSearch search;
+        double load_end = 0;
+        GridSimulator simulate = [&](const std::set<GridKey>& wanted, GridValues& into) {
+            for (size_t state = 0; state < states; ++state) {
+                std::set<GridKey> missing;
+                for (const GridKey& key : wanted)
+                    if (!state_values[state].count(key))
+                        missing.insert(key);
+                simulate_grid(setup, arc, state, options, load_end, missing, state_values[state], decks,
+                              arc_report.grid_core_seconds);
+            }
+            keep_slowest(state_values, wanted, into, winners, arc_report.arc);
+        };
+
         Refinement grid;
         if (options.axes_from.empty()) {
-            search = search_load_end(setup, arc, options);
+            LoadSearch search = search_load_end(setup, arc, options);
             arc_report.load_end_rise = search.load_end[0];
             arc_report.load_end_fall = search.load_end[1];
             arc_report.load_search_runs = search.runs;
             arc_report.load_end = axis_load_end(search.load_end[0], search.load_end[1]);
-            GridSimulator simulate = [&](const std::set<GridKey>& wanted, GridValues& into) {
-                simulate_grid(setup, arc, options, search, wanted, into, decks);
-            };
+            load_end = arc_report.load_end;
             grid = refine_grid(initial_slew_axis(options.min_slew, header.max_transition, options.initial_points),
                                initial_load_axis(arc_report.load_end, options.initial_points), options, simulate,
                                values, arc_report.arc);
         } else {
-            grid = given_axes(setup, arc, options, search);
+            grid = given_axes(setup, arc, options);
             arc_report.load_end = grid.loads.back();
+            load_end = arc_report.load_end;
             std::set<GridKey> wanted;
             for (int edge = 0; edge < 2; ++edge)
                 for (double slew : grid.slews)
                     for (double load : grid.loads)
                         wanted.insert({edge, slew, load});
-            simulate_grid(setup, arc, options, search, wanted, values, decks);
+            simulate(wanted, values);
         }
         arc_report.slew_points = grid.slews.size();
         arc_report.load_points = grid.loads.size();
@@ -926,31 +1045,53 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
         arc_report.worst_error = grid.worst_error;
         arc_report.worst_at = grid.worst_at;
         arc_report.simulated_points = values.size();
+        arc_report.table_points = 2 * grid.slews.size() * grid.loads.size();
 
         // tables
+        std::vector<size_t> wins(states, 0);
         for (Edge edge : {Edge::rise, Edge::fall}) {
             ArcTables tables;
             tables.key = {setup.cell, arc.related_pin, arc.pin, arc.sense, arc.when(), edge};
-            for (Table2D* table : {&tables.delay, &tables.transition, &tables.t90}) {
+            for (Table2D* table : {&tables.delay, &tables.transition, &tables.t90, &tables.max_step}) {
                 for (double slew : grid.slews)
                     table->slew.push_back(header.table_to_physical_slew(slew));
                 table->load = grid.loads;
             }
             for (double slew : grid.slews)
                 for (double load : grid.loads) {
-                    const CharValues& point = values.at(GridKey{edge_index(edge), slew, load});
+                    GridKey key{edge_index(edge), slew, load};
+                    const CharValues& point = values.at(key);
                     tables.delay.value.push_back(point.delay);
                     tables.transition.value.push_back(point.transition);
                     tables.t90.value.push_back(point.t90);
+                    double physical = header.table_to_physical_slew(slew);
+                    tables.max_step.value.push_back(options.fixed_step > 0 ? options.fixed_step
+                                                                           : char_step(physical, load));
+                    if (!arc.states.empty()) {
+                        size_t winner = winners.at(key);
+                        tables.state.push_back(levels_text(arc.states[winner]));
+                        ++wins[winner];
+                    }
                 }
             result.arcs.push_back(std::move(tables));
         }
+        if (!arc.states.empty())
+            for (size_t state = 0; state < states; ++state)
+                arc_report.kept.emplace_back(levels_text(arc.states[state]), wins[state]);
         report.arcs.push_back(arc_report);
+
+        if (options.halving) {
+            report.halving.push_back(halving_run(setup, arc, grid.slews, load_end, options));
+            const HalvingRun& run = report.halving.back();
+            std::cerr << run.arc << ": step halving at the grid corners, worst " << ps(run.worst_change) << " ("
+                      << run.worst_relative * 100 << "%) at " << run.worst_at << (run.passed ? ", pass" : ", FAIL")
+                      << "\n";
+        }
     }
 
     // input pins
     std::set<std::string> inputs;
-    for (const ArcSpec& arc : cell_arcs(setup.cell))
+    for (const ArcSpec& arc : arcs)
         inputs.insert(arc.related_pin);
     std::string dir = options.runs + "/" + setup.cell + "/pins";
     prepare_char_folder(setup, dir);
@@ -964,63 +1105,75 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
     return result;
 }
 
-// step study
+// step halving
 
-std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, double load_end,
-                                  const std::vector<double>& steps, const CharOptions& options)
+double halving_ratio(double coarse, double fine)
 {
-    const KitHeader& header = setup.header;
-    double slow = header.table_to_physical_slew(header.max_transition);
-    double fast = header.table_to_physical_slew(options.min_slew);
-    std::vector<CharPoint> points;
-    for (double slew : {fast, slow})
-        for (double load : {0.0, load_end})
-            points.push_back({slew, load, search_stop(slew, load)});
-
-    // every step and edge in its own deck
-    std::vector<std::vector<CharValues>> results(steps.size() * 2);
-    std::string base = options.runs + "/" + setup.cell + "/steps";
-    run_jobs(results.size(), options.workers, setup.cell + " step study", [&](size_t index, int) {
-        CharSetup trial = setup;
-        trial.step = steps[index / 2];
-        Edge edge = index % 2 == 0 ? Edge::rise : Edge::fall;
-        std::string dir = base + "/s" + std::to_string(index);
-        prepare_char_folder(trial, dir);
-        results[index] = simulate_points(trial, arc, edge, points, dir, std::string("step_") + edge_name(edge));
-    });
-
-    std::vector<StepTrial> trials;
-    for (size_t k = 0; k + 1 < steps.size(); ++k) {
-        StepTrial trial;
-        trial.step = steps[k];
-        trial.passed = true;
-        double worst_ratio = -1;
-        for (int e = 0; e < 2; ++e)
-            for (size_t p = 0; p < points.size(); ++p) {
-                const CharValues& coarse = results[2 * k + e][p];
-                const CharValues& fine = results[2 * (k + 1) + e][p];
-                auto compare = [&](double a, double b, const char* name) {
-                    double change = std::abs(a - b);
-                    double allowed = std::max(1e-3 * std::abs(b), 0.1e-12);
-                    if (change > allowed)
-                        trial.passed = false;
-                    if (change / allowed > worst_ratio) {
-                        worst_ratio = change / allowed;
-                        trial.worst_change = change;
-                        trial.worst_relative = change / std::abs(b);
-                        trial.worst_at = std::string(e == 0 ? "rise" : "fall") + " " + name + ", input " +
-                                         ps(points[p].slew) + ", load " + ff(points[p].load);
-                    }
-                };
-                compare(coarse.delay, fine.delay, "delay");
-                compare(coarse.transition, fine.transition, "transition");
-                compare(coarse.t90, fine.t90, "t90");
-            }
-        trials.push_back(trial);
-    }
-    return trials;
+    if (!std::isfinite(coarse) || !std::isfinite(fine))
+        fail("step halving: a figure is not a number");
+    return std::abs(coarse - fine) / std::max(1e-3 * std::abs(fine), 0.1e-12);
 }
 
+HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::vector<double>& table_slews,
+                       double load_end, const CharOptions& options)
+{
+    const KitHeader& header = setup.header;
+    if (table_slews.size() < 2 || !(load_end > 0))
+        fail(arc.name(setup.cell), ": step halving needs a grid");
+    double limit = header.table_to_physical_slew(header.max_transition);
+    std::vector<CharPoint> coarse, fine;
+    for (double table_slew : {table_slews.front(), table_slews.back()})
+        for (double load : {0.0, load_end}) {
+            double slew = header.table_to_physical_slew(table_slew);
+            double step = options.fixed_step > 0 ? options.fixed_step : char_step(slew, load);
+            double stop = grid_stop(slew, load, load_end, limit);
+            coarse.push_back({slew, load, stop, step});
+            fine.push_back({slew, load, stop, step / 2});
+        }
+
+    // every state, edge and step in its own deck
+    size_t states = state_count(arc);
+    std::vector<std::vector<CharValues>> results(states * 4);
+    std::string base = options.runs + "/" + setup.cell + "/halving_" + arc.related_pin + "_" + sense_name(arc.sense);
+    run_jobs(results.size(), options.workers, setup.cell + " step halving", [&](size_t index, int) {
+        size_t state = index / 4;
+        Edge edge = index % 2 == 0 ? Edge::rise : Edge::fall;
+        bool half = (index / 2) % 2 == 1;
+        std::string dir = base + "/r" + std::to_string(index);
+        prepare_char_folder(setup, dir);
+        results[index] = simulate_points(setup, arc, state, edge, half ? fine : coarse, dir,
+                                         std::string("halving_") + edge_name(edge) + (half ? "_half" : ""));
+    });
+
+    HalvingRun run;
+    run.arc = arc.name(setup.cell);
+    for (const CharPoint& point : coarse)
+        run.largest_step = std::max(run.largest_step, point.step);
+    double worst = -1;
+    for (size_t state = 0; state < states; ++state)
+        for (int e = 0; e < 2; ++e)
+            for (size_t p = 0; p < coarse.size(); ++p) {
+                const CharValues& a = results[4 * state + e][p];
+                const CharValues& b = results[4 * state + 2 + e][p];
+                auto compare = [&](double x, double y, const char* name) {
+                    double ratio = halving_ratio(x, y);
+                    if (ratio > worst) {
+                        worst = ratio;
+                        run.worst_change = std::abs(x - y);
+                        run.worst_relative = std::abs(x - y) / std::abs(y);
+                        std::string with = states > 1 ? " with " + levels_text(run_levels(arc, state)) : "";
+                        run.worst_at = std::string(e == 0 ? "rise" : "fall") + " " + name + with + ", input " +
+                                       ps(coarse[p].slew) + ", load " + ff(coarse[p].load) + ", step " +
+                                       ps(coarse[p].step);
+                    }
+                };
+                compare(a.delay, b.delay, "delay");
+                compare(a.transition, b.transition, "transition");
+                compare(a.t90, b.t90, "t90");
+            }
+    run.passed = worst <= 1;
+    return run;
+}
 
 // command
 
@@ -1041,94 +1194,129 @@ std::string format(const char* pattern, double value)
     return buffer;
 }
 
-// The tables' first line names the options that shape them, not where they were written.
-std::string generator_of(const CharSetup& setup, const CharOptions& options, const std::string& netlists)
+// A file's first line names the options that shape its numbers, so the full run and a
+// rerun on the committed grid (--axes-from) write the same line.
+std::string generator_of(const CharSetup& setup, const CharOptions& options, const std::string& netlists,
+                         const std::string& arc)
 {
     std::string text = "numpisheet characterise --kit " + setup.kit + " --corner " + setup.corner + " --cell " +
-                       setup.cell + " --netlists " + netlists;
-    if (setup.step != 2.5e-12)
-        text += " --step " + number(setup.step);
+                       setup.cell + " --arc " + arc + " --netlists " + netlists;
+    if (options.fixed_step > 0)
+        text += " --step " + number(options.fixed_step);
     CharOptions defaults;
     if (options.initial_points != defaults.initial_points)
         text += " --initial-points " + std::to_string(options.initial_points);
     if (options.max_points != defaults.max_points)
         text += " --max-points " + std::to_string(options.max_points);
-    if (!options.axes_from.empty())
-        text += " --axes-from " + options.axes_from;
     return text;
 }
 
-void add_comment(const std::string& path, const std::string& comment)
-{
-    std::string text = read_file(path);
-    size_t end = text.find('\n');
-    write_file(path, text.substr(0, end + 1) + "# " + comment + "\n" + text.substr(end + 1));
-}
+std::string cell_kind(const std::string& cell) { return cell.substr(cell.find("__") + 2); }
 
-std::string report_text(const std::string& command, const std::vector<CellReport>& cells,
-                        const std::vector<std::pair<std::string, std::vector<StepTrial>>>& studies,
-                        const CharSetup& first, const CharOptions& options, double seconds)
+std::string report_text(const std::string& command, const std::vector<CellReport>& cells, const CharSetup& first,
+                        const CharOptions& options, double seconds, double core_seconds)
 {
+    std::set<std::string> kinds;
+    for (const CellReport& cell : cells)
+        kinds.insert(cell_kind(cell.cell));
+    std::string names;
+    for (const std::string& kind : kinds)
+        names += (names.empty() ? "" : ", ") + kind;
+
     std::ostringstream text;
-    text << "Characterisation of the buf_8 pair at " << first.corner << "\n";
+    text << "Characterisation of " << names << " at " << first.corner << "\n";
     text << "Generated by: " << command << "\n\n";
 
     text << "Each table comes from our own ngspice runs of the cell's extracted netlist, driven by a\n"
             "linear ramp through the input's 20-80 slew and loaded with a lumped capacitor. The slew axis\n"
             "runs from 10 ps to the header's default_max_transition in table units, and the load axis from\n"
             "0 to the load at which our own output transition reaches that limit at the slowest input,\n"
-            "taken for the weaker edge and rounded down to three digits. The step is a fixed "
-         << ps(first.step) << " maximum.\n\n";
+            "taken for the weaker edge and the slowest side state and rounded down to three digits.\n";
+    if (options.axes_from.empty())
+        text << "The grid was refined as described below.\n";
+    else
+        text << "The grids are those of the tables in " << options.axes_from << ", simulated again without\n"
+                "refinement.\n";
+    if (options.fixed_step > 0)
+        text << "Every point ran with a fixed " << ps(options.fixed_step) << " maximum step.\n\n";
+    else
+        text << "The maximum step of each point is 2.5 ps x max(1, slew / 2.5 ns) x (1 + load / 250 fF), from\n"
+                "its physical input slew and load.\n\n";
 
-    if (!studies.empty()) {
+    bool halving = false;
+    for (const CellReport& cell : cells)
+        halving = halving || !cell.halving.empty();
+    if (halving) {
         text << "Step halving\n\n";
-        text << "Each step is held against half of itself at the grid's corners (fastest and slowest\n"
-                "input, no load and the axis end, both edges). It passes when no delay, transition or t90\n"
-                "moves by more than 0.1% or 0.1 ps. Inputs are given here as physical 20-80 times.\n\n";
-        text << "cell                          step     worst change  relative  result  at\n";
-        for (const auto& [cell, trials] : studies)
-            for (const StepTrial& trial : trials) {
-                char line[400];
-                std::snprintf(line, sizeof line, "%-29s %-8s %-13s %-9s %-7s %s\n", cell.c_str(),
-                              ps(trial.step).c_str(), ps(trial.worst_change).c_str(),
-                              format("%.3f%%", trial.worst_relative * 100).c_str(),
-                              trial.passed ? "pass" : "fail", trial.worst_at.c_str());
+        text << "Each arc's four grid corners (fastest and slowest input, no load and the axis end) are run\n"
+                "again at half their step, both edges and every side state. A run passes when no delay,\n"
+                "transition or t90 moves by more than 0.1% or 0.1 ps. Inputs are physical 20-80 times.\n\n";
+        text << "arc                                                   largest step  worst change  relative  result  at\n";
+        for (const CellReport& cell : cells)
+            for (const HalvingRun& run : cell.halving) {
+                char line[600];
+                std::snprintf(line, sizeof line, "%-53s %-13s %-13s %-9s %-7s %s\n", run.arc.c_str(),
+                              ps(run.largest_step).c_str(), ps(run.worst_change).c_str(),
+                              format("%.3f%%", run.worst_relative * 100).c_str(), run.passed ? "pass" : "FAIL",
+                              run.worst_at.c_str());
                 text << line;
             }
         text << "\n";
     }
 
-    text << "Load axis\n\n";
-    text << "arc                                              rise end     fall end     axis end     search runs\n";
-    for (const CellReport& cell : cells)
-        for (const ArcGridReport& arc : cell.arcs) {
-            char line[400];
-            std::snprintf(line, sizeof line, "%-48s %-12s %-12s %-12s %d\n", arc.arc.c_str(),
-                          ff(arc.load_end_rise).c_str(), ff(arc.load_end_fall).c_str(), ff(arc.load_end).c_str(),
-                          arc.load_search_runs);
-            text << line;
-        }
-    text << "\n";
+    if (options.axes_from.empty()) {
+        text << "Load axis\n\n";
+        text << "arc                                                   rise end     fall end     axis end     search runs\n";
+        for (const CellReport& cell : cells)
+            for (const ArcGridReport& arc : cell.arcs) {
+                char line[400];
+                std::snprintf(line, sizeof line, "%-53s %-12s %-12s %-12s %d\n", arc.arc.c_str(),
+                              ff(arc.load_end_rise).c_str(), ff(arc.load_end_fall).c_str(),
+                              ff(arc.load_end).c_str(), arc.load_search_runs);
+                text << line;
+            }
+        text << "\n";
 
-    text << "Grid refinement\n\n";
-    text << "An interval gains its midpoint while the simulated delay, transition or t90 there differs\n"
-            "from the linear interpolation by more than "
-         << format("%g%%", options.tolerance * 100) << " at any point of the other axis, on either edge.\n"
-         << "Each axis starts with " << options.initial_points << " points and holds at most " << options.max_points
-         << ". The last column but one is the\nworst midpoint error of the last round, and \"simulated\" counts "
-            "every point run, midpoints included.\n\n";
-    text << "arc                                              slews  loads  rounds  simulated  worst left  result\n";
+        text << "Grid refinement\n\n";
+        text << "An interval gains its midpoint while the simulated delay, transition or t90 there differs\n"
+                "from the linear interpolation by more than "
+             << format("%g%%", options.tolerance * 100) << " at any point of the other axis, on either edge.\n"
+             << "Each axis starts with " << options.initial_points << " points and holds at most "
+             << options.max_points << ". \"worst left\" is the worst midpoint error of the last round,\n"
+                "and \"simulated\" counts every point run, midpoints included, once for all side states.\n\n";
+        text << "arc                                                   slews  loads  rounds  simulated  worst left  result\n";
+        for (const CellReport& cell : cells)
+            for (const ArcGridReport& arc : cell.arcs) {
+                char line[400];
+                std::snprintf(line, sizeof line, "%-53s %-6zu %-6zu %-7d %-10zu %-11s %s\n", arc.arc.c_str(),
+                              arc.slew_points, arc.load_points, arc.rounds, arc.simulated_points,
+                              format("%.3f%%", arc.worst_error * 100).c_str(),
+                              arc.stopped_by_limit ? "stopped by the point limit" : "converged");
+                text << line;
+                text << "    worst at " << arc.worst_at << "\n";
+            }
+        text << "\n";
+    }
+
+    bool states = false;
     for (const CellReport& cell : cells)
-        for (const ArcGridReport& arc : cell.arcs) {
-            char line[400];
-            std::snprintf(line, sizeof line, "%-48s %-6zu %-6zu %-7d %-10zu %-11s %s\n", arc.arc.c_str(),
-                          arc.slew_points, arc.load_points, arc.rounds, arc.simulated_points,
-                          format("%.3f%%", arc.worst_error * 100).c_str(),
-                          arc.stopped_by_limit ? "stopped by the point limit" : "converged");
-            text << line;
-            text << "    worst at " << arc.worst_at << "\n";
-        }
-    text << "\n";
+        for (const ArcGridReport& arc : cell.arcs)
+            states = states || !arc.kept.empty();
+    if (states) {
+        text << "Side states\n\n";
+        text << "Where an arc has two states of its other inputs, both are simulated and the one with the\n"
+                "larger delay is kept at each grid point, with its own transition and t90.\n\n";
+        text << "arc                                                   state      points kept\n";
+        for (const CellReport& cell : cells)
+            for (const ArcGridReport& arc : cell.arcs)
+                for (const auto& [state, count] : arc.kept) {
+                    char line[400];
+                    std::snprintf(line, sizeof line, "%-53s %-10s %zu of %zu\n", arc.arc.c_str(), state.c_str(),
+                                  count, arc.table_points);
+                    text << line;
+                }
+        text << "\n";
+    }
 
     text << "Input pin capacitance\n\n";
     text << "Charge over swing on the driven pin at a " << ps(CharOptions().pin_slew)
@@ -1138,23 +1326,45 @@ std::string report_text(const std::string& command, const std::vector<CellReport
             text << "  " << cell.cell << " " << pin << "  " << ff(value) << "\n";
     text << "\n";
 
+    text << "Cost\n\n";
+    text << "ngspice time of the grid runs (every side state, one core a run) over the table points\n"
+            "(grid points times the two edges).\n\n";
+    text << "arc                                                   table points  core-s   core-s a point\n";
+    double total_seconds = 0;
+    size_t total_points = 0;
+    for (const CellReport& cell : cells)
+        for (const ArcGridReport& arc : cell.arcs) {
+            char line[400];
+            std::snprintf(line, sizeof line, "%-53s %-13zu %-8.0f %.3f\n", arc.arc.c_str(), arc.table_points,
+                          arc.grid_core_seconds, arc.grid_core_seconds / arc.table_points);
+            text << line;
+            total_seconds += arc.grid_core_seconds;
+            total_points += arc.table_points;
+        }
+    char line[400];
+    std::snprintf(line, sizeof line, "%-53s %-13zu %-8.0f %.3f\n", "all", total_points, total_seconds,
+                  total_seconds / total_points);
+    text << line << "\n";
+
     text << "Run time\n\n";
     for (const CellReport& cell : cells)
         text << "  " << cell.cell << "  " << format("%.0f s", cell.seconds) << "\n";
     text << "  whole command  " << format("%.0f s", seconds) << " on " << options.workers
-         << " ngspice processes of one thread\n";
+         << " ngspice processes of one thread, " << format("%.0f", core_seconds) << " ngspice core-seconds\n";
     return text.str();
 }
 
 int run_characterise(const std::vector<std::string>& words)
 {
-    Args args(words, {"step-study"}, {"axes-from", "cell", "corner", "decks", "initial-points", "kit", "max-points", "netlists", "out", "report", "runs", "step", "workers"});
+    Args args(words, {"no-halving"}, {"arc", "axes-from", "cell", "corner", "decks", "initial-points", "kit", "max-points", "netlists", "out", "report", "runs", "step", "workers"});
     auto started = std::chrono::steady_clock::now();
     std::string kit = args.get("kit", "sky130");
     std::string corner = args.get("corner");
     std::vector<std::string> cells = args.list("cell");
     if (cells.empty())
         fail("option --cell is required");
+    std::vector<std::string> arc_list = args.list("arc");
+    std::set<std::string> only(arc_list.begin(), arc_list.end());
     std::string netlists = args.get("netlists", "build/extracted");
     std::string out = args.get("out");
     std::string decks = args.get("decks", "decks");
@@ -1165,51 +1375,65 @@ int run_characterise(const std::vector<std::string>& words)
     options.initial_points = args.get_int("initial-points", options.initial_points);
     options.max_points = args.get_int("max-points", options.max_points);
     options.axes_from = args.get("axes-from", "");
-    double step = args.get_double("step", 2.5e-12);
-    if (options.workers < 1)
-        fail("option --workers needs at least 1");
-    if (!(step > 0))
+    options.fixed_step = args.has("step") ? args.get_double("step", 0) : 0;
+    options.halving = !args.has("no-halving");
+    if (args.has("step") && !(options.fixed_step > 0))
         fail("option --step needs a positive time");
+    check_char_options(options);
 
     std::string command = "numpisheet characterise " + join(words);
     std::vector<CellReport> reports;
-    std::vector<std::pair<std::string, std::vector<StepTrial>>> studies;
     CharSetup first;
+    bool halving_failed = false;
     for (const std::string& cell : cells) {
         CharSetup setup = make_char_setup(kit, corner, cell, netlists, decks);
-        setup.step = step;
         if (reports.empty())
             first = setup;
         CellReport report;
-        CellChar tables = characterise_cell(setup, options, report);
+        CellChar tables = characterise_cell(setup, options, report, only);
 
-        std::string path = out + "/" + cell + ".csv";
-        write_char_csv(path, tables, setup.header, generator_of(setup, options, netlists));
-        for (const ArcGridReport& arc : report.arcs)
-            if (arc.stopped_by_limit)
-                add_comment(path, "grid refinement of " + arc.arc + " stopped at " + std::to_string(options.max_points) +
-                                      " points an axis with " + format("%.3f%%", arc.worst_error * 100) +
-                                      " left at " + arc.worst_at);
-        std::cout << path << ": " << report.arcs.front().slew_points << " slews by "
-                  << report.arcs.front().load_points << " loads, load axis to " << ff(report.arcs.front().load_end)
-                  << ", " << format("%.0f s", report.seconds) << "\n";
-
-        if (args.has("step-study")) {
-            std::vector<double> steps = {10e-12, 5e-12, 2.5e-12, 1.25e-12};
-            const ArcSpec arc = cell_arcs(cell).front();
-            studies.emplace_back(cell, step_study(setup, arc, report.arcs.front().load_end, steps, options));
-            for (const StepTrial& trial : studies.back().second)
-                std::cout << cell << ": step " << ps(trial.step) << " against half: " << ps(trial.worst_change)
-                          << " (" << format("%.3f%%", trial.worst_relative * 100) << ") at " << trial.worst_at
-                          << (trial.passed ? ", pass" : ", fail") << "\n";
+        // an arc whose halving failed is not written
+        std::set<std::string> failed;
+        for (const HalvingRun& run : report.halving)
+            if (!run.passed) {
+                failed.insert(run.arc);
+                halving_failed = true;
+                std::cerr << run.arc << ": step halving failed (" << ps(run.worst_change) << " at " << run.worst_at
+                          << "); its table is not written\n";
+            }
+        for (const ArcSpec& arc : cell_arcs(cell)) {
+            std::string id = arc.related_pin + "/" + sense_name(arc.sense);
+            if ((!only.empty() && !only.count(id)) || failed.count(arc.name(cell)))
+                continue;
+            CellChar part;
+            part.cell = tables.cell;
+            part.corner = tables.corner;
+            part.netlist_sha256 = tables.netlist_sha256;
+            for (const ArcTables& table : tables.arcs)
+                if (table.key.related_pin == arc.related_pin && table.key.sense == arc.sense)
+                    part.arcs.push_back(table);
+            part.pin_cap.emplace_back(arc.related_pin, tables.capacitance(arc.related_pin));
+            std::string path = out + "/" + char_file_name(cell, arc.related_pin, arc.sense);
+            write_char_csv(path, part, setup.header, generator_of(setup, options, netlists, id));
+            std::cout << path << "\n";
         }
+        for (const ArcGridReport& arc : report.arcs) {
+            std::cout << arc.arc << ": " << arc.slew_points << " slews by " << arc.load_points
+                      << " loads, load axis to " << ff(arc.load_end) << "\n";
+            if (arc.stopped_by_limit)
+                std::cout << arc.arc << ": grid refinement stopped at " << options.max_points << " points an axis with "
+                          << format("%.3f%%", arc.worst_error * 100) << " left at " << arc.worst_at << "\n";
+        }
+        std::cout << cell << ": " << format("%.0f s", report.seconds) << "\n";
         reports.push_back(report);
     }
 
     if (args.has("report")) {
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-        write_file(args.get("report"), report_text(command, reports, studies, first, options, seconds));
+        write_file(args.get("report"), report_text(command, reports, first, options, seconds, ngspice_core_seconds()));
     }
+    if (halving_failed)
+        fail("step halving failed on at least one arc; see above");
     return 0;
 }
 

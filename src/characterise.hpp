@@ -12,18 +12,31 @@
 
 namespace numpisheet {
 
-// One timing arc, with the level (0 or 1) of every side input held during its runs.
+using Levels = std::map<std::string, int>;     // side input to 0 or 1
+
+// Liberty form of held levels, "A0&!A1"; "" for none.
+std::string levels_text(const Levels& levels);
+
+// One timing arc. The side levels are held in every run and make the table's when. Where
+// the sense has several states of the other inputs, each state is simulated and the
+// slowest kept point by point.
 struct ArcSpec {
     std::string related_pin;
     std::string pin;
     Sense sense = Sense::positive;
-    std::map<std::string, int> side;
+    Levels side;
+    std::vector<Levels> states;
 
-    std::string when() const;                // Liberty form, "B&!C"; "" without side inputs
+    std::string when() const { return levels_text(side); }
+    std::string name(const std::string& cell) const;   // CELL/A0/X/positive_unate[!S]
 };
 
 // The arcs we characterise for a cell; a cell we have no arcs for is an error.
 std::vector<ArcSpec> cell_arcs(const std::string& cell);
+
+// The side levels of one run: the arc's own and those of one of its states.
+Levels run_levels(const ArcSpec& arc, size_t state);
+size_t state_count(const ArcSpec& arc);
 
 // Everything the decks of one cell need.
 struct CharSetup {
@@ -35,7 +48,7 @@ struct CharSetup {
     std::string netlist_sha256;              // of the cell's .subckt text
     std::vector<std::string> ports;          // .subckt port order
     std::string decks;                       // folder of the deck templates
-    double step = 2.5e-12;                   // transient maximum step, s
+    double pin_step = 2.5e-12;               // transient maximum step of the pin decks, s
 };
 
 CharSetup make_char_setup(const std::string& kit, const std::string& corner, const std::string& cell,
@@ -53,6 +66,7 @@ struct CharPoint {
     double slew = 0;                         // physical 20-80 input time, s
     double load = 0;                         // F
     double stop = 0;                         // transient stop time, s
+    double step = 2.5e-12;                   // transient maximum step, s
 };
 
 struct CharValues {
@@ -64,16 +78,30 @@ struct CharValues {
 // Input ramp start in every characterisation deck, s.
 constexpr double char_ramp_start = 50e-12;
 
-// Transient stop for a point whose t90 is not known yet (load search, step study), s.
-// It is generous because a short stop costs a retry.
+// Transient stop for a point whose t90 is not known yet (load search), s. It is generous
+// because a short stop costs a retry.
 double search_stop(double slew, double load);
 
-// One ngspice process for all points of one arc and output edge. A point whose
+// Maximum transient step of a grid point, from its physical input slew and load alone:
+// 2.5 ps x max(1, slew / 2.5 ns) x (1 + load / 250 fF), 4 digits. The
+// same point always gets the same step, so that a refined run and a rerun on the
+// committed grid give the same numbers.
+double char_step(double slew, double load);
+
+// Transient stop of a grid point, from its slew and load and the arc's axis end and
+// transition limit (physical), s: the ramp, 2 ns, and twice the transition that a load
+// takes on a straight line to the limit at the axis end.
+double grid_stop(double slew, double load, double load_end, double limit);
+
+// One ngspice process for all points of one arc, side state and output edge. A point whose
 // .measure fails or whose transient stops before its stop time is run again with twice
 // the stop time, at most twice; then it fails. Any other error fails the whole deck.
-std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, Edge edge,
+std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, size_t state, Edge edge,
                                         const std::vector<CharPoint>& points, const std::string& dir,
                                         const std::string& deck_name);
+
+// Wall time of every ngspice run of simulate_points since the start, one core each, s.
+double ngspice_core_seconds();
 
 // How the points of a deck (numbered from 1) fared, read from its log. ngspice can end
 // a transient with "Timestep too small" when its last step shrinks to a rounding sliver
@@ -107,6 +135,8 @@ struct CharOptions {
     double pin_slew = 100e-12;               // physical, s, for the pin capacitance
     int chunk = 8;                           // points a deck
     std::string axes_from;                   // folder of earlier tables whose axes are simulated again, no search
+    double fixed_step = 0;                   // s; 0 takes char_step for every point
+    bool halving = true;                     // step halving at the grid corners
 };
 
 // Options that cannot make a grid or a run are an error.
@@ -133,6 +163,11 @@ using GridKey = std::tuple<int, double, double>;            // edge (0 rise, 1 f
 using GridValues = std::map<GridKey, CharValues>;
 using GridSimulator = std::function<void(const std::set<GridKey>&, GridValues&)>;
 
+// Point by point, the state with the largest delay, with that state's transition and t90;
+// on a tie the lower state. A key that some state lacks is an error naming context.
+void keep_slowest(const std::vector<GridValues>& states, const std::set<GridKey>& keys, GridValues& into,
+                  std::map<GridKey, size_t>& winners, const std::string& context);
+
 struct Refinement {
     std::vector<double> slews;
     std::vector<double> loads;
@@ -149,6 +184,25 @@ struct Refinement {
 Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, const CharOptions& options,
                        const GridSimulator& simulate, GridValues& values, const std::string& label);
 
+// Halving run at the four corners of an arc's grid (fastest and slowest input, no load and
+// the axis end), both edges, every side state: each point at its own step and at half of
+// it. It passes when no delay, transition or t90 moves by more than 0.1% or 0.1 ps.
+struct HalvingRun {
+    std::string arc;
+    double largest_step = 0;                 // of the four corners, s
+    double worst_change = 0;                 // s
+    double worst_relative = 0;
+    std::string worst_at;
+    bool passed = false;
+};
+
+HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::vector<double>& table_slews,
+                       double load_end, const CharOptions& options);
+
+// The change of one figure between a step and its half, against 0.1% or 0.1 ps: the ratio
+// of change to what is allowed (a pass is at most 1).
+double halving_ratio(double coarse, double fine);
+
 // What the grid search and refinement of one arc came to.
 struct ArcGridReport {
     std::string arc;                         // sky130_fd_sc_hd__buf_8/A/X/positive_unate
@@ -163,28 +217,21 @@ struct ArcGridReport {
     double worst_error = 0;                  // of the last round, relative
     std::string worst_at;
     size_t simulated_points = 0;
+    size_t table_points = 0;                 // grid points times edges
+    double grid_core_seconds = 0;            // ngspice time of the grid runs
+    std::vector<std::pair<std::string, size_t>> kept;   // side state and the points it won
 };
 
 struct CellReport {
     std::string cell;
     std::vector<ArcGridReport> arcs;
+    std::vector<HalvingRun> halving;
     std::vector<std::pair<std::string, double>> pin_cap;
     double seconds = 0;
 };
 
-CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report);
-
-// Halving run of the transient step at the corners of a grid: the largest change of
-// delay, transition or t90 between step and step/2.
-struct StepTrial {
-    double step = 0;
-    double worst_change = 0;                 // s
-    double worst_relative = 0;
-    std::string worst_at;
-    bool passed = false;                     // every change within 0.1% or 0.1 ps
-};
-
-std::vector<StepTrial> step_study(const CharSetup& setup, const ArcSpec& arc, double load_end,
-                                  const std::vector<double>& steps, const CharOptions& options);
+// The arcs of the cell whose RELATED/SENSE is in only (every arc when it is empty).
+CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, CellReport& report,
+                           const std::set<std::string>& only = {});
 
 }  // namespace numpisheet

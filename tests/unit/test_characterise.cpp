@@ -58,9 +58,9 @@ std::string replace_once(std::string text, const std::string& from, const std::s
 
 TEST(Characterise, WhenListsSideLevels)
 {
-    ArcSpec arc{"A1", "Y", Sense::negative, {{"B1", 1}, {"A2", 0}}};
+    ArcSpec arc{"A1", "Y", Sense::negative, {{"B1", 1}, {"A2", 0}}, {}};
     EXPECT_EQ(arc.when(), "!A2&B1");
-    EXPECT_EQ((ArcSpec{"A", "X", Sense::positive, {}}).when(), "");
+    EXPECT_EQ((ArcSpec{"A", "X", Sense::positive, {}, {}}).when(), "");
 }
 
 TEST(Characterise, ArcsOfBufferOnly)
@@ -127,13 +127,13 @@ TEST(Characterise, GarbledOrMissingArcTemplateStopsTheRun)
     // no template
     setup.decks = dir + "/empty";
     fs::create_directories(setup.decks);
-    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "missing"); });
+    std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, point, dir, "missing"); });
     EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
 
     // a placeholder the code fills is gone
     setup.decks = dir + "/garbled";
     write_file(setup.decks + "/char_arc.sp", replace_once(read_file(root + "/decks/char_arc.sp"), "@SLEWS@", "1e-10"));
-    error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "garbled"); });
+    error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, point, dir, "garbled"); });
     EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
     EXPECT_NE(error.find("@SLEWS@"), std::string::npos) << error;
 }
@@ -413,24 +413,22 @@ TEST(Characterise, SearchStopIsPastTheCommittedT90)
     }
 }
 
-// Steps of 2.5 and 1.25 ps at the corners of a short load axis on hd buf_8. A rise
-// compared with a fall would move the delay by far more than the 0.1% allowed. We cut
-// the slowest input to 0.5 ns because its long transients took most of the run time.
-TEST(Characterise, StepStudyComparesLikeEdges)
+// The halving run at the corners of a short load axis on hd buf_8. A rise compared with
+// a fall would move the delay by far more than the 0.1% allowed. We cut the slowest
+// input to 0.5 ns because its long transients took most of the run time.
+TEST(Characterise, HalvingComparesLikeEdges)
 {
     CharSetup setup = setup_of(hd_buf);
     setup.header.max_transition = setup.header.physical_to_table_slew(0.5e-9);
     CharOptions options;
     options.runs = fresh_folder("steps");
     options.workers = 2;
-    std::vector<StepTrial> trials = step_study(setup, cell_arcs(hd_buf).front(), 20e-15, {2.5e-12, 1.25e-12}, options);
-    ASSERT_EQ(trials.size(), 1u);
-    const StepTrial& trial = trials[0];
-    std::cout << "hd buf_8 step 2.5 ps against 1.25 ps: " << trial.worst_change * 1e12 << " ps ("
-              << trial.worst_relative * 100 << "%) at " << trial.worst_at << "\n";
-    EXPECT_EQ(trial.step, 2.5e-12);
-    EXPECT_TRUE(trial.passed) << trial.worst_at;
-    EXPECT_GT(trial.worst_change, 0);
+    HalvingRun run = halving_run(setup, cell_arcs(hd_buf).front(), {10e-12, 0.5e-9}, 20e-15, options);
+    std::cout << "hd buf_8 halving: " << run.worst_change * 1e12 << " ps (" << run.worst_relative * 100 << "%) at "
+              << run.worst_at << "\n";
+    EXPECT_EQ(run.largest_step, char_step(0.5e-9, 20e-15));
+    EXPECT_TRUE(run.passed) << run.worst_at;
+    EXPECT_GT(run.worst_change, 0);
 }
 
 // An infinite stop would leave ngspice running without end.
@@ -445,9 +443,10 @@ TEST(Characterise, PointWithoutAFiniteStopFailsBeforeAnyRun)
     const double nan = std::nan("");
     const CharPoint bad[] = {{100e-12, 10e-15, infinity}, {100e-12, 10e-15, 0},   {100e-12, 10e-15, -2e-9},
                              {100e-12, 10e-15, nan},      {0, 10e-15, 2e-9},      {infinity, 10e-15, 2e-9},
-                             {100e-12, -1e-18, 2e-9},     {100e-12, nan, 2e-9}};
+                             {100e-12, -1e-18, 2e-9},     {100e-12, nan, 2e-9},   {100e-12, 10e-15, 2e-9, 0},
+                             {100e-12, 10e-15, 2e-9, nan}, {100e-12, 10e-15, 2e-9, 3e-9}};
     for (const CharPoint& point : bad) {
-        std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {good, point}, dir, "bad"); });
+        std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, {good, point}, dir, "bad"); });
         EXPECT_NE(error.find(dir + "/bad: point 2 has slew"), std::string::npos) << error;
     }
     EXPECT_FALSE(fs::exists(dir + "/bad.sp"));
@@ -460,17 +459,17 @@ TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
     prepare_char_folder(setup, dir);
     ArcSpec arc = cell_arcs(hd_buf).front();
     CharPoint point{10e-12, 0, 2e-9};
-    CharValues full = simulate_points(setup, arc, Edge::rise, {point}, dir, "full")[0];
+    CharValues full = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "full")[0];
     double t90_time = char_ramp_start + point.slew / 0.6 / 2 + full.t90;
 
     // two doublings reach the output's 90% crossing, and just do not
     point.stop = t90_time / 4 * 1.05;
-    CharValues retried = simulate_points(setup, arc, Edge::rise, {point}, dir, "reached")[0];
+    CharValues retried = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "reached")[0];
     EXPECT_NEAR(retried.delay, full.delay, 1e-3 * full.delay);
     EXPECT_NEAR(retried.t90, full.t90, 1e-3 * full.t90);
 
     point.stop = t90_time / 4 * 0.95;
-    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {point}, dir, "short"); });
+    std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "short"); });
     EXPECT_NE(error.find("after 2 retries"), std::string::npos) << error;
 }
 
@@ -525,7 +524,7 @@ TEST(Characterise, TransientStoppedAtItsStopTimeCounts)
     std::string dir = fresh_folder("sliver");
     prepare_char_folder(setup, dir);
     CharPoint point{2.23425e-09, 3.599e-13, 1.15749927e-08};
-    CharValues values = simulate_points(setup, cell_arcs(hdll_buf).front(), Edge::rise, {point}, dir, "sliver")[0];
+    CharValues values = simulate_points(setup, cell_arcs(hdll_buf).front(), 0, Edge::rise, {point}, dir, "sliver")[0];
     EXPECT_NE(read_file(dir + "/sliver.log").find("Timestep too small"), std::string::npos);
     EXPECT_FALSE(fs::exists(dir + "/sliver_retry1.log"));
     EXPECT_GT(values.delay, 0);
@@ -544,7 +543,7 @@ TEST(Characterise, BrokenNetlistFailsWithoutRetry)
     write_file(setup.netlist, text.replace(at, 23, "nokit_missing_model_fet"));
 
     std::string error = error_of([&] {
-        simulate_points(setup, cell_arcs(hd_buf).front(), Edge::rise, {{100e-12, 0, 2e-9}}, dir, "broken");
+        simulate_points(setup, cell_arcs(hd_buf).front(), 0, Edge::rise, {{100e-12, 0, 2e-9}}, dir, "broken");
     });
     EXPECT_NE(error.find(dir + "/broken.log"), std::string::npos) << error;
     EXPECT_EQ(error.find("retries"), std::string::npos) << error;
@@ -599,7 +598,7 @@ TEST(Characterise, CommittedTableMatchesADirectRunOffTheGrid)
         double transition = tables.transition.lookup(slew, load, context);
         double t90 = tables.t90.lookup(slew, load, context);
         double stop = char_ramp_start + slew / 0.6 + 3 * t90;
-        CharValues run = simulate_points(setup, arc, edge, {{slew, load, stop}}, dir, edge_name(edge))[0];
+        CharValues run = simulate_points(setup, arc, 0, edge, {{slew, load, stop}}, dir, edge_name(edge))[0];
         std::cout << context << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF: delay " << delay * 1e12
                   << " against " << run.delay * 1e12 << " ps, transition " << transition * 1e12 << " against "
                   << run.transition * 1e12 << " ps, t90 " << t90 * 1e12 << " against " << run.t90 * 1e12 << " ps\n";
