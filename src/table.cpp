@@ -601,6 +601,7 @@ std::vector<std::string> write_cell_char(const std::string& dir, const CellChar&
         write_char_csv(path, part, header, generator);
         paths.push_back(path);
     }
+    std::sort(paths.begin(), paths.end());
     return paths;
 }
 

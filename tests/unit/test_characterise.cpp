@@ -75,6 +75,100 @@ TEST(Characterise, ArcsOfBufferOnly)
     EXPECT_FALSE(error_of([] { cell_arcs("nokit__buf_8"); }).empty());
 }
 
+TEST(Characterise, ArcsOfXorAndMuxHoldEachSenseApart)
+{
+    std::vector<std::string> xor_arcs;
+    for (const ArcSpec& arc : cell_arcs("sky130_fd_sc_hdll__xor2_1")) {
+        EXPECT_TRUE(arc.states.empty());
+        xor_arcs.push_back(arc.related_pin + " " + sense_name(arc.sense) + " " + arc.when());
+    }
+    EXPECT_EQ(xor_arcs, (std::vector<std::string>{"A positive_unate !B", "A negative_unate B", "B positive_unate !A",
+                                                  "B negative_unate A"}));
+
+    std::vector<ArcSpec> mux = cell_arcs("sky130_fd_sc_hd__mux2_1");
+    ASSERT_EQ(mux.size(), 4u);
+    EXPECT_EQ(mux[0].name("m"), "m/A0/X/positive_unate[!S]");
+    EXPECT_EQ(levels_text(run_levels(mux[0], 0)), "!A1&!S");
+    EXPECT_EQ(levels_text(run_levels(mux[0], 1)), "A1&!S");
+    EXPECT_EQ(levels_text(run_levels(mux[1], 1)), "A0&S");
+    EXPECT_EQ(mux[2].sense, Sense::positive);
+    EXPECT_EQ(mux[2].when(), "!A0&A1");
+    EXPECT_EQ(mux[3].sense, Sense::negative);
+    EXPECT_EQ(mux[3].when(), "A0&!A1");
+    EXPECT_EQ(state_count(mux[0]), 2u);
+    EXPECT_EQ(state_count(mux[2]), 1u);
+    EXPECT_EQ(levels_text(run_levels(mux[2], 0)), "!A0&A1");
+
+    EXPECT_NE(error_of([&] { run_levels(mux[0], 2); }).find("no side state 2"), std::string::npos);
+    EXPECT_NE(error_of([&] { run_levels(mux[2], 1); }).find("no side state 1"), std::string::npos);
+    ArcSpec twice{"A0", "X", Sense::positive, {{"S", 0}}, {{{"S", 1}}}};
+    EXPECT_NE(error_of([&] { run_levels(twice, 0); }).find("S is held twice"), std::string::npos);
+}
+
+TEST(Characterise, SlowestStateKeepsItsOwnFigures)
+{
+    GridKey first{0, 10e-12, 0};
+    GridKey second{1, 10e-12, 5e-15};
+    std::vector<GridValues> states(2);
+    states[0][first] = {100e-12, 30e-12, 150e-12};
+    states[1][first] = {120e-12, 20e-12, 140e-12};
+    states[0][second] = {90e-12, 40e-12, 160e-12};     // the other order
+    states[1][second] = {80e-12, 50e-12, 170e-12};
+    GridValues kept;
+    std::map<GridKey, size_t> winners;
+    keep_slowest(states, {first, second}, kept, winners, "test");
+    EXPECT_EQ(winners.at(first), 1u);
+    EXPECT_EQ(kept.at(first).transition, 20e-12);
+    EXPECT_EQ(kept.at(first).t90, 140e-12);
+    EXPECT_EQ(winners.at(second), 0u);
+    EXPECT_EQ(kept.at(second).transition, 40e-12);
+
+    // a tie keeps the lower state
+    states[1][first] = {100e-12, 1e-12, 1e-12};
+    keep_slowest(states, {first}, kept, winners, "test");
+    EXPECT_EQ(winners.at(first), 0u);
+    EXPECT_EQ(kept.at(first).transition, 30e-12);
+
+    // a state without the point, a delay that is not a number, no state at all
+    states[1].erase(second);
+    EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("arc x: side state 2 has no value"),
+              std::string::npos);
+    states[1][second] = {std::nan(""), 1e-12, 1e-12};
+    EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("not a number"),
+              std::string::npos);
+    EXPECT_NE(error_of([&] { keep_slowest({}, {second}, kept, winners, "arc x"); }).find("no side state"),
+              std::string::npos);
+}
+
+// The step of a point, by hand: 2.5 ps x max(1, slew / 2.5 ns) x (1 + load / 250 fF).
+TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
+{
+    EXPECT_EQ(char_step(7.5e-12, 0), 2.5e-12);
+    EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
+    EXPECT_EQ(char_step(5e-9, 0), 5e-12);
+    EXPECT_EQ(char_step(10e-12, 250e-15), 5e-12);
+    EXPECT_EQ(char_step(5e-9, 1310e-15), 31.2e-12);
+    EXPECT_EQ(char_step(3.75e-9, 60e-15), 4.65e-12);
+    EXPECT_EQ(char_step(1e-9, 1e-15), char_step(1e-9, 1e-15));
+    EXPECT_NE(error_of([] { char_step(0, 1e-15); }).find("no transient step"), std::string::npos);
+    EXPECT_NE(error_of([] { char_step(1e-9, -1e-18); }).find("no transient step"), std::string::npos);
+    EXPECT_NE(error_of([] { char_step(std::nan(""), 0); }).find("no transient step"), std::string::npos);
+}
+
+// Allowed change: 0.1% or 0.1 ps, whichever is larger; both orders of coarse and fine.
+TEST(Characterise, HalvingRatioAtItsLimits)
+{
+    EXPECT_GT(halving_ratio(1e-9 * (1 + 1.001e-3), 1e-9), 1);
+    EXPECT_LT(halving_ratio(1e-9 * (1 + 0.999e-3), 1e-9), 1);
+    EXPECT_GT(halving_ratio(1e-9, 1e-9 * (1 + 1.002e-3)), 1);
+    EXPECT_LT(halving_ratio(1e-9, 1e-9 * (1 + 0.999e-3)), 1);
+    EXPECT_GT(halving_ratio(20.1001e-12, 20e-12), 1);
+    EXPECT_LT(halving_ratio(20.0999e-12, 20e-12), 1);
+    EXPECT_GT(halving_ratio(20e-12, 20.1001e-12), 1);
+    EXPECT_NE(error_of([] { halving_ratio(std::nan(""), 1e-9); }).find("not a number"), std::string::npos);
+    EXPECT_NE(error_of([] { halving_ratio(1e-9, INFINITY); }).find("not a number"), std::string::npos);
+}
+
 TEST(Characterise, SetupReadsHeaderAndNetlist)
 {
     CharSetup setup = setup_of(hd_buf);
@@ -411,6 +505,34 @@ TEST(Characterise, SearchStopIsPastTheCommittedT90)
                 }
         }
     }
+}
+
+// The stop of every committed grid point lies past its output's 90% crossing, so no
+// committed point needed a retry to be measured.
+TEST(Characterise, GridStopIsPastTheCommittedT90)
+{
+    size_t files = 0;
+    for (const auto& entry : fs::directory_iterator(root + "/data/char/" + corner)) {
+        std::string name = entry.path().filename().string();
+        std::string cell = name.substr(0, name.find('.'));
+        CharSetup setup = setup_of(cell);
+        CellChar table = read_char_csv(entry.path().string(), setup.header);
+        double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
+        ++files;
+        for (const ArcTables& arc : table.arcs) {
+            const Table2D& t90 = arc.t90;
+            for (size_t i = 0; i < t90.slew.size(); ++i)
+                for (size_t j = 0; j < t90.load.size(); ++j) {
+                    double slew = t90.slew[i], load = t90.load[j];
+                    double crossing = char_ramp_start + slew / 0.6 / 2 + t90.at(i, j);
+                    EXPECT_GT(grid_stop(slew, load, t90.load.back(), limit), crossing)
+                        << arc.key.name() << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF";
+                }
+        }
+    }
+    EXPECT_GE(files, 2u);
+    EXPECT_NE(error_of([] { grid_stop(1e-9, 1e-15, 0, 5e-9); }).find("no transient stop"), std::string::npos);
+    EXPECT_NE(error_of([] { grid_stop(1e-9, 1e-15, 1e-13, 0); }).find("no transient stop"), std::string::npos);
 }
 
 // The halving run at the corners of a short load axis on hd buf_8. A rise compared with

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <functional>
@@ -411,4 +412,157 @@ TEST(CharCsv, WriterRefusesBadInput)
     EXPECT_ERROR_HAS(write_char_csv((dir / "c.csv").string(), cell, header, "test"),
                      "sky130_fd_sc_hdll__xor2_1/A/X/positive_unate[B=0]/rise", "rise_t90");
     EXPECT_FALSE(fs::exists(dir / "c.csv"));
+}
+
+// one file an arc
+
+namespace {
+
+CellChar cell_with_steps_and_states()
+{
+    CellChar cell = make_cell();
+    for (ArcTables& arc : cell.arcs) {
+        arc.max_step = grid_3x4();
+        for (double& value : arc.max_step.value)
+            value /= 10;
+        if (arc.key.sense == Sense::positive)
+            for (size_t n = 0; n < arc.delay.value.size(); ++n)
+                arc.state.push_back((n + static_cast<size_t>(arc.key.edge)) % 3 ? "!C" : "C");
+    }
+    return cell;
+}
+
+}  // namespace
+
+TEST(CellFiles, SplitByRelatedPinAndSenseAndMergedBack)
+{
+    KitHeader header = hdll_like_header();
+    CellChar cell = cell_with_steps_and_states();
+    fs::path dir = scratch("cell_files");
+    std::vector<std::string> paths = write_cell_char(dir.string(), cell, header, "test");
+    ASSERT_EQ(paths.size(), 2u);
+    EXPECT_EQ(fs::path(paths[0]).filename().string(), "sky130_fd_sc_hdll__xor2_1.A.negative_unate.csv");
+    EXPECT_EQ(fs::path(paths[1]).filename().string(), "sky130_fd_sc_hdll__xor2_1.A.positive_unate.csv");
+    EXPECT_EQ(char_file_name("sky130_fd_sc_hd__mux2_1", "S", Sense::negative),
+              "sky130_fd_sc_hd__mux2_1.S.negative_unate.csv");
+
+    // each file holds its related pin's capacitance, the step once, and the states it has
+    std::string positive = read_file(paths[1]);
+    EXPECT_NE(positive.find("\ncapacitance,A,"), std::string::npos);
+    EXPECT_EQ(positive.find("\ncapacitance,B,"), std::string::npos);
+    EXPECT_NE(positive.find("\nmax_step,A,X,positive_unate,B=0,0.01333333,0,0.002\n"), std::string::npos);
+    EXPECT_NE(positive.find("\nrise_state,A,X,positive_unate,B=0,0.01333333,0,C\n"), std::string::npos);
+    EXPECT_NE(positive.find("\nfall_state,A,X,positive_unate,B=0,0.01333333,0,!C\n"), std::string::npos);
+    size_t steps = 0;
+    for (size_t at = positive.find("\nmax_step,"); at != std::string::npos; at = positive.find("\nmax_step,", at + 1))
+        ++steps;
+    EXPECT_EQ(steps, 12u);
+    EXPECT_EQ(read_file(paths[0]).find("_state,"), std::string::npos);
+
+    CellChar back = read_cell_char(dir.string(), cell.cell, header);
+    EXPECT_EQ(back.arcs.size(), 4u);
+    EXPECT_NEAR(back.capacitance("A"), 1.75 * fF, 1e-6 * fF);
+    EXPECT_ERROR_HAS(back.capacitance("B"), "pin B");
+    for (const ArcTables& original : cell.arcs) {
+        const ArcTables& read =
+            back.arc(original.key.related_pin, original.key.sense, original.key.edge, original.key.when);
+        EXPECT_EQ(read.state, original.state) << original.key.name();
+        ASSERT_EQ(read.max_step.value.size(), 12u);
+        for (size_t n = 0; n < 12; ++n)
+            EXPECT_NEAR(read.max_step.value[n], original.max_step.value[n], 5e-7 * original.max_step.value[n]);
+    }
+}
+
+TEST(CellFiles, FileThatIsNotItsArcOrDisagreesFails)
+{
+    KitHeader header = hdll_like_header();
+    CellChar cell = cell_with_steps_and_states();
+    const std::string name = cell.cell;
+    fs::path dir = scratch("cell_files_bad");
+
+    EXPECT_ERROR_HAS(read_cell_char((dir / "none").string(), name, header), "none");
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), name, header), "no table file of sky130_fd_sc_hdll__xor2_1");
+
+    // a file under another arc's name
+    std::vector<std::string> paths = write_cell_char(dir.string(), cell, header, "test");
+    fs::rename(paths[0], dir / (name + ".B.negative_unate.csv"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), name, header), ".B.negative_unate.csv",
+                     "exactly the arc of its name");
+    fs::remove(dir / (name + ".B.negative_unate.csv"));
+
+    // two files, two capacitances of A
+    paths = write_cell_char(dir.string(), cell, header, "test");
+    std::string text = read_file(paths[0]);
+    size_t at = text.find("capacitance,A,0.00175");
+    ASSERT_NE(at, std::string::npos);
+    write_file(paths[0], text.replace(at, 21, "capacitance,A,0.00176"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), name, header), "capacitance of pin A differs");
+
+    // two netlists
+    paths = write_cell_char(dir.string(), cell, header, "test");
+    CellChar other = cell;
+    other.netlist_sha256 = sha256_hex("another netlist");
+    write_char_csv(paths[0], [&] {
+        CellChar part = other;
+        part.arcs.erase(std::remove_if(part.arcs.begin(), part.arcs.end(),
+                                       [](const ArcTables& arc) { return arc.key.sense == Sense::positive; }),
+                        part.arcs.end());
+        part.pin_cap = {{"A", 1.75 * fF}};
+        return part;
+    }(), header, "test");
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), name, header), "netlist differs");
+}
+
+TEST(CellFiles, StepsAndStatesMustCoverTheGrid)
+{
+    KitHeader header = hdll_like_header();
+    CellChar cell = cell_with_steps_and_states();
+    fs::path dir = scratch("cell_files_grid");
+    std::vector<std::string> paths = write_cell_char(dir.string(), cell, header, "test");
+    std::string text = read_file(paths[1]);
+
+    auto without_line = [&](const std::string& line) {
+        std::string changed = text;
+        size_t at = changed.find("\n" + line + "\n");
+        EXPECT_NE(at, std::string::npos) << line;
+        return changed.erase(at, line.size() + 1);
+    };
+    write_file(paths[1], without_line("max_step,A,X,positive_unate,B=0,0.01333333,0,0.002"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), cell.cell, header), "max_step points");
+    write_file(paths[1], without_line("fall_state,A,X,positive_unate,B=0,0.01333333,0,!C"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), cell.cell, header), "fall_state points");
+
+    std::string empty_state = text;
+    size_t at = empty_state.find(",0.01333333,0,C\n");
+    ASSERT_NE(at, std::string::npos);
+    write_file(paths[1], empty_state.replace(at, 16, ",0.01333333,0,\n"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), cell.cell, header), "empty side state");
+
+    // a state on one edge only
+    ArcTables& fall = cell.arcs[0];
+    ASSERT_EQ(fall.key.edge, Edge::fall);
+    fall.state.clear();
+    EXPECT_NO_THROW(write_cell_char(dir.string(), cell, header, "test"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), cell.cell, header), "fall_state points");
+}
+
+// 3 by 4 grid, states named by their index; queries off the grid in both axes and in the
+// last interval
+TEST(CellFiles, StateNearTakesTheNearestGridPoint)
+{
+    ArcTables arc;
+    arc.key = {"sky130_fd_sc_hd__mux2_1", "A0", "X", Sense::positive, "!S", Edge::rise};
+    arc.delay = grid_3x4();
+    for (size_t n = 0; n < 12; ++n)
+        arc.state.push_back("s" + std::to_string(n));
+    EXPECT_EQ(arc.state_near(10 * ps, 0), "s0");
+    EXPECT_EQ(arc.state_near(160 * ps, 80 * fF), "s11");
+    EXPECT_EQ(arc.state_near(19 * ps, 6 * fF), "s1");          // log-near 10 ps, load-near 5 fF
+    EXPECT_EQ(arc.state_near(21 * ps, 6 * fF), "s5");          // past the log middle, 40 ps
+    EXPECT_EQ(arc.state_near(150 * ps, 70 * fF), "s11");       // last interval of both
+    EXPECT_EQ(arc.state_near(150 * ps, 45 * fF), "s10");
+    arc.state.pop_back();
+    EXPECT_ERROR_HAS(arc.state_near(10 * ps, 0), "11 side states");
+    arc.state.clear();
+    EXPECT_EQ(arc.state_near(10 * ps, 0), "");
 }
