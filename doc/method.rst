@@ -1,19 +1,21 @@
 Method
 ======
 
-numpisheet reduces the RC tree of a net to a pi model, finds the effective capacitance (Ceff) that the driving cell sees, and reads the driver's delay and slew from tables that we characterise ourselves with ngspice at ss_n40C_1v44. The method follows Strojwas, "An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates" (sections 2 to 5), with one refinement of ours that became the primary estimator. Everything below is built for the sky130_fd_sc_hd and sky130_fd_sc_hdll buf_8 pair; the other cells of the plan stand in ``signoff/pending``.
+numpisheet reduces the RC tree of a net to a pi model, finds the effective capacitance (Ceff) that the driving cell sees, and reads the driver's delay and slew from tables that we characterise ourselves with ngspice at ss_n40C_1v44. The method follows Strojwas, "An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates" (sections 2 to 5), with one refinement of ours that became the primary estimator. Everything below is built for the sky130_fd_sc_hd and sky130_fd_sc_hdll buf_8, xor2_1 and mux2_1 pairs. The other cells of the plan stand in ``signoff/pending``.
 
 Corner and tables
 -----------------
 
 The corner is configured by name. Voltage, temperature, thresholds, units and the slew derate are read from each library's own Liberty header, and the process (``ss``) from ``default_operating_conditions`` and the library name, because every header says ``nom_process : 1.0``. The two libraries derate slew differently (1.0 for hd, 0.75 for hdll), so inside the tool every slew is the physical 20-80 time, and each library's derate turns it into its table index only in the CSV files.
 
-The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The grid, the step-halving run and the refinement are in ``doc/reports/characterisation.txt``. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
+The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
 
-.. list-table:: Tables of one arc and edge (CSV in library units)
+Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELATED.SENSE.csv`` (for example ``sky130_fd_sc_hd__xor2_1.A.negative_unate.csv``), holding both output edges of that arc with its ``when`` and the related pin's capacitance. A file is rebuilt whole by ``numpisheet characterise --cell CELL --arc RELATED/SENSE``, so that CI can re-simulate a sample of files and signoff can compare each with its committed copy.
+
+.. list-table:: Records of one arc file (library units)
    :header-rows: 1
 
-   * - Table
+   * - Record
      - Content
    * - ``cell_rise``, ``cell_fall``
      - input 50% to output 50%
@@ -21,8 +23,45 @@ The tables are characterised on the C-only extracted netlist that ``signoff extr
      - output 20-80 time divided by the library's slew derate
    * - ``rise_t90``, ``fall_t90``
      - input 50% to output 90% of the swing
+   * - ``max_step``
+     - transient maximum step of the point, shared by both edges
+   * - ``rise_state``, ``fall_state``
+     - the side state kept at the point, for an arc with more than one
    * - ``capacitance``
-     - input pin capacitance, charge over swing
+     - the related pin's capacitance, charge over swing
+
+.. list-table:: Arcs and side inputs
+   :header-rows: 1
+
+   * - Cell
+     - Arc and sense
+     - Side inputs (``when``)
+   * - buf_8
+     - A to X, positive
+     - none
+   * - xor2_1
+     - A to X, positive / negative
+     - B = 0 / B = 1
+   * - xor2_1
+     - B to X, positive / negative
+     - A = 0 / A = 1
+   * - mux2_1
+     - A0 to X, positive
+     - S = 0, A1 at the slower level
+   * - mux2_1
+     - A1 to X, positive
+     - S = 1, A0 at the slower level
+   * - mux2_1
+     - S to X, positive / negative
+     - A0 = 0, A1 = 1 / A0 = 1, A1 = 0
+
+The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured with the other inputs in the first state that sensitises it.
+
+The maximum transient step of a point is a function of its physical input slew and load alone::
+
+    step = 2.5 ps x max(1, slew / 2.5 ns) x (1 + min(1, slew / 100 ps) x load / 250 fF)
+
+A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp: with a load term alone, the hd buf_8 fall delay at a 10 ps input and 463 fF moved by 0.2% against the 2.5 ps table, although every grid corner passed its halving run. Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, pin capacitances and the cost of the buf_8 pair with the fixed and the new step are in ``doc/reports/characterisation.txt``.
 
 Pi model
 --------

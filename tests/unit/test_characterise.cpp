@@ -140,13 +140,15 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
               std::string::npos);
 }
 
-// The step of a point, by hand: 2.5 ps x max(1, slew / 2.5 ns) x (1 + load / 250 fF).
+// The step of a point, by hand: 2.5 ps x max(1, slew / 2.5 ns) x
+// (1 + min(1, slew / 100 ps) x load / 250 fF).
 TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
 {
     EXPECT_EQ(char_step(7.5e-12, 0), 2.5e-12);
     EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
     EXPECT_EQ(char_step(5e-9, 0), 5e-12);
-    EXPECT_EQ(char_step(10e-12, 250e-15), 5e-12);
+    EXPECT_EQ(char_step(100e-12, 250e-15), 5e-12);
+    EXPECT_EQ(char_step(10e-12, 1000e-15), 3.5e-12);
     EXPECT_EQ(char_step(5e-9, 1310e-15), 31.2e-12);
     EXPECT_EQ(char_step(3.75e-9, 60e-15), 4.65e-12);
     EXPECT_EQ(char_step(1e-9, 1e-15), char_step(1e-9, 1e-15));

@@ -2,7 +2,7 @@
 
 numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
 
-The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8 pair. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
+The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1 and mux2_1 pairs. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
 
 ## Running
 
@@ -10,10 +10,10 @@ On a fresh machine (Debian, root), from the repository's root:
 
 | Purpose | Command |
 |---|---|
-| Main job: the buf_8 pair on the unseen trees, writing the report | `tools/install_packages && tools/main_job` |
+| Main job: every supported cell on its unseen trees, writing the reports | `tools/install_packages && tools/main_job` |
 | Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
 
-`tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-characterises the buf_8 pair into `build/`, prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
+`tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
 
 ## Tools the project needs
 
