@@ -58,9 +58,9 @@ std::string replace_once(std::string text, const std::string& from, const std::s
 
 TEST(Characterise, WhenListsSideLevels)
 {
-    ArcSpec arc{"A1", "Y", Sense::negative, {{"B1", 1}, {"A2", 0}}};
+    ArcSpec arc{"A1", "Y", Sense::negative, {{"B1", 1}, {"A2", 0}}, {}};
     EXPECT_EQ(arc.when(), "!A2&B1");
-    EXPECT_EQ((ArcSpec{"A", "X", Sense::positive, {}}).when(), "");
+    EXPECT_EQ((ArcSpec{"A", "X", Sense::positive, {}, {}}).when(), "");
 }
 
 TEST(Characterise, ArcsOfBufferOnly)
@@ -73,6 +73,102 @@ TEST(Characterise, ArcsOfBufferOnly)
     EXPECT_TRUE(arcs[0].side.empty());
     EXPECT_NE(error_of([] { cell_arcs("sky130_fd_sc_hd__nand2_1"); }).find("nand2_1"), std::string::npos);
     EXPECT_FALSE(error_of([] { cell_arcs("nokit__buf_8"); }).empty());
+}
+
+TEST(Characterise, ArcsOfXorAndMuxHoldEachSenseApart)
+{
+    std::vector<std::string> xor_arcs;
+    for (const ArcSpec& arc : cell_arcs("sky130_fd_sc_hdll__xor2_1")) {
+        EXPECT_TRUE(arc.states.empty());
+        xor_arcs.push_back(arc.related_pin + " " + sense_name(arc.sense) + " " + arc.when());
+    }
+    EXPECT_EQ(xor_arcs, (std::vector<std::string>{"A positive_unate !B", "A negative_unate B", "B positive_unate !A",
+                                                  "B negative_unate A"}));
+
+    std::vector<ArcSpec> mux = cell_arcs("sky130_fd_sc_hd__mux2_1");
+    ASSERT_EQ(mux.size(), 4u);
+    EXPECT_EQ(mux[0].name("m"), "m/A0/X/positive_unate[!S]");
+    EXPECT_EQ(levels_text(run_levels(mux[0], 0)), "!A1&!S");
+    EXPECT_EQ(levels_text(run_levels(mux[0], 1)), "A1&!S");
+    EXPECT_EQ(levels_text(run_levels(mux[1], 1)), "A0&S");
+    EXPECT_EQ(mux[2].sense, Sense::positive);
+    EXPECT_EQ(mux[2].when(), "!A0&A1");
+    EXPECT_EQ(mux[3].sense, Sense::negative);
+    EXPECT_EQ(mux[3].when(), "A0&!A1");
+    EXPECT_EQ(state_count(mux[0]), 2u);
+    EXPECT_EQ(state_count(mux[2]), 1u);
+    EXPECT_EQ(levels_text(run_levels(mux[2], 0)), "!A0&A1");
+
+    EXPECT_NE(error_of([&] { run_levels(mux[0], 2); }).find("no side state 2"), std::string::npos);
+    EXPECT_NE(error_of([&] { run_levels(mux[2], 1); }).find("no side state 1"), std::string::npos);
+    ArcSpec twice{"A0", "X", Sense::positive, {{"S", 0}}, {{{"S", 1}}}};
+    EXPECT_NE(error_of([&] { run_levels(twice, 0); }).find("S is held twice"), std::string::npos);
+}
+
+TEST(Characterise, SlowestStateKeepsItsOwnFigures)
+{
+    GridKey first{0, 10e-12, 0};
+    GridKey second{1, 10e-12, 5e-15};
+    std::vector<GridValues> states(2);
+    states[0][first] = {100e-12, 30e-12, 150e-12};
+    states[1][first] = {120e-12, 20e-12, 140e-12};
+    states[0][second] = {90e-12, 40e-12, 160e-12};     // the other order
+    states[1][second] = {80e-12, 50e-12, 170e-12};
+    GridValues kept;
+    std::map<GridKey, size_t> winners;
+    keep_slowest(states, {first, second}, kept, winners, "test");
+    EXPECT_EQ(winners.at(first), 1u);
+    EXPECT_EQ(kept.at(first).transition, 20e-12);
+    EXPECT_EQ(kept.at(first).t90, 140e-12);
+    EXPECT_EQ(winners.at(second), 0u);
+    EXPECT_EQ(kept.at(second).transition, 40e-12);
+
+    // a tie keeps the lower state
+    states[1][first] = {100e-12, 1e-12, 1e-12};
+    keep_slowest(states, {first}, kept, winners, "test");
+    EXPECT_EQ(winners.at(first), 0u);
+    EXPECT_EQ(kept.at(first).transition, 30e-12);
+
+    // a state without the point, a delay that is not a number, no state at all
+    states[1].erase(second);
+    EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("arc x: side state 2 has no value"),
+              std::string::npos);
+    states[1][second] = {std::nan(""), 1e-12, 1e-12};
+    EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("not a number"),
+              std::string::npos);
+    EXPECT_NE(error_of([&] { keep_slowest({}, {second}, kept, winners, "arc x"); }).find("no side state"),
+              std::string::npos);
+}
+
+// The step of a point, by hand: 2.5 ps x max(1, slew / 2.5 ns) x
+// (1 + min(1, slew / 100 ps) x load / 250 fF).
+TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
+{
+    EXPECT_EQ(char_step(7.5e-12, 0), 2.5e-12);
+    EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
+    EXPECT_EQ(char_step(5e-9, 0), 5e-12);
+    EXPECT_EQ(char_step(100e-12, 250e-15), 5e-12);
+    EXPECT_EQ(char_step(10e-12, 1000e-15), 3.5e-12);
+    EXPECT_EQ(char_step(5e-9, 1310e-15), 31.2e-12);
+    EXPECT_EQ(char_step(3.75e-9, 60e-15), 4.65e-12);
+    EXPECT_EQ(char_step(1e-9, 1e-15), char_step(1e-9, 1e-15));
+    EXPECT_NE(error_of([] { char_step(0, 1e-15); }).find("no transient step"), std::string::npos);
+    EXPECT_NE(error_of([] { char_step(1e-9, -1e-18); }).find("no transient step"), std::string::npos);
+    EXPECT_NE(error_of([] { char_step(std::nan(""), 0); }).find("no transient step"), std::string::npos);
+}
+
+// Allowed change: 0.1% or 0.1 ps, whichever is larger; both orders of coarse and fine.
+TEST(Characterise, HalvingRatioAtItsLimits)
+{
+    EXPECT_GT(halving_ratio(1e-9 * (1 + 1.001e-3), 1e-9), 1);
+    EXPECT_LT(halving_ratio(1e-9 * (1 + 0.999e-3), 1e-9), 1);
+    EXPECT_GT(halving_ratio(1e-9, 1e-9 * (1 + 1.002e-3)), 1);
+    EXPECT_LT(halving_ratio(1e-9, 1e-9 * (1 + 0.999e-3)), 1);
+    EXPECT_GT(halving_ratio(20.1001e-12, 20e-12), 1);
+    EXPECT_LT(halving_ratio(20.0999e-12, 20e-12), 1);
+    EXPECT_GT(halving_ratio(20e-12, 20.1001e-12), 1);
+    EXPECT_NE(error_of([] { halving_ratio(std::nan(""), 1e-9); }).find("not a number"), std::string::npos);
+    EXPECT_NE(error_of([] { halving_ratio(1e-9, INFINITY); }).find("not a number"), std::string::npos);
 }
 
 TEST(Characterise, SetupReadsHeaderAndNetlist)
@@ -127,13 +223,13 @@ TEST(Characterise, GarbledOrMissingArcTemplateStopsTheRun)
     // no template
     setup.decks = dir + "/empty";
     fs::create_directories(setup.decks);
-    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "missing"); });
+    std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, point, dir, "missing"); });
     EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
 
     // a placeholder the code fills is gone
     setup.decks = dir + "/garbled";
     write_file(setup.decks + "/char_arc.sp", replace_once(read_file(root + "/decks/char_arc.sp"), "@SLEWS@", "1e-10"));
-    error = error_of([&] { simulate_points(setup, arc, Edge::rise, point, dir, "garbled"); });
+    error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, point, dir, "garbled"); });
     EXPECT_NE(error.find(setup.decks + "/char_arc.sp"), std::string::npos) << error;
     EXPECT_NE(error.find("@SLEWS@"), std::string::npos) << error;
 }
@@ -413,24 +509,50 @@ TEST(Characterise, SearchStopIsPastTheCommittedT90)
     }
 }
 
-// Steps of 2.5 and 1.25 ps at the corners of a short load axis on hd buf_8. A rise
-// compared with a fall would move the delay by far more than the 0.1% allowed. We cut
-// the slowest input to 0.5 ns because its long transients took most of the run time.
-TEST(Characterise, StepStudyComparesLikeEdges)
+// The stop of every committed grid point lies past its output's 90% crossing, so no
+// committed point needed a retry to be measured.
+TEST(Characterise, GridStopIsPastTheCommittedT90)
+{
+    size_t files = 0;
+    for (const auto& entry : fs::directory_iterator(root + "/data/char/" + corner)) {
+        std::string name = entry.path().filename().string();
+        std::string cell = name.substr(0, name.find('.'));
+        CharSetup setup = setup_of(cell);
+        CellChar table = read_char_csv(entry.path().string(), setup.header);
+        double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
+        ++files;
+        for (const ArcTables& arc : table.arcs) {
+            const Table2D& t90 = arc.t90;
+            for (size_t i = 0; i < t90.slew.size(); ++i)
+                for (size_t j = 0; j < t90.load.size(); ++j) {
+                    double slew = t90.slew[i], load = t90.load[j];
+                    double crossing = char_ramp_start + slew / 0.6 / 2 + t90.at(i, j);
+                    EXPECT_GT(grid_stop(slew, load, t90.load.back(), limit), crossing)
+                        << arc.key.name() << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF";
+                }
+        }
+    }
+    EXPECT_GE(files, 2u);
+    EXPECT_NE(error_of([] { grid_stop(1e-9, 1e-15, 0, 5e-9); }).find("no transient stop"), std::string::npos);
+    EXPECT_NE(error_of([] { grid_stop(1e-9, 1e-15, 1e-13, 0); }).find("no transient stop"), std::string::npos);
+}
+
+// The halving run at the corners of a short load axis on hd buf_8. A rise compared with
+// a fall would move the delay by far more than the 0.1% allowed. We cut the slowest
+// input to 0.5 ns because its long transients took most of the run time.
+TEST(Characterise, HalvingComparesLikeEdges)
 {
     CharSetup setup = setup_of(hd_buf);
     setup.header.max_transition = setup.header.physical_to_table_slew(0.5e-9);
     CharOptions options;
     options.runs = fresh_folder("steps");
     options.workers = 2;
-    std::vector<StepTrial> trials = step_study(setup, cell_arcs(hd_buf).front(), 20e-15, {2.5e-12, 1.25e-12}, options);
-    ASSERT_EQ(trials.size(), 1u);
-    const StepTrial& trial = trials[0];
-    std::cout << "hd buf_8 step 2.5 ps against 1.25 ps: " << trial.worst_change * 1e12 << " ps ("
-              << trial.worst_relative * 100 << "%) at " << trial.worst_at << "\n";
-    EXPECT_EQ(trial.step, 2.5e-12);
-    EXPECT_TRUE(trial.passed) << trial.worst_at;
-    EXPECT_GT(trial.worst_change, 0);
+    HalvingRun run = halving_run(setup, cell_arcs(hd_buf).front(), {10e-12, 0.5e-9}, 20e-15, options);
+    std::cout << "hd buf_8 halving: " << run.worst_change * 1e12 << " ps (" << run.worst_relative * 100 << "%) at "
+              << run.worst_at << "\n";
+    EXPECT_EQ(run.largest_step, char_step(0.5e-9, 20e-15));
+    EXPECT_TRUE(run.passed) << run.worst_at;
+    EXPECT_GT(run.worst_change, 0);
 }
 
 // An infinite stop would leave ngspice running without end.
@@ -445,9 +567,10 @@ TEST(Characterise, PointWithoutAFiniteStopFailsBeforeAnyRun)
     const double nan = std::nan("");
     const CharPoint bad[] = {{100e-12, 10e-15, infinity}, {100e-12, 10e-15, 0},   {100e-12, 10e-15, -2e-9},
                              {100e-12, 10e-15, nan},      {0, 10e-15, 2e-9},      {infinity, 10e-15, 2e-9},
-                             {100e-12, -1e-18, 2e-9},     {100e-12, nan, 2e-9}};
+                             {100e-12, -1e-18, 2e-9},     {100e-12, nan, 2e-9},   {100e-12, 10e-15, 2e-9, 0},
+                             {100e-12, 10e-15, 2e-9, nan}, {100e-12, 10e-15, 2e-9, 3e-9}};
     for (const CharPoint& point : bad) {
-        std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {good, point}, dir, "bad"); });
+        std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, {good, point}, dir, "bad"); });
         EXPECT_NE(error.find(dir + "/bad: point 2 has slew"), std::string::npos) << error;
     }
     EXPECT_FALSE(fs::exists(dir + "/bad.sp"));
@@ -460,17 +583,17 @@ TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
     prepare_char_folder(setup, dir);
     ArcSpec arc = cell_arcs(hd_buf).front();
     CharPoint point{10e-12, 0, 2e-9};
-    CharValues full = simulate_points(setup, arc, Edge::rise, {point}, dir, "full")[0];
+    CharValues full = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "full")[0];
     double t90_time = char_ramp_start + point.slew / 0.6 / 2 + full.t90;
 
     // two doublings reach the output's 90% crossing, and just do not
     point.stop = t90_time / 4 * 1.05;
-    CharValues retried = simulate_points(setup, arc, Edge::rise, {point}, dir, "reached")[0];
+    CharValues retried = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "reached")[0];
     EXPECT_NEAR(retried.delay, full.delay, 1e-3 * full.delay);
     EXPECT_NEAR(retried.t90, full.t90, 1e-3 * full.t90);
 
     point.stop = t90_time / 4 * 0.95;
-    std::string error = error_of([&] { simulate_points(setup, arc, Edge::rise, {point}, dir, "short"); });
+    std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "short"); });
     EXPECT_NE(error.find("after 2 retries"), std::string::npos) << error;
 }
 
@@ -525,7 +648,7 @@ TEST(Characterise, TransientStoppedAtItsStopTimeCounts)
     std::string dir = fresh_folder("sliver");
     prepare_char_folder(setup, dir);
     CharPoint point{2.23425e-09, 3.599e-13, 1.15749927e-08};
-    CharValues values = simulate_points(setup, cell_arcs(hdll_buf).front(), Edge::rise, {point}, dir, "sliver")[0];
+    CharValues values = simulate_points(setup, cell_arcs(hdll_buf).front(), 0, Edge::rise, {point}, dir, "sliver")[0];
     EXPECT_NE(read_file(dir + "/sliver.log").find("Timestep too small"), std::string::npos);
     EXPECT_FALSE(fs::exists(dir + "/sliver_retry1.log"));
     EXPECT_GT(values.delay, 0);
@@ -544,7 +667,7 @@ TEST(Characterise, BrokenNetlistFailsWithoutRetry)
     write_file(setup.netlist, text.replace(at, 23, "nokit_missing_model_fet"));
 
     std::string error = error_of([&] {
-        simulate_points(setup, cell_arcs(hd_buf).front(), Edge::rise, {{100e-12, 0, 2e-9}}, dir, "broken");
+        simulate_points(setup, cell_arcs(hd_buf).front(), 0, Edge::rise, {{100e-12, 0, 2e-9}}, dir, "broken");
     });
     EXPECT_NE(error.find(dir + "/broken.log"), std::string::npos) << error;
     EXPECT_EQ(error.find("retries"), std::string::npos) << error;
@@ -599,7 +722,7 @@ TEST(Characterise, CommittedTableMatchesADirectRunOffTheGrid)
         double transition = tables.transition.lookup(slew, load, context);
         double t90 = tables.t90.lookup(slew, load, context);
         double stop = char_ramp_start + slew / 0.6 + 3 * t90;
-        CharValues run = simulate_points(setup, arc, edge, {{slew, load, stop}}, dir, edge_name(edge))[0];
+        CharValues run = simulate_points(setup, arc, 0, edge, {{slew, load, stop}}, dir, edge_name(edge))[0];
         std::cout << context << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF: delay " << delay * 1e12
                   << " against " << run.delay * 1e12 << " ps, transition " << transition * 1e12 << " against "
                   << run.transition * 1e12 << " ps, t90 " << t90 * 1e12 << " against " << run.t90 * 1e12 << " ps\n";
