@@ -797,3 +797,28 @@ TEST(Report, OnePairFromSeveralWithEveryEstimatorsHistogram)
     write_report(path, points, {}, method, "`test`");
     EXPECT_EQ(read_file(path).rfind("Unseen-set report\n=================\n", 0), 0u);
 }
+
+// the bench's sample of the committed cells and trees
+
+TEST(HeldoutSample, TwelveTreesOfEachConfiguredCellGive432Points)
+{
+    std::vector<std::string> cells = configured_cells(root + "/signoff/numpisheet.toml");
+    ASSERT_EQ(cells.size(), 6u);
+    std::vector<CellChar> tables;
+    for (const std::string& cell : cells)
+        tables.push_back(read_cell_char(root + "/data/char/ss_n40C_1v44", cell,
+                                        load_kit_header("sky130", library_of_cell(cell), "ss_n40C_1v44")));
+    std::vector<CellTrees> sets;
+    for (const CellChar& table : tables)
+        sets.push_back({&table, first_trees(read_tree_set(root + "/tests/cases/trees/" + table.cell, "unseen"), 12,
+                                            table.cell)});
+
+    std::vector<SetJob> jobs = set_jobs(sets, true);
+    EXPECT_EQ(jobs.size(), 432u);
+    std::map<std::string, size_t> per_arc;
+    for (const SetJob& job : jobs)
+        ++per_arc[job.arc->key.name()];
+    EXPECT_EQ(per_arc.size(), 36u);
+    for (const auto& [arc, count] : per_arc)
+        EXPECT_EQ(count, 12u) << arc;
+}
