@@ -555,20 +555,38 @@ TEST(Characterise, BrokenNetlistFailsWithoutRetry)
 // 145 and 289 bias points in a trial, so 2% holds the method with room and still
 // catches a lost edge, a wrong window or a factor of 2. The rail-only AC average is
 // not used because it misses that peak (7.6% low on hd buf_8).
+namespace {
+
+void expect_pin_capacitance_agrees_with_ac(const std::string& cell, const std::string& pin)
+{
+    std::string name = cell + " " + pin;
+    CharSetup setup = setup_of(cell);
+    std::string dir = fresh_folder("pin-" + cell + "-" + pin);
+    prepare_char_folder(setup, dir);
+    double charge = pin_capacitance_charge(setup, pin, 100e-12, dir);
+    double ac = pin_capacitance_ac(setup, pin, 289, 1e5, dir);
+    std::cout << name << ": charge over swing " << charge * 1e15 << " fF, AC over the bias " << ac * 1e15
+              << " fF (" << (charge / ac - 1) * 100 << "%)\n";
+    EXPECT_GT(charge, 1e-15) << name;
+    EXPECT_LT(charge, 50e-15) << name;
+    EXPECT_NEAR(charge, ac, 0.02 * ac) << name << ": charge " << charge * 1e15 << " fF, AC " << ac * 1e15 << " fF";
+}
+
+}  // namespace
+
 TEST(Characterise, PinCapacitanceAgreesWithAc)
 {
-    for (const std::string& cell : {hd_buf, hdll_buf}) {
-        CharSetup setup = setup_of(cell);
-        std::string dir = fresh_folder("pin-" + cell);
-        prepare_char_folder(setup, dir);
-        double charge = pin_capacitance_charge(setup, "A", 100e-12, dir);
-        double ac = pin_capacitance_ac(setup, "A", 289, 1e5, dir);
-        std::cout << cell << " A: charge over swing " << charge * 1e15 << " fF, AC over the bias " << ac * 1e15
-                  << " fF\n";
-        EXPECT_GT(charge, 1e-15) << cell;
-        EXPECT_LT(charge, 50e-15) << cell;
-        EXPECT_NEAR(charge, ac, 0.02 * ac) << cell << ": charge " << charge * 1e15 << " fF, AC " << ac * 1e15
-                                           << " fF";
+    for (const std::string& cell : {hd_buf, hdll_buf})
+        expect_pin_capacitance_agrees_with_ac(cell, "A");
+}
+
+// The other inputs sit at the levels of the pin's first arc: A = 0 for xor2_1 B, and
+// A0 = 0, A1 = 1 for mux2_1 S.
+TEST(Characterise, SidePinCapacitanceAgreesWithAc)
+{
+    for (const std::string library : {"hd", "hdll"}) {
+        expect_pin_capacitance_agrees_with_ac("sky130_fd_sc_" + library + "__xor2_1", "B");
+        expect_pin_capacitance_agrees_with_ac("sky130_fd_sc_" + library + "__mux2_1", "S");
     }
 }
 
