@@ -177,7 +177,9 @@ std::string shell_quote(const std::string& text)
 SpiceResult run_ngspice(const std::string& dir, const std::string& deck_file)
 {
     std::string log = fs::path(deck_file).stem().string() + ".log";
-    std::string command = "cd " + shell_quote(dir) + " && ngspice -b " + shell_quote(deck_file) +
+    // Line-buffered stdout, because ngspice's notes on stderr otherwise land inside a
+    // printed value ("capacitance_161 = Note: Starting dynamic gmin stepping").
+    std::string command = "cd " + shell_quote(dir) + " && stdbuf -oL ngspice -b " + shell_quote(deck_file) +
                           " > " + shell_quote(log) + " 2>&1 < /dev/null";
     int status = std::system(command.c_str());
 
