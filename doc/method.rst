@@ -121,7 +121,7 @@ This rule was chosen among seven variants on the fitting set (the first rule too
 Primary estimator
 -----------------
 
-The primary estimator, whose delays the tool writes, is chosen once on the fitting set: the least worst delay ratio among ``thesis_ramp``, ``thesis_step``, ``unblended`` and ``iterated`` that beat the lumped baseline in both worst and median ratio. It is ``iterated``; the fitting-set table that chose it is ``doc/reports/fit.md``. Every estimator is reported beside it on the unseen trees (``doc/reports/unseen_buf_8.md``), so that the thesis method's own error at this corner stays visible.
+The primary estimator, whose delays the tool writes, is chosen once on the fitting set: the least worst delay ratio among ``thesis_ramp``, ``thesis_step``, ``unblended`` and ``iterated`` that beat the lumped baseline in both worst and median ratio. It is ``iterated``; the fitting-set table that chose it is ``doc/reports/fit.md``. Every estimator is reported beside it on the unseen trees (``doc/reports/unseen_buf_8.md``, ``unseen_xor2_1.md`` and ``unseen_mux2_1.md``), so that the thesis method's own error at this corner stays visible.
 
 Limits of each estimator
 ------------------------
@@ -178,7 +178,7 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
 
 For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder.
 
-The fitting set chose N, the primary estimator and the iterated rule, on the buf_8 pair. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (2400 points over the six cells, 800 of them on the buf_8 pair), and writes one report a cell pair, ``doc/reports/unseen_KIND.md`` (``unseen_buf_8.md``, ``unseen_xor2_1.md``, ``unseen_mux2_1.md``), each with the error histogram of every estimator. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the six cells that is 432 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1).
+The iterated rule was chosen on the buf_8 fitting set. N and the primary estimator were fitted again over the fitting trees of all six cells (960 points, ``doc/reports/fit.md``), which kept ``iterated`` as the primary estimator and moved each N by less than 0.1% from its buf_8 value. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (2400 points over the six cells, 800 of them on the buf_8 pair), and writes one report a cell pair, ``doc/reports/unseen_KIND.md`` (``unseen_buf_8.md``, ``unseen_xor2_1.md``, ``unseen_mux2_1.md``), each with the error histogram of every estimator. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the six cells that is 432 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1).
 
 Besides its figures, the bench prints one line an arc sense and edge, supported or not, with its point count and the worst delay ratio of the primary estimator, for example::
 

@@ -242,6 +242,7 @@ RefPoint reference_point(const SetJob& job)
     point.tree = job.tree;
     point.slew = job.slew;
     point.held = job.arc->state_near(job.slew, job.tree->total_c());
+    point.driver_t90 = job.arc->t90.lookup(job.slew, job.tree->total_c(), job.arc->key.name() + " t90");
     return point;
 }
 

@@ -12,6 +12,7 @@
 #include <thread>
 
 #include "bench.hpp"
+#include "characterise.hpp"
 #include "cli.hpp"
 #include "error.hpp"
 #include "kit.hpp"
@@ -91,7 +92,7 @@ SetResult simulate_set(const SetOptions& options)
             check_corner(header, env("SIGNOFF_CORNER"), env("SIGNOFF_PROCESS"),
                          parse_number(env("SIGNOFF_VDD"), "SIGNOFF_VDD"),
                          parse_number(env("SIGNOFF_TEMP"), "SIGNOFF_TEMP"));
-        CellChar table = read_cell_char(options.char_dir, cell, header);
+        CellChar table = read_cell_tables(options.char_dir, cell, header);
         std::string netlist = options.netlist_file.empty()
                                   ? options.netlist_dir + "/" + cell + ".spice"
                                   : options.netlist_file;

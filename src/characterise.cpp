@@ -59,6 +59,26 @@ std::vector<ArcSpec> cell_arcs(const std::string& cell)
     fail("cell ", cell, ": no arcs are defined for characterisation (buf_8, xor2_1 and mux2_1 so far)");
 }
 
+CellChar read_cell_tables(const std::string& dir, const std::string& cell, const KitHeader& header)
+{
+    CellChar tables = read_cell_char(dir, cell, header);
+    std::set<std::string> expected;
+    for (const ArcSpec& arc : cell_arcs(cell))
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            ArcKey key{cell, arc.related_pin, arc.pin, arc.sense, arc.when(), edge};
+            expected.insert(key.name());
+            bool found = std::any_of(tables.arcs.begin(), tables.arcs.end(),
+                                     [&](const ArcTables& table) { return table.key.name() == key.name(); });
+            if (!found)
+                fail(dir, "/", char_file_name(cell, arc.related_pin, arc.sense), ": no tables of ", key.name());
+        }
+    for (const ArcTables& table : tables.arcs)
+        if (!expected.count(table.key.name()))
+            fail(dir, "/", char_file_name(cell, table.key.related_pin, table.key.sense), ": ", table.key.name(),
+                 " is not an arc of ", cell);
+    return tables;
+}
+
 size_t state_count(const ArcSpec& arc) { return arc.states.empty() ? 1 : arc.states.size(); }
 
 Levels run_levels(const ArcSpec& arc, size_t state)

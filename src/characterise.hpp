@@ -34,6 +34,10 @@ struct ArcSpec {
 // The arcs we characterise for a cell; a cell we have no arcs for is an error.
 std::vector<ArcSpec> cell_arcs(const std::string& cell);
 
+// The cell's table files, with every arc that cell_arcs defines, both edges, and no other.
+// A missing or extra arc is an error naming its file.
+CellChar read_cell_tables(const std::string& dir, const std::string& cell, const KitHeader& header);
+
 // The side levels of one run: the arc's own and those of one of its states.
 Levels run_levels(const ArcSpec& arc, size_t state);
 size_t state_count(const ArcSpec& arc);

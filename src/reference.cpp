@@ -273,8 +273,8 @@ double largest_elmore(const Tree& tree)
 double estimated_stop(const RefPoint& point)
 {
     double ramp = point.slew / (high_fraction - low_fraction);
-    double c_total = point.tree->total_c();
-    return ramp_start + ramp + 2.5 * (5e3 * c_total + largest_elmore(*point.tree)) + 0.5e-9;
+    double driver = point.driver_t90 > 0 ? point.driver_t90 : 5e3 * point.tree->total_c();
+    return ramp_start + ramp + 2.5 * (driver + largest_elmore(*point.tree)) + 0.5e-9;
 }
 
 void check_point(const RefPoint& point, const RefSetup& setup)

@@ -16,6 +16,7 @@ struct RefPoint {
     const Tree* tree = nullptr;
     double slew = 0;              // physical 20-80 input time, s
     std::string held;             // side levels of the table's state beyond when ("!A1"), "" without states
+    double driver_t90 = 0;        // table t90 at the slew and Ctotal, s, for the stop; 0 assumes 5 kohm
 };
 
 struct RefSetup {

@@ -497,6 +497,11 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
                                        table_name(kind, edge) + " of arc " + tables.key.name());
             }
 
+            if (tables.transition.slew != tables.delay.slew || tables.transition.load != tables.delay.load ||
+                tables.t90.slew != tables.delay.slew || tables.t90.load != tables.delay.load)
+                fail(path, " line ", file_arc.first_line, ": the tables of arc ", tables.key.name(),
+                     " do not share the axes of its ", table_name(Kind::delay, edge), " table");
+
             // step and side state: on the delay table's points, exactly
             const Grid& delay = file_arc.tables.at({static_cast<int>(Kind::delay), static_cast<int>(edge)});
             auto same_points = [&](const auto& points, const char* record) {

@@ -540,6 +540,8 @@ TEST(ReferencePoint, StateOfTheNearestGridPoint)
     arc.delay.load = {0, 100e-15};
     arc.delay.value.assign(4, 1e-10);
     arc.state = {"!A1", "A1", "A1", "!A1"};
+    arc.t90 = arc.delay;
+    arc.t90.value = {100e-12, 300e-12, 200e-12, 700e-12};
 
     auto held = [&](double slew, double c) {
         Tree tree = slewed("t", {slew});
@@ -558,6 +560,11 @@ TEST(ReferencePoint, StateOfTheNearestGridPoint)
     EXPECT_EQ(point.arc.name(), arc.key.name());
     EXPECT_EQ(point.tree, &tree);
     EXPECT_EQ(point.slew, 99e-12);
+
+    // the stop follows the driver's own t90, bilinear at (99 ps, 10 fF): u = 89/990, v = 0.1
+    double u = 89.0 / 990.0, v = 0.1;
+    double t90 = (1 - u) * (1 - v) * 100 + (1 - u) * v * 300 + u * (1 - v) * 200 + u * v * 700;
+    EXPECT_NEAR(point.driver_t90, t90 * 1e-12, 1e-17);
 
     // an arc without states holds only its when; a state grid of the wrong size fails
     arc.state.clear();

@@ -736,3 +736,48 @@ TEST(Characterise, NewCellPinCapacitanceAgreesWithAc)
         misses += " (charge over swing against the AC integral, bound 2%)";
     MET_OR_LISTED(misses);
 }
+
+// A cell's tables must hold exactly the arcs that cell_arcs defines.
+TEST(Characterise, CellTablesHoldEveryArcAndNoOther)
+{
+    const std::string cell = "sky130_fd_sc_hd__xor2_1";
+    KitHeader header = load_kit_header("sky130", "hd", corner);
+    std::string dir = fresh_folder("cell-tables");
+    for (const auto& entry : fs::directory_iterator(root + "/data/char/" + corner))
+        if (entry.path().filename().string().rfind(cell + ".", 0) == 0)
+            fs::copy_file(entry.path(), dir + "/" + entry.path().filename().string());
+    EXPECT_EQ(read_cell_tables(dir, cell, header).arcs.size(), 8u);
+
+    fs::remove(dir + "/" + cell + ".B.negative_unate.csv");
+    EXPECT_NE(error_of([&] { read_cell_tables(dir, cell, header); })
+                  .find(dir + "/" + cell + ".B.negative_unate.csv: no tables of " + cell + "/B/X/negative_unate[A]/rise"),
+              std::string::npos);
+
+    // an arc of no definition, in a file of its own
+    CellChar extra = read_char_csv(dir + "/" + cell + ".A.positive_unate.csv", header);
+    for (ArcTables& arc : extra.arcs)
+        arc.key.related_pin = "C";
+    extra.pin_cap = {{"C", 1e-15}};
+    fs::copy_file(root + "/data/char/" + corner + "/" + cell + ".B.negative_unate.csv",
+                  dir + "/" + cell + ".B.negative_unate.csv");
+    write_char_csv(dir + "/" + cell + ".C.positive_unate.csv", extra, header, "test");
+    EXPECT_NE(error_of([&] { read_cell_tables(dir, cell, header); }).find("is not an arc of " + cell),
+              std::string::npos);
+}
+
+// The transition and t90 tables of an arc share its delay table's axes.
+TEST(Characterise, TablesOfOneArcShareTheirAxes)
+{
+    const std::string cell = "sky130_fd_sc_hd__xor2_1";
+    KitHeader header = load_kit_header("sky130", "hd", corner);
+    std::string dir = fresh_folder("shared-axes");
+    std::string name = cell + ".A.positive_unate.csv";
+    std::istringstream lines(read_file(root + "/data/char/" + corner + "/" + name));
+    std::string text, line;
+    while (std::getline(lines, line))
+        if (line.rfind("fall_transition,A,X,positive_unate,!B,0.01,", 0) != 0)
+            text += line + "\n";
+    write_file(dir + "/" + name, text);
+    EXPECT_NE(error_of([&] { read_char_csv(dir + "/" + name, header); }).find("do not share the axes"),
+              std::string::npos);
+}

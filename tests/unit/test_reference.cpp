@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <sstream>
+
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -95,6 +97,29 @@ TEST(ReferenceDeck, EdgesFollowTheSense)
     EXPECT_NE(inverted.find("meas tran t_in when v(in)=0.72 fall=1"), std::string::npos);
     EXPECT_NE(inverted.find("meas tran t_tree when v(n0)=0.72 rise=1"), std::string::npos);
     EXPECT_EQ(inverted.find("{{"), std::string::npos);
+}
+
+// A weak driver needs a longer run than the 5 kohm that a point without table t90 assumes.
+TEST(ReferenceDeck, StopFollowsTheDriverT90)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    Pi pi = reduce_tree(tree).at(0);
+    RefSetup setup = resistor_setup();
+    auto stop_of = [&](const RefPoint& point) {
+        std::string deck = reference_deck(point, pi, setup);
+        size_t at = deck.find("\ntran ");
+        EXPECT_NE(at, std::string::npos);
+        std::istringstream line(deck.substr(at + 6));
+        std::string step, stop;
+        line >> step >> stop;
+        return std::strtod(stop.c_str(), nullptr);
+    };
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1e-10, ""};
+    double assumed = stop_of(point);
+    point.driver_t90 = 10e-9;
+    double driven = stop_of(point);
+    // 2.5 times the difference between 10 ns and 5 kohm x 101 fF
+    EXPECT_NEAR(driven - assumed, 2.5 * (10e-9 - 5e3 * 101e-15), 1e-12);
 }
 
 TEST(ReferenceDeck, LadderCarriesTheWireTotals)
