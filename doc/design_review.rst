@@ -276,3 +276,83 @@ A reviewer with no part in these repairs then worked the cases below on a copy o
      - The build after the unused test helper was removed.
      - No warning with ``-Wall -Wextra``.
      - Holds.
+
+Review of the xor2_1 and mux2_1 landing
+---------------------------------------
+
+This review covers the commits after 31ceed7 on the review branch (head d68c495): table files split by cell, related pin and sense, the step rule and stop time, side states of mux2_1, per-cell trees with the heldout sample, and line-buffered ngspice output. The code was read, and every case below was run in a clean worktree on the release build. Short scratch programs linked against the core objects called the tool's own ``simulate_points``, ``read_cell_char``, ``set_jobs``, ``reference_point``, ``reference_deck``, ``compute_figures`` and ``read_deck_trouble``. They were not committed. Netlists came from ``signoff extract`` on the project configuration, and ngspice never ran on more than two cores.
+
+A halving case compares one grid point at its rule step with the same point at half that step and at 1.25 ps, both on the same stop. The ratio is the change divided by its allowance, the larger of 0.1% and 0.1 ps, as in ``halving_ratio``. A ratio of at most 1 passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - RV-13
+     - Copies of the four hd xor2_1 files, read with ``read_cell_char`` after one change each: the two A files swapped by name, a stray copy named ``...A.positive_unate.old.csv``, the last digit of A's capacitance changed in one file, one ``cell_fall`` point deleted, the ``B.negative_unate`` file deleted, the ``fall_transition`` row at 10 ps deleted from ``A.positive_unate``, and that row deleted from all three fall tables.
+     - The swap, the stray copy, the capacitance and the lost point are refused with the file named. A deleted file is accepted without a message, and the cell comes back with 6 arc-edges instead of 8. ``set_jobs`` and the bench's arc lines take their arcs from the same tables, so such a cell loses its 24 sample points and nothing names the missing arc. The deleted transition row is also accepted, with a 13 by 8 ``fall_transition`` under a 14 by 8 ``cell_fall``. Nothing compares the axes of the three tables of one edge, or of the two edges. The row taken from all three fall tables is refused, but only by the ``max_step`` check. By the code, a file without steps would pass. Arcs cannot collide in the current cells: no two arcs of buf_8, xor2_1 or mux2_1 share a related pin and a sense, and the two mux2_1 S arcs differ in sense.
+     - Fault for the missing file. Minor for the axes. We propose that the reader check the merged arcs against ``cell_arcs`` for the cell, and the axes of all six tables of an arc against each other.
+   * - RV-14
+     - ``numpisheet characterise ... --cell sky130_fd_sc_hd__mux2_1 --arc A0/positive_unate --netlists build/extracted --axes-from data/char/ss_n40C_1v44 --workers 2 --no-halving``, then ``cmp`` against the committed file. The file holds 18 slews by 11 loads, both edges and both A1 states (792 runs).
+     - 146 s. ``cmp`` finds the two files identical, including the ``max_step`` and ``rise_state``/``fall_state`` records.
+     - Holds.
+   * - RV-15
+     - Halving cases on hd buf_8 A, both edges: 28.17 ps at 655 fF (step 4.345 ps) and at 1310 fF (6.19 ps), 79.37 ps at 327.5 fF (5.099 ps), 223.6 ps at 655 fF (9.05 ps) and at 1310 fF (15.6 ps).
+     - At the rule step every figure equals the committed value to its 7 digits. The worst case is the fall at 28.17 ps and 1310 fF, where the delay goes from 1108.275 ps to 1108.608 ps at 1.25 ps (0.333 ps, 0.030%, ratio 0.30). At 223.6 ps and 1310 fF the fall moves 0.244 ps (0.020%, ratio 0.20). At 28.17 ps and 655 fF it moves 0.143 ps (ratio 0.20), and at 79.37 ps and 327.5 fF 0.070 ps (ratio 0.13). Every rise stays under a ratio of 0.05, and no transition or t90 goes past a ratio of 0.17. Every one of these changes is under 0.1%, but several exceed 0.1 ps. The relative allowance governs there because the delays are long.
+     - Holds.
+   * - RV-16
+     - Halving cases on hd mux2_1 A0 with A1 held high (the kept state), both edges: 816 ps at 40.75 fF (step 2.907 ps) and at 81.5 fF (3.315 ps).
+     - Worst: the fall at 81.5 fF moves 0.091 ps at half step (ratio 0.047), and the fall at 40.75 fF 0.068 ps (ratio 0.040).
+     - Holds.
+   * - RV-17
+     - Halving cases on hdll xor2_1 A negative, both edges: table slew 3859 ps (2894 ps physical) at 22.6 fF (step 3.156 ps), and 2979 ps (2234 ps physical) at 45.2 fF (2.952 ps).
+     - Every figure moves by less than 0.05 ps. The worst ratio is 0.014, a fall t90.
+     - Holds.
+   * - RV-18
+     - hd mux2_1 A0 simulated with A1 low and with A1 high at three points: 816 ps and 40.75 fF (interior), 10 ps and 0 fF, and 5000 ps and 163 fF, both edges, each at its rule step.
+     - A1 high is the slower state on all six, and its run reproduces the committed delay, transition and t90 exactly. The committed file keeps A1 at all 396 points. Delays with A1 high against A1 low are 1703.181 against 1621.711 ps (fall, 816 ps, 40.75 fF), 863.215 against 758.560 ps (fall, 10 ps, 0 fF) and 1524.940 against 1511.181 ps (rise, 816 ps, 40.75 fF).
+     - Holds.
+   * - RV-19
+     - The transitions of the same six runs.
+     - The kept state carries its own transition, which is not always the slower one. At 816 ps and 40.75 fF the fall transition is 363.7 ps with A1 high and 395.4 ps with A1 low (8.7% more), and at 5000 ps and 163 fF 1094.6 ps and 1110.9 ps.
+     - Minor. The method states this rule, and the reference holds the same state, so the bench stays consistent. A downstream stage whose driver really has A1 low sees an input slew up to 8.7% faster than the table gives. We propose a sentence in the method giving this size.
+   * - RV-20
+     - ``reference_point`` and ``reference_deck`` for hd mux2_1 A0 fall on ``unseen_4101`` at its first slew (42.26 ps, Ctotal 74.21 fF). Then ``reference_point`` for every A0 and A1 job of the heldout sample of both mux2_1 cells.
+     - Held state ``A1``. The subcircuit ports are ``A0 A1 S VGND VNB VPB VPWR X``, and all three driver copies (tree, pi and lumped) are wired ``in vpwr 0 0 0 vpwr vpwr``, so A0 is driven, A1 is high and S is low. Every A0 job holds ``A1`` and every A1 job holds ``A0``.
+     - Holds.
+   * - RV-21
+     - ``read_tree_set`` on all six folders, ``first_trees`` with 12, ``set_jobs`` on the first slew. For every unseen slew, the nearest grid slew over all arcs of its cell. Ctotal against the least load end of the cell's arcs. The seeds of all 426 tree files.
+     - Every arc sense and edge gets 12 points, which makes 432 in all. The nearest grid slew to any unseen slew is 2.04% away (hd mux2_1), and the first slews of the sample are at least 2.33% away. Every slew lies inside all axes of its cell. The largest Ctotal is inside the load end for each cell: 68.68 fF of 71.50 fF on hd xor2_1, 44.18 of 45.20 on hdll xor2_1, 158.50 of 163.00 on hd mux2_1, 101.99 of 106.00 on hdll mux2_1, and 276.76 fF on the buf_8 pair. No seed appears in two sets or two cells, apart from the buf_8 copy that the method describes.
+     - Holds.
+   * - RV-22
+     - ``compute_figures`` on the 432 sample jobs, each given a dummy estimate and reference, with ``data/supported/ss_n40C_1v44.csv`` as committed.
+     - ``points = 48`` and ``cells = 2``. The supported list names only the four buf_8 arc-edges, and ``heldout.points`` counts supported points only, so the locked row ``unseen_points`` (at least 400) fails. The head commit also makes ``tools/run_tests`` refuse that row on the pending list. The 32 xor2_1 and mux2_1 arc-edges are out of the supported set, but ``signoff/pending`` has no ``ceff:`` row for any of them. Its ``supported_cells`` row says that the xor2_1 and mux2_1 pairs are supported. The unseen reports of those pairs, which the method names (section Trees), are not in the tree.
+     - Fault, high. Either the new arcs are judged on the unseen set and added to the supported list with their report, or each one that misses is listed under ``ceff:`` with its error. In both cases ``heldout.points`` must reach 400 on supported points.
+   * - RV-23
+     - ``strace -e trace=write`` on a four-point deck under ``stdbuf -oL ngspice -b``, and the same deck without ``stdbuf``. Then ``simulate_points`` on hd xor2_1 A negative fall with four points, the second and fourth with stops of 120 ps and 400 ps, and ``read_deck_trouble`` on the first log. That deck was run three more times under ``stdbuf``.
+     - Under ``stdbuf`` each stdout line is its own ``write``, and ``char_point = k`` is written before the ``reset`` and ``tran`` of point k. ngspice writes ``Error: measure`` and ``Error: RHS`` to stderr, and ``meas ... failed!`` to stdout. Without ``stdbuf`` stdout left in blocks of up to 529 bytes. ``read_deck_trouble`` gives points {2, 4}, no sliver and nothing unexplained, and both points came back on retry (point 2 equals point 1, 182.0112 ps). The order of the lines was the same in all three runs.
+     - Holds. A ``Timestep too small`` stop was not provoked. It comes from the same run and goes through the same stderr, so the same order is expected.
+   * - RV-24
+     - The whole unit test binary.
+     - 189 tests, 187 pass. The two listed tests skip with their rows quoted (``Ceff.TheveninSourceOfAnIdealDriverSlowInputCorners`` and ``Characterise.NewCellPinCapacitanceAgreesWithAc``), 41 s in all.
+     - Holds.
+
+.. list-table:: Verdicts
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - RV-14, RV-15, RV-16, RV-17, RV-18, RV-20, RV-21, RV-23, RV-24
+   * - fault
+     - RV-13 (a missing table file is read without a message), RV-22 (the heldout bench counts 48 supported points against a locked 400, and the new arcs are neither supported nor listed)
+   * - minor
+     - RV-13 (the axes of the tables of one arc are not compared), RV-19 (the kept state's transition can be the faster one)
+
+The step rule held at every interior point tried, which is 18 edge points on three tables. The largest change was 30% of its allowance. These points do not prove the rule between them, and the halving run still covers only the grid corners. The fast inputs at the largest loads of buf_8 (RV-15) come closest.
+
+The review did not run the heldout bench, signoff or ``tools/run_tests``, and it made no timing on two cores. Only one file was rebuilt (RV-14), and the other seventeen were not. Side states were simulated only for hd mux2_1 A0, at three points. The A1 arc, the hdll cell and the refinement rounds were not simulated. No ``Timestep too small`` stop was provoked (RV-23). The pin capacitance misses on the pending list were not examined.
