@@ -356,3 +356,25 @@ A halving case compares one grid point at its rule step with the same point at h
 The step rule held at every interior point tried, which is 18 edge points on three tables. The largest change was 30% of its allowance. These points do not prove the rule between them, and the halving run still covers only the grid corners. The fast inputs at the largest loads of buf_8 (RV-15) come closest.
 
 The review did not run the heldout bench, signoff or ``tools/run_tests``, and it made no timing on two cores. Only one file was rebuilt (RV-14), and the other seventeen were not. Side states were simulated only for hd mux2_1 A0, at three points. The A1 arc, the hdll cell and the refinement rounds were not simulated. No ``Timestep too small`` stop was provoked (RV-23). The pin capacitance misses on the pending list were not examined.
+
+Repairs after the review
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Repair
+     - Held by
+   * - RV-13, missing file
+     - The bench reads a cell through ``read_cell_tables``, which wants both edges of every arc that ``cell_arcs`` defines and no other arc, and names the file of a missing arc. The fit and the tree generator still read with ``read_cell_char``, because each of them fails anyway on the first arc it needs and does not find.
+     - ``Characterise.CellTablesHoldEveryArcAndNoOther``
+   * - RV-13, axes
+     - The reader wants the transition and t90 tables of each edge on the axes of its delay table.
+     - ``Characterise.TablesOfOneArcShareTheirAxes``
+   * - RV-19
+     - No change. The kept state brings its own transition and t90 by design, as Liberty reads an arc whose ``when`` leaves an input free. The size of the effect (8.7% on hd mux2_1 A0 fall at 816 ps and 40.75 fF) is recorded here.
+     - none
+   * - RV-22
+     - The main job ran the 32 new arc senses and edges on their unseen trees, every one came under its bound, and they joined the supported set. The unseen reports of both pairs are committed. The first run lost 9 weak rising points whose stop the reference had estimated for a 5 kohm driver. The stop now follows the driver's own table t90 at the point, and the main job was run again whole.
+     - ``ReferenceDeck.StopFollowsTheDriverT90``, ``ReferencePoint.StateOfTheNearestGridPoint``, the main job

@@ -1197,6 +1197,43 @@ HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::ve
     return run;
 }
 
+// table comparison
+
+TableChange compare_tables(const CellChar& reference, const CellChar& other)
+{
+    if (reference.arcs.size() != other.arcs.size())
+        fail(other.cell, ": ", other.arcs.size(), " arc-edges against ", reference.arcs.size(), " in the reference");
+    TableChange change;
+    change.worst_ratio = -1;
+    for (const ArcTables& base : reference.arcs) {
+        const ArcKey& key = base.key;
+        const ArcTables& next = other.arc(key.related_pin, key.sense, key.edge, key.when);
+        const std::pair<const char*, Table2D ArcTables::*> tables[] = {
+            {"delay", &ArcTables::delay}, {"transition", &ArcTables::transition}, {"t90", &ArcTables::t90}};
+        for (const auto& [name, member] : tables) {
+            const Table2D& a = base.*member;
+            const Table2D& b = next.*member;
+            if (a.slew != b.slew || a.load != b.load || a.value.size() != b.value.size())
+                fail(key.name(), ": the ", name, " tables have different axes");
+            for (size_t i = 0; i < a.slew.size(); ++i)
+                for (size_t j = 0; j < a.load.size(); ++j) {
+                    double ratio = halving_ratio(b.at(i, j), a.at(i, j));
+                    ++change.figures;
+                    if (ratio > 1)
+                        ++change.over;
+                    if (ratio > change.worst_ratio) {
+                        change.worst_ratio = ratio;
+                        change.worst_at = key.name() + " " + name + " at " + ps(a.slew[i]) + ", " + ff(a.load[j]) +
+                                          ": " + ps(a.at(i, j)) + " against " + ps(b.at(i, j));
+                    }
+                }
+        }
+    }
+    if (change.figures == 0)
+        fail(reference.cell, ": no table to compare");
+    return change;
+}
+
 // command
 
 namespace {
@@ -1458,6 +1495,32 @@ int run_characterise(const std::vector<std::string>& words)
         fail("step halving failed on at least one arc; see above");
     return 0;
 }
+
+int run_compare_tables(const std::vector<std::string>& words)
+{
+    Args args(words, {}, {"cell", "corner", "from", "kit", "to"});
+    std::string kit = args.get("kit", "sky130");
+    std::string corner = args.get("corner");
+    std::vector<std::string> cells = args.list("cell");
+    if (cells.empty())
+        fail("option --cell is required");
+    int over = 0;
+    std::cout << "Each delay, transition and t90 of " << args.get("to") << " against " << args.get("from")
+              << ", as a share of 0.1% or 0.1 ps\n";
+    for (const std::string& cell : cells) {
+        KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
+        TableChange change = compare_tables(read_cell_char(args.get("from"), cell, header),
+                                            read_cell_char(args.get("to"), cell, header));
+        std::cout << cell << ": " << change.figures << " figures, " << change.over << " past the allowance, worst "
+                  << format("%.3f", change.worst_ratio) << " at " << change.worst_at << "\n";
+        over += change.over > 0;
+    }
+    return over ? 1 : 0;
+}
+
+const bool registered_compare = register_command(
+    "compare-tables", "figures of two characterisations against 0.1% or 0.1 ps (--cell C --from DIR --to DIR)",
+    run_compare_tables);
 
 const bool registered = register_command(
     "characterise", "tables of delay, transition and t90, and pin capacitance, from ngspice", run_characterise);

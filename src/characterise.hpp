@@ -207,6 +207,18 @@ HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::ve
 // of change to what is allowed (a pass is at most 1).
 double halving_ratio(double coarse, double fine);
 
+// Two characterisations of the same grids, figure by figure: delay, transition and t90 of
+// other against reference, each change as halving_ratio(other, reference).
+struct TableChange {
+    size_t figures = 0;
+    size_t over = 0;                         // past 0.1% or 0.1 ps
+    double worst_ratio = 0;
+    std::string worst_at;
+};
+
+// Both must hold the same arcs on the same axes; anything else is an error.
+TableChange compare_tables(const CellChar& reference, const CellChar& other);
+
 // What the grid search and refinement of one arc came to.
 struct ArcGridReport {
     std::string arc;                         // sky130_fd_sc_hd__buf_8/A/X/positive_unate

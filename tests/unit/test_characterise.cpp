@@ -781,3 +781,82 @@ TEST(Characterise, TablesOfOneArcShareTheirAxes)
     EXPECT_NE(error_of([&] { read_char_csv(dir + "/" + name, header); }).find("do not share the axes"),
               std::string::npos);
 }
+
+namespace {
+
+// buf_8-like cell, both edges, 2 by 2 tables with every corner different
+CellChar two_by_two()
+{
+    CellChar cell;
+    cell.cell = hd_buf;
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        ArcTables arc;
+        arc.key = {hd_buf, "A", "X", Sense::positive, "", edge};
+        for (Table2D* table : {&arc.delay, &arc.transition, &arc.t90}) {
+            table->slew = {10e-12, 1e-9};
+            table->load = {0, 100e-15};
+        }
+        arc.delay.value = {100e-12, 300e-12, 200e-12, 700e-12};
+        arc.transition.value = {20e-12, 80e-12, 60e-12, 90e-12};
+        arc.t90.value = {150e-12, 450e-12, 250e-12, 950e-12};
+        cell.arcs.push_back(arc);
+    }
+    return cell;
+}
+
+}  // namespace
+
+TEST(Characterise, CompareTablesCountsChangesPastTheAllowance)
+{
+    CellChar reference = two_by_two();
+    TableChange same = compare_tables(reference, reference);
+    EXPECT_EQ(same.figures, 24u);
+    EXPECT_EQ(same.over, 0u);
+    EXPECT_EQ(same.worst_ratio, 0);
+
+    // 700 ps: 0.1% is 0.7 ps; just past and just under, in both orders
+    CellChar other = reference;
+    other.arcs[1].delay.value[3] = 700e-12 * (1 + 1.002e-3);
+    TableChange past = compare_tables(reference, other);
+    EXPECT_EQ(past.over, 1u);
+    EXPECT_GT(past.worst_ratio, 1);
+    EXPECT_NE(past.worst_at.find("/fall delay at 1000 ps, 100 fF"), std::string::npos) << past.worst_at;
+    EXPECT_EQ(compare_tables(other, reference).over, 1u);
+    other.arcs[1].delay.value[3] = 700e-12 * (1 + 0.998e-3);
+    EXPECT_EQ(compare_tables(reference, other).over, 0u);
+    EXPECT_EQ(compare_tables(other, reference).over, 0u);
+
+    // 20 ps: 0.1 ps governs
+    other = reference;
+    other.arcs[0].transition.value[0] = 20.1001e-12;
+    EXPECT_EQ(compare_tables(reference, other).over, 1u);
+    other.arcs[0].transition.value[0] = 20.0999e-12;
+    EXPECT_EQ(compare_tables(reference, other).over, 0u);
+
+    // the worst of two unequal changes, in either place
+    other = reference;
+    other.arcs[0].t90.value[1] = 450e-12 + 0.2e-12;
+    other.arcs[1].t90.value[2] = 250e-12 + 0.1e-12;
+    EXPECT_NE(compare_tables(reference, other).worst_at.find("/rise t90 at 10 ps, 100 fF"), std::string::npos);
+    other.arcs[0].t90.value[1] = 450e-12 + 0.1e-12;
+    other.arcs[1].t90.value[2] = 250e-12 + 0.2e-12;
+    EXPECT_NE(compare_tables(reference, other).worst_at.find("/fall t90 at 1000 ps, 0 fF"), std::string::npos);
+}
+
+TEST(Characterise, CompareTablesWantsTheSameArcsAndAxes)
+{
+    CellChar reference = two_by_two();
+    CellChar other = reference;
+    other.arcs[1].t90.load = {0, 90e-15};
+    EXPECT_NE(error_of([&] { compare_tables(reference, other); }).find("t90 tables have different axes"),
+              std::string::npos);
+    other = reference;
+    other.arcs.pop_back();
+    EXPECT_NE(error_of([&] { compare_tables(reference, other); }).find("1 arc-edges against 2"), std::string::npos);
+    other = reference;
+    other.arcs[1].key.when = "B";
+    EXPECT_NE(error_of([&] { compare_tables(reference, other); }).find("no arc from A"), std::string::npos);
+    CellChar empty;
+    empty.cell = hd_buf;
+    EXPECT_NE(error_of([&] { compare_tables(empty, empty); }).find("no table to compare"), std::string::npos);
+}
