@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <cctype>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -15,9 +16,55 @@
 
 #include <gtest/gtest.h>
 
+#include "ceff.hpp"
+#include "cli.hpp"
 #include "error.hpp"
+#include "table.hpp"
 
 namespace numpisheet::testing {
+
+// One sub-command run in the process, its output captured; stderr goes to errors.
+inline int run_command(std::vector<std::string> words, std::string& errors)
+{
+    words.insert(words.begin(), "numpisheet");
+    std::vector<char*> argv;
+    for (std::string& word : words)
+        argv.push_back(word.data());
+    ::testing::internal::CaptureStdout();
+    ::testing::internal::CaptureStderr();
+    int status = dispatch(static_cast<int>(argv.size()), argv.data());
+    ::testing::internal::GetCapturedStdout();
+    errors = ::testing::internal::GetCapturedStderr();
+    return status;
+}
+
+// Tables of an ideal Thevenin driver: the input ramp itself through rs after a fixed
+// intrinsic delay, on log grids from 10 ps (200 times) and from 1 fF (load_span times),
+// load 0 first.
+inline ArcTables ideal_driver_tables(const ArcKey& key, double rs, double intrinsic, int slew_steps, int load_steps,
+                                     double load_span)
+{
+    ArcTables arc;
+    arc.key = key;
+    std::vector<double> slews, loads = {0};
+    for (int i = 0; i <= slew_steps; ++i)
+        slews.push_back(10e-12 * std::pow(200.0, double(i) / slew_steps));
+    for (int j = 0; j <= load_steps; ++j)
+        loads.push_back(1e-15 * std::pow(load_span, double(j) / load_steps));
+    for (Table2D* table : {&arc.delay, &arc.t90, &arc.transition}) {
+        table->slew = slews;
+        table->load = loads;
+    }
+    for (double slew : slews)
+        for (double c : loads) {
+            double tr = slew / 0.6;
+            double start = intrinsic - 0.5 * tr;
+            arc.delay.value.push_back(start + lumped_trip_time(c, rs, tr, 0.5));
+            arc.t90.value.push_back(start + lumped_trip_time(c, rs, tr, 0.9));
+            arc.transition.value.push_back(lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2));
+        }
+    return arc;
+}
 
 // Message of the Error that action throws; "" when it throws none.
 inline std::string error_of(const std::function<void()>& action)

@@ -489,17 +489,7 @@ namespace {
 
 int command(const std::vector<std::string>& words, std::string& errors)
 {
-    std::vector<std::string> all = {"numpisheet"};
-    all.insert(all.end(), words.begin(), words.end());
-    std::vector<char*> argv;
-    for (std::string& word : all)
-        argv.push_back(word.data());
-    ::testing::internal::CaptureStdout();
-    ::testing::internal::CaptureStderr();
-    int status = dispatch(static_cast<int>(argv.size()), argv.data());
-    ::testing::internal::GetCapturedStdout();
-    errors = ::testing::internal::GetCapturedStderr();
-    return status;
+    return numpisheet::testing::run_command(words, errors);
 }
 
 }  // namespace
@@ -577,29 +567,9 @@ TEST(ReferencePoint, StateOfTheNearestGridPoint)
 
 namespace {
 
-// Tables of an ideal driver: the input ramp through rs after a fixed intrinsic delay.
 ArcTables ideal_arc(const ArcKey& key, double rs, double intrinsic)
 {
-    ArcTables arc;
-    arc.key = key;
-    std::vector<double> slews, loads = {0};
-    for (int i = 0; i <= 20; ++i)
-        slews.push_back(10e-12 * std::pow(200.0, i / 20.0));
-    for (int j = 0; j <= 40; ++j)
-        loads.push_back(1e-15 * std::pow(500.0, j / 40.0));
-    for (Table2D* table : {&arc.delay, &arc.t90, &arc.transition}) {
-        table->slew = slews;
-        table->load = loads;
-    }
-    for (double slew : slews)
-        for (double c : loads) {
-            double tr = slew / 0.6;
-            double start = intrinsic - 0.5 * tr;
-            arc.delay.value.push_back(start + lumped_trip_time(c, rs, tr, 0.5));
-            arc.t90.value.push_back(start + lumped_trip_time(c, rs, tr, 0.9));
-            arc.transition.value.push_back(lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2));
-        }
-    return arc;
+    return numpisheet::testing::ideal_driver_tables(key, rs, intrinsic, 20, 40, 500.0);
 }
 
 struct IdealArc {

@@ -43,34 +43,14 @@ std::string temporary_folder(const std::string& stem)
     return pattern;
 }
 
-// Tables of an ideal Thevenin driver: the input ramp itself through rs, plus a fixed
-// intrinsic delay, on a dense grid so that interpolation stays small.
+// An ideal driver on a dense grid, so that interpolation stays small.
 ArcTables linear_driver_tables(double rs, double intrinsic)
 {
-    ArcTables arc;
-    arc.key.cell = "linear_driver";
-    arc.key.related_pin = "A";
-    arc.key.pin = "X";
-    std::vector<double> slews;
-    for (int i = 0; i <= 40; ++i)
-        slews.push_back(10e-12 * std::pow(200.0, i / 40.0));
-    std::vector<double> loads = {0};
-    for (int j = 0; j <= 80; ++j)
-        loads.push_back(1e-15 * std::pow(1000.0, j / 80.0));
-    for (Table2D* table : {&arc.delay, &arc.t90, &arc.transition}) {
-        table->slew = slews;
-        table->load = loads;
-    }
-    for (double slew : slews)
-        for (double c : loads) {
-            double tr = slew / 0.6;
-            double start = intrinsic - 0.5 * tr;
-            arc.delay.value.push_back(start + lumped_trip_time(c, rs, tr, 0.5));
-            arc.t90.value.push_back(start + lumped_trip_time(c, rs, tr, 0.9));
-            arc.transition.value.push_back(lumped_trip_time(c, rs, tr, 0.8) -
-                                           lumped_trip_time(c, rs, tr, 0.2));
-        }
-    return arc;
+    ArcKey key;
+    key.cell = "linear_driver";
+    key.related_pin = "A";
+    key.pin = "X";
+    return numpisheet::testing::ideal_driver_tables(key, rs, intrinsic, 40, 80, 1000.0);
 }
 
 }  // namespace

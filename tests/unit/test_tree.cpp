@@ -414,19 +414,10 @@ void write_cell(const std::string& dir, const std::string& cell, const std::stri
     write_cell_char(dir, table, header, "test_tree write_cell");
 }
 
-int trees_command(const std::vector<std::string>& words, std::string& errors)
+int trees_command(std::vector<std::string> words, std::string& errors)
 {
-    std::vector<std::string> all = {"numpisheet", "trees"};
-    all.insert(all.end(), words.begin(), words.end());
-    std::vector<char*> argv;
-    for (std::string& word : all)
-        argv.push_back(word.data());
-    ::testing::internal::CaptureStdout();
-    ::testing::internal::CaptureStderr();
-    int status = dispatch(static_cast<int>(argv.size()), argv.data());
-    ::testing::internal::GetCapturedStdout();
-    errors = ::testing::internal::GetCapturedStderr();
-    return status;
+    words.insert(words.begin(), "trees");
+    return numpisheet::testing::run_command(words, errors);
 }
 
 const std::string hd_cell = "sky130_fd_sc_hd__buf_8";
