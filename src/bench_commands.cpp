@@ -217,6 +217,7 @@ void print_failures(const std::vector<std::string>& failures)
 int run_simulate(const std::vector<std::string>& words)
 {
     Args args(words, {}, {"cells", "char", "config", "corner", "kit", "method", "netlists", "out", "runs", "set", "slews", "trees", "trees-per-cell", "workers"});
+    source_commit();
     SetOptions options = set_options(args, "fit");
     std::string out = args.get("out", "build/" + options.set + "/points.csv");
     SetResult result = simulate_set(options);
@@ -230,6 +231,7 @@ int run_simulate(const std::vector<std::string>& words)
 int run_heldout(const std::vector<std::string>& words)
 {
     Args args(words, {"signoff"}, {"cells", "char", "config", "corner", "kit", "method", "netlists", "out", "report", "runs", "set", "slews", "supported", "trees", "trees-per-cell", "workers"});
+    source_commit();
     SetOptions options = set_options(args, "unseen");
     options.signoff = args.has("signoff");
     if (options.signoff) {

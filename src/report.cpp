@@ -71,7 +71,9 @@ std::string figure_name(const std::string& arc_name)
     return name;
 }
 
-std::string source_commit()
+namespace {
+
+std::string read_source_commit()
 {
     std::string commit = "unknown";
     if (FILE* pipe = popen("git rev-parse --short=12 HEAD 2>/dev/null", "r")) {
@@ -91,6 +93,14 @@ std::string source_commit()
             pclose(pipe);
         }
     }
+    return commit;
+}
+
+}  // namespace
+
+std::string source_commit()
+{
+    static const std::string commit = read_source_commit();
     return commit;
 }
 

@@ -54,6 +54,8 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
 std::string figure_name(const std::string& arc_name);
 
 // Commit of the working tree, with "-dirty" when it has changes; "unknown" outside git.
+// It is read once, at the first call, which each long command makes before its runs,
+// because the checkout can move on while a run goes on.
 std::string source_commit();
 
 }  // namespace numpisheet
