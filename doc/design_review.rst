@@ -378,3 +378,75 @@ Repairs after the review
    * - RV-22
      - The main job ran the 32 new arc senses and edges on their unseen trees, every one came under its bound, and they joined the supported set. The unseen reports of both pairs are committed. The first run lost 9 weak rising points whose stop the reference had estimated for a 5 kohm driver. The stop now follows the driver's own table t90 at the point, and the main job was run again whole.
      - ``ReferenceDeck.StopFollowsTheDriverT90``, ``ReferencePoint.StateOfTheNearestGridPoint``, the main job
+
+Review of the repairs
+~~~~~~~~~~~~~~~~~~~~~
+
+This review covers commits 0e3706d and 9db85cf on the review branch: ``read_cell_tables``, the axes check in ``read_char_csv``, the reference stop from the driver's table t90, ``compare-tables`` and the planted fault ``inverted_side_levels``. The code was read, the release build was made with ``-j 1``, and ngspice ran on one core. A scratch program linked against the core objects called ``read_cell_tables``, ``read_cell_char``, ``read_char_csv``, ``fit_method``, ``limits_from_cells``, ``set_jobs``, ``reference_point``, ``reference_deck`` and ``run_reference``. It was not committed. Table copies were edited in scratch folders, and the committed tables were left as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - RV-25
+     - Copies of the four hd xor2_1 files read with ``read_cell_tables``: complete, without ``A.negative_unate``, with the ``A.positive_unate`` file also holding its arc under ``when`` B, and with the fall tables taken out of ``B.positive_unate``. Every committed cell. Then ``numpisheet simulate --cells sky130_fd_sc_hd__xor2_1 --char COPY --set unseen --trees-per-cell 1 --workers 1`` on the copy without ``A.negative_unate``.
+     - The complete copy gives 8 arc-edges. Without the file, ``read_cell_char`` still returns 6 without a message, and ``read_cell_tables`` stops with ``COPY/sky130_fd_sc_hd__xor2_1.A.negative_unate.csv: no tables of sky130_fd_sc_hd__xor2_1/A/X/negative_unate[B]/rise``. The extra arc (10 arc-edges from ``read_cell_char``) is refused with ``...A.positive_unate.csv: sky130_fd_sc_hd__xor2_1/A/X/positive_unate[B]/rise is not an arc of sky130_fd_sc_hd__xor2_1``. A file with one edge never reaches the check, because ``read_char_csv`` already refuses it with file, line and ``has no cell_fall table``. The committed cells read with 2, 2, 8, 8, 8 and 8 arc-edges. ``simulate`` exits with 1 and the message above before it makes a run folder.
+     - Holds.
+   * - RV-26
+     - ``fit_method`` with one point of hd xor2_1 A negative fall and the tables of the copy without ``A.negative_unate``, read with ``read_cell_char`` as ``tables_of_points`` does.
+     - Stops with ``sky130_fd_sc_hd__xor2_1: no arc from A negative_unate when B with the output edge fall``. It names the arc and not the file. A folder that lacks an arc no point uses is read without a message, which is harmless for the fit.
+     - Holds.
+   * - RV-27
+     - ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --char COPY --set unseen --first-seed 9001 --count 2 --slews 2`` on the copy without ``A.negative_unate``, and ``--first-seed 9101 --count 1`` on a copy of the two B files only. ``limits_from_cells`` on the complete and the reduced tables.
+     - Both runs exit with 0 and write their trees. The generator looks up no arc by its key. It takes the load limit and the slew range from whatever arcs it finds, and the sink pin from the first pin capacitance. Without ``A.negative_unate`` the load limit is 71.8 fF (the end of ``B.positive_unate``) instead of 71.5 fF. With the B files only, the sinks are B pins of 3.945 fF instead of A pins of 3.905 fF. A tree between 71.5 and 71.8 fF would later fail the A negative lookups against the complete tables.
+     - Fault, low. The claim of the repair that the tree generator fails on the first arc it needs is not true. We propose that ``trees`` reads through ``read_cell_tables``, as the bench does.
+   * - RV-28
+     - Copies of hd xor2_1 ``B.negative_unate`` read with ``read_char_csv``: ``rise_t90`` with its last load moved from 0.0721 to 0.07 pF, ``rise_transition`` without its 5 ns row, and the three fall tables without their 5 ns row and with no ``max_step`` records.
+     - The first two are refused with file, line and ``the tables of arc sky130_fd_sc_hd__xor2_1/B/X/negative_unate[A]/rise do not share the axes of its cell_rise table``. The committed files read (RV-25). The third copy is accepted with a 21 by 13 rise and a 20 by 13 fall. The two edges of an arc are compared only through the ``max_step`` points, which older files lack.
+     - Holds for one edge. Minor for the two edges. RV-13 proposed all six tables of an arc against each other.
+   * - RV-29
+     - hdll xor2_1 B to X rising, both senses, on ``unseen_3113`` (Ctotal 44.18 fF) at 54.30 ps and 13.05 ps. Old stop (``driver_t90`` at 0) and new stop from ``reference_deck``. ngspice on the negative sense at 54.30 ps at 5012.5 ps (the old stop after its two doublings) and at the new stop.
+     - The table t90 lies between 5681 and 5728 ps, where 5 kohm times Ctotal gives 221 ps. The old stops are 1253.1 ps (54.30 ps) and 1184.4 ps (13.05 ps), 5012.5 and 4737.5 ps after two doublings. The new stops are 14970.9 and 14833.7 ps (negative) and 15021.9 and 14882.0 ps (positive). The driver pin's 80% crossing implied by the table lies before the ramp start, half the ramp and t90 together, which is 5853.3, 5791.5, 5873.7 and 5810.9 ps. At 5012.5 ps ngspice fails ``t_tree_high`` (out of interval). At the new stop the driver pin crosses 80% at 5034.3 ps, 22 ps after the last doubled old stop and 819 ps before the table's bound.
+     - Holds. The new stop is about three times the crossing, which only costs run time.
+   * - RV-30
+     - ``set_jobs`` and ``reference_point`` on every fit and unseen tree of all six cells at every slew (3360 jobs), with the new and the old stop of each.
+     - No ``t90.lookup`` threw. The lookup includes the axis ends and throws only outside them, and the committed trees lie inside their cells' axes (RV-21). On buf_8 the new stop is shorter on 152 of 1120 jobs, down to 0.61 of the old one (hd buf_8 A fall on ``unseen_1068`` at 42.25 ps, 4604 ps against 2818 ps). On xor2_1 and mux2_1 it is longer on all 2240 jobs, up to 12.7 times. The new stop lies at least 758 ps past the ramp start, half the ramp and t90 together (hdll xor2_1 B negative fall, ``unseen_3119``).
+     - Holds.
+   * - RV-31
+     - ``run_reference`` on hd buf_8 A fall on ``unseen_1068`` at 42.25 ps at the old and the new stop. hdll xor2_1 B negative rise on ``unseen_3113`` at 54.30 ps at the new stop and at twice that.
+     - Every stop is above 600 ps, so ``tstop/100`` is above 2.5 ps and the first step is 0.25 ps either way. The deck gives the 2.5 ps maximum step explicitly. The secant stop is the lesser of ``t_lumped + lumped_delay + 100 ps`` and the stop, and the new stop is above the first because t90 is at least the delay. The buf_8 point gives the same figures and the same 26 measures in the log at 4604 and 2818 ps. The xor2_1 point gives the same figures at 14971 and 29942 ps (tree delay 3013.3192 ps, Ceff 44.1349 fF, 2 secant runs).
+     - Holds.
+   * - RV-32
+     - ``compare_tables`` read, and ``numpisheet compare-tables`` on committed tables against themselves and against an hdll buf_8 copy whose rise transition at 10 ps (table slew) and 0 fF was raised by 0.12 ps and by 0.14 ps in the file.
+     - The ratio is ``halving_ratio(other, reference)``, the change over the larger of 0.1% of the ``--from`` value and 0.1 ps. Transitions are compared as read, which is physical (the file value times the hdll slew derate of 0.75). The 0.12 ps change (0.09 ps physical) gives a ratio of 0.900 and exit 0. The 0.14 ps change (0.105 ps physical) gives 1.050, one figure past and exit 1. The committed tables against themselves give 0 past.
+     - Holds.
+   * - RV-33
+     - ``compare-tables`` on hd xor2_1 against the copy without ``A.negative_unate`` in both directions, against a copy of ``B.negative_unate`` without its 0.0721 pF load, and with that first copy as both ``--from`` and ``--to``.
+     - A missing arc stops with ``6 arc-edges against 8 in the reference`` (exit 1 both ways), and the other axes with ``sky130_fd_sc_hd__xor2_1/B/X/negative_unate[A]/rise: the delay tables have different axes``. Two folders that lack the same file compare 3174 figures with 0 past and exit 0, because the command reads with ``read_cell_char``. The worst point is printed at its physical slew without saying so (7.5 ps for the hdll table's 10 ps, and 3750 ps for 5 ns in the characterisation report).
+     - Holds. Minor for the same file missing on both sides and for the unmarked slew. We propose ``read_cell_tables`` in the command and "physical" in its message.
+   * - RV-34
+     - The patch applied with ``patch -p1`` to a ``git archive`` copy of the head, ``unit_tests`` built alone with ``-j 1``, then ``--gtest_filter=ReferenceDeck.SideInputsFollowWhen`` and the whole ``ReferenceDeck`` suite.
+     - The patch applies without offset or fuzz, and the build gives no warning. ``SideInputsFollowWhen`` fails on both ``when`` cases, which is the ``says`` line of the ``[[fault]]`` entry. ``SideStateHoldsTheOtherDataInput`` fails too. The clean build passes both. The first line reads "Deliberate test bug, not a fix. Apply only to a copy of the repository." The comment is true as read. The change is in ``ports``, which sets both the ``when`` and the held levels, and xor2_1 A positive is ``when`` !B, so it would run with B high. The test itself uses the small ``rside`` driver. The patch names its files ``a/`` and ``b/`` without the dates that ``diff -u`` writes unless labels are given, which does not matter to ``patch``.
+     - Holds.
+   * - RV-35
+     - The whole unit test binary on the release build.
+     - 194 tests, 192 pass, and the two listed tests skip with their rows quoted, 37 s in all.
+     - Holds.
+
+.. list-table:: Verdicts of the repairs
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - RV-25, RV-26, RV-29, RV-30, RV-31, RV-32, RV-34, RV-35, and RV-28 and RV-33 in their main claims
+   * - fault
+     - RV-27 (the tree generator reads a cell without one arc file and moves its load limit and sink pin)
+   * - minor
+     - RV-28 (the two edges of an arc are compared only through ``max_step``), RV-33 (``compare-tables`` accepts the same file missing on both sides and prints the physical slew unmarked)
+
+The heldout bench, signoff, ``tools/run_tests`` and the main job were not run, so the 32 new arc-edges under their bounds and the 9 lost rising points were not checked again, and ngspice ran only the reference points of RV-29 and RV-31.
