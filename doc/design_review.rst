@@ -450,3 +450,5 @@ This review covers commits 0e3706d and 9db85cf on the review branch: ``read_cell
      - RV-28 (the two edges of an arc are compared only through ``max_step``), RV-33 (``compare-tables`` accepts the same file missing on both sides and prints the physical slew unmarked)
 
 The heldout bench, signoff, ``tools/run_tests`` and the main job were not run, so the 32 new arc-edges under their bounds and the 9 lost rising points were not checked again, and ngspice ran only the reference points of RV-29 and RV-31.
+
+After this review the tree generator and ``compare-tables`` read a cell through ``read_cell_tables`` as the bench does, so a missing arc file stops them with its name (RV-27, and the minor point of RV-33), held by ``TreesCommand.CellWithoutOneArcFails``. ``compare-tables`` now says that its slews are physical. The two edges of an arc may still carry different axes in a file without ``max_step`` records (RV-28); every file that ``characterise`` writes has them.

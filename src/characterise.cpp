@@ -1506,11 +1506,11 @@ int run_compare_tables(const std::vector<std::string>& words)
         fail("option --cell is required");
     int over = 0;
     std::cout << "Each delay, transition and t90 of " << args.get("to") << " against " << args.get("from")
-              << ", as a share of 0.1% or 0.1 ps\n";
+              << ", as a share of 0.1% or 0.1 ps, at physical input slews\n";
     for (const std::string& cell : cells) {
         KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
-        TableChange change = compare_tables(read_cell_char(args.get("from"), cell, header),
-                                            read_cell_char(args.get("to"), cell, header));
+        TableChange change = compare_tables(read_cell_tables(args.get("from"), cell, header),
+                                            read_cell_tables(args.get("to"), cell, header));
         std::cout << cell << ": " << change.figures << " figures, " << change.over << " past the allowance, worst "
                   << format("%.3f", change.worst_ratio) << " at " << change.worst_at << "\n";
         over += change.over > 0;

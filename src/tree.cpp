@@ -10,6 +10,7 @@
 #include <limits>
 #include <sstream>
 
+#include "characterise.hpp"
 #include "cli.hpp"
 #include "csv.hpp"
 #include "error.hpp"
@@ -580,7 +581,7 @@ int run_trees(const std::vector<std::string>& words)
 
     // the cell's own tables, and its first input pin as the sink
     KitHeader header = load_kit_header("sky130", library_of_cell(cell), corner);
-    CellChar table = read_cell_char(char_dir, cell, header);
+    CellChar table = read_cell_tables(char_dir, cell, header);
     if (table.pin_cap.empty())
         fail(cell, ": no input pin capacitance in ", char_dir);
     std::string sink_pin = args.get("sink-pin", cell + "/" + table.pin_cap.front().first);
@@ -590,7 +591,7 @@ int run_trees(const std::vector<std::string>& words)
     std::string sink_cell = sink_pin.substr(0, slash);
     CellChar sink_char = sink_cell == cell
                              ? table
-                             : read_cell_char(char_dir, sink_cell,
+                             : read_cell_tables(char_dir, sink_cell,
                                               load_kit_header("sky130", library_of_cell(sink_cell), corner));
     double sink_c = sink_char.capacitance(sink_pin.substr(slash + 1));
 

@@ -11,6 +11,7 @@
 #include "table.hpp"
 #include "spice.hpp"
 #include "support.hpp"
+#include "characterise.hpp"
 #include "tree.hpp"
 
 using namespace numpisheet;
@@ -404,11 +405,10 @@ void write_cell(const std::string& dir, const std::string& cell, const std::stri
     table.corner = "ss_n40C_1v44";
     table.netlist_sha256 = "0";
     table.pin_cap = pins;
-    for (const auto& [pin, c] : pins)
+    for (const ArcSpec& spec : cell_arcs(cell))
         for (Edge edge : {Edge::rise, Edge::fall}) {
             ArcTables arc = arcs.arcs[0];
-            arc.key.related_pin = pin;
-            arc.key.edge = edge;
+            arc.key = {cell, spec.related_pin, spec.pin, spec.sense, spec.when(), edge};
             table.arcs.push_back(arc);
         }
     write_cell_char(dir, table, header, "test_tree write_cell");
@@ -475,6 +475,26 @@ TEST(TreesCommand, EachCellInsideItsOwnAxisWithItsOwnSink)
         EXPECT_LE(tree.total_c(), 50e-15);
         EXPECT_LE(tree.wire_length_um(), 590.1);   // 50 fF of met1
     }
+}
+
+// Without one arc's file the load limit and the sink pin would move without a word.
+TEST(TreesCommand, CellWithoutOneArcFails)
+{
+    std::string base = scratch("lost-arc");
+    fs::remove_all(base);
+    std::string char_dir = base + "/char/ss_n40C_1v44";
+    write_cell(char_dir, mux_cell, "hd", 200e-15, {{"S", 3.3e-15}, {"A1", 1.6e-15}, {"A0", 1.5e-15}});
+    fs::remove(char_dir + "/" + mux_cell + ".A0.positive_unate.csv");
+
+    std::string errors;
+    EXPECT_EQ(trees_command({"--cell", mux_cell, "--set", "unseen", "--first-seed", "7", "--count", "1", "--out",
+                             base + "/trees", "--char", char_dir},
+                            errors),
+              1);
+    EXPECT_NE(errors.find(mux_cell + ".A0.positive_unate.csv: no tables of " + mux_cell + "/A0/X/positive_unate"),
+              std::string::npos)
+        << errors;
+    EXPECT_FALSE(fs::exists(base + "/trees"));
 }
 
 TEST(TreesCommand, SinkIsTheFirstInputPinByNameUnlessGiven)
