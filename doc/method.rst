@@ -55,13 +55,13 @@ Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELAT
      - S to X, positive / negative
      - A0 = 0, A1 = 1 / A0 = 1, A1 = 0
 
-The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured with the other inputs in the first state that sensitises it.
+The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
 
 The maximum transient step of a point is a function of its physical input slew and load alone::
 
     step = 2.5 ps x max(1, slew / 2.5 ns) x (1 + min(1, slew / 100 ps) x load / 250 fF)
 
-A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp: with a load term alone, the hd buf_8 fall delay at a 10 ps input and 463 fF moved by 0.2% against the 2.5 ps table, although every grid corner passed its halving run. Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, pin capacitances and the cost of the buf_8 pair with the fixed and the new step are in ``doc/reports/characterisation.txt``.
+A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp. A trial with the load term at every slew moved fast-input points of hd buf_8 at a few hundred fF by up to 0.2% against the fixed 2.5 ps table, while every grid corner passed its halving run (that trial's tables were not kept). Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, pin capacitances and the cost of the buf_8 pair with the fixed and the new step are in ``doc/reports/characterisation.txt``.
 
 Pi model
 --------
