@@ -56,7 +56,15 @@ std::vector<ArcSpec> cell_arcs(const std::string& cell)
                 ArcSpec{"A1", "X", Sense::positive, {{"S", 1}}, {{{"A0", 0}}, {{"A0", 1}}}},
                 ArcSpec{"S", "X", Sense::positive, {{"A0", 0}, {"A1", 1}}, {}},
                 ArcSpec{"S", "X", Sense::negative, {{"A0", 1}, {"A1", 0}}, {}}};
-    fail("cell ", cell, ": no arcs are defined for characterisation (buf_8, xor2_1 and mux2_1 so far)");
+    if (kind == "o21ai_2")
+        return {ArcSpec{"A1", "Y", Sense::negative, {{"A2", 0}, {"B1", 1}}, {}},
+                ArcSpec{"A2", "Y", Sense::negative, {{"A1", 0}, {"B1", 1}}, {}},
+                ArcSpec{"B1", "Y", Sense::negative, {}, {{{"A1", 1}, {"A2", 0}}, {{"A1", 0}, {"A2", 1}}, {{"A1", 1}, {"A2", 1}}}}};
+    if (kind == "a21oi_2")
+        return {ArcSpec{"A1", "Y", Sense::negative, {{"A2", 1}, {"B1", 0}}, {}},
+                ArcSpec{"A2", "Y", Sense::negative, {{"A1", 1}, {"B1", 0}}, {}},
+                ArcSpec{"B1", "Y", Sense::negative, {}, {{{"A1", 0}, {"A2", 0}}, {{"A1", 0}, {"A2", 1}}, {{"A1", 1}, {"A2", 0}}}}};
+    fail("cell ", cell, ": no arcs are defined for characterisation (buf_8, xor2_1, mux2_1, o21ai_2 and a21oi_2)");
 }
 
 CellChar read_cell_tables(const std::string& dir, const std::string& cell, const KitHeader& header)
