@@ -54,8 +54,20 @@ Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELAT
    * - mux2_1
      - S to X, positive / negative
      - A0 = 0, A1 = 1 / A0 = 1, A1 = 0
+   * - o21ai_2
+     - A1 / A2 to Y, negative
+     - A2 = 0, B1 = 1 / A1 = 0, B1 = 1
+   * - o21ai_2
+     - B1 to Y, negative
+     - the slowest of (A1, A2) = (1, 0), (0, 1), (1, 1)
+   * - a21oi_2
+     - A1 / A2 to Y, negative
+     - A2 = 1, B1 = 0 / A1 = 1, B1 = 0
+   * - a21oi_2
+     - B1 to Y, negative
+     - the slowest of (A1, A2) = (0, 0), (0, 1), (1, 0)
 
-The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
+The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1, B1 of o21ai_2 and a21oi_2), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
 
 The maximum transient step of a point is a function of its physical input slew and load alone::
 
