@@ -530,6 +530,8 @@ std::vector<BenchPoint> read_points_csv(const std::string& path)
                 fail(where, ": an estimate before any point");
             Estimate estimate;
             estimate.estimator = parse_estimator(record[1]);
+            if (record[2] != "0" && record[2] != "1")
+                fail(where, ": ok is '", record[2], "', not 0 or 1");
             estimate.ok = record[2] == "1";
             estimate.ceff = number(3) * 1e-15;
             estimate.rs = number(4);

@@ -283,6 +283,25 @@ int run_report(const std::vector<std::string>& words)
     return 0;
 }
 
+// summary: one row a cell from a points file, every estimator
+int run_summary(const std::vector<std::string>& words)
+{
+    Args args(words, {}, {"command", "corner", "method", "out", "points"});
+    std::string corner = args.get("corner", "ss_n40C_1v44");
+    std::string points_path = args.get("points");
+    std::string out = args.get("out");
+    std::vector<BenchPoint> points = read_points_csv(points_path);
+    if (points.empty())
+        fail(points_path, ": no point rows");
+    Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
+    std::string command =
+        args.get("command", "`" + command_line("numpisheet summary", words) + "` from the points of `" +
+                                points_generator(points_path) + "`");
+    write_summary(out, points, method, command);
+    std::cerr << "wrote " << out << " (" << points.size() << " points)\n";
+    return 0;
+}
+
 // cells: the [library] cells of the signoff configuration, one a line
 int run_cells(const std::vector<std::string>& words)
 {
@@ -299,6 +318,8 @@ const bool registered_heldout =
                      run_heldout);
 const bool registered_report =
     register_command("report", "report from a points file (--points F --out F [--kind xor2_1])", run_report);
+const bool registered_summary =
+    register_command("summary", "one row a cell from a points file (--points F --out F)", run_summary);
 const bool registered_cells = register_command("cells", "cells of the signoff configuration's [library]", run_cells);
 
 }  // namespace

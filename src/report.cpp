@@ -235,6 +235,36 @@ std::vector<BenchPoint> points_of_kind(const std::vector<BenchPoint>& points, co
     return kept;
 }
 
+CellFigures cell_figures(const std::vector<BenchPoint>& points, const std::string& cell,
+                         Estimator estimator)
+{
+    CellFigures figures;
+    std::vector<double> ratios, errors;
+    for (const BenchPoint& point : points) {
+        if (point.arc.cell != cell)
+            continue;
+        ++figures.points;
+        const Estimate& estimate = estimate_of(point, estimator);
+        double ratio = ratio_or_infinity(estimate);
+        figures.worst_ratio = std::max(figures.worst_ratio, ratio);
+        figures.misses += ratio > 1;
+        if (!estimate.ok) {
+            ++figures.failed;
+            figures.worst_ceff_pct = infinity;
+            continue;
+        }
+        ratios.push_back(estimate.ratio);
+        errors.push_back(estimate.ceff_error * 100);
+        if (std::fabs(estimate.ceff_error * 100) > std::fabs(figures.worst_ceff_pct))
+            figures.worst_ceff_pct = estimate.ceff_error * 100;
+    }
+    if (figures.points == 0)
+        fail("no point of ", cell, " among the ", points.size(), " points");
+    figures.median_ratio = median(ratios);
+    figures.median_ceff_pct = median(errors);
+    return figures;
+}
+
 void write_report(const std::string& path, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, const Method& method,
                   const std::string& command)
@@ -270,30 +300,13 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
         text << "| estimator    | worst ratio | median ratio | misses | worst Ceff err % | median Ceff err % |\n";
         text << "|--------------|-------------|--------------|--------|------------------|-------------------|\n";
         for (Estimator estimator : all_estimators()) {
-            std::vector<double> ratios, errors;
-            double worst_ratio = 0, worst_error = 0;
-            size_t misses = 0;
-            for (const BenchPoint& point : points) {
-                if (point.arc.cell != cell)
-                    continue;
-                const Estimate& estimate = estimate_of(point, estimator);
-                double ratio = ratio_or_infinity(estimate);
-                worst_ratio = std::max(worst_ratio, ratio);
-                misses += ratio > 1;
-                if (estimate.ok) {
-                    ratios.push_back(estimate.ratio);
-                    errors.push_back(estimate.ceff_error * 100);
-                    if (std::fabs(estimate.ceff_error * 100) > std::fabs(worst_error))
-                        worst_error = estimate.ceff_error * 100;
-                } else {
-                    worst_error = infinity;
-                }
-            }
+            CellFigures figures = cell_figures(points, cell, estimator);
             char row[200];
             std::snprintf(row, sizeof row, "| %-12s | %11s | %12s | %6zu | %16s | %17s |\n",
-                          estimator_name(estimator), fixed(worst_ratio, 3).c_str(),
-                          fixed(median(ratios), 3).c_str(), misses, fixed(worst_error, 2).c_str(),
-                          fixed(median(errors), 2).c_str());
+                          estimator_name(estimator), fixed(figures.worst_ratio, 3).c_str(),
+                          fixed(figures.median_ratio, 3).c_str(), figures.misses,
+                          fixed(figures.worst_ceff_pct, 2).c_str(),
+                          fixed(figures.median_ceff_pct, 2).c_str());
             text << row;
         }
         text << "\n";
@@ -361,6 +374,83 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
     std::ostringstream misses;
     print_misses(misses, points, supported, method.primary);
     text << "Misses\n------\n\n```\n" << misses.str() << "```\n";
+    write_file(path, text.str());
+}
+
+void write_summary(const std::string& path, const std::vector<BenchPoint>& points,
+                   const Method& method, const std::string& command)
+{
+    if (points.empty())
+        fail("no points to summarise for ", path);
+    std::vector<std::string> cells;
+    for (const BenchPoint& point : points)
+        if (std::find(cells.begin(), cells.end(), point.arc.cell) == cells.end())
+            cells.push_back(point.arc.cell);
+
+    // A failed estimate is shown as "failed" in the worst columns, with the count of failed
+    // estimates beside the worst ratio, because the medians leave those points out.
+    auto worst_ratio = [](const CellFigures& figures) {
+        std::string text = fixed(figures.worst_ratio, 3);
+        if (figures.failed)
+            text += " (" + std::to_string(figures.failed) + ")";
+        return text;
+    };
+    auto median_ratio = [](const CellFigures& figures) {
+        return figures.failed == figures.points ? std::string("failed") : fixed(figures.median_ratio, 3);
+    };
+
+    std::vector<std::vector<std::string>> rows;
+    std::vector<std::string> header = {"cell", "points"};
+    for (Estimator estimator : all_estimators()) {
+        std::string name = estimator_name(estimator);
+        header.insert(header.end(), {name + " worst", name + " median", name + " Ceff %"});
+    }
+    rows.push_back(header);
+    for (const std::string& cell : cells) {
+        std::vector<std::string> row = {cell};
+        for (Estimator estimator : all_estimators()) {
+            CellFigures figures = cell_figures(points, cell, estimator);
+            if (row.size() == 1)
+                row.push_back(std::to_string(figures.points));
+            row.insert(row.end(), {worst_ratio(figures), median_ratio(figures),
+                                   fixed(figures.worst_ceff_pct, 2)});
+        }
+        rows.push_back(row);
+    }
+
+    // columns padded to their widest entry, names left and figures right
+    std::vector<size_t> widths(header.size(), 0);
+    for (const auto& row : rows)
+        for (size_t i = 0; i < row.size(); ++i)
+            widths[i] = std::max(widths[i], row[i].size());
+    auto line = [&](const std::vector<std::string>& row) {
+        std::string text = "|";
+        for (size_t i = 0; i < row.size(); ++i) {
+            std::string pad(widths[i] - row[i].size(), ' ');
+            text += " " + (i == 0 ? row[i] + pad : pad + row[i]) + " |";
+        }
+        return text + "\n";
+    };
+
+    std::ostringstream text;
+    const std::string title = "Summary of every cell";
+    text << title << "\n" << std::string(title.size(), '=') << "\n\n";
+    text << "Generated by " << command << ". Rerun instead of editing this file.\n\n";
+    text << "One row a cell, over every arc, edge and slew of its points. The primary estimator is "
+         << estimator_name(method.primary) << ".\n\n";
+    text << "Delay ratio = |delay - ngspice| / max(2 ps, 5% of ngspice), and a point misses above 1.\n";
+    text << "Ceff error = (Ceff - reference Ceff) / reference Ceff, in %. The worst is the error of "
+            "largest magnitude, with its sign.\n";
+    text << "A worst figure reads \"failed\" when an estimate of that cell failed (a Ceff off the "
+            "table, for example), and the number of failed estimates follows the worst ratio in "
+            "parentheses. Medians are taken over the estimates that came out.\n\n";
+    text << line(rows.front());
+    std::string rule = "|";
+    for (size_t i = 0; i < widths.size(); ++i)
+        rule += std::string(widths[i] + 2, '-') + "|";
+    text << rule << "\n";
+    for (size_t i = 1; i < rows.size(); ++i)
+        text << line(rows[i]);
     write_file(path, text.str());
 }
 

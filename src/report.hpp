@@ -44,11 +44,33 @@ void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
 // The points of one cell kind ("xor2_1"), over both libraries. No such point is an error.
 std::vector<BenchPoint> points_of_kind(const std::vector<BenchPoint>& points, const std::string& kind);
 
+// One estimator over the points of one cell, as the reports show it. A failed estimate makes
+// the worst ratio and the worst Ceff error infinite and counts as a miss; the medians are
+// over the estimates that came out (NaN when none did). No point of the cell is an error.
+struct CellFigures {
+    size_t points = 0;
+    size_t failed = 0;
+    size_t misses = 0;
+    double worst_ratio = 0;
+    double median_ratio = 0;
+    double worst_ceff_pct = 0;     // signed, the largest magnitude
+    double median_ceff_pct = 0;
+};
+
+CellFigures cell_figures(const std::vector<BenchPoint>& points, const std::string& cell,
+                         Estimator estimator);
+
 // Title, then for each cell its estimators' figures and error histograms, then the arcs and
 // the misses. A report of one cell kind names the kind in its title.
 void write_report(const std::string& path, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, const Method& method,
                   const std::string& command);
+
+// One table of every cell in the points, one row a cell in the order of the points: its
+// point count and, for each estimator, the worst and median delay ratio and the worst Ceff
+// error. No point is an error.
+void write_summary(const std::string& path, const std::vector<BenchPoint>& points,
+                   const Method& method, const std::string& command);
 
 // Name of a figure for an arc: letters, digits and underscores only.
 std::string figure_name(const std::string& arc_name);

@@ -37,4 +37,5 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set |
 | `numpisheet heldout` | runs the unseen set and prints the figures and one line an arc sense and edge; `--signoff` under the bench, `--trees-per-cell N` for the fixed sample |
 | `numpisheet report` | writes a report from a points file, of every cell or of one cell kind (`--kind xor2_1`) |
+| `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
