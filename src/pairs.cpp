@@ -65,9 +65,9 @@ double longest_wire_um(const CellChar& cell, const LayerRC& layer)
         fail("layer ", layer.name, " has no positive capacitance per micron");
     double end = load_axis_end(cell);
     double pin = first_pin(cell).second;
-    double length = std::floor((end - pin) / layer.c_per_um * 10) / 10;
-
-    // the rounding of the written values can still put the last 0.1 um over the end
+    // The quotient can land just under a whole 0.1 um, so it is nudged up before the floor,
+    // and the written values can still put the last 0.1 um over the end.
+    double length = std::floor((end - pin) / layer.c_per_um * 10 + 1e-6) / 10;
     while (length > 0 && straight_net("check", cell, layer, length, {}).total_c() > end)
         length = std::round(length * 10 - 1) / 10;
     if (!(length > 0))
@@ -195,7 +195,7 @@ int run_pairs(const std::vector<std::string>& words)
     double short_um = args.get_double("short", 10);
     double long_um = args.get_double("long", 2000);
 
-    // pairs: the kinds asked for, or every kind of the [library] with both twins
+    // the kinds asked for, or every kind of the [library] with both twins
     std::vector<std::string> kinds = args.list("kinds");
     std::vector<std::string> single;
     if (kinds.empty()) {
@@ -265,7 +265,7 @@ int run_pairs(const std::vector<std::string>& words)
         }
     }
 
-    // jobs: pair, arc of hd, net, slew, then hd and hdll side by side
+    // jobs by pair, arc, net and slew, hd then hdll
     std::vector<PairJob> jobs;
     for (const Twins& twins : pairs)
         for (const ArcTables& arc : twins.hd.arcs)
