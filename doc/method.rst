@@ -185,3 +185,12 @@ Besides its figures, the bench prints one line an arc sense and edge, supported 
     arc sky130_fd_sc_hd__buf_8/A/X/positive_unate/rise points 12 worst_delay_ratio 0.518371 supported
 
 These lines are not ``name = value``, so signoff takes none of them as a figure. Arcs outside ``data/supported/CORNER.csv`` are simulated and printed like the others, but stay out of the locked figures.
+
+Twin pairs
+----------
+
+``numpisheet pairs`` sets each hdll cell against its hd twin on two nets that we build rather than draw. Each is one straight met1 wire with one sink at its end, the driver's own first input pin at our measured capacitance, as in the tree sets. The short net is 10 um. The long net is 2 mm, cut to the longest wire (to 0.1 um) whose Ctotal stays inside the load axis of both twins, each with its own sink, so the weaker twin sets it. The hdll axis cuts xor2_1 to 484 um (45.2 fF) and mux2_1 to 1230.6 um (106 fF), while buf_8 keeps its 2 mm.
+
+Every arc sense and edge runs on both nets at 50 ps and 1 ns of physical 20-80 input time. Because of the derates, those are table slews of 50 ps and 1 ns in hd and of 66.7 ps and 1.33 ns in hdll. A point is run as a bench point (the reference deck with the side state kept nearest the point, then every estimate), and ``doc/reports/pairs.md`` gives the hdll/hd ratio of the ngspice delays beside that of the primary estimator. The nets are written to ``build/pairs/nets/``, so one point can be run again with ``numpisheet reference --tree``.
+
+``numpisheet summary`` puts every cell of a points file into one table (``doc/reports/summary.md``) with the worst and median delay ratio and the worst Ceff error of each estimator, as the unseen reports compute them.

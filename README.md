@@ -10,7 +10,7 @@ On a fresh machine (Debian, root), from the repository's root:
 
 | Purpose | Command |
 |---|---|
-| Main job: every cell of the `[library]` in `signoff/numpisheet.toml` on its unseen trees at both slews, writing one report a cell pair (`doc/reports/unseen_KIND.md`) | `tools/install_packages && tools/main_job` |
+| Main job: every cell of the `[library]` in `signoff/numpisheet.toml` on its unseen trees at both slews, writing one report a cell pair (`doc/reports/unseen_KIND.md`), the summary of every cell (`doc/reports/summary.md`) and the pair ratios (`doc/reports/pairs.md`) | `tools/install_packages && tools/main_job` |
 | Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
 
 `tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
@@ -38,4 +38,5 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet heldout` | runs the unseen set and prints the figures and one line an arc sense and edge; `--signoff` under the bench, `--trees-per-cell N` for the fixed sample |
 | `numpisheet report` | writes a report from a points file, of every cell or of one cell kind (`--kind xor2_1`) |
 | `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
+| `numpisheet pairs` | runs every arc sense and edge of each hd and hdll pair on a short and a long met1 net at a fast and a slow slew, and writes the hdll/hd delay ratio from ngspice and from the primary estimator |
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
