@@ -105,6 +105,30 @@ TEST(Characterise, ArcsOfXorAndMuxHoldEachSenseApart)
     EXPECT_NE(error_of([&] { run_levels(twice, 0); }).find("S is held twice"), std::string::npos);
 }
 
+TEST(Characterise, ArcsOfO21aiAndA21oiAreNegativeWithB1OverThreeStates)
+{
+    std::vector<ArcSpec> o21ai = cell_arcs("sky130_fd_sc_hdll__o21ai_2");
+    ASSERT_EQ(o21ai.size(), 3u);
+    EXPECT_EQ(o21ai[0].name("o"), "o/A1/Y/negative_unate[!A2&B1]");
+    EXPECT_EQ(o21ai[1].name("o"), "o/A2/Y/negative_unate[!A1&B1]");
+    EXPECT_EQ(o21ai[2].name("o"), "o/B1/Y/negative_unate");
+    std::vector<std::string> states;
+    for (size_t state = 0; state < state_count(o21ai[2]); ++state)
+        states.push_back(levels_text(run_levels(o21ai[2], state)));
+    EXPECT_EQ(states, (std::vector<std::string>{"A1&!A2", "!A1&A2", "A1&A2"}));
+
+    std::vector<ArcSpec> a21oi = cell_arcs("sky130_fd_sc_hd__a21oi_2");
+    ASSERT_EQ(a21oi.size(), 3u);
+    EXPECT_EQ(a21oi[0].when(), "A2&!B1");
+    EXPECT_EQ(a21oi[1].when(), "A1&!B1");
+    states.clear();
+    for (size_t state = 0; state < state_count(a21oi[2]); ++state)
+        states.push_back(levels_text(run_levels(a21oi[2], state)));
+    EXPECT_EQ(states, (std::vector<std::string>{"!A1&!A2", "!A1&A2", "A1&!A2"}));
+    for (const ArcSpec& arc : a21oi)
+        EXPECT_EQ(arc.sense, Sense::negative);
+}
+
 TEST(Characterise, SlowestStateKeepsItsOwnFigures)
 {
     GridKey first{0, 10e-12, 0};
