@@ -178,14 +178,6 @@ std::vector<std::string> configured_cells(const std::string& path)
     return cells;
 }
 
-std::string cell_kind(const std::string& cell)
-{
-    size_t split = cell.find("__");
-    if (split == std::string::npos || split == 0 || split + 2 == cell.size())
-        fail("cell ", cell, " is not LIBRARY__KIND");
-    return cell.substr(split + 2);
-}
-
 // estimates
 
 void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method)

@@ -54,9 +54,6 @@ std::vector<std::string> read_supported(const std::string& path);
 // given twice is an error naming the file and line.
 std::vector<std::string> configured_cells(const std::string& path);
 
-// Kind of a cell, shared by its twins: "xor2_1" for sky130_fd_sc_hd__xor2_1.
-std::string cell_kind(const std::string& cell);
-
 // Stops when the cell's subcircuit in the netlist is not the one its tables came from.
 void check_characterised_netlist(const CellChar& table, const std::string& netlist);
 

@@ -45,7 +45,7 @@ std::string ArcSpec::name(const std::string& cell) const
 std::vector<ArcSpec> cell_arcs(const std::string& cell)
 {
     library_of_cell(cell);
-    std::string kind = cell.substr(cell.find("__") + 2);
+    std::string kind = cell_kind(cell);
     if (kind == "buf_8")
         return {ArcSpec{"A", "X", Sense::positive, {}, {}}};
     if (kind == "xor2_1")
@@ -883,6 +883,12 @@ namespace {
 
 int edge_index(Edge edge) { return edge == Edge::rise ? 0 : 1; }
 
+// The step a grid point runs at and its file records.
+double point_step(const CharOptions& options, double slew, double load)
+{
+    return options.fixed_step > 0 ? options.fixed_step : char_step(slew, load);
+}
+
 // Load end of each edge: the least over the arc's side states.
 struct LoadSearch {
     double load_end[2] = {INFINITY, INFINITY};   // rise, fall
@@ -953,8 +959,7 @@ void simulate_grid(const CharSetup& setup, const ArcSpec& arc, size_t state, con
         for (const GridKey& key : keys) {
             double slew = setup.header.table_to_physical_slew(std::get<1>(key));
             double load = std::get<2>(key);
-            double step = options.fixed_step > 0 ? options.fixed_step : char_step(slew, load);
-            points.push_back({slew, load, grid_stop(slew, load, load_end, limit), step});
+            points.push_back({slew, load, grid_stop(slew, load, load_end, limit), point_step(options, slew, load)});
         }
         std::string dir = base + "/w" + std::to_string(worker);
         std::string deck = arc.related_pin + "_" + sense_name(arc.sense) + "_" + std::to_string(state) + "_" +
@@ -1094,9 +1099,7 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
                     tables.delay.value.push_back(point.delay);
                     tables.transition.value.push_back(point.transition);
                     tables.t90.value.push_back(point.t90);
-                    double physical = header.table_to_physical_slew(slew);
-                    tables.max_step.value.push_back(options.fixed_step > 0 ? options.fixed_step
-                                                                           : char_step(physical, load));
+                    tables.max_step.value.push_back(point_step(options, header.table_to_physical_slew(slew), load));
                     if (!arc.states.empty()) {
                         size_t winner = winners.at(key);
                         tables.state.push_back(levels_text(arc.states[winner]));
@@ -1155,7 +1158,7 @@ HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::ve
     for (double table_slew : {table_slews.front(), table_slews.back()})
         for (double load : {0.0, load_end}) {
             double slew = header.table_to_physical_slew(table_slew);
-            double step = options.fixed_step > 0 ? options.fixed_step : char_step(slew, load);
+            double step = point_step(options, slew, load);
             double stop = grid_stop(slew, load, load_end, limit);
             coarse.push_back({slew, load, stop, step});
             fine.push_back({slew, load, stop, step / 2});
@@ -1277,8 +1280,6 @@ std::string generator_of(const CharSetup& setup, const CharOptions& options, con
         text += " --max-points " + std::to_string(options.max_points);
     return text;
 }
-
-std::string cell_kind(const std::string& cell) { return cell.substr(cell.find("__") + 2); }
 
 std::string report_text(const std::string& command, const std::vector<CellReport>& cells, const CharSetup& first,
                         const CharOptions& options, double seconds, double core_seconds)

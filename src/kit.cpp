@@ -520,6 +520,14 @@ std::string library_of_cell(const std::string& cell)
     fail("cell '", cell, "' is in neither sky130_fd_sc_hd nor sky130_fd_sc_hdll");
 }
 
+std::string cell_kind(const std::string& cell)
+{
+    size_t split = cell.find("__");
+    if (split == std::string::npos || split == 0 || split + 2 == cell.size())
+        fail("cell ", cell, " is not LIBRARY__KIND");
+    return cell.substr(split + 2);
+}
+
 namespace {
 
 int run_kit(const std::vector<std::string>& words)

@@ -55,4 +55,7 @@ std::map<std::string, LayerRC> read_tech_lef(const std::string& path);
 // "hd" for sky130_fd_sc_hd__buf_8, "hdll" for sky130_fd_sc_hdll__buf_8.
 std::string library_of_cell(const std::string& cell);
 
+// Kind of a cell, shared by its twins: "xor2_1" for sky130_fd_sc_hd__xor2_1.
+std::string cell_kind(const std::string& cell);
+
 }  // namespace numpisheet

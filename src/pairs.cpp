@@ -24,8 +24,6 @@ namespace numpisheet {
 
 namespace {
 
-double as_written(double value) { return std::strtod(spice_number(value).c_str(), nullptr); }
-
 double load_axis_end(const CellChar& cell)
 {
     TreeLimits limits;
@@ -127,14 +125,8 @@ BenchPoint pair_point(const ArcTables& arc, const Tree& net, double slew, const 
 
 TwinRatio twin_ratio(const BenchPoint& hd, const BenchPoint& hdll, Estimator primary)
 {
-    auto primary_of = [&](const BenchPoint& point) -> const Estimate& {
-        for (const Estimate& estimate : point.estimates)
-            if (estimate.estimator == primary)
-                return estimate;
-        fail(point.arc.name(), " on ", point.tree, ": no ", estimator_name(primary), " estimate");
-    };
-    const Estimate& low = primary_of(hd);
-    const Estimate& high = primary_of(hdll);
+    const Estimate& low = estimate_of(hd, primary);
+    const Estimate& high = estimate_of(hdll, primary);
     TwinRatio ratio;
     ratio.reference = hdll.reference.tree_delay / hd.reference.tree_delay;
     ratio.estimate = low.ok && high.ok ? high.delay / low.delay : std::nan("");
@@ -369,10 +361,8 @@ int run_pairs(const std::vector<std::string>& words)
             }
             TwinRatio ratio = twin_ratio(low.point, high.point, method.primary);
             auto estimate = [&](const BenchPoint& point) {
-                for (const Estimate& found : point.estimates)
-                    if (found.estimator == method.primary)
-                        return found.ok ? text_of(found.delay * 1e12, 1) : std::string("failed");
-                return std::string("failed");
+                const Estimate& found = estimate_of(point, method.primary);
+                return found.ok ? text_of(found.delay * 1e12, 1) : std::string("failed");
             };
             text << text_of(low.point.reference.tree_delay * 1e12, 1) << " | "
                  << text_of(high.point.reference.tree_delay * 1e12, 1) << " | " << text_of(ratio.reference, 3)

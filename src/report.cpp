@@ -14,10 +14,6 @@
 
 namespace numpisheet {
 
-namespace {
-
-const double infinity = std::numeric_limits<double>::infinity();
-
 const Estimate& estimate_of(const BenchPoint& point, Estimator estimator)
 {
     for (const Estimate& estimate : point.estimates)
@@ -26,6 +22,10 @@ const Estimate& estimate_of(const BenchPoint& point, Estimator estimator)
     fail("point ", point.arc.name(), " ", point.tree, " has no ", estimator_name(estimator),
          " estimate");
 }
+
+namespace {
+
+const double infinity = std::numeric_limits<double>::infinity();
 
 bool is_supported(const std::vector<std::string>& supported, const ArcKey& arc)
 {
@@ -170,24 +170,42 @@ void print_figures(std::ostream& out, const Figures& figures)
     }
 }
 
+namespace {
+
+struct ArcWorst {
+    std::string arc;
+    size_t count = 0;
+    double worst = 0;            // delay ratio of the primary estimator
+};
+
+// The arcs named, then those of the points in their order, each with its points.
+std::vector<ArcWorst> arc_worsts(const std::vector<BenchPoint>& points, std::vector<std::string> names,
+                                 Estimator primary)
+{
+    for (const BenchPoint& point : points)
+        if (std::find(names.begin(), names.end(), point.arc.name()) == names.end())
+            names.push_back(point.arc.name());
+    std::vector<ArcWorst> rows;
+    for (const std::string& name : names) {
+        ArcWorst row{name};
+        for (const BenchPoint& point : points) {
+            if (point.arc.name() != name)
+                continue;
+            ++row.count;
+            row.worst = std::max(row.worst, ratio_or_infinity(estimate_of(point, primary)));
+        }
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+}  // namespace
+
 void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
                 const std::vector<std::string>& arcs, const std::vector<std::string>& supported,
                 Estimator primary)
 {
-    std::vector<std::string> names = arcs;
-    for (const BenchPoint& point : points)
-        if (std::find(names.begin(), names.end(), point.arc.name()) == names.end())
-            names.push_back(point.arc.name());
-
-    for (const std::string& name : names) {
-        size_t count = 0;
-        double worst = 0;
-        for (const BenchPoint& point : points) {
-            if (point.arc.name() != name)
-                continue;
-            ++count;
-            worst = std::max(worst, ratio_or_infinity(estimate_of(point, primary)));
-        }
+    for (const auto& [name, count, worst] : arc_worsts(points, arcs, primary)) {
         bool in = std::find(supported.begin(), supported.end(), name) != supported.end();
         out << "arc " << name << " points " << count << " worst_delay_ratio ";
         if (count == 0)
@@ -352,19 +370,7 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
     // arcs
     text << "Arcs\n----\n\n| arc | supported | points | worst ratio (" << estimator_name(method.primary)
          << ") |\n|---|---|---|---|\n";
-    std::vector<std::string> arcs;
-    for (const BenchPoint& point : points)
-        if (std::find(arcs.begin(), arcs.end(), point.arc.name()) == arcs.end())
-            arcs.push_back(point.arc.name());
-    for (const std::string& arc : arcs) {
-        size_t count = 0;
-        double worst = 0;
-        for (const BenchPoint& point : points) {
-            if (point.arc.name() != arc)
-                continue;
-            ++count;
-            worst = std::max(worst, ratio_or_infinity(estimate_of(point, method.primary)));
-        }
+    for (const auto& [arc, count, worst] : arc_worsts(points, {}, method.primary)) {
         bool in = std::find(supported.begin(), supported.end(), arc) != supported.end();
         text << "| " << arc << " | " << (in ? "yes" : "no") << " | " << count << " | "
              << fixed(worst, 3) << " |\n";

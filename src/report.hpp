@@ -22,6 +22,9 @@ struct Figures {
     std::map<std::string, size_t> dropped_points;
 };
 
+// The point's estimate by one estimator; none is an error naming the point.
+const Estimate& estimate_of(const BenchPoint& point, Estimator estimator);
+
 // A failed estimate makes its figure infinite, which no bound accepts.
 Figures compute_figures(const std::vector<BenchPoint>& points,
                         const std::vector<std::string>& supported, Estimator primary,

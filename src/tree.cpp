@@ -92,6 +92,8 @@ void expect_fields(const Place& place, const std::vector<std::string>& words, si
 
 }  // namespace
 
+double as_written(double value) { return std::strtod(spice_number(value).c_str(), nullptr); }
+
 Tree read_tree(const std::string& path)
 {
     std::ifstream in(path);
@@ -323,8 +325,6 @@ private:
     std::uint64_t state_[4];
 };
 
-// Values are stored as they will be written, so a tree read back equals the generated one.
-double as_written(double value) { return std::strtod(spice_number(value).c_str(), nullptr); }
 
 // Shortest tree drawn is this fraction of the layer's limit.
 constexpr double shortest_fraction = 0.05;

@@ -39,6 +39,9 @@ struct Tree {
     double wire_length_um() const;
 };
 
+// A value as a tree file will hold it, so that a tree read back equals the one made.
+double as_written(double value);
+
 Tree read_tree(const std::string& path);
 void write_tree(const std::string& path, const Tree& tree, const std::string& generator);
 

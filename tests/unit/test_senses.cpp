@@ -127,8 +127,8 @@ TEST(Senses, XorSensesMatchAHandDeck)
         const HandRun& run = runs[s];
         std::cout << "hd xor2_1 A fall, " << name << " at " << deck_slew * 1e12 << " ps, " << deck_loads[s] * 1e15
                   << " fF: delay " << delay * 1e12 << " ps in the table, " << run.delay[s] * 1e12
-                  << " ps by hand; transition " << transition * 1e12 << " ps in the table, "
-                  << run.transition[s] * 1e12 << " ps by hand\n";
+                  << " ps by the hand-written deck; transition " << transition * 1e12 << " ps in the table, "
+                  << run.transition[s] * 1e12 << " ps by the deck\n";
         EXPECT_NEAR(run.delay[s], delay, agreement * delay) << name;
         EXPECT_NEAR(run.transition[s], transition, agreement * transition) << name;
     }
@@ -140,7 +140,7 @@ TEST(Senses, XorSensesMatchAHandDeck)
                              delays[1]->lookup(deck_slew, load, "negative");
         double hand_ratio = runs[0].delay[k] / runs[1].delay[k];
         std::cout << "hd xor2_1 A fall at " << load * 1e15 << " fF: positive over negative sense delay " << table_ratio
-                  << " in the tables, " << hand_ratio << " by hand (" << runs[0].delay[k] * 1e12 << " ps against "
+                  << " in the tables, " << hand_ratio << " by the hand-written deck (" << runs[0].delay[k] * 1e12 << " ps against "
                   << runs[1].delay[k] * 1e12 << " ps)\n";
         EXPECT_NEAR(table_ratio, hand_ratio, agreement * hand_ratio) << load * 1e15 << " fF";
         EXPECT_GE(std::max(hand_ratio, 1 / hand_ratio), least_sense_ratio) << load * 1e15 << " fF";
