@@ -168,11 +168,14 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
 // (1 + min(1, slew / 100 ps) x load / 250 fF).
 TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
 {
-    EXPECT_EQ(char_step(7.5e-12, 0), 2.5e-12);
+    EXPECT_EQ(char_step(7.5e-12, 0), 1.25e-12);
+    EXPECT_EQ(char_step(100e-12, 0), 1.25e-12);
+    EXPECT_EQ(char_step(150e-12, 0), 1.875e-12);
+    EXPECT_EQ(char_step(200e-12, 0), 2.5e-12);
     EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
     EXPECT_EQ(char_step(5e-9, 0), 5e-12);
-    EXPECT_EQ(char_step(100e-12, 250e-15), 5e-12);
-    EXPECT_EQ(char_step(10e-12, 1000e-15), 3.5e-12);
+    EXPECT_EQ(char_step(100e-12, 250e-15), 2.5e-12);
+    EXPECT_EQ(char_step(10e-12, 1000e-15), 1.75e-12);
     EXPECT_EQ(char_step(5e-9, 1310e-15), 31.2e-12);
     EXPECT_EQ(char_step(3.75e-9, 60e-15), 4.65e-12);
     EXPECT_EQ(char_step(1e-9, 1e-15), char_step(1e-9, 1e-15));
