@@ -206,3 +206,5 @@ Twin pairs
 Every arc sense and edge runs on both nets at 50 ps and 1 ns of physical 20-80 input time. Because of the derates, those are table slews of 50 ps and 1 ns in hd and of 66.7 ps and 1.33 ns in hdll. A point is run as a bench point (the reference deck with the side state kept nearest the point, then every estimate), and ``doc/reports/pairs.md`` gives the hdll/hd ratio of the ngspice delays beside that of the primary estimator. The nets are written to ``build/pairs/nets/``, so one point can be run again with ``numpisheet reference --tree``.
 
 ``numpisheet summary`` puts every cell of a points file into one table (``doc/reports/summary.md``) with the worst and median delay ratio and the worst Ceff error of each estimator, as the unseen reports compute them.
+
+A cell that we cannot characterise yet still shows up in both reports. ``pairs`` runs a kind only when both twins are in the ``[library]``, and ``summary`` adds a row that reads "not run" for a twin without points. In both cases the reason is taken from the cell's ``todo:cell:CELL`` row in ``signoff/pending`` (for example hdll a21oi_2, which signoff extract refuses). A missing twin without such a row, a missing list or a row without the two spaces between key and reason stops the command, because a cell must not drop out of the reports unnoticed.

@@ -16,6 +16,7 @@
 #include "cli.hpp"
 #include "error.hpp"
 #include "kit.hpp"
+#include "pending.hpp"
 #include "pimodel.hpp"
 #include "report.hpp"
 #include "spice.hpp"
@@ -286,7 +287,7 @@ int run_report(const std::vector<std::string>& words)
 // summary: one row a cell from a points file, every estimator
 int run_summary(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"command", "corner", "method", "out", "points"});
+    Args args(words, {}, {"command", "corner", "method", "out", "pending", "points"});
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string points_path = args.get("points");
     std::string out = args.get("out");
@@ -294,10 +295,20 @@ int run_summary(const std::vector<std::string>& words)
     if (points.empty())
         fail(points_path, ": no point rows");
     Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
+
+    // twins without points, each with its open item
+    std::vector<std::string> cells;
+    for (const BenchPoint& point : points)
+        if (std::find(cells.begin(), cells.end(), point.arc.cell) == cells.end())
+            cells.push_back(point.arc.cell);
+    std::vector<CellNotRun> not_run = missing_twins(cells, args.get("pending", "signoff/pending"));
+    for (const CellNotRun& item : not_run)
+        std::cerr << "summary: " << item.cell << " not run: " << item.reason << "\n";
+
     std::string command =
         args.get("command", "`" + command_line("numpisheet summary", words) + "` from the points of `" +
                                 points_generator(points_path) + "`");
-    write_summary(out, points, method, command);
+    write_summary(out, points, method, command, not_run);
     std::cerr << "wrote " << out << " (" << points.size() << " points)\n";
     return 0;
 }
@@ -319,7 +330,10 @@ const bool registered_heldout =
 const bool registered_report =
     register_command("report", "report from a points file (--points F --out F [--kind xor2_1])", run_report);
 const bool registered_summary =
-    register_command("summary", "one row a cell from a points file (--points F --out F)", run_summary);
+    register_command("summary",
+                     "one row a cell from a points file, and a not-run row for a twin without points "
+                     "(--points F --out F [--pending signoff/pending])",
+                     run_summary);
 const bool registered_cells = register_command("cells", "cells of the signoff configuration's [library]", run_cells);
 
 }  // namespace

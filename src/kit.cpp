@@ -528,6 +528,12 @@ std::string cell_kind(const std::string& cell)
     return cell.substr(split + 2);
 }
 
+std::string twin_cell(const std::string& cell)
+{
+    std::string other = library_of_cell(cell) == "hd" ? "hdll" : "hd";
+    return "sky130_fd_sc_" + other + "__" + cell_kind(cell);
+}
+
 namespace {
 
 int run_kit(const std::vector<std::string>& words)

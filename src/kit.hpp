@@ -58,4 +58,7 @@ std::string library_of_cell(const std::string& cell);
 // Kind of a cell, shared by its twins: "xor2_1" for sky130_fd_sc_hd__xor2_1.
 std::string cell_kind(const std::string& cell);
 
+// The same kind in the other library: sky130_fd_sc_hdll__buf_8 for sky130_fd_sc_hd__buf_8.
+std::string twin_cell(const std::string& cell);
+
 }  // namespace numpisheet

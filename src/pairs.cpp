@@ -8,7 +8,6 @@
 #include <iostream>
 #include <limits>
 #include <map>
-#include <set>
 #include <sstream>
 
 #include "characterise.hpp"
@@ -133,6 +132,51 @@ TwinRatio twin_ratio(const BenchPoint& hd, const BenchPoint& hdll, Estimator pri
     return ratio;
 }
 
+PairSelection select_pairs(const std::vector<std::string>& library, const std::vector<std::string>& asked,
+                           const std::string& pending)
+{
+    std::vector<std::string> kinds;
+    for (const std::string& cell : library)
+        if (asked.empty() && std::find(kinds.begin(), kinds.end(), cell_kind(cell)) == kinds.end())
+            kinds.push_back(cell_kind(cell));
+    for (const std::string& kind : asked)
+        if (std::find(kinds.begin(), kinds.end(), kind) == kinds.end())
+            kinds.push_back(kind);
+
+    PairSelection selection;
+    std::vector<std::string> missing;
+    for (const std::string& kind : kinds) {
+        bool both = true;
+        for (const char* prefix : {"sky130_fd_sc_hd__", "sky130_fd_sc_hdll__"}) {
+            std::string cell = prefix + kind;
+            if (std::find(library.begin(), library.end(), cell) == library.end()) {
+                missing.push_back(cell);
+                both = false;
+            }
+        }
+        if (both)
+            selection.kinds.push_back(kind);
+    }
+    selection.not_run = reasons_not_run(missing, pending);
+    return selection;
+}
+
+std::string not_run_section(const std::vector<CellNotRun>& not_run)
+{
+    if (not_run.empty())
+        return "";
+    std::ostringstream text;
+    text << "Pairs not run\n-------------\n\n";
+    text << "A pair runs only when both of its cells are in the [library] of the signoff configuration. "
+            "The pairs below are not run, and the reason for each missing cell is its todo:cell row in the "
+            "open-items list.\n\n";
+    text << "| pair | cell not run | reason |\n|---|---|---|\n";
+    for (const CellNotRun& item : not_run)
+        text << "| " << cell_kind(item.cell) << " | " << item.cell << " | " << markdown_cell(item.reason) << " |\n";
+    text << "\n";
+    return text.str();
+}
+
 // command line
 
 namespace {
@@ -168,7 +212,7 @@ std::string text_of(double value, int digits)
 
 int run_pairs(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"char", "config", "corner", "fast", "kinds", "long", "method", "netlists", "nets", "out", "runs", "short", "slow", "workers"});
+    Args args(words, {}, {"char", "config", "corner", "fast", "kinds", "long", "method", "netlists", "nets", "out", "pending", "runs", "short", "slow", "workers"});
     source_commit();
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string char_dir = args.get("char", "data/char/" + corner);
@@ -187,27 +231,14 @@ int run_pairs(const std::vector<std::string>& words)
     double short_um = args.get_double("short", 10);
     double long_um = args.get_double("long", 2000);
 
-    // the kinds asked for, or every kind of the [library] with both twins
-    std::vector<std::string> kinds = args.list("kinds");
-    std::vector<std::string> single;
-    if (kinds.empty()) {
-        std::map<std::string, std::set<std::string>> libraries;
-        std::vector<std::string> order;
-        for (const std::string& cell : configured_cells(args.get("config", "signoff/numpisheet.toml"))) {
-            std::string kind = cell_kind(cell);
-            if (!libraries.count(kind))
-                order.push_back(kind);
-            libraries[kind].insert(library_of_cell(cell));
-        }
-        for (const std::string& kind : order) {
-            if (libraries[kind].count("hd") && libraries[kind].count("hdll"))
-                kinds.push_back(kind);
-            else
-                single.push_back(kind);
-        }
-    }
-    if (kinds.empty())
-        fail("no cell pair to run");
+    // pairs with both twins in the [library], and the open item of each missing twin
+    PairSelection selection = select_pairs(configured_cells(args.get("config", "signoff/numpisheet.toml")),
+                                           args.list("kinds"), args.get("pending", "signoff/pending"));
+    for (const CellNotRun& item : selection.not_run)
+        std::cerr << "pairs: " << cell_kind(item.cell) << " not run, " << item.cell << ": " << item.reason << "\n";
+    if (selection.kinds.empty())
+        fail("no cell pair to run", selection.not_run.empty() ? "" : ", because every pair misses a twin (listed above)");
+    const std::vector<std::string>& kinds = selection.kinds;
 
     auto layers = read_tech_lef(tech_lef_path("sky130"));
     if (!layers.count("met1"))
@@ -371,12 +402,7 @@ int run_pairs(const std::vector<std::string>& words)
         }
         text << "\n";
     }
-    if (!single.empty()) {
-        text << "Kinds of the [library] without both twins, not run:";
-        for (const std::string& kind : single)
-            text << " " << kind;
-        text << ".\n\n";
-    }
+    text << not_run_section(selection.not_run);
     if (!failures.empty()) {
         text << "Failed reference runs\n---------------------\n\n```\n";
         for (const std::string& line : failures)
@@ -392,7 +418,8 @@ int run_pairs(const std::vector<std::string>& words)
 
 const bool registered = register_command(
     "pairs",
-    "hdll over hd delay of each cell pair on a short and a long met1 net (--out F [--kinds buf_8,xor2_1] "
+    "hdll over hd delay of each cell pair on a short and a long met1 net, and the reason for each pair "
+    "without both twins in the [library] (--out F [--kinds buf_8,xor2_1] [--pending signoff/pending] "
     "[--fast S] [--slow S] [--short UM] [--long UM] [--workers N])",
     run_pairs);
 

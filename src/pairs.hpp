@@ -5,6 +5,7 @@
 
 #include "bench.hpp"
 #include "kit.hpp"
+#include "pending.hpp"
 #include "table.hpp"
 #include "tree.hpp"
 
@@ -49,5 +50,19 @@ struct TwinRatio {
 };
 
 TwinRatio twin_ratio(const BenchPoint& hd, const BenchPoint& hdll, Estimator primary);
+
+// The kinds asked, or every kind of the library when none is asked. A kind runs when both
+// its twins are in the library; each twin that is not comes with its reason from the
+// open-items list at pending, which is read only then.
+struct PairSelection {
+    std::vector<std::string> kinds;
+    std::vector<CellNotRun> not_run;
+};
+
+PairSelection select_pairs(const std::vector<std::string>& library, const std::vector<std::string>& asked,
+                           const std::string& pending);
+
+// The report's section on pairs not run, one row a missing twin; "" when every pair ran.
+std::string not_run_section(const std::vector<CellNotRun>& not_run);
 
 }  // namespace numpisheet

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "kit.hpp"
 #include "spice.hpp"
 
 namespace numpisheet {
@@ -60,6 +61,17 @@ std::string fixed(double value, int digits)
 }
 
 }  // namespace
+
+std::string markdown_cell(const std::string& text)
+{
+    std::string escaped;
+    for (char c : text) {
+        if (c == '|')
+            escaped += '\\';
+        escaped += c;
+    }
+    return escaped;
+}
 
 std::string figure_name(const std::string& arc_name)
 {
@@ -384,7 +396,8 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
 }
 
 void write_summary(const std::string& path, const std::vector<BenchPoint>& points,
-                   const Method& method, const std::string& command)
+                   const Method& method, const std::string& command,
+                   const std::vector<CellNotRun>& not_run)
 {
     if (points.empty())
         fail("no points to summarise for ", path);
@@ -392,6 +405,24 @@ void write_summary(const std::string& path, const std::vector<BenchPoint>& point
     for (const BenchPoint& point : points)
         if (std::find(cells.begin(), cells.end(), point.arc.cell) == cells.end())
             cells.push_back(point.arc.cell);
+
+    // a cell not run goes beside its twin, hd first
+    std::vector<std::string> order;
+    auto is_not_run = [&](const std::string& cell) {
+        return std::any_of(not_run.begin(), not_run.end(), [&](const CellNotRun& item) { return item.cell == cell; });
+    };
+    for (const std::string& cell : cells) {
+        std::string twin = twin_cell(cell);
+        bool beside = is_not_run(twin);
+        if (beside && library_of_cell(twin) == "hd")
+            order.push_back(twin);
+        order.push_back(cell);
+        if (beside && library_of_cell(twin) == "hdll")
+            order.push_back(twin);
+    }
+    for (const CellNotRun& item : not_run)
+        if (std::find(order.begin(), order.end(), item.cell) == order.end())
+            order.push_back(item.cell);
 
     // A failed estimate is shown as "failed" in the worst columns, with the count of failed
     // estimates beside the worst ratio, because the medians leave those points out.
@@ -412,8 +443,14 @@ void write_summary(const std::string& path, const std::vector<BenchPoint>& point
         header.insert(header.end(), {name + " worst", name + " median", name + " Ceff %"});
     }
     rows.push_back(header);
-    for (const std::string& cell : cells) {
+    for (const std::string& cell : order) {
         std::vector<std::string> row = {cell};
+        if (is_not_run(cell)) {
+            row.push_back("0");
+            row.resize(header.size(), "not run");
+            rows.push_back(row);
+            continue;
+        }
         for (Estimator estimator : all_estimators()) {
             CellFigures figures = cell_figures(points, cell, estimator);
             if (row.size() == 1)
@@ -457,6 +494,14 @@ void write_summary(const std::string& path, const std::vector<BenchPoint>& point
     text << rule << "\n";
     for (size_t i = 1; i < rows.size(); ++i)
         text << line(rows[i]);
+
+    if (!not_run.empty()) {
+        text << "\nA cell that reads \"not run\" has no points, although its twin has. The reason is "
+                "its todo:cell row in the open-items list.\n\n";
+        text << "| cell | not run because |\n|---|---|\n";
+        for (const CellNotRun& item : not_run)
+            text << "| " << item.cell << " | " << markdown_cell(item.reason) << " |\n";
+    }
     write_file(path, text.str());
 }
 

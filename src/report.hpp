@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "bench.hpp"
+#include "pending.hpp"
 
 namespace numpisheet {
 
@@ -71,9 +72,14 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
 
 // One table of every cell in the points, one row a cell in the order of the points: its
 // point count and, for each estimator, the worst and median delay ratio and the worst Ceff
-// error. No point is an error.
+// error. A cell of not_run has a row beside its twin that reads "not run", and its reason
+// follows the table. No point is an error.
 void write_summary(const std::string& path, const std::vector<BenchPoint>& points,
-                   const Method& method, const std::string& command);
+                   const Method& method, const std::string& command,
+                   const std::vector<CellNotRun>& not_run = {});
+
+// Text for one cell of a markdown table, with its '|' escaped.
+std::string markdown_cell(const std::string& text);
 
 // Name of a figure for an arc: letters, digits and underscores only.
 std::string figure_name(const std::string& arc_name);

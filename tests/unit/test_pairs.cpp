@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <sstream>
@@ -201,6 +202,118 @@ TEST(TwinRatio, MissingTwinArcFails)
     ArcKey fall = hd.arcs[0].key;
     fall.edge = Edge::fall;
     EXPECT_ERROR_HAS(twin_arc(hd, fall), "no arc from A", "fall");
+}
+
+// pairs with one twin in the library
+
+namespace {
+
+const std::vector<std::string> library = {"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hdll__buf_8",
+                                          "sky130_fd_sc_hd__a21oi_2"};
+const std::string refused = "tool: signoff extract refuses the cell (5 nfets | 3)";
+
+std::string pending_file(const std::string& name, const std::string& text)
+{
+    std::string path = (numpisheet::testing::scratch_folder("PairSelection", name) / "pending").string();
+    write_file(path, text);
+    return path;
+}
+
+}  // namespace
+
+TEST(PairSelection, KindWithOneTwinIsNamedWithItsReason)
+{
+    std::string pending = pending_file("one", "# open items\ntodo:sdf  SDF writer not built\n"
+                                              "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n");
+    PairSelection selection = select_pairs(library, {}, pending);
+    EXPECT_EQ(selection.kinds, std::vector<std::string>{"buf_8"});
+    ASSERT_EQ(selection.not_run.size(), 1u);
+    EXPECT_EQ(selection.not_run[0].cell, "sky130_fd_sc_hdll__a21oi_2");
+    EXPECT_EQ(selection.not_run[0].reason, refused);
+
+    std::string section = not_run_section(selection.not_run);
+    EXPECT_EQ(section.rfind("Pairs not run\n-------------\n\n", 0), 0u) << section;
+    EXPECT_NE(section.find("| a21oi_2 | sky130_fd_sc_hdll__a21oi_2 | tool: signoff extract refuses the cell "
+                           "(5 nfets \\| 3) |\n"),
+              std::string::npos)
+        << section;
+    EXPECT_EQ(not_run_section({}), "");
+
+    // both twins in the library: the list is not needed, so an absent one is not read
+    selection = select_pairs({library[0], library[1]}, {}, pending + ".absent");
+    EXPECT_EQ(selection.kinds, std::vector<std::string>{"buf_8"});
+    EXPECT_TRUE(selection.not_run.empty());
+}
+
+TEST(PairSelection, AskedKindWithMissingTwinIsStated)
+{
+    std::string pending = pending_file("asked", "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n"
+                                                "todo:cell:sky130_fd_sc_hd__o21ai_2  B1 failed its step halving\n"
+                                                "todo:cell:sky130_fd_sc_hdll__o21ai_2  see the hd row\n");
+    PairSelection selection = select_pairs(library, {"a21oi_2", "buf_8", "o21ai_2"}, pending);
+    EXPECT_EQ(selection.kinds, std::vector<std::string>{"buf_8"});
+    ASSERT_EQ(selection.not_run.size(), 3u);
+    EXPECT_EQ(selection.not_run[0].cell, "sky130_fd_sc_hdll__a21oi_2");
+    EXPECT_EQ(selection.not_run[1].cell, "sky130_fd_sc_hd__o21ai_2");
+    EXPECT_EQ(selection.not_run[1].reason, "B1 failed its step halving");
+    EXPECT_EQ(selection.not_run[2].cell, "sky130_fd_sc_hdll__o21ai_2");
+
+    // a run of that kind alone stops before any simulation and gives the reason
+    std::string config = (numpisheet::testing::scratch_folder("PairSelection", "config") / "numpisheet.toml").string();
+    write_file(config, "[library]\ncells = [\"sky130_fd_sc_hd__buf_8\", \"sky130_fd_sc_hdll__buf_8\", "
+                       "\"sky130_fd_sc_hd__a21oi_2\"]\n");
+    std::string out = (numpisheet::testing::scratch_folder("PairSelection", "out") / "pairs.md").string();
+    std::string errors;
+    EXPECT_EQ(numpisheet::testing::run_command({"pairs", "--kinds", "a21oi_2", "--config", config, "--pending",
+                                                pending, "--method", root + "/data/method/ss_n40C_1v44.csv",
+                                                "--out", out},
+                                               errors),
+              1);
+    EXPECT_NE(errors.find("a21oi_2 not run, sky130_fd_sc_hdll__a21oi_2: " + refused), std::string::npos) << errors;
+    EXPECT_NE(errors.find("no cell pair to run"), std::string::npos) << errors;
+    EXPECT_FALSE(fs::exists(out));
+}
+
+TEST(PairSelection, MissingReasonFileOrGarbledRowFails)
+{
+    const std::string row = "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n";
+    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("no_row", "todo:sdf  SDF writer not built\n")),
+                     "sky130_fd_sc_hdll__a21oi_2 is not run", "no row todo:cell:sky130_fd_sc_hdll__a21oi_2");
+    std::string absent = (numpisheet::testing::scratch_folder("PairSelection", "absent") / "pending").string();
+    EXPECT_ERROR_HAS(select_pairs(library, {}, absent), absent.c_str(), "cannot read the open-items list");
+    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("garbled", row + "todo:sdf SDF writer not built\n")),
+                     "pending:2: row 'todo:sdf SDF writer not built' has no two spaces");
+    EXPECT_ERROR_HAS(select_pairs(library, {"buf_8", "o21ai_2"}, pending_file("asked_no_row", row)),
+                     "no row todo:cell:sky130_fd_sc_hd__o21ai_2");
+
+    // the same through the command, before any simulation
+    std::string config = (numpisheet::testing::scratch_folder("PairSelection", "config_fail") / "numpisheet.toml").string();
+    write_file(config, "[library]\ncells = [\"sky130_fd_sc_hd__buf_8\", \"sky130_fd_sc_hdll__buf_8\", "
+                       "\"sky130_fd_sc_hd__a21oi_2\"]\n");
+    std::string errors;
+    EXPECT_EQ(numpisheet::testing::run_command({"pairs", "--config", config, "--pending",
+                                                pending_file("command", "todo:sdf  SDF writer not built\n"),
+                                                "--method", root + "/data/method/ss_n40C_1v44.csv", "--out",
+                                                (fs::path(config).parent_path() / "pairs.md").string()},
+                                               errors),
+              1);
+    EXPECT_NE(errors.find("no row todo:cell:sky130_fd_sc_hdll__a21oi_2"), std::string::npos) << errors;
+}
+
+// Each of the ten cells of the two libraries is in the [library] or has its reason in the
+// project's own pending list.
+TEST(PairSelection, EveryCellIsInTheLibraryOrPending)
+{
+    const std::vector<std::string> kinds = {"buf_8", "xor2_1", "mux2_1", "o21ai_2", "a21oi_2"};
+    std::vector<std::string> cells = configured_cells(root + "/signoff/numpisheet.toml");
+    PairSelection selection = select_pairs(cells, kinds, root + "/signoff/pending");
+    for (const std::string& kind : kinds)
+        for (const std::string& cell : {"sky130_fd_sc_hd__" + kind, "sky130_fd_sc_hdll__" + kind}) {
+            bool listed = std::find(cells.begin(), cells.end(), cell) != cells.end();
+            bool pending = std::any_of(selection.not_run.begin(), selection.not_run.end(),
+                                       [&](const CellNotRun& item) { return item.cell == cell; });
+            EXPECT_NE(listed, pending) << cell;
+        }
 }
 
 // one ngspice point of the pairs run against a direct reference run of the same net file

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <sstream>
 
 #include "support.hpp"
@@ -132,6 +133,90 @@ TEST(Summary, CommandWritesOneRowACell)
 
     // the rows follow the order of the points
     EXPECT_LT(text.find("| " + hd + " "), text.find("| " + hdll + " "));
+    EXPECT_EQ(text.find("not run"), std::string::npos);
+}
+
+namespace {
+
+// the hd buf_8 points of the case file alone, so the hdll twin has none
+std::string hd_only_points(const std::string& name)
+{
+    std::vector<BenchPoint> points;
+    for (const BenchPoint& point : read_points_csv(cases + "two_cells.csv"))
+        if (point.arc.cell == hd)
+            points.push_back(point);
+    std::string path = (numpisheet::testing::scratch_folder("Summary", name) / "points.csv").string();
+    write_points_csv(path, points, "hand-written test case of numpisheet summary");
+    return path;
+}
+
+std::string pending_file(const std::string& name, const std::string& text)
+{
+    std::string path = (numpisheet::testing::scratch_folder("Summary", name) / "pending").string();
+    write_file(path, text);
+    return path;
+}
+
+}  // namespace
+
+TEST(Summary, TwinWithoutPointsHasANotRunRowAndItsReason)
+{
+    std::string points = hd_only_points("twin_points");
+    std::string pending = pending_file("twin_pending", "# open items\n"
+                                                       "todo:sdf  SDF writer not built\n"
+                                                       "todo:cell:" + hdll + "  tool: signoff extract refuses the cell (5 | 3 nfets)\n");
+    std::string out = (numpisheet::testing::scratch_folder("Summary", "twin") / "summary.md").string();
+    std::string errors;
+    ASSERT_EQ(numpisheet::testing::run_command(
+                  {"summary", "--points", points, "--out", out, "--method", method, "--pending", pending}, errors),
+              0)
+        << errors;
+    std::string text = read_file(out);
+
+    EXPECT_EQ(row_of(text, hd).size(), 20u);
+    std::vector<std::string> expected(20, "not run");
+    expected[0] = hdll;
+    expected[1] = "0";
+    EXPECT_EQ(row_of(text, hdll), expected) << text;
+    EXPECT_LT(text.find("| " + hd + " "), text.find("| " + hdll + " "));
+
+    // the reason under the table, its bar escaped
+    EXPECT_NE(text.find("| " + hdll + " | tool: signoff extract refuses the cell (5 \\| 3 nfets) |\n"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(errors.find(hdll + " not run"), std::string::npos) << errors;
+}
+
+TEST(Summary, TwinWithoutPointsOrReasonFails)
+{
+    std::string points = hd_only_points("fail_points");
+    std::string out = (numpisheet::testing::scratch_folder("Summary", "fail") / "summary.md").string();
+    struct Case {
+        std::string name;
+        std::string pending;   // "" for no file
+        std::string message;
+    };
+    const std::string rows = "todo:sdf  SDF writer not built\ntodo:cell:" + hd + "  a row of the other twin\n";
+    for (const Case& bad : std::vector<Case>{
+             {"no_row", rows, "has no row todo:cell:" + hdll},
+             {"no_file", "", "cannot read the open-items list"},
+             {"one_space", rows + "todo:cell:" + hdll + " tool: one space\n", ":3: row 'todo:cell:"},
+             {"tab", rows + "todo:cell:" + hdll + "\ttool: a tab\n", "has no two spaces"},
+             {"other_row", "todo:sdf SDF writer not built\ntodo:cell:" + hdll + "  tool: refused\n",
+              ":1: row 'todo:sdf SDF writer not built' has no two spaces"},
+             {"no_reason", rows + "todo:cell:" + hdll + "  \n", "gives no reason"},
+             {"twice", rows + "todo:sdf  again\n", "is listed twice"}}) {
+        std::string pending = (numpisheet::testing::scratch_folder("Summary", "fail_" + bad.name) / "pending").string();
+        if (!bad.pending.empty())
+            write_file(pending, bad.pending);
+        std::string errors;
+        EXPECT_EQ(numpisheet::testing::run_command(
+                      {"summary", "--points", points, "--out", out, "--method", method, "--pending", pending}, errors),
+                  1)
+            << bad.name;
+        EXPECT_NE(errors.find(bad.message), std::string::npos) << bad.name << ": " << errors;
+        EXPECT_FALSE(std::filesystem::exists(out)) << bad.name;
+    }
 }
 
 TEST(Summary, MissingOrGarbledPointsFail)

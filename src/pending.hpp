@@ -1,0 +1,29 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace numpisheet {
+
+// Rows of the open-items list (signoff/pending) by key. A row is its key, two spaces and
+// its reason, and blank lines and '#' lines are skipped. A missing file, a row without the
+// two spaces, a key with a blank or without a colon, an empty reason or a repeated key is
+// an error naming the file and line.
+std::map<std::string, std::string> read_open_items(const std::string& path);
+
+// A cell with no results, and the reason from its todo:cell:CELL row.
+struct CellNotRun {
+    std::string cell;
+    std::string reason;
+};
+
+// The reason of each cell from the list at path, which is read only when cells is not
+// empty. A cell without a row is an error naming it.
+std::vector<CellNotRun> reasons_not_run(const std::vector<std::string>& cells, const std::string& path);
+
+// The hd or hdll twin of every cell that is not itself among the cells, in the order of
+// the cells, with its reason.
+std::vector<CellNotRun> missing_twins(const std::vector<std::string>& cells, const std::string& path);
+
+}  // namespace numpisheet
