@@ -761,6 +761,14 @@ TEST(Characterise, NewCellPinCapacitanceAgreesWithAc)
     MET_OR_LISTED(misses);
 }
 
+// B1 of o21ai_2 and a21oi_2, A1 and A2 at the first side state of the B1 arc (A1 = 1 and
+// A2 = 0 for o21ai_2, both 0 for a21oi_2), so that Y switches with B1.
+TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
+{
+    for (const std::string cell : {"sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hdll__o21ai_2", "sky130_fd_sc_hd__a21oi_2"})
+        expect_pin_capacitance_agrees_with_ac(cell, "B1");
+}
+
 // A cell's tables must hold exactly the arcs that cell_arcs defines.
 TEST(Characterise, CellTablesHoldEveryArcAndNoOther)
 {

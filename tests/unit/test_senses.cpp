@@ -30,6 +30,14 @@ const double deck_loads[2] = {18.03e-15, 12.64e-15};
 // Tolerances
 const double agreement = 0.01;
 const double least_sense_ratio = 1.5;
+const double least_state_spread = 1.05;
+
+const std::string hd_o21ai = "sky130_fd_sc_hd__o21ai_2";
+
+// A grid point of the hd o21ai_2 B1 fall table, near the middle of both axes. The o21ai_2
+// deck holds the same numbers.
+const double o21ai_slew = 223.6e-12;
+const double o21ai_load = 40.75e-15;
 
 std::string substitute(std::string text, const std::string& mark, const std::string& value,
                        const std::string& path)
@@ -69,6 +77,24 @@ HandRun run_hand_deck(const CharSetup& setup, int b_level, const std::string& di
         run.transition[k] = result.value("transition_" + std::to_string(k + 1));
     }
     return run;
+}
+
+struct StateRun {
+    double delay;
+    double transition;
+};
+
+StateRun run_o21ai_deck(const CharSetup& setup, int a1_level, int a2_level, const std::string& dir)
+{
+    std::string path = root + "/tests/cases/senses/o21ai2_b1_to_y_fall.sp";
+    std::string text = read_file(path);
+    text = substitute(text, "@NETLIST@", setup.netlist, path);
+    text = substitute(text, "@A1_LEVEL@", std::to_string(a1_level), path);
+    text = substitute(text, "@A2_LEVEL@", std::to_string(a2_level), path);
+    std::string deck = "o21ai2_a" + std::to_string(a1_level) + std::to_string(a2_level) + ".sp";
+    write_file(dir + "/" + deck, text);
+    SpiceResult result = run_ngspice(dir, deck);
+    return {result.value("delay"), result.value("transition")};
 }
 
 }  // namespace
@@ -145,4 +171,74 @@ TEST(Senses, XorSensesMatchAHandDeck)
         EXPECT_NEAR(table_ratio, hand_ratio, agreement * hand_ratio) << load * 1e15 << " fF";
         EXPECT_GE(std::max(hand_ratio, 1 / hand_ratio), least_sense_ratio) << load * 1e15 << " fF";
     }
+}
+
+// B1 of o21ai_2 pulls Y down through the B1 devices in series with A1 and A2 in parallel,
+// so the three side states that let B1 switch Y differ on the fall, and the table must keep
+// the slowest one point by point. The hand-written deck runs each state alone at one grid
+// point, and the table's delay, its fall_state record and its transition must all agree
+// with the slowest of the three.
+TEST(Senses, O21aiB1TableKeepsTheSlowestSideState)
+{
+    CharSetup setup = make_char_setup("sky130", corner, hd_o21ai, root + "/build/extracted", root + "/decks");
+    std::string file = root + "/data/char/" + corner + "/" + char_file_name(hd_o21ai, "B1", Sense::negative);
+    CellChar table = read_char_csv(file, setup.header);
+    ASSERT_EQ(table.netlist_sha256, setup.netlist_sha256) << "the table is not of this netlist";
+
+    // grid point of the deck
+    const ArcTables& tables = table.arc("B1", Sense::negative, Edge::fall);
+    const Table2D& delay = tables.delay;
+    size_t i = nearest(delay.slew, o21ai_slew), j = nearest(delay.load, o21ai_load);
+    ASSERT_NEAR(delay.slew[i], o21ai_slew, 1e-6 * o21ai_slew)
+        << "the grid slew nearest the deck's is " << delay.slew[i] * 1e12 << " ps";
+    ASSERT_NEAR(delay.load[j], o21ai_load, 1e-6 * o21ai_load)
+        << "the grid load nearest the deck's is " << delay.load[j] * 1e15 << " fF";
+    ASSERT_GT(i, 0u);
+    ASSERT_LT(i + 1, delay.slew.size());
+    ASSERT_GT(j, 0u);
+    ASSERT_LT(j + 1, delay.load.size());
+    ASSERT_EQ(tables.state.size(), delay.value.size()) << file << ": no fall_state record at every point";
+    double table_delay = delay.at(i, j);
+    double table_transition = tables.transition.at(i, j);
+    std::string table_state = tables.state[i * delay.load.size() + j];
+
+    struct SideState {
+        std::string name;
+        int a1_level;
+        int a2_level;
+    };
+    const SideState states[3] = {{"A1&!A2", 1, 0}, {"!A1&A2", 0, 1}, {"A1&A2", 1, 1}};
+
+    std::string dir = root + "/build/char-test/senses-o21ai";
+    fs::remove_all(dir);
+    prepare_char_folder(setup, dir);
+    StateRun runs[3];
+    for (int s = 0; s < 3; ++s) {
+        runs[s] = run_o21ai_deck(setup, states[s].a1_level, states[s].a2_level, dir);
+        std::cout << "hd o21ai_2 B1 fall with " << states[s].name << " at " << o21ai_slew * 1e12 << " ps, "
+                  << o21ai_load * 1e15 << " fF: delay " << runs[s].delay * 1e12 << " ps, transition "
+                  << runs[s].transition * 1e12 << " ps by the hand-written deck\n";
+    }
+
+    // slowest of the three against the table
+    int slowest = 0, fastest = 0;
+    for (int s = 1; s < 3; ++s) {
+        if (runs[s].delay > runs[slowest].delay)
+            slowest = s;
+        if (runs[s].delay < runs[fastest].delay)
+            fastest = s;
+    }
+    const std::string& name = states[slowest].name;
+    std::cout << "hd o21ai_2 B1 fall at " << o21ai_slew * 1e12 << " ps, " << o21ai_load * 1e15 << " fF: the table keeps "
+              << table_state << " with delay " << table_delay * 1e12 << " ps and transition " << table_transition * 1e12
+              << " ps; the deck's slowest is " << name << "\n";
+    EXPECT_NEAR(table_delay, runs[slowest].delay, agreement * runs[slowest].delay) << name;
+    EXPECT_EQ(table_state, name);
+    EXPECT_NEAR(table_transition, runs[slowest].transition, agreement * runs[slowest].transition) << name;
+
+    // the states must be far enough apart to tell
+    double spread = runs[slowest].delay / runs[fastest].delay;
+    std::cout << "hd o21ai_2 B1 fall: slowest over fastest state delay " << spread << " (" << name << " against "
+              << states[fastest].name << ")\n";
+    EXPECT_GE(spread, least_state_spread);
 }
