@@ -187,6 +187,15 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
    * - sky130_fd_sc_hdll__mux2_1
      - 10, seeds 5001 to 5010
      - 25, seeds 5101 to 5125
+   * - sky130_fd_sc_hd__o21ai_2
+     - 10, seeds 6001 to 6010
+     - 25, seeds 6101 to 6125
+   * - sky130_fd_sc_hdll__o21ai_2
+     - 10, seeds 7001 to 7010
+     - 25, seeds 7101 to 7125
+   * - sky130_fd_sc_hd__a21oi_2
+     - 10, seeds 8001 to 8010
+     - 25, seeds 8101 to 8125
 
 For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder.
 

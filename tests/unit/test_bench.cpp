@@ -386,7 +386,7 @@ TEST(SetJobs, TwelveTreesPerCellGiveEveryArcEdgeTwelvePoints)
         first += 1000;
     }
     std::vector<SetJob> jobs = set_jobs(sets, true);
-    EXPECT_EQ(jobs.size(), 432u);
+    EXPECT_EQ(jobs.size(), 648u);
 
     std::map<std::string, std::set<std::uint64_t>> seeds;
     for (const SetJob& job : jobs) {
@@ -777,10 +777,10 @@ TEST(Report, OnePairFromSeveralWithEveryEstimatorsHistogram)
 
 // the bench's sample of the committed cells and trees
 
-TEST(HeldoutSample, TwelveTreesOfEachConfiguredCellGive432Points)
+TEST(HeldoutSample, TwelveTreesOfEachConfiguredCellGive648Points)
 {
     std::vector<std::string> cells = configured_cells(root + "/signoff/numpisheet.toml");
-    ASSERT_EQ(cells.size(), 6u);
+    ASSERT_EQ(cells.size(), 9u);
     std::vector<CellChar> tables;
     for (const std::string& cell : cells)
         tables.push_back(read_cell_char(root + "/data/char/ss_n40C_1v44", cell,
@@ -791,11 +791,11 @@ TEST(HeldoutSample, TwelveTreesOfEachConfiguredCellGive432Points)
                                             table.cell)});
 
     std::vector<SetJob> jobs = set_jobs(sets, true);
-    EXPECT_EQ(jobs.size(), 432u);
+    EXPECT_EQ(jobs.size(), 648u);
     std::map<std::string, size_t> per_arc;
     for (const SetJob& job : jobs)
         ++per_arc[job.arc->key.name()];
-    EXPECT_EQ(per_arc.size(), 36u);
+    EXPECT_EQ(per_arc.size(), 54u);
     for (const auto& [arc, count] : per_arc)
         EXPECT_EQ(count, 12u) << arc;
 }
