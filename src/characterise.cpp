@@ -1374,8 +1374,8 @@ std::string report_text(const std::string& command, const std::vector<CellReport
             states = states || !arc.kept.empty();
     if (states) {
         text << "Side states\n\n";
-        text << "Where an arc has two states of its other inputs, both are simulated and the one with the\n"
-                "larger delay is kept at each grid point, with its own transition and t90.\n\n";
+        text << "Where an arc has several states of its other inputs, every one is simulated and the one with\n"
+                "the largest delay is kept at each grid point, with its own transition and t90.\n\n";
         text << "arc                                                   state      points kept\n";
         for (const CellReport& cell : cells)
             for (const ArcGridReport& arc : cell.arcs)

@@ -386,7 +386,7 @@ TEST(SetJobs, TwelveTreesPerCellGiveEveryArcEdgeTwelvePoints)
         first += 1000;
     }
     std::vector<SetJob> jobs = set_jobs(sets, true);
-    EXPECT_EQ(jobs.size(), 648u);
+    EXPECT_EQ(jobs.size(), 432u);
 
     std::map<std::string, std::set<std::uint64_t>> seeds;
     for (const SetJob& job : jobs) {

@@ -627,6 +627,9 @@ const std::map<std::string, CellSeeds> committed_seeds = {
     {"sky130_fd_sc_hdll__xor2_1", {{3001, 10}, {3101, 25}}},
     {"sky130_fd_sc_hd__mux2_1", {{4001, 10}, {4101, 25}}},
     {"sky130_fd_sc_hdll__mux2_1", {{5001, 10}, {5101, 25}}},
+    {"sky130_fd_sc_hd__o21ai_2", {{6001, 10}, {6101, 25}}},
+    {"sky130_fd_sc_hdll__o21ai_2", {{7001, 10}, {7101, 25}}},
+    {"sky130_fd_sc_hd__a21oi_2", {{8001, 10}, {8101, 25}}},
 };
 
 const std::string committed_trees = root + "/tests/cases/trees";
