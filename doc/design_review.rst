@@ -452,3 +452,83 @@ This review covers commits 0e3706d and 9db85cf on the review branch: ``read_cell
 The heldout bench, signoff, ``tools/run_tests`` and the main job were not run, so the 32 new arc-edges under their bounds and the 9 lost rising points were not checked again, and ngspice ran only the reference points of RV-29 and RV-31.
 
 After this review the tree generator and ``compare-tables`` read a cell through ``read_cell_tables`` as the bench does, so a missing arc file stops them with its name (RV-27, and the minor point of RV-33), held by ``TreesCommand.CellWithoutOneArcFails``. ``compare-tables`` now says that its slews are physical. The two edges of an arc may still carry different axes in a file without ``max_step`` records (RV-28); every file that ``characterise`` writes has them.
+
+Review of the step rule and the o21ai_2 and a21oi_2 tables
+----------------------------------------------------------
+
+This review covers commit 47ad37a, which halves the step below a 100 ps input and brings it back to 2.5 ps at 200 ps, and commit 4461d09, which adds the tables of the o21ai_2 pair and of hd a21oi_2. The release build was made in a clean worktree, and ``signoff extract`` wrote the netlists of hd o21ai_2, a21oi_2, xor2_1 and buf_8, whose subcircuit hashes equal the ``netlist_sha256`` of the committed tables. A scratch program linked against the core objects called ``make_char_setup``, ``prepare_char_folder``, ``simulate_points``, ``grid_stop``, ``char_step``, ``read_char_csv`` and ``halving_run``. It was not committed. Each point ran on the stop that ``grid_stop`` gives it with its table's load end, and at most two ngspice processes ran at a time. Slews are physical 20-80 times, which on hd equal the table slews.
+
+A halving pair is one point at a step and at half of it, and its ratio is the change over the allowance, computed as ``halving_ratio`` does. A ratio of at most 1 passes. We ran 973 distinct pairs (2919 figures), most of them on B1 of the two new hd cells, where the side states are named by their levels (A1&!A2 and so on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - RV-36
+     - ``char_step`` against the formula of ``doc/method.rst`` by hand at the eleven values of ``Characterise.StepIsAFunctionOfSlewAndLoad``, and at 99.9, 100.1, 199.9 and 200.1 ps with no load and with 100 fF. That test, ``Characterise.HalvingRatioAtItsLimits`` and ``Characterise.SlowestStateKeepsItsOwnFigures``.
+     - Every value of the test agrees with the hand calculation. For example 10 ps and 1000 fF gives 2.5 ps x 0.5 x (1 + 0.1 x 4) = 1.75 ps, and 50 ps and 1310 fF gives 4.525 ps. The rule is continuous at both ends of the ramp. With no load it gives 1.25 and 1.251 ps either side of 100 ps and 2.499 and 2.5 ps either side of 200 ps, and with 100 fF 1.749 and 1.752 ps, then 3.498 and 3.5 ps. The three tests pass. The comment above the step test still gives the old formula. The test has no value just either side of 100 or 200 ps and no loaded point between them, so a rule with a jump just past either end would still pass.
+     - Holds. Minor for the comment and the missing cases.
+   * - RV-37
+     - ``read_char_csv`` on all 27 committed files, and ``char_step`` at every ``max_step`` record.
+     - 11462 records, of which 3918 lie below 200 ps. None differs from ``char_step`` of its physical slew and load.
+     - Holds.
+   * - RV-38
+     - ``numpisheet compare-tables`` on the six older cells, ``--from`` the files of 2fb1312 and ``--to`` the committed ones. A scratch comparison of the same files figure by figure.
+     - 17628 figures, none past its allowance, exit 0. The worst of each cell are 0.619 (hd buf_8 fall delay at 10 ps and no load, 243.414 to 243.565 ps), 0.741 (hdll buf_8 rise delay at 7.5 ps and no load), 0.751 (hd xor2_1 B negative fall transition at 61.26 ps and no load, 34.181 to 34.106 ps), 0.832 (hdll xor2_1 B negative fall delay at 7.5 ps and 5.737 fF, 97.241 to 97.325 ps), 0.302 (hd mux2_1) and 0.380 (hdll mux2_1). 49 figures exceed 0.5, all below 200 ps and all on the buf_8 pair and the negative senses of xor2_1. Every figure at 200 ps and above is bit for bit the old one, and no ``rise_state`` or ``fall_state`` record changed. The command prints only the worst figure of each cell, so the count of 49 comes from the scratch comparison. Below 100 ps the new step is exactly half the old one, so there the older arcs passed a halving at every grid point with the old rule.
+     - Holds.
+   * - RV-39
+     - Single points at the recorded ``max_step`` and in the recorded state: 44 grid points (29 of hd a21oi_2 B1, 9 of hd o21ai_2 B1, 4 of hd buf_8 and 2 of hd xor2_1 B negative), both edges, slews of 10 ps to 5 ns and loads of 0 to 1310 fF.
+     - Every delay, transition and t90 equals the file to its seven digits. The largest difference is 0.003 ps, on t90 values above 10 ns where the seventh digit is 0.01 ps.
+     - Holds.
+   * - RV-40
+     - ``halving_run`` on the committed axes of hd a21oi_2 B1 and hd o21ai_2 B1 (three states each) and of hd xor2_1 B negative. The two failures of the old rule again at 2.5 and 1.25 ps.
+     - All three pass. The worst changes are the a21oi_2 rise delay with A1&!A2 at 10 ps and no load, 0.0904 ps (ratio 0.48), the o21ai_2 rise delay with A1&!A2 at 10 ps and no load, 0.0295 ps (0.30), and the xor2_1 fall delay at 10 ps, 0.0126 ps (0.13). At the old 2.5 ps the a21oi_2 fall transition with A1&!A2 goes from 11.2739 to 11.1606 ps (0.1133 ps, 1.02%) and the o21ai_2 rise delay with !A1&A2 from 57.4615 to 57.5811 ps (0.1196 ps, 0.208%), which are the figures of the removed pending rows.
+     - Holds.
+   * - RV-41
+     - Halving pairs below 200 ps at light loads: 10, 20, 50, 80, 120 and 150 ps at 0 and 2 fF on hd a21oi_2 B1 and hd o21ai_2 B1 (every state, both edges), hd xor2_1 B negative and hd buf_8 (both edges), and 172.6 to 195 ps at 0, 0.5625 and 1.125 fF on the B1 falls of both cells in every state.
+     - At 100 ps and below, where the step is 1.25 ps, no figure passes 0.48 (the a21oi_2 rise delay with A1&!A2 at 10 ps and no load, 189.4776 to 189.5680 ps). Between 100 and 200 ps, where the step grows back, the B1 falls reach 0.80. The o21ai_2 fall transition with A1&!A2 at 190 ps and no load (step 2.375 ps) goes from 35.4334 to 35.3533 ps, and the a21oi_2 fall t90 with !A1&!A2 at 190 ps gives 0.799. 43 figures of the two B1 arcs exceed 0.5 in this band. xor2_1 stays under 0.30 and buf_8 under 0.35.
+     - Holds.
+   * - RV-42
+     - Halving pairs from 200 ps up: 14 slews from 200 to 340 ps at 0, 0.5625 and 1.125 fF, and 12 slews from 200 to 2200 ps at 0, 2, 9 and 36 fF, on the B1 falls of both new cells in every state. 210 and 250 ps at 0 and 2 fF on every arc of RV-41.
+     - The step is back at 2.5 ps here while the figures still move. The worst are the o21ai_2 fall transition with A1&!A2 at 215 ps and no load (37.9345 to 37.8483 ps, ratio 0.86), the a21oi_2 fall transition with A1&!A2 at the grid point 289.7 ps and no load (53.7722 to 53.8544 ps, 0.82) and the a21oi_2 fall t90 with !A1&!A2 at 210 ps (0.81). 89 figures exceed 0.5, all at 400 ps or below and at 2 fF or less. From 650 ps up no figure passes 0.22. xor2_1 reaches 0.35 and buf_8 0.24. The ratio jumps from point to point (0.86, 0.59 and 0.63 at 215, 220 and 223.6 ps on the same o21ai_2 transition), so single points only sample it.
+     - Holds. Minor because the margin is smallest just past the end of the ramp, and the corner runs of RV-40 (0.13 to 0.48) cannot see it.
+   * - RV-43
+     - The worst points of RV-40 to RV-42 and the two old failures at five steps: twice the rule step, the rule step, and a half, a quarter and an eighth of it.
+     - Against the eighth step, the rule step misses by more than the allowance at the three points past 200 ps: the o21ai_2 fall transition at 215 ps by 0.107 ps (1.07), the a21oi_2 fall transition at 289.7 ps by 0.106 ps (1.06), which is the committed 53.7722 ps against 53.8778 ps, and the a21oi_2 fall t90 with !A1&!A2 at 210 ps by 0.111 ps (1.01). At these points the error is 1.24 to 1.28 times the change that a halving sees. Below 100 ps the rule step misses by at most 0.52 at the points we ran (a21oi_2 fall transition with A1&!A2 at 50 ps), and at 150 ps by 0.79 (a21oi_2 fall t90 with !A1&!A2). At 10 ps the old 2.5 ps missed by 1.43 (a21oi_2 fall transition) and 1.55 (o21ai_2 rise delay with !A1&A2). The a21oi_2 rise delay at 10 ps does not converge in one direction (189.4776, 189.5680, 189.5553 and 189.5414 ps from the rule step down).
+     - Minor. The allowance bounds the change between a step and its half, not the error, and a ratio above about 0.8 already means an error past 0.1% or 0.1 ps. The method does not say this.
+   * - RV-44
+     - Halving pairs at heavy loads: hd buf_8 at 10, 20, 50, 80, 150 and 210 ps with 655 and 1310 fF, and hd a21oi_2 B1 in every state at the same slews with 72 and 144 fF, both edges.
+     - Below 100 ps no figure passes 0.10 (buf_8 fall delay at 80 ps and 1310 fF, step 6.49 ps, 1139.574 to 1139.684 ps), and above it none passes 0.18 (buf_8 fall delay at 210 ps and 1310 fF, step 15.6 ps). The a21oi_2 points stay under 0.10. The new factor halves these steps too (buf_8 at 10 ps and 1310 fF went from 3.81 to 1.905 ps), which costs run time that these points do not need.
+     - Holds.
+   * - RV-45
+     - Every B1 state at the rule step and at half of it, at every point of RV-41, RV-42 and RV-44 where all three states ran, and at these grid points: o21ai_2 rise at 47.28 ps and 2.548 fF, 151.6 ps and 10.19 fF, 630 ps and 40.75 fF, 2300 ps and 163 fF, and 5000 ps and 326 fF, and a21oi_2 rise and fall at 47.28 ps and 2.25 fF, 133.2 ps and 9 fF, 630 ps and 36 fF, 2300 ps and 72 fF, and 5000 ps and 144 fF.
+     - A1&!A2, which all three B1 files record at every point, is the slowest state and has the largest t90 at every point we ran. On the o21ai_2 rise (21 points) it leads !A1&A2 by 0.076 to 0.095 ps, and at half step the lead moves by at most 0.002 ps. On the a21oi_2 fall (129 points) it leads the next state by 0.051 ps (10 ps and 2 fF) to 1.14 ps (2200 ps and no load), and halving moves the lead by at most 0.008 ps. The a21oi_2 rise (33 points) does not tie, because A1&!A2 leads by 64 to 71 ps. Where the delays tie, the kept state still carries a much larger t90 and transition. On the o21ai_2 rise at 47.28 ps and 2.548 fF its t90 is 199.27 ps against 177.87 ps (12%), and on the a21oi_2 fall at 10 ps and no load 34.31 ps against 25.42 ps (35%).
+     - Holds. The t90 of these arcs, which the drive resistance and the reference stop use, rests on a delay lead of 0.001% to 0.3%, and it falls on the larger side. ``Senses.O21aiB1TableKeepsTheSlowestSideState`` checks only the fall, where the states are 20% apart.
+   * - RV-46
+     - The slew midpoints of hd a21oi_2 B1 (24 intervals by 15 loads, both edges) with A1&!A2 at the rule step, against linear interpolation of the committed table. The two worst intervals again at half and a quarter of the step.
+     - The worst miss is the 0.612% of the stopped refinement, the fall transition at 53.82 ps and no load, 14.7545 ps against 14.8447 ps interpolated between 47.28 and 61.26 ps. Five midpoints miss by more than 0.5%. Four are fall transitions between 24.75 and 69.73 ps at 0.5625 fF or less, and one is the rise transition at 928.7 ps and no load (0.511%). At half and a quarter step the miss at 53.82 ps is 0.489% and 0.499%, and the one at 24.75 ps goes from 0.576% to 0.754% and 0.682%, so the misses are the shape of the curve and not step noise. They are 0.06 to 0.09 ps, less than the 0.1 ps that the halving run allows. No file in the tree records that this arc stopped at the point limit.
+     - Minor. On a fall transition of 11 to 15 ps the 0.5% tolerance is 0.06 to 0.07 ps, finer than the step allowance, so more points mostly chase a 0.1 ps shape.
+   * - RV-47
+     - ``doc/reports/characterisation.txt``, ``doc/method.rst`` and ``signoff/pending`` read against both commits.
+     - The report still gives the old rule (opening paragraph, parts 1 and 2) and says that every number in ``data/char/ss_n40C_1v44`` comes from its parts 1 and 2. It has no part for o21ai_2 or a21oi_2, so the halving runs, kept states and refinement stops of the nine new arcs are written nowhere, although the method sends the reader to the report for them. The ``numpisheet:spec:supported_cells`` row of ``signoff/pending`` still points to "the todo:cell rows below" for o21ai_2 and a21oi_2, and only the hdll a21oi_2 row is left.
+     - Fault, low. We propose that the report be written again from the runs of both commits.
+
+.. list-table:: Verdicts of the step rule review
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - RV-37, RV-38, RV-39, RV-40, RV-41, RV-44, RV-45, and RV-36 and RV-42 in their main claims
+   * - fault
+     - RV-47 (the characterisation report gives the old rule and has no part for the new cells)
+   * - minor
+     - RV-36 (stale test comment, no case either side of 100 and 200 ps), RV-42 (worst interior ratio 0.86 just past 200 ps against 0.48 at the corners), RV-43 (the rule step misses a step eight times finer by up to 1.07 allowances), RV-46 (the 0.612% left by the refinement is 0.09 ps of curve shape and is recorded nowhere)
+
+Every halving pair we ran passed, and the rule did what the commit says below 100 ps, where no figure passed half its allowance. The margin moved to the far end of the ramp. Between 190 and 300 ps at no load, where the step is 2.375 to 2.5 ps, the B1 falls of both new cells reach 0.86, and there the rule step is already past the allowance against a much finer step. We propose a listed halving case just past 200 ps at no load on the B1 falls of hd o21ai_2 (215 ps) and hd a21oi_2 (the grid point 289.7 ps), a step test with values just either side of 100 and 200 ps and one loaded point between them, and a side state case on the o21ai_2 B1 rise, where the states tie to 0.1 ps.
+
+No hdll cell was simulated, and the hdll o21ai_2 tables were only read, in RV-37. The A1 and A2 arcs of the new cells, the load midpoints and the whole refinement of any arc, the pin capacitances, the rerun with ``--max-points 33`` and a full ``characterise`` command were not run. Nor were the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary. The halving pairs are single points, and nothing between them is proven.
