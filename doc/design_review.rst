@@ -532,3 +532,5 @@ A halving pair is one point at a step and at half of it, and its ratio is the ch
 Every halving pair we ran passed, and the rule did what the commit says below 100 ps, where no figure passed half its allowance. The margin moved to the far end of the ramp. Between 190 and 300 ps at no load, where the step is 2.375 to 2.5 ps, the B1 falls of both new cells reach 0.86, and there the rule step is already past the allowance against a much finer step. We propose a listed halving case just past 200 ps at no load on the B1 falls of hd o21ai_2 (215 ps) and hd a21oi_2 (the grid point 289.7 ps), a step test with values just either side of 100 and 200 ps and one loaded point between them, and a side state case on the o21ai_2 B1 rise, where the states tie to 0.1 ps.
 
 No hdll cell was simulated, and the hdll o21ai_2 tables were only read, in RV-37. The A1 and A2 arcs of the new cells, the load midpoints and the whole refinement of any arc, the pin capacitances, the rerun with ``--max-points 33`` and a full ``characterise`` command were not run. Nor were the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary. The halving pairs are single points, and nothing between them is proven.
+
+After this review the characterisation report was written again from the three runs behind the committed tables, with the current rule and a part for the new cells (RV-47), and the ``supported_cells`` row of ``signoff/pending`` was rewritten. The hd a21oi_2 B1 table had already been refined again with up to 33 points an axis, and it converged at 29 slews with 0.493% left, which answers the record part of RV-46. ``Characterise.StepIsAFunctionOfSlewAndLoad`` now has the values just either side of 100 and 200 ps and two loaded points (RV-36). ``Characterise.StepJustAbove200PsHoldsAgainstAnEighthOfIt`` runs the three points of RV-42 and RV-43 at the rule step and at an eighth of it. It misses on the two fall transitions at 215 and 289.7 ps (1.07 and 1.06 allowances) and stands in ``signoff/pending`` as a listed miss. The rule was not changed again, because moving the half step to a higher slew means running every table, the fit and the main job again. The side state case on the o21ai_2 B1 rise and an absolute floor on the refinement tolerance were not built.

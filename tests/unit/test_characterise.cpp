@@ -164,12 +164,18 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
               std::string::npos);
 }
 
-// The step of a point, by hand: 2.5 ps x max(1, slew / 2.5 ns) x
+// The step of a point, by hand: 2.5 ps x min(1, max(0.5, slew / 200 ps)) x max(1, slew / 2.5 ns) x
 // (1 + min(1, slew / 100 ps) x load / 250 fF).
 TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
 {
     EXPECT_EQ(char_step(7.5e-12, 0), 1.25e-12);
     EXPECT_EQ(char_step(100e-12, 0), 1.25e-12);
+    EXPECT_DOUBLE_EQ(char_step(98e-12, 0), 1.25e-12);
+    EXPECT_DOUBLE_EQ(char_step(102e-12, 0), 1.275e-12);
+    EXPECT_DOUBLE_EQ(char_step(198e-12, 0), 2.475e-12);
+    EXPECT_DOUBLE_EQ(char_step(202e-12, 0), 2.5e-12);
+    EXPECT_DOUBLE_EQ(char_step(98e-12, 100e-15), 1.74e-12);
+    EXPECT_DOUBLE_EQ(char_step(150e-12, 100e-15), 2.625e-12);
     EXPECT_EQ(char_step(150e-12, 0), 1.875e-12);
     EXPECT_EQ(char_step(200e-12, 0), 2.5e-12);
     EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
@@ -770,6 +776,63 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
 {
     for (const std::string cell : {"sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hdll__o21ai_2", "sky130_fd_sc_hd__a21oi_2"})
         expect_pin_capacitance_agrees_with_ac(cell, "B1");
+}
+
+// Just above 200 ps the rule is back at its full 2.5 ps, and the four-corner halving run
+// never looks there. Each point is run at its own step and at an eighth of it, slowest side
+// state, no load, and must stay within the halving allowance.
+TEST(Characterise, StepJustAbove200PsHoldsAgainstAnEighthOfIt)
+{
+    struct Probe {
+        std::string cell;
+        std::string state;
+        double slew;
+        double load_end;
+    };
+    const Probe probes[] = {{"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 215e-12, 326e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 210e-12, 144e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 289.7e-12, 144e-15}};
+    std::string misses;
+    for (const Probe& probe : probes) {
+        CharSetup setup = setup_of(probe.cell);
+        const ArcSpec* b1 = nullptr;
+        std::vector<ArcSpec> arcs = cell_arcs(probe.cell);
+        for (const ArcSpec& arc : arcs)
+            if (arc.related_pin == "B1")
+                b1 = &arc;
+        ASSERT_NE(b1, nullptr) << probe.cell;
+        size_t state = 0;
+        while (state < b1->states.size() && levels_text(b1->states[state]) != probe.state)
+            ++state;
+        ASSERT_LT(state, b1->states.size()) << probe.cell << " has no state " << probe.state;
+
+        double step = char_step(probe.slew, 0);
+        ASSERT_EQ(step, 2.5e-12);
+        double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
+        double stop = grid_stop(probe.slew, 0, probe.load_end, limit);
+        std::string dir = fresh_folder("step-above-200-" + probe.cell + "-" + std::to_string(probe.slew));
+        prepare_char_folder(setup, dir);
+        CharValues coarse = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, 0, stop, step}}, dir,
+                                            "rule")[0];
+        CharValues fine = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, 0, stop, step / 8}}, dir,
+                                          "eighth")[0];
+        const std::pair<const char*, double CharValues::*> figures[] = {
+            {"delay", &CharValues::delay}, {"transition", &CharValues::transition}, {"t90", &CharValues::t90}};
+        for (const auto& [name, member] : figures) {
+            double ratio = halving_ratio(coarse.*member, fine.*member);
+            std::cout << probe.cell << " B1 fall " << name << " at " << probe.slew * 1e12 << " ps: "
+                      << coarse.*member * 1e12 << " ps against " << fine.*member * 1e12 << " ps, " << ratio
+                      << " of the allowance\n";
+            if (ratio > 1) {
+                char line[160];
+                std::snprintf(line, sizeof line, "%s B1 fall %s at %.1f ps: %.4f against %.4f ps (%.2f)",
+                              probe.cell.c_str(), name, probe.slew * 1e12, coarse.*member * 1e12,
+                              fine.*member * 1e12, ratio);
+                misses += (misses.empty() ? "" : "; ") + std::string(line);
+            }
+        }
+    }
+    MET_OR_LISTED(misses);
 }
 
 // A cell's tables must hold exactly the arcs that cell_arcs defines.
