@@ -1,7 +1,7 @@
 Method
 ======
 
-numpisheet reduces the RC tree of a net to a pi model, finds the effective capacitance (Ceff) that the driving cell sees, and reads the driver's delay and slew from tables that we characterise ourselves with ngspice at ss_n40C_1v44. The method follows Strojwas, "An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates" (sections 2 to 5), with one refinement of ours that became the primary estimator. Everything below is built for the sky130_fd_sc_hd and sky130_fd_sc_hdll buf_8, xor2_1 and mux2_1 pairs. The other cells of the plan stand in ``signoff/pending``.
+numpisheet reduces the RC tree of a net to a pi model, finds the effective capacitance (Ceff) that the driving cell sees, and reads the driver's delay and slew from tables that we characterise ourselves with ngspice at ss_n40C_1v44. The method follows Strojwas, "An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates" (sections 2 to 5), with one refinement of ours that became the primary estimator. Everything below is built for the sky130_fd_sc_hd and sky130_fd_sc_hdll buf_8, xor2_1, mux2_1 and o21ai_2 pairs and for sky130_fd_sc_hd__a21oi_2. Its hdll twin stands in ``signoff/pending``, because ``signoff extract`` refuses its layout.
 
 Corner and tables
 -----------------
@@ -199,7 +199,7 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
 
 For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder.
 
-The iterated rule was chosen on the buf_8 fitting set. N and the primary estimator were fitted again over the fitting trees of all six cells (960 points, ``doc/reports/fit.md``), which kept ``iterated`` as the primary estimator and moved each N by less than 0.1% from its buf_8 value. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (2400 points over the six cells, 800 of them on the buf_8 pair), and writes one report a cell pair, ``doc/reports/unseen_KIND.md`` (``unseen_buf_8.md``, ``unseen_xor2_1.md``, ``unseen_mux2_1.md``), each with the error histogram of every estimator. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the six cells that is 432 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1).
+The iterated rule was chosen on the buf_8 fitting set. N and the primary estimator were fitted again over the fitting trees of all nine cells (1320 points, ``doc/reports/fit.md``), which kept ``iterated`` as the primary estimator and moved each N by less than 0.3% from the six-cell fit of the previous tables. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (3300 points over the nine cells, 800 of them on the buf_8 pair and 50 on every other arc sense and edge), and writes one report a cell kind, ``doc/reports/unseen_KIND.md``, each with the error histogram of every estimator, and the summary of every cell, ``doc/reports/summary.md``. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the nine cells that is 648 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1, 6 on each o21ai_2 and on hd a21oi_2). sky130_fd_sc_hdll__a21oi_2 is not in ``[library]``, because ``signoff extract`` refuses its layout, and its row in ``signoff/pending`` gives the tool's message.
 
 Besides its figures, the bench prints one line an arc sense and edge, supported or not, with its point count and the worst delay ratio of the primary estimator, for example::
 
