@@ -533,4 +533,4 @@ Every halving pair we ran passed, and the rule did what the commit says below 10
 
 No hdll cell was simulated, and the hdll o21ai_2 tables were only read, in RV-37. The A1 and A2 arcs of the new cells, the load midpoints and the whole refinement of any arc, the pin capacitances, the rerun with ``--max-points 33`` and a full ``characterise`` command were not run. Nor were the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary. The halving pairs are single points, and nothing between them is proven.
 
-After this review the characterisation report was written again from the three runs behind the committed tables, with the current rule and a part for the new cells (RV-47), and the ``supported_cells`` row of ``signoff/pending`` was rewritten. The hd a21oi_2 B1 table had already been refined again with up to 33 points an axis, and it converged at 29 slews with 0.493% left, which answers the record part of RV-46. ``Characterise.StepIsAFunctionOfSlewAndLoad`` now has the values just either side of 100 and 200 ps and two loaded points (RV-36). ``Characterise.StepJustAbove200PsHoldsAgainstAnEighthOfIt`` runs the three points of RV-42 and RV-43 at the rule step and at an eighth of it. It misses on the two fall transitions at 215 and 289.7 ps (1.07 and 1.06 allowances) and stands in ``signoff/pending`` as a listed miss. The rule was not changed again, because moving the half step to a higher slew means running every table, the fit and the main job again. The side state case on the o21ai_2 B1 rise and an absolute floor on the refinement tolerance were not built.
+After this review the characterisation report was written again from the runs behind the committed tables, with the current rule and the new cells (RV-47), and the ``supported_cells`` row of ``signoff/pending`` was rewritten. The hd a21oi_2 B1 table had already been refined again with up to 33 points an axis, and it converged at 29 slews with 0.493% left, which answers the record part of RV-46. ``Characterise.StepIsAFunctionOfSlewAndLoad`` now has values just either side of the rule's knees and loaded points either side of 100 ps (RV-36). ``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt`` runs the three points of RV-42 and RV-43 and a point just above 400 ps on each B1 fall at the rule step and at an eighth of it. With the full step from 200 ps it missed on the two fall transitions at 215 and 289.7 ps (1.07 and 1.06 allowances), so the half step now holds up to 200 ps and grows back to 2.5 ps at 400 ps, and every table was run again on its grid. The side state case on the o21ai_2 B1 rise and an absolute floor on the refinement tolerance were not built.

@@ -868,7 +868,7 @@ double char_step(double slew, double load)
     if (!(slew > 0) || !(load >= 0) || !std::isfinite(slew) || !std::isfinite(load))
         fail("no transient step for slew ", slew, " s and load ", load, " F");
     // the cell's inner edges follow the input ramp, so a fast input keeps a fine step at any load
-    double fast = std::clamp(slew / 200e-12, 0.5, 1.0);
+    double fast = std::clamp(slew / 400e-12, 0.5, 1.0);
     double load_term = std::min(1.0, slew / 100e-12) * load / 250e-15;
     return round_digits(2.5e-12 * fast * std::max(1.0, slew / 2.5e-9) * (1 + load_term), 4);
 }
@@ -1309,7 +1309,7 @@ std::string report_text(const std::string& command, const std::vector<CellReport
     if (options.fixed_step > 0)
         text << "Every point ran with a fixed " << ps(options.fixed_step) << " maximum step.\n\n";
     else
-        text << "The maximum step of each point is 2.5 ps x min(1, max(0.5, slew / 200 ps)) x\n"
+        text << "The maximum step of each point is 2.5 ps x min(1, max(0.5, slew / 400 ps)) x\n"
                 "max(1, slew / 2.5 ns) x (1 + min(1, slew / 100 ps) x load / 250 fF), from its physical\n"
                 "input slew and load.\n\n";
 

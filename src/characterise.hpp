@@ -87,7 +87,7 @@ constexpr double char_ramp_start = 50e-12;
 double search_stop(double slew, double load);
 
 // Maximum transient step of a grid point, from its physical input slew and load alone:
-// 2.5 ps x min(1, max(0.5, slew / 200 ps)) x max(1, slew / 2.5 ns) x
+// 2.5 ps x min(1, max(0.5, slew / 400 ps)) x max(1, slew / 2.5 ns) x
 // (1 + min(1, slew / 100 ps) x load / 250 fF), 4 digits. The
 // same point always gets the same step, so that a refined run and a rerun on the
 // committed grid give the same numbers.

@@ -164,20 +164,22 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
               std::string::npos);
 }
 
-// The step of a point, by hand: 2.5 ps x min(1, max(0.5, slew / 200 ps)) x max(1, slew / 2.5 ns) x
+// The step of a point, by hand: 2.5 ps x min(1, max(0.5, slew / 400 ps)) x max(1, slew / 2.5 ns) x
 // (1 + min(1, slew / 100 ps) x load / 250 fF).
 TEST(Characterise, StepIsAFunctionOfSlewAndLoad)
 {
     EXPECT_EQ(char_step(7.5e-12, 0), 1.25e-12);
     EXPECT_EQ(char_step(100e-12, 0), 1.25e-12);
-    EXPECT_DOUBLE_EQ(char_step(98e-12, 0), 1.25e-12);
-    EXPECT_DOUBLE_EQ(char_step(102e-12, 0), 1.275e-12);
-    EXPECT_DOUBLE_EQ(char_step(198e-12, 0), 2.475e-12);
-    EXPECT_DOUBLE_EQ(char_step(202e-12, 0), 2.5e-12);
+    EXPECT_EQ(char_step(200e-12, 0), 1.25e-12);
+    EXPECT_DOUBLE_EQ(char_step(198e-12, 0), 1.25e-12);
+    EXPECT_DOUBLE_EQ(char_step(204e-12, 0), 1.275e-12);
+    EXPECT_EQ(char_step(300e-12, 0), 1.875e-12);
+    EXPECT_DOUBLE_EQ(char_step(396e-12, 0), 2.475e-12);
+    EXPECT_EQ(char_step(400e-12, 0), 2.5e-12);
+    EXPECT_DOUBLE_EQ(char_step(404e-12, 0), 2.5e-12);
     EXPECT_DOUBLE_EQ(char_step(98e-12, 100e-15), 1.74e-12);
-    EXPECT_DOUBLE_EQ(char_step(150e-12, 100e-15), 2.625e-12);
-    EXPECT_EQ(char_step(150e-12, 0), 1.875e-12);
-    EXPECT_EQ(char_step(200e-12, 0), 2.5e-12);
+    EXPECT_DOUBLE_EQ(char_step(102e-12, 100e-15), 1.75e-12);
+    EXPECT_DOUBLE_EQ(char_step(300e-12, 100e-15), 2.625e-12);
     EXPECT_EQ(char_step(2.5e-9, 0), 2.5e-12);
     EXPECT_EQ(char_step(5e-9, 0), 5e-12);
     EXPECT_EQ(char_step(100e-12, 250e-15), 2.5e-12);
@@ -778,10 +780,11 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
         expect_pin_capacitance_agrees_with_ac(cell, "B1");
 }
 
-// Just above 200 ps the rule is back at its full 2.5 ps, and the four-corner halving run
-// never looks there. Each point is run at its own step and at an eighth of it, slowest side
-// state, no load, and must stay within the halving allowance.
-TEST(Characterise, StepJustAbove200PsHoldsAgainstAnEighthOfIt)
+// Above 200 ps the step grows back to its full 2.5 ps at 400 ps, and the four-corner halving
+// run never looks there. Each point is run at its own step and at an eighth of it, slowest
+// side state, no load, and must stay within the halving allowance. 215 and 289.7 ps missed
+// with the full step from 200 ps on (1.07 and 1.06 allowances).
+TEST(Characterise, StepFrom200To400PsHoldsAgainstAnEighthOfIt)
 {
     struct Probe {
         std::string cell;
@@ -790,8 +793,10 @@ TEST(Characterise, StepJustAbove200PsHoldsAgainstAnEighthOfIt)
         double load_end;
     };
     const Probe probes[] = {{"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 215e-12, 326e-15},
+                            {"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 410e-12, 326e-15},
                             {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 210e-12, 144e-15},
-                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 289.7e-12, 144e-15}};
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 289.7e-12, 144e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 410e-12, 144e-15}};
     std::string misses;
     for (const Probe& probe : probes) {
         CharSetup setup = setup_of(probe.cell);
@@ -807,10 +812,9 @@ TEST(Characterise, StepJustAbove200PsHoldsAgainstAnEighthOfIt)
         ASSERT_LT(state, b1->states.size()) << probe.cell << " has no state " << probe.state;
 
         double step = char_step(probe.slew, 0);
-        ASSERT_EQ(step, 2.5e-12);
         double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
         double stop = grid_stop(probe.slew, 0, probe.load_end, limit);
-        std::string dir = fresh_folder("step-above-200-" + probe.cell + "-" + std::to_string(probe.slew));
+        std::string dir = fresh_folder("step-200-to-400-" + probe.cell + "-" + std::to_string(probe.slew));
         prepare_char_folder(setup, dir);
         CharValues coarse = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, 0, stop, step}}, dir,
                                             "rule")[0];
