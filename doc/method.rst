@@ -73,7 +73,7 @@ The maximum transient step of a point is a function of its physical input slew a
 
     step = 2.5 ps x min(1, max(0.5, slew / 400 ps)) x max(1, slew / 2.5 ns) x (1 + min(1, slew / 100 ps) x load / 250 fF)
 
-A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp. The step is halved up to a 200 ps input and grows linearly back to 2.5 ps at 400 ps, because B1 of o21ai_2 and a21oi_2 failed its halving run at the fastest corner with 2.5 ps (0.21% on the o21ai_2 rise delay and 1.0% on the a21oi_2 fall transition, against 0.1% or 0.1 ps). In a scan of single-point decks of those arcs (not kept), inputs of 7.5 to 80 ps at light loads moved by up to 2.18 times the allowance between 2.5 and 1.25 ps and by at most 0.55 times between 1.25 and 0.625 ps. A first form of the half step ended at 200 ps. Against an eighth of the step, it moved the B1 fall transition of hd o21ai_2 at 215 ps by 1.07 allowances and that of hd a21oi_2 at 289.7 ps by 1.06, while every halving run passed, so the ramp was moved to 200 to 400 ps (``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt``). A trial with the load term at every slew moved fast-input points of hd buf_8 at a few hundred fF by up to 0.2% against the fixed 2.5 ps table, while every grid corner passed its halving run (that trial's tables were not kept). Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, pin capacitances and the cost of the buf_8 pair with the fixed and the new step are in ``doc/reports/characterisation.txt``.
+A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp. The step is halved up to a 200 ps input and grows linearly back to 2.5 ps at 400 ps, because B1 of o21ai_2 and a21oi_2 failed its halving run at the fastest corner with 2.5 ps (0.21% on the o21ai_2 rise delay and 1.0% on the a21oi_2 fall transition, against 0.1% or 0.1 ps). In a scan of single-point decks of those arcs (not kept), inputs of 7.5 to 80 ps at light loads moved by up to 2.18 times the allowance between 2.5 and 1.25 ps and by at most 0.55 times between 1.25 and 0.625 ps. A first form of the half step ended at 200 ps. Against an eighth of the step, it moved the B1 fall transition of hd o21ai_2 at 215 ps by 1.07 allowances and that of hd a21oi_2 at 289.7 ps by 1.06, while every halving run passed, so the ramp was moved to 200 to 400 ps (``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt``). A trial with the load term at every slew moved fast-input points of hd buf_8 at a few hundred fF by up to 0.2% against the fixed 2.5 ps table, while every grid corner passed its halving run (that trial's tables were not kept). Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, side states, pin capacitances and the cost of every arc are in ``doc/reports/characterisation.txt``.
 
 Pi model
 --------
