@@ -534,3 +534,67 @@ Every halving pair we ran passed, and the rule did what the commit says below 10
 No hdll cell was simulated, and the hdll o21ai_2 tables were only read, in RV-37. The A1 and A2 arcs of the new cells, the load midpoints and the whole refinement of any arc, the pin capacitances, the rerun with ``--max-points 33`` and a full ``characterise`` command were not run. Nor were the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary. The halving pairs are single points, and nothing between them is proven.
 
 After this review the characterisation report was written again from the runs behind the committed tables, with the current rule and the new cells (RV-47), and the ``supported_cells`` row of ``signoff/pending`` was rewritten. The hd a21oi_2 B1 table had already been refined again with up to 33 points an axis, and it converged at 29 slews with 0.493% left, which answers the record part of RV-46. ``Characterise.StepIsAFunctionOfSlewAndLoad`` now has values just either side of the rule's knees and loaded points either side of 100 ps (RV-36). ``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt`` runs the three points of RV-42 and RV-43 and a point just above 400 ps on each B1 fall at the rule step and at an eighth of it. With the full step from 200 ps it missed on the two fall transitions at 215 and 289.7 ps (1.07 and 1.06 allowances), so the half step now holds up to 200 ps and grows back to 2.5 ps at 400 ps, and every table was run again on its grid. The side state case on the o21ai_2 B1 rise and an absolute floor on the refinement tolerance were not built.
+
+Review of the step rule from 200 to 400 ps
+------------------------------------------
+
+This review covers commit 490de70, which keeps the half step up to a 200 ps input and brings it back to 2.5 ps at 400 ps, and the tables of the nine cells that were run again on their grids with it. The release build was made in a clean worktree, and ``signoff extract`` wrote the netlists of hd o21ai_2, a21oi_2, xor2_1, mux2_1 and buf_8 and of hdll o21ai_2. A scratch program linked against the core objects called ``make_char_setup``, ``prepare_char_folder``, ``cell_arcs``, ``grid_stop``, ``char_step``, ``simulate_points``, ``read_char_csv`` and ``halving_run``. It was not committed. Each point ran on the stop that ``grid_stop`` gives it with its table's load end, and at most two ngspice processes of ours ran at a time, one thread each. Slews are physical 20-80 times, which on hdll are 0.75 times the table slews in the files.
+
+A step pair is one point at the rule step and at an eighth of it, and its ratio is the change over the allowance of ``halving_ratio`` (0.1% or 0.1 ps) against the eighth step. Every pair was also run at half the rule step, which is what a halving run sees. We ran 1134 points at all three steps, 3402 figures in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - RV-48
+     - ``char_step`` against the formula of ``doc/method.rst`` by hand at every value of ``Characterise.StepIsAFunctionOfSlewAndLoad`` and at 199.9, 200.1, 399.9 and 400.1 ps with no load and with 100 fF. That test and ``Characterise.HalvingRatioAtItsLimits``. Every ``max_step`` record of the 27 committed files against the formula at its physical slew and load.
+     - Every value of the test agrees with the hand calculation. For example 300 ps and 100 fF gives 2.5 ps x 0.75 x (1 + 1 x 0.4) = 2.625 ps, and 5 ns and 1310 fF gives 2.5 ps x 2 x 6.24 = 31.2 ps. The rule is continuous at both knees, 1.25 and 1.251 ps either side of 200 ps and 2.499 and 2.5 ps either side of 400 ps with no load (1.75, 1.751, 3.499 and 3.5 ps with 100 fF). Both tests pass. None of the 5791 ``max_step`` records differs from the formula. At 100 ps and below and at 400 ps and above the new rule gives exactly the old step.
+     - Holds.
+   * - RV-49
+     - ``numpisheet compare-tables`` on all nine cells, ``--from`` the files of 88a665a and ``--to`` the committed ones. A scratch comparison of the same files figure by figure, split by physical slew, and of every ``rise_state``, ``fall_state`` and ``max_step`` record.
+     - 34746 figures, none past its allowance, exit 0 on every cell. The worst are 0.825 (hdll o21ai_2 B1 fall transition at 190.9 ps and no load, 36.17 to 36.09 ps), 0.741 (hdll o21ai_2 A1 fall transition at 217.3 ps and no load), 0.688 (hd a21oi_2 A2 fall transition at 223.6 ps) and 0.671 (hd o21ai_2 B1 fall transition at 172.6 ps). Every figure at 100 ps and below (8640) and at 400 ps and above (18414) is bit for bit the old one. Of the 7692 figures between, 23 move by more than 0.5. The ``max_step`` records change at exactly the 1282 points between 100 and 400 ps. No side state record changed.
+     - Holds.
+   * - RV-50
+     - Single points at the recorded ``max_step`` and in the recorded state: 54 grid points of hd o21ai_2 B1, a21oi_2 B1 and A2, xor2_1 B negative, mux2_1 S negative and buf_8 A and hdll o21ai_2 B1, at the first and last slew and at the slews between 200 and 400 ps, with no load and at the middle load, both edges.
+     - All 324 figures equal the files to their seven digits, largest difference 0.0003 ps (a t90 of 1275 ps). Among them are 26 points between 200 and 400 ps (223.6 and 375.3 ps on hd, 217.3 and 364.7 ps on hdll), where the step changed.
+     - Holds.
+   * - RV-51
+     - Step pairs on cells outside the test: hdll o21ai_2 B1 in all three side states, hd xor2_1 B negative (A = 1), both senses of hd mux2_1 S and hd buf_8, both edges. Inputs of 250, 300, 350, 395, 400, 405, 420, 450 and 500 ps at 0, 1 and 2 fF.
+     - 378 points and 1134 figures, none past the allowance. The worst of each arc are 0.511 on hdll o21ai_2 (fall transition with A1&!A2 at 395 ps and no load, 54.9653 ps against 54.9142 ps), 0.573 on xor2_1 (fall transition at 400 ps and no load, 70.4076 ps against 70.3503 ps), 0.320 on mux2_1 (S negative rise transition at 400 ps and no load) and 0.584 on buf_8 (rise transition at 500 ps and no load, 40.1159 ps against 40.0575 ps). The other hdll o21ai_2 states reach at most 0.35 and the xor2_1 rise under 0.08. Ten figures exceed 0.5, all of them output transitions at 350 to 500 ps. Against half the step no figure passes 0.43.
+     - Holds.
+   * - RV-52
+     - Rise step pairs of hd o21ai_2 B1 and hd a21oi_2 B1 with A1&!A2 at 215, 289.7 and 410 ps, no load and at 1 and 2 fF. The same cells in all three states and both edges at 200, 250, 300, 350, 395, 400, 420 and 500 ps as well.
+     - At the three slews the o21ai_2 rise reaches 0.351 (transition at 410 ps and 1 fF, 82.0528 ps against 82.0177 ps) and the a21oi_2 rise 0.126 (transition at 289.7 ps and no load). No rise delay passes 0.124 (a21oi_2 at 215 ps and no load, 297.3202 ps against 297.3572 ps). Over all eleven slews the rise reaches 0.407 on o21ai_2 (transition with A1&!A2 at 395 ps and 1 fF) and 0.429 on a21oi_2 (transition with !A1&!A2 at 400 ps and no load, 83.3813 ps against 83.3384 ps).
+     - Holds.
+   * - RV-53
+     - ``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt``. The falls of the sweep of RV-52. A finer scan at 380 to 520 ps in 10 ps steps and at 550, 600 and 700 ps, at 0, 0.5, 1, 1.5 and 2 fF, on the falls of hd a21oi_2 and o21ai_2 B1 with A1&!A2 and hd xor2_1 B negative, and the hd buf_8 rise.
+     - The test passes, and our own runs give its numbers exactly. The two old misses are now 0.266 (o21ai_2 fall transition at 215 ps, 37.8554 ps against 37.8288 ps) and 0.457 (a21oi_2 fall transition at 289.7 ps, 53.8310 ps against 53.8767 ps). The margin is now thinnest near 400 ps, where the step is back at 2.5 ps. The worst figure is the a21oi_2 fall transition with A1&!A2 at 400 ps and 2 fF, 76.6306 ps against 76.7071 ps (0.765, step 2.52 ps), then 0.755 at 380 ps and 1 fF and 0.735 at 410 ps and 1.5 fF. Above 520 ps this transition stays under 0.15. It jumps from slew to slew, and with no load it gives 0.55, 0.04 and 0.46 at 400, 410 and 420 ps, so the test's a21oi_2 point at 410 ps and no load (0.04) lies in a dip. The buf_8 rise transition sits at 0.27 to 0.60 from 380 to 700 ps, where the rule has not changed. Of 1080 scan figures none passes 0.8 and 59 pass 0.5.
+     - Holds. Minor because the test's point above 400 ps on a21oi_2 sits at 0.04 while nearby points reach 0.77, so it would not see a margin lost there.
+   * - RV-54
+     - ``halving_run`` on the committed axes of hdll o21ai_2 B1 and hd a21oi_2 B1 (three states each), and the old and new rule at the corner slews (7.5, 10, 3750 and 5000 ps) with no load and with the load ends of the cells we ran.
+     - Both pass. The worst changes are the hdll o21ai_2 rise delay with !A1&A2 at 7.5 ps and no load, 0.0345 ps (ratio 0.35), and the a21oi_2 rise delay with A1&!A2 at 10 ps and no load, 0.0904 ps (0.48), the same figure as in RV-40. The corners have the same step under both rules, so these runs give the numbers of the previous tables and say nothing about the change.
+     - Holds. Minor because the claim that every halving run passed does not bear on the new rule, which is held only by the unit test.
+   * - RV-55
+     - ``doc/method.rst``, ``doc/reports/characterisation.txt``, ``signoff/pending`` and the file headers read against the commit.
+     - The method gives the new rule and the reason for it correctly. The characterisation report was not touched. It still gives the old rule with ``slew / 200 ps`` at its head and in all three parts, and says that every number in ``data/char/ss_n40C_1v44`` comes from those three runs. No file in the tree records the run of the nine cells on their grids, its cost or its halving runs. The miss row of the old test was taken out of ``signoff/pending``, which is right because the test passes. The unseen reports of 0d714b1 and the pair ratios of fe2302a were made on the previous tables.
+     - Fault, low. We propose that the report be written again from the rerun, as after RV-47.
+
+.. list-table:: Verdicts of the review of the step rule from 200 to 400 ps
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - RV-48, RV-49, RV-50, RV-51, RV-52, and RV-53 and RV-54 in their main claims
+   * - fault
+     - RV-55 (the characterisation report gives the old rule and does not record the rerun)
+   * - minor
+     - RV-53 (the test's a21oi_2 point above 400 ps lies in a dip at 0.04 while 400 ps and 2 fF reaches 0.765), RV-54 (the corner halving runs have the same step under both rules)
+
+No pair we ran missed the allowance against an eighth of the step, so no new listed test is needed. The worst is 0.765, against 1.07 with the old rule, and the thin spot has moved from just above 200 ps to around 400 ps at light loads, on the a21oi_2 B1 fall transition. We propose that the test take the a21oi_2 point at 400 ps and 2 fF instead of, or beside, 410 ps with no load.
+
+The step pairs are single points, and nothing between them is proven. The A1 and A2 arcs and the positive senses of xor2_1 were not probed, hdll xor2_1, mux2_1 and buf_8 were not simulated, and no load above 2 fF was tried inside the ramp. We did not run a full ``characterise``, the refinement or the pin capacitances, the fit, the main job, the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary.
