@@ -598,3 +598,5 @@ A step pair is one point at the rule step and at an eighth of it, and its ratio 
 No pair we ran missed the allowance against an eighth of the step, so no new listed test is needed. The worst is 0.765, against 1.07 with the old rule, and the thin spot has moved from just above 200 ps to around 400 ps at light loads, on the a21oi_2 B1 fall transition. We propose that the test take the a21oi_2 point at 400 ps and 2 fF instead of, or beside, 410 ps with no load.
 
 The step pairs are single points, and nothing between them is proven. The A1 and A2 arcs and the positive senses of xor2_1 were not probed, hdll xor2_1, mux2_1 and buf_8 were not simulated, and no load above 2 fF was tried inside the ramp. We did not run a full ``characterise``, the refinement or the pin capacitances, the fit, the main job, the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary.
+
+After this review the characterisation report was written again from the rerun of the nine cells, and the unseen reports, the summary and the pair ratios were made again by the main job on the final tables (RV-55). ``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt`` now also runs hd a21oi_2 B1 at 400 ps and 2 fF, the thinnest point of this review (0.765 allowances), beside 410 ps at no load (RV-53). The corner halving runs still do not look inside the ramp of the rule, and only that test holds it (RV-54).

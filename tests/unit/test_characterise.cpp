@@ -782,7 +782,7 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
 
 // Above 200 ps the step grows back to its full 2.5 ps at 400 ps, and the four-corner halving
 // run never looks there. Each point is run at its own step and at an eighth of it, slowest
-// side state, no load, and must stay within the halving allowance. 215 and 289.7 ps missed
+// side state, and must stay within the halving allowance. 215 and 289.7 ps missed
 // with the full step from 200 ps on (1.07 and 1.06 allowances).
 TEST(Characterise, StepFrom200To400PsHoldsAgainstAnEighthOfIt)
 {
@@ -790,13 +790,15 @@ TEST(Characterise, StepFrom200To400PsHoldsAgainstAnEighthOfIt)
         std::string cell;
         std::string state;
         double slew;
+        double load;
         double load_end;
     };
-    const Probe probes[] = {{"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 215e-12, 326e-15},
-                            {"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 410e-12, 326e-15},
-                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 210e-12, 144e-15},
-                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 289.7e-12, 144e-15},
-                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 410e-12, 144e-15}};
+    const Probe probes[] = {{"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 215e-12, 0, 326e-15},
+                            {"sky130_fd_sc_hd__o21ai_2", "A1&!A2", 410e-12, 0, 326e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 210e-12, 0, 144e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 289.7e-12, 0, 144e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 400e-12, 2e-15, 144e-15},
+                            {"sky130_fd_sc_hd__a21oi_2", "A1&!A2", 410e-12, 0, 144e-15}};
     std::string misses;
     for (const Probe& probe : probes) {
         CharSetup setup = setup_of(probe.cell);
@@ -811,26 +813,28 @@ TEST(Characterise, StepFrom200To400PsHoldsAgainstAnEighthOfIt)
             ++state;
         ASSERT_LT(state, b1->states.size()) << probe.cell << " has no state " << probe.state;
 
-        double step = char_step(probe.slew, 0);
+        double step = char_step(probe.slew, probe.load);
         double limit = setup.header.table_to_physical_slew(setup.header.max_transition);
-        double stop = grid_stop(probe.slew, 0, probe.load_end, limit);
-        std::string dir = fresh_folder("step-200-to-400-" + probe.cell + "-" + std::to_string(probe.slew));
+        double stop = grid_stop(probe.slew, probe.load, probe.load_end, limit);
+        std::string dir = fresh_folder("step-200-to-400-" + probe.cell + "-" + std::to_string(probe.slew) + "-" +
+                                       std::to_string(probe.load));
         prepare_char_folder(setup, dir);
-        CharValues coarse = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, 0, stop, step}}, dir,
+        CharValues coarse = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, probe.load, stop, step}}, dir,
                                             "rule")[0];
-        CharValues fine = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, 0, stop, step / 8}}, dir,
+        CharValues fine = simulate_points(setup, *b1, state, Edge::fall, {{probe.slew, probe.load, stop, step / 8}}, dir,
                                           "eighth")[0];
         const std::pair<const char*, double CharValues::*> figures[] = {
             {"delay", &CharValues::delay}, {"transition", &CharValues::transition}, {"t90", &CharValues::t90}};
         for (const auto& [name, member] : figures) {
             double ratio = halving_ratio(coarse.*member, fine.*member);
-            std::cout << probe.cell << " B1 fall " << name << " at " << probe.slew * 1e12 << " ps: "
+            std::cout << probe.cell << " B1 fall " << name << " at " << probe.slew * 1e12 << " ps, "
+                      << probe.load * 1e15 << " fF: "
                       << coarse.*member * 1e12 << " ps against " << fine.*member * 1e12 << " ps, " << ratio
                       << " of the allowance\n";
             if (ratio > 1) {
                 char line[160];
-                std::snprintf(line, sizeof line, "%s B1 fall %s at %.1f ps: %.4f against %.4f ps (%.2f)",
-                              probe.cell.c_str(), name, probe.slew * 1e12, coarse.*member * 1e12,
+                std::snprintf(line, sizeof line, "%s B1 fall %s at %.1f ps, %.1f fF: %.4f against %.4f ps (%.2f)",
+                              probe.cell.c_str(), name, probe.slew * 1e12, probe.load * 1e15, coarse.*member * 1e12,
                               fine.*member * 1e12, ratio);
                 misses += (misses.empty() ? "" : "; ") + std::string(line);
             }
