@@ -469,7 +469,7 @@ A halving pair is one point at a step and at half of it, and its ratio is the ch
      - Result
      - Verdict
    * - RV-36
-     - ``char_step`` against the formula of ``doc/method.rst`` by hand at the eleven values of ``Characterise.StepIsAFunctionOfSlewAndLoad``, and at 99.9, 100.1, 199.9 and 200.1 ps with no load and with 100 fF. That test, ``Characterise.HalvingRatioAtItsLimits`` and ``Characterise.SlowestStateKeepsItsOwnFigures``.
+     - ``char_step`` against values worked out from the formula of ``doc/method.rst`` apart from the code, at the eleven values of ``Characterise.StepIsAFunctionOfSlewAndLoad``, and at 99.9, 100.1, 199.9 and 200.1 ps with no load and with 100 fF. That test, ``Characterise.HalvingRatioAtItsLimits`` and ``Characterise.SlowestStateKeepsItsOwnFigures``.
      - Every value of the test agrees with the hand calculation. For example 10 ps and 1000 fF gives 2.5 ps x 0.5 x (1 + 0.1 x 4) = 1.75 ps, and 50 ps and 1310 fF gives 4.525 ps. The rule is continuous at both ends of the ramp. With no load it gives 1.25 and 1.251 ps either side of 100 ps and 2.499 and 2.5 ps either side of 200 ps, and with 100 fF 1.749 and 1.752 ps, then 3.498 and 3.5 ps. The three tests pass. The comment above the step test still gives the old formula. The test has no value just either side of 100 or 200 ps and no loaded point between them, so a rule with a jump just past either end would still pass.
      - Holds. Minor for the comment and the missing cases.
    * - RV-37
@@ -551,7 +551,7 @@ A step pair is one point at the rule step and at an eighth of it, and its ratio 
      - Result
      - Verdict
    * - RV-48
-     - ``char_step`` against the formula of ``doc/method.rst`` by hand at every value of ``Characterise.StepIsAFunctionOfSlewAndLoad`` and at 199.9, 200.1, 399.9 and 400.1 ps with no load and with 100 fF. That test and ``Characterise.HalvingRatioAtItsLimits``. Every ``max_step`` record of the 27 committed files against the formula at its physical slew and load.
+     - ``char_step`` against values worked out from the formula of ``doc/method.rst`` apart from the code, at every value of ``Characterise.StepIsAFunctionOfSlewAndLoad`` and at 199.9, 200.1, 399.9 and 400.1 ps with no load and with 100 fF. That test and ``Characterise.HalvingRatioAtItsLimits``. Every ``max_step`` record of the 27 committed files against the formula at its physical slew and load.
      - Every value of the test agrees with the hand calculation. For example 300 ps and 100 fF gives 2.5 ps x 0.75 x (1 + 1 x 0.4) = 2.625 ps, and 5 ns and 1310 fF gives 2.5 ps x 2 x 6.24 = 31.2 ps. The rule is continuous at both knees, 1.25 and 1.251 ps either side of 200 ps and 2.499 and 2.5 ps either side of 400 ps with no load (1.75, 1.751, 3.499 and 3.5 ps with 100 fF). Both tests pass. None of the 5791 ``max_step`` records differs from the formula. At 100 ps and below and at 400 ps and above the new rule gives exactly the old step.
      - Holds.
    * - RV-49

@@ -8,13 +8,14 @@
 
 namespace numpisheet {
 
-std::map<std::string, std::string> read_open_items(const std::string& path)
+std::vector<OpenItem> read_open_item_rows(const std::string& path)
 {
     std::ifstream in(path);
     if (!in)
         fail(path, ": cannot read the open-items list");
 
-    std::map<std::string, std::string> rows;
+    std::vector<OpenItem> rows;
+    std::map<std::string, int> seen;
     std::string line;
     for (int number = 1; std::getline(in, line); ++number) {
         if (!line.empty() && line.back() == '\r')
@@ -36,9 +37,18 @@ std::map<std::string, std::string> read_open_items(const std::string& path)
             fail(where, ": row ", key, " has no colon in its key");
         if (reason.find_first_not_of(" \t") == std::string::npos)
             fail(where, ": row ", key, " gives no reason");
-        if (!rows.emplace(key, reason).second)
+        if (!seen.emplace(key, number).second)
             fail(where, ": row ", key, " is listed twice");
+        rows.push_back({key, reason, number});
     }
+    return rows;
+}
+
+std::map<std::string, std::string> read_open_items(const std::string& path)
+{
+    std::map<std::string, std::string> rows;
+    for (const OpenItem& row : read_open_item_rows(path))
+        rows.emplace(row.key, row.reason);
     return rows;
 }
 

@@ -6,10 +6,20 @@
 
 namespace numpisheet {
 
-// Rows of the open-items list (signoff/pending) by key. A row is its key, two spaces and
-// its reason, and blank lines and '#' lines are skipped. A missing file, a row without the
-// two spaces, a key with a blank or without a colon, an empty reason or a repeated key is
-// an error naming the file and line.
+// One row of the open-items list (signoff/pending) and its line in the file.
+struct OpenItem {
+    std::string key;
+    std::string reason;
+    int line = 0;
+};
+
+// Rows of the open-items list in file order. A row is its key, two spaces and its reason,
+// and blank lines and '#' lines are skipped. A missing file, a row without the two spaces,
+// a key with a blank or without a colon, an empty reason or a repeated key is an error
+// naming the file and line.
+std::vector<OpenItem> read_open_item_rows(const std::string& path);
+
+// The same rows by key.
 std::map<std::string, std::string> read_open_items(const std::string& path);
 
 // A cell with no results, and the reason from its todo:cell:CELL row.

@@ -19,6 +19,8 @@
 #include "ceff.hpp"
 #include "cli.hpp"
 #include "error.hpp"
+#include "pending.hpp"
+#include "spice.hpp"
 #include "table.hpp"
 
 namespace numpisheet::testing {
@@ -99,14 +101,18 @@ inline std::filesystem::path scratch_folder(const std::string& suite, const std:
 
 // listed misses
 
-// Rows of the pending list by key. A missing file, a row without a reason or without a
-// colon in its key, a repeated key, or a miss: row that names no Suite.Name test (or a
-// disabled one) is an error naming the file and line.
+// A pending list of the given text in a scratch folder of the suite.
+inline std::string pending_file(const std::string& suite, const std::string& name, const std::string& text)
+{
+    std::string path = (scratch_folder(suite, name) / "pending").string();
+    write_file(path, text);
+    return path;
+}
+
+// Rows of the pending list by key, as the product reads them, and a miss: row must name a
+// Suite.Name test that can run. Any fault is an error naming the file and line.
 inline std::map<std::string, std::string> read_pending(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        fail(path, ": cannot read the pending list");
     auto identifier = [](const std::string& text) {
         if (text.empty() || std::isdigit(static_cast<unsigned char>(text[0])) || text.rfind("DISABLED_", 0) == 0)
             return false;
@@ -117,23 +123,8 @@ inline std::map<std::string, std::string> read_pending(const std::string& path)
     };
 
     std::map<std::string, std::string> rows;
-    std::string line;
-    for (int number = 1; std::getline(in, line); ++number) {
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        std::istringstream words(line);
-        std::string key, reason;
-        words >> key;
-        if (key.empty() || key[0] == '#')
-            continue;
-        std::getline(words >> std::ws, reason);
-        std::string where = path + ":" + std::to_string(number);
-        if (reason.empty())
-            fail(where, ": row ", key, " gives no reason");
-        if (key.find(':') == std::string::npos)
-            fail(where, ": row ", key, " has no colon in its key");
-        if (rows.count(key))
-            fail(where, ": row ", key, " is listed twice");
+    for (const OpenItem& row : read_open_item_rows(path)) {
+        const std::string& key = row.key;
         std::string lower = key.substr(0, 5);
         for (char& c : lower)
             c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -142,9 +133,9 @@ inline std::map<std::string, std::string> read_pending(const std::string& path)
             size_t dot = test.find('.');
             if (key.rfind("miss:", 0) != 0 || dot == std::string::npos || !identifier(test.substr(0, dot)) ||
                 !identifier(test.substr(dot + 1)))
-                fail(where, ": row ", key, " names no test that can run (miss:Suite.Name)");
+                fail(path, ":", row.line, ": row ", key, " names no test that can run (miss:Suite.Name)");
         }
-        rows[key] = reason;
+        rows[key] = row.reason;
     }
     return rows;
 }

@@ -14,6 +14,7 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
+using numpisheet::testing::pending_file;
 namespace fs = std::filesystem;
 
 namespace {
@@ -212,18 +213,11 @@ const std::vector<std::string> library = {"sky130_fd_sc_hd__buf_8", "sky130_fd_s
                                           "sky130_fd_sc_hd__a21oi_2"};
 const std::string refused = "tool: signoff extract refuses the cell (5 nfets | 3)";
 
-std::string pending_file(const std::string& name, const std::string& text)
-{
-    std::string path = (numpisheet::testing::scratch_folder("PairSelection", name) / "pending").string();
-    write_file(path, text);
-    return path;
-}
-
 }  // namespace
 
 TEST(PairSelection, KindWithOneTwinIsNamedWithItsReason)
 {
-    std::string pending = pending_file("one", "# open items\ntodo:sdf  SDF writer not built\n"
+    std::string pending = pending_file("PairSelection", "one", "# open items\ntodo:sdf  SDF writer not built\n"
                                               "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n");
     PairSelection selection = select_pairs(library, {}, pending);
     EXPECT_EQ(selection.kinds, std::vector<std::string>{"buf_8"});
@@ -247,7 +241,7 @@ TEST(PairSelection, KindWithOneTwinIsNamedWithItsReason)
 
 TEST(PairSelection, AskedKindWithMissingTwinIsStated)
 {
-    std::string pending = pending_file("asked", "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n"
+    std::string pending = pending_file("PairSelection", "asked", "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n"
                                                 "todo:cell:sky130_fd_sc_hd__o21ai_2  B1 failed its step halving\n"
                                                 "todo:cell:sky130_fd_sc_hdll__o21ai_2  see the hd row\n");
     PairSelection selection = select_pairs(library, {"a21oi_2", "buf_8", "o21ai_2"}, pending);
@@ -277,13 +271,13 @@ TEST(PairSelection, AskedKindWithMissingTwinIsStated)
 TEST(PairSelection, MissingReasonFileOrGarbledRowFails)
 {
     const std::string row = "todo:cell:sky130_fd_sc_hdll__a21oi_2  " + refused + "\n";
-    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("no_row", "todo:sdf  SDF writer not built\n")),
+    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("PairSelection", "no_row", "todo:sdf  SDF writer not built\n")),
                      "sky130_fd_sc_hdll__a21oi_2 is not run", "no row todo:cell:sky130_fd_sc_hdll__a21oi_2");
     std::string absent = (numpisheet::testing::scratch_folder("PairSelection", "absent") / "pending").string();
     EXPECT_ERROR_HAS(select_pairs(library, {}, absent), absent.c_str(), "cannot read the open-items list");
-    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("garbled", row + "todo:sdf SDF writer not built\n")),
+    EXPECT_ERROR_HAS(select_pairs(library, {}, pending_file("PairSelection", "garbled", row + "todo:sdf SDF writer not built\n")),
                      "pending:2: row 'todo:sdf SDF writer not built' has no two spaces");
-    EXPECT_ERROR_HAS(select_pairs(library, {"buf_8", "o21ai_2"}, pending_file("asked_no_row", row)),
+    EXPECT_ERROR_HAS(select_pairs(library, {"buf_8", "o21ai_2"}, pending_file("PairSelection", "asked_no_row", row)),
                      "no row todo:cell:sky130_fd_sc_hd__o21ai_2");
 
     // the same through the command, before any simulation
@@ -292,7 +286,7 @@ TEST(PairSelection, MissingReasonFileOrGarbledRowFails)
                        "\"sky130_fd_sc_hd__a21oi_2\"]\n");
     std::string errors;
     EXPECT_EQ(numpisheet::testing::run_command({"pairs", "--config", config, "--pending",
-                                                pending_file("command", "todo:sdf  SDF writer not built\n"),
+                                                pending_file("PairSelection", "command", "todo:sdf  SDF writer not built\n"),
                                                 "--method", root + "/data/method/ss_n40C_1v44.csv", "--out",
                                                 (fs::path(config).parent_path() / "pairs.md").string()},
                                                errors),

@@ -19,13 +19,6 @@ const std::string rows = "# open items\n"
 
 const std::string measured = "TR +1.64% at 990 fF (bound 1%)";
 
-std::string pending_file(const std::string& name, const std::string& text)
-{
-    std::string path = (scratch_folder("ListedMiss", name) / "pending").string();
-    write_file(path, text);
-    return path;
-}
-
 // Suite.Name of every test of this build, or of those this run selected
 std::set<std::string> test_names(bool selected_only)
 {
@@ -62,7 +55,7 @@ const ::testing::Environment* const audit = ::testing::AddGlobalTestEnvironment(
 
 TEST(ListedMiss, ListedAndMissingSkips)
 {
-    ListedMiss verdict = judge_listed_miss(pending_file("skip", rows), "Suite.Listed", measured);
+    ListedMiss verdict = judge_listed_miss(pending_file("ListedMiss", "skip", rows), "Suite.Listed", measured);
     EXPECT_EQ(verdict.verdict, MissVerdict::skip);
     EXPECT_NE(verdict.message.find(measured), std::string::npos) << verdict.message;
     EXPECT_NE(verdict.message.find("slope from the last load interval"), std::string::npos) << verdict.message;
@@ -70,7 +63,7 @@ TEST(ListedMiss, ListedAndMissingSkips)
 
 TEST(ListedMiss, MissOtherThanTheRowStatesFails)
 {
-    std::string path = pending_file("moved", rows);
+    std::string path = pending_file("ListedMiss", "moved", rows);
     for (const char* miss : {"TR +2.10% at 990 fF (bound 1%)", "TR +1.20% at 990 fF (bound 1%)", "TR +1.64%x"}) {
         ListedMiss verdict = judge_listed_miss(path, "Suite.Listed", miss);
         EXPECT_EQ(verdict.verdict, MissVerdict::fail) << miss;
@@ -80,14 +73,14 @@ TEST(ListedMiss, MissOtherThanTheRowStatesFails)
 
 TEST(ListedMiss, ListedAndPassingFails)
 {
-    ListedMiss verdict = judge_listed_miss(pending_file("passing", rows), "Suite.Listed", "");
+    ListedMiss verdict = judge_listed_miss(pending_file("ListedMiss", "passing", rows), "Suite.Listed", "");
     EXPECT_EQ(verdict.verdict, MissVerdict::fail);
     EXPECT_NE(verdict.message.find("remove the row miss:Suite.Listed"), std::string::npos) << verdict.message;
 }
 
 TEST(ListedMiss, UnlistedAndMissingFails)
 {
-    std::string path = pending_file("unlisted", rows);
+    std::string path = pending_file("ListedMiss", "unlisted", rows);
     ListedMiss verdict = judge_listed_miss(path, "Suite.Other", "worst 0.31%");
     EXPECT_EQ(verdict.verdict, MissVerdict::fail);
     EXPECT_NE(verdict.message.find("worst 0.31%"), std::string::npos) << verdict.message;
@@ -100,7 +93,7 @@ TEST(ListedMiss, UnlistedAndMissingFails)
 
 TEST(ListedMiss, UnlistedAndPassingPasses)
 {
-    ListedMiss verdict = judge_listed_miss(pending_file("clean", rows), "Suite.Other", "");
+    ListedMiss verdict = judge_listed_miss(pending_file("ListedMiss", "clean", rows), "Suite.Other", "");
     EXPECT_EQ(verdict.verdict, MissVerdict::pass);
     EXPECT_TRUE(verdict.message.empty());
 }
@@ -121,7 +114,7 @@ TEST(ListedMiss, GarbledOrAbsentListFails)
         {"disabled_suite", "miss:DISABLED_Suite.Other  never runs\n"},
     };
     for (auto [name, text] : garbled) {
-        std::string path = pending_file(name, rows + text);
+        std::string path = pending_file("ListedMiss", name, rows + text);
         for (const std::string& miss : {std::string(), measured}) {
             ListedMiss verdict = judge_listed_miss(path, "Suite.Listed", miss);
             EXPECT_EQ(verdict.verdict, MissVerdict::fail) << name;
@@ -137,13 +130,19 @@ TEST(ListedMiss, GarbledOrAbsentListFails)
     }
 }
 
-TEST(ListedMiss, TabsAndWindowsLineEndsRead)
+// The tests read the list with the product's own reader, where a tab is no separator.
+TEST(ListedMiss, WindowsLineEndsReadAndATabIsNoSeparator)
 {
-    std::string path = pending_file("crlf", "todo:sdf\tnot built\r\n\r\nmiss:Suite.Listed \t" + measured + " \r\n");
+    std::string path = pending_file("ListedMiss", "crlf", "todo:sdf  not built\r\n\r\nmiss:Suite.Listed  " + measured + " \r\n");
     std::map<std::string, std::string> read = read_pending(path);
     EXPECT_EQ(read.at("todo:sdf"), "not built");
     EXPECT_EQ(read.at("miss:Suite.Listed"), measured + " ");
     EXPECT_EQ(judge_listed_miss(path, "Suite.Listed", measured).verdict, MissVerdict::skip);
+
+    std::string tab = pending_file("ListedMiss", "tab", "todo:sdf\tnot built\r\n");
+    std::string first_line = tab + ":1";
+    EXPECT_ERROR_HAS(read_pending(tab), first_line.c_str(), "no two spaces");
+    EXPECT_EQ(judge_listed_miss(tab, "Suite.Listed", measured).verdict, MissVerdict::fail);
 }
 
 TEST(ListedMiss, RowsOfTestsThatNeverAskAreFound)
@@ -167,16 +166,16 @@ std::string macro_pending;
 
 TEST(ListedMiss, MacroFailsPassesAndRecordsTheAsk)
 {
-    macro_pending = pending_file("macro", rows);
+    macro_pending = pending_file("ListedMiss", "macro", rows);
     consulted_tests().erase(current_test());
     EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, "worst 2%"), "no row miss:ListedMiss.MacroFails");
     EXPECT_TRUE(consulted_tests().count(current_test()));
 
-    macro_pending = pending_file("macro_listed", rows + "miss:ListedMiss.MacroFailsPassesAndRecordsTheAsk  worst 1%\n");
+    macro_pending = pending_file("ListedMiss", "macro_listed", rows + "miss:ListedMiss.MacroFailsPassesAndRecordsTheAsk  worst 1%\n");
     EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, ""), "meets its bound now");
     EXPECT_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, "worst 3%"), "update the row");
 
-    macro_pending = pending_file("macro_clean", rows);
+    macro_pending = pending_file("ListedMiss", "macro_clean", rows);
     EXPECT_NO_FATAL_FAILURE(MET_OR_LISTED_IN(macro_pending, ""));
     EXPECT_FALSE(::testing::Test::IsSkipped());
 }

@@ -10,6 +10,7 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
+using numpisheet::testing::pending_file;
 
 namespace {
 
@@ -150,19 +151,12 @@ std::string hd_only_points(const std::string& name)
     return path;
 }
 
-std::string pending_file(const std::string& name, const std::string& text)
-{
-    std::string path = (numpisheet::testing::scratch_folder("Summary", name) / "pending").string();
-    write_file(path, text);
-    return path;
-}
-
 }  // namespace
 
 TEST(Summary, TwinWithoutPointsHasANotRunRowAndItsReason)
 {
     std::string points = hd_only_points("twin_points");
-    std::string pending = pending_file("twin_pending", "# open items\n"
+    std::string pending = pending_file("Summary", "twin_pending", "# open items\n"
                                                        "todo:sdf  SDF writer not built\n"
                                                        "todo:cell:" + hdll + "  tool: signoff extract refuses the cell (5 | 3 nfets)\n");
     std::string out = (numpisheet::testing::scratch_folder("Summary", "twin") / "summary.md").string();
