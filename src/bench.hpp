@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "ceff.hpp"
+#include "delay.hpp"
 #include "reference.hpp"
 #include "table.hpp"
 #include "tree.hpp"
@@ -19,7 +20,7 @@ struct Estimate {
     double ceff = 0;
     double rs = 0;
     double delay = 0;
-    double slew = 0;
+    double slew = 0;           // driver pin 20-80 of its own source into the pi
     double ratio = 0;          // |delay - ngspice| / max(2 ps, 5% of ngspice)
     double ceff_error = 0;     // (ceff - reference) / reference
 };
@@ -32,6 +33,7 @@ struct BenchPoint {
     RefResult reference;
     double rs_total = 0;       // Rs at Ctotal, from the tables
     std::vector<Estimate> estimates;
+    std::vector<SinkTiming> sinks;   // primary estimator's net model, beside reference.sink_*
 };
 
 double delay_ratio(double delay, double reference);
@@ -78,7 +80,21 @@ EstimatorScore score_estimator(const std::vector<BenchPoint>& points, Estimator 
 bool beats_lumped(const EstimatorScore& score, const EstimatorScore& lumped);
 Estimator choose_primary(const std::vector<EstimatorScore>& scores);
 
-void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method);
+// Every estimator's Ceff, driver delay and driver slew, and with a tree the primary
+// estimator's sinks; without one the point is left with no sinks.
+void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& method,
+                        const Tree* tree = nullptr);
+
+// |model - ngspice| / max(2 ps, 5% of ngspice) of the primary estimator: the driver slew and,
+// at each sink, the arrival (input 50% to sink 50%) and the slew. A failed estimate, or a
+// point without the model's sinks, gives infinity.
+struct NetRatios {
+    double driver_slew = 0;
+    std::vector<double> sink_arrival;
+    std::vector<double> sink_slew;
+};
+
+NetRatios net_ratios(const BenchPoint& point, Estimator primary);
 
 // Tables of every cell that the points name, each read from its own files in char_dir with
 // its own library's header.

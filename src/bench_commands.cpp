@@ -49,6 +49,7 @@ struct SetResult {
     std::vector<std::string> arcs;       // every arc of the cells, by ArcKey::name()
     std::vector<BenchPoint> points;
     std::vector<std::string> failures;   // reference runs that failed, one line each
+    std::vector<std::string> violations; // model slews past the library's max_transition
 };
 
 // the command as typed, for the files it writes
@@ -77,6 +78,26 @@ int default_workers()
 std::string point_name(const ArcTables& arc, const Tree& tree, double slew)
 {
     return arc.key.name() + " " + tree.name + " slew " + spice_number(slew * 1e12) + " ps";
+}
+
+// The library's max_transition as a physical 20-80 time.
+double max_physical_slew(const KitHeader& header)
+{
+    return header.table_to_physical_slew(header.max_transition);
+}
+
+// Slews of the primary estimator's model past the limit; a failed estimate has none.
+std::vector<std::string> model_violations(const BenchPoint& point, const Tree& tree, Estimator primary,
+                                          double max_slew, const std::string& net)
+{
+    const Estimate& main = estimate_of(point, primary);
+    if (!main.ok)
+        return {};
+    NetTiming timing;
+    timing.delay = main.delay;
+    timing.slew = main.slew;
+    timing.sinks = point.sinks;
+    return slew_violations(net, tree, timing, max_slew);
 }
 
 SetResult simulate_set(const SetOptions& options)
@@ -133,6 +154,7 @@ SetResult simulate_set(const SetOptions& options)
             result.arcs.push_back(arc.key.name());
     std::vector<BenchPoint> points(jobs.size());
     std::vector<std::string> failures(jobs.size());
+    std::vector<std::vector<std::string>> violations(jobs.size());
     std::cerr << options.set << ": " << jobs.size() << " points on " << options.workers
               << " workers\n";
     try {
@@ -158,7 +180,10 @@ SetResult simulate_set(const SetOptions& options)
                 failures[index] = point_name(*job.arc, *job.tree, job.slew) + ": " + error.what();
                 throw;
             }
-            evaluate_estimates(point, *job.arc, method);
+            evaluate_estimates(point, *job.arc, method, job.tree);
+            violations[index] = model_violations(point, *job.tree, method.primary,
+                                                 max_physical_slew(headers.at(point.arc.cell)),
+                                                 point_name(*job.arc, *job.tree, job.slew));
             failures[index].clear();
         });
     } catch (const Error&) {
@@ -169,6 +194,7 @@ SetResult simulate_set(const SetOptions& options)
             result.points.push_back(points[i]);
         else
             result.failures.push_back(failures[i]);
+        result.violations.insert(result.violations.end(), violations[i].begin(), violations[i].end());
     }
     return result;
 }
@@ -254,6 +280,9 @@ int run_heldout(const std::vector<std::string>& words)
     print_figures(std::cout, figures);
     print_arcs(std::cout, result.points, result.arcs, supported, method.primary);
     print_misses(std::cout, result.points, supported, method.primary);
+    std::cout << "# design violations: " << result.violations.size() << "\n";
+    for (const std::string& line : result.violations)
+        std::cout << "#   " << line << "\n";
     print_failures(result.failures);
 
     if (args.has("report")) {

@@ -6,128 +6,13 @@
 
 #include "drive.hpp"
 #include "error.hpp"
+#include "response.hpp"
 
 namespace numpisheet {
 
 namespace {
 
 bool finite(double value) { return std::isfinite(value); }
-
-// exp(s t) - exp(s (t - tr)) for s < 0, without cancellation when s tr is small
-double held_difference(double s, double t, double tr)
-{
-    if (-s * tr < 1)
-        return -std::exp(s * t) * std::expm1(-s * tr);
-    return std::exp(s * t) - std::exp(s * (t - tr));
-}
-
-// Step response of a Thevenin source into the load: v(t) = 1 + sum a_k exp(s_k t).
-// No pole is an ideal source (v = 1 at once), a pole at minus infinity a jump at t = 0.
-struct Response {
-    int poles = 0;
-    double s[2] = {0, 0};
-    double a[2] = {0, 0};
-
-    double step(double t) const
-    {
-        double v = 1;
-        for (int k = 0; k < poles; ++k)
-            if (finite(s[k]))
-                v += a[k] * std::exp(s[k] * t);
-        return v;
-    }
-
-    double step_slope(double t) const
-    {
-        double slope = 0;
-        for (int k = 0; k < poles; ++k)
-            if (finite(s[k]))
-                slope += a[k] * s[k] * std::exp(s[k] * t);
-        return slope;
-    }
-
-    // response to the unit ramp t u(t)
-    double ramp(double t) const
-    {
-        double v = t;
-        for (int k = 0; k < poles; ++k)
-            if (finite(s[k]))
-                v += a[k] / s[k] * std::expm1(s[k] * t);
-        return v;
-    }
-
-    // ramp from 0 to 1 over tr, then held
-    double value(double t, double tr) const
-    {
-        if (tr == 0)
-            return t < 0 ? 0 : step(t);
-        if (t <= tr)
-            return ramp(t) / tr;
-        double v = tr;
-        for (int k = 0; k < poles; ++k)
-            if (finite(s[k]))
-                v += a[k] / s[k] * held_difference(s[k], t, tr);
-        return v / tr;
-    }
-
-    double slope(double t, double tr) const
-    {
-        if (tr == 0)
-            return step_slope(t);
-        if (t <= tr)
-            return step(t) / tr;
-        return (step(t) - step(t - tr)) / tr;
-    }
-
-    // slowest time constant, for the bracket
-    double tau() const
-    {
-        double longest = 0;
-        for (int k = 0; k < poles; ++k)
-            if (finite(s[k]))
-                longest = std::max(longest, -1 / s[k]);
-        return longest;
-    }
-};
-
-Response lumped_response(double c, double rs)
-{
-    Response response;
-    double tau = rs * c;
-    if (tau > 0) {
-        response.poles = 1;
-        response.s[0] = -1 / tau;
-        response.a[0] = -1;
-    }
-    return response;
-}
-
-// H(s) = (1 + s R C2) / (1 + b1 s + b2 s^2)
-Response pi_response(const Pi& pi, double rs)
-{
-    double b1 = rs * (pi.c1 + pi.c2) + pi.r * pi.c2;
-    double b2 = rs * pi.r * pi.c1 * pi.c2;
-    double rc2 = pi.r * pi.c2;
-
-    Response response;
-    response.poles = 2;
-    double s1 = -2 / (b1 + std::sqrt(std::max(0.0, b1 * b1 - 4 * b2)));
-    double s2 = b2 > 0 ? 1 / (b2 * s1) : -std::numeric_limits<double>::infinity();
-    if (!(s2 < s1))
-        fail("pi model with a double pole: c1 = ", pi.c1, ", r = ", pi.r, ", c2 = ", pi.c2, ", rs = ", rs);
-    response.s[0] = s1;
-    response.s[1] = s2;
-
-    // Residues of H(s)/s, written with s1 s2 b2 = 1 so that b2 = 0 has a limit.
-    if (finite(s2)) {
-        response.a[0] = s2 * (1 + s1 * rc2) / (s1 - s2);
-        response.a[1] = s1 * (1 + s2 * rc2) / (s2 - s1);
-    } else {
-        response.a[0] = -(1 + s1 * rc2);
-        response.a[1] = s1 * rc2;
-    }
-    return response;
-}
 
 void check_source(double rs, double tr, double vth)
 {
@@ -137,15 +22,6 @@ void check_source(double rs, double tr, double vth)
         fail("source ramp time ", tr, " s");
     if (!finite(vth) || vth <= 0 || vth >= 1)
         fail("trip fraction ", vth, " outside (0, 1)");
-}
-
-double trip_time(const Response& response, double tr, double vth, int max_steps)
-{
-    double high = tr + std::max(response.tau(), tr);
-    if (high <= 0)
-        fail("trip time of a source with no ramp and no load");
-    return rising_crossing([&](double t) { return response.value(t, tr); },
-                           [&](double t) { return response.slope(t, tr); }, high, vth, max_steps);
 }
 
 }  // namespace
@@ -191,7 +67,7 @@ double pi_trip_time_limited(const Pi& pi, double rs, double tr, double vth, int 
         return lumped_trip_time(pi.c_total, rs, tr, vth);
     if (!finite(pi.c1) || !finite(pi.r) || !finite(pi.c2) || pi.c1 < 0 || pi.r < 0 || pi.c2 < 0)
         fail("pi model with c1 = ", pi.c1, ", r = ", pi.r, ", c2 = ", pi.c2);
-    return trip_time(pi_response(pi, rs), tr, vth, max_steps);
+    return crossing_time(pi_response(pi, rs), tr, vth, max_steps);
 }
 
 }  // namespace
@@ -216,7 +92,7 @@ double lumped_trip_time(double c, double rs, double tr, double vth)
     double after = tau * std::log(tau * std::expm1(tr / tau) / ((1 - vth) * tr));
     if (finite(after) && after > tr)
         return after;
-    return trip_time(lumped_response(c, rs), tr, vth, 50);
+    return crossing_time(lumped_response(c, rs), tr, vth, 50);
 }
 
 double ramp_k2(double th, double tr)
@@ -427,6 +303,7 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
     double c_total = pi.c_total;
     double tr = slew / 0.6;
     result.rs = drive_resistance(arc, slew, c_total);
+    result.tr = estimator == Estimator::thesis_step ? 0 : tr;
     if (pi.r * pi.c2 < 1e-6 * result.rs * c_total)
         return result;
 
@@ -463,6 +340,7 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
             double next = th / (ramp_k2(th, source.tr) * source.rs);
             // Rs is the one at the last round's C, within the tolerance of the result
             result.rs = source.rs;
+            result.tr = source.tr;
             result.th = th;
             result.rounds = round;
             result.ceff = next;
@@ -478,15 +356,6 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
         break;
     }
     return result;
-}
-
-DriverTiming driver_timing(const ArcTables& arc, double slew, double ceff)
-{
-    std::string context = arc.key.name();
-    DriverTiming timing;
-    timing.delay = arc.delay.lookup(slew, ceff, context + " delay");
-    timing.slew = arc.transition.lookup(slew, ceff, context + " transition");
-    return timing;
 }
 
 }  // namespace numpisheet

@@ -90,6 +90,7 @@ struct CeffResult {
     Estimator estimator = Estimator::lumped;
     double ceff = 0;       // F, reported as computed, never clamped
     double rs = 0;         // ohm, at Ctotal (thesis forms) or at the final Ceff (iterated)
+    double tr = 0;         // s, 0-100% ramp of the source behind rs; 0 for the step form
     double th = 0;         // s, 50% trip time on the pi
     int rounds = 0;        // iterated form only
 };
@@ -104,12 +105,5 @@ struct CeffSettings {
 // slew is the physical 20-80 input time; TR = slew / 0.6.
 CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
                          const CeffSettings& settings);
-
-struct DriverTiming {
-    double delay = 0;      // s
-    double slew = 0;       // s, physical 20-80
-};
-
-DriverTiming driver_timing(const ArcTables& arc, double slew, double ceff);
 
 }  // namespace numpisheet

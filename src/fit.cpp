@@ -18,7 +18,7 @@ namespace {
 
 int run_fit(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"char", "corner", "evaluated", "kit", "out", "points", "report"});
+    Args args(words, {}, {"char", "corner", "evaluated", "kit", "out", "points", "report", "trees"});
     std::string kit = args.get("kit", "sky130");
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string points_path = args.get("points", "build/fit/points.csv");
@@ -33,6 +33,23 @@ int run_fit(const std::vector<std::string>& words)
     std::map<std::string, CellChar> tables = tables_of_points(points, char_dir, kit, corner);
     FitResult fit = fit_method(points, tables);
     const Method& method = fit.method;
+
+    // the primary's sinks, on each point's own fitting tree
+    std::string trees_dir = args.get("trees", "tests/cases/trees");
+    std::map<std::string, std::vector<Tree>> trees;
+    for (BenchPoint& point : fit.points) {
+        const std::string& cell = point.arc.cell;
+        if (!trees.count(cell))
+            trees[cell] = read_tree_set(trees_dir + "/" + cell, "fit");
+        const Tree* tree = nullptr;
+        for (const Tree& item : trees.at(cell))
+            if (item.name == point.tree)
+                tree = &item;
+        if (!tree)
+            fail(points_path, ": no fitting tree ", point.tree, " of ", cell, " in ", trees_dir);
+        const ArcTables& arc = tables.at(cell).arc(point.arc.related_pin, point.arc.sense, point.arc.edge, point.arc.when);
+        evaluate_estimates(point, arc, method, tree);
+    }
     const std::vector<BenchPoint>& fitted = fit.points;
     const std::vector<EstimatorScore>& scores = fit.scores;
     size_t used_step = fit.used_step, used_ramp = fit.used_ramp;
@@ -85,6 +102,10 @@ int run_fit(const std::vector<std::string>& words)
                       values.first[values.first.size() / 2], values.second[values.second.size() / 2]);
         text << row;
     }
+
+    text << "\nNet figures of " << estimator_name(method.primary)
+         << ": |model - ngspice| / max(2 ps, 5% of ngspice) of the driver pin's 20-80 time and of each sink's arrival (input 50% to sink 50%) and 20-80 time:\n\n"
+         << net_table(fitted, method.primary);
 
     if (args.has("evaluated"))
         write_points_csv(args.get("evaluated"), fitted, command.str() + " at commit " + source_commit());

@@ -118,7 +118,7 @@ BenchPoint pair_point(const ArcTables& arc, const Tree& net, double slew, const 
     point.slew = slew;
     point.pi = reduce_tree(net).front();
     point.reference = run_reference(reference_point({&arc, &net, slew}), point.pi, setup, dir);
-    evaluate_estimates(point, arc, method);
+    evaluate_estimates(point, arc, method, &net);
     return point;
 }
 

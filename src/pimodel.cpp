@@ -156,6 +156,29 @@ std::vector<Pi> reduce_tree(const Tree& tree)
     return pis;
 }
 
+std::vector<double> elmore_delays(const Tree& tree, double rs)
+{
+    if (!finite(rs) || rs < 0)
+        fail("tree '", tree.name, "': Elmore delays behind ", rs, " ohm");
+    Topology topo = topology(tree);
+
+    // capacitance at and below each node
+    std::vector<double> below = topo.sink_c;
+    for (auto node = topo.order.rbegin(); node != topo.order.rend(); ++node)
+        for (int index : topo.child_wires[*node])
+            below[*node] += tree.wires[index].c + below[tree.wires[index].to];
+
+    std::vector<double> delays(tree.node_count, 0.0);
+    delays[0] = rs * below[0];
+    for (int node : topo.order) {
+        if (node == 0)
+            continue;
+        const Wire& wire = tree.wires[topo.parent_wire[node]];
+        delays[node] = delays[wire.from] + wire.r * (0.5 * wire.c + below[node]);
+    }
+    return delays;
+}
+
 Moments ladder_moments(const Tree& tree, int segments_per_wire)
 {
     if (segments_per_wire < 1)

@@ -30,6 +30,10 @@ Pi wire_in_series(double r, double c, const Pi& load);
 // Pi model of the subtree below every node; element 0 is the whole net.
 std::vector<Pi> reduce_tree(const Tree& tree);
 
+// First moment of the transfer from a source behind rs to every node (Elmore delay), s,
+// with every wire's capacitance distributed along it.
+std::vector<double> elmore_delays(const Tree& tree, double rs);
+
 // Reference moments: every wire as a ladder of segments, MNA solved with Eigen.
 Moments ladder_moments(const Tree& tree, int segments_per_wire);
 

@@ -116,6 +116,15 @@ std::string source_commit()
     return commit;
 }
 
+void NetWorst::add(const NetRatios& ratios)
+{
+    driver_slew = std::max(driver_slew, ratios.driver_slew);
+    for (double ratio : ratios.sink_arrival)
+        sink_arrival = std::max(sink_arrival, ratio);
+    for (double ratio : ratios.sink_slew)
+        sink_slew = std::max(sink_slew, ratio);
+}
+
 Figures compute_figures(const std::vector<BenchPoint>& points,
                         const std::vector<std::string>& supported, Estimator primary,
                         const std::vector<std::string>& cells)
@@ -131,8 +140,10 @@ Figures compute_figures(const std::vector<BenchPoint>& points,
             double& worst = figures.dropped_worst[name];
             worst = std::max(worst, ratio_or_infinity(main));
             ++figures.dropped_points[name];
+            figures.dropped_net[name].add(net_ratios(point, primary));
             continue;
         }
+        figures.net.add(net_ratios(point, primary));
         ++figures.points;
         figures.worst_delay_ratio = std::max(figures.worst_delay_ratio, ratio_or_infinity(main));
         figures.ceff_worst_pct = std::max(figures.ceff_worst_pct, ceff_pct_or_infinity(main));
@@ -175,10 +186,17 @@ void print_figures(std::ostream& out, const Figures& figures)
         line("ceff_worst_pct", figures.ceff_worst_pct);
         line("empirical_worst_delay_ratio", figures.empirical_worst_delay_ratio);
         line("empirical_ceff_worst_pct", figures.empirical_ceff_worst_pct);
+        line("worst_sink_arrival_ratio", figures.net.sink_arrival);
+        line("worst_driver_slew_ratio", figures.net.driver_slew);
+        line("worst_sink_slew_ratio", figures.net.sink_slew);
     }
     for (const auto& [name, worst] : figures.dropped_worst) {
+        const NetWorst& net = figures.dropped_net.at(name);
         line("dropped_" + name + "_points", static_cast<double>(figures.dropped_points.at(name)));
         line("dropped_" + name + "_worst_delay_ratio", worst);
+        line("dropped_" + name + "_worst_sink_arrival_ratio", net.sink_arrival);
+        line("dropped_" + name + "_worst_driver_slew_ratio", net.driver_slew);
+        line("dropped_" + name + "_worst_sink_slew_ratio", net.sink_slew);
     }
 }
 
@@ -188,6 +206,7 @@ struct ArcWorst {
     std::string arc;
     size_t count = 0;
     double worst = 0;            // delay ratio of the primary estimator
+    NetWorst net;
 };
 
 // The arcs named, then those of the points in their order, each with its points.
@@ -205,6 +224,7 @@ std::vector<ArcWorst> arc_worsts(const std::vector<BenchPoint>& points, std::vec
                 continue;
             ++row.count;
             row.worst = std::max(row.worst, ratio_or_infinity(estimate_of(point, primary)));
+            row.net.add(net_ratios(point, primary));
         }
         rows.push_back(row);
     }
@@ -217,15 +237,22 @@ void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
                 const std::vector<std::string>& arcs, const std::vector<std::string>& supported,
                 Estimator primary)
 {
-    for (const auto& [name, count, worst] : arc_worsts(points, arcs, primary)) {
+    for (const auto& [name, count, worst, net] : arc_worsts(points, arcs, primary)) {
         bool in = std::find(supported.begin(), supported.end(), name) != supported.end();
-        out << "arc " << name << " points " << count << " worst_delay_ratio ";
-        if (count == 0)
-            out << "none";
-        else if (std::isinf(worst))
-            out << "inf";
-        else
-            out << std::setprecision(6) << worst;
+        out << "arc " << name << " points " << count;
+        auto figure = [&](const char* label, double value) {
+            out << " " << label << " ";
+            if (count == 0)
+                out << "none";
+            else if (std::isinf(value))
+                out << "inf";
+            else
+                out << std::setprecision(6) << value;
+        };
+        figure("worst_delay_ratio", worst);
+        figure("worst_sink_arrival_ratio", net.sink_arrival);
+        figure("worst_driver_slew_ratio", net.driver_slew);
+        figure("worst_sink_slew_ratio", net.sink_slew);
         out << (in ? " supported" : " not_supported") << "\n";
     }
 }
@@ -248,10 +275,67 @@ void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
                             fixed(point.reference.tree_delay * 1e12, 1) + " ps)");
         if (pi_ratio > 1)
             lines.push_back(where + ": pi playback ratio " + fixed(pi_ratio, 3));
+        if (!main.ok)
+            continue;
+
+        NetRatios net = net_ratios(point, primary);
+        const RefResult& ref = point.reference;
+        if (net.driver_slew > 1)
+            lines.push_back(where + ": driver slew ratio " + fixed(net.driver_slew, 3) + " (" +
+                            fixed(main.slew * 1e12, 1) + " ps against " + fixed(ref.tree_slew * 1e12, 1) + " ps)");
+        if (point.sinks.size() != ref.sink_delay.size()) {
+            lines.push_back(where + ": no sink figures of the " + estimator_name(primary) + " model");
+            continue;
+        }
+        for (size_t k = 0; k < point.sinks.size(); ++k) {
+            std::string sink = where + ": sink " + std::to_string(k) + " on node " + std::to_string(point.sinks[k].node);
+            if (net.sink_arrival[k] > 1)
+                lines.push_back(sink + " arrival ratio " + fixed(net.sink_arrival[k], 3) + " (" +
+                                fixed((main.delay + point.sinks[k].wire_delay) * 1e12, 1) + " ps against " +
+                                fixed((ref.tree_delay + ref.sink_delay[k]) * 1e12, 1) + " ps)");
+            if (net.sink_slew[k] > 1)
+                lines.push_back(sink + " slew ratio " + fixed(net.sink_slew[k], 3) + " (" +
+                                fixed(point.sinks[k].slew * 1e12, 1) + " ps against " +
+                                fixed(ref.sink_slew[k] * 1e12, 1) + " ps)");
+        }
     }
     out << "# misses: " << lines.size() << "\n";
     for (const std::string& line : lines)
         out << "#   " << line << "\n";
+}
+
+std::string net_table(const std::vector<BenchPoint>& points, Estimator primary)
+{
+    std::vector<std::string> cells;
+    for (const BenchPoint& point : points)
+        if (std::find(cells.begin(), cells.end(), point.arc.cell) == cells.end())
+            cells.push_back(point.arc.cell);
+
+    std::ostringstream text;
+    text << "| cell | points | sinks | driver slew worst | median | sink arrival worst | median | sink slew worst | median | past 1 |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const std::string& cell : cells) {
+        std::vector<double> driver, arrival, slew;
+        size_t count = 0, past = 0;
+        for (const BenchPoint& point : points) {
+            if (point.arc.cell != cell)
+                continue;
+            ++count;
+            NetRatios ratios = net_ratios(point, primary);
+            driver.push_back(ratios.driver_slew);
+            arrival.insert(arrival.end(), ratios.sink_arrival.begin(), ratios.sink_arrival.end());
+            slew.insert(slew.end(), ratios.sink_slew.begin(), ratios.sink_slew.end());
+        }
+        for (const std::vector<double>* values : {&driver, &arrival, &slew})
+            past += std::count_if(values->begin(), values->end(), [](double ratio) { return ratio > 1; });
+        auto worst = [](const std::vector<double>& values) {
+            return values.empty() ? std::string("-") : fixed(*std::max_element(values.begin(), values.end()), 3);
+        };
+        text << "| " << cell << " | " << count << " | " << arrival.size() << " | " << worst(driver) << " | "
+             << fixed(median(driver), 3) << " | " << worst(arrival) << " | " << fixed(median(arrival), 3) << " | "
+             << worst(slew) << " | " << fixed(median(slew), 3) << " | " << past << " |\n";
+    }
+    return text.str();
 }
 
 std::vector<BenchPoint> points_of_kind(const std::vector<BenchPoint>& points, const std::string& kind)
@@ -377,15 +461,74 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
                 pi_worst = std::max(pi_worst, delay_ratio(point.reference.pi_delay,
                                                           point.reference.tree_delay));
         text << "Pi playback worst ratio: " << fixed(pi_worst, 3) << ".\n\n";
+
+        // net figures of the primary estimator, signed error against ngspice
+        struct NetSeries {
+            const char* name;
+            std::vector<double> ratios, errors;
+            size_t failed = 0;
+        };
+        NetSeries series[] = {{"driver slew"}, {"sink arrival"}, {"sink slew"}};
+        for (const BenchPoint& point : points) {
+            if (point.arc.cell != cell)
+                continue;
+            const Estimate& main = estimate_of(point, method.primary);
+            const RefResult& ref = point.reference;
+            NetRatios ratios = net_ratios(point, method.primary);
+            if (!main.ok) {
+                series[0].failed += 1;
+                series[1].failed += ref.sink_delay.size();
+                series[2].failed += ref.sink_delay.size();
+                continue;
+            }
+            series[0].ratios.push_back(ratios.driver_slew);
+            series[0].errors.push_back((main.slew - ref.tree_slew) / ref.tree_slew * 100);
+            for (size_t k = 0; k < ref.sink_delay.size(); ++k) {
+                if (point.sinks.size() != ref.sink_delay.size()) {
+                    series[1].failed += 1;
+                    series[2].failed += 1;
+                    continue;
+                }
+                double arrival = ref.tree_delay + ref.sink_delay[k];
+                series[1].ratios.push_back(ratios.sink_arrival[k]);
+                series[1].errors.push_back((main.delay + point.sinks[k].wire_delay - arrival) / arrival * 100);
+                series[2].ratios.push_back(ratios.sink_slew[k]);
+                series[2].errors.push_back((point.sinks[k].slew - ref.sink_slew[k]) / ref.sink_slew[k] * 100);
+            }
+        }
+        text << "Net figures of " << estimator_name(method.primary)
+             << " (sink arrival from the input's 50% to the sink's, slews 20-80), signed error (%), values per bin:\n\n";
+        text << "| figure       | worst ratio | median ratio | misses | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
+        text << "|--------------|-------------|--------------|--------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
+        for (const NetSeries& item : series) {
+            std::vector<size_t> bins(edges.size() + 1, 0);
+            for (double error : item.errors)
+                ++bins[std::upper_bound(edges.begin(), edges.end(), error) - edges.begin()];
+            double worst = item.failed ? infinity : 0;
+            size_t misses = item.failed;
+            for (double ratio : item.ratios) {
+                worst = std::max(worst, ratio);
+                misses += ratio > 1;
+            }
+            char row[300];
+            std::snprintf(row, sizeof row,
+                          "| %-12s | %11s | %12s | %6zu | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
+                          item.name, fixed(worst, 3).c_str(), fixed(median(item.ratios), 3).c_str(), misses,
+                          bins[0], bins[1], bins[2], bins[3], bins[4], bins[5], bins[6], bins[7], bins[8], bins[9],
+                          item.failed);
+            text << row;
+        }
+        text << "\n";
     }
 
     // arcs
-    text << "Arcs\n----\n\n| arc | supported | points | worst ratio (" << estimator_name(method.primary)
-         << ") |\n|---|---|---|---|\n";
-    for (const auto& [arc, count, worst] : arc_worsts(points, {}, method.primary)) {
+    text << "Arcs\n----\n\nWorst ratios of " << estimator_name(method.primary) << ".\n\n"
+         << "| arc | supported | points | delay | sink arrival | driver slew | sink slew |\n|---|---|---|---|---|---|---|\n";
+    for (const auto& [arc, count, worst, net] : arc_worsts(points, {}, method.primary)) {
         bool in = std::find(supported.begin(), supported.end(), arc) != supported.end();
-        text << "| " << arc << " | " << (in ? "yes" : "no") << " | " << count << " | "
-             << fixed(worst, 3) << " |\n";
+        text << "| " << arc << " | " << (in ? "yes" : "no") << " | " << count << " | " << fixed(worst, 3) << " | "
+             << fixed(net.sink_arrival, 3) << " | " << fixed(net.driver_slew, 3) << " | " << fixed(net.sink_slew, 3)
+             << " |\n";
     }
     text << "\n";
 

@@ -10,7 +10,16 @@
 
 namespace numpisheet {
 
-// The figures that the locked rows name, over the supported arcs.
+// Worst net figures of the primary estimator over some points.
+struct NetWorst {
+    double sink_arrival = 0;
+    double driver_slew = 0;
+    double sink_slew = 0;
+
+    void add(const NetRatios& ratios);
+};
+
+// The figures that the locked rows and our own rows name, over the supported arcs.
 struct Figures {
     size_t points = 0;                     // supported points simulated
     size_t cells = 0;                      // cells with every arc supported and simulated
@@ -19,8 +28,10 @@ struct Figures {
     double ceff_worst_pct = 0;             // primary, |Ceff error|
     double empirical_worst_delay_ratio = 0;
     double empirical_ceff_worst_pct = 0;
+    NetWorst net;                          // primary, sink arrival and slews
     std::map<std::string, double> dropped_worst;   // arcs out of the supported set
     std::map<std::string, size_t> dropped_points;
+    std::map<std::string, NetWorst> dropped_net;
 };
 
 // The point's estimate by one estimator; none is an error naming the point.
@@ -35,13 +46,15 @@ Figures compute_figures(const std::vector<BenchPoint>& points,
 void print_figures(std::ostream& out, const Figures& figures);
 
 // One line an arc sense and edge, supported or not, under its ArcKey::name(): its point
-// count and the worst delay ratio of the primary estimator. The lines are not name = value,
+// count and the worst delay, sink arrival, driver slew and sink slew ratios of the primary
+// estimator. The lines are not name = value,
 // so no bench reads them as figures. Arcs of points outside arcs follow at the end.
 void print_arcs(std::ostream& out, const std::vector<BenchPoint>& points,
                 const std::vector<std::string>& arcs, const std::vector<std::string>& supported,
                 Estimator primary);
 
-// Every point over a bound, primary estimator and pi playback, supported or not.
+// Every point over a bound, primary estimator (delay, driver slew, each sink's arrival and
+// slew) and pi playback, supported or not.
 void print_misses(std::ostream& out, const std::vector<BenchPoint>& points,
                   const std::vector<std::string>& supported, Estimator primary);
 
@@ -77,6 +90,11 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
 void write_summary(const std::string& path, const std::vector<BenchPoint>& points,
                    const Method& method, const std::string& command,
                    const std::vector<CellNotRun>& not_run = {});
+
+// One markdown row a cell, in the order of the points: the worst and median driver slew,
+// sink arrival and sink slew ratios of the primary estimator and the values past 1. A failed
+// estimate counts as infinite.
+std::string net_table(const std::vector<BenchPoint>& points, Estimator primary);
 
 // Text for one cell of a markdown table, with its '|' escaped.
 std::string markdown_cell(const std::string& text);

@@ -13,6 +13,7 @@
 #include "spice.hpp"
 
 using namespace numpisheet;
+using numpisheet::testing::error_of;
 
 namespace {
 
@@ -28,6 +29,10 @@ BenchPoint point(const std::string& cell, Edge edge, double reference_ps, double
     p.reference.tree_delay = reference_ps * 1e-12;
     p.reference.pi_delay = pi_ps * 1e-12;
     p.reference.ceff = 100e-15;
+    p.reference.tree_slew = 140e-12;
+    p.reference.sink_delay = {20e-12};
+    p.reference.sink_slew = {150e-12};
+    p.sinks = {{1, "", 21e-12, 152e-12}};
     for (Estimator estimator : all_estimators()) {
         Estimate e;
         e.estimator = estimator;
@@ -37,6 +42,7 @@ BenchPoint point(const std::string& cell, Edge edge, double reference_ps, double
         e.ratio = delay_ratio(e.delay, p.reference.tree_delay);
         e.ceff = 100e-15 * delay / reference_ps;
         e.ceff_error = (e.ceff - p.reference.ceff) / p.reference.ceff;
+        e.slew = 141e-12;
         p.estimates.push_back(e);
     }
     return p;
@@ -76,6 +82,76 @@ TEST(Figures, WorstIsTakenInEitherOrder)
         EXPECT_NEAR(f.ceff_worst_pct, 4.0, 1e-9);
         EXPECT_NEAR(f.empirical_ceff_worst_pct, 3.0, 1e-9);
     }
+}
+
+// Reference: pin slew 140 ps, sink 20 ps after the pin's 100 ps with a 150 ps slew. Each
+// figure's worst is taken from a different point, in both orders.
+TEST(Figures, NetWorstsInEitherOrder)
+{
+    std::vector<std::string> supported = {hd + "/A/X/positive_unate/rise", hd + "/A/X/positive_unate/fall"};
+    BenchPoint slow_pin = point(hd, Edge::rise, 100, 100, 100, 100);
+    BenchPoint late_sink = point(hd, Edge::fall, 100, 100, 100, 100);
+    BenchPoint slow_sink = point(hd, Edge::fall, 100, 100, 100, 100);
+    for (Estimate& e : slow_pin.estimates)
+        e.slew = 147e-12;                          // 7 ps of 7 ps
+    late_sink.reference.sink_delay = {30e-12, 20e-12};
+    late_sink.reference.sink_slew = {150e-12, 150e-12};
+    late_sink.sinks = {{1, "", 21e-12, 150e-12}, {2, "", 30e-12, 150e-12}};   // 9 of 6.5 ps, 10 of 6 ps
+    slow_sink.sinks[0].slew = 153e-12;             // 3 ps of 7.5 ps
+    for (bool swap : {false, true}) {
+        std::vector<BenchPoint> points = {slow_pin, late_sink, slow_sink};
+        if (swap)
+            std::reverse(points.begin(), points.end());
+        Figures f = compute_figures(points, supported, Estimator::iterated, {hd});
+        EXPECT_NEAR(f.net.driver_slew, 1.0, 1e-9);
+        EXPECT_NEAR(f.net.sink_arrival, 10.0 / 6.0, 1e-9);
+        EXPECT_NEAR(f.net.sink_slew, 0.4, 1e-9);
+        std::ostringstream out;
+        print_figures(out, f);
+        EXPECT_NE(out.str().find("worst_sink_arrival_ratio = 1.66667\n"), std::string::npos) << out.str();
+        EXPECT_NE(out.str().find("worst_driver_slew_ratio = 1\n"), std::string::npos);
+        EXPECT_NE(out.str().find("worst_sink_slew_ratio = 0.4\n"), std::string::npos);
+    }
+
+    // a point whose primary estimate failed, or that has no model sinks, is infinite
+    BenchPoint no_model = slow_sink;
+    no_model.sinks.clear();
+    Figures f = compute_figures({slow_pin, no_model}, supported, Estimator::iterated, {hd});
+    EXPECT_NEAR(f.net.driver_slew, 1.0, 1e-9);
+    EXPECT_TRUE(std::isinf(f.net.sink_arrival));
+    EXPECT_TRUE(std::isinf(f.net.sink_slew));
+    BenchPoint failed = slow_sink;
+    for (Estimate& e : failed.estimates)
+        e.ok = false;
+    f = compute_figures({failed}, supported, Estimator::iterated, {hd});
+    EXPECT_TRUE(std::isinf(f.net.driver_slew));
+
+    // an arc out of the supported set keeps its net figures under its own name
+    f = compute_figures({late_sink}, {supported[0]}, Estimator::iterated, {hd});
+    std::ostringstream out;
+    print_figures(out, f);
+    EXPECT_NE(out.str().find("dropped_" + figure_name(supported[1]) + "_worst_sink_arrival_ratio = 1.66667\n"),
+              std::string::npos)
+        << out.str();
+}
+
+TEST(Figures, NetMissesJustPastTheBound)
+{
+    std::vector<std::string> supported = {hd + "/A/X/positive_unate/rise"};
+    BenchPoint at = point(hd, Edge::rise, 100, 100, 100, 100);
+    at.sinks[0].wire_delay = 25.99e-12;            // arrival 125.99 ps against 120 ps, just under 6 ps
+    BenchPoint past = at;
+    past.sinks[0].wire_delay = 26.01e-12;
+    past.sinks[0].slew = 157.51e-12;
+    for (Estimate& e : past.estimates)
+        e.slew = 147.01e-12;
+    std::ostringstream out;
+    print_misses(out, {at, past}, supported, Estimator::iterated);
+    EXPECT_NE(out.str().find("# misses: 3\n"), std::string::npos) << out.str();
+    EXPECT_EQ(out.str().find(" 0.0 ps)"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("driver slew ratio 1.001 (147.0 ps against 140.0 ps)"), std::string::npos) << out.str();
+    EXPECT_NE(out.str().find("sink 0 on node 1 arrival ratio 1.002 (126.0 ps against 120.0 ps)"), std::string::npos);
+    EXPECT_NE(out.str().find("sink 0 on node 1 slew ratio 1.001 (157.5 ps against 150.0 ps)"), std::string::npos);
 }
 
 TEST(Figures, UnsupportedArcsAreReportedUnderTheirOwnNames)
@@ -132,6 +208,8 @@ TEST(Figures, MissListTakesPointsJustPastTheBound)
     std::vector<std::string> supported = {hd + "/A/X/positive_unate/rise"};
     std::vector<BenchPoint> points = {point(hd, Edge::rise, 100, 105, 100, 100),
                                       point(hd, Edge::rise, 100, 105.01, 100, 100)};
+    for (BenchPoint& p : points)
+        p.sinks[0].wire_delay = 15e-12;
     std::ostringstream out;
     print_misses(out, points, supported, Estimator::iterated);
     EXPECT_NE(out.str().find("# misses: 1\n"), std::string::npos);
@@ -181,11 +259,58 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     ASSERT_EQ(back[0].estimates.size(), all_estimators().size());
     EXPECT_NEAR(back[0].estimates[0].delay, points[0].estimates[0].delay, 1e-18);
 
+    ASSERT_EQ(back[0].sinks.size(), 1u);
+    EXPECT_EQ(back[0].sinks[0].node, 1);
+    EXPECT_NEAR(back[0].sinks[0].wire_delay, 21e-12, 1e-18);
+    EXPECT_NEAR(back[0].sinks[0].slew, 152e-12, 1e-18);
+    ASSERT_EQ(back[0].reference.sink_delay.size(), 1u);
+    EXPECT_NEAR(back[0].reference.sink_delay[0], 20e-12, 1e-18);
+    EXPECT_NEAR(back[0].reference.sink_slew[0], 150e-12, 1e-18);
+
     std::string text = read_file(path);
     write_file(path, text + "estimate,iterated,1,abc,0,0,0,0,0,\n");
     EXPECT_THROW(read_points_csv(path), Error);
     write_file(path, text + "point,short\n");
     EXPECT_THROW(read_points_csv(path), Error);
+
+    // two sinks, one without the model where the primary failed
+    BenchPoint failed = points[0];
+    failed.reference.sink_delay = {20e-12, 30e-12};
+    failed.reference.sink_slew = {150e-12, 160e-12};
+    failed.sinks.clear();
+    write_points_csv(path, {failed, points[0]}, "test");
+    back = read_points_csv(path);
+    ASSERT_EQ(back.size(), 2u);
+    EXPECT_TRUE(back[0].sinks.empty());
+    EXPECT_EQ(back[0].reference.sink_delay.size(), 2u);
+    EXPECT_NEAR(back[0].reference.sink_slew[1], 160e-12, 1e-18);
+    EXPECT_EQ(back[1].sinks.size(), 1u);
+    std::string two = read_file(path);
+
+    auto garbled = [&](const std::string& from, const std::string& to) {
+        std::string changed = two;
+        size_t at = changed.find(from);
+        EXPECT_NE(at, std::string::npos) << from;
+        changed.replace(at, from.size(), to);
+        write_file(path, changed);
+        return error_of([&] { read_points_csv(path); });
+    };
+    EXPECT_NE(garbled("sink,1,0,,30,160,,\n", "").find("has 1 of its 2 sink rows"), std::string::npos);
+    EXPECT_NE(garbled("sink,0,0,,20,150,,\n", "").find("sink row 1 where sink 0 is due"), std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,\n", "sink,1,0,,30,160,,\nsink,2,0,,30,160,,\n").find("more sink rows"),
+              std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,0,4,30,160,,").find("holds model fields"), std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,1,4,30,160,31,161").find("with the model after one without"),
+              std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,2,,30,160,,").find("ok is '2'"), std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,0,,x,160,,").find("x"), std::string::npos);
+    EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,0,,30,160").find("a sink row has 7 fields"), std::string::npos);
+    EXPECT_NE(garbled(",0,2\n", ",0,0\n").find("a point with 0 sinks"), std::string::npos);
+
+    // the last point's rows are counted at the end of the file too
+    std::string last = two.substr(0, two.rfind("sink,0,1,"));
+    write_file(path, last);
+    EXPECT_NE(error_of([&] { read_points_csv(path); }).find("at its end"), std::string::npos);
 }
 
 TEST(Fit, NumeratorAgainstHandCalculation)
@@ -468,9 +593,16 @@ TEST(ArcLines, EveryArcUnderItsOwnNameSupportedOrNot)
                                               : std::vector<BenchPoint>{small, other, large};
         std::ostringstream out;
         print_arcs(out, points, {rise, fall, idle}, {fall}, Estimator::iterated);
-        EXPECT_EQ(out.str(), "arc " + rise + " points 2 worst_delay_ratio 0.8 not_supported\n" +
-                             "arc " + fall + " points 1 worst_delay_ratio 0.2 supported\n" +
-                             "arc " + idle + " points 0 worst_delay_ratio none not_supported\n");
+        // the sink comes 21 ps after the model's pin and 20 ps after ngspice's 100 ps, so the
+        // worst rise point arrives at 125 ps against 120 ps (5 of 6 ps) and the fall at 122 ps;
+        // the slews are 1 ps of 7 ps at the pin and 2 ps of 7.5 ps at the sink
+        const std::string net = " worst_driver_slew_ratio 0.142857 worst_sink_slew_ratio 0.266667";
+        EXPECT_EQ(out.str(), "arc " + rise + " points 2 worst_delay_ratio 0.8 worst_sink_arrival_ratio 0.833333" + net +
+                                 " not_supported\n" +
+                                 "arc " + fall + " points 1 worst_delay_ratio 0.2 worst_sink_arrival_ratio 0.333333" + net +
+                                 " supported\n" + "arc " + idle +
+                                 " points 0 worst_delay_ratio none worst_sink_arrival_ratio none"
+                                 " worst_driver_slew_ratio none worst_sink_slew_ratio none not_supported\n");
     }
 
     // a failed estimate is infinite, and an arc missing from the list still gets its line
@@ -480,7 +612,8 @@ TEST(ArcLines, EveryArcUnderItsOwnNameSupportedOrNot)
             e.ok = false;
     std::ostringstream out;
     print_arcs(out, {failed}, {}, {}, Estimator::iterated);
-    EXPECT_EQ(out.str(), "arc " + hdll + "/A/X/positive_unate/fall points 1 worst_delay_ratio inf not_supported\n");
+    EXPECT_EQ(out.str(), "arc " + hdll + "/A/X/positive_unate/fall points 1 worst_delay_ratio inf worst_sink_arrival_ratio inf"
+                         " worst_driver_slew_ratio inf worst_sink_slew_ratio inf not_supported\n");
 }
 
 // the bench's sample options, refused before any run

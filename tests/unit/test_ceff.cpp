@@ -370,9 +370,18 @@ TEST(Ceff, EstimatorsFollowTheirDefinitions)
                      empirical_ceff(pi, rs, tr));
     EXPECT_DOUBLE_EQ(estimate_ceff(Estimator::lumped, pi, arc, slew, settings).ceff, 200e-15);
 
-    DriverTiming timing = driver_timing(arc, slew, c_ramp);
-    EXPECT_DOUBLE_EQ(timing.delay, arc.delay.lookup(slew, c_ramp, "delay"));
-    EXPECT_DOUBLE_EQ(timing.slew, arc.transition.lookup(slew, c_ramp, "slew"));
+
+    // each source as it was solved with
+    EXPECT_EQ(step.tr, 0);
+    for (Estimator estimator : {Estimator::thesis_ramp, Estimator::unblended, Estimator::empirical}) {
+        CeffResult result = estimate_ceff(estimator, pi, arc, slew, settings);
+        EXPECT_DOUBLE_EQ(result.rs, rs);
+        EXPECT_DOUBLE_EQ(result.tr, tr);
+    }
+    CeffResult iterated = estimate_ceff(Estimator::iterated, pi, arc, slew, settings);
+    TheveninSource source = thevenin_source(arc, slew, iterated.ceff);
+    EXPECT_NEAR(iterated.rs, source.rs, 2e-3 * source.rs);
+    EXPECT_NEAR(iterated.tr, source.tr, 2e-3 * source.tr);
 }
 
 namespace {

@@ -8,6 +8,7 @@
 #include <limits>
 
 #include "support.hpp"
+#include "exact_ladder.hpp"
 #include "error.hpp"
 #include "pimodel.hpp"
 #include "reference.hpp"
@@ -260,6 +261,40 @@ TEST(ReferenceRun, OpenWireMatchesElmore)
     EXPECT_NEAR(result.tree_delay, 100e-12, 100e-12 * 1e-3);
     EXPECT_NEAR(result.pi_delay, 100e-12, 100e-12 * 1e-3);
     EXPECT_NEAR(result.ceff, 100e-15, 100e-15 * 1e-3);
+}
+
+// Second simulation of the deck's sink figures: the 1 kohm driver on a branched tree, with
+// the same 20 pi-sections a wire, solved exactly from its eigenmodes.
+TEST(ReferenceRun, SinkFiguresMatchAnExactLadder)
+{
+    Tree tree;
+    tree.name = "branched";
+    tree.set = "fit";
+    tree.node_count = 4;
+    tree.wires = {{0, 1, "met1", 300, 300, 40e-15}, {1, 2, "met1", 500, 1500, 60e-15}, {1, 3, "li1", 20, 2500, 5e-15}};
+    tree.sinks = {{2, "far", 5e-15}, {3, "stub", 3e-15}, {0, "near", 2e-15}};
+    tree.slews = {50e-12};
+    const double slew = 50e-12, tr = slew / 0.6;
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, slew, ""};
+    RefResult result = run_reference(point, reduce_tree(tree).at(0), resistor_setup(), run_folder("branched"));
+
+    numpisheet::testing::ExactLadder ladder(tree, 1e3, 20);
+    auto at = [&](int node, double vth) { return ladder.crossing(node, vth, tr, 0.1e-12); };
+    double pin = at(0, 0.5);
+    EXPECT_NEAR(result.tree_delay, pin - 0.5 * tr, 0.1e-12);
+    EXPECT_NEAR(result.tree_slew, at(0, 0.8) - at(0, 0.2), 0.1e-12);
+    ASSERT_EQ(result.sink_delay.size(), 3u);
+    const int nodes[] = {2, 3, 0};
+    for (size_t k = 0; k < 3; ++k) {
+        double delay = at(nodes[k], 0.5) - pin;
+        double slew_k = at(nodes[k], 0.8) - at(nodes[k], 0.2);
+        std::printf("sink %zu: delay %.4f ps (exact %.4f), slew %.4f ps (exact %.4f)\n", k,
+                    result.sink_delay[k] * 1e12, delay * 1e12, result.sink_slew[k] * 1e12, slew_k * 1e12);
+        EXPECT_NEAR(result.sink_delay[k], delay, std::max(0.1e-12, 2e-3 * delay)) << k;
+        EXPECT_NEAR(result.sink_slew[k], slew_k, std::max(0.1e-12, 2e-3 * slew_k)) << k;
+    }
+    EXPECT_GT(result.sink_delay[0], 50e-12);
+    EXPECT_GT(result.sink_slew[0], result.tree_slew);
 }
 
 TEST(ReferenceRun, ShortStopFailsAfterItsRetries)
