@@ -201,8 +201,8 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
             estimate.rs = result.rs;
             estimate.ceff_error = (result.ceff - point.reference.ceff) / point.reference.ceff;
             bool sinks = tree && estimator == method.primary;
-            NetTiming timing = sinks ? net_timing(arc, *tree, point.pi, point.slew, result)
-                                     : driver_timing(arc, point.pi, point.slew, result);
+            NetTiming timing = sinks ? net_timing(arc, *tree, point.pi, point.slew, result.ceff)
+                                     : driver_timing(arc, point.pi, point.slew, result.ceff);
             if (sinks)
                 point.sinks = timing.sinks;
             estimate.delay = timing.delay;

@@ -190,6 +190,8 @@ double unit_slew_load_slope(double x)
     return 1 - (unit_slew(x * (1 + step)) - unit_slew(x * (1 - step))) / (2 * step * unit_slew(x));
 }
 
+}  // namespace
+
 // Longest ramp that ends before the output reaches 20%: (1 - exp(-x)) / x = 0.8, x = 0.4642.
 // Every ramp up to it gives the step's slew, so the table cannot tell them apart.
 double flat_ramp_end()
@@ -208,7 +210,6 @@ double flat_ramp_end()
     return end;
 }
 
-}  // namespace
 
 // The load slope is a central difference over 5% either side, narrowed to stay centred near
 // the ends of the load axis, and one-sided within 0.1% of an end.

@@ -86,6 +86,10 @@ struct TheveninSource {
 
 TheveninSource thevenin_source(const ArcTables& arc, double slew, double c);
 
+// Longest ramp, in units of tau, that ends before one capacitor's output reaches 20%: every
+// ramp up to it gives the step's 20-80 time and 50-to-90 tail (0.4642).
+double flat_ramp_end();
+
 struct CeffResult {
     Estimator estimator = Estimator::lumped;
     double ceff = 0;       // F, reported as computed, never clamped

@@ -1,6 +1,8 @@
 #include "delay.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <functional>
 #include <sstream>
 
 #include "error.hpp"
@@ -38,14 +40,53 @@ Crossings crossings(const Response& response, double tr)
 
 namespace {
 
-NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, const CeffResult& ceff)
+struct ShapeMap {
+    std::vector<double> log_x;    // ramp in units of tau
+    std::vector<double> share;    // (t90 - t50) / (t80 - t20), falling
+    std::vector<double> width;    // t80 - t20 in units of tau
+};
+
+// One capacitor behind a ramp of x tau, tabulated once on 4001 log-spaced x from the flat
+// part's end to 20. The share falls to its least value near x = 9.05 and then rises again
+// towards 2/3, so the map stops at its least value.
+const ShapeMap& shape_map()
+{
+    static const ShapeMap map = [] {
+        ShapeMap built;
+        const int points = 4001;
+        double first = std::log(flat_ramp_end()), last = std::log(20.0);
+        for (int i = 0; i < points; ++i) {
+            double log_x = first + (last - first) * i / (points - 1);
+            double x = std::exp(log_x);
+            double t20 = lumped_trip_time(1, 1, x, 0.2), t50 = lumped_trip_time(1, 1, x, 0.5);
+            double t80 = lumped_trip_time(1, 1, x, 0.8), t90 = lumped_trip_time(1, 1, x, 0.9);
+            double share = (t90 - t50) / (t80 - t20);
+            if (i > 0 && !(share < built.share.back()))
+                break;
+            built.log_x.push_back(log_x);
+            built.share.push_back(share);
+            built.width.push_back(t80 - t20);
+        }
+        if (built.share.size() < 2 || built.log_x.back() >= last)
+            fail("the tail share of a ramp into one capacitor has no least value below x = 20");
+        return built;
+    }();
+    return map;
+}
+
+NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff)
 {
     std::string context = arc.key.name();
     NetTiming timing;
-    timing.delay = arc.delay.lookup(slew, ceff.ceff, context + " delay");
+    timing.delay = arc.delay.lookup(slew, ceff, context + " delay");
 
-    bool resistive = !pi.lumped && ceff.rs > 0 && pi.r * pi.c2 >= 1e-6 * ceff.rs * pi.c_total;
+    bool resistive = !pi.lumped && pi.r > 0;
+    if (resistive) {
+        timing.source = waveform_source(arc, slew, ceff);
+        resistive = pi.r * pi.c2 >= 1e-6 * timing.source.rs * pi.c_total;
+    }
     if (!resistive) {
+        timing.source = {};
         timing.slew = arc.transition.lookup(slew, pi.c_total, context + " transition");
         if (!tree)
             return timing;
@@ -55,28 +96,85 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
         return timing;
     }
 
-    Response pin = pi_response(pi, ceff.rs);
-    Crossings driver = crossings(pin, ceff.tr);
+    NetTiming response = source_response(tree, pi, timing.source);
+    response.delay = timing.delay;
+    return response;
+}
+
+}  // namespace
+
+NetTiming source_response(const Tree* tree, const Pi& pi, const TheveninSource& source)
+{
+    if (pi.lumped || !(pi.r > 0))
+        fail("net response of a pi without resistance (r = ", pi.r, " ohm)");
+    if (!(source.rs > 0) || !std::isfinite(source.rs) || !(source.tr >= 0) || !std::isfinite(source.tr))
+        fail("net response behind a source of ", source.rs, " ohm and a ", source.tr, " s ramp");
+    NetTiming timing;
+    timing.source = source;
+    Response pin = pi_response(pi, source.rs);
+    Crossings driver = crossings(pin, source.tr);
     timing.slew = driver.high - driver.low;
     if (!tree)
         return timing;
-    std::vector<double> elmore = elmore_delays(*tree, ceff.rs);
+    std::vector<double> elmore = elmore_delays(*tree, source.rs);
     for (const Sink& sink : tree->sinks) {
-        Crossings far = crossings(sink_response(pin, elmore[sink.node]), ceff.tr);
+        Crossings far = crossings(sink_response(pin, elmore[sink.node]), source.tr);
         timing.sinks.push_back({sink.node, sink.pin, far.middle - driver.middle, far.high - far.low});
     }
     return timing;
 }
 
-}  // namespace
+TheveninSource waveform_source(const ArcTables& arc, double slew, double c, bool* at_end)
+{
+    std::string context = arc.key.name();
+    if (!std::isfinite(c) || c <= 0)
+        fail(context, ": waveform source at load ", c, " F: the load must be positive");
+    double width = arc.transition.lookup(slew, c, context + " transition");
+    double tail = arc.t90.lookup(slew, c, context + " t90") - arc.delay.lookup(slew, c, context + " delay");
+    if (!(width > 0) || !(tail > 0))
+        fail(context, ": a 20-80 time of ", width, " s and a 50-to-90 tail of ", tail, " s at slew ", slew,
+             " s and load ", c, " F");
 
-NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew,
-                     const CeffResult& ceff)
+    // the share falls with x, so the first entry at or below it brackets the root
+    const ShapeMap& map = shape_map();
+    double share = tail / width;
+    double log_x, unit;
+    bool end = share >= map.share.front() || share <= map.share.back();
+    if (share >= map.share.front()) {
+        log_x = map.log_x.front();
+        unit = map.width.front();
+    } else if (share <= map.share.back()) {
+        log_x = map.log_x.back();
+        unit = map.width.back();
+    } else {
+        size_t high = std::upper_bound(map.share.begin(), map.share.end(), share, std::greater<double>()) -
+                      map.share.begin();
+        size_t low = high - 1;
+        double f = (map.share[low] - share) / (map.share[low] - map.share[high]);
+        log_x = map.log_x[low] + f * (map.log_x[high] - map.log_x[low]);
+        unit = map.width[low] + f * (map.width[high] - map.width[low]);
+    }
+    if (at_end)
+        *at_end = end;
+
+    double tau = width / unit;
+    TheveninSource source;
+    source.rs = tau / c;
+    source.tr = std::exp(log_x) * tau;
+    return source;
+}
+
+double shape_ramp_end()
+{
+    return std::exp(shape_map().log_x.back());
+}
+
+NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff)
 {
     return timing_of(arc, &tree, pi, slew, ceff);
 }
 
-NetTiming driver_timing(const ArcTables& arc, const Pi& pi, double slew, const CeffResult& ceff)
+NetTiming driver_timing(const ArcTables& arc, const Pi& pi, double slew, double ceff)
 {
     return timing_of(arc, nullptr, pi, slew, ceff);
 }
