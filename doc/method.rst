@@ -150,9 +150,36 @@ Limits of each estimator
    * - ``empirical``
      - Its constant 8.5 was found on the thesis's own HSPICE runs; on the fitting set it over-shields (Ceff low) on long nets of both edges.
    * - ``iterated``
-     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). On small nets (Ceff of 7 to 25 fF) the table's slope near load 0 drives Rs up and Ceff runs up to about 10% high, although the delay stays within its bound there. Where TR/tau lies above about 10 the slope carries little information. The driver slew it reports is the table slew at the 50%-matched Ceff, which misstates the slew of a shielded net (``todo:driver_slew``).
+     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). On small nets (Ceff of 7 to 25 fF) the table's slope near load 0 drives Rs up and Ceff runs up to about 10% high, although the delay stays within its bound there. Where TR/tau lies above about 10 the slope carries little information. Its source sets the delay only. The slews and sink delays come from the net model below.
    * - ``lumped``
      - Every net with resistive shielding.
+
+Driver slew and sinks
+---------------------
+
+The driver delay is the table's at Ceff. Everything past the driver pin's 50% time comes from one linear model of the net, a Thevenin source (a ramp of TR through Rs) driving the pi. Its two poles are those of the pi behind Rs. The pi has the tree's first three admittance moments, so both poles are real and negative for any RC tree. Each sink then gets the two residues that give it unit gain and its own Elmore delay from the source, which a walk of the distributed tree gives exactly (every wire contributes R (C/2 + C below)). A fit of poles to a sink's own moments would be unstable on ordinary mid-wire taps (second review, case 1), and D2M was 16 to 34% short on long met1 (DR-4). In this model a sink's voltage is a fixed mix of the pi's two node voltages, (1 - a) v1 + a v2 with a = (Elmore of the sink less Elmore of the pin) / (R C2), which is how the sinks inherit the pin's shape.
+
+.. list-table:: Figures of the net model
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - driver slew
+     - 20-80 time of the pin's response
+   * - wire delay
+     - sink 50% time less the pin's 50% time, both from the model
+   * - sink arrival
+     - driver delay plus wire delay (input 50% to sink 50%)
+   * - sink slew
+     - 20-80 time of the sink's response
+
+The source of the net model is fitted at Ceff to the table's own waveform, its 20-80 time and its tail from 50% to 90% (the ``t90`` table less the delay). For one capacitor behind a ramp, the tail's share of the 20-80 time depends on TR/tau alone. It is 1.161 for a step and for any ramp that ends before the 20% crossing (TR up to 0.4642 tau), and it falls to 0.6605 at TR = 9.05 tau, past which it rises again towards 2/3. So the share gives TR/tau, and the 20-80 time then gives tau and Rs = tau / Ceff. The map is tabulated once on 4001 points. A share above 1.161 takes TR = 0.4642 tau and one below 0.6605 takes TR = 9.05 tau, and either keeps the 20-80 time. The iterated estimator's own source, fitted to the 20-80 time and its slope with load, sets the width of the lumped waveform but not its shape. On the fitting set it put the driver slew of buf_8 falling edges on long met1 up to 94% high and every cell's slews up to 14% high, against 18% and 3% with the waveform source (``doc/reports/net_model.md``). A net without resistance, or with R C2 below 1e-6 of Rs Ctotal, takes the table's slew at Ctotal at the pin and at every sink, and each sink follows the pin after its Elmore difference.
+
+The model is held by hand calculations and second simulations. A step through Rs into an open wire with R = Rs crosses 20% and 80% at the pin at 0.051 and 1.750 Rs C in the pi, against 0.0447 and 1.749 Rs C on a 200-section ladder solved from its eigenmodes (``Delay.OpenWireStepHandCalculation``). A tap 60% along an open wire has two stable poles and its 50% time within 0.2% of the ladder for Rs from R/2 to 2R (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``). Its wire delay alone is 3.9% long at Rs = R/2, because the pi's pin leads the line's by 0.02 RC, while the arrival is within 0.05%. Under a slow ramp every sink lags the pin by its Elmore difference (``Delay.SlowRampGivesTheElmoreDifferences``), and the reference deck's own sink delays and slews agree with an exact solution of its ladder within 0.01 ps (``ReferenceRun.SinkFiguresMatchAnExactLadder``).
+
+The bench holds each figure against ngspice with the delay's ratio, |model - ngspice| / max(2 ps, 5% of ngspice), at the pin and at every sink of every point. The model is linear, so it misses where the driver is not. A strong driver (buf_8) on a long met1 net with more than a kohm of wire is the case. The real pin falls fast through its first half and then sits on a divider between the nearly linear transistor and the wire, so its 80% crossing is extremely sensitive to the transistor's resistance at a low drain voltage. There the waveform source puts the pin's slew of the falling edge up to 18% short. A kit simulation of hd buf_8 falling on ``fit_7`` showed the same sensitivity in a current-source model built from lumped waveforms (11% long), because the output stage's gate follows the output's own swing through its Miller capacitance.
+
+A driver or sink slew past the library's ``default_max_transition`` (5 ns in table units, which is 5 ns at the pin for hd and 3.75 ns for hdll after the derate) is printed by the bench on its net as a design violation, not as a tool error.
 
 Reference
 ---------
