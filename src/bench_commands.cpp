@@ -80,12 +80,6 @@ std::string point_name(const ArcTables& arc, const Tree& tree, double slew)
     return arc.key.name() + " " + tree.name + " slew " + spice_number(slew * 1e12) + " ps";
 }
 
-// The library's max_transition as a physical 20-80 time.
-double max_physical_slew(const KitHeader& header)
-{
-    return header.table_to_physical_slew(header.max_transition);
-}
-
 // Slews of the primary estimator's model past the limit; a failed estimate has none.
 std::vector<std::string> model_violations(const BenchPoint& point, const Tree& tree, Estimator primary,
                                           double max_slew, const std::string& net)
@@ -182,7 +176,7 @@ SetResult simulate_set(const SetOptions& options)
             }
             evaluate_estimates(point, *job.arc, method, job.tree);
             violations[index] = model_violations(point, *job.tree, method.primary,
-                                                 max_physical_slew(headers.at(point.arc.cell)),
+                                                 headers.at(point.arc.cell).max_physical_transition(),
                                                  point_name(*job.arc, *job.tree, job.slew));
             failures[index].clear();
         });

@@ -29,6 +29,9 @@ struct KitHeader {
 
     double table_to_physical_slew(double table_slew) const { return table_slew * slew_derate; }
     double physical_to_table_slew(double slew) const { return slew / slew_derate; }
+
+    // the design-violation limit of a pin's 20-80 time
+    double max_physical_transition() const { return table_to_physical_slew(max_transition); }
 };
 
 // Short library names of the kit: "hd", "hdll".

@@ -218,7 +218,7 @@ std::vector<ArcWorst> arc_worsts(const std::vector<BenchPoint>& points, std::vec
             names.push_back(point.arc.name());
     std::vector<ArcWorst> rows;
     for (const std::string& name : names) {
-        ArcWorst row{name};
+        ArcWorst row{name, 0, 0, {}};
         for (const BenchPoint& point : points) {
             if (point.arc.name() != name)
                 continue;
@@ -468,7 +468,7 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
             std::vector<double> ratios, errors;
             size_t failed = 0;
         };
-        NetSeries series[] = {{"driver slew"}, {"sink arrival"}, {"sink slew"}};
+        NetSeries series[] = {{"driver slew", {}, {}, 0}, {"sink arrival", {}, {}, 0}, {"sink slew", {}, {}, 0}};
         for (const BenchPoint& point : points) {
             if (point.arc.cell != cell)
                 continue;

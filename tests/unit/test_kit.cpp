@@ -61,6 +61,7 @@ TEST(KitHeader, HdAtSsN40C1v44)
     EXPECT_DOUBLE_EQ(header.voltage, 1.44);
     EXPECT_DOUBLE_EQ(header.temperature, -40);
     EXPECT_DOUBLE_EQ(header.max_transition, 5e-9);
+    EXPECT_DOUBLE_EQ(header.max_physical_transition(), 5e-9);
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.cap_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.res_unit, 1e3);
@@ -84,6 +85,7 @@ TEST(KitHeader, HdllAtSsN40C1v44IsGzipAndDerated)
     EXPECT_DOUBLE_EQ(header.voltage, 1.44);
     EXPECT_DOUBLE_EQ(header.temperature, -40);
     EXPECT_DOUBLE_EQ(header.max_transition, 5e-9);
+    EXPECT_DOUBLE_EQ(header.max_physical_transition(), 3.75e-9);
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
     EXPECT_DOUBLE_EQ(header.cap_unit, 1e-12);
     EXPECT_DOUBLE_EQ(header.res_unit, 1e3);
