@@ -24,7 +24,7 @@ First review
      - With the load axis ending at a 1.5 ns output slew, weak cells fall off their tables on short nets.
      - high
      - Slew axis to ``default_max_transition``, load axis to our own 5 ns output transition, trees limited to the smallest load end of their driver cells.
-     - ``TableLookup.EdgesAreInsideAndJustPastIsAnError``, ``Characterise.LoadSearchFindsTheTransitionLimit``, ``TreeGenerator.TotalLoadStaysWithinTheLimit``, ``TreeGenerator.LimitBelowTheSmallestTreeFailsByCount``, ``TreesCommand.LoadLimitFailureNamesTheLimitingCell``. The report of a design violation past 5 ns on a net is not built yet (it belongs to the SDF writer, ``todo:sdf``).
+     - ``TableLookup.EdgesAreInsideAndJustPastIsAnError``, ``Characterise.LoadSearchFindsTheTransitionLimit``, ``TreeGenerator.TotalLoadStaysWithinTheLimit``, ``TreeGenerator.LimitBelowTheSmallestTreeFailsByCount``, ``TreesCommand.LoadLimitFailureNamesTheLimitingCell``. A driver or sink slew of the net model past the library's ``default_max_transition`` is printed by the heldout bench on its net (``Delay.SlewViolationsEitherSideOfTheLimit``, and 3.75 ns at the pin for hdll in ``KitHeader.HdllAtSsN40C1v44IsGzipAndDerated``).
    * - DR-3 non-unate senses merged
      - hd xor2_1 A to X falling differs by a factor of 2.6 between B = 0 and B = 1.
      - high
@@ -34,7 +34,7 @@ First review
      - On a 1500 um met1 tree D2M is 16 to 34% short of ngspice where Elmore is within 5%.
      - medium
      - Sink delay and slew from each sink's two-pole response driven by a saturated ramp.
-     - Not built yet (``todo:sink_delay``). The reference deck already measures every sink's delay and slew, and ``ReferenceRun.OpenWireMatchesElmore`` holds the deck's sink delay against the Elmore hand calculation.
+     - Built as the net model of ``doc/method.rst`` (poles of the pi behind Rs, residues from each sink's Elmore delay). ``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``, ``Delay.SlowRampGivesTheElmoreDifferences`` and ``Delay.SinkOnTheDriverPinFollowsThePin`` hold it, ``ReferenceRun.OpenWireMatchesElmore`` and ``ReferenceRun.SinkFiguresMatchAnExactLadder`` hold the deck's sink figures, and the ``sink_arrival`` row of ``signoff/numpisheet.toml`` bounds every sink of the bench. The sink slew is not a gate yet (``todo:sink_slew``).
    * - DR-5 netlist characterised against netlist simulated
      - Without ``parasitics = "c"`` signoff simulates the plain netlist while the tables come from the extracted one.
      - high
@@ -89,12 +89,12 @@ The second review read the plan and the specification without simulating. Each c
      - A tap at 60% of a uniform open line has transfer moments 1, -0.42, 0.1694, -0.0686 (in units of RC). A two-pole, one-zero fit gives 1 + 0.3664 s - 0.01551 s^2, with a pole at +26.1/RC, and the all-pole fit has a negative s^2 term for every tap before 55% of the line. The case holds.
      - high
      - Both poles come from the first four moments of the root admittance, which are stable for an RC tree, and only the residues are fitted to each sink's moments. The sink delay ratio gets a bound.
-     - Not built yet (``todo:sink_delay``).
+     - Built. Both poles come from the pi behind Rs (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``: the 60% tap within 0.2% of a 200-section ladder for Rs from R/2 to 2R).
    * - R2-2 driver slew at the 50%-matched Ceff
      - A step through Rs into the open-wire pi (C/6, 0.48 Rs, 5C/6) crosses 20%, 50% and 80% at 0.051, 0.512 and 1.750 Rs C, a 20-80 time of 1.70 Rs C, while a lumped Ceff of 0.739 C gives 1.02 Rs C, 40% short. On the fitting set (points of ``numpisheet simulate --set fit`` at commit 9c5b1d24a287) the table slew at the iterated Ceff lies between -39.8% and -0.5% of the ngspice driver-pin slew, with a median of -7.0%, and 203 of 320 points are more than 5% off. The case holds.
      - high
      - The driver slew comes from the 20% and 80% crossings of the solved Thevenin-and-pi response, and the bench bounds it against the ngspice slew that the reference deck already measures.
-     - Still open and listed (``todo:driver_slew``). The reference deck measures the driver-pin slew at every point.
+     - Built with a change: the source is fitted at Ceff to the table's 20-80 time and 50-to-90 tail, not taken from the iterated estimator (``doc/reports/net_model.md``). ``Delay.OpenWireStepHandCalculation`` holds the crossings above. The bound is not a gate yet, because shielded buf_8 nets and li1 stubs miss it (``todo:driver_slew``).
    * - R2-3 non-unate arcs in SDF and specify
      - One rise and one fall IOPATH value cannot hold both senses of xor2_1 A to X, which differ by a factor of 2.6.
      - high

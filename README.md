@@ -2,7 +2,7 @@
 
 numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
 
-The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
+Past the driver pin, a linear model of the net (a source fitted to the table's waveform at Ceff, driving the pi, with each sink's own Elmore delay) gives the pin's slew and every sink's delay and slew. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
 
 ## Running
 
@@ -34,8 +34,8 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet reference` | runs one ngspice reference point |
 | `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
 | `numpisheet simulate` | runs a whole tree set and writes its points file |
-| `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set |
-| `numpisheet heldout` | runs the unseen set and prints the figures and one line an arc sense and edge; `--signoff` under the bench, `--trees-per-cell N` for the fixed sample |
+| `numpisheet fit` | fits the Kahng-Muddu numerator and chooses the primary estimator on the fitting set, and reports the net model's figures there |
+| `numpisheet heldout` | runs the unseen set and prints the figures (driver delay, sink arrival, driver and sink slew), one line an arc sense and edge, every point past a bound and every slew past the library's `default_max_transition`; `--signoff` under the bench, `--trees-per-cell N` for the fixed sample |
 | `numpisheet report` | writes a report from a points file, of every cell or of one cell kind (`--kind xor2_1`) |
 | `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
 | `numpisheet pairs` | runs every arc sense and edge of each hd and hdll pair on a short and a long met1 net at a fast and a slow slew, and writes the hdll/hd delay ratio from ngspice and from the primary estimator |
