@@ -600,3 +600,87 @@ No pair we ran missed the allowance against an eighth of the step, so no new lis
 The step pairs are single points, and nothing between them is proven. The A1 and A2 arcs and the positive senses of xor2_1 were not probed, hdll xor2_1, mux2_1 and buf_8 were not simulated, and no load above 2 fF was tried inside the ramp. We did not run a full ``characterise``, the refinement or the pin capacitances, the fit, the main job, the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary.
 
 After this review the characterisation report was written again from the rerun of the nine cells, and the unseen reports, the summary and the pair ratios were made again by the main job on the final tables (RV-55). ``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt`` now also runs hd a21oi_2 B1 at 400 ps and 2 fF, the thinnest point of this review (0.765 allowances), beside 410 ps at no load (RV-53). The corner halving runs still do not look inside the ramp of the rule, and only that test holds it (RV-54).
+
+Review of the net model
+-----------------------
+
+This review covers commits c4a3360, 3f85c33 and f26c0d6, which add the driver slew, the sink wire delays and the sink slews of a net, and drive the net model with a waveform source fitted at Ceff to the table's 20-80 time and its 50-to-90 tail in place of the iterated estimator's own source. We read the section "Driver slew and sinks" of ``doc/method.rst``, ``src/delay.hpp/.cpp``, ``src/response.hpp/.cpp``, ``elmore_delays``, ``net_ratios``, ``compute_figures``, ``print_misses``, ``write_points_csv``, ``read_points_csv``, the char and reference decks where they define t90 and the sink figures, and the tests named in the commits. The release build was made in a clean worktree, and ``numpisheet fit`` was run on the 1320 points of ``/work/review_data/fit_points.csv`` with its method, report and evaluated points written to scratch files. Scratch programs linked against the core objects evaluated every point again with both sources, and a Python script gave the closed forms and a ladder solved from its eigenmodes. None of them was committed. ``signoff extract`` wrote the nine netlists, and two reference points ran in ngspice, one thread each. We ran the unit tests of ``Delay``, ``WaveformSource``, the bench and the points file, and ``ReferenceRun.SinkFiguresMatchAnExactLadder``. We did not run ``simulate`` on any set, the heldout bench, the main job, signoff, ``tools/run_tests`` or the whole unit test binary, so the waveform source was judged only on the set on which it was chosen, and no unseen tree was run with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - NM-1
+     - The tail share (t90 - t50) / (t80 - t20) of one capacitor behind a ramp of x tau from the closed form in Python, a golden section search for its least value, and ``shape_ramp_end()`` and ``lumped_trip_time`` in the code.
+     - The step gives (ln 10 - ln 2) / (ln 5 - ln 1.25) = 1.16096, and so does every ramp up to x = 0.46421, where (1 - exp(-x)) / x = 0.8. The least share is 0.660493 at x = 9.029, and the share is 0.66629 at 20 tau and 0.666667 at 50 tau. The code stops its map at x = 9.032 with the same share. ``doc/method.rst`` and the header of ``waveform_source`` give 9.05, where the share is already 0.660493 too, so the difference changes no result.
+     - Holds. Minor because the least share lies at 9.03 and not 9.05.
+   * - NM-2
+     - ``waveform_source`` on the 1320 points at the iterated Ceff with its ``at_end`` flag. The same with the tail (t90 less delay) scaled by 1.001 and by 1.005 at every grid point, and the change of the pin and sink slews.
+     - The shares run from 0.5529 to 1.0350, so no point lies past the step's share. 206 points (15.6%) lie below the least share and take x = 9.03 silently, on every cell and at input slews from 10.3 ps to 4.9 ns. Their pin slews are within 5.0% of ngspice (hdll buf_8 fall on ``fit_11`` at 3657 ps, 167.1 ps against 175.9 ps). Nine points lie between 0.6605 and 0.6667 and take the ramp below 9.03 tau. The map is ill-conditioned near its least value. A tail 0.5% longer moves a pin slew by up to 3.2% (hd buf_8 fall on ``fit_7`` at 765.3 ps, 153.7 to 158.7 ps) and a sink slew by up to 3.7% (hd buf_8 fall on ``fit_1`` at 2910 ps, where Rs goes from 277 to 236 ohm). A tail 0.1% longer moves no slew by more than 0.65%.
+     - Minor. The clamp is documented but ``at_end`` is used by nothing, so a bench cannot say how many points sit on it.
+   * - NM-3
+     - Every point of the fitting set with the waveform source and again with the iterated source (its Rs and TR into ``source_response``), against the ngspice figures of the points file.
+     - On hd buf_8 fall on ``fit_7`` at 247.5 ps the iterated source gives a pin slew of 343.5 ps against 177.0 ps (+94.1%), the waveform source 154.0 ps (-13.0%). Outside buf_8 the worst driver or sink slew error is 13.8% with the iterated source and 2.8% with the waveform source. Figures past 1 (pin slew, sink arrival and sink slew) fall from 919 to 144, all 144 on buf_8. The worst hd buf_8 ratios fall from 18.81 to 3.64 (pin slew), 1.41 to 0.44 (sink arrival) and 7.81 to 2.55 (sink slew). ``numpisheet fit`` prints the same waveform figures in its net table.
+     - Holds. The change is right on every cell.
+   * - NM-4
+     - ``elmore_delays`` on a branched tree of our own behind 1 kohm: wires 0-1 (200 ohm, 30 fF), 1-2 (800 ohm, 10 fF), 1-3 (300 ohm, 20 fF) and 3-4 (100 ohm, 5 fF), sinks of 4, 6, 2 and 1 fF on nodes 2, 3, 4 and 0. By hand, from the first moments of a 100-section ladder, and ``source_response`` under a 50 ps ramp against the ladder.
+     - By hand the capacitance below node 1 is 47 fF and Ctotal 78 fF, so the Elmore delays are 78, 78 + 200 x 62 fF = 90.4, 90.4 + 800 x 9 fF = 97.6, 90.4 + 300 x 23 fF = 97.3 and 97.3 + 100 x 4.5 fF = 97.75 ps. The code and the ladder give exactly these. The model's pin slew is 123.32 ps against 123.30 ps, its wire delays 21.12, 21.27 and 20.83 ps against 21.25, 21.40 and 20.95 ps (0.6% short) and its sink slews 127.10 ps against 127.34 ps.
+     - Holds.
+   * - NM-5
+     - The sink as (1 - a) v1 + a v2 of the pi's two node voltages with a = (Elmore of the sink - Elmore of the pin) / (R C2), worked out apart from ``sink_response`` on all 3372 sinks of the fitting set. The least value of every sink response.
+     - Both have unit gain, start at 0 and have the sink's Elmore delay on the same two poles, so they must agree, and the wire delays differ by at most 7e-16 s. The mix extrapolates past the far node (a up to 1.31 on hd xor2_1 ``fit_2005``), and then the sink first dips below zero. The deepest dip is 2.8% of the swing on hd buf_8 fall on ``fit_14`` at 58 ps (a = 1.25), whose model sink slew is 421.6 ps against 403.6 ps. The dip lies well before the 20% crossing, and the crossing search still finds the single rising crossing of each level.
+     - Holds. Minor because the dip is not physical and is not mentioned.
+   * - NM-6
+     - The hand calculations of ``doc/method.rst`` with our own ladder, and ``ReferenceRun.SinkFiguresMatchAnExactLadder``.
+     - A step into an open wire with R = Rs crosses 20%, 50% and 80% at 0.0507, 0.5122 and 1.7497 Rs C in the pi and at 0.0447, 0.5120 and 1.7490 Rs C on 200 sections. At the 60% tap the arrivals are 65.638, 100.633 and 170.163 ps against 65.670, 100.690 and 170.209 ps for Rs = R/2, R and 2R (0.05%, 0.06% and 0.03%). At Rs = R/2 the wire delay is 52.90 ps against 50.89 ps (3.9% long) and the pin leads by 2.04 ps (0.020 RC). The deck's sinks agree with its ladder within 0.0070 ps. The tests hold these at 1% (tap) and at 0.1 ps or 0.2% (deck), five to ten times looser than the text, which also says 0.05% where Rs = R gives 0.056%.
+     - Holds. Minor for the test bounds looser than the text.
+   * - NM-7
+     - ``numpisheet reference`` on hd buf_8 fall on ``fit_7`` at 247.4555 ps and on hdll buf_8 fall on ``fit_14`` at 57.99522 ps, against the points file and the model.
+     - Both runs give the points file's figures to all their digits (tree delay 484.9133 ps, pin slew 177.0109 ps, sink delays 205.0879, 257.3068 and 244.3868 ps on ``fit_7``, pin slew 164.053 ps on ``fit_14``). On ``fit_7`` the model's pin slew is 154.0 ps (ratio 2.60), its arrivals are within 2.3 ps (ratio 0.07) and its sink slews of 468.5, 468.1 and 468.1 ps are 7.7%, 5.8% and 6.0% long (ratios 1.54, 1.17 and 1.21). On ``fit_14`` the pin slew is 134.0 ps (ratio 3.66), the sink arrival 666.5 ps against 671.9 ps (0.16) and the sink slew 421.4 ps against 406.4 ps (0.74).
+     - Holds. The misses are the buf_8 case that ``doc/method.rst`` gives.
+   * - NM-8
+     - Edge and time origin. ``decks/char_arc.sp`` and ``char_arc_deck`` for t90, ``reference_deck`` for the sink figures, ``net_ratios`` for the arrival.
+     - On a fall t90 is measured at 0.1 VDD (``OUT_90``), so the tail is 50% to 90% of the swing on both edges. The reference measures each sink at 0.5, 0.2 and 0.8 VDD with the output's own edge, from the pin's 50% time. The arrival is the table delay at Ceff plus the model's wire delay, against the tree delay plus the sink delay, so both sides start at the input's 50% and the model's own pin time cancels. The falls of NM-7 reproduce.
+     - Holds.
+   * - NM-9
+     - The lumped branch of ``net_timing`` on hd buf_8 at 100 ps, a 10 um wire of 50 fF with 5 fF at its end and 2 fF on the pin, and R from 0 to 10 ohm, both edges.
+     - R = 0 gives a lumped pi and the table's slew at 57 fF, 250.9961 ps (rise) and 86.6158 ps (fall), at the pin and both sinks. Up to 3e-4 ohm the net takes the branch and the far sink lags by its Elmore delay, 0.03 fs per mohm. The rise changes over between 1e-3 and 1 ohm, the fall between 3e-4 and 1e-3 ohm. At 1 ohm the resistive model gives 251.0016 ps and a wire delay of 0.030 ps, so there is no step at the switch.
+     - Holds.
+   * - NM-10
+     - ``numpisheet report`` on 17 copies of one hd buf_8 point of the evaluated file, each with one sink row garbled.
+     - A missing row, an extra row, an index out of order, an empty model field, a row of 7 fields, ok = 2, a point with 0 sinks, a row with the model after one without and the reverse are each refused with the file and line. A node of 2.5 is read as node 2, and nodes -7 and 99 are taken as they are (they appear only in the miss lines). A negative model or reference slew is taken too, but it shows as a ratio of 40.4 and is not lost.
+     - Minor. The node is not checked as an integer inside the tree.
+   * - NM-11
+     - ``numpisheet report`` on the same point with a method file whose primary is empirical.
+     - The report is headed "Net figures of empirical", and its sink slews are the iterated model's (worst 0.451), while its arrivals add the empirical delay to the iterated wire delays (worst 0.208 against 0.003). The sink rows do not say whose model they hold, so a points file read after the primary has changed mixes two estimators without a message.
+     - Fault, low. We propose that the points file name the estimator of its sink rows and that the reader refuse a method whose primary differs.
+   * - NM-12
+     - The estimate rows of the evaluated file and the comments of ``Estimate``.
+     - ``rs_ohm`` is still the iterated source's Rs (715.4 ohm on ``fit_7`` at 247.5 ps), while ``slew_ps`` now comes from the waveform source, whose Rs is written nowhere. The comment on ``Estimate::slew`` still says "of its own source".
+     - Minor.
+   * - NM-13
+     - ``numpisheet kit`` on hd and hdll, ``max_physical_slew`` and ``model_violations``, ``Delay.SlewViolationsEitherSideOfTheLimit``, and every model and reference slew of the fitting set against the limit.
+     - Both headers give ``default_max_transition`` 5 ns, with derates 1 and 0.75, so the limits are 5 and 3.75 ns physical. The largest slew of the fitting set is 0.973 of the limit on hd (o21ai_2 rise on ``fit_6009``, model 4864.0 ps, ngspice 4871.9 ps) and 0.965 on hdll (mux2_1, 3619.7 ps). A slew equal to the limit is not a violation, one 1 ps past it is. The test passes.
+     - Holds. Minor because no point of the set reaches the limit and no test runs the hdll derate through ``model_violations``.
+   * - NM-14
+     - ``doc/method.rst`` against the tree and our numbers.
+     - The text cites ``doc/reports/net_model.md`` for the 94%, 14%, 18% and 3%, but no such file is in the tree or its history, and the committed ``doc/reports/fit.md`` predates the net figures. Our runs give 94.1%, 13.8%, 18.3% and 2.8%, so the numbers hold, but no committed file records them or the run that made them.
+     - Fault, low. We propose that the report be written from the fit run that the text quotes.
+
+.. list-table:: Verdicts of the review of the net model
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - NM-3, NM-4, NM-7, NM-8, NM-9, and NM-1, NM-5, NM-6 and NM-13 in their main claims
+   * - fault
+     - NM-11 (sink rows of a points file do not name their estimator, and a report with another primary mixes two), NM-14 (the report that the method cites does not exist)
+   * - minor
+     - NM-1 (least share at 9.03 tau, not 9.05), NM-2 (206 points sit on the silent clamp, and a 0.5% tail error moves a slew by up to 3.7%), NM-5 (sink dips to -2.8% of the swing), NM-6 (tests five to ten times looser than the text), NM-10 (sink node not checked), NM-12 (stale Rs column and comment), NM-13 (hdll limit not tested in the bench path)
+
+The waveform source is a clear gain over the iterated source on every cell of the fitting set, and the sink model does what the text says. Its sinks are exact mixes of the pi's two nodes, and they follow a distributed ladder within 1% where the driver is linear. What remains is the buf_8 pin on long met1, where the model puts the falling pin slew up to 18.3% short and the sink slews up to 12.8% long, as the method says. We propose that the bench count the points on the clamp of NM-2, and that the two faults be repaired before the net figures are quoted from a points file.
