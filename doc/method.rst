@@ -173,7 +173,7 @@ The driver delay is the table's at Ceff. Everything past the driver pin's 50% ti
    * - sink slew
      - 20-80 time of the sink's response
 
-The source of the net model is fitted at Ceff to the table's own waveform, its 20-80 time and its tail from 50% to 90% (the ``t90`` table less the delay). For one capacitor behind a ramp, the tail's share of the 20-80 time depends on TR/tau alone. It is 1.161 for a step and for any ramp that ends before the 20% crossing (TR up to 0.4642 tau), and it falls to 0.6605 at TR = 9.05 tau, past which it rises again towards 2/3. So the share gives TR/tau, and the 20-80 time then gives tau and Rs = tau / Ceff. The map is tabulated once on 4001 points. A share above 1.161 takes TR = 0.4642 tau and one below 0.6605 takes TR = 9.05 tau, and either keeps the 20-80 time. The iterated estimator's own source, fitted to the 20-80 time and its slope with load, sets the width of the lumped waveform but not its shape. On the fitting set it put the driver slew of buf_8 falling edges on long met1 up to 94% high and every cell's slews up to 14% high, against 18% and 3% with the waveform source (``doc/reports/net_model.md``). A net without resistance, or with R C2 below 1e-6 of Rs Ctotal, takes the table's slew at Ctotal at the pin and at every sink, and each sink follows the pin after its Elmore difference.
+The source of the net model is fitted at Ceff to the table's own waveform, its 20-80 time and its tail from 50% to 90% (the ``t90`` table less the delay). For one capacitor behind a ramp, the tail's share of the 20-80 time depends on TR/tau alone. It is 1.161 for a step and for any ramp that ends before the 20% crossing (TR up to 0.4642 tau), and it falls to 0.6605 at TR = 9.03 tau, past which it rises again towards 2/3. So the share gives TR/tau, and the 20-80 time then gives tau and Rs = tau / Ceff. The map is tabulated once on 4001 points. A share above 1.161 takes TR = 0.4642 tau and one below 0.6605 takes TR = 9.03 tau, and either keeps the 20-80 time. The fit report counts the points whose source took such an end (about one in six of the fitting set, all below 0.6605). Near the least share the map is steep, so a tail 0.5% longer can move a slew by up to 3.7% there (review case NM-2). The iterated estimator's own source, fitted to the 20-80 time and its slope with load, sets the width of the lumped waveform but not its shape. ``doc/reports/net_model.md`` compares the two sources on the fitting set. A net without resistance, or with R C2 below 1e-6 of Rs Ctotal, takes the table's slew at Ctotal at the pin and at every sink, and each sink follows the pin after its Elmore difference. A sink whose Elmore delay past the pin exceeds R C2 (a near the far end of a long wire, a above 1) starts with a small dip below its initial level, up to 2.8% of the swing on the fitting set (NM-5), which the model keeps because the crossings lie well past it.
 
 The model is held by hand calculations and second simulations. A step through Rs into an open wire with R = Rs crosses 20% and 80% at the pin at 0.051 and 1.750 Rs C in the pi, against 0.0447 and 1.749 Rs C on a 200-section ladder solved from its eigenmodes (``Delay.OpenWireStepHandCalculation``). A tap 60% along an open wire has two stable poles and its 50% time within 0.2% of the ladder for Rs from R/2 to 2R (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``). Its wire delay alone is 3.9% long at Rs = R/2, because the pi's pin leads the line's by 0.02 RC, while the arrival is within 0.05%. Under a slow ramp every sink lags the pin by its Elmore difference (``Delay.SlowRampGivesTheElmoreDifferences``), and the reference deck's own sink delays and slews agree with an exact solution of its ladder within 0.01 ps (``ReferenceRun.SinkFiguresMatchAnExactLadder``).
 

@@ -20,7 +20,7 @@ struct Estimate {
     double ceff = 0;
     double rs = 0;
     double delay = 0;
-    double slew = 0;           // driver pin 20-80 of its own source into the pi
+    double slew = 0;           // driver pin 20-80 of the net model at this estimator's Ceff
     double ratio = 0;          // |delay - ngspice| / max(2 ps, 5% of ngspice)
     double ceff_error = 0;     // (ceff - reference) / reference
 };
@@ -33,7 +33,9 @@ struct BenchPoint {
     RefResult reference;
     double rs_total = 0;       // Rs at Ctotal, from the tables
     std::vector<Estimate> estimates;
-    std::vector<SinkTiming> sinks;   // primary estimator's net model, beside reference.sink_*
+    std::vector<SinkTiming> sinks;   // net model of net_estimator, beside reference.sink_*
+    std::string net_estimator;       // whose Ceff drove the sinks; "" without sinks
+    bool net_source_at_end = false;  // its waveform source took an end of the family
 };
 
 double delay_ratio(double delay, double reference);
@@ -87,7 +89,7 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
 
 // |model - ngspice| / max(2 ps, 5% of ngspice) of the primary estimator: the driver slew and,
 // at each sink, the arrival (input 50% to sink 50%) and the slew. A failed estimate, or a
-// point without the model's sinks, gives infinity.
+// point without the model's sinks, gives infinity; sinks of another estimator are an error.
 struct NetRatios {
     double driver_slew = 0;
     std::vector<double> sink_arrival;
@@ -95,6 +97,11 @@ struct NetRatios {
 };
 
 NetRatios net_ratios(const BenchPoint& point, Estimator primary);
+
+// Slews of the primary estimator's net model past max_slew, one line each naming the net; a
+// failed estimate has none.
+std::vector<std::string> net_violations(const BenchPoint& point, const Tree& tree, Estimator primary,
+                                        double max_slew, const std::string& net);
 
 // Tables of every cell that the points name, each read from its own files in char_dir with
 // its own library's header.

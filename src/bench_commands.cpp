@@ -80,20 +80,6 @@ std::string point_name(const ArcTables& arc, const Tree& tree, double slew)
     return arc.key.name() + " " + tree.name + " slew " + spice_number(slew * 1e12) + " ps";
 }
 
-// Slews of the primary estimator's model past the limit; a failed estimate has none.
-std::vector<std::string> model_violations(const BenchPoint& point, const Tree& tree, Estimator primary,
-                                          double max_slew, const std::string& net)
-{
-    const Estimate& main = estimate_of(point, primary);
-    if (!main.ok)
-        return {};
-    NetTiming timing;
-    timing.delay = main.delay;
-    timing.slew = main.slew;
-    timing.sinks = point.sinks;
-    return slew_violations(net, tree, timing, max_slew);
-}
-
 SetResult simulate_set(const SetOptions& options)
 {
     Method method = read_method(options.method_path);
@@ -175,7 +161,7 @@ SetResult simulate_set(const SetOptions& options)
                 throw;
             }
             evaluate_estimates(point, *job.arc, method, job.tree);
-            violations[index] = model_violations(point, *job.tree, method.primary,
+            violations[index] = net_violations(point, *job.tree, method.primary,
                                                  headers.at(point.arc.cell).max_physical_transition(),
                                                  point_name(*job.arc, *job.tree, job.slew));
             failures[index].clear();

@@ -47,7 +47,7 @@ struct ShapeMap {
 };
 
 // One capacitor behind a ramp of x tau, tabulated once on 4001 log-spaced x from the flat
-// part's end to 20. The share falls to its least value near x = 9.05 and then rises again
+// part's end to 20. The share falls to its least value near x = 9.03 and then rises again
 // towards 2/3, so the map stops at its least value.
 const ShapeMap& shape_map()
 {
@@ -82,11 +82,12 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
 
     bool resistive = !pi.lumped && pi.r > 0;
     if (resistive) {
-        timing.source = waveform_source(arc, slew, ceff);
+        timing.source = waveform_source(arc, slew, ceff, &timing.source_at_end);
         resistive = pi.r * pi.c2 >= 1e-6 * timing.source.rs * pi.c_total;
     }
     if (!resistive) {
         timing.source = {};
+        timing.source_at_end = false;
         timing.slew = arc.transition.lookup(slew, pi.c_total, context + " transition");
         if (!tree)
             return timing;
@@ -98,6 +99,7 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
 
     NetTiming response = source_response(tree, pi, timing.source);
     response.delay = timing.delay;
+    response.source_at_end = timing.source_at_end;
     return response;
 }
 

@@ -22,6 +22,7 @@ struct NetTiming {
     double delay = 0;        // s, input 50% to driver pin 50%, the table at Ceff
     double slew = 0;         // s, physical 20-80 at the driver pin
     TheveninSource source;   // the source that drove the net; rs = 0 on a net without resistance
+    bool source_at_end = false;      // its tail share lay past an end of the family
     std::vector<SinkTiming> sinks;   // in the tree's sink order
 };
 
@@ -31,7 +32,7 @@ struct NetTiming {
 // below the least share of any ramp (0.6605) takes the ramp that gives it; at_end is then set.
 TheveninSource waveform_source(const ArcTables& arc, double slew, double c, bool* at_end = nullptr);
 
-// The ramp with the least tail share, in units of tau (9.05).
+// The ramp with the least tail share, in units of tau (9.03).
 double shape_ramp_end();
 
 // The waveform source at the estimator's Ceff drives the tree. Both poles are those of the pi

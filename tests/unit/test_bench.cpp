@@ -33,6 +33,7 @@ BenchPoint point(const std::string& cell, Edge edge, double reference_ps, double
     p.reference.sink_delay = {20e-12};
     p.reference.sink_slew = {150e-12};
     p.sinks = {{1, "", 21e-12, 152e-12}};
+    p.net_estimator = "iterated";
     for (Estimator estimator : all_estimators()) {
         Estimate e;
         e.estimator = estimator;
@@ -113,9 +114,16 @@ TEST(Figures, NetWorstsInEitherOrder)
         EXPECT_NE(out.str().find("worst_sink_slew_ratio = 0.4\n"), std::string::npos);
     }
 
+    // the sinks of one estimator's net model never stand for another's
+    BenchPoint other = slow_sink;
+    other.net_estimator = "unblended";
+    EXPECT_ERROR_HAS(compute_figures({other}, supported, Estimator::iterated, {hd}),
+                     "its sinks come from the unblended net model, not the iterated one");
+
     // a point whose primary estimate failed, or that has no model sinks, is infinite
     BenchPoint no_model = slow_sink;
     no_model.sinks.clear();
+    no_model.net_estimator.clear();
     Figures f = compute_figures({slow_pin, no_model}, supported, Estimator::iterated, {hd});
     EXPECT_NEAR(f.net.driver_slew, 1.0, 1e-9);
     EXPECT_TRUE(std::isinf(f.net.sink_arrival));
@@ -152,6 +160,36 @@ TEST(Figures, NetMissesJustPastTheBound)
     EXPECT_NE(out.str().find("driver slew ratio 1.001 (147.0 ps against 140.0 ps)"), std::string::npos) << out.str();
     EXPECT_NE(out.str().find("sink 0 on node 1 arrival ratio 1.002 (126.0 ps against 120.0 ps)"), std::string::npos);
     EXPECT_NE(out.str().find("sink 0 on node 1 slew ratio 1.001 (157.5 ps against 150.0 ps)"), std::string::npos);
+}
+
+// hdll's slew derate of 0.75 puts its 5 ns max_transition at 3.75 ns at the pin
+TEST(Figures, SlewViolationsAtTheLibrarysOwnLimit)
+{
+    const std::string hdll_cell = "sky130_fd_sc_hdll__buf_8";
+    double limit = load_kit_header("sky130", "hdll", "ss_n40C_1v44").max_physical_transition();
+    Tree tree;
+    tree.name = "net";
+    tree.node_count = 2;
+    tree.wires = {{0, 1, "met1", 100, 100, 10e-15}};
+    tree.sinks = {{1, hdll_cell + "/A", 2e-15}};
+    BenchPoint p = point(hdll_cell, Edge::fall, 100, 100, 100, 100);
+    auto lines = [&](double driver, double sink) {
+        for (Estimate& e : p.estimates)
+            e.slew = driver;
+        p.sinks[0].slew = sink;
+        return net_violations(p, tree, Estimator::iterated, limit, "net");
+    };
+    EXPECT_TRUE(lines(3.749e-9, 3.749e-9).empty());
+    ASSERT_EQ(lines(3.751e-9, 3.749e-9).size(), 1u);
+    EXPECT_EQ(lines(3.751e-9, 3.749e-9)[0], "net net driver pin: slew 3751 ps past 3750 ps");
+    ASSERT_EQ(lines(3.749e-9, 3.751e-9).size(), 1u);
+    EXPECT_NE(lines(3.749e-9, 3.751e-9)[0].find("sink 0 " + hdll_cell + "/A on node 1"), std::string::npos);
+
+    for (Estimate& e : p.estimates)
+        e.ok = false;
+    EXPECT_TRUE(net_violations(p, tree, Estimator::iterated, limit, "net").empty());
+    p.estimates.clear();
+    EXPECT_ERROR_HAS(net_violations(p, tree, Estimator::iterated, limit, "net"), "has no iterated estimate");
 }
 
 TEST(Figures, UnsupportedArcsAreReportedUnderTheirOwnNames)
@@ -274,10 +312,15 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_THROW(read_points_csv(path), Error);
 
     // two sinks, one without the model where the primary failed
+    EXPECT_EQ(back[0].net_estimator, "iterated");
+    EXPECT_FALSE(back[0].net_source_at_end);
+
     BenchPoint failed = points[0];
     failed.reference.sink_delay = {20e-12, 30e-12};
     failed.reference.sink_slew = {150e-12, 160e-12};
     failed.sinks.clear();
+    failed.net_estimator.clear();
+    points[0].net_source_at_end = true;
     write_points_csv(path, {failed, points[0]}, "test");
     back = read_points_csv(path);
     ASSERT_EQ(back.size(), 2u);
@@ -285,6 +328,8 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_EQ(back[0].reference.sink_delay.size(), 2u);
     EXPECT_NEAR(back[0].reference.sink_slew[1], 160e-12, 1e-18);
     EXPECT_EQ(back[1].sinks.size(), 1u);
+    EXPECT_TRUE(back[0].net_estimator.empty());
+    EXPECT_TRUE(back[1].net_source_at_end);
     std::string two = read_file(path);
 
     auto garbled = [&](const std::string& from, const std::string& to) {
@@ -306,6 +351,17 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,0,,x,160,,").find("x"), std::string::npos);
     EXPECT_NE(garbled("sink,1,0,,30,160,,", "sink,1,0,,30,160").find("a sink row has 7 fields"), std::string::npos);
     EXPECT_NE(garbled(",0,2\n", ",0,0\n").find("a point with 0 sinks"), std::string::npos);
+    EXPECT_NE(garbled("sink,0,1,1,", "sink,0,1,2.5,").find("sink node '2.5' is not a node number"), std::string::npos);
+    EXPECT_NE(garbled("sink,0,1,1,", "sink,0,1,-7,").find("sink node '-7'"), std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "").find("a sink row before the net row"), std::string::npos);
+    EXPECT_NE(garbled("net,,0\n", "").find("a sink row before the net row"), std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "net,iterated,1\nnet,iterated,1\n").find("a second net row"),
+              std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "net,fastest,1\n").find("unknown estimator 'fastest'"), std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "net,iterated,2\n").find("source_at_end is '2'"), std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "net,,1\n").find("whose net row names no estimator"), std::string::npos);
+    EXPECT_NE(garbled("net,,0\n", "net,iterated,0\n").find("has a net row that names an estimator"),
+              std::string::npos);
 
     // the last point's rows are counted at the end of the file too
     std::string last = two.substr(0, two.rfind("sink,0,1,"));

@@ -65,13 +65,13 @@ TEST(Delay, OpenWireStepHandCalculation)
 
     NetTiming timing = source_response(nullptr, pi, source(r, 0));
     EXPECT_NEAR(timing.slew / rc, 1.699, 1e-3);
-    EXPECT_NEAR(timing.slew, high - low, 0.01 * (high - low));
+    EXPECT_NEAR(timing.slew, high - low, 0.005 * (high - low));
     EXPECT_TRUE(timing.sinks.empty());
 }
 
 // Second review, case 1: a tap 60% along a uniform open wire. Both poles come from the root
 // admittance, so they are real and negative whatever the tap, and the tap's 50% time stays
-// within 1% of a 200-section ladder. The wire delay alone (tap less pin) is held at Rs = R;
+// within 0.25% of a 200-section ladder. The wire delay alone (tap less pin) is held at Rs = R;
 // at Rs = R/2 the pi's pin leads the line's by 0.02 RC and the wire delay is 3.9% long.
 TEST(Delay, TapAtSixtyPercentHasStablePolesAndTheLadderDelay)
 {
@@ -92,9 +92,10 @@ TEST(Delay, TapAtSixtyPercentHasStablePolesAndTheLadderDelay)
         double pin_middle = ladder.crossing(0, 0.5, 0, 1e-3 * rc);
         double tap_middle = ladder.crossing(1, 0.5, 0, 1e-3 * rc);
         double model_pin = crossings(pin, 0).middle;
-        EXPECT_NEAR(model_pin + timing.sinks[0].wire_delay, tap_middle, 0.01 * tap_middle) << rs;
-        if (rs == r)
+        EXPECT_NEAR(model_pin + timing.sinks[0].wire_delay, tap_middle, 0.0025 * tap_middle) << rs;
+        if (rs == r) {
             EXPECT_NEAR(timing.sinks[0].wire_delay, tap_middle - pin_middle, 0.01 * (tap_middle - pin_middle));
+        }
     }
 }
 
@@ -262,7 +263,7 @@ TEST(WaveformSource, IdealDriverGivesItsOwnSource)
 // ends, so there only the waveform is held, and in the middle the ramp too.
 TEST(WaveformSource, ShareMapOffItsPoints)
 {
-    EXPECT_NEAR(shape_ramp_end(), 9.05, 0.05);
+    EXPECT_NEAR(shape_ramp_end(), 9.03, 0.01);
     double first = std::log(flat_ramp_end()), step = (std::log(20.0) - first) / 4000;
     double last = std::log(shape_ramp_end());
     for (double log_x : {first + 0.5 * step, first + 1000.37 * step, last - 0.5 * step}) {

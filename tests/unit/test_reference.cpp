@@ -281,8 +281,8 @@ TEST(ReferenceRun, SinkFiguresMatchAnExactLadder)
     numpisheet::testing::ExactLadder ladder(tree, 1e3, 20);
     auto at = [&](int node, double vth) { return ladder.crossing(node, vth, tr, 0.1e-12); };
     double pin = at(0, 0.5);
-    EXPECT_NEAR(result.tree_delay, pin - 0.5 * tr, 0.1e-12);
-    EXPECT_NEAR(result.tree_slew, at(0, 0.8) - at(0, 0.2), 0.1e-12);
+    EXPECT_NEAR(result.tree_delay, pin - 0.5 * tr, 0.02e-12);
+    EXPECT_NEAR(result.tree_slew, at(0, 0.8) - at(0, 0.2), 0.02e-12);
     ASSERT_EQ(result.sink_delay.size(), 3u);
     const int nodes[] = {2, 3, 0};
     for (size_t k = 0; k < 3; ++k) {
@@ -290,8 +290,8 @@ TEST(ReferenceRun, SinkFiguresMatchAnExactLadder)
         double slew_k = at(nodes[k], 0.8) - at(nodes[k], 0.2);
         std::printf("sink %zu: delay %.4f ps (exact %.4f), slew %.4f ps (exact %.4f)\n", k,
                     result.sink_delay[k] * 1e12, delay * 1e12, result.sink_slew[k] * 1e12, slew_k * 1e12);
-        EXPECT_NEAR(result.sink_delay[k], delay, std::max(0.1e-12, 2e-3 * delay)) << k;
-        EXPECT_NEAR(result.sink_slew[k], slew_k, std::max(0.1e-12, 2e-3 * slew_k)) << k;
+        EXPECT_NEAR(result.sink_delay[k], delay, 0.02e-12) << k;
+        EXPECT_NEAR(result.sink_slew[k], slew_k, 0.02e-12) << k;
     }
     EXPECT_GT(result.sink_delay[0], 50e-12);
     EXPECT_GT(result.sink_slew[0], result.tree_slew);
