@@ -684,3 +684,5 @@ This review covers commits c4a3360, 3f85c33 and f26c0d6, which add the driver sl
      - NM-1 (least share at 9.03 tau, not 9.05), NM-2 (206 points sit on the silent clamp, and a 0.5% tail error moves a slew by up to 3.7%), NM-5 (sink dips to -2.8% of the swing), NM-6 (tests five to ten times looser than the text), NM-10 (sink node not checked), NM-12 (stale Rs column and comment), NM-13 (hdll limit not tested in the bench path)
 
 The waveform source is a clear gain over the iterated source on every cell of the fitting set, and the sink model does what the text says. Its sinks are exact mixes of the pi's two nodes, and they follow a distributed ladder within 1% where the driver is linear. What remains is the buf_8 pin on long met1, where the model puts the falling pin slew up to 18.3% short and the sink slews up to 12.8% long, as the method says. We propose that the bench count the points on the clamp of NM-2, and that the two faults be repaired before the net figures are quoted from a points file.
+
+After this review a net row in the points file names the estimator whose net model gave a point's sinks and whether its waveform source took an end of the family, and every figure refuses sinks of another estimator (NM-11, ``Figures.NetWorstsInEitherOrder``, ``PointsFile.RoundTripAndGarbledRows``). The fit report and the net table of the reports count the points on the clamp (NM-2), and ``doc/method.rst`` gives the least share at 9.03 tau (NM-1), the sink's dip (NM-5) and the sensitivity near the least share. A sink node that is not a whole number is refused (NM-10). The points file says which source its ``rs_ohm`` and ``slew_ps`` come from (NM-12). ``Figures.SlewViolationsAtTheLibrarysOwnLimit`` runs hdll's 3.75 ns through the bench's violation lines (NM-13). The 60% tap test now holds the arrival to 0.25%, the open-wire slew to 0.5% and the deck's sink figures to 0.02 ps (NM-6). ``doc/reports/net_model.md`` holds both sources' tables from the fit runs that the method quotes (NM-14).
