@@ -76,9 +76,8 @@ const ShapeMap& shape_map()
 
 NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff)
 {
-    std::string context = arc.key.name();
     NetTiming timing;
-    timing.delay = arc.delay.lookup(slew, ceff, context + " delay");
+    timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
 
     bool resistive = !pi.lumped && pi.r > 0;
     if (resistive) {
@@ -87,7 +86,7 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
     }
     if (!resistive) {
         timing.source = {};
-        timing.slew = arc.transition.lookup(slew, pi.c_total, context + " transition");
+        timing.slew = arc.transition.lookup(slew, pi.c_total, arc.key, "transition");
         if (!tree)
             return timing;
         std::vector<double> elmore = elmore_delays(*tree, 0);
@@ -126,13 +125,12 @@ NetTiming source_response(const Tree* tree, const Pi& pi, const TheveninSource& 
 
 TheveninSource waveform_source(const ArcTables& arc, double slew, double c, bool* at_end)
 {
-    std::string context = arc.key.name();
     if (!std::isfinite(c) || c <= 0)
-        fail(context, ": waveform source at load ", c, " F: the load must be positive");
-    double width = arc.transition.lookup(slew, c, context + " transition");
-    double tail = arc.t90.lookup(slew, c, context + " t90") - arc.delay.lookup(slew, c, context + " delay");
+        fail(arc.key.name(), ": waveform source at load ", c, " F: the load must be positive");
+    double width = arc.transition.lookup(slew, c, arc.key, "transition");
+    double tail = arc.t90.lookup(slew, c, arc.key, "t90") - arc.delay.lookup(slew, c, arc.key, "delay");
     if (!(width > 0) || !(tail > 0))
-        fail(context, ": a 20-80 time of ", width, " s and a 50-to-90 tail of ", tail, " s at slew ", slew,
+        fail(arc.key.name(), ": a 20-80 time of ", width, " s and a 50-to-90 tail of ", tail, " s at slew ", slew,
              " s and load ", c, " F");
 
     // the share falls with x, so the first entry at or below it brackets the root

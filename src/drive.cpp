@@ -21,13 +21,12 @@ double drive_resistance(double t50, double t90, double c)
 
 double drive_resistance(const ArcTables& arc, double slew, double c)
 {
-    std::string context = arc.key.name();
-    double t50 = arc.delay.lookup(slew, c, context + " delay");
-    double t90 = arc.t90.lookup(slew, c, context + " t90");
+    double t50 = arc.delay.lookup(slew, c, arc.key, "delay");
+    double t90 = arc.t90.lookup(slew, c, arc.key, "t90");
     try {
         return drive_resistance(t50, t90, c);
     } catch (const Error& error) {
-        fail(context, ": ", error.what());
+        fail(arc.key.name(), ": ", error.what());
     }
 }
 

@@ -58,28 +58,36 @@ std::string format(const char* pattern, double value)
     return buffer;
 }
 
-void check_axis(const std::vector<double>& axis, const char* name, const std::string& context)
+// context() names the table in an error
+template <class Context>
+void check_axis(const std::vector<double>& axis, const char* name, const Context& context)
 {
     if (axis.size() < 2)
-        fail(context, ": the ", name, " axis has ", axis.size(), " points, at least 2 are needed");
+        fail(context(), ": the ", name, " axis has ", axis.size(), " points, at least 2 are needed");
     for (size_t i = 0; i < axis.size(); ++i) {
         if (!std::isfinite(axis[i]))
-            fail(context, ": the ", name, " axis holds a value that is not a number");
+            fail(context(), ": the ", name, " axis holds a value that is not a number");
         if (i > 0 && !(axis[i] > axis[i - 1]))
-            fail(context, ": the ", name, " axis is not strictly increasing at point ", i);
+            fail(context(), ": the ", name, " axis is not strictly increasing at point ", i);
     }
 }
 
-void check_table(const Table2D& table, const std::string& context)
+template <class Context>
+void check_table_in(const Table2D& table, const Context& context)
 {
     check_axis(table.slew, "slew", context);
     check_axis(table.load, "load", context);
     if (table.value.size() != table.slew.size() * table.load.size())
-        fail(context, ": the table holds ", table.value.size(), " values for ", table.slew.size(),
+        fail(context(), ": the table holds ", table.value.size(), " values for ", table.slew.size(),
              " slews by ", table.load.size(), " loads");
     for (double value : table.value)
         if (!std::isfinite(value))
-            fail(context, ": the table holds a value that is not a number");
+            fail(context(), ": the table holds a value that is not a number");
+}
+
+void check_table(const Table2D& table, const std::string& context)
+{
+    check_table_in(table, [&] { return context; });
 }
 
 // Index of the interval [axis[i], axis[i+1]] holding query, which lies inside the axis
@@ -100,17 +108,22 @@ double Table2D::at(size_t slew_index, size_t load_index) const
     return value[slew_index * load.size() + load_index];
 }
 
-double Table2D::lookup(double slew_query, double load_query, const std::string& context) const
+namespace {
+
+// Range check and bilinear interpolation; context() names the table in an error.
+template <class Context>
+double interpolate_in(const Table2D& table, double slew_query, double load_query, const Context& context)
 {
-    check_table(*this, context);
+    const std::vector<double>& slew = table.slew;
+    const std::vector<double>& load = table.load;
 
     // range, in ps and fF
     if (!(slew_query >= slew.front() && slew_query <= slew.back()))
-        fail(context, ": input slew ", format("%.6g", slew_query * 1e12),
+        fail(context(), ": input slew ", format("%.6g", slew_query * 1e12),
              " ps is outside the slew axis ", format("%.6g", slew.front() * 1e12), " to ",
              format("%.6g", slew.back() * 1e12), " ps");
     if (!(load_query >= load.front() && load_query <= load.back()))
-        fail(context, ": load ", format("%.6g", load_query * 1e15),
+        fail(context(), ": load ", format("%.6g", load_query * 1e15),
              " fF is outside the load axis ", format("%.6g", load.front() * 1e15), " to ",
              format("%.6g", load.back() * 1e15), " fF");
 
@@ -119,8 +132,34 @@ double Table2D::lookup(double slew_query, double load_query, const std::string& 
     size_t j = interval(load, load_query);
     double u = (slew_query - slew[i]) / (slew[i + 1] - slew[i]);
     double v = (load_query - load[j]) / (load[j + 1] - load[j]);
-    return (1 - u) * (1 - v) * at(i, j) + (1 - u) * v * at(i, j + 1) + u * (1 - v) * at(i + 1, j) +
-           u * v * at(i + 1, j + 1);
+    return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1) + u * (1 - v) * table.at(i + 1, j) +
+           u * v * table.at(i + 1, j + 1);
+}
+
+std::string table_context(const ArcKey& arc, const char* table) { return arc.name() + " " + table; }
+
+}  // namespace
+
+double Table2D::lookup(double slew_query, double load_query, const std::string& context) const
+{
+    check_table(*this, context);
+    return interpolate_in(*this, slew_query, load_query, [&] { return context; });
+}
+
+double Table2D::lookup(double slew_query, double load_query, const ArcKey& arc, const char* table) const
+{
+    check(arc, table);
+    return interpolate(slew_query, load_query, arc, table);
+}
+
+void Table2D::check(const ArcKey& arc, const char* table) const
+{
+    check_table_in(*this, [&] { return table_context(arc, table); });
+}
+
+double Table2D::interpolate(double slew_query, double load_query, const ArcKey& arc, const char* table) const
+{
+    return interpolate_in(*this, slew_query, load_query, [&] { return table_context(arc, table); });
 }
 
 const ArcTables& CellChar::arc(const std::string& related_pin, Sense sense, Edge edge,

@@ -36,6 +36,16 @@ struct Table2D {
 
     double at(size_t slew_index, size_t load_index) const;
     double lookup(double slew_query, double load_query, const std::string& context) const;
+
+    // The same for one table of an arc, whose errors begin "ARC TABLE:"
+    // (sky130_fd_sc_hd__buf_8/A/X/positive_unate/rise transition). The name is built only
+    // for an error, because lookups sit in the inner loops of Ceff and net timing.
+    double lookup(double slew_query, double load_query, const ArcKey& arc, const char* table) const;
+
+    // lookup split in two for a caller that reads one table many times: check() holds the
+    // axes, the size and every value, and interpolate() checks the query alone.
+    void check(const ArcKey& arc, const char* table) const;
+    double interpolate(double slew_query, double load_query, const ArcKey& arc, const char* table) const;
 };
 
 struct ArcTables {
