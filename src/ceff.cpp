@@ -106,36 +106,64 @@ double ramp_k2(double th, double tr)
     if (th <= 0.5 * tr)
         fail("k2 for a trip time of ", th, " s, not after the input's own 50% at ", 0.5 * tr, " s");
 
-    // bisection, where 200 halvings reach double precision
-    auto solve = [](double low, double high, auto&& rising) {
-        for (int step = 0; step < 200; ++step) {
-            double middle = 0.5 * (low + high);
-            if (middle <= low || middle >= high)
-                return middle;
-            double value = rising(middle);
+    // Halving to a pair of neighbouring doubles, where 200 halvings always suffice. Newton's
+    // method finds the root first, and the halving then runs on a few ulps around it, which
+    // ends on the same pair as halving the whole bracket wherever the rounded function changes
+    // sign only once there, at a fraction of the cost.
+    auto solve = [](double low, double high, auto&& rising, auto&& slope) {
+        auto halve = [&rising](double below, double above) {
+            for (int step = 0; step < 200; ++step) {
+                double middle = 0.5 * (below + above);
+                if (middle <= below || middle >= above)
+                    return middle;
+                double value = rising(middle);
+                if (value == 0)
+                    return middle;
+                if (value < 0)
+                    below = middle;
+                else
+                    above = middle;
+            }
+            return 0.5 * (below + above);
+        };
+
+        double left = low, right = high, k = 0.5 * (low + high);
+        for (int step = 0; step < 50; ++step) {
+            double value = rising(k);
             if (value == 0)
-                return middle;
-            if (value < 0)
-                low = middle;
-            else
-                high = middle;
+                break;
+            (value < 0 ? left : right) = k;
+            double next = k - value / slope(k);
+            if (!(next > left && next < right))
+                next = 0.5 * (left + right);
+            bool settled = std::abs(next - k) <= 1e-15 * k;
+            k = next;
+            if (settled)
+                break;
         }
-        return 0.5 * (low + high);
+        for (double width = 4e-16 * k;; width *= 64) {
+            double below = std::max(low, k - width), above = std::min(high, k + width);
+            if ((below == low || rising(below) < 0) && (above == high || rising(above) > 0))
+                return halve(below, above);
+        }
     };
 
     if (th <= tr) {
         // TH - tau (1 - exp(-TH/tau)) = TR/2 with tau = TH/k2: k2 = alpha (1 - exp(-k2)).
         // The root lies between ln(alpha) and alpha for every alpha > 1.
         double alpha = th / (th - 0.5 * tr);
-        return solve(std::log(alpha), alpha, [alpha](double k) { return k + alpha * std::expm1(-k); });
+        return solve(
+            std::log(alpha), alpha, [alpha](double k) { return k + alpha * std::expm1(-k); },
+            [alpha](double k) { return 1 - alpha * std::exp(-k); });
     }
 
     // 1 - (tau/TR) exp(-TH/tau) (exp(TR/tau) - 1) = 1/2, so with rho = TR/TH
     // exp(-k2) expm1(k2 rho) / (k2 rho) = 1/2, whose root runs from ln 2 (rho = 0) to 1.594 (rho = 1).
     double rho = tr / th;
-    return solve(std::log(2.0), 2.0, [rho](double k) {
-        return std::log(0.5) + k - std::log(std::expm1(k * rho) / (k * rho));
-    });
+    return solve(
+        std::log(2.0), 2.0,
+        [rho](double k) { return std::log(0.5) + k - std::log(std::expm1(k * rho) / (k * rho)); },
+        [rho](double k) { return 1 + 1 / k - rho * std::exp(k * rho) / std::expm1(k * rho); });
 }
 
 double km_blend(double c_total, double c_x, double dld, double dnl, double numerator)
