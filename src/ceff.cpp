@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <limits>
+#include <vector>
 
 #include "drive.hpp"
 #include "error.hpp"
@@ -239,18 +241,148 @@ double flat_ramp_end()
 }
 
 
-// The load slope is a central difference over 5% either side, narrowed to stay centred near
-// the ends of the load axis, and one-sided within 0.1% of an end.
-TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
+namespace {
+
+// Ramp x whose relative load slope is target, by geometric bisection to 1e-12.
+double bisected_ramp(double target, const ArcKey& arc)
 {
-    std::string context = arc.key.name();
+    double below = flat_ramp_end();
+    double above = 1;
+    for (int growth = 0; unit_slew_load_slope(above) > target; ++growth) {
+        if (growth > 60)
+            fail(arc.name(), " transition: no source ramp gives a relative load slope of ", target);
+        below = above;
+        above *= 2;
+    }
+    for (int step = 0; step < 200 && above > below * (1 + 1e-12); ++step) {
+        double middle = std::sqrt(below * above);
+        if (unit_slew_load_slope(middle) > target)
+            below = middle;
+        else
+            above = middle;
+    }
+    return std::sqrt(below * above);
+}
+
+// The relative load slope S on a grid uniform in ln x from the flat part's end to x = 16,
+// with dS/d ln x at every node, for one cubic Hermite polynomial a cell. Past x = 16, where S
+// is below 0.007, its rounding noise of a few 1e-12 moves the root by 1e-10 and more, so
+// those ramps keep the bisection.
+struct SlopeTable {
+    double first = 0;               // ln x of node 0
+    double step = 0;
+    std::vector<double> slope;      // falling
+    std::vector<double> rate;       // dS/d ln x
+    std::vector<char> smooth;       // a cell whose midpoint holds S to 1e-10
+};
+
+double hermite(const SlopeTable& table, size_t cell, double t, double* rate)
+{
+    double s0 = table.slope[cell], s1 = table.slope[cell + 1];
+    double m0 = table.rate[cell] * table.step, m1 = table.rate[cell + 1] * table.step;
+    double t2 = t * t, t3 = t2 * t;
+    if (rate)
+        *rate = ((6 * t2 - 6 * t) * (s0 - s1) + (3 * t2 - 4 * t + 1) * m0 + (3 * t2 - 2 * t) * m1) / table.step;
+    return (2 * t3 - 3 * t2 + 1) * s0 + (t3 - 2 * t2 + t) * m0 + (-2 * t3 + 3 * t2) * s1 + (t3 - t2) * m1;
+}
+
+const SlopeTable& slope_table()
+{
+    static const SlopeTable table = [] {
+        SlopeTable built;
+        const int cells = 900;
+        built.first = std::log(flat_ramp_end());
+        built.step = (std::log(16.0) - built.first) / cells;
+        for (int i = 0; i <= cells; ++i)
+            built.slope.push_back(unit_slew_load_slope(std::exp(built.first + i * built.step)));
+
+        // fourth-order differences, one-sided at the ends
+        const std::vector<double>& s = built.slope;
+        double h12 = 12 * built.step;
+        for (int i = 0; i <= cells; ++i) {
+            double rate;
+            if (i < 2)
+                rate = i == 0 ? (-25 * s[0] + 48 * s[1] - 36 * s[2] + 16 * s[3] - 3 * s[4]) / h12
+                              : (-3 * s[0] - 10 * s[1] + 18 * s[2] - 6 * s[3] + s[4]) / h12;
+            else if (i > cells - 2)
+                rate = i == cells ? (25 * s[i] - 48 * s[i - 1] + 36 * s[i - 2] - 16 * s[i - 3] + 3 * s[i - 4]) / h12
+                                  : (3 * s[i + 1] + 10 * s[i] - 18 * s[i - 1] + 6 * s[i - 2] - s[i - 3]) / h12;
+            else
+                rate = (-s[i + 2] + 8 * s[i + 1] - 8 * s[i - 1] + s[i - 2]) / h12;
+            built.rate.push_back(rate);
+        }
+
+        for (int i = 0; i < cells; ++i) {
+            double middle = unit_slew_load_slope(std::exp(built.first + (i + 0.5) * built.step));
+            bool falling = s[i + 1] < s[i] && built.rate[i] < 0 && built.rate[i + 1] < 0;
+            built.smooth.push_back(falling && std::abs(hermite(built, i, 0.5, nullptr) - middle) <= 1e-10);
+        }
+        return built;
+    }();
+    return table;
+}
+
+struct Ramp {
+    double x = 0;       // TR / tau
+    double slew = 0;    // unit_slew(x)
+};
+
+// The Hermite cell gives x to about 1e-10, and one exact S at that x corrects it by a Newton
+// step on the cell's own slope, which leaves it within the rounding noise of the bisection's
+// root. A rough cell, a target off the table or a step above 1e-6 takes the bisection.
+Ramp ramp_for_slope(double target, const ArcKey& arc)
+{
+    const SlopeTable& table = slope_table();
+    auto bisected = [&] {
+        Ramp ramp;
+        ramp.x = bisected_ramp(target, arc);
+        ramp.slew = unit_slew(ramp.x);
+        return ramp;
+    };
+    if (!(target < table.slope.front() && target > table.slope.back()))
+        return bisected();
+    size_t cell = std::upper_bound(table.slope.begin(), table.slope.end(), target, std::greater<double>()) -
+                  table.slope.begin() - 1;
+    if (!table.smooth[cell])
+        return bisected();
+
+    // Newton on the cell's polynomial from the chord
+    double t = (table.slope[cell] - target) / (table.slope[cell] - table.slope[cell + 1]);
+    double rate = 0;
+    for (int step = 0; step < 8; ++step) {
+        double change = (hermite(table, cell, t, &rate) - target) / (rate * table.step);
+        t = std::min(1.0, std::max(0.0, t - change));
+        if (std::abs(change) < 1e-13)
+            break;
+    }
+    hermite(table, cell, t, &rate);
+    double x0 = std::exp(table.first + (cell + t) * table.step);
+
+    // exact S and unit slew at x0, as unit_slew_load_slope forms them
+    const double step = 1e-4;
+    double slew0 = unit_slew(x0);
+    double slope0 = 1 - (unit_slew(x0 * (1 + step)) - unit_slew(x0 * (1 - step))) / (2 * step * slew0);
+    double change = (slope0 - target) / rate;
+    if (!(std::abs(change) <= 1e-6))
+        return bisected();
+    Ramp ramp;
+    ramp.x = x0 * std::exp(-change);
+    ramp.slew = slew0 * std::exp(-(1 - slope0) * change);
+    return ramp;
+}
+
+// thevenin_source on a transition table that has passed its check. The load slope is a
+// central difference over 5% either side, narrowed to stay centred near the ends of the load
+// axis, and one-sided within 0.1% of an end.
+TheveninSource checked_source(const ArcTables& arc, double slew, double c)
+{
+    auto name = [&] { return arc.key.name() + " transition"; };
     if (!finite(c) || c <= 0)
-        fail(context, ": Thevenin source at load ", c, " F: the load must be positive");
+        fail(arc.key.name(), ": Thevenin source at load ", c, " F: the load must be positive");
     const Table2D& table = arc.transition;
-    std::string name = context + " transition";
-    double output = table.lookup(slew, c, name);
+    double output = table.interpolate(slew, c, arc.key, "transition");
     if (!finite(output) || output <= 0)
-        fail(name, ": slew ", output, " s at load ", c, " F");
+        fail(name(), ": slew ", output, " s at load ", c, " F");
     double half = std::min({0.05 * c, c - table.load.front(), table.load.back() - c});
     double low = c - half;
     double high = c + half;
@@ -259,43 +391,43 @@ TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
         high = std::min(1.05 * c, table.load.back());
     }
     if (!(high > low))
-        fail(name, ": no load interval around ", c, " F");
-    double gradient = (table.lookup(slew, high, name) - table.lookup(slew, low, name)) / (high - low);
+        fail(name(), ": no load interval around ", c, " F");
+    double gradient = (table.interpolate(slew, high, arc.key, "transition") -
+                       table.interpolate(slew, low, arc.key, "transition")) /
+                      (high - low);
     double target = c * gradient / output;
     if (!finite(target) || target <= 0)
-        fail(name, ": slew ", output, " s does not rise with load at ", c, " F (slope ", gradient,
+        fail(name(), ": slew ", output, " s does not rise with load at ", c, " F (slope ", gradient,
              " s/F)");
 
     // A relative slope within 1e-6 of 1 (the table's own rounding) takes the longest ramp of
     // the flat part, so the source moves continuously as the slope leaves 1.
     if (target > 1 + 1e-6)
-        fail(name, ": slew ", output, " s rises faster than in proportion to load at ", c,
+        fail(name(), ": slew ", output, " s rises faster than in proportion to load at ", c,
              " F (relative slope ", target, "); no Thevenin source gives that");
-    double x = flat_ramp_end();
+    Ramp ramp;
     if (target < 1 - 1e-6) {
-        double below = flat_ramp_end();
-        double above = 1;
-        for (int growth = 0; unit_slew_load_slope(above) > target; ++growth) {
-            if (growth > 60)
-                fail(name, ": no source ramp gives a relative load slope of ", target);
-            below = above;
-            above *= 2;
-        }
-        for (int step = 0; step < 200 && above > below * (1 + 1e-12); ++step) {
-            double middle = std::sqrt(below * above);
-            if (unit_slew_load_slope(middle) > target)
-                below = middle;
-            else
-                above = middle;
-        }
-        x = std::sqrt(below * above);
+        ramp = ramp_for_slope(target, arc.key);
+    } else {
+        ramp.x = flat_ramp_end();
+        ramp.slew = unit_slew(ramp.x);
     }
 
-    double tau = output / unit_slew(x);
+    double tau = output / ramp.slew;
     TheveninSource source;
     source.rs = tau / c;
-    source.tr = x * tau;
+    source.tr = ramp.x * tau;
     return source;
+}
+
+}  // namespace
+
+TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
+{
+    if (!finite(c) || c <= 0)
+        fail(arc.key.name(), ": Thevenin source at load ", c, " F: the load must be positive");
+    arc.transition.check(arc.key, "transition");
+    return checked_source(arc, slew, c);
 }
 
 namespace {
@@ -328,7 +460,6 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
     if (estimator == Estimator::lumped || pi.lumped)
         return result;
 
-    std::string context = arc.key.name();
     double c_total = pi.c_total;
     double tr = slew / 0.6;
     result.rs = drive_resistance(arc, slew, c_total);
@@ -338,8 +469,8 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
 
     int steps = settings.max_newton_steps;
     auto blend = [&](double c_x) {
-        double dld = arc.delay.lookup(slew, c_total, context + " delay");
-        double dnl = arc.delay.lookup(slew, 0, context + " delay");
+        double dld = arc.delay.lookup(slew, c_total, arc.key, "delay");
+        double dnl = arc.delay.lookup(slew, 0, arc.key, "delay");
         return km_blend(c_total, c_x, dld, dnl, settings.km_numerator);
     };
 
@@ -363,8 +494,9 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
 
     case Estimator::iterated: {
         double c = c_total;
+        arc.transition.check(arc.key, "transition");
         for (int round = 1; round <= settings.max_rounds; ++round) {
-            TheveninSource source = thevenin_source(arc, slew, c);
+            TheveninSource source = checked_source(arc, slew, c);
             double th = pi_trip_time_limited(pi, source.rs, source.tr, 0.5, steps);
             double next = th / (ramp_k2(th, source.tr) * source.rs);
             // Rs is the one at the last round's C, within the tolerance of the result
@@ -377,7 +509,7 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
                 return result;
             c = next;
         }
-        fail(context, ": iterated Ceff did not settle in ", settings.max_rounds, " rounds (last ",
+        fail(arc.key.name(), ": iterated Ceff did not settle in ", settings.max_rounds, " rounds (last ",
              c, " F)");
     }
 

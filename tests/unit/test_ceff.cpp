@@ -6,6 +6,8 @@
 
 #include "support.hpp"
 #include "ceff.hpp"
+#include "characterise.hpp"
+#include "kit.hpp"
 #include "drive.hpp"
 #include "error.hpp"
 #include "spice.hpp"
@@ -631,6 +633,95 @@ TEST(Ceff, TheveninSourceWindowOnAKinkedRowAtTheAxisEnd)
     EXPECT_NEAR(relative_model_slope(295e-15, inside), 295.0 / 425.0, 1e-4);
     TheveninSource end = thevenin_source(arc, 200e-12, 300e-15);
     EXPECT_NEAR(relative_model_slope(300e-15, end), 300.0 * (20.0 / 15.0) / 430.0, 1e-4);
+}
+
+namespace {
+
+// The source as thevenin_source found it before its ramp came from a table: the relative
+// load slope of one capacitor by a central difference of 1e-4, inverted by geometric
+// bisection to 1e-12.
+double unit_slew(double x) { return lumped_trip_time(1, 1, x, 0.8) - lumped_trip_time(1, 1, x, 0.2); }
+
+double unit_load_slope(double x)
+{
+    const double step = 1e-4;
+    return 1 - (unit_slew(x * (1 + step)) - unit_slew(x * (1 - step))) / (2 * step * unit_slew(x));
+}
+
+TheveninSource bisected_source(double output, double target, double c)
+{
+    double x = flat_ramp_end();
+    if (target < 1 - 1e-6) {
+        double below = flat_ramp_end();
+        double above = 1;
+        while (unit_load_slope(above) > target) {
+            below = above;
+            above *= 2;
+        }
+        while (above > below * (1 + 1e-12)) {
+            double middle = std::sqrt(below * above);
+            (unit_load_slope(middle) > target ? below : above) = middle;
+        }
+        x = std::sqrt(below * above);
+    }
+    double tau = output / unit_slew(x);
+    return {tau / c, x * tau};
+}
+
+}  // namespace
+
+TEST(Ceff, TheveninSourceKeepsTheBisectionValues)
+{
+    // Rs and TR as the bisection gave them, on the ideal driver and on the committed hd buf_8
+    // fall tables. The ramp at 1.2 ns and 37 fF (x = 29.7) lies past the table and is bisected.
+    struct Point {
+        const ArcTables* arc;
+        double slew, c, rs, tr;
+    };
+    ArcTables ideal = linear_driver_tables(1800, 30e-12);
+    CellChar buf_8 = read_cell_tables(std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44", "sky130_fd_sc_hd__buf_8",
+                                      load_kit_header("sky130", "hd", "ss_n40C_1v44"));
+    const ArcTables* fall = &buf_8.arc("A", Sense::positive, Edge::fall);
+    const Point points[] = {
+        {&ideal, 40e-12, 37e-15, 1800.6923609089072, 6.6720250865339455e-11},
+        {&ideal, 250e-12, 150e-15, 1800.0954762630258, 4.1727591506842064e-10},
+        {&ideal, 250e-12, 37e-15, 1801.4613170857444, 4.1669928925120862e-10},
+        {&ideal, 1.2e-9, 150e-15, 1800.4179791447946, 2.0001027621778694e-09},
+        {&ideal, 1.2e-9, 37e-15, 1818.2067249358397, 1.9999979729749352e-09},
+        {&ideal, 1.2e-9, 0.99e-12, 1794.7051999771709, 2.0328922485340195e-09},
+        {fall, 100e-12, 20e-15, 1256.9100719344269, 8.6894252929283531e-11},
+        {fall, 100e-12, 300e-15, 611.02851221129242, 1.9054910036711653e-10},
+        {fall, 1e-9, 60e-15, 785.23048339521597, 1.1601176714092384e-10},
+        {fall, 3e-9, 900e-15, 592.32740002822845, 3.4219366329538132e-10},
+    };
+    for (const Point& point : points) {
+        TheveninSource source = thevenin_source(*point.arc, point.slew, point.c);
+        EXPECT_NEAR(source.rs, point.rs, 1e-9 * point.rs) << point.slew << " " << point.c;
+        EXPECT_NEAR(source.tr, point.tr, 1e-9 * point.tr) << point.slew << " " << point.c;
+    }
+}
+
+TEST(Ceff, TheveninSourceMatchesTheBisectionOverTheSlopeRange)
+{
+    // A row of 400 ps at 100 fF with relative slopes from 1e-4 (x near 40, past the table) up
+    // to the flat part, through the kink of the 80% crossing near x = 4.97
+    int points = 0;
+    for (int i = 0; i <= 600; ++i) {
+        double target = i < 500 ? std::pow(10.0, -4 + 4.0 * i / 500) * (1 - 2e-6) : 1 - 1e-3 * (600 - i) / 100;
+        double slope = 4 * target;
+        ArcTables arc = toy_transition({400 * (1 - target) + 50 * slope, 400 * (1 - target) + 200 * slope},
+                                       {500, 900});
+        double c = 100e-15;
+        double output = arc.transition.lookup(100e-12, c, "toy");
+        double gradient = (arc.transition.lookup(100e-12, 105e-15, "toy") - arc.transition.lookup(100e-12, 95e-15, "toy")) /
+                          (105e-15 - 95e-15);
+        TheveninSource expected = bisected_source(output, c * gradient / output, c);
+        TheveninSource source = thevenin_source(arc, 100e-12, c);
+        EXPECT_NEAR(source.rs, expected.rs, 1e-9 * expected.rs) << target;
+        EXPECT_NEAR(source.tr, expected.tr, 1e-9 * expected.tr) << target;
+        ++points;
+    }
+    EXPECT_EQ(points, 601);
 }
 
 TEST(Ceff, TheveninSourceBadTablesFail)
