@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cmath>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -17,10 +18,12 @@ const char* estimator_name(Estimator estimator);
 Estimator parse_estimator(const std::string& text);
 
 // First time after 0 at which a rising waveform reaches vth: Newton's method kept inside a
-// bisection bracket, which starts at [0, first_high] and doubles at most 200 times. A
-// waveform already at vth at 0 gives 0; more than max_steps steps is an error.
+// bisection bracket, which starts at [0, first_high] and doubles at most 200 times. Newton
+// starts from start where that lies inside the bracket, else from its middle. A waveform
+// already at vth at 0 gives 0; more than max_steps steps is an error.
 template <class Value, class Slope>
-double rising_crossing(const Value& value, const Slope& slope, double first_high, double vth, int max_steps)
+double rising_crossing(const Value& value, const Slope& slope, double first_high, double vth, int max_steps,
+                       double start = std::numeric_limits<double>::quiet_NaN())
 {
     double low = 0;
     if (value(low) >= vth)
@@ -34,7 +37,7 @@ double rising_crossing(const Value& value, const Slope& slope, double first_high
         high *= 2;
     }
 
-    double t = 0.5 * (low + high);
+    double t = start > low && start < high ? start : 0.5 * (low + high);
     for (int step = 0; step < max_steps; ++step) {
         double error = value(t) - vth;
         if (error == 0)

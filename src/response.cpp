@@ -120,13 +120,39 @@ Response pi_response(const Pi& pi, double rs)
     return response;
 }
 
+namespace {
+
+// Where Newton's method starts: the ramp delayed by the Elmore delay while the ramp lasts,
+// else the slow pole's own tail after it. The fast pole is left out, so this is only a start,
+// and NaN where neither form applies.
+double first_guess(const Response& response, double tr, double vth)
+{
+    const double none = std::numeric_limits<double>::quiet_NaN();
+    if (response.poles < 1 || !finite(response.s[0]) || !(response.s[0] < 0))
+        return none;
+    double elmore = 0;
+    for (int k = 0; k < response.poles; ++k)
+        if (finite(response.s[k]))
+            elmore += response.a[k] / response.s[k];
+    if (tr > 0 && vth * tr + elmore <= tr)
+        return vth * tr + elmore;
+
+    double s = response.s[0];
+    double amplitude = tr > 0 ? response.a[0] * -std::expm1(-s * tr) / (s * tr) : response.a[0];
+    double t = std::log((1 - vth) / -amplitude) / s;
+    return t > tr ? t : none;
+}
+
+}  // namespace
+
 double crossing_time(const Response& response, double tr, double vth, int max_steps)
 {
     double high = tr + std::max(response.tau(), tr);
     if (high <= 0)
         fail("trip time of a source with no ramp and no load");
     return rising_crossing([&](double t) { return response.value(t, tr); },
-                           [&](double t) { return response.slope(t, tr); }, high, vth, max_steps);
+                           [&](double t) { return response.slope(t, tr); }, high, vth, max_steps,
+                           first_guess(response, tr, vth));
 }
 
 }  // namespace numpisheet
