@@ -2,6 +2,7 @@
 
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -180,12 +181,13 @@ struct OurTime {
 
 // Pi reduction once a net, then Ceff and the net's timing on each edge. Progress is printed
 // between blocks of nets, outside the timed part.
-OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const ArcTables& fall, double slew)
+OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const ArcTables& fall, double slew,
+                  const std::string& pass)
 {
     using clock = std::chrono::steady_clock;
     OurTime total;
     CeffSettings settings;
-    const size_t block = 1000;
+    const size_t block = 2500;
     for (size_t first = 0; first < trees.size(); first += block) {
         size_t last = std::min(trees.size(), first + block);
         auto start = clock::now();
@@ -200,19 +202,43 @@ OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const A
             }
         }
         total.seconds += std::chrono::duration<double>(clock::now() - start).count();
-        std::fprintf(stderr, "speed: ours timed on %zu of %zu nets\n", last, trees.size());
+        std::fprintf(stderr, "speed: %s, ours on %zu of %zu nets\n", pass.c_str(), last, trees.size());
     }
     if (!std::isfinite(total.checksum))
         fail("speed: a delay or slew of ours is not finite");
     return total;
 }
 
+OpenStaLog run_opensta(const std::string& sta, const std::string& wrapper, const std::string& log)
+{
+    std::string command = shell_quote(sta) + " -threads 1 -no_init -no_splash -exit " + shell_quote(wrapper) + " > " +
+                          shell_quote(log) + " 2>&1 < /dev/null";
+    int status = std::system(command.c_str());
+    if (status == -1 || !WIFEXITED(status))
+        fail(sta, " did not run (see ", log, ")");
+    if (WEXITSTATUS(status) == 127)
+        fail(sta, " is not on PATH or cannot be run (see ", log, ")");
+    if (WEXITSTATUS(status) != 0)
+        fail(sta, " exited with ", WEXITSTATUS(status), " (see ", log, ")");
+    return read_opensta_log(read_file(log), log);
+}
+
+double median(std::vector<double> values)
+{
+    std::sort(values.begin(), values.end());
+    size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
 int run_speed(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"nets", "slew", "out", "sta", "script", "char", "corner"});
+    Args args(words, {}, {"nets", "slew", "repeats", "out", "sta", "script", "char", "corner"});
     int count = args.get_int("nets", 10000);
     if (count < 1)
         fail("--nets must be at least 1");
+    int repeats = args.get_int("repeats", 3);
+    if (repeats < 1)
+        fail("--repeats must be at least 1");
     double slew_ps = args.get_double("slew", 100);
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string char_dir = args.get("char", "data/char/" + corner);
@@ -239,7 +265,14 @@ int run_speed(const std::vector<std::string>& words)
              rise.delay.slew.back() * 1e12, " ps)");
 
     std::vector<Tree> trees = speed_trees(table, count, speed_first_seed);
-    OurTime ours = time_ours(trees, rise, fall, slew);
+    double edges = 2.0 * count;
+    std::vector<double> ours_us;
+    double rounds = 0;
+    for (int run = 1; run <= repeats; ++run) {
+        OurTime ours = time_ours(trees, rise, fall, slew, "run " + std::to_string(run) + " of " + std::to_string(repeats));
+        ours_us.push_back(ours.seconds * 1e6 / edges);
+        rounds = ours.rounds / edges;
+    }
 
     // netlist, parasitics and the wrapper that hands them to the script
     std::fprintf(stderr, "speed: writing the netlist and SPEF to %s\n", out.c_str());
@@ -261,43 +294,45 @@ int run_speed(const std::vector<std::string>& words)
     tcl << "  puts \"speed.tcl failed: $message\"\n  exit 1\n}\n";
     write_file(wrapper, tcl.str());
 
-    // OpenSTA on one thread
-    std::string log = fs::absolute(fs::path(out) / "sta.log").string();
-    std::fprintf(stderr, "speed: running %s on %d nets (log %s)\n", sta.c_str(), count, log.c_str());
-    std::string command = shell_quote(sta) + " -threads 1 -no_init -no_splash -exit " + shell_quote(wrapper) + " > " +
-                          shell_quote(log) + " 2>&1 < /dev/null";
-    int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status))
-        fail(sta, " did not run (see ", log, ")");
-    if (WEXITSTATUS(status) == 127)
-        fail(sta, " is not on PATH or cannot be run (see ", log, ")");
-    if (WEXITSTATUS(status) != 0)
-        fail(sta, " exited with ", WEXITSTATUS(status), " (see ", log, ")");
-    OpenStaLog theirs = read_opensta_log(read_file(log), log);
-
-    // every net's driver annotated; the ports and the loads' open outputs are not
+    // OpenSTA on one thread, every net's driver annotated; the ports and the loads' open
+    // outputs have no parasitics
     long loads = 0;
     for (const Tree& tree : trees)
         loads += static_cast<long>(tree.sinks.size());
-    if (theirs.partial != 0 || theirs.unannotated != count + loads)
-        fail(log, ": OpenSTA found ", theirs.unannotated, " drivers without parasitics and ", theirs.partial,
-             " with some, where the ", count, " ports and ", loads, " loads alone have none");
+    std::vector<double> opensta_us;
+    for (int run = 1; run <= repeats; ++run) {
+        std::string log = fs::absolute(fs::path(out) / ("sta_" + std::to_string(run) + ".log")).string();
+        std::fprintf(stderr, "speed: run %d of %d, %s on %d nets (log %s)\n", run, repeats, sta.c_str(), count,
+                     log.c_str());
+        OpenStaLog theirs = run_opensta(sta, wrapper, log);
+        if (theirs.partial != 0 || theirs.unannotated != count + loads)
+            fail(log, ": OpenSTA found ", theirs.unannotated, " drivers without parasitics and ", theirs.partial,
+                 " with some, where the ", count, " ports and ", loads, " loads alone have none");
+        opensta_us.push_back(theirs.delay_calc_us / edges);
+    }
 
-    double edges = 2.0 * count;
-    double ours_us = ours.seconds * 1e6 / edges;
-    double opensta_us = theirs.delay_calc_us / edges;
-    std::printf("net-edges       %d nets, 2 edges, input slew %g ps, one thread each\n", count, slew_ps);
-    std::printf("rounds          %.3f on average\n", ours.rounds / edges);
-    std::printf("ours_us         %.3f a net-edge (reduce_tree, estimate_ceff iterated, net_timing)\n", ours_us);
-    std::printf("opensta_us      %.3f a net-edge (sta::find_delays, dmp_ceff_two_pole)\n", opensta_us);
-    std::printf("ratio           %.3f (ours / OpenSTA)\n", ours_us / opensta_us);
+    auto spread = [](const std::vector<double>& values) {
+        auto [low, high] = std::minmax_element(values.begin(), values.end());
+        char text[64];
+        std::snprintf(text, sizeof text, "%.3f to %.3f", *low, *high);
+        return std::string(text);
+    };
+    double ours = median(ours_us), theirs = median(opensta_us);
+    std::printf("net-edges       %d nets, 2 edges, input slew %g ps, one thread each, median of %d runs\n", count,
+                slew_ps, repeats);
+    std::printf("rounds          %.3f on average\n", rounds);
+    std::printf("ours_us         %.3f a net-edge (%s; reduce_tree, estimate_ceff iterated, net_timing)\n", ours,
+                spread(ours_us).c_str());
+    std::printf("opensta_us      %.3f a net-edge (%s; sta::find_delays, dmp_ceff_two_pole)\n", theirs,
+                spread(opensta_us).c_str());
+    std::printf("ratio           %.3f (ours / OpenSTA)\n", ours / theirs);
     return 0;
 }
 
 const bool registered = register_command(
     "speed",
     "times our Ceff and net timing against OpenSTA's dmp_ceff_two_pole on generated buf_8 nets "
-    "([--nets N] [--slew PS] [--out DIR] [--sta PATH] [--script sta/speed.tcl])",
+    "([--nets N] [--slew PS] [--repeats K] [--out DIR] [--sta PATH] [--script sta/speed.tcl])",
     run_speed);
 
 }  // namespace

@@ -24,7 +24,7 @@ const CellChar& buf_8()
 
 std::vector<std::string> speed_words(const std::string& out, const std::string& sta)
 {
-    return {"speed", "--nets", "4", "--out", out, "--sta", sta, "--script", root + "/sta/speed.tcl",
+    return {"speed", "--nets", "4", "--repeats", "2", "--out", out, "--sta", sta, "--script", root + "/sta/speed.tcl",
             "--char", root + "/data/char/ss_n40C_1v44"};
 }
 
@@ -123,7 +123,7 @@ TEST(Speed, FourNetsAgainstOpenSta)
     std::string folder = scratch_folder("Speed", "FourNets").string();
     std::string errors;
     ASSERT_EQ(run_command(speed_words(folder, "sta"), errors), 0) << errors;
-    std::string log = read_file(folder + "/sta.log");
-    EXPECT_GT(read_opensta_log(log, "sta.log").delay_calc_us, 0);
+    for (const char* log : {"/sta_1.log", "/sta_2.log"})
+        EXPECT_GT(read_opensta_log(read_file(folder + log), log).delay_calc_us, 0);
     EXPECT_NE(read_file(folder + "/speed.spef").find("*D_NET net_3 "), std::string::npos);
 }
