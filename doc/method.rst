@@ -128,6 +128,8 @@ The iterated source
 
 The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp as the source ramp. The iterated estimator takes both from the tables at the current Ceff instead. For a single capacitor C driven through Rs by a ramp of TR, the 20-80 time is tau f(TR/tau) with tau = Rs C, and its relative slope with load, (C / slew) d slew / dC, depends on TR/tau alone. So the table's transition at (slew, C) and its slope over a window 5% either side of C fix TR/tau, then tau, then Rs = tau / C. Up to TR/tau = 0.4642, where the ramp ends at the output's 20% crossing, the slew of a ramp equals that of a step, so a relative slope of 1 takes that longest flat ramp, and a slope above 1 is an error. The pi and the capacitor are then matched on their 50% times under that source, which gives the next C.
 
+We invert the relative slope from a table of 900 cubic Hermite cells in ln(TR/tau), from 0.4642 to 16, built once a run. The cell gives TR/tau to about 1e-10, and one exact slope at that point corrects it by a Newton step. Cells whose midpoint misses the exact slope by more than 1e-10 (three at the flat part's end and five around 4.97, where the 80% crossing leaves the ramp) and ramps past 16 are found by geometric bisection to 1e-12, as every ramp was before. Both ways give the same Ceff, Rs, delay and slew to 2e-11 relative on every committed tree (``doc/reports/speed.md``).
+
 This rule was chosen among seven variants on the fitting set (the first rule took Rs from t50 and t90 at the current C and TR from the slew alone). It has no fitted constant. A review of it with worked cases is in ``doc/design_review.rst``.
 
 Primary estimator
@@ -196,6 +198,8 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
    * - sky130_fd_sc_hd__a21oi_2
      - 10, seeds 8001 to 8010
      - 25, seeds 8101 to 8125
+
+The benchmark of ``numpisheet speed`` draws its own buf_8 nets from seeds 100001 upwards, inside the hd buf_8 tables with its A pin as every sink, and keeps them under ``build/``.
 
 For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder.
 

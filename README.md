@@ -40,3 +40,4 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
 | `numpisheet pairs` | runs every arc sense and edge of each hd and hdll pair on a short and a long met1 net at a fast and a slow slew, and writes the hdll/hd delay ratio from ngspice and from the primary estimator |
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
+| `numpisheet speed` | times our iterated Ceff and net timing and OpenSTA's `dmp_ceff_two_pole` (through `sta/speed.tcl`) on the same 10,000 generated buf_8 nets, one thread each, and prints the time a net and edge of both and their ratio (`doc/reports/speed.md`) |
