@@ -1,0 +1,41 @@
+# Speed against OpenSTA
+
+`numpisheet speed` times our delay calculation and OpenSTA's on the same nets in one run. It draws 10,000 buf_8 nets with the tree generator from seeds 100001 to 110000, inside the tables of sky130_fd_sc_hd__buf_8 at ss_n40C_1v44 and with its A pin as every sink, and drives each net from a buf_8 at an input slew of 100 ps. Both output edges are timed, so a run holds 20,000 net-edges.
+
+On our side a net-edge is the pi reduction of its tree (`reduce_tree`, once a net and shared by both edges), the iterated Ceff (`estimate_ceff`) and the net timing at that Ceff (`net_timing`), which gives the driver delay and slew and the wire delay and slew of every sink. The nets are then written as a Verilog netlist and one SPEF file, each wire as one pi section. OpenSTA 3.1.0 runs `sta/speed.tcl` on one thread (`sta -threads 1`). The script reads the kit's hd Liberty, the netlist and the SPEF, sets `dmp_ceff_two_pole` and the input transition, and builds and levelizes the timing graph with `check_setup -loops` before the clock starts. Only `sta::find_delays` is timed, with Tcl's `clock microseconds`, so the parasitic reduction is inside the time on both sides. The command fails unless OpenSTA finds parasitics on every driven net. OpenSTA's delays are not compared with ours.
+
+Note that `find_delays` also times about 35,000 arcs that we do not compute: the wire from each input port and each load's own A-to-X arc into no load. Neither has parasitics, so they are table lookups, and they make OpenSTA's figure somewhat larger than its cost on the 20,000 driver arcs alone.
+
+## Result
+
+The run was `taskset -c 6,7 build/main/numpisheet speed` at commit e9cd845, a Release build, on two cores of a machine whose other six cores were running ngspice (load average near 7). Each side was timed three times and the median is given, with the spread of the three beside it.
+
+| Side | Time a net-edge | Spread of 3 runs |
+|---|---|---|
+| ours (`estimate_ceff` iterated and `net_timing`) | 25.7 us | 25.6 to 26.1 us |
+| OpenSTA `dmp_ceff_two_pole` | 42.2 us | 40.2 to 62.9 us |
+| ratio, ours / OpenSTA | 0.61 | |
+
+The iterated Ceff took 3.08 rounds on average. Ours is now faster than OpenSTA's by about 1.6 times on these nets.
+
+Before this work the same command, built from the sources of commit 4afdea4 and run three times from its own folder, gave 419, 380 and 367 us a net-edge for ours and 66, 72 and 55 us for OpenSTA, so we were about six times slower. Nearly all of that time went into `thevenin_source`, which inverted the relative load slope of one capacitor by a bisection of some forty steps, each with six trip times of a ramp into one RC.
+
+## What changed and what did not
+
+The speed-up changes no method, estimator or bound. We made four changes, each of which leaves every figure within rounding of the old one.
+
+| Change | Effect |
+|---|---|
+| `thevenin_source` reads TR/tau from a cubic Hermite table of the relative slope and polishes it with one exact slope and a Newton step (bisection kept for rough cells and ramps past TR/tau = 16) | one slope evaluation a round instead of about forty |
+| `ramp_k2` runs Newton's method and then halves only a few ulps around its root | 20.6 function evaluations instead of 52.3 where TH/TR lies 0.01 to 100 above 1/2, ending on the bisection's own double in 95% of 2 million random cases and within 3 ulps in the rest |
+| crossing times start Newton's method from the ramp delayed by the Elmore delay, or from the slow pole's tail | 6.3 waveform values a crossing instead of 7.4 |
+| table lookups build the arc's name only for an error, and the iterated Ceff checks the transition table once | the same results and messages, without a string and a full table check at every lookup |
+
+To show that no figure changed, a scratch program evaluated all six estimators (`evaluate_estimates` with the primary estimator's sinks) on two sets, once linked against the objects of the old sources (commit 3f85c33 for the Ceff, table, delay and response code) and once against the new, and compared every value printed to 17 digits.
+
+| Set | Points | Values compared | Bit-identical | Largest relative difference |
+|---|---|---|---|---|
+| every committed tree (fit and unseen) of the nine cells, every arc of its cell from `data/char/ss_n40C_1v44`, both slews of each tree | 4,620 | 133,372 | 76,965 | 1.9e-11 |
+| the 20,000 net-edges of the speed run at 100 ps | 20,000 | 573,620 | 313,340 | 1.4e-11 |
+
+The values are Ceff, Rs, delay and slew of every estimate and the wire delay and slew of every sink. The estimates that fail (33 on the committed trees and 1,564 on the speed nets, all thesis_step and thesis_ramp points whose blended Ceff falls off the load axis) fail in both builds with the same message. The unit tests `Ceff.TheveninSourceKeepsTheBisectionValues` and `Ceff.TheveninSourceMatchesTheBisectionOverTheSlopeRange` hold the new source against the bisection's values at ten fixed points and over 601 relative slopes from 1e-4 to 1, both to 1e-9.
