@@ -329,7 +329,8 @@ struct Ramp {
 
 // The Hermite cell gives x to about 1e-10, and one exact S at that x corrects it by a Newton
 // step on the cell's own slope, which leaves it within the rounding noise of the bisection's
-// root. A rough cell, a target off the table or a step above 1e-6 takes the bisection.
+// root. A rough cell, a target off the table, a slope that does not fall or a step above
+// 1e-6 takes the bisection.
 Ramp ramp_for_slope(double target, const ArcKey& arc)
 {
     const SlopeTable& table = slope_table();
@@ -363,7 +364,7 @@ Ramp ramp_for_slope(double target, const ArcKey& arc)
     double slew0 = unit_slew(x0);
     double slope0 = 1 - (unit_slew(x0 * (1 + step)) - unit_slew(x0 * (1 - step))) / (2 * step * slew0);
     double change = (slope0 - target) / rate;
-    if (!(std::abs(change) <= 1e-6))
+    if (!(rate < 0) || !(std::abs(change) <= 1e-6))
         return bisected();
     Ramp ramp;
     ramp.x = x0 * std::exp(-change);
