@@ -8,17 +8,17 @@ Note that `find_delays` also times about 35,000 arcs that we do not compute: the
 
 ## Result
 
-The run was `taskset -c 6,7 build/main/numpisheet speed` at commit e9cd845, a Release build, on two cores of a machine whose other six cores were running ngspice (load average near 7). Each side was timed three times and the median is given, with the spread of the three beside it.
+The command was `taskset -c 6,7 build/main/numpisheet speed`, a Release build, on two cores of a machine whose other six cores were running ngspice. It was run twice, at commit e9cd845 (load average near 7) and at commit d94c471 (load average near 9), which differ only in a guard that no net reaches. Each run times each side three times and gives the median, with the spread of the three in parentheses.
 
-| Side | Time a net-edge | Spread of 3 runs |
+| Side | Run at e9cd845 | Run at d94c471 |
 |---|---|---|
-| ours (`estimate_ceff` iterated and `net_timing`) | 25.7 us | 25.6 to 26.1 us |
-| OpenSTA `dmp_ceff_two_pole` | 42.2 us | 40.2 to 62.9 us |
-| ratio, ours / OpenSTA | 0.61 | |
+| ours (`estimate_ceff` iterated and `net_timing`), a net-edge | 25.7 us (25.6 to 26.1) | 31.5 us (31.2 to 31.7) |
+| OpenSTA `dmp_ceff_two_pole`, a net-edge | 42.2 us (40.2 to 62.9) | 77.1 us (76.6 to 77.9) |
+| ratio, ours / OpenSTA | 0.61 | 0.41 |
 
-The iterated Ceff took 3.08 rounds on average. Ours is now faster than OpenSTA's by about 1.6 times on these nets.
+The iterated Ceff took 3.08 rounds on average. Ours is faster than OpenSTA's in both runs, by 1.6 and 2.4 times. The load of the shared machine moves OpenSTA's time more than ours, so the ratio itself varies from run to run.
 
-Before this work the same command, built from the sources of commit 4afdea4 and run three times from its own folder, gave 419, 380 and 367 us a net-edge for ours and 66, 72 and 55 us for OpenSTA, so we were about six times slower. Nearly all of that time went into `thevenin_source`, which inverted the relative load slope of one capacitor by a bisection of some forty steps, each with six trip times of a ramp into one RC.
+Before this work the same command, built from the sources of commit 4afdea4 and run three times from its own folder at a load average of 7 to 8, gave 419, 380 and 367 us a net-edge for ours and 66, 72 and 55 us for OpenSTA, so we were about six times slower. Nearly all of that time went into `thevenin_source`, which inverted the relative load slope of one capacitor by a bisection of some forty steps, each with six trip times of a ramp into one RC.
 
 ## What changed and what did not
 
@@ -31,7 +31,7 @@ The speed-up changes no method, estimator or bound. We made four changes, each o
 | crossing times start Newton's method from the ramp delayed by the Elmore delay, or from the slow pole's tail | 6.3 waveform values a crossing instead of 7.4 |
 | table lookups build the arc's name only for an error, and the iterated Ceff checks the transition table once | the same results and messages, without a string and a full table check at every lookup |
 
-To show that no figure changed, a scratch program evaluated all six estimators (`evaluate_estimates` with the primary estimator's sinks) on two sets, once linked against the objects of the old sources (commit 3f85c33 for the Ceff, table, delay and response code) and once against the new, and compared every value printed to 17 digits.
+To show that no figure changed, a scratch program evaluated all six estimators (`evaluate_estimates` with the primary estimator's sinks) on two sets, once linked against the objects of the old sources (commit 3f85c33 for the Ceff, table, delay and response code) and once against those of commit e9cd845, and compared every value printed to 17 digits. The objects of commit d94c471 print the same files bit for bit.
 
 | Set | Points | Values compared | Bit-identical | Largest relative difference |
 |---|---|---|---|---|
