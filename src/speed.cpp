@@ -150,18 +150,6 @@ OpenStaLog read_opensta_log(const std::string& log_text, const std::string& log_
 
 namespace {
 
-std::string shell_quote(const std::string& text)
-{
-    std::string quoted = "'";
-    for (char c : text) {
-        if (c == '\'')
-            quoted += "'\\''";
-        else
-            quoted += c;
-    }
-    return quoted + "'";
-}
-
 std::string tcl_quote(const std::string& text)
 {
     std::string quoted = "{";

@@ -158,8 +158,6 @@ std::map<std::string, double> parse_spice_values(const std::string& text)
     return values;
 }
 
-namespace {
-
 std::string shell_quote(const std::string& text)
 {
     std::string quoted = "'";
@@ -171,8 +169,6 @@ std::string shell_quote(const std::string& text)
     }
     return quoted + "'";
 }
-
-}  // namespace
 
 SpiceResult run_ngspice(const std::string& dir, const std::string& deck_file)
 {

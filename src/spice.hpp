@@ -51,4 +51,7 @@ void write_file(const std::string& path, const std::string& text);
 // Format a number for a deck or a CSV with enough digits to round-trip.
 std::string spice_number(double value);
 
+// A word for /bin/sh, in single quotes.
+std::string shell_quote(const std::string& text);
+
 }  // namespace numpisheet
