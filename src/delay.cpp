@@ -135,7 +135,7 @@ TheveninSource waveform_source(const ArcTables& arc, double slew, double c, bool
         fail(arc.key.name(), ": a 20-80 time of ", width, " s and a 50-to-90 tail of ", tail, " s at slew ", slew,
              " s and load ", c, " F");
 
-    // the share falls with x, so the first entry at or below it brackets the root
+    // the share falls with x, so the first entry below it brackets the root
     const ShapeMap& map = shape_map();
     double share = tail / width;
     double log_x, unit;
