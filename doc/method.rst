@@ -179,7 +179,7 @@ The source of the net model is fitted at Ceff to the table's own waveform, its 2
 
 The model is held by hand calculations and second simulations. A step through Rs into an open wire with R = Rs crosses 20% and 80% at the pin at 0.051 and 1.750 Rs C in the pi, against 0.0447 and 1.749 Rs C on a 200-section ladder solved from its eigenmodes (``Delay.OpenWireStepHandCalculation``). A tap 60% along an open wire has two stable poles and its 50% time within 0.2% of the ladder for Rs from R/2 to 2R (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``). Its wire delay alone is 3.9% long at Rs = R/2, because the pi's pin leads the line's by 0.02 RC, while the arrival is within 0.05%. Under a slow ramp every sink lags the pin by its Elmore difference (``Delay.SlowRampGivesTheElmoreDifferences``), and the reference deck's own sink delays and slews agree with an exact solution of its ladder within 0.01 ps (``ReferenceRun.SinkFiguresMatchAnExactLadder``).
 
-The bench holds each figure against ngspice with the delay's ratio, |model - ngspice| / max(2 ps, 5% of ngspice), at the pin and at every sink of every point. The model is linear, so it misses where the driver is not. A strong driver (buf_8) on a long met1 net with more than a kohm of wire is the case. The real pin falls fast through its first half and then sits on a divider between the nearly linear transistor and the wire, so its 80% crossing is extremely sensitive to the transistor's resistance at a low drain voltage. There the waveform source puts the pin's slew of the falling edge up to 18% short. A kit simulation of hd buf_8 falling on ``fit_7`` showed the same sensitivity in a current-source model built from lumped waveforms (11% long), because the output stage's gate follows the output's own swing through its Miller capacitance.
+The bench holds each figure against ngspice with the delay's ratio, |model - ngspice| / max(2 ps, 5% of ngspice), at the pin and at every sink of every point. The model is linear, so it misses where the driver is not. A strong driver (buf_8) on a long met1 net with more than a kohm of wire is the case. The real pin falls fast through its first half and then sits on a divider between the nearly linear transistor and the wire, so its 80% crossing is extremely sensitive to the transistor's resistance at a low drain voltage. There the waveform source puts the pin's slew of the falling edge up to 18% short on the fitting set. A scratch trial (not kept) on hd buf_8 falling on ``fit_7`` showed the same sensitivity in a current-source model built from fourteen lumped ngspice waveforms (11% long), because the output stage's gate follows the output's own swing through its Miller capacitance. On the unseen set the falls of o21ai_2 and hd a21oi_2 on li1 stubs (a kohm or more ahead of a few fF) miss as well, and ``signoff/pending`` lists every arc-edge past the bound with its figure. So the driver and sink slews are printed by the bench but are not gates yet.
 
 A driver or sink slew past the library's ``default_max_transition`` (5 ns in table units, which is 5 ns at the pin for hd and 3.75 ns for hdll after the derate) is printed by the bench on its net as a design violation, not as a tool error.
 
