@@ -186,10 +186,12 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     point.sinks.clear();
     point.net_estimator.clear();
     point.net_source_at_end = false;
+    // Rs at Ctotal only feeds the fit report; where the tables give none it stays NaN, which
+    // the points file writes as an empty field
+    point.rs_total = std::numeric_limits<double>::quiet_NaN();
     try {
         point.rs_total = drive_resistance(arc, point.slew, point.pi.c_total);
     } catch (const Error&) {
-        point.rs_total = 0;
     }
     for (Estimator estimator : all_estimators()) {
         Estimate estimate;
@@ -222,6 +224,18 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     }
 }
 
+namespace {
+
+const Estimate* estimate_by(const BenchPoint& point, Estimator estimator)
+{
+    for (const Estimate& estimate : point.estimates)
+        if (estimate.estimator == estimator)
+            return &estimate;
+    return nullptr;
+}
+
+}  // namespace
+
 NetRatios net_ratios(const BenchPoint& point, Estimator primary)
 {
     const double infinity = std::numeric_limits<double>::infinity();
@@ -235,10 +249,7 @@ NetRatios net_ratios(const BenchPoint& point, Estimator primary)
     if (!point.net_estimator.empty() && point.net_estimator != estimator_name(primary))
         fail("point ", point.arc.name(), " on ", point.tree, ": its sinks come from the ", point.net_estimator,
              " net model, not the ", estimator_name(primary), " one");
-    const Estimate* main = nullptr;
-    for (const Estimate& estimate : point.estimates)
-        if (estimate.estimator == primary)
-            main = &estimate;
+    const Estimate* main = estimate_by(point, primary);
     if (!main || !main->ok)
         return ratios;
     ratios.driver_slew = delay_ratio(main->slew, ref.tree_slew);
@@ -255,10 +266,7 @@ NetRatios net_ratios(const BenchPoint& point, Estimator primary)
 std::vector<std::string> net_violations(const BenchPoint& point, const Tree& tree, Estimator primary,
                                         double max_slew, const std::string& net)
 {
-    const Estimate* main = nullptr;
-    for (const Estimate& estimate : point.estimates)
-        if (estimate.estimator == primary)
-            main = &estimate;
+    const Estimate* main = estimate_by(point, primary);
     if (!main)
         fail("point ", point.arc.name(), " on ", point.tree, " has no ", estimator_name(primary), " estimate");
     if (!main->ok)
@@ -521,7 +529,10 @@ void write_points_csv(const std::string& path, const std::vector<BenchPoint>& po
              << point.pi.c_total * 1e15 << "," << point.pi.c1 * 1e15 << "," << point.pi.r << ","
              << point.pi.c2 * 1e15 << "," << ref.tree_delay * 1e12 << "," << ref.tree_slew * 1e12
              << "," << ref.pi_delay * 1e12 << "," << ref.lumped_delay * 1e12 << ","
-             << ref.ceff * 1e15 << "," << ref.secant_runs << "," << point.rs_total << ","
+             << ref.ceff * 1e15 << "," << ref.secant_runs << ",";
+        if (std::isfinite(point.rs_total))
+            text << point.rs_total;
+        text << ","
              << ref.sink_delay.size() << "\n";
         if (ref.sink_slew.size() != ref.sink_delay.size())
             fail(path, ": point ", point.arc.name(), " on ", point.tree, " has ", ref.sink_delay.size(),
@@ -611,7 +622,7 @@ std::vector<BenchPoint> read_points_csv(const std::string& path)
             point.reference.lumped_delay = number(16) * 1e-12;
             point.reference.ceff = number(17) * 1e-15;
             point.reference.secant_runs = static_cast<int>(number(18));
-            point.rs_total = number(19);
+            point.rs_total = record[19].empty() ? std::numeric_limits<double>::quiet_NaN() : number(19);
             double sinks = number(20);
             if (!(sinks >= 1) || sinks != std::floor(sinks))
                 fail(where, ": a point with ", record[20], " sinks");

@@ -34,7 +34,8 @@ int run_fit(const std::vector<std::string>& words)
     FitResult fit = fit_method(points, tables);
     const Method& method = fit.method;
 
-    // the primary's sinks, on each point's own fitting tree
+    // The primary's sinks, on each point's own fitting tree. fit_method evaluated the points
+    // before it chose the primary, so they are evaluated once more with it.
     std::string trees_dir = args.get("trees", "tests/cases/trees");
     std::map<std::string, std::vector<Tree>> trees;
     for (BenchPoint& point : fit.points) {
@@ -90,7 +91,7 @@ int run_fit(const std::vector<std::string>& words)
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> rs;
     for (const BenchPoint& point : fitted)
         for (const Estimate& estimate : point.estimates)
-            if (estimate.estimator == Estimator::iterated && estimate.ok) {
+            if (estimate.estimator == Estimator::iterated && estimate.ok && std::isfinite(point.rs_total)) {
                 rs[point.arc.name()].first.push_back(point.rs_total);
                 rs[point.arc.name()].second.push_back(estimate.rs);
             }

@@ -156,6 +156,11 @@ std::vector<Pi> reduce_tree(const Tree& tree)
     return pis;
 }
 
+std::vector<int> parent_wires(const Tree& tree)
+{
+    return topology(tree).parent_wire;
+}
+
 std::vector<double> elmore_delays(const Tree& tree, double rs)
 {
     if (!finite(rs) || rs < 0)

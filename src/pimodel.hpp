@@ -30,6 +30,10 @@ Pi wire_in_series(double r, double c, const Pi& load);
 // Pi model of the subtree below every node; element 0 is the whole net.
 std::vector<Pi> reduce_tree(const Tree& tree);
 
+// Wire into each node (-1 at the driver pin), after the checks that every reduction makes: one
+// parent a node, every node reached from the driver pin, finite non-negative R and C.
+std::vector<int> parent_wires(const Tree& tree);
+
 // First moment of the transfer from a source behind rs to every node (Elmore delay), s,
 // with every wire's capacitance distributed along it.
 std::vector<double> elmore_delays(const Tree& tree, double rs);

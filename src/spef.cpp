@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "pimodel.hpp"
 #include "report.hpp"
 #include "spice.hpp"
 
@@ -26,40 +27,22 @@ void check_name(const std::string& name, const std::string& what, const std::str
         fail("SPEF net ", net, ": ", what, " '", name, "' is not a plain name (letters, digits, '_')");
 }
 
-// Parent wire of every node; a node without exactly one parent, or off the driver pin's
-// tree, is an error.
-std::vector<int> parent_wires(const Tree& tree, const std::string& net)
+// Parent wire of every node, after the reduction's own checks of the tree; SPEF also needs a
+// positive resistance on every wire.
+std::vector<int> spef_parents(const Tree& tree, const std::string& net)
 {
-    int count = tree.node_count;
-    if (count < 2)
-        fail("SPEF net ", net, ": ", count, " nodes, so no wire");
-    std::vector<int> parent(count, -1);
-    for (size_t index = 0; index < tree.wires.size(); ++index) {
-        const Wire& wire = tree.wires[index];
-        if (wire.from < 0 || wire.from >= count || wire.to < 1 || wire.to >= count)
-            fail("SPEF net ", net, ": wire ", wire.from, " to ", wire.to, " leaves nodes 0..", count - 1,
-                 " or ends on the driver pin");
-        if (wire.from == wire.to)
-            fail("SPEF net ", net, ": wire ", wire.from, " to ", wire.to, " ends where it starts");
-        if (parent[wire.to] >= 0)
-            fail("SPEF net ", net, ": node ", wire.to, " has two parent wires");
-        if (!std::isfinite(wire.r) || !(wire.r > 0))
+    if (tree.node_count < 2)
+        fail("SPEF net ", net, ": ", tree.node_count, " nodes, so no wire");
+    std::vector<int> parent;
+    try {
+        parent = parent_wires(tree);
+    } catch (const Error& error) {
+        fail("SPEF net ", net, ": ", error.what());
+    }
+    for (const Wire& wire : tree.wires)
+        if (!(wire.r > 0))
             fail("SPEF net ", net, ": wire ", wire.from, " to ", wire.to, " has a resistance of ", wire.r,
                  " ohm; only positive ones can be written");
-        if (!std::isfinite(wire.c) || wire.c < 0)
-            fail("SPEF net ", net, ": wire ", wire.from, " to ", wire.to, " has a capacitance of ", wire.c, " F");
-        parent[wire.to] = static_cast<int>(index);
-    }
-    for (int node = 1; node < count; ++node) {
-        int walk = node;
-        for (int steps = 0; walk != 0; ++steps) {
-            if (parent[walk] < 0)
-                fail("SPEF net ", net, ": node ", walk, " has no parent wire");
-            if (steps > count)
-                fail("SPEF net ", net, ": node ", node, " never reaches the driver pin (a cycle)");
-            walk = tree.wires[parent[walk]].from;
-        }
-    }
     return parent;
 }
 
@@ -147,7 +130,7 @@ std::string spef_text(const std::vector<SpefNet>& nets, const std::string& desig
         for (const std::string& instance : net.sink_instances)
             check_name(instance, "sink instance", net.name);
 
-        std::vector<int> parent = parent_wires(tree, net.name);
+        std::vector<int> parent = spef_parents(tree, net.name);
         std::vector<std::string> names = node_names(net);
 
         // half of each wire's C at either end

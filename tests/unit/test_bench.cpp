@@ -363,6 +363,15 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_NE(garbled("net,,0\n", "net,iterated,0\n").find("has a net row that names an estimator"),
               std::string::npos);
 
+    // Rs at Ctotal that the tables could not give is written empty and read back as NaN, never 0
+    BenchPoint no_rs = points[0];
+    no_rs.rs_total = std::nan("");
+    write_points_csv(path, {no_rs}, "test");
+    EXPECT_NE(read_file(path).find(",0,,1\n"), std::string::npos);
+    EXPECT_TRUE(std::isnan(read_points_csv(path).at(0).rs_total));
+    write_file(path, read_file(path).replace(read_file(path).find(",0,,1\n"), 6, ",0,x,1\n"));
+    EXPECT_ERROR_HAS(read_points_csv(path), "'x' is not a number");
+
     // the last point's rows are counted at the end of the file too
     std::string last = two.substr(0, two.rfind("sink,0,1,"));
     write_file(path, last);
