@@ -185,7 +185,7 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     point.estimates.clear();
     point.sinks.clear();
     point.net_estimator.clear();
-    point.net_source_at_end = false;
+    point.net_beyond_axis = false;
     // Rs at Ctotal only feeds the fit report; where the tables give none it stays NaN, which
     // the points file writes as an empty field
     point.rs_total = std::numeric_limits<double>::quiet_NaN();
@@ -210,7 +210,7 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
             if (sinks) {
                 point.sinks = timing.sinks;
                 point.net_estimator = estimator_name(estimator);
-                point.net_source_at_end = timing.source_at_end;
+                point.net_beyond_axis = timing.beyond_axis;
             }
             estimate.delay = timing.delay;
             estimate.slew = timing.slew;
@@ -519,7 +519,7 @@ void write_points_csv(const std::string& path, const std::vector<BenchPoint>& po
     text << "# source's; its slew_ps comes from the net model's waveform source at its Ceff.\n";
     text << "point," << points_header << "\n";
     text << "estimate,estimator,ok,ceff_ff,rs_ohm,delay_ps,slew_ps,ratio,ceff_error_pct,failure\n";
-    text << "net,estimator,source_at_end\n";
+    text << "net,estimator,beyond_axis\n";
     text << "sink,index,ok,node,ref_delay_ps,ref_slew_ps,delay_ps,slew_ps\n";
     for (const BenchPoint& point : points) {
         const RefResult& ref = point.reference;
@@ -548,7 +548,7 @@ void write_points_csv(const std::string& path, const std::vector<BenchPoint>& po
                  << "," << estimate.slew * 1e12 << "," << estimate.ratio << ","
                  << estimate.ceff_error * 100 << "," << csv_field(estimate.failure) << "\n";
         }
-        text << "net," << point.net_estimator << "," << (point.net_source_at_end ? 1 : 0) << "\n";
+        text << "net," << point.net_estimator << "," << (point.net_beyond_axis ? 1 : 0) << "\n";
         for (size_t k = 0; k < ref.sink_delay.size(); ++k) {
             text << "sink," << k << "," << (model ? 1 : 0) << ",";
             if (model)
@@ -662,8 +662,8 @@ std::vector<BenchPoint> read_points_csv(const std::string& path)
             if (!record[1].empty())
                 points.back().net_estimator = estimator_name(parse_estimator(record[1]));
             if (record[2] != "0" && record[2] != "1")
-                fail(where, ": source_at_end is '", record[2], "', not 0 or 1");
-            points.back().net_source_at_end = record[2] == "1";
+                fail(where, ": beyond_axis is '", record[2], "', not 0 or 1");
+            points.back().net_beyond_axis = record[2] == "1";
         } else if (record[0] == "sink") {
             if (record.size() != 9)
                 fail(where, ": a sink row has 7 fields");

@@ -35,7 +35,7 @@ struct BenchPoint {
     std::vector<Estimate> estimates;
     std::vector<SinkTiming> sinks;   // net model of net_estimator, beside reference.sink_*
     std::string net_estimator;       // whose Ceff drove the sinks; "" without sinks
-    bool net_source_at_end = false;  // its waveform source took an end of the family
+    bool net_beyond_axis = false;    // its driver ran slower than the load axis end
 };
 
 double delay_ratio(double delay, double reference);

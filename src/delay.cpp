@@ -5,6 +5,7 @@
 #include <functional>
 #include <sstream>
 
+#include "driver.hpp"
 #include "error.hpp"
 #include "response.hpp"
 #include "spice.hpp"
@@ -40,66 +41,43 @@ Crossings crossings(const Response& response, double tr)
 
 namespace {
 
-struct ShapeMap {
-    std::vector<double> log_x;    // ramp in units of tau
-    std::vector<double> share;    // (t90 - t50) / (t80 - t20), falling
-    std::vector<double> width;    // t80 - t20 in units of tau
-};
-
-// One capacitor behind a ramp of x tau, tabulated once on 4001 log-spaced x from the flat
-// part's end to 20. The share falls to its least value near x = 9.03 and then rises again
-// towards 2/3, so the map stops at its least value.
-const ShapeMap& shape_map()
-{
-    static const ShapeMap map = [] {
-        ShapeMap built;
-        const int points = 4001;
-        double first = std::log(flat_ramp_end()), last = std::log(20.0);
-        for (int i = 0; i < points; ++i) {
-            double log_x = first + (last - first) * i / (points - 1);
-            double x = std::exp(log_x);
-            double t20 = lumped_trip_time(1, 1, x, 0.2), t50 = lumped_trip_time(1, 1, x, 0.5);
-            double t80 = lumped_trip_time(1, 1, x, 0.8), t90 = lumped_trip_time(1, 1, x, 0.9);
-            double share = (t90 - t50) / (t80 - t20);
-            if (i > 0 && !(share < built.share.back()))
-                break;
-            built.log_x.push_back(log_x);
-            built.share.push_back(share);
-            built.width.push_back(t80 - t20);
-        }
-        if (built.share.size() < 2 || built.log_x.back() >= last)
-            fail("the tail share of a ramp into one capacitor has no least value below x = 20");
-        return built;
-    }();
-    return map;
-}
-
 NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff)
 {
     NetTiming timing;
     timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
+    if (!arc.driver)
+        fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
+    const CurrentDriver& driver = *arc.driver;
 
-    bool resistive = !pi.lumped && pi.r > 0;
-    if (resistive) {
-        timing.source = waveform_source(arc, slew, ceff, &timing.source_at_end);
-        resistive = pi.r * pi.c2 >= 1e-6 * timing.source.rs * pi.c_total;
-    }
-    if (!resistive) {
-        timing.source = {};
-        timing.source_at_end = false;
-        timing.slew = arc.transition.lookup(slew, pi.c_total, arc.key, "transition");
-        if (!tree)
-            return timing;
-        std::vector<double> elmore = elmore_delays(*tree, 0);
+    // grid slews either side
+    const std::vector<double>& grid = driver.slew;
+    if (!(slew >= grid.front() && slew <= grid.back()))
+        fail(arc.key.name(), ": input slew ", slew * 1e12, " ps is outside the slew axis ", grid.front() * 1e12,
+             " to ", grid.back() * 1e12, " ps");
+    size_t low = std::min<size_t>(std::upper_bound(grid.begin(), grid.end(), slew) - grid.begin(), grid.size() - 1) - 1;
+    double w = (slew - grid[low]) / (grid[low + 1] - grid[low]);
+
+    std::vector<TransferMoments> moments;
+    if (tree) {
+        std::vector<TransferMoments> nodes = transfer_moments(*tree);
         for (const Sink& sink : tree->sinks)
-            timing.sinks.push_back({sink.node, sink.pin, elmore[sink.node], timing.slew});
-        return timing;
+            moments.push_back(nodes[sink.node]);
     }
+    DrivenNet first = drive_net(driver, low, pi, moments);
+    DrivenNet second = w > 0 ? drive_net(driver, low + 1, pi, moments) : first;
+    auto blend = [w](double a, double b) { return a + w * (b - a); };
 
-    NetTiming response = source_response(tree, pi, timing.source);
-    response.delay = timing.delay;
-    response.source_at_end = timing.source_at_end;
-    return response;
+    timing.slew = blend(first.pin_high - first.pin_low, second.pin_high - second.pin_low);
+    timing.beyond_axis = first.beyond_axis || second.beyond_axis;
+    if (!tree)
+        return timing;
+    for (size_t k = 0; k < tree->sinks.size(); ++k) {
+        const Sink& sink = tree->sinks[k];
+        timing.sinks.push_back({sink.node, sink.pin,
+                                blend(first.sink_middle[k] - first.pin_middle, second.sink_middle[k] - second.pin_middle),
+                                blend(first.sink_slew[k], second.sink_slew[k])});
+    }
+    return timing;
 }
 
 }  // namespace
@@ -111,7 +89,6 @@ NetTiming source_response(const Tree* tree, const Pi& pi, const TheveninSource& 
     if (!(source.rs > 0) || !std::isfinite(source.rs) || !(source.tr >= 0) || !std::isfinite(source.tr))
         fail("net response behind a source of ", source.rs, " ohm and a ", source.tr, " s ramp");
     NetTiming timing;
-    timing.source = source;
     Response pin = pi_response(pi, source.rs);
     Crossings driver = crossings(pin, source.tr);
     timing.slew = driver.high - driver.low;
@@ -123,50 +100,6 @@ NetTiming source_response(const Tree* tree, const Pi& pi, const TheveninSource& 
         timing.sinks.push_back({sink.node, sink.pin, far.middle - driver.middle, far.high - far.low});
     }
     return timing;
-}
-
-TheveninSource waveform_source(const ArcTables& arc, double slew, double c, bool* at_end)
-{
-    if (!std::isfinite(c) || c <= 0)
-        fail(arc.key.name(), ": waveform source at load ", c, " F: the load must be positive");
-    double width = arc.transition.lookup(slew, c, arc.key, "transition");
-    double tail = arc.t90.lookup(slew, c, arc.key, "t90") - arc.delay.lookup(slew, c, arc.key, "delay");
-    if (!(width > 0) || !(tail > 0))
-        fail(arc.key.name(), ": a 20-80 time of ", width, " s and a 50-to-90 tail of ", tail, " s at slew ", slew,
-             " s and load ", c, " F");
-
-    // the share falls with x, so the first entry below it brackets the root
-    const ShapeMap& map = shape_map();
-    double share = tail / width;
-    double log_x, unit;
-    bool end = share >= map.share.front() || share <= map.share.back();
-    if (share >= map.share.front()) {
-        log_x = map.log_x.front();
-        unit = map.width.front();
-    } else if (share <= map.share.back()) {
-        log_x = map.log_x.back();
-        unit = map.width.back();
-    } else {
-        size_t high = std::upper_bound(map.share.begin(), map.share.end(), share, std::greater<double>()) -
-                      map.share.begin();
-        size_t low = high - 1;
-        double f = (map.share[low] - share) / (map.share[low] - map.share[high]);
-        log_x = map.log_x[low] + f * (map.log_x[high] - map.log_x[low]);
-        unit = map.width[low] + f * (map.width[high] - map.width[low]);
-    }
-    if (at_end)
-        *at_end = end;
-
-    double tau = width / unit;
-    TheveninSource source;
-    source.rs = tau / c;
-    source.tr = std::exp(log_x) * tau;
-    return source;
-}
-
-double shape_ramp_end()
-{
-    return std::exp(shape_map().log_x.back());
 }
 
 NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff)

@@ -184,6 +184,46 @@ std::vector<double> elmore_delays(const Tree& tree, double rs)
     return delays;
 }
 
+std::vector<TransferMoments> transfer_moments(const Tree& tree)
+{
+    Topology topo = topology(tree);
+
+    // capacitance at and below each node
+    std::vector<double> below = topo.sink_c;
+    for (auto node = topo.order.rbegin(); node != topo.order.rend(); ++node)
+        for (int index : topo.child_wires[*node])
+            below[*node] += tree.wires[index].c + below[tree.wires[index].to];
+
+    std::vector<TransferMoments> moments(tree.node_count);
+    for (int node : topo.order) {
+        if (node == 0)
+            continue;
+        const Wire& wire = tree.wires[topo.parent_wire[node]];
+        moments[node].m1 = moments[wire.from].m1 - wire.r * (0.5 * wire.c + below[node]);
+    }
+
+    // first-moment charge at and below each node, each wire's own by its integral
+    std::vector<double> charge(tree.node_count);
+    for (int node = 0; node < tree.node_count; ++node)
+        charge[node] = topo.sink_c[node] * moments[node].m1;
+    for (auto node = topo.order.rbegin(); node != topo.order.rend(); ++node)
+        for (int index : topo.child_wires[*node]) {
+            const Wire& wire = tree.wires[index];
+            double along = wire.c * (moments[*node].m1 - wire.r * (wire.c / 3 + 0.5 * below[wire.to]));
+            charge[*node] += along + charge[wire.to];
+        }
+
+    for (int node : topo.order) {
+        if (node == 0)
+            continue;
+        const Wire& wire = tree.wires[topo.parent_wire[node]];
+        double start = moments[wire.from].m1;
+        double through = wire.c * (0.5 * start - wire.r * (5.0 / 24 * wire.c + below[node] / 3)) + charge[node];
+        moments[node].m2 = moments[wire.from].m2 - wire.r * through;
+    }
+    return moments;
+}
+
 Moments ladder_moments(const Tree& tree, int segments_per_wire)
 {
     if (segments_per_wire < 1)

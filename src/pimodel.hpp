@@ -38,6 +38,15 @@ std::vector<int> parent_wires(const Tree& tree);
 // with every wire's capacitance distributed along it.
 std::vector<double> elmore_delays(const Tree& tree, double rs);
 
+// Moments of the voltage transfer from the driver pin, held by an ideal source, to a node:
+// H(s) = 1 + m1 s + m2 s^2 + ..., every wire distributed.
+struct TransferMoments {
+    double m1 = 0;   // s, minus the Elmore delay past the pin
+    double m2 = 0;   // s^2
+};
+
+std::vector<TransferMoments> transfer_moments(const Tree& tree);
+
 // Reference moments: every wire as a ladder of segments, MNA solved with Eigen.
 Moments ladder_moments(const Tree& tree, int segments_per_wire);
 

@@ -312,16 +312,16 @@ std::string net_table(const std::vector<BenchPoint>& points, Estimator primary)
             cells.push_back(point.arc.cell);
 
     std::ostringstream text;
-    text << "| cell | points | sinks | driver slew worst | median | sink arrival worst | median | sink slew worst | median | past 1 | source at an end |\n"
+    text << "| cell | points | sinks | driver slew worst | median | sink arrival worst | median | sink slew worst | median | past 1 | beyond the load axis |\n"
          << "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const std::string& cell : cells) {
         std::vector<double> driver, arrival, slew;
-        size_t count = 0, past = 0, at_end = 0;
+        size_t count = 0, past = 0, beyond = 0;
         for (const BenchPoint& point : points) {
             if (point.arc.cell != cell)
                 continue;
             ++count;
-            at_end += point.net_source_at_end;
+            beyond += point.net_beyond_axis;
             NetRatios ratios = net_ratios(point, primary);
             driver.push_back(ratios.driver_slew);
             arrival.insert(arrival.end(), ratios.sink_arrival.begin(), ratios.sink_arrival.end());
@@ -334,7 +334,7 @@ std::string net_table(const std::vector<BenchPoint>& points, Estimator primary)
         };
         text << "| " << cell << " | " << count << " | " << arrival.size() << " | " << worst(driver) << " | "
              << fixed(median(driver), 3) << " | " << worst(arrival) << " | " << fixed(median(arrival), 3) << " | "
-             << worst(slew) << " | " << fixed(median(slew), 3) << " | " << past << " | " << at_end << " |\n";
+             << worst(slew) << " | " << fixed(median(slew), 3) << " | " << past << " | " << beyond << " |\n";
     }
     return text.str();
 }

@@ -11,6 +11,7 @@
 
 #include "cli.hpp"
 #include "csv.hpp"
+#include "driver.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
@@ -213,6 +214,14 @@ double CellChar::capacitance(const std::string& pin) const
         if (name == pin)
             return value;
     fail(cell, ": no capacitance for pin ", pin);
+}
+
+double CellChar::output_capacitance(const std::string& pin) const
+{
+    for (const auto& [name, value] : output_cap)
+        if (name == pin)
+            return value;
+    fail(cell, ": no output capacitance for pin ", pin);
 }
 
 namespace {
@@ -622,6 +631,9 @@ CellChar read_cell_char(const std::string& dir, const std::string& cell, const K
         for (ArcTables& arc : part.arcs)
             merged.arcs.push_back(std::move(arc));
     }
+    for (ArcTables& arc : merged.arcs)
+        if (!arc.levels.empty())
+            arc.driver = current_driver(arc, merged.output_capacitance(arc.key.pin));
     return merged;
 }
 

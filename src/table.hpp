@@ -1,5 +1,6 @@
 #pragma once
 
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -14,6 +15,8 @@ const char* edge_name(Edge edge);            // "rise", "fall"
 const char* sense_name(Sense sense);         // "positive_unate", "negative_unate"
 Edge parse_edge(const std::string& text);
 Sense parse_sense(const std::string& text);
+
+struct CurrentDriver;
 
 struct ArcKey {
     std::string cell;
@@ -59,6 +62,12 @@ struct ArcTables {
     // (the slowest), row-major like the tables: rise_state / fall_state. Empty otherwise.
     std::vector<std::string> state;
 
+    std::vector<double> levels;              // fractions of the output swing, ascending
+    std::vector<Table2D> level_time;         // input 50% to the output's crossing of each level
+
+    // current source built from the level tables by read_cell_char; null without them
+    std::shared_ptr<const CurrentDriver> driver;
+
     // The state kept at the grid point nearest to the query, log slew and linear load
     // scaled by their axes; "" without states.
     std::string state_near(double slew_query, double load_query) const;
@@ -70,10 +79,12 @@ struct CellChar {
     std::string netlist_sha256;              // of the subcircuit text the tables came from
     std::vector<std::pair<std::string, double>> pin_cap;   // F
     std::vector<ArcTables> arcs;
+    std::vector<std::pair<std::string, double>> output_cap;   // F
 
     const ArcTables& arc(const std::string& related_pin, Sense sense, Edge edge,
                          const std::string& when = "") const;
     double capacitance(const std::string& pin) const;
+    double output_capacitance(const std::string& pin) const;
 };
 
 // CSV in library units and table slews; the header supplies units and derate.

@@ -18,6 +18,7 @@
 
 #include "ceff.hpp"
 #include "cli.hpp"
+#include "driver.hpp"
 #include "error.hpp"
 #include "pending.hpp"
 #include "spice.hpp"
@@ -53,7 +54,12 @@ inline ArcTables ideal_driver_tables(const ArcKey& key, double rs, double intrin
         slews.push_back(10e-12 * std::pow(200.0, double(i) / slew_steps));
     for (int j = 0; j <= load_steps; ++j)
         loads.push_back(1e-15 * std::pow(load_span, double(j) / load_steps));
-    for (Table2D* table : {&arc.delay, &arc.t90, &arc.transition}) {
+    arc.levels = {0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98};
+    arc.level_time.resize(arc.levels.size());
+    std::vector<Table2D*> tables = {&arc.delay, &arc.t90, &arc.transition};
+    for (Table2D& table : arc.level_time)
+        tables.push_back(&table);
+    for (Table2D* table : tables) {
         table->slew = slews;
         table->load = loads;
     }
@@ -64,7 +70,12 @@ inline ArcTables ideal_driver_tables(const ArcKey& key, double rs, double intrin
             arc.delay.value.push_back(start + lumped_trip_time(c, rs, tr, 0.5));
             arc.t90.value.push_back(start + lumped_trip_time(c, rs, tr, 0.9));
             arc.transition.value.push_back(lumped_trip_time(c, rs, tr, 0.8) - lumped_trip_time(c, rs, tr, 0.2));
+            for (size_t k = 0; k < arc.levels.size(); ++k)
+                arc.level_time[k].value.push_back(start + lumped_trip_time(c, rs, tr, arc.levels[k]));
         }
+
+    // an ideal source has no output capacitance of its own
+    arc.driver = current_driver(arc, 0);
     return arc;
 }
 

@@ -313,14 +313,14 @@ TEST(PointsFile, RoundTripAndGarbledRows)
 
     // two sinks, one without the model where the primary failed
     EXPECT_EQ(back[0].net_estimator, "iterated");
-    EXPECT_FALSE(back[0].net_source_at_end);
+    EXPECT_FALSE(back[0].net_beyond_axis);
 
     BenchPoint failed = points[0];
     failed.reference.sink_delay = {20e-12, 30e-12};
     failed.reference.sink_slew = {150e-12, 160e-12};
     failed.sinks.clear();
     failed.net_estimator.clear();
-    points[0].net_source_at_end = true;
+    points[0].net_beyond_axis = true;
     write_points_csv(path, {failed, points[0]}, "test");
     back = read_points_csv(path);
     ASSERT_EQ(back.size(), 2u);
@@ -329,7 +329,7 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_NEAR(back[0].reference.sink_slew[1], 160e-12, 1e-18);
     EXPECT_EQ(back[1].sinks.size(), 1u);
     EXPECT_TRUE(back[0].net_estimator.empty());
-    EXPECT_TRUE(back[1].net_source_at_end);
+    EXPECT_TRUE(back[1].net_beyond_axis);
     std::string two = read_file(path);
 
     auto garbled = [&](const std::string& from, const std::string& to) {
@@ -358,7 +358,7 @@ TEST(PointsFile, RoundTripAndGarbledRows)
     EXPECT_NE(garbled("net,iterated,1\n", "net,iterated,1\nnet,iterated,1\n").find("a second net row"),
               std::string::npos);
     EXPECT_NE(garbled("net,iterated,1\n", "net,fastest,1\n").find("unknown estimator 'fastest'"), std::string::npos);
-    EXPECT_NE(garbled("net,iterated,1\n", "net,iterated,2\n").find("source_at_end is '2'"), std::string::npos);
+    EXPECT_NE(garbled("net,iterated,1\n", "net,iterated,2\n").find("beyond_axis is '2'"), std::string::npos);
     EXPECT_NE(garbled("net,iterated,1\n", "net,,1\n").find("whose net row names no estimator"), std::string::npos);
     EXPECT_NE(garbled("net,,0\n", "net,iterated,0\n").find("has a net row that names an estimator"),
               std::string::npos);

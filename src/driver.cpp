@@ -1,0 +1,275 @@
+#include "driver.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "error.hpp"
+
+namespace numpisheet {
+
+namespace {
+
+const int dense_levels = 256;
+const int steps_per_span = 100;
+const int max_steps = 40 * steps_per_span;
+
+// Fritsch-Carlson slopes of a monotone cubic through (x, y)
+std::vector<double> monotone_slopes(const std::vector<double>& x, const std::vector<double>& y)
+{
+    size_t n = x.size();
+    std::vector<double> secant(n - 1), slope(n);
+    for (size_t i = 0; i + 1 < n; ++i)
+        secant[i] = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+    slope[0] = secant[0];
+    slope[n - 1] = secant[n - 2];
+    for (size_t i = 1; i + 1 < n; ++i) {
+        if (secant[i - 1] * secant[i] <= 0) {
+            slope[i] = 0;
+            continue;
+        }
+        double h0 = x[i] - x[i - 1], h1 = x[i + 1] - x[i];
+        double w0 = 2 * h1 + h0, w1 = h1 + 2 * h0;
+        slope[i] = (w0 + w1) / (w0 / secant[i - 1] + w1 / secant[i]);
+    }
+    return slope;
+}
+
+struct Cursor {
+    double current = 0;       // (C + Co) du/dt, F/s
+    bool beyond_axis = false;
+};
+
+// Driver current at (t, u) of one family; bracket is the load interval of the last call,
+// where the search starts.
+Cursor current_at(const CurrentDriver& driver, const LevelFamily& family, double t, double u, size_t& bracket)
+{
+    double scale = 1;
+    if (u > driver.last_level) {
+        // past the last level the output transistor is taken as a resistor to the rail
+        scale = std::max(0.0, (1 - u) / (1 - driver.last_level));
+        u = driver.last_level;
+    }
+    u = std::max(u, driver.first_level);
+    double position = (u - driver.first_level) / (driver.last_level - driver.first_level) * (driver.levels - 1);
+    int k = std::min(static_cast<int>(position), driver.levels - 2);
+    double f = position - k;
+
+    size_t loads = driver.load.size();
+    auto time_of = [&](size_t i) {
+        const double* row = &family.time[i * driver.levels];
+        return row[k] + f * (row[k + 1] - row[k]);
+    };
+    auto slope_of = [&](size_t i) {
+        const double* row = &family.slope[i * driver.levels];
+        return row[k] + f * (row[k + 1] - row[k]);
+    };
+
+    Cursor cursor;
+    size_t low = std::min(bracket, loads - 2);
+    while (low > 0 && t < time_of(low))
+        --low;
+    while (low + 2 < loads && t > time_of(low + 1))
+        ++low;
+    double before = time_of(low), after = time_of(low + 1);
+    double w = (t - before) / (after - before);
+    if (low == 0 && w < 0)
+        w = 0;
+    cursor.beyond_axis = w > 1;
+    bracket = low;
+    double c = driver.load[low] + w * (driver.load[low + 1] - driver.load[low]);
+    double slope = slope_of(low) + w * (slope_of(low + 1) - slope_of(low));
+    cursor.current = slope > 0 ? scale * (c + driver.output_cap) / slope : 0;
+    return cursor;
+}
+
+// Time of the first upward crossing of level by the sampled wave, -1 when none
+double first_crossing(const std::vector<double>& t, const std::vector<double>& u, double level)
+{
+    for (size_t i = 1; i < u.size(); ++i)
+        if (u[i - 1] < level && u[i] >= level)
+            return t[i - 1] + (level - u[i - 1]) / (u[i] - u[i - 1]) * (t[i] - t[i - 1]);
+    return -1;
+}
+
+}  // namespace
+
+std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double output_cap)
+{
+    const std::string name = arc.key.name();
+    if (arc.levels.size() < 3 || arc.level_time.size() != arc.levels.size())
+        fail(name, ": no level tables (", arc.levels.size(), " levels, ", arc.level_time.size(),
+             " tables); characterise the cell again");
+    if (!(output_cap >= 0) || !std::isfinite(output_cap))
+        fail(name, ": output capacitance ", output_cap, " F");
+
+    auto driver = std::make_shared<CurrentDriver>();
+    driver->key = arc.key;
+    driver->slew = arc.delay.slew;
+    driver->load = arc.delay.load;
+    driver->output_cap = output_cap;
+    driver->first_level = arc.levels.front();
+    driver->last_level = arc.levels.back();
+    driver->levels = dense_levels;
+    size_t slews = driver->slew.size(), loads = driver->load.size();
+    if (slews < 2 || loads < 2)
+        fail(name, ": level tables of ", slews, " slews and ", loads, " loads");
+    for (const Table2D& table : arc.level_time)
+        if (table.slew != driver->slew || table.load != driver->load)
+            fail(name, ": a level table on other axes than the delay's");
+
+    for (size_t i = 0; i < slews; ++i) {
+        LevelFamily family;
+        family.time.resize(loads * dense_levels);
+        family.slope.resize(loads * dense_levels);
+        for (size_t j = 0; j < loads; ++j) {
+            std::vector<double> times;
+            for (const Table2D& table : arc.level_time)
+                times.push_back(table.at(i, j));
+            for (size_t k = 1; k < times.size(); ++k)
+                if (!(times[k] > times[k - 1]))
+                    fail(name, ": at slew ", driver->slew[i], " s and load ", driver->load[j], " F the level ",
+                         arc.levels[k], " is crossed no later than the level ", arc.levels[k - 1]);
+            std::vector<double> slopes = monotone_slopes(arc.levels, times);
+
+            // dense monotone cubic
+            size_t segment = 0;
+            for (int k = 0; k < dense_levels; ++k) {
+                double u = driver->first_level + (driver->last_level - driver->first_level) * k / (dense_levels - 1);
+                while (segment + 2 < arc.levels.size() && u > arc.levels[segment + 1])
+                    ++segment;
+                double h = arc.levels[segment + 1] - arc.levels[segment];
+                double x = (u - arc.levels[segment]) / h;
+                double y0 = times[segment], y1 = times[segment + 1];
+                double d0 = slopes[segment] * h, d1 = slopes[segment + 1] * h;
+                double value = (2 * x * x * x - 3 * x * x + 1) * y0 + (x * x * x - 2 * x * x + x) * d0 +
+                               (-2 * x * x * x + 3 * x * x) * y1 + (x * x * x - x * x) * d1;
+                double slope = ((6 * x * x - 6 * x) * y0 + (3 * x * x - 4 * x + 1) * d0 + (-6 * x * x + 6 * x) * y1 +
+                                (3 * x * x - 2 * x) * d1) / h;
+                family.time[j * dense_levels + k] = value;
+                family.slope[j * dense_levels + k] = slope;
+            }
+        }
+
+        // a heavier load crosses every level later
+        for (size_t j = 1; j < loads; ++j)
+            for (int k = 0; k < dense_levels; ++k)
+                if (!(family.time[j * dense_levels + k] > family.time[(j - 1) * dense_levels + k]))
+                    fail(name, ": at slew ", driver->slew[i], " s the load ", driver->load[j],
+                         " F crosses a level no later than the load ", driver->load[j - 1], " F");
+        driver->families.push_back(std::move(family));
+    }
+    return driver;
+}
+
+DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi,
+                    const std::vector<TransferMoments>& sinks)
+{
+    if (slew_index >= driver.families.size())
+        fail(driver.key.name(), ": grid slew ", slew_index, " of ", driver.families.size());
+    const LevelFamily& family = driver.families[slew_index];
+    bool resistive = !pi.lumped && pi.r > 0 && pi.c2 > 0;
+    double near = (resistive ? pi.c1 : pi.c_total) + driver.output_cap;
+    if (!(pi.c_total >= 0) || !std::isfinite(pi.c_total) || !(near > 0))
+        fail(driver.key.name(), ": a pi of ", pi.c_total, " F");
+
+    // span: the lightest load's first level to the pin's own load at the last level
+    size_t loads = driver.load.size();
+    size_t heavy = std::upper_bound(driver.load.begin(), driver.load.end(), pi.c_total) - driver.load.begin();
+    heavy = std::min(heavy, loads - 1);
+    double start = family.time[0];
+    double span = family.time[heavy * driver.levels + driver.levels - 1] - start;
+    double h = span / steps_per_span;
+
+    // sink filters: a2 y'' + a1 y' + y = u, as y' = z and a2 z' = u - y - a1 z
+    struct Filter {
+        double a1 = 0, a2 = 0;
+        double y = 0, z = 0, y_before = 0, z_before = 0;
+    };
+    std::vector<Filter> filters;
+    for (const TransferMoments& moment : sinks) {
+        Filter filter;
+        filter.a1 = -moment.m1;
+        filter.a2 = moment.m1 * moment.m1 - moment.m2;
+        if (!(filter.a1 >= 0) || !std::isfinite(filter.a2))
+            fail(driver.key.name(), ": sink moments m1 ", moment.m1, " s and m2 ", moment.m2, " s^2");
+        if (filter.a2 <= 0 || filter.a1 * filter.a1 < 4 * filter.a2)
+            filter.a2 = 0;
+        filters.push_back(filter);
+    }
+
+    DrivenNet net;
+    std::vector<double> t{start}, pin{0};
+    std::vector<std::vector<double>> far(filters.size(), std::vector<double>{0});
+    double u1 = 0, u2 = 0, u1_before = 0, u2_before = 0;
+    size_t bracket = 0;
+    double g = resistive ? 1 / pi.r : 0;
+    auto settled = [&] {
+        if (pin.back() < 0.8)
+            return false;
+        for (const std::vector<double>& wave : far)
+            if (wave.back() < 0.8)
+                return false;
+        return true;
+    };
+
+    // BDF2, its first step backward Euler
+    int step = 0;
+    for (; step < max_steps && !settled(); ++step) {
+        double next = t.back() + h;
+        bool first = step == 0;
+        double beta = first ? h : 2 * h / 3;
+        auto history = [first](double now, double before) { return first ? now : (4 * now - before) / 3; };
+        double u1_history = history(u1, u1_before), u2_history = history(u2, u2_before);
+
+        // pin by Newton, the far capacitor eliminated
+        double a = resistive ? beta * g / pi.c2 : 0;
+        double x = first ? u1 : 2 * u1 - u1_before;
+        double slope = 0;
+        for (int iteration = 0; iteration < 8; ++iteration) {
+            Cursor here = current_at(driver, family, next, x, bracket);
+            if (iteration == 0) {
+                size_t probe = bracket;
+                slope = (current_at(driver, family, next, x + 1e-6, probe).current - here.current) / 1e-6;
+            }
+            double far_next = (u2_history + a * x) / (1 + a);
+            double residual = near * (x - u1_history) / beta - here.current + g * (x - far_next);
+            double move = residual / (near / beta - slope + g / (1 + a));
+            x -= move;
+            net.beyond_axis = net.beyond_axis || here.beyond_axis;
+            ++net.iterations;
+            if (std::fabs(move) < 1e-8)
+                break;
+        }
+        u1_before = u1;
+        u2_before = u2;
+        u1 = x;
+        u2 = resistive ? (u2_history + a * x) / (1 + a) : x;
+        t.push_back(next);
+        pin.push_back(u1);
+
+        for (size_t s = 0; s < filters.size(); ++s) {
+            Filter& filter = filters[s];
+            double y_history = history(filter.y, filter.y_before), z_history = history(filter.z, filter.z_before);
+            double z = (filter.a2 * z_history + beta * (u1 - y_history)) / (filter.a2 + beta * beta + beta * filter.a1);
+            filter.y_before = filter.y;
+            filter.z_before = filter.z;
+            filter.z = z;
+            filter.y = y_history + beta * z;
+            far[s].push_back(filter.y);
+        }
+    }
+    if (!settled())
+        fail(driver.key.name(), ": the pin or a sink had not passed 80% after ", step, " steps of ", h, " s");
+    net.steps = step;
+
+    net.pin_low = first_crossing(t, pin, 0.2);
+    net.pin_middle = first_crossing(t, pin, 0.5);
+    net.pin_high = first_crossing(t, pin, 0.8);
+    for (const std::vector<double>& wave : far) {
+        net.sink_middle.push_back(first_crossing(t, wave, 0.5));
+        net.sink_slew.push_back(first_crossing(t, wave, 0.8) - first_crossing(t, wave, 0.2));
+    }
+    return net;
+}
+
+}  // namespace numpisheet

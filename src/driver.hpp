@@ -1,0 +1,55 @@
+#pragma once
+
+#include <memory>
+#include <vector>
+
+#include "pimodel.hpp"
+#include "table.hpp"
+#include "tree.hpp"
+
+namespace numpisheet {
+
+// The cell's output as a current source read from its lumped-load waveforms. At each grid
+// slew, the level tables give every load's crossing time of each fraction u of the swing. A
+// pin at u at time t lies between two loads' waveforms, and the driver's current there is
+// (C + Co) du/dt of the load that would pass (t, u), interpolated linearly in load at that
+// level. Co is the cell's own output capacitance.
+struct LevelFamily {
+    std::vector<double> time;     // [load * levels + k], s from the input's 50% crossing
+    std::vector<double> slope;    // dt/du at the same points
+};
+
+struct CurrentDriver {
+    ArcKey key;
+    std::vector<double> slew;             // grid slews, physical s
+    std::vector<double> load;             // F, ascending
+    double output_cap = 0;                // F
+    double first_level = 0;               // fractions of the swing
+    double last_level = 0;
+    int levels = 0;                       // dense levels from first to last
+    std::vector<LevelFamily> families;    // one a grid slew
+};
+
+// Dense families of every grid slew, a monotone cubic in level through the tables' levels.
+// An arc without level tables, a crossing time that does not rise with level or with load, or
+// an output capacitance that is not positive is an error.
+std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double output_cap);
+
+// One pi and its sinks under the driver at one grid slew.
+struct DrivenNet {
+    double pin_low = 0;                   // s from the input's 50%: pin 20%, 50% and 80%
+    double pin_middle = 0;
+    double pin_high = 0;
+    std::vector<double> sink_middle;      // s from the input's 50%, in the order of the moments
+    std::vector<double> sink_slew;        // 20-80, s
+    bool beyond_axis = false;             // the pin ran slower than the axis end's waveform
+    int steps = 0;
+    int iterations = 0;
+};
+
+// Each sink follows the pin through 1 / (1 + a1 s + a2 s^2) with a1 = -m1 and a2 = m1^2 - m2,
+// or through the single pole a1 where those poles would not be real.
+DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi,
+                    const std::vector<TransferMoments>& sinks);
+
+}  // namespace numpisheet

@@ -1,0 +1,187 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "support.hpp"
+#include "ceff.hpp"
+#include "delay.hpp"
+#include "driver.hpp"
+#include "exact_ladder.hpp"
+#include "pimodel.hpp"
+
+using namespace numpisheet;
+using numpisheet::testing::ExactLadder;
+using numpisheet::testing::error_of;
+
+namespace {
+
+Tree make_tree(int nodes, std::vector<Wire> wires, std::vector<Sink> sinks)
+{
+    Tree tree;
+    tree.name = "net";
+    tree.set = "fit";
+    tree.node_count = nodes;
+    tree.wires = std::move(wires);
+    tree.sinks = std::move(sinks);
+    tree.slews = {100e-12};
+    return tree;
+}
+
+ArcTables ideal_arc(double rs)
+{
+    ArcKey key{"sky130_fd_sc_hd__buf_8", "A", "X", Sense::positive, "", Edge::rise};
+    return numpisheet::testing::ideal_driver_tables(key, rs, 30e-12, 12, 12, 2000);
+}
+
+// Every wire cut into sections, m1 and m2 by the lumped recursion.
+std::vector<TransferMoments> sectioned_moments(const Tree& tree, int sections)
+{
+    std::vector<int> parent{-1};
+    std::vector<double> r{0}, c(1, 0.0);
+    std::vector<int> node_of(tree.node_count, 0);
+    for (const Wire& wire : tree.wires) {
+        int previous = node_of[wire.from];
+        for (int k = 0; k < sections; ++k) {
+            parent.push_back(previous);
+            r.push_back(wire.r / sections);
+            c.push_back(0.5 * wire.c / sections);
+            c[previous] += 0.5 * wire.c / sections;
+            previous = static_cast<int>(parent.size()) - 1;
+        }
+        node_of[wire.to] = previous;
+    }
+    for (const Sink& sink : tree.sinks)
+        c[node_of[sink.node]] += sink.c;
+
+    // wires are listed parent first, so a node's index exceeds its parent's
+    size_t count = parent.size();
+    auto next = [&](const std::vector<double>& weight) {
+        std::vector<double> below(count), moment(count, 0.0);
+        for (size_t n = 0; n < count; ++n)
+            below[n] = c[n] * weight[n];
+        for (size_t n = count - 1; n > 0; --n)
+            below[parent[n]] += below[n];
+        for (size_t n = 1; n < count; ++n)
+            moment[n] = moment[parent[n]] - r[n] * below[n];
+        return moment;
+    };
+    std::vector<double> m1 = next(std::vector<double>(count, 1.0));
+    std::vector<double> m2 = next(m1);
+    std::vector<TransferMoments> result(tree.node_count);
+    for (int node = 0; node < tree.node_count; ++node)
+        result[node] = {m1[node_of[node]], m2[node_of[node]]};
+    return result;
+}
+
+}  // namespace
+
+// An open uniform wire: m1 = -RC/2 and m2 = 5 (RC)^2 / 24 at its far end. A branched tree
+// against its wires cut into 400 sections each, and m1 against the Elmore delays.
+TEST(Driver, TransferMomentsHandCalculation)
+{
+    const double r = 1e3, c = 100e-15, rc = r * c;
+    Tree open = make_tree(2, {{0, 1, "met1", 100, r, c}}, {{1, "far", 0}});
+    std::vector<TransferMoments> far = transfer_moments(open);
+    EXPECT_NEAR(far[1].m1, -0.5 * rc, 1e-9 * rc);
+    EXPECT_NEAR(far[1].m2, 5.0 / 24 * rc * rc, 1e-9 * rc * rc);
+
+    Tree tree = make_tree(4,
+                          {{0, 1, "met1", 100, 500, 40e-15}, {1, 2, "met1", 100, 1000, 20e-15},
+                           {1, 3, "met1", 100, 2000, 10e-15}},
+                          {{2, "b", 5e-15}, {3, "c", 3e-15}, {1, "a", 7e-15}});
+    std::vector<TransferMoments> exact = transfer_moments(tree);
+    std::vector<TransferMoments> cut = sectioned_moments(tree, 400);
+    std::vector<double> elmore = elmore_delays(tree, 0);
+    for (int node = 1; node < 4; ++node) {
+        EXPECT_NEAR(exact[node].m1, -elmore[node], 1e-12 * elmore[node]) << node;
+        EXPECT_NEAR(exact[node].m1, cut[node].m1, 1e-5 * std::fabs(cut[node].m1)) << node;
+        EXPECT_NEAR(exact[node].m2, cut[node].m2, 1e-5 * cut[node].m2) << node;
+    }
+}
+
+// The second review's case 1 under the current-source driver: an ideal 1 kohm driver into an
+// open wire of 1 kohm and 100 fF with a tap 60% along it. The tap's transfer has two real
+// poles, and the pin's slew, each sink's wire delay and slew and the tap's arrival agree with
+// a 200-section ladder behind the same driver within 1% (0.7% at most when written). A single
+// pole puts the open end's slew 3 to 5% long.
+TEST(Driver, TapAtSixtyPercentAgainstTheLadder)
+{
+    const double r = 1e3, c = 100e-15;
+    ArcTables arc = ideal_arc(r);
+    Tree tree = make_tree(3, {{0, 1, "met1", 60, 0.6 * r, 0.6 * c}, {1, 2, "met1", 40, 0.4 * r, 0.4 * c}},
+                          {{1, "tap", 0}, {2, "end", 0}});
+    TransferMoments tap = transfer_moments(tree)[1];
+    double a1 = -tap.m1, a2 = tap.m1 * tap.m1 - tap.m2;
+    EXPECT_GT(a2, 0);
+    EXPECT_GE(a1 * a1, 4 * a2);
+
+    Pi pi = reduce_tree(tree).front();
+    ExactLadder ladder(tree, r, 100);
+    for (size_t i : {size_t(0), size_t(6)}) {
+        double slew = arc.delay.slew[i], tr = slew / 0.6;
+        CeffResult ceff = estimate_ceff(Estimator::iterated, pi, arc, slew, {});
+        NetTiming timing = net_timing(arc, tree, pi, slew, ceff.ceff);
+        double start = 30e-12 - 0.5 * tr;
+        double pin_low = ladder.crossing(0, 0.2, tr, 1e-3 * r * c);
+        double pin_middle = ladder.crossing(0, 0.5, tr, 1e-3 * r * c);
+        double pin_high = ladder.crossing(0, 0.8, tr, 1e-3 * r * c);
+        double tap_middle = ladder.crossing(1, 0.5, tr, 1e-3 * r * c);
+        EXPECT_NEAR(timing.slew, pin_high - pin_low, 0.01 * (pin_high - pin_low)) << slew;
+        double arrival = timing.delay + timing.sinks[0].wire_delay;
+        EXPECT_NEAR(arrival, start + tap_middle, 0.01 * (start + tap_middle)) << slew;
+        EXPECT_NEAR(timing.sinks[0].wire_delay, tap_middle - pin_middle, 0.01 * (tap_middle - pin_middle)) << slew;
+
+        // the open end, and both sinks' slews
+        double end_middle = ladder.crossing(2, 0.5, tr, 1e-3 * r * c);
+        EXPECT_NEAR(timing.sinks[1].wire_delay, end_middle - pin_middle, 0.01 * (end_middle - pin_middle)) << slew;
+        for (int node : {1, 2}) {
+            double width = ladder.crossing(node, 0.8, tr, 1e-3 * r * c) - ladder.crossing(node, 0.2, tr, 1e-3 * r * c);
+            EXPECT_NEAR(timing.sinks[node - 1].slew, width, 0.01 * width) << slew << " node " << node;
+            std::printf("PROBE %d pin %.4f wire %.4f slew %.4f\n", node, timing.slew/(pin_high-pin_low)-1, timing.sinks[node-1].wire_delay / (ladder.crossing(node, 0.5, tr, 1e-3*r*c)-pin_middle) - 1, timing.sinks[node-1].slew/width-1);
+        }
+    }
+}
+
+// A lumped load between two grid loads, at a slew in the last interval of the axis, against
+// the ideal driver's own closed form.
+TEST(Driver, OffTheGridInBothAxesAndTheLastInterval)
+{
+    const double rs = 2000;
+    ArcTables arc = ideal_arc(rs);
+    const std::vector<double>& slews = arc.delay.slew;
+    const std::vector<double>& loads = arc.delay.load;
+    double slew = 0.4 * slews[slews.size() - 2] + 0.6 * slews.back();
+    double load = 0.5 * (loads[6] + loads[7]);
+    Tree lumped = make_tree(1, {}, {{0, "a", load}});
+    Pi pi = reduce_tree(lumped).front();
+    NetTiming timing = net_timing(arc, lumped, pi, slew, load);
+    double tr = slew / 0.6;
+    double exact = lumped_trip_time(load, rs, tr, 0.8) - lumped_trip_time(load, rs, tr, 0.2);
+    EXPECT_NEAR(timing.slew, exact, 0.005 * exact);
+    EXPECT_FALSE(timing.beyond_axis);
+}
+
+TEST(Driver, BadTablesFail)
+{
+    ArcTables arc = ideal_arc(1000);
+    ArcTables bare = arc;
+    bare.levels.clear();
+    bare.level_time.clear();
+    EXPECT_ERROR_HAS(current_driver(bare, 1e-15), "no level tables");
+    EXPECT_ERROR_HAS(current_driver(arc, -1e-15), "output capacitance -1e-15 F");
+
+    ArcTables crossed = arc;
+    crossed.level_time[5].value[40] = crossed.level_time[4].value[40];
+    EXPECT_ERROR_HAS(current_driver(crossed, 1e-15), "is crossed no later than the level 0.3");
+
+    ArcTables heavy = arc;
+    for (Table2D& table : heavy.level_time)
+        table.value[14 + 3] = table.value[14 + 2];
+    EXPECT_ERROR_HAS(current_driver(heavy, 1e-15), "crosses a level no later than the load");
+
+    bare.driver = nullptr;
+    Tree tree = make_tree(2, {{0, 1, "met1", 100, 500, 40e-15}}, {{1, "b", 5e-15}});
+    Pi pi = reduce_tree(tree).front();
+    EXPECT_ERROR_HAS(net_timing(bare, tree, pi, 100e-12, 40e-15), "no current-source driver");
+    EXPECT_ERROR_HAS(net_timing(arc, tree, pi, 5e-12, 40e-15), "outside the slew axis");
+}
