@@ -215,6 +215,14 @@ double CellChar::capacitance(const std::string& pin) const
     fail(cell, ": no capacitance for pin ", pin);
 }
 
+double CellChar::output_capacitance(const std::string& pin) const
+{
+    for (const auto& [name, value] : output_cap)
+        if (name == pin)
+            return value;
+    fail(cell, ": no output capacitance for pin ", pin);
+}
+
 namespace {
 
 enum class Kind { delay, transition, t90 };
@@ -286,6 +294,35 @@ void check_header_matches(const std::string& path, const std::string& cell,
         fail(path, ": cell ", cell, " is not in library ", header.library, " (", header.file, ")");
 }
 
+const char* levels_record(Edge edge) { return edge == Edge::rise ? "rise_levels" : "fall_levels"; }
+
+// context() names the levels in an error
+template <class Context>
+void check_levels(const std::vector<double>& levels, const Context& context)
+{
+    if (levels.size() != waveform_levels.size())
+        fail(context(), ": ", levels.size(), " levels, ", waveform_levels.size(), " expected");
+    for (size_t k = 0; k < levels.size(); ++k) {
+        if (!(levels[k] > 0 && levels[k] < 1))
+            fail(context(), ": level ", format("%.7g", levels[k]), " is not between 0 and 1");
+        if (k > 0 && !(levels[k] > levels[k - 1]))
+            fail(context(), ": level ", format("%.7g", levels[k]), " does not follow ",
+                 format("%.7g", levels[k - 1]), " upwards");
+    }
+}
+
+// One point's crossing times, earliest level first; context() names the point in an error.
+template <class Context>
+void check_level_times(const std::vector<double>& times, const std::vector<double>& levels, double unit,
+                       const Context& context)
+{
+    for (size_t k = 1; k < times.size(); ++k)
+        if (!(times[k] > times[k - 1]))
+            fail(context(), ": the time at level ", format("%.7g", levels[k]), " (", format("%.7g", times[k] / unit),
+                 ") is not later than at level ", format("%.7g", levels[k - 1]), " (",
+                 format("%.7g", times[k - 1] / unit), ")");
+}
+
 }  // namespace
 
 void write_char_csv(const std::string& path, const CellChar& cell, const KitHeader& header,
@@ -313,6 +350,41 @@ void write_char_csv(const std::string& path, const CellChar& cell, const KitHead
         if (!std::isfinite(value))
             fail(path, ": capacitance of pin ", pin, " is not a number");
         text << "capacitance," << pin << "," << format("%.7g", value / header.cap_unit) << "\n";
+    }
+
+    // levels and output capacitance go together: a file has both or, written before them, neither
+    const std::vector<double>& levels = cell.arcs.empty() ? waveform_levels : cell.arcs.front().levels;
+    bool with_levels = !cell.arcs.empty() && !levels.empty();
+    for (const ArcTables& arc : cell.arcs)
+        if (arc.levels != levels)
+            fail(path, ": arc ", arc.key.name(), " has other levels than ", cell.arcs.front().key.name());
+    std::set<std::string> outputs;
+    for (const ArcTables& arc : cell.arcs)
+        outputs.insert(arc.key.pin);
+    std::vector<std::pair<std::string, double>> output_caps = cell.output_cap;
+    std::sort(output_caps.begin(), output_caps.end());
+    if (with_levels) {
+        check_levels(levels, [&] { return path + ": levels"; });
+        text << "levels";
+        for (double level : levels)
+            text << "," << format("%.7g", level);
+        text << "\n";
+        for (const std::string& pin : outputs)
+            if (std::none_of(output_caps.begin(), output_caps.end(), [&](const auto& cap) { return cap.first == pin; }))
+                fail(path, ": no output capacitance of pin ", pin);
+    } else if (!output_caps.empty()) {
+        fail(path, ": output capacitance without levels");
+    }
+    for (size_t n = 0; n < output_caps.size(); ++n) {
+        const auto& [pin, value] = output_caps[n];
+        check_field(pin, "output pin", path);
+        if (!outputs.count(pin))
+            fail(path, ": output capacitance of pin ", pin, ", which no arc of the file drives");
+        if (n > 0 && output_caps[n - 1].first == pin)
+            fail(path, ": output capacitance of pin ", pin, " is given twice");
+        if (!(value > 0) || !std::isfinite(value))
+            fail(path, ": output capacitance of pin ", pin, " is ", value, " F");
+        text << "output_capacitance," << pin << "," << format("%.7g", value / header.cap_unit) << "\n";
     }
 
     std::vector<const ArcTables*> order;
@@ -387,6 +459,29 @@ void write_char_csv(const std::string& path, const CellChar& cell, const KitHead
                          << "," << format("%.7g", table.load[j] / header.cap_unit) << ","
                          << format("%.7g", table.at(i, j) / value_scale) << "\n";
         }
+        if (!with_levels)
+            continue;
+        if (arc->level_time.size() != levels.size())
+            fail(context, ": ", arc->level_time.size(), " level tables for ", levels.size(), " levels");
+        for (const Table2D& table : arc->level_time) {
+            check_table(table, context + " " + levels_record(key.edge));
+            if (table.slew != arc->delay.slew || table.load != arc->delay.load)
+                fail(context, ": a level table has other axes than the delay table");
+        }
+        for (size_t i = 0; i < arc->delay.slew.size(); ++i)
+            for (size_t j = 0; j < arc->delay.load.size(); ++j) {
+                std::vector<double> times;
+                for (const Table2D& table : arc->level_time)
+                    times.push_back(table.at(i, j));
+                check_level_times(times, levels, header.time_unit, [&] {
+                    return context + " " + levels_record(key.edge) + " at point (" + std::to_string(i) + ", " +
+                           std::to_string(j) + ")";
+                });
+                text << levels_record(key.edge) << "," << prefix << "," << axis_point(i, j);
+                for (double time : times)
+                    text << "," << format("%.7g", time / header.time_unit);
+                text << "\n";
+            }
     }
     write_file(path, text.str());
 }
@@ -395,20 +490,29 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
 {
     check_units(header, path);
 
+    using Point = std::pair<double, double>;
     struct Grid {
-        std::map<std::pair<double, double>, double> points;
+        std::map<Point, double> points;
+        std::map<Point, int> lines;
         int first_line = 0;
+    };
+    struct LevelRow {
+        std::vector<double> times;            // physical
+        int line = 0;
     };
     struct FileArc {
         std::map<std::pair<int, int>, Grid> tables;   // (kind, edge)
         Grid max_step;
-        std::map<std::pair<double, double>, std::string> states[2];   // rise, fall
+        std::map<Point, std::string> states[2];       // rise, fall
+        std::map<Point, LevelRow> levels[2];          // rise, fall
         int first_line = 0;
     };
     std::map<ArcId, FileArc> arcs;
 
     CellChar cell;
+    std::vector<double> levels;
     std::map<std::string, int> record_lines;
+    int first_level_row = 0;
     for (const CsvRecord& csv : read_csv_records(path)) {
         const std::vector<std::string>& fields = csv.fields;
         const int number = csv.line;
@@ -453,14 +557,31 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
             cell.pin_cap.emplace_back(fields[1], value * header.cap_unit);
             continue;
         }
+        if (record == "output_capacitance") {
+            expect_fields(3);
+            once("output_capacitance " + fields[1]);
+            double value = parse_number(fields[2], where + ": output capacitance of pin " + fields[1]);
+            if (!(value > 0))
+                fail(where, ": output capacitance of pin ", fields[1], " is not positive");
+            cell.output_cap.emplace_back(fields[1], value * header.cap_unit);
+            continue;
+        }
+        if (record == "levels") {
+            once(record);
+            for (size_t k = 1; k < fields.size(); ++k)
+                levels.push_back(parse_number(fields[k], where + ": level " + std::to_string(k)));
+            check_levels(levels, [&] { return where + ": levels"; });
+            continue;
+        }
 
         Kind kind = Kind::delay;
         Edge edge = Edge::rise;
         bool is_step = record == "max_step";
         bool is_state = record == "rise_state" || record == "fall_state";
-        if (!is_step && !is_state && !parse_table_name(record, kind, edge))
+        bool is_levels = record == levels_record(Edge::rise) || record == levels_record(Edge::fall);
+        if (!is_step && !is_state && !is_levels && !parse_table_name(record, kind, edge))
             fail(where, ": unknown record '", record, "'");
-        expect_fields(8);
+        expect_fields(is_levels ? 7 + waveform_levels.size() : 8);
         Sense sense;
         try {
             sense = parse_sense(fields[3]);
@@ -474,6 +595,20 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
         FileArc& arc = arcs[ArcId{fields[1], fields[2], static_cast<int>(sense), fields[4]}];
         if (arc.first_line == 0)
             arc.first_line = number;
+        if (is_levels) {
+            if (first_level_row == 0)
+                first_level_row = number;
+            LevelRow row{{}, number};
+            for (size_t k = 7; k < fields.size(); ++k)
+                row.times.push_back(parse_number(fields[k], where + ": time at level " + std::to_string(k - 6)) *
+                                    header.time_unit);
+            check_level_times(row.times, levels.empty() ? waveform_levels : levels, header.time_unit,
+                              [&] { return where; });
+            int side = record == levels_record(Edge::rise) ? 0 : 1;
+            if (!arc.levels[side].emplace(std::make_pair(slew_index, load_index), row).second)
+                fail(where, ": point (", fields[5], ", ", fields[6], ") of ", record, " is given twice");
+            continue;
+        }
         if (is_state) {
             if (fields[7].empty())
                 fail(where, ": empty side state");
@@ -488,6 +623,7 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
             grid.first_line = number;
         if (!grid.points.emplace(std::make_pair(slew_index, load_index), value).second)
             fail(where, ": point (", fields[5], ", ", fields[6], ") of ", record, " is given twice");
+        grid.lines[{slew_index, load_index}] = number;
     }
 
     for (const char* name : {"cell", "corner", "netlist_sha256"})
@@ -500,6 +636,24 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
     if (arcs.empty())
         fail(path, ": no table");
     check_header_matches(path, cell.cell, cell.corner, header);
+
+    // levels and output capacitance: both or, in a file written before them, neither
+    if (levels.empty() && first_level_row != 0)
+        fail(path, " line ", first_level_row, ": level times without a levels record");
+    if (levels.empty() && !cell.output_cap.empty())
+        fail(path, " line ", record_lines["output_capacitance " + cell.output_cap.front().first],
+             ": output capacitance without a levels record");
+    std::set<std::string> outputs;
+    for (const auto& [id, file_arc] : arcs)
+        outputs.insert(std::get<1>(id));
+    for (const auto& [pin, value] : cell.output_cap)
+        if (!outputs.count(pin))
+            fail(path, " line ", record_lines["output_capacitance " + pin], ": output capacitance of pin ", pin,
+                 ", which no arc of the file drives");
+    if (!levels.empty())
+        for (const std::string& pin : outputs)
+            if (record_lines.count("output_capacitance " + pin) == 0)
+                fail(path, ": no output_capacitance record of pin ", pin);
 
     // six full tables for every arc
     for (auto& [id, file_arc] : arcs) {
@@ -565,11 +719,46 @@ CellChar read_char_csv(const std::string& path, const KitHeader& header)
                 for (const auto& [point, value] : delay.points)
                     tables.state.push_back(states.at(point));
             }
+
+            // level times: one row at every point of the delay table, and nowhere else
+            const auto& rows = file_arc.levels[edge == Edge::rise ? 0 : 1];
+            const char* record = levels_record(edge);
+            for (const auto& [point, row] : rows)
+                if (!delay.points.count(point))
+                    fail(path, " line ", row.line, ": ", record, " point (", format("%.7g", point.first), ", ",
+                         format("%.7g", point.second), ") is not a point of the ", table_name(Kind::delay, edge),
+                         " table of arc ", tables.key.name());
+            if (!levels.empty()) {
+                tables.levels = levels;
+                tables.level_time.assign(levels.size(), Table2D{tables.delay.slew, tables.delay.load, {}});
+                for (const auto& [point, value] : delay.points) {
+                    auto found = rows.find(point);
+                    if (found == rows.end())
+                        fail(path, " line ", delay.lines.at(point), ": point (", format("%.7g", point.first), ", ",
+                             format("%.7g", point.second), ") of arc ", tables.key.name(), " has no ", record,
+                             " row");
+                    for (size_t k = 0; k < levels.size(); ++k)
+                        tables.level_time[k].value.push_back(found->second.times[k]);
+                }
+            }
             cell.arcs.push_back(std::move(tables));
         }
     }
     return cell;
 }
+
+namespace {
+
+// "PATH line N" of the first record that begins with record and key
+std::string record_place(const std::string& path, const std::string& record, const std::string& key)
+{
+    for (const CsvRecord& csv : read_csv_records(path))
+        if (csv.fields.size() > 1 && csv.fields[0] == record && csv.fields[1] == key)
+            return path + " line " + std::to_string(csv.line);
+    return path;
+}
+
+}  // namespace
 
 std::string char_file_name(const std::string& cell, const std::string& related_pin, Sense sense)
 {
@@ -592,7 +781,7 @@ CellChar read_cell_char(const std::string& dir, const std::string& cell, const K
         fail(dir, ": no table file of ", cell, " (", cell, ".PIN.SENSE.csv)");
 
     CellChar merged;
-    std::map<std::string, std::pair<double, std::string>> caps;   // value, file
+    std::map<std::string, std::pair<double, std::string>> caps, output_caps;   // value, file
     for (const std::string& path : paths) {
         CellChar part = read_char_csv(path, header);
         if (part.cell != cell)
@@ -609,6 +798,8 @@ CellChar read_cell_char(const std::string& dir, const std::string& cell, const K
             merged.netlist_sha256 = part.netlist_sha256;
         } else if (part.corner != merged.corner || part.netlist_sha256 != merged.netlist_sha256) {
             fail(path, ": corner or netlist differs from ", paths.front());
+        } else if (part.arcs.front().levels != merged.arcs.front().levels) {
+            fail(path, ": levels differ from those of ", paths.front());
         }
         for (const auto& [pin, value] : part.pin_cap) {
             auto found = caps.find(pin);
@@ -616,7 +807,18 @@ CellChar read_cell_char(const std::string& dir, const std::string& cell, const K
                 caps[pin] = {value, path};
                 merged.pin_cap.emplace_back(pin, value);
             } else if (found->second.first != value) {
-                fail(path, ": capacitance of pin ", pin, " differs from the one in ", found->second.second);
+                fail(record_place(path, "capacitance", pin), ": capacitance of pin ", pin,
+                     " differs from the one in ", found->second.second);
+            }
+        }
+        for (const auto& [pin, value] : part.output_cap) {
+            auto found = output_caps.find(pin);
+            if (found == output_caps.end()) {
+                output_caps[pin] = {value, path};
+                merged.output_cap.emplace_back(pin, value);
+            } else if (found->second.first != value) {
+                fail(record_place(path, "output_capacitance", pin), ": output capacitance of pin ", pin,
+                     " differs from the one in ", found->second.second);
             }
         }
         for (ArcTables& arc : part.arcs)
@@ -637,6 +839,10 @@ std::vector<std::string> write_cell_char(const std::string& dir, const CellChar&
             part.netlist_sha256 = cell.netlist_sha256;
             part.pin_cap.emplace_back(arc.key.related_pin, cell.capacitance(arc.key.related_pin));
         }
+        bool known = std::any_of(part.output_cap.begin(), part.output_cap.end(),
+                                 [&](const auto& cap) { return cap.first == arc.key.pin; });
+        if (!arc.levels.empty() && !known)
+            part.output_cap.emplace_back(arc.key.pin, cell.output_capacitance(arc.key.pin));
         part.arcs.push_back(arc);
     }
     std::vector<std::string> paths;

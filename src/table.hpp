@@ -48,12 +48,23 @@ struct Table2D {
     double interpolate(double slew_query, double load_query, const ArcKey& arc, const char* table) const;
 };
 
+// Fractions of the output swing at which the characterisation measures the output's
+// crossing times, the same for every arc.
+inline const std::vector<double> waveform_levels = {0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5,
+                                                    0.6,  0.7,  0.8, 0.85, 0.9, 0.95, 0.98};
+
 struct ArcTables {
     ArcKey key;
     Table2D delay;        // input 50% to output 50%: cell_rise / cell_fall
     Table2D transition;   // output 20-80 time, physical: rise_transition / fall_transition
     Table2D t90;          // input 50% to output 90% (10% on a fall): rise_t90 / fall_t90
     Table2D max_step;     // transient maximum step of each point: max_step; empty in older files
+
+    // Output waveform: fractions of the swing, ascending, and for each one the time from the
+    // input 50% to the output's first crossing of level * vdd on a rise, (1 - level) * vdd on
+    // a fall, on the axes of delay: rise_levels / fall_levels. Both empty in older files.
+    std::vector<double> levels;
+    std::vector<Table2D> level_time;
 
     // Where the arc has several side states of its sense, the one kept at each point
     // (the slowest), row-major like the tables: rise_state / fall_state. Empty otherwise.
@@ -69,11 +80,13 @@ struct CellChar {
     std::string corner;
     std::string netlist_sha256;              // of the subcircuit text the tables came from
     std::vector<std::pair<std::string, double>> pin_cap;   // F
+    std::vector<std::pair<std::string, double>> output_cap;   // F, by output pin; empty in older files
     std::vector<ArcTables> arcs;
 
     const ArcTables& arc(const std::string& related_pin, Sense sense, Edge edge,
                          const std::string& when = "") const;
     double capacitance(const std::string& pin) const;
+    double output_capacitance(const std::string& pin) const;
 };
 
 // CSV in library units and table slews; the header supplies units and derate.
@@ -82,13 +95,13 @@ void write_char_csv(const std::string& path, const CellChar& cell, const KitHead
                     const std::string& generator);
 
 // One file for each cell, related pin and sense: CELL.RELATED.SENSE.csv, e.g.
-// sky130_fd_sc_hd__xor2_1.A.negative_unate.csv. It holds both edges of that arc and the
-// related pin's capacitance.
+// sky130_fd_sc_hd__xor2_1.A.negative_unate.csv. It holds both edges of that arc, the
+// related pin's capacitance and the output pin's.
 std::string char_file_name(const std::string& cell, const std::string& related_pin, Sense sense);
 
 // Every file of the cell in dir, merged. No file, a file whose content is not the arc
-// its name gives, or two files that disagree on the netlist or a pin's capacitance is an
-// error naming the file.
+// its name gives, or two files that disagree on the netlist, the levels or a pin's
+// capacitance is an error naming the file.
 CellChar read_cell_char(const std::string& dir, const std::string& cell, const KitHeader& header);
 
 // Splits the cell into its files; returns their paths, sorted.

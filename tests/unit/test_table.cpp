@@ -208,6 +208,19 @@ ArcTables make_arc(const std::string& cell, const std::string& related, const st
     return arc;
 }
 
+// Level times of an arc: delay x (0.25 + 1.5 level) at every point
+void add_levels(ArcTables& arc)
+{
+    arc.levels = waveform_levels;
+    arc.level_time.clear();
+    for (double level : waveform_levels) {
+        Table2D table = arc.delay;
+        for (double& value : table.value)
+            value *= 0.25 + 1.5 * level;
+        arc.level_time.push_back(table);
+    }
+}
+
 CellChar make_cell()
 {
     CellChar cell;
@@ -412,6 +425,178 @@ TEST(CharCsv, WriterRefusesBadInput)
     EXPECT_ERROR_HAS(write_char_csv((dir / "c.csv").string(), cell, header, "test"),
                      "sky130_fd_sc_hdll__xor2_1/A/X/positive_unate[B=0]/rise", "rise_t90");
     EXPECT_FALSE(fs::exists(dir / "c.csv"));
+}
+
+// output levels
+
+namespace {
+
+CellChar cell_with_levels()
+{
+    CellChar cell = make_cell();
+    for (ArcTables& arc : cell.arcs)
+        add_levels(arc);
+    cell.output_cap = {{"X", 10.5 * fF}};
+    return cell;
+}
+
+}  // namespace
+
+TEST(CharLevels, RoundTripKeepsLevelsAndOutputCapacitance)
+{
+    KitHeader header = hdll_like_header();
+    CellChar cell = cell_with_levels();
+    fs::path path = scratch("levels_round_trip") / "xor2_1.csv";
+    write_char_csv(path.string(), cell, header, "test");
+
+    // times in ns and not derated, the slew in table units
+    std::string text = read_file(path.string());
+    EXPECT_NE(text.find("\nlevels,0.01,0.05,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.85,0.9,0.95,0.98\n"), std::string::npos);
+    EXPECT_NE(text.find("\noutput_capacitance,X,0.0105\n"), std::string::npos);
+    // A X positive B=0 rise at 10 ps, 0 fF: delay 21 ps, first level 21 x 0.265 = 5.565 ps
+    EXPECT_NE(text.find("\nrise_levels,A,X,positive_unate,B=0,0.01333333,0,0.005565,"), std::string::npos);
+    EXPECT_LT(text.find("rise_t90,A,X,positive_unate"), text.find("rise_levels,A,X,positive_unate"));
+    EXPECT_LT(text.find("rise_levels,A,X,positive_unate"), text.find("cell_fall,A,X,positive_unate"));
+
+    CellChar back = read_char_csv(path.string(), header);
+    EXPECT_NEAR(back.output_capacitance("X"), 10.5 * fF, 1e-6 * fF);
+    for (const ArcTables& original : cell.arcs) {
+        const ArcTables& read =
+            back.arc(original.key.related_pin, original.key.sense, original.key.edge, original.key.when);
+        EXPECT_EQ(read.levels, waveform_levels);
+        ASSERT_EQ(read.level_time.size(), waveform_levels.size());
+        for (size_t k = 0; k < waveform_levels.size(); ++k) {
+            EXPECT_EQ(read.level_time[k].slew, read.delay.slew);
+            EXPECT_EQ(read.level_time[k].load, read.delay.load);
+            for (size_t n = 0; n < 12; ++n)
+                EXPECT_NEAR(read.level_time[k].value[n], original.level_time[k].value[n],
+                            5e-7 * original.level_time[k].value[n]);
+        }
+    }
+}
+
+TEST(CharLevels, GoodCaseReads)
+{
+    CellChar cell = read_char_csv(cases + "good_levels.csv", hdll_like_header());
+    const ArcTables& fall = cell.arc("A", Sense::positive, Edge::fall);
+    EXPECT_EQ(fall.levels, waveform_levels);
+    ASSERT_EQ(fall.level_time.size(), 14u);
+    // fall_levels at 0.1 ns table, 0 pF: 0.0424 ns at level 0.01, 0.2752 ns at 0.98
+    EXPECT_DOUBLE_EQ(fall.level_time.front().at(1, 0), 0.0424e-9);
+    EXPECT_DOUBLE_EQ(fall.level_time.back().at(1, 0), 0.2752e-9);
+    EXPECT_DOUBLE_EQ(fall.level_time.back().slew.front(), 0.01 * 0.75 * 1e-9);
+    EXPECT_DOUBLE_EQ(cell.output_capacitance("X"), 10.5 * fF);
+}
+
+TEST(CharLevels, OldFileReadsWithoutLevels)
+{
+    CellChar cell = read_char_csv(cases + "good.csv", hdll_like_header());
+    EXPECT_TRUE(cell.arcs[0].levels.empty());
+    EXPECT_TRUE(cell.arcs[0].level_time.empty());
+    EXPECT_TRUE(cell.output_cap.empty());
+    EXPECT_ERROR_HAS(cell.output_capacitance("X"), "sky130_fd_sc_hdll__buf_8", "pin X");
+}
+
+TEST(CharLevels, WrongCountFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_count.csv", hdll_like_header()),
+                     "levels_count.csv line 5: levels: 13 levels, 14 expected");
+}
+
+TEST(CharLevels, DescendingLevelFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_order.csv", hdll_like_header()),
+                     "levels_order.csv line 5: levels: level 0.2 does not follow 0.3 upwards");
+}
+
+TEST(CharLevels, LevelOutsideTheSwingFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_range.csv", hdll_like_header()),
+                     "levels_range.csv line 5: levels: level 1 is not between 0 and 1");
+}
+
+TEST(CharLevels, PointWithoutItsRowFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_missing_row.csv", hdll_like_header()),
+                     "levels_missing_row.csv line 23: point (0.1, 0) of arc "
+                     "sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall has no fall_levels row");
+}
+
+TEST(CharLevels, DuplicateRowFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_duplicate.csv", hdll_like_header()),
+                     "levels_duplicate.csv line 35: point (0.01, 0.01) of rise_levels is given twice");
+}
+
+TEST(CharLevels, GarbledTimeFails)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_garbled.csv", hdll_like_header()),
+                     "levels_garbled.csv line 35: time at level 5: '0.105x' is not a number");
+}
+
+TEST(CharLevels, TimesThatDoNotRiseAlongTheLevelsFail)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_not_increasing.csv", hdll_like_header()),
+                     "levels_not_increasing.csv line 38: the time at level 0.5 (0.1785) is not later than at "
+                     "level 0.4 (0.21)");
+}
+
+TEST(CharLevels, TimesWithoutTheLevelsRecordFail)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_without_record.csv", hdll_like_header()),
+                     "levels_without_record.csv line 31: level times without a levels record");
+}
+
+TEST(CharLevels, LevelsWithoutTheOutputCapacitanceFail)
+{
+    EXPECT_ERROR_HAS(read_char_csv(cases + "levels_without_output_capacitance.csv", hdll_like_header()),
+                     "levels_without_output_capacitance.csv", "no output_capacitance record of pin X");
+}
+
+TEST(CharLevels, OutputCapacitanceThatDiffersBetweenFilesFails)
+{
+    EXPECT_ERROR_HAS(read_cell_char(cases + "output_capacitance_differs", "sky130_fd_sc_hdll__xor2_1",
+                                    hdll_like_header()),
+                     "sky130_fd_sc_hdll__xor2_1.A.positive_unate.csv line 8: output capacitance of pin X differs",
+                     "sky130_fd_sc_hdll__xor2_1.A.negative_unate.csv");
+}
+
+TEST(CharLevels, LevelsThatDifferBetweenFilesFail)
+{
+    KitHeader header = hdll_like_header();
+    CellChar cell = cell_with_levels();
+    fs::path dir = scratch("levels_differ");
+    std::vector<std::string> paths = write_cell_char(dir.string(), cell, header, "test");
+    std::string text = read_file(paths[0]);
+    size_t at = text.find(",0.85,");
+    ASSERT_NE(at, std::string::npos);
+    write_file(paths[0], text.replace(at, 6, ",0.86,"));
+    EXPECT_ERROR_HAS(read_cell_char(dir.string(), cell.cell, header), ".A.positive_unate.csv",
+                     "levels differ");
+}
+
+TEST(CharLevels, WriterRefusesIncompleteLevels)
+{
+    KitHeader header = hdll_like_header();
+    fs::path dir = scratch("levels_writer");
+
+    CellChar cell = cell_with_levels();
+    cell.output_cap.clear();
+    EXPECT_ERROR_HAS(write_char_csv((dir / "a.csv").string(), cell, header, "test"), "no output capacitance of pin X");
+
+    cell = make_cell();
+    cell.output_cap = {{"X", 10.5 * fF}};
+    EXPECT_ERROR_HAS(write_char_csv((dir / "b.csv").string(), cell, header, "test"), "without levels");
+
+    cell = cell_with_levels();
+    cell.arcs[1].levels.back() = 0.99;
+    EXPECT_ERROR_HAS(write_char_csv((dir / "c.csv").string(), cell, header, "test"), "other levels");
+
+    cell = cell_with_levels();
+    std::swap(cell.arcs[2].level_time[4], cell.arcs[2].level_time[5]);
+    EXPECT_ERROR_HAS(write_char_csv((dir / "d.csv").string(), cell, header, "test"),
+                     "positive_unate[B=0]/rise rise_levels at point (0, 0)", "level 0.4");
+    EXPECT_FALSE(fs::exists(dir / "d.csv"));
 }
 
 // one file an arc
