@@ -33,11 +33,13 @@ foreach k @INDICES@
   meas tran t90 when v(@PIN@)=@OUT_90@ @OUT_EDGE@=1
   meas tran tlower when v(@PIN@)=@SLEW_LOWER@ @OUT_EDGE@=1
   meas tran tupper when v(@PIN@)=@SLEW_UPPER@ @OUT_EDGE@=1
+@LEVEL_MEASURES@
   * vectors go with the plot, so each point prints its own names before the next reset
   let delay_$k = t50 - tin
   let t90_$k = t90 - tin
   let transition_$k = abs(tupper - tlower)
   print delay_$k t90_$k transition_$k
+@LEVEL_TIMES@
   destroy all
 end
 .endc

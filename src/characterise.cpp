@@ -1,7 +1,7 @@
 // Characterisation of a cell from its extracted netlist. For each arc we find where the
 // load axis ends (output transition at the library's limit), simulate a log-spaced grid in
 // ngspice, and refine it by midpoints until linear interpolation holds to 0.5%. Input pin
-// capacitance is charge over swing.
+// capacitance is charge over swing, output pin capacitance small-signal at each rail.
 
 #include "characterise.hpp"
 
@@ -340,6 +340,19 @@ std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, size_t state, E
 
     Levels levels = run_levels(arc, state);
     Wiring wiring = wire_cell(setup, arc.related_pin, levels, {arc.pin});
+
+    // first crossing of each waveform level, in the edge's own direction
+    std::string level_measures, level_times, level_print = "  print";
+    for (size_t n = 1; n <= waveform_levels.size(); ++n) {
+        double level = waveform_levels[n - 1];
+        std::string name = "level_" + std::to_string(n);
+        level_measures += (n == 1 ? "" : "\n") + std::string("  meas tran t") + name + " when v(" + net_of(arc.pin) +
+                          ")=" + number(vdd * (output_rise ? level : 1 - level)) + " " +
+                          (output_rise ? "rise" : "fall") + "=1";
+        level_times += "  let " + name + "_$k = t" + name + " - tin\n";
+        level_print += " " + name + "_$k";
+    }
+
     std::map<std::string, std::string> values = {
         {"CELL", setup.cell},
         {"RELATED", net_of(arc.related_pin)},
@@ -365,6 +378,8 @@ std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, size_t state, E
         {"OUT_EDGE", output_rise ? "rise" : "fall"},
         {"SLEW_LOWER", number(vdd * (output_rise ? header.slew_lower_rise : header.slew_lower_fall))},
         {"SLEW_UPPER", number(vdd * (output_rise ? header.slew_upper_rise : header.slew_upper_fall))},
+        {"LEVEL_MEASURES", level_measures},
+        {"LEVEL_TIMES", level_times + level_print},
     };
     return fill_template(setup.decks + "/char_arc.sp", values);
 }
@@ -513,10 +528,12 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
         std::vector<size_t> missing;
         for (size_t n = 0; n < pending.size(); ++n) {
             std::string k = std::to_string(n + 1);
-            const char* names[3] = {"delay_", "t90_", "transition_"};
+            std::vector<std::string> names = {"delay_" + k, "t90_" + k, "transition_" + k};
+            for (size_t level = 1; level <= waveform_levels.size(); ++level)
+                names.push_back("level_" + std::to_string(level) + "_" + k);
             bool complete = !trouble.points.count(n + 1);
-            for (const char* name : names)
-                complete = complete && values.count(name + k) && std::isfinite(values.at(name + k));
+            for (const std::string& name : names)
+                complete = complete && values.count(name) && std::isfinite(values.at(name));
             if (!complete) {
                 missing.push_back(pending[n]);
                 continue;
@@ -529,6 +546,14 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
                 fail(log_path, ": point ", n + 1, " (slew ", ps(batch[n].slew), ", load ", ff(batch[n].load),
                      ") gives transition ", ps(result.transition), ", delay ", ps(result.delay), " and t90 ",
                      ps(result.t90));
+            result.level_times.clear();
+            for (size_t level = 0; level < waveform_levels.size(); ++level) {
+                result.level_times.push_back(values.at(names[3 + level]));
+                if (level > 0 && !(result.level_times[level] > result.level_times[level - 1]))
+                    fail(log_path, ": point ", n + 1, " (slew ", ps(batch[n].slew), ", load ", ff(batch[n].load),
+                         ") reaches level ", waveform_levels[level], " at ", ps(result.level_times[level]),
+                         ", not after level ", waveform_levels[level - 1], " at ", ps(result.level_times[level - 1]));
+            }
         }
         if (missing.empty())
             break;
@@ -642,6 +667,128 @@ double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bi
         area += 0.5 * (left + right) * (biases[n] - biases[n - 1]);
     }
     return area / setup.header.voltage;
+}
+
+// output capacitance
+
+namespace {
+
+const ArcSpec& arc_to(const CharSetup& setup, const std::string& pin)
+{
+    static std::map<std::string, std::vector<ArcSpec>> cache;
+    static std::mutex lock;
+    std::lock_guard<std::mutex> guard(lock);
+    auto& arcs = cache[setup.cell];
+    if (arcs.empty())
+        arcs = cell_arcs(setup.cell);
+    for (const ArcSpec& arc : arcs)
+        if (arc.pin == pin)
+            return arc;
+    fail(setup.cell, ": no arc ends at pin ", pin);
+}
+
+// Related input level that puts the output on a rail (0 ground, 1 supply)
+int input_for_rail(const ArcSpec& arc, int rail) { return arc.sense == Sense::positive ? rail : 1 - rail; }
+
+}  // namespace
+
+OutputCapacitance output_capacitance_ac(const CharSetup& setup, const std::string& pin, const std::string& dir)
+{
+    const double frequency = 10e6, below = 1e6, above = 100e6;
+    const double leakage = 1e-6;
+    const ArcSpec& arc = arc_to(setup, pin);
+    Levels levels = run_levels(arc, 0);
+    Wiring wiring = wire_cell(setup, arc.related_pin, levels, outputs_of(setup));
+    double vdd = setup.header.voltage;
+    std::map<std::string, std::string> values = {
+        {"CELL", setup.cell},
+        {"PIN", net_of(pin)},
+        {"RELATED", net_of(arc.related_pin)},
+        {"NETLIST", setup.netlist},
+        {"VDD", number(vdd)},
+        {"SIDE_INPUTS", wiring.side_sources},
+        {"PORTS", wiring.ports},
+        {"INPUTS", number(vdd * input_for_rail(arc, 0)) + " " + number(vdd * input_for_rail(arc, 1))},
+        {"RAILS", number(0.0) + " " + number(vdd)},
+        {"FREQUENCY", number(frequency)},
+        {"LOWER", number(below)},
+        {"UPPER", number(above)},
+    };
+    std::string deck = "output_ac_" + lower(pin) + ".sp";
+    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_output_ac.sp", values));
+    SpiceResult result = run_ngspice(dir, deck);
+
+    OutputCapacitance measured;
+    measured.pin = pin;
+    for (int rail = 0; rail < 2; ++rail) {
+        std::string k = std::to_string(rail + 1);
+        std::string state = std::string(rail ? "high" : "low") + " with " + arc.related_pin + "=" +
+                            std::to_string(input_for_rail(arc, rail)) +
+                            (levels.empty() ? "" : " and " + levels_text(levels));
+        double current = result.value("current_" + k);
+        if (!(std::abs(current) <= leakage))
+            fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, " draws ", current,
+                 " A from the source on its rail, more than leakage");
+        double capacitance = result.value("capacitance_" + k);
+        if (!(capacitance > 0))
+            fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, ": capacitance ", capacitance,
+                 " F is not positive");
+        for (const char* other : {"lower_", "upper_"}) {
+            double spread = std::abs(result.value(other + k) / capacitance - 1);
+            if (!(spread <= 0.005))
+                fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, ": ", ff(result.value(other + k)),
+                     " at ", other == std::string("lower_") ? "1 MHz" : "100 MHz", " against ", ff(capacitance),
+                     " at 10 MHz, past 0.5%");
+            measured.frequency_spread = std::max(measured.frequency_spread, spread);
+        }
+        (rail ? measured.high : measured.low) = capacitance;
+    }
+    return measured;
+}
+
+double output_capacitance_ramp(const CharSetup& setup, const std::string& pin, int rail, const std::string& dir)
+{
+    if (rail != 0 && rail != 1)
+        fail("rail ", rail, " is neither 0 (ground) nor 1 (supply)");
+    const double swing = 0.05, start = 1e-9;
+    const std::vector<double> ramps = {2e-9, 8e-9};
+    const ArcSpec& arc = arc_to(setup, pin);
+    Wiring wiring = wire_cell(setup, arc.related_pin, run_levels(arc, 0), outputs_of(setup));
+    double vdd = setup.header.voltage;
+    double level = rail ? vdd : 0.0;
+    std::vector<double> earlies, lates, stops, steps;
+    for (double ramp : ramps) {
+        earlies.push_back(start + 0.4 * ramp);
+        lates.push_back(start + 0.6 * ramp);
+        stops.push_back(start + ramp);
+        steps.push_back(ramp / 400);
+    }
+    std::map<std::string, std::string> values = {
+        {"CELL", setup.cell},
+        {"PIN", net_of(pin)},
+        {"RAIL", rail ? "supply" : "ground"},
+        {"RELATED", net_of(arc.related_pin)},
+        {"NETLIST", setup.netlist},
+        {"VDD", number(vdd)},
+        {"SIDE_INPUTS", wiring.side_sources},
+        {"PORTS", wiring.ports},
+        {"INPUT", number(vdd * input_for_rail(arc, rail))},
+        {"FROM", number(level - swing)},
+        {"TO", number(level + swing)},
+        {"TSTART", number(start)},
+        {"RAMPS", number_list(ramps)},
+        {"EARLIES", number_list(earlies)},
+        {"LATES", number_list(lates)},
+        {"STOPS", number_list(stops)},
+        {"STEPS", number_list(steps)},
+    };
+    std::string deck = "output_ramp_" + lower(pin) + "_" + std::to_string(rail) + ".sp";
+    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_output_ramp.sp", values));
+    SpiceResult result = run_ngspice(dir, deck);
+
+    // the source's current is the negative of what flows into the pin
+    double fast_rate = 2 * swing / ramps[0], slow_rate = 2 * swing / ramps[1];
+    return -(result.value("current_1") - result.value("current_2")) / (fast_rate - slow_rate);
 }
 
 // grid
@@ -1088,7 +1235,12 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
         for (Edge edge : {Edge::rise, Edge::fall}) {
             ArcTables tables;
             tables.key = {setup.cell, arc.related_pin, arc.pin, arc.sense, arc.when(), edge};
-            for (Table2D* table : {&tables.delay, &tables.transition, &tables.t90, &tables.max_step}) {
+            tables.levels = waveform_levels;
+            tables.level_time.resize(waveform_levels.size());
+            std::vector<Table2D*> all = {&tables.delay, &tables.transition, &tables.t90, &tables.max_step};
+            for (Table2D& table : tables.level_time)
+                all.push_back(&table);
+            for (Table2D* table : all) {
                 for (double slew : grid.slews)
                     table->slew.push_back(header.table_to_physical_slew(slew));
                 table->load = grid.loads;
@@ -1100,6 +1252,11 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
                     tables.delay.value.push_back(point.delay);
                     tables.transition.value.push_back(point.transition);
                     tables.t90.value.push_back(point.t90);
+                    if (point.level_times.size() != waveform_levels.size())
+                        fail(arc_report.arc, ": ", point.level_times.size(), " level times at table slew ", ps(slew),
+                             ", load ", ff(load));
+                    for (size_t k = 0; k < waveform_levels.size(); ++k)
+                        tables.level_time[k].value.push_back(point.level_times[k]);
                     tables.max_step.value.push_back(point_step(options, header.table_to_physical_slew(slew), load));
                     if (!arc.states.empty()) {
                         size_t winner = winners.at(key);
@@ -1118,8 +1275,9 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
             report.halving.push_back(halving_run(setup, arc, grid.slews, load_end, options));
             const HalvingRun& run = report.halving.back();
             std::cerr << run.arc << ": step halving at the grid corners, worst " << ps(run.worst_change) << " ("
-                      << run.worst_relative * 100 << "%) at " << run.worst_at << (run.passed ? ", pass" : ", FAIL")
-                      << "\n";
+                      << run.worst_relative * 100 << "%) at " << run.worst_at << ", level times worst "
+                      << ps(run.level_worst_change) << " (" << run.level_worst_relative * 100 << "%) at "
+                      << run.level_worst_at << (run.passed ? ", pass" : ", FAIL") << "\n";
         }
     }
 
@@ -1133,6 +1291,16 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
         double capacitance = pin_capacitance_charge(setup, pin, options.pin_slew, dir);
         result.pin_cap.emplace_back(pin, capacitance);
         report.pin_cap.emplace_back(pin, capacitance);
+    }
+
+    // output pins
+    std::set<std::string> outputs;
+    for (const ArcSpec& arc : arcs)
+        outputs.insert(arc.pin);
+    for (const std::string& pin : outputs) {
+        OutputCapacitance capacitance = output_capacitance_ac(setup, pin, dir);
+        result.output_cap.emplace_back(pin, capacitance.value());
+        report.output_cap.push_back(capacitance);
     }
 
     report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -1183,29 +1351,41 @@ HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::ve
     run.arc = arc.name(setup.cell);
     for (const CharPoint& point : coarse)
         run.largest_step = std::max(run.largest_step, point.step);
-    double worst = -1;
+    run.worst_ratio = -1;
+    run.level_worst_ratio = -1;
+    auto fine_ps = [](double seconds) {
+        char buffer[64];
+        std::snprintf(buffer, sizeof buffer, "%.7g ps", seconds * 1e12);
+        return std::string(buffer);
+    };
     for (size_t state = 0; state < states; ++state)
         for (int e = 0; e < 2; ++e)
             for (size_t p = 0; p < coarse.size(); ++p) {
                 const CharValues& a = results[4 * state + e][p];
                 const CharValues& b = results[4 * state + 2 + e][p];
-                auto compare = [&](double x, double y, const char* name) {
+                auto compare = [&](double x, double y, const std::string& name, bool level) {
                     double ratio = halving_ratio(x, y);
+                    double& worst = level ? run.level_worst_ratio : run.worst_ratio;
                     if (ratio > worst) {
                         worst = ratio;
-                        run.worst_change = std::abs(x - y);
-                        run.worst_relative = std::abs(x - y) / std::abs(y);
+                        (level ? run.level_worst_change : run.worst_change) = std::abs(x - y);
+                        (level ? run.level_worst_relative : run.worst_relative) = std::abs(x - y) / std::abs(y);
                         std::string with = states > 1 ? " with " + levels_text(run_levels(arc, state)) : "";
-                        run.worst_at = std::string(e == 0 ? "rise" : "fall") + " " + name + with + ", input " +
-                                       ps(coarse[p].slew) + ", load " + ff(coarse[p].load) + ", step " +
-                                       ps(coarse[p].step);
+                        (level ? run.level_worst_at : run.worst_at) =
+                            std::string(e == 0 ? "rise" : "fall") + " " + name + with + ", input " +
+                            ps(coarse[p].slew) + ", load " + ff(coarse[p].load) + ", step " + ps(coarse[p].step) +
+                            (level ? ": " + fine_ps(x) + " against " + fine_ps(y) + " at half the step" : "");
                     }
                 };
-                compare(a.delay, b.delay, "delay");
-                compare(a.transition, b.transition, "transition");
-                compare(a.t90, b.t90, "t90");
+                compare(a.delay, b.delay, "delay", false);
+                compare(a.transition, b.transition, "transition", false);
+                compare(a.t90, b.t90, "t90", false);
+                if (a.level_times.size() != waveform_levels.size() || b.level_times.size() != waveform_levels.size())
+                    fail(run.arc, ": step halving without the level times");
+                for (size_t k = 0; k < waveform_levels.size(); ++k)
+                    compare(a.level_times[k], b.level_times[k], "level " + number(waveform_levels[k]), true);
             }
-    run.passed = worst <= 1;
+    run.passed = run.worst_ratio <= 1 && run.level_worst_ratio <= 1;
     return run;
 }
 
@@ -1215,34 +1395,58 @@ TableChange compare_tables(const CellChar& reference, const CellChar& other)
 {
     if (reference.arcs.size() != other.arcs.size())
         fail(other.cell, ": ", other.arcs.size(), " arc-edges against ", reference.arcs.size(), " in the reference");
+    auto has_levels = [](const CellChar& cell) {
+        return !cell.output_cap.empty() && std::all_of(cell.arcs.begin(), cell.arcs.end(),
+                                                       [](const ArcTables& arc) { return !arc.levels.empty(); });
+    };
     TableChange change;
-    change.worst_ratio = -1;
+    change.levels_compared = has_levels(reference) && has_levels(other);
+    auto count = [](FigureChange& figures, double ratio, const std::function<std::string()>& where) {
+        ++figures.figures;
+        if (ratio > 0)
+            ++figures.changed;
+        if (ratio > 1)
+            ++figures.over;
+        if (figures.figures == 1 || ratio > figures.worst_ratio) {
+            figures.worst_ratio = ratio;
+            figures.worst_at = where();
+        }
+    };
+    auto compare = [&](const ArcKey& key, const std::string& name, const Table2D& a, const Table2D& b,
+                       FigureChange& figures) {
+        if (a.slew != b.slew || a.load != b.load || a.value.size() != b.value.size())
+            fail(key.name(), ": the ", name, " tables have different axes");
+        for (size_t i = 0; i < a.slew.size(); ++i)
+            for (size_t j = 0; j < a.load.size(); ++j)
+                count(figures, halving_ratio(b.at(i, j), a.at(i, j)), [&] {
+                    return key.name() + " " + name + " at " + ps(a.slew[i]) + ", " + ff(a.load[j]) + ": " +
+                           ps(a.at(i, j)) + " against " + ps(b.at(i, j));
+                });
+    };
+
     for (const ArcTables& base : reference.arcs) {
         const ArcKey& key = base.key;
         const ArcTables& next = other.arc(key.related_pin, key.sense, key.edge, key.when);
-        const std::pair<const char*, Table2D ArcTables::*> tables[] = {
-            {"delay", &ArcTables::delay}, {"transition", &ArcTables::transition}, {"t90", &ArcTables::t90}};
-        for (const auto& [name, member] : tables) {
-            const Table2D& a = base.*member;
-            const Table2D& b = next.*member;
-            if (a.slew != b.slew || a.load != b.load || a.value.size() != b.value.size())
-                fail(key.name(), ": the ", name, " tables have different axes");
-            for (size_t i = 0; i < a.slew.size(); ++i)
-                for (size_t j = 0; j < a.load.size(); ++j) {
-                    double ratio = halving_ratio(b.at(i, j), a.at(i, j));
-                    ++change.figures;
-                    if (ratio > 1)
-                        ++change.over;
-                    if (ratio > change.worst_ratio) {
-                        change.worst_ratio = ratio;
-                        change.worst_at = key.name() + " " + name + " at " + ps(a.slew[i]) + ", " + ff(a.load[j]) +
-                                          ": " + ps(a.at(i, j)) + " against " + ps(b.at(i, j));
-                    }
-                }
-        }
+        compare(key, "delay", base.delay, next.delay, change);
+        compare(key, "transition", base.transition, next.transition, change);
+        compare(key, "t90", base.t90, next.t90, change);
+        if (!change.levels_compared)
+            continue;
+        if (base.levels != next.levels || base.level_time.size() != next.level_time.size())
+            fail(key.name(), ": the two sides have different levels");
+        for (size_t k = 0; k < base.levels.size(); ++k)
+            compare(key, "level " + number(base.levels[k]), base.level_time[k], next.level_time[k], change.levels);
     }
     if (change.figures == 0)
         fail(reference.cell, ": no table to compare");
+
+    if (change.levels_compared)
+        for (const auto& [pin, value] : reference.output_cap) {
+            double next = other.output_capacitance(pin);
+            count(change.output_cap, std::abs(next - value) / (1e-3 * value), [&, pin = pin, value = value] {
+                return reference.cell + " " + pin + ": " + ff(value) + " against " + ff(next);
+            });
+        }
     return change;
 }
 
@@ -1320,15 +1524,33 @@ std::string report_text(const std::string& command, const std::vector<CellReport
         text << "Step halving\n\n";
         text << "Each arc's four grid corners (fastest and slowest input, no load and the axis end) are run\n"
                 "again at half their step, both edges and every side state. A run passes when no delay,\n"
-                "transition or t90 moves by more than 0.1% or 0.1 ps. Inputs are physical 20-80 times.\n\n";
+                "transition, t90 or level time moves by more than 0.1% or 0.1 ps. Inputs are physical 20-80\n"
+                "times. The first table gives the delay, transition and t90, the second the level times.\n\n";
         text << "arc                                                   largest step  worst change  relative  result  at\n";
         for (const CellReport& cell : cells)
             for (const HalvingRun& run : cell.halving) {
                 char line[600];
                 std::snprintf(line, sizeof line, "%-53s %-13s %-13s %-9s %-7s %s\n", run.arc.c_str(),
                               ps(run.largest_step).c_str(), ps(run.worst_change).c_str(),
-                              format("%.3f%%", run.worst_relative * 100).c_str(), run.passed ? "pass" : "FAIL",
-                              run.worst_at.c_str());
+                              format("%.3f%%", run.worst_relative * 100).c_str(),
+                              run.worst_ratio <= 1 ? "pass" : "FAIL", run.worst_at.c_str());
+                text << line;
+            }
+        text << "\n";
+
+        text << "A level time runs from the input's 50% to the output's first crossing of a fraction of its\n"
+                "swing, at ";
+        for (size_t k = 0; k < waveform_levels.size(); ++k)
+            text << (k == 0 ? "" : k + 1 == waveform_levels.size() ? " and " : ", ") << number(waveform_levels[k]);
+        text << ".\n\n";
+        text << "arc                                                   worst change  relative  result  at\n";
+        for (const CellReport& cell : cells)
+            for (const HalvingRun& run : cell.halving) {
+                char line[600];
+                std::snprintf(line, sizeof line, "%-53s %-13s %-9s %-7s %s\n", run.arc.c_str(),
+                              ps(run.level_worst_change).c_str(),
+                              format("%.3f%%", run.level_worst_relative * 100).c_str(),
+                              run.level_worst_ratio <= 1 ? "pass" : "FAIL", run.level_worst_at.c_str());
                 text << line;
             }
         text << "\n";
@@ -1375,7 +1597,7 @@ std::string report_text(const std::string& command, const std::vector<CellReport
     if (states) {
         text << "Side states\n\n";
         text << "Where an arc has several states of its other inputs, every one is simulated and the one with\n"
-                "the largest delay is kept at each grid point, with its own transition and t90.\n\n";
+                "the largest delay is kept at each grid point, with its own transition, t90 and level times.\n\n";
         text << "arc                                                   state      points kept\n";
         for (const CellReport& cell : cells)
             for (const ArcGridReport& arc : cell.arcs)
@@ -1394,6 +1616,23 @@ std::string report_text(const std::string& command, const std::vector<CellReport
     for (const CellReport& cell : cells)
         for (const auto& [pin, value] : cell.pin_cap)
             text << "  " << cell.cell << " " << pin << "  " << ff(value) << "\n";
+    text << "\n";
+
+    text << "Output pin capacitance\n\n";
+    text << "A source holds the output pin at the rail that the cell drives, with the other inputs in the\n"
+            "first side state of the pin's first arc and the related input static at each level. The\n"
+            "capacitance is the small-signal value at 10 MHz, and the tables take the mean of the two\n"
+            "rails. \"spread\" is the larger departure of the 1 MHz and 100 MHz values from the 10 MHz one,\n"
+            "which must stay within 0.5%.\n\n";
+    text << "cell                        pin  output low   output high  mean         spread\n";
+    for (const CellReport& cell : cells)
+        for (const OutputCapacitance& output : cell.output_cap) {
+            char line[400];
+            std::snprintf(line, sizeof line, "%-27s %-4s %-12s %-12s %-12s %s\n", cell.cell.c_str(),
+                          output.pin.c_str(), ff(output.low).c_str(), ff(output.high).c_str(),
+                          ff(output.value()).c_str(), format("%.3f%%", output.frequency_spread * 100).c_str());
+            text << line;
+        }
     text << "\n";
 
     text << "Cost\n\n";
@@ -1469,6 +1708,7 @@ int run_characterise(const std::vector<std::string>& words)
                 failed.insert(run.arc);
                 halving_failed = true;
                 std::cerr << run.arc << ": step halving failed (" << ps(run.worst_change) << " at " << run.worst_at
+                          << "; level times " << ps(run.level_worst_change) << " at " << run.level_worst_at
                           << "); its table is not written\n";
             }
         for (const ArcSpec& arc : cell_arcs(cell)) {
@@ -1483,6 +1723,7 @@ int run_characterise(const std::vector<std::string>& words)
                 if (table.key.related_pin == arc.related_pin && table.key.sense == arc.sense)
                     part.arcs.push_back(table);
             part.pin_cap.emplace_back(arc.related_pin, tables.capacitance(arc.related_pin));
+            part.output_cap.emplace_back(arc.pin, tables.output_capacitance(arc.pin));
             std::string path = out + "/" + char_file_name(cell, arc.related_pin, arc.sense);
             write_char_csv(path, part, setup.header, generator_of(setup, options, netlists, id));
             std::cout << path << "\n";
@@ -1516,15 +1757,28 @@ int run_compare_tables(const std::vector<std::string>& words)
     if (cells.empty())
         fail("option --cell is required");
     int over = 0;
-    std::cout << "Each delay, transition and t90 of " << args.get("to") << " against " << args.get("from")
-              << ", as a share of 0.1% or 0.1 ps, at physical input slews\n";
+    std::cout << "Each delay, transition, t90 and level time of " << args.get("to") << " against " << args.get("from")
+              << ", as a share of 0.1% or 0.1 ps, at physical input slews, and each output capacitance as a share "
+                 "of 0.1%\n";
     for (const std::string& cell : cells) {
         KitHeader header = load_kit_header(kit, library_of_cell(cell), corner);
-        TableChange change = compare_tables(read_cell_tables(args.get("from"), cell, header),
-                                            read_cell_tables(args.get("to"), cell, header));
-        std::cout << cell << ": " << change.figures << " figures, " << change.over << " past the allowance, worst "
-                  << format("%.3f", change.worst_ratio) << " at " << change.worst_at << "\n";
-        over += change.over > 0;
+        CellChar from = read_cell_tables(args.get("from"), cell, header);
+        CellChar to = read_cell_tables(args.get("to"), cell, header);
+        TableChange change = compare_tables(from, to);
+        auto line = [](const FigureChange& figures) {
+            return std::to_string(figures.figures) + " figures, " + std::to_string(figures.changed) + " changed, " +
+                   std::to_string(figures.over) + " past the allowance, worst " +
+                   format("%.3f", figures.worst_ratio) + " at " + figures.worst_at;
+        };
+        std::cout << cell << ": " << line(change) << "\n";
+        if (change.levels_compared) {
+            std::cout << cell << " level times: " << line(change.levels) << "\n";
+            std::cout << cell << " output capacitance: " << line(change.output_cap) << "\n";
+        } else {
+            std::cout << cell << ": level times and output capacitance not compared, "
+                      << (from.output_cap.empty() ? args.get("from") : args.get("to")) << " has none\n";
+        }
+        over += change.over > 0 || change.levels.over > 0 || change.output_cap.over > 0;
     }
     return over ? 1 : 0;
 }
@@ -1534,7 +1788,8 @@ const bool registered_compare = register_command(
     run_compare_tables);
 
 const bool registered = register_command(
-    "characterise", "tables of delay, transition and t90, and pin capacitance, from ngspice", run_characterise);
+    "characterise", "tables of delay, transition, t90 and level times, and pin capacitances, from ngspice",
+    run_characterise);
 
 }  // namespace
 

@@ -77,6 +77,7 @@ struct CharValues {
     double delay = 0;                        // input 50% to output 50%
     double transition = 0;                   // output 20-80, physical
     double t90 = 0;                          // input 50% to output 90% (10% falling)
+    std::vector<double> level_times;         // input 50% to the first crossing of each waveform level
 };
 
 // Input ramp start in every characterisation deck, s.
@@ -99,8 +100,9 @@ double char_step(double slew, double load);
 double grid_stop(double slew, double load, double load_end, double limit);
 
 // One ngspice process for all points of one arc, side state and output edge. A point whose
-// .measure fails or whose transient stops before its stop time is run again with twice
-// the stop time, at most twice; then it fails. Any other error fails the whole deck.
+// .measure fails (a level the output has not reached among them) or whose transient stops
+// before its stop time is run again with twice the stop time, at most twice; then it
+// fails. Any other error fails the whole deck.
 std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& arc, size_t state, Edge edge,
                                         const std::vector<CharPoint>& points, const std::string& dir,
                                         const std::string& deck_name);
@@ -129,6 +131,26 @@ double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, do
 // by vdd; F. For a slow ramp this equals the charge over swing.
 double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bias_points,
                           double frequency, const std::string& dir);
+
+// Small-signal C of an output pin held by a source at the rail that the cell drives, with
+// the inputs of the first arc to the pin in its first side state and the related input at
+// each level. The value is taken at 10 MHz, and 1 MHz and 100 MHz must agree with it within
+// 0.5%; a source that carries more than leakage (1 uA) means the rail is wrong. Both fail.
+struct OutputCapacitance {
+    std::string pin;
+    double low = 0;                          // output at the ground rail, F
+    double high = 0;                         // output at the supply rail, F
+    double frequency_spread = 0;             // worst of 1 and 100 MHz against 10 MHz, relative
+    double value() const { return 0.5 * (low + high); }
+};
+
+OutputCapacitance output_capacitance_ac(const CharSetup& setup, const std::string& pin, const std::string& dir);
+
+// The same capacitance at one rail (0 ground, 1 supply) from two transient runs: the source
+// ramps the output 50 mV either side of the rail at two rates, and the difference of its
+// mean currents over the middle 20 mV, over the difference of the rates, is C. The static
+// current cancels.
+double output_capacitance_ramp(const CharSetup& setup, const std::string& pin, int rail, const std::string& dir);
 
 struct CharOptions {
     std::string runs = "build/char";         // run folders, one a worker
@@ -191,13 +213,19 @@ Refinement refine_grid(std::vector<double> slews, std::vector<double> loads, con
 
 // Halving run at the four corners of an arc's grid (fastest and slowest input, no load and
 // the axis end), both edges, every side state: each point at its own step and at half of
-// it. It passes when no delay, transition or t90 moves by more than 0.1% or 0.1 ps.
+// it. It passes when no delay, transition, t90 or level time moves by more than 0.1% or
+// 0.1 ps. The level times are reported apart.
 struct HalvingRun {
     std::string arc;
     double largest_step = 0;                 // of the four corners, s
+    double worst_ratio = 0;                  // delay, transition and t90, of the allowance
     double worst_change = 0;                 // s
     double worst_relative = 0;
     std::string worst_at;
+    double level_worst_ratio = 0;            // level times
+    double level_worst_change = 0;
+    double level_worst_relative = 0;
+    std::string level_worst_at;
     bool passed = false;
 };
 
@@ -209,15 +237,25 @@ HalvingRun halving_run(const CharSetup& setup, const ArcSpec& arc, const std::ve
 double halving_ratio(double coarse, double fine);
 
 // Two characterisations of the same grids, figure by figure: delay, transition and t90 of
-// other against reference, each change as halving_ratio(other, reference).
-struct TableChange {
+// other against reference, each change as halving_ratio(other, reference), and so the
+// level times and, against 0.1%, the output capacitances, where both sides have them.
+struct FigureChange {
     size_t figures = 0;
-    size_t over = 0;                         // past 0.1% or 0.1 ps
+    size_t changed = 0;                      // not bit for bit the reference
+    size_t over = 0;                         // past the allowance
     double worst_ratio = 0;
     std::string worst_at;
 };
 
-// Both must hold the same arcs on the same axes; anything else is an error.
+// The figures of the base are the delay, transition and t90.
+struct TableChange : FigureChange {
+    FigureChange levels;
+    FigureChange output_cap;
+    bool levels_compared = false;            // both sides have level times and output capacitances
+};
+
+// Both must hold the same arcs on the same axes and, where both have levels, the same
+// levels; anything else is an error.
 TableChange compare_tables(const CellChar& reference, const CellChar& other);
 
 // What the grid search and refinement of one arc came to.
@@ -244,6 +282,7 @@ struct CellReport {
     std::vector<ArcGridReport> arcs;
     std::vector<HalvingRun> halving;
     std::vector<std::pair<std::string, double>> pin_cap;
+    std::vector<OutputCapacitance> output_cap;
     double seconds = 0;
 };
 

@@ -632,6 +632,46 @@ TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
     EXPECT_NE(error.find("after 2 retries"), std::string::npos) << error;
 }
 
+// The 50% and 90% levels are measured at the delay's and t90's own trip voltages, so on
+// either edge they must give the same numbers, and the levels must follow each other.
+TEST(Characterise, LevelTimesMeetDelayAndT90)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("levels");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+    CharPoint point{100e-12, 50e-15, 4e-9};
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        CharValues values = simulate_points(setup, arc, 0, edge, {point}, dir, edge_name(edge))[0];
+        ASSERT_EQ(values.level_times.size(), waveform_levels.size());
+        size_t half = std::find(waveform_levels.begin(), waveform_levels.end(), 0.5) - waveform_levels.begin();
+        size_t ninety = std::find(waveform_levels.begin(), waveform_levels.end(), 0.9) - waveform_levels.begin();
+        EXPECT_EQ(values.level_times[half], values.delay) << edge_name(edge);
+        EXPECT_EQ(values.level_times[ninety], values.t90) << edge_name(edge);
+        for (size_t k = 1; k < values.level_times.size(); ++k)
+            EXPECT_GT(values.level_times[k], values.level_times[k - 1]) << edge_name(edge) << " level " << k;
+    }
+}
+
+// A stop between the 90% and the 98% crossing leaves only the last level missing; the point
+// is run again with a longer stop and gives the figures of a run that was long enough.
+TEST(Characterise, MissingLastLevelIsRetried)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("levels-retry");
+    prepare_char_folder(setup, dir);
+    ArcSpec arc = cell_arcs(hd_buf).front();
+    CharPoint point{10e-12, 500e-15, 8e-9};
+    CharValues full = simulate_points(setup, arc, 0, Edge::fall, {point}, dir, "full")[0];
+    double start = char_ramp_start + point.slew / 0.6 / 2;
+    point.stop = start + 0.5 * (full.t90 + full.level_times.back());
+    CharValues retried = simulate_points(setup, arc, 0, Edge::fall, {point}, dir, "short")[0];
+    EXPECT_TRUE(fs::exists(dir + "/short_retry1.sp"));
+    EXPECT_EQ(retried.delay, full.delay);
+    EXPECT_EQ(retried.t90, full.t90);
+    EXPECT_EQ(retried.level_times, full.level_times);
+}
+
 TEST(Characterise, DeckTroubleSeparatesSliversFromFailures)
 {
     std::vector<CharPoint> points{{1e-10, 0, 2e-9}, {1e-10, 1e-13, 4e-9}};
@@ -778,6 +818,27 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
 {
     for (const std::string cell : {"sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hdll__o21ai_2", "sky130_fd_sc_hd__a21oi_2"})
         expect_pin_capacitance_agrees_with_ac(cell, "B1");
+}
+
+// The AC value at each rail against two ramps through that rail. The models' output
+// capacitance jumps at the rail itself (hd buf_8: 13.94 fF 1 mV inside the supply rail,
+// 10.56 fF 1 mV outside, 12.67 fF on it), and the ramps average over 20 mV across it, so
+// they agree to 3.2% at the supply rail and 0.1% at ground. 5% still catches a factor of 2.
+TEST(Characterise, OutputCapacitanceAgreesWithTwoRamps)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("output-capacitance");
+    prepare_char_folder(setup, dir);
+    OutputCapacitance ac = output_capacitance_ac(setup, "X", dir);
+    double low = output_capacitance_ramp(setup, "X", 0, dir);
+    double high = output_capacitance_ramp(setup, "X", 1, dir);
+    std::cout << hd_buf << " X: AC " << ac.low * 1e15 << " and " << ac.high * 1e15 << " fF, ramps " << low * 1e15
+              << " and " << high * 1e15 << " fF\n";
+    EXPECT_GT(ac.low, 1e-15);
+    EXPECT_LT(ac.high, 50e-15);
+    EXPECT_NEAR(low, ac.low, 0.05 * ac.low);
+    EXPECT_NEAR(high, ac.high, 0.05 * ac.high);
+    EXPECT_LE(ac.frequency_spread, 0.005);
 }
 
 // Above 200 ps the step grows back to its full 2.5 ps at 400 ps, and the four-corner halving
