@@ -8,9 +8,9 @@ Corner and tables
 
 The corner is configured by name. Voltage, temperature, thresholds, units and the slew derate are read from each library's own Liberty header, and the process (``ss``) from ``default_operating_conditions`` and the library name, because every header says ``nom_process : 1.0``. The two libraries derate slew differently (1.0 for hd, 0.75 for hdll), so inside the tool every slew is the physical 20-80 time, and each library's derate turns it into its table index only in the CSV files.
 
-The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
+The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The same run gives the output's first crossing of each of 14 waveform levels, the fractions 0.01, 0.05, 0.1 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98 of its swing, counted from the rail it leaves. Like Liberty's ECSM, the tables keep each as the time from the input's 50% crossing. At fast inputs and light loads the input's edge couples into the output before the cell switches, and the first crossing of the lowest levels is then that bump's. On hdll xor2_1 B to X at a 7.5 ps input with no load, the rising output first climbs to 99 mV (6.9% of the swing) with the input, dips to -125 mV and only then rises, so its 0.01 and 0.05 times are -5.0 and 3.5 ps and its 0.1 time 152.5 ps. A scan of the tables for points where one of the three lowest level intervals takes at least ten times as long per unit of swing as the 0.2 to 0.3 interval finds 152 of 11582, at table slews up to 630 ps and loads up to 36 fF, most of them falling outputs of positive-unate arcs and up to level 0.1 on xor2_1 B. The scan misses milder cases, the example above among them. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
 
-Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELATED.SENSE.csv`` (for example ``sky130_fd_sc_hd__xor2_1.A.negative_unate.csv``), holding both output edges of that arc with its ``when`` and the related pin's capacitance. A file is rebuilt whole by ``numpisheet characterise --cell CELL --arc RELATED/SENSE``, so that CI can re-simulate a sample of files and signoff can compare each with its committed copy.
+Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELATED.SENSE.csv`` (for example ``sky130_fd_sc_hd__xor2_1.A.negative_unate.csv``), holding both output edges of that arc with its ``when``, the related pin's capacitance and the output pin's. A file is rebuilt whole by ``numpisheet characterise --cell CELL --arc RELATED/SENSE``, so that CI can re-simulate a sample of files and signoff can compare each with its committed copy.
 
 .. list-table:: Records of one arc file (library units)
    :header-rows: 1
@@ -27,8 +27,16 @@ Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELAT
      - transient maximum step of the point, shared by both edges
    * - ``rise_state``, ``fall_state``
      - the side state kept at the point, for an arc with more than one
+   * - ``levels``
+     - the waveform levels, once a file
+   * - ``rise_levels``, ``fall_levels``
+     - input 50% to the output's first crossing of each level, one row a point
    * - ``capacitance``
      - the related pin's capacitance, charge over swing
+   * - ``output_capacitance``
+     - the output pin's capacitance, small-signal, the mean of the two rails
+
+Files written before the levels have no ``levels``, level or ``output_capacitance`` records. They are still read, with no levels.
 
 .. list-table:: Arcs and side inputs
    :header-rows: 1
@@ -69,11 +77,13 @@ Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELAT
 
 The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1, B1 of o21ai_2 and a21oi_2), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
 
+The output pin's capacitance is measured with the cell holding a rail. The other inputs stand in the first side state of the pin's first arc, the related input is static at each level in turn, and a source with an AC part sits on the output at the rail that the cell drives. The capacitance is -Im(I) / (2 pi f) at 10 MHz, and the values at 1 MHz and 100 MHz must agree with it within 0.5%. A source that carries more than 1 uA at the operating point means the wrong rail, and the run fails. The table holds the mean of the two rails, and the report gives both. The models' output capacitance jumps at the rail itself, where the drain-source voltage of the conducting transistor changes sign. On hd buf_8 it is 13.94 fF 1 mV inside the supply rail, 10.56 fF 1 mV outside and 12.67 fF on it. A second measurement ramps the output 50 mV either side of the rail at two rates and takes the difference of the mean currents over the middle 20 mV. It averages across the jump and agrees with the AC value within 3.2% on hd buf_8 (``Characterise.OutputCapacitanceAgreesWithTwoRamps``).
+
 The maximum transient step of a point is a function of its physical input slew and load alone::
 
     step = 2.5 ps x min(1, max(0.5, slew / 400 ps)) x max(1, slew / 2.5 ns) x (1 + min(1, slew / 100 ps) x load / 250 fF)
 
-A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp. The step is halved up to a 200 ps input and grows linearly back to 2.5 ps at 400 ps, because B1 of o21ai_2 and a21oi_2 failed its halving run at the fastest corner with 2.5 ps (0.21% on the o21ai_2 rise delay and 1.0% on the a21oi_2 fall transition, against 0.1% or 0.1 ps). In a scan of single-point decks of those arcs (not kept), inputs of 7.5 to 80 ps at light loads moved by up to 2.18 times the allowance between 2.5 and 1.25 ps and by at most 0.55 times between 1.25 and 0.625 ps. A first form of the half step ended at 200 ps. Against an eighth of the step, it moved the B1 fall transition of hd o21ai_2 at 215 ps by 1.07 allowances and that of hd a21oi_2 at 289.7 ps by 1.06, while every halving run passed, so the ramp was moved to 200 to 400 ps (``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt``). A trial with the load term at every slew moved fast-input points of hd buf_8 at a few hundred fF by up to 0.2% against the fixed 2.5 ps table, while every grid corner passed its halving run (that trial's tables were not kept). Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition or t90 by more than 0.1% or 0.1 ps, and an arc that fails it is not written. The grids, halving runs, refinement, side states, pin capacitances and the cost of every arc are in ``doc/reports/characterisation.txt``.
+A fixed 2.5 ps was needed on the fastest points, but it made a slow point cost several thousand steps. The load term is held back below a 100 ps input because the cell's inner edges follow the input ramp. The step is halved up to a 200 ps input and grows linearly back to 2.5 ps at 400 ps, because B1 of o21ai_2 and a21oi_2 failed its halving run at the fastest corner with 2.5 ps (0.21% on the o21ai_2 rise delay and 1.0% on the a21oi_2 fall transition, against 0.1% or 0.1 ps). In a scan of single-point decks of those arcs (not kept), inputs of 7.5 to 80 ps at light loads moved by up to 2.18 times the allowance between 2.5 and 1.25 ps and by at most 0.55 times between 1.25 and 0.625 ps. A first form of the half step ended at 200 ps. Against an eighth of the step, it moved the B1 fall transition of hd o21ai_2 at 215 ps by 1.07 allowances and that of hd a21oi_2 at 289.7 ps by 1.06, while every halving run passed, so the ramp was moved to 200 to 400 ps (``Characterise.StepFrom200To400PsHoldsAgainstAnEighthOfIt``). A trial with the load term at every slew moved fast-input points of hd buf_8 at a few hundred fF by up to 0.2% against the fixed 2.5 ps table, while every grid corner passed its halving run (that trial's tables were not kept). Because the step never depends on an earlier run, a refined run and a rerun of the same grid use the same step and give the same numbers. The stop time is likewise a function of the slew, the load and the arc's axis end. Each arc's table is held by a halving run at the four corners of its grid (fastest and slowest input, no load and the axis end, both edges, every side state), which must move no delay, transition, t90 or level time by more than 0.1% or 0.1 ps, and an arc that fails it is not written. A point whose last levels fall after its stop time is run again with twice the stop, like any point that misses a measurement, and a rerun gives the same delay, transition and t90 bit for bit (``Characterise.MissingLastLevelIsRetried``). The grids, halving runs, refinement, side states, input and output pin capacitances and the cost of every arc are in ``doc/reports/characterisation.txt``.
 
 Pi model
 --------

@@ -134,21 +134,23 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
     GridKey first{0, 10e-12, 0};
     GridKey second{1, 10e-12, 5e-15};
     std::vector<GridValues> states(2);
-    states[0][first] = {100e-12, 30e-12, 150e-12};
-    states[1][first] = {120e-12, 20e-12, 140e-12};
-    states[0][second] = {90e-12, 40e-12, 160e-12};     // the other order
-    states[1][second] = {80e-12, 50e-12, 170e-12};
+    states[0][first] = {100e-12, 30e-12, 150e-12, {60e-12, 100e-12, 170e-12}};
+    states[1][first] = {120e-12, 20e-12, 140e-12, {70e-12, 120e-12, 160e-12}};
+    states[0][second] = {90e-12, 40e-12, 160e-12, {50e-12, 90e-12, 180e-12}};     // the other order
+    states[1][second] = {80e-12, 50e-12, 170e-12, {40e-12, 80e-12, 190e-12}};
     GridValues kept;
     std::map<GridKey, size_t> winners;
     keep_slowest(states, {first, second}, kept, winners, "test");
     EXPECT_EQ(winners.at(first), 1u);
     EXPECT_EQ(kept.at(first).transition, 20e-12);
     EXPECT_EQ(kept.at(first).t90, 140e-12);
+    EXPECT_EQ(kept.at(first).level_times, states[1][first].level_times);
     EXPECT_EQ(winners.at(second), 0u);
     EXPECT_EQ(kept.at(second).transition, 40e-12);
+    EXPECT_EQ(kept.at(second).level_times, states[0][second].level_times);
 
     // a tie keeps the lower state
-    states[1][first] = {100e-12, 1e-12, 1e-12};
+    states[1][first] = {100e-12, 1e-12, 1e-12, {}};
     keep_slowest(states, {first}, kept, winners, "test");
     EXPECT_EQ(winners.at(first), 0u);
     EXPECT_EQ(kept.at(first).transition, 30e-12);
@@ -157,7 +159,7 @@ TEST(Characterise, SlowestStateKeepsItsOwnFigures)
     states[1].erase(second);
     EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("arc x: side state 2 has no value"),
               std::string::npos);
-    states[1][second] = {std::nan(""), 1e-12, 1e-12};
+    states[1][second] = {std::nan(""), 1e-12, 1e-12, {}};
     EXPECT_NE(error_of([&] { keep_slowest(states, {second}, kept, winners, "arc x"); }).find("not a number"),
               std::string::npos);
     EXPECT_NE(error_of([&] { keep_slowest({}, {second}, kept, winners, "arc x"); }).find("no side state"),
@@ -374,7 +376,7 @@ GridSimulator simulator(const std::function<double(double slew, double load)>& d
     return [delay](const std::set<GridKey>& wanted, GridValues& values) {
         for (const GridKey& key : wanted) {
             double value = delay(std::get<1>(key), std::get<2>(key));
-            values[key] = {value, value, 2 * value};
+            values[key] = {value, value, 2 * value, {}};
         }
     };
 }
@@ -453,7 +455,7 @@ GridSimulator edge_bumps(double rise, double fall, bool on_loads)
         for (const GridKey& key : wanted) {
             double x = on_loads ? std::get<2>(key) / 1e-12 : std::log(std::get<1>(key) / 1e-11) / std::log(4.0);
             double value = 1e-10 * (1 + (std::get<0>(key) == 0 ? rise : fall) * x * (1 - x));
-            values[key] = {value, value, 2 * value};
+            values[key] = {value, value, 2 * value, {}};
         }
     };
 }
@@ -619,15 +621,15 @@ TEST(Characterise, ShortStopIsRetriedTwiceThenFails)
     ArcSpec arc = cell_arcs(hd_buf).front();
     CharPoint point{10e-12, 0, 2e-9};
     CharValues full = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "full")[0];
-    double t90_time = char_ramp_start + point.slew / 0.6 / 2 + full.t90;
+    double last_time = char_ramp_start + point.slew / 0.6 / 2 + full.level_times.back();
 
-    // two doublings reach the output's 90% crossing, and just do not
-    point.stop = t90_time / 4 * 1.05;
+    // two doublings reach the output's crossing of the last level, and just do not
+    point.stop = last_time / 4 * 1.05;
     CharValues retried = simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "reached")[0];
     EXPECT_NEAR(retried.delay, full.delay, 1e-3 * full.delay);
     EXPECT_NEAR(retried.t90, full.t90, 1e-3 * full.t90);
 
-    point.stop = t90_time / 4 * 0.95;
+    point.stop = last_time / 4 * 0.95;
     std::string error = error_of([&] { simulate_points(setup, arc, 0, Edge::rise, {point}, dir, "short"); });
     EXPECT_NE(error.find("after 2 retries"), std::string::npos) << error;
 }
@@ -1008,6 +1010,65 @@ TEST(Characterise, CompareTablesCountsChangesPastTheAllowance)
     other.arcs[0].t90.value[1] = 450e-12 + 0.1e-12;
     other.arcs[1].t90.value[2] = 250e-12 + 0.2e-12;
     EXPECT_NE(compare_tables(reference, other).worst_at.find("/fall t90 at 1000 ps, 0 fF"), std::string::npos);
+}
+
+namespace {
+
+// The levels of two_by_two: the delay scaled by 0.3 + 1.4 level
+CellChar two_by_two_with_levels()
+{
+    CellChar cell = two_by_two();
+    for (ArcTables& arc : cell.arcs) {
+        arc.levels = waveform_levels;
+        for (double level : waveform_levels) {
+            Table2D table = arc.delay;
+            for (double& value : table.value)
+                value *= 0.3 + 1.4 * level;
+            arc.level_time.push_back(table);
+        }
+    }
+    cell.output_cap = {{"X", 11e-15}};
+    return cell;
+}
+
+}  // namespace
+
+TEST(Characterise, CompareTablesHoldsLevelsAndOutputCapacitance)
+{
+    CellChar reference = two_by_two_with_levels();
+    TableChange same = compare_tables(reference, reference);
+    EXPECT_TRUE(same.levels_compared);
+    EXPECT_EQ(same.levels.figures, 2u * 4 * 14);
+    EXPECT_EQ(same.levels.changed, 0u);
+    EXPECT_EQ(same.output_cap.figures, 1u);
+
+    // level 0.98 of the fall at 1 ns and 100 fF: 700 x 1.672 = 1170.4 ps, 0.1% is 1.1704 ps
+    CellChar other = reference;
+    other.arcs[1].level_time.back().value[3] += 1.18e-12;
+    TableChange past = compare_tables(reference, other);
+    EXPECT_EQ(past.over, 0u);
+    EXPECT_EQ(past.levels.changed, 1u);
+    EXPECT_EQ(past.levels.over, 1u);
+    EXPECT_NE(past.levels.worst_at.find("/fall level 0.98 at 1000 ps, 100 fF"), std::string::npos)
+        << past.levels.worst_at;
+    other.arcs[1].level_time.back().value[3] -= 0.02e-12;
+    EXPECT_EQ(compare_tables(reference, other).levels.over, 0u);
+
+    // 0.1% of 11 fF
+    other = reference;
+    other.output_cap[0].second = 11.012e-15;
+    EXPECT_EQ(compare_tables(reference, other).output_cap.over, 1u);
+    other.output_cap[0].second = 11.01e-15;
+    EXPECT_EQ(compare_tables(reference, other).output_cap.over, 0u);
+
+    // older tables on either side leave the levels out
+    EXPECT_FALSE(compare_tables(two_by_two(), reference).levels_compared);
+    EXPECT_FALSE(compare_tables(reference, two_by_two()).levels_compared);
+    EXPECT_EQ(compare_tables(two_by_two(), reference).figures, 24u);
+
+    other = reference;
+    other.arcs[0].levels.back() = 0.99;
+    EXPECT_NE(error_of([&] { compare_tables(reference, other); }).find("different levels"), std::string::npos);
 }
 
 TEST(Characterise, CompareTablesWantsTheSameArcsAndAxes)

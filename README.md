@@ -28,8 +28,8 @@ On a fresh machine (Debian, root), from the repository's root:
 | Command | Does |
 |---|---|
 | `numpisheet kit` | prints a kit Liberty header as read |
-| `numpisheet characterise` | writes the delay, transition and t90 tables and pin capacitances of cells, one file an arc |
-| `numpisheet compare-tables` | compares two characterisations of the same grids against 0.1% or 0.1 ps |
+| `numpisheet characterise` | writes the delay, transition, t90 and level-time tables and the input and output pin capacitances of cells, one file an arc |
+| `numpisheet compare-tables` | compares two characterisations of the same grids against 0.1% or 0.1 ps, and their output capacitances against 0.1% |
 | `numpisheet trees` | generates one cell's tree set from fixed seeds, inside that cell's own tables |
 | `numpisheet reference` | runs one ngspice reference point |
 | `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
