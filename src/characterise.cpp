@@ -341,14 +341,16 @@ std::string arc_deck(const CharSetup& setup, const ArcSpec& arc, size_t state, E
     Levels levels = run_levels(arc, state);
     Wiring wiring = wire_cell(setup, arc.related_pin, levels, {arc.pin});
 
-    // first crossing of each waveform level, in the edge's own direction
+    // Last crossing of each waveform level, in the edge's own direction. At a fast input and a
+    // light load the input couples a bump of up to a tenth of the swing into the output before
+    // the cell switches, and a first crossing would catch the bump instead of the edge.
     std::string level_measures, level_times, level_print = "  print";
     for (size_t n = 1; n <= waveform_levels.size(); ++n) {
         double level = waveform_levels[n - 1];
         std::string name = "level_" + std::to_string(n);
         level_measures += (n == 1 ? "" : "\n") + std::string("  meas tran t") + name + " when v(" + net_of(arc.pin) +
                           ")=" + number(vdd * (output_rise ? level : 1 - level)) + " " +
-                          (output_rise ? "rise" : "fall") + "=1";
+                          (output_rise ? "rise" : "fall") + "=LAST";
         level_times += "  let " + name + "_$k = t" + name + " - tin\n";
         level_print += " " + name + "_$k";
     }
@@ -692,103 +694,60 @@ int input_for_rail(const ArcSpec& arc, int rail) { return arc.sense == Sense::po
 
 }  // namespace
 
-OutputCapacitance output_capacitance_ac(const CharSetup& setup, const std::string& pin, const std::string& dir)
-{
-    const double frequency = 10e6, below = 1e6, above = 100e6;
-    const double leakage = 1e-6;
-    const ArcSpec& arc = arc_to(setup, pin);
-    Levels levels = run_levels(arc, 0);
-    Wiring wiring = wire_cell(setup, arc.related_pin, levels, outputs_of(setup));
-    double vdd = setup.header.voltage;
-    std::map<std::string, std::string> values = {
-        {"CELL", setup.cell},
-        {"PIN", net_of(pin)},
-        {"RELATED", net_of(arc.related_pin)},
-        {"NETLIST", setup.netlist},
-        {"VDD", number(vdd)},
-        {"SIDE_INPUTS", wiring.side_sources},
-        {"PORTS", wiring.ports},
-        {"INPUTS", number(vdd * input_for_rail(arc, 0)) + " " + number(vdd * input_for_rail(arc, 1))},
-        {"RAILS", number(0.0) + " " + number(vdd)},
-        {"FREQUENCY", number(frequency)},
-        {"LOWER", number(below)},
-        {"UPPER", number(above)},
-    };
-    std::string deck = "output_ac_" + lower(pin) + ".sp";
-    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_output_ac.sp", values));
-    SpiceResult result = run_ngspice(dir, deck);
+namespace {
 
-    OutputCapacitance measured;
-    measured.pin = pin;
-    for (int rail = 0; rail < 2; ++rail) {
-        std::string k = std::to_string(rail + 1);
-        std::string state = std::string(rail ? "high" : "low") + " with " + arc.related_pin + "=" +
-                            std::to_string(input_for_rail(arc, rail)) +
-                            (levels.empty() ? "" : " and " + levels_text(levels));
-        double current = result.value("current_" + k);
-        if (!(std::abs(current) <= leakage))
-            fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, " draws ", current,
-                 " A from the source on its rail, more than leakage");
-        double capacitance = result.value("capacitance_" + k);
-        if (!(capacitance > 0))
-            fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, ": capacitance ", capacitance,
-                 " F is not positive");
-        for (const char* other : {"lower_", "upper_"}) {
-            double spread = std::abs(result.value(other + k) / capacitance - 1);
-            if (!(spread <= 0.005))
-                fail(result.log_path, ": ", setup.cell, " output ", pin, " ", state, ": ", ff(result.value(other + k)),
-                     " at ", other == std::string("lower_") ? "1 MHz" : "100 MHz", " against ", ff(capacitance),
-                     " at 10 MHz, past 0.5%");
-            measured.frequency_spread = std::max(measured.frequency_spread, spread);
-        }
-        (rail ? measured.high : measured.low) = capacitance;
-    }
-    return measured;
-}
-
-double output_capacitance_ramp(const CharSetup& setup, const std::string& pin, int rail, const std::string& dir)
+// Charge over the swing at one static state: the source sweeps the output from ground to the
+// supply in 10 and in 40 ps. Its mean current over each sweep is the static current's mean
+// plus Q / T, so the two means give Q, and C = Q / vdd.
+double swing_capacitance(const CharSetup& setup, const ArcSpec& arc, int rail, const std::string& dir)
 {
-    if (rail != 0 && rail != 1)
-        fail("rail ", rail, " is neither 0 (ground) nor 1 (supply)");
-    const double swing = 0.05, start = 1e-9;
-    const std::vector<double> ramps = {2e-9, 8e-9};
-    const ArcSpec& arc = arc_to(setup, pin);
+    const double start = 20e-12;
+    const std::vector<double> ramps = {10e-12, 40e-12};
     Wiring wiring = wire_cell(setup, arc.related_pin, run_levels(arc, 0), outputs_of(setup));
     double vdd = setup.header.voltage;
-    double level = rail ? vdd : 0.0;
-    std::vector<double> earlies, lates, stops, steps;
+    std::vector<double> stops, steps;
     for (double ramp : ramps) {
-        earlies.push_back(start + 0.4 * ramp);
-        lates.push_back(start + 0.6 * ramp);
         stops.push_back(start + ramp);
-        steps.push_back(ramp / 400);
+        steps.push_back(ramp / 1000);
     }
     std::map<std::string, std::string> values = {
         {"CELL", setup.cell},
-        {"PIN", net_of(pin)},
-        {"RAIL", rail ? "supply" : "ground"},
+        {"PIN", net_of(arc.pin)},
+        {"STATE", rail ? "high" : "low"},
         {"RELATED", net_of(arc.related_pin)},
         {"NETLIST", setup.netlist},
         {"VDD", number(vdd)},
         {"SIDE_INPUTS", wiring.side_sources},
         {"PORTS", wiring.ports},
         {"INPUT", number(vdd * input_for_rail(arc, rail))},
-        {"FROM", number(level - swing)},
-        {"TO", number(level + swing)},
         {"TSTART", number(start)},
         {"RAMPS", number_list(ramps)},
-        {"EARLIES", number_list(earlies)},
-        {"LATES", number_list(lates)},
         {"STOPS", number_list(stops)},
         {"STEPS", number_list(steps)},
     };
-    std::string deck = "output_ramp_" + lower(pin) + "_" + std::to_string(rail) + ".sp";
-    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_output_ramp.sp", values));
+    std::string deck = "output_swing_" + lower(arc.pin) + "_" + std::to_string(rail) + ".sp";
+    write_file(dir + "/" + deck, fill_template(setup.decks + "/char_output_swing.sp", values));
     SpiceResult result = run_ngspice(dir, deck);
 
     // the source's current is the negative of what flows into the pin
-    double fast_rate = 2 * swing / ramps[0], slow_rate = 2 * swing / ramps[1];
-    return -(result.value("current_1") - result.value("current_2")) / (fast_rate - slow_rate);
+    double charge = -(result.value("current_1") - result.value("current_2")) / (1 / ramps[0] - 1 / ramps[1]);
+    double capacitance = charge / vdd;
+    if (!(capacitance > 0))
+        fail(result.log_path, ": ", setup.cell, " output ", arc.pin, " held ", rail ? "high" : "low",
+             ": capacitance ", capacitance, " F over the swing is not positive");
+    return capacitance;
+}
+
+}  // namespace
+
+OutputCapacitance output_capacitance_swing(const CharSetup& setup, const std::string& pin, const std::string& dir)
+{
+    const ArcSpec& arc = arc_to(setup, pin);
+    OutputCapacitance measured;
+    measured.pin = pin;
+    measured.low = swing_capacitance(setup, arc, 0, dir);
+    measured.high = swing_capacitance(setup, arc, 1, dir);
+    return measured;
 }
 
 // grid
@@ -1298,7 +1257,7 @@ CellChar characterise_cell(const CharSetup& setup, const CharOptions& options, C
     for (const ArcSpec& arc : arcs)
         outputs.insert(arc.pin);
     for (const std::string& pin : outputs) {
-        OutputCapacitance capacitance = output_capacitance_ac(setup, pin, dir);
+        OutputCapacitance capacitance = output_capacitance_swing(setup, pin, dir);
         result.output_cap.emplace_back(pin, capacitance.value());
         report.output_cap.push_back(capacitance);
     }
@@ -1619,18 +1578,16 @@ std::string report_text(const std::string& command, const std::vector<CellReport
     text << "\n";
 
     text << "Output pin capacitance\n\n";
-    text << "A source holds the output pin at the rail that the cell drives, with the other inputs in the\n"
-            "first side state of the pin's first arc and the related input static at each level. The\n"
-            "capacitance is the small-signal value at 10 MHz, and the tables take the mean of the two\n"
-            "rails. \"spread\" is the larger departure of the 1 MHz and 100 MHz values from the 10 MHz one,\n"
-            "which must stay within 0.5%.\n\n";
-    text << "cell                        pin  output low   output high  mean         spread\n";
+    text << "Charge over the swing: a source sweeps the output pin from ground to the supply in 10 ps and\n"
+            "in 40 ps, with the other inputs in the first side state of the pin's first arc and the related\n"
+            "input static at the level that drives the output low, then high. The static current cancels\n"
+            "between the two rates. The tables take the mean of the two states.\n\n";
+    text << "cell                        pin  output low   output high  mean\n";
     for (const CellReport& cell : cells)
         for (const OutputCapacitance& output : cell.output_cap) {
             char line[400];
-            std::snprintf(line, sizeof line, "%-27s %-4s %-12s %-12s %-12s %s\n", cell.cell.c_str(),
-                          output.pin.c_str(), ff(output.low).c_str(), ff(output.high).c_str(),
-                          ff(output.value()).c_str(), format("%.3f%%", output.frequency_spread * 100).c_str());
+            std::snprintf(line, sizeof line, "%-27s %-4s %-12s %-12s %s\n", cell.cell.c_str(), output.pin.c_str(),
+                          ff(output.low).c_str(), ff(output.high).c_str(), ff(output.value()).c_str());
             text << line;
         }
     text << "\n";

@@ -132,25 +132,17 @@ double pin_capacitance_charge(const CharSetup& setup, const std::string& pin, do
 double pin_capacitance_ac(const CharSetup& setup, const std::string& pin, int bias_points,
                           double frequency, const std::string& dir);
 
-// Small-signal C of an output pin held by a source at the rail that the cell drives, with
-// the inputs of the first arc to the pin in its first side state and the related input at
-// each level. The value is taken at 10 MHz, and 1 MHz and 100 MHz must agree with it within
-// 0.5%; a source that carries more than leakage (1 uA) means the rail is wrong. Both fail.
+// Output pin capacitance in the two static states of the first arc to the pin (its first side
+// state, the related input at the level that drives the output low, then high), each the
+// charge over the whole swing divided by vdd. The tables take the mean.
 struct OutputCapacitance {
     std::string pin;
-    double low = 0;                          // output at the ground rail, F
-    double high = 0;                         // output at the supply rail, F
-    double frequency_spread = 0;             // worst of 1 and 100 MHz against 10 MHz, relative
+    double low = 0;                          // output driven low, F
+    double high = 0;                         // output driven high, F
     double value() const { return 0.5 * (low + high); }
 };
 
-OutputCapacitance output_capacitance_ac(const CharSetup& setup, const std::string& pin, const std::string& dir);
-
-// The same capacitance at one rail (0 ground, 1 supply) from two transient runs: the source
-// ramps the output 50 mV either side of the rail at two rates, and the difference of its
-// mean currents over the middle 20 mV, over the difference of the rates, is C. The static
-// current cancels.
-double output_capacitance_ramp(const CharSetup& setup, const std::string& pin, int rail, const std::string& dir);
+OutputCapacitance output_capacitance_swing(const CharSetup& setup, const std::string& pin, const std::string& dir);
 
 struct CharOptions {
     std::string runs = "build/char";         // run folders, one a worker

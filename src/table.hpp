@@ -73,9 +73,6 @@ struct ArcTables {
     // (the slowest), row-major like the tables: rise_state / fall_state. Empty otherwise.
     std::vector<std::string> state;
 
-    std::vector<double> levels;              // fractions of the output swing, ascending
-    std::vector<Table2D> level_time;         // input 50% to the output's crossing of each level
-
     // current source built from the level tables by read_cell_char; null without them
     std::shared_ptr<const CurrentDriver> driver;
 
@@ -91,7 +88,6 @@ struct CellChar {
     std::vector<std::pair<std::string, double>> pin_cap;   // F
     std::vector<std::pair<std::string, double>> output_cap;   // F, by output pin; empty in older files
     std::vector<ArcTables> arcs;
-    std::vector<std::pair<std::string, double>> output_cap;   // F
 
     const ArcTables& arc(const std::string& related_pin, Sense sense, Edge edge,
                          const std::string& when = "") const;

@@ -790,6 +790,8 @@ void write_ideal_cell(const std::string& dir, const std::string& cell, const std
         for (Edge edge : {Edge::rise, Edge::fall})
             table.arcs.push_back(ideal_arc({cell, arc.pin, "X", arc.sense, arc.when, edge}, arc.rs, 30e-12));
     }
+    // an ideal source has no output capacitance, but a table file needs a positive one
+    table.output_cap.emplace_back("X", 1e-18);
     write_cell_char(dir, table, header, "test_bench write_ideal_cell");
 }
 

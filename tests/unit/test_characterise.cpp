@@ -822,31 +822,27 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
         expect_pin_capacitance_agrees_with_ac(cell, "B1");
 }
 
-// The AC value at each rail against two ramps through that rail. The models' output
-// capacitance jumps at the rail itself (hd buf_8: 13.94 fF 1 mV inside the supply rail,
-// 10.56 fF 1 mV outside, 12.67 fF on it), and the ramps average over 20 mV across it, so
-// they agree to 3.2% at the supply rail and 0.1% at ground. 5% still catches a factor of 2.
-TEST(Characterise, OutputCapacitanceAgreesWithTwoRamps)
+// Hand calculation on a made-up buf_8 whose output holds 10 fF to ground, 1 fF to the static
+// input and 2 kohm to ground: 11 fF in both states, the resistor's current cancelling between
+// the two rates. The real cell gives a few fF in each state.
+TEST(Characterise, OutputCapacitanceOverTheSwingHandCalculation)
 {
     CharSetup setup = setup_of(hd_buf);
     std::string dir = fresh_folder("output-capacitance");
     prepare_char_folder(setup, dir);
-    OutputCapacitance ac = output_capacitance_ac(setup, "X", dir);
-    double low = output_capacitance_ramp(setup, "X", 0, dir);
-    double high = output_capacitance_ramp(setup, "X", 1, dir);
-    std::cout << hd_buf << " X: AC " << ac.low * 1e15 << " and " << ac.high * 1e15 << " fF, ramps " << low * 1e15
-              << " and " << high * 1e15 << " fF\n";
-    EXPECT_GT(ac.low, 1e-15);
-    EXPECT_LT(ac.high, 50e-15);
-    EXPECT_NEAR(low, ac.low, 0.05 * ac.low);
-    EXPECT_NEAR(high, ac.high, 0.05 * ac.high);
-    EXPECT_LE(ac.frequency_spread, 0.005);
+    OutputCapacitance real = output_capacitance_swing(setup, "X", dir);
+    std::cout << hd_buf << " X: " << real.low * 1e15 << " fF driven low, " << real.high * 1e15 << " fF driven high\n";
+    EXPECT_GT(real.low, 2e-15);
+    EXPECT_LT(real.high, 30e-15);
+
+    setup.netlist = dir + "/made_up.spice";
+    write_file(setup.netlist, ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\n"
+                              "Cground X VGND 10f\nCinput X A 1f\nRground X VGND 2k\n.ends\n");
+    OutputCapacitance known = output_capacitance_swing(setup, "X", dir);
+    EXPECT_NEAR(known.low, 11e-15, 0.002 * 11e-15);
+    EXPECT_NEAR(known.high, 11e-15, 0.002 * 11e-15);
 }
 
-// Above 200 ps the step grows back to its full 2.5 ps at 400 ps, and the four-corner halving
-// run never looks there. Each point is run at its own step and at an eighth of it, slowest
-// side state, and must stay within the halving allowance. 215 and 289.7 ps missed
-// with the full step from 200 ps on (1.07 and 1.06 allowances).
 TEST(Characterise, StepFrom200To400PsHoldsAgainstAnEighthOfIt)
 {
     struct Probe {

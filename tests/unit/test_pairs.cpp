@@ -9,6 +9,7 @@
 #include "bench.hpp"
 #include "characterise.hpp"
 #include "cli.hpp"
+#include "driver.hpp"
 #include "pairs.hpp"
 #include "pimodel.hpp"
 #include "spice.hpp"
@@ -51,6 +52,16 @@ CellChar made_up_cell(const std::string& cell, double pin_c, double axis_end, do
             arc.t90.value.push_back(2 * delay);
             arc.transition.value.push_back(delay);
         }
+
+    // output crossings a fixed 100 ps a level apart around the delay
+    arc.levels = waveform_levels;
+    for (double level : arc.levels) {
+        Table2D grid = arc.delay;
+        for (double& value : grid.value)
+            value += (level - 0.5) * 100e-12;
+        arc.level_time.push_back(grid);
+    }
+    arc.driver = current_driver(arc, 1e-15);
     table.arcs = {arc};
     return table;
 }
