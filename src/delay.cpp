@@ -47,15 +47,6 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
     timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
     if (!arc.driver)
         fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
-    const CurrentDriver& driver = *arc.driver;
-
-    // grid slews either side
-    const std::vector<double>& grid = driver.slew;
-    if (!(slew >= grid.front() && slew <= grid.back()))
-        fail(arc.key.name(), ": input slew ", slew * 1e12, " ps is outside the slew axis ", grid.front() * 1e12,
-             " to ", grid.back() * 1e12, " ps");
-    size_t low = std::min<size_t>(std::upper_bound(grid.begin(), grid.end(), slew) - grid.begin(), grid.size() - 1) - 1;
-    double w = (slew - grid[low]) / (grid[low + 1] - grid[low]);
 
     std::vector<TransferMoments> moments;
     if (tree) {
@@ -63,19 +54,14 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
         for (const Sink& sink : tree->sinks)
             moments.push_back(nodes[sink.node]);
     }
-    DrivenNet first = drive_net(driver, low, pi, moments);
-    DrivenNet second = w > 0 ? drive_net(driver, low + 1, pi, moments) : first;
-    auto blend = [w](double a, double b) { return a + w * (b - a); };
-
-    timing.slew = blend(first.pin_high - first.pin_low, second.pin_high - second.pin_low);
-    timing.beyond_axis = first.beyond_axis || second.beyond_axis;
+    DrivenNet driven = drive_net(*arc.driver, slew, pi, moments);
+    timing.slew = driven.pin_high - driven.pin_low;
+    timing.beyond_axis = driven.beyond_axis;
     if (!tree)
         return timing;
     for (size_t k = 0; k < tree->sinks.size(); ++k) {
         const Sink& sink = tree->sinks[k];
-        timing.sinks.push_back({sink.node, sink.pin,
-                                blend(first.sink_middle[k] - first.pin_middle, second.sink_middle[k] - second.pin_middle),
-                                blend(first.sink_slew[k], second.sink_slew[k])});
+        timing.sinks.push_back({sink.node, sink.pin, driven.sink_middle[k] - driven.pin_middle, driven.sink_slew[k]});
     }
     return timing;
 }

@@ -25,9 +25,8 @@ struct NetTiming {
     std::vector<SinkTiming> sinks;   // in the tree's sink order
 };
 
-// The arc's current-source driver on the pi at the two grid slews either side of slew, each
-// figure then linear in slew. Every sink follows the pin through the two poles of its own
-// transfer moments. The delay is the table's at Ceff.
+// The arc's current-source driver on the pi, its families blended in slew. Every sink follows
+// the pin through the two poles of its own transfer moments. The delay is the table's at Ceff.
 NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff);
 
 // The same at the driver pin alone, with no sinks.

@@ -39,9 +39,16 @@ struct Cursor {
     bool beyond_axis = false;
 };
 
-// Driver current at (t, u) of one family; bracket is the load interval of the last call,
-// where the search starts.
-Cursor current_at(const CurrentDriver& driver, const LevelFamily& family, double t, double u, size_t& bracket)
+// The families of the grid slews either side of the input slew, w of the way to the second.
+struct Blend {
+    const LevelFamily* first = nullptr;
+    const LevelFamily* second = nullptr;
+    double w = 0;
+};
+
+// Driver current at (t, u); bracket is the load interval of the last call, where the search
+// starts.
+Cursor current_at(const CurrentDriver& driver, const Blend& blend, double t, double u, size_t& bracket)
 {
     double scale = 1;
     if (u > driver.last_level) {
@@ -55,13 +62,17 @@ Cursor current_at(const CurrentDriver& driver, const LevelFamily& family, double
     double f = position - k;
 
     size_t loads = driver.load.size();
-    auto time_of = [&](size_t i) {
-        const double* row = &family.time[i * driver.levels];
+    auto at = [&](const std::vector<double>& values, size_t i) {
+        const double* row = &values[i * driver.levels];
         return row[k] + f * (row[k + 1] - row[k]);
     };
+    auto time_of = [&](size_t i) {
+        double a = at(blend.first->time, i);
+        return a + blend.w * (at(blend.second->time, i) - a);
+    };
     auto slope_of = [&](size_t i) {
-        const double* row = &family.slope[i * driver.levels];
-        return row[k] + f * (row[k + 1] - row[k]);
+        double a = at(blend.first->slope, i);
+        return a + blend.w * (at(blend.second->slope, i) - a);
     };
 
     Cursor cursor;
@@ -76,20 +87,30 @@ Cursor current_at(const CurrentDriver& driver, const LevelFamily& family, double
         w = 0;
     cursor.beyond_axis = w > 1;
     bracket = low;
+    // Past the axis end the load goes on linearly, but the slope is held at the end's own,
+    // because a slope run on in load can reach zero and stall the pin.
     double c = driver.load[low] + w * (driver.load[low + 1] - driver.load[low]);
-    double slope = slope_of(low) + w * (slope_of(low + 1) - slope_of(low));
+    double held = std::min(w, 1.0);
+    double slope = slope_of(low) + held * (slope_of(low + 1) - slope_of(low));
     cursor.current = slope > 0 ? scale * (c + driver.output_cap) / slope : 0;
     return cursor;
 }
 
-// Time of the first upward crossing of level by the sampled wave, -1 when none
-double first_crossing(const std::vector<double>& t, const std::vector<double>& u, double level)
-{
-    for (size_t i = 1; i < u.size(); ++i)
-        if (u[i - 1] < level && u[i] >= level)
-            return t[i - 1] + (level - u[i - 1]) / (u[i] - u[i - 1]) * (t[i] - t[i - 1]);
-    return -1;
-}
+// First upward crossings of 20%, 50% and 80%, found step by step
+struct Crossings {
+    double times[3] = {-1, -1, -1};
+    int found = 0;
+
+    void step(double t_before, double before, double t, double now)
+    {
+        static const double levels[3] = {0.2, 0.5, 0.8};
+        while (found < 3 && now >= levels[found]) {
+            double level = levels[found];
+            times[found++] = t_before + (level - before) / (now - before) * (t - t_before);
+        }
+    }
+    bool done() const { return found == 3; }
+};
 
 }  // namespace
 
@@ -107,7 +128,6 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
     driver->slew = arc.delay.slew;
     driver->load = arc.delay.load;
     driver->output_cap = output_cap;
-    driver->first_level = arc.levels.front();
     driver->last_level = arc.levels.back();
     driver->levels = dense_levels;
     size_t slews = driver->slew.size(), loads = driver->load.size();
@@ -117,28 +137,43 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
         if (table.slew != driver->slew || table.load != driver->load)
             fail(name, ": a level table on other axes than the delay's");
 
+    // At a fast input the input's own coupling sets the lowest level times, and a heavier load
+    // can cross them sooner. The family starts above the highest such level, which must lie
+    // below 20%.
+    size_t lowest = 0;
+    for (size_t k = 0; k < arc.levels.size(); ++k)
+        for (size_t i = 0; i < slews; ++i)
+            for (size_t j = 1; j < loads; ++j)
+                if (!(arc.level_time[k].at(i, j) > arc.level_time[k].at(i, j - 1)))
+                    lowest = std::max(lowest, k + 1);
+    if (lowest >= arc.levels.size() || arc.levels[lowest] > 0.2)
+        fail(name, ": a heavier load crosses the level ", arc.levels[lowest - 1],
+             " no later than a lighter one, so the driver has no family from 20%");
+    std::vector<double> levels(arc.levels.begin() + lowest, arc.levels.end());
+    driver->first_level = levels.front();
+
     for (size_t i = 0; i < slews; ++i) {
         LevelFamily family;
         family.time.resize(loads * dense_levels);
         family.slope.resize(loads * dense_levels);
         for (size_t j = 0; j < loads; ++j) {
             std::vector<double> times;
-            for (const Table2D& table : arc.level_time)
-                times.push_back(table.at(i, j));
+            for (size_t k = lowest; k < arc.levels.size(); ++k)
+                times.push_back(arc.level_time[k].at(i, j));
             for (size_t k = 1; k < times.size(); ++k)
                 if (!(times[k] > times[k - 1]))
                     fail(name, ": at slew ", driver->slew[i], " s and load ", driver->load[j], " F the level ",
-                         arc.levels[k], " is crossed no later than the level ", arc.levels[k - 1]);
-            std::vector<double> slopes = monotone_slopes(arc.levels, times);
+                         levels[k], " is crossed no later than the level ", levels[k - 1]);
+            std::vector<double> slopes = monotone_slopes(levels, times);
 
             // dense monotone cubic
             size_t segment = 0;
             for (int k = 0; k < dense_levels; ++k) {
                 double u = driver->first_level + (driver->last_level - driver->first_level) * k / (dense_levels - 1);
-                while (segment + 2 < arc.levels.size() && u > arc.levels[segment + 1])
+                while (segment + 2 < levels.size() && u > levels[segment + 1])
                     ++segment;
-                double h = arc.levels[segment + 1] - arc.levels[segment];
-                double x = (u - arc.levels[segment]) / h;
+                double h = levels[segment + 1] - levels[segment];
+                double x = (u - levels[segment]) / h;
                 double y0 = times[segment], y1 = times[segment + 1];
                 double d0 = slopes[segment] * h, d1 = slopes[segment + 1] * h;
                 double value = (2 * x * x * x - 3 * x * x + 1) * y0 + (x * x * x - 2 * x * x + x) * d0 +
@@ -161,12 +196,14 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
     return driver;
 }
 
-DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi,
-                    const std::vector<TransferMoments>& sinks)
+DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks)
 {
-    if (slew_index >= driver.families.size())
-        fail(driver.key.name(), ": grid slew ", slew_index, " of ", driver.families.size());
-    const LevelFamily& family = driver.families[slew_index];
+    const std::vector<double>& grid = driver.slew;
+    if (!(slew >= grid.front() && slew <= grid.back()))
+        fail(driver.key.name(), ": input slew ", slew * 1e12, " ps is outside the slew axis ", grid.front() * 1e12,
+             " to ", grid.back() * 1e12, " ps");
+    size_t low = std::min<size_t>(std::upper_bound(grid.begin(), grid.end(), slew) - grid.begin(), grid.size() - 1) - 1;
+    Blend family{&driver.families[low], &driver.families[low + 1], (slew - grid[low]) / (grid[low + 1] - grid[low])};
     bool resistive = !pi.lumped && pi.r > 0 && pi.c2 > 0;
     double near = (resistive ? pi.c1 : pi.c_total) + driver.output_cap;
     if (!(pi.c_total >= 0) || !std::isfinite(pi.c_total) || !(near > 0))
@@ -176,38 +213,55 @@ DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi
     size_t loads = driver.load.size();
     size_t heavy = std::upper_bound(driver.load.begin(), driver.load.end(), pi.c_total) - driver.load.begin();
     heavy = std::min(heavy, loads - 1);
-    double start = family.time[0];
-    double span = family.time[heavy * driver.levels + driver.levels - 1] - start;
+    auto blended = [&](size_t index) {
+        return family.first->time[index] + family.w * (family.second->time[index] - family.first->time[index]);
+    };
+    double start = blended(0);
+    double span = blended(heavy * driver.levels + driver.levels - 1) - start;
     double h = span / steps_per_span;
 
-    // sink filters: a2 y'' + a1 y' + y = u, as y' = z and a2 z' = u - y - a1 z
+    // Sink transfers from the pin. Two real poles, a2 y'' + a1 y' + y = u (as y' = z and
+    // a2 z' = u - y - a1 z), where a2 = m1^2 - m2 is positive and a1^2 >= 4 a2; two equal
+    // poles keeping a1 where that pair would be complex. A sink off a heavily loaded trunk has
+    // m2 >= m1^2 and takes a pole and a zero instead, y + p y' = u + q u' with p = -m2 / m1 and
+    // q = p + m1, which matches both moments.
     struct Filter {
+        bool zero = false;
         double a1 = 0, a2 = 0;
+        double p = 0, q = 0;
         double y = 0, z = 0, y_before = 0, z_before = 0;
+        Crossings crossings;
     };
     std::vector<Filter> filters;
     for (const TransferMoments& moment : sinks) {
         Filter filter;
+        if (!(moment.m1 <= 0) || !(moment.m2 >= 0) || !std::isfinite(moment.m1) || !std::isfinite(moment.m2))
+            fail(driver.key.name(), ": sink moments m1 ", moment.m1, " s and m2 ", moment.m2, " s^2");
         filter.a1 = -moment.m1;
         filter.a2 = moment.m1 * moment.m1 - moment.m2;
-        if (!(filter.a1 >= 0) || !std::isfinite(filter.a2))
-            fail(driver.key.name(), ": sink moments m1 ", moment.m1, " s and m2 ", moment.m2, " s^2");
-        if (filter.a2 <= 0 || filter.a1 * filter.a1 < 4 * filter.a2)
-            filter.a2 = 0;
+        if (moment.m1 < 0 && filter.a2 <= 0) {
+            filter.zero = true;
+            filter.p = -moment.m2 / moment.m1;
+            filter.q = filter.p + moment.m1;
+        } else if (filter.a1 * filter.a1 < 4 * filter.a2) {
+            filter.a2 = 0.25 * filter.a1 * filter.a1;
+        }
         filters.push_back(filter);
     }
 
     DrivenNet net;
-    std::vector<double> t{start}, pin{0};
-    std::vector<std::vector<double>> far(filters.size(), std::vector<double>{0});
+    double t = start;
+    Crossings pin;
     double u1 = 0, u2 = 0, u1_before = 0, u2_before = 0;
     size_t bracket = 0;
+    double slope = 0;
+    bool slow = true;
     double g = resistive ? 1 / pi.r : 0;
     auto settled = [&] {
-        if (pin.back() < 0.8)
+        if (!pin.done())
             return false;
-        for (const std::vector<double>& wave : far)
-            if (wave.back() < 0.8)
+        for (const Filter& filter : filters)
+            if (!filter.crossings.done())
                 return false;
         return true;
     };
@@ -215,7 +269,7 @@ DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi
     // BDF2, its first step backward Euler
     int step = 0;
     for (; step < max_steps && !settled(); ++step) {
-        double next = t.back() + h;
+        double next = t + h;
         bool first = step == 0;
         double beta = first ? h : 2 * h / 3;
         auto history = [first](double now, double before) { return first ? now : (4 * now - before) / 3; };
@@ -223,11 +277,12 @@ DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi
 
         // pin by Newton, the far capacitor eliminated
         double a = resistive ? beta * g / pi.c2 : 0;
+        // chord Newton: the slope of the current is found again only where the last step was slow
         double x = first ? u1 : 2 * u1 - u1_before;
-        double slope = 0;
+        int used = 0;
         for (int iteration = 0; iteration < 8; ++iteration) {
             Cursor here = current_at(driver, family, next, x, bracket);
-            if (iteration == 0) {
+            if (iteration == 0 && (first || slow)) {
                 size_t probe = bracket;
                 slope = (current_at(driver, family, next, x + 1e-6, probe).current - here.current) / 1e-6;
             }
@@ -236,38 +291,46 @@ DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi
             double move = residual / (near / beta - slope + g / (1 + a));
             x -= move;
             net.beyond_axis = net.beyond_axis || here.beyond_axis;
-            ++net.iterations;
+            ++used;
             if (std::fabs(move) < 1e-8)
                 break;
         }
+        net.iterations += used;
+        slow = used > 2;
         u1_before = u1;
         u2_before = u2;
         u1 = x;
         u2 = resistive ? (u2_history + a * x) / (1 + a) : x;
-        t.push_back(next);
-        pin.push_back(u1);
+        pin.step(t, u1_before, next, u1);
 
-        for (size_t s = 0; s < filters.size(); ++s) {
-            Filter& filter = filters[s];
-            double y_history = history(filter.y, filter.y_before), z_history = history(filter.z, filter.z_before);
-            double z = (filter.a2 * z_history + beta * (u1 - y_history)) / (filter.a2 + beta * beta + beta * filter.a1);
+        for (Filter& filter : filters) {
+            double y_history = history(filter.y, filter.y_before);
+            double y;
+            if (filter.zero) {
+                y = (u1 + filter.q * (u1 - u1_history) / beta + filter.p * y_history / beta) / (1 + filter.p / beta);
+            } else {
+                double z_history = history(filter.z, filter.z_before);
+                double z = (filter.a2 * z_history + beta * (u1 - y_history)) / (filter.a2 + beta * beta + beta * filter.a1);
+                filter.z_before = filter.z;
+                filter.z = z;
+                y = y_history + beta * z;
+            }
             filter.y_before = filter.y;
-            filter.z_before = filter.z;
-            filter.z = z;
-            filter.y = y_history + beta * z;
-            far[s].push_back(filter.y);
+            filter.y = y;
+            filter.crossings.step(t, filter.y_before, next, filter.y);
         }
+        t = next;
     }
     if (!settled())
         fail(driver.key.name(), ": the pin or a sink had not passed 80% after ", step, " steps of ", h, " s");
     net.steps = step;
 
-    net.pin_low = first_crossing(t, pin, 0.2);
-    net.pin_middle = first_crossing(t, pin, 0.5);
-    net.pin_high = first_crossing(t, pin, 0.8);
-    for (const std::vector<double>& wave : far) {
-        net.sink_middle.push_back(first_crossing(t, wave, 0.5));
-        net.sink_slew.push_back(first_crossing(t, wave, 0.8) - first_crossing(t, wave, 0.2));
+    net.pin_low = pin.times[0];
+    net.pin_middle = pin.times[1];
+    net.pin_high = pin.times[2];
+    for (const Filter& filter : filters) {
+        net.sink_middle.push_back(filter.crossings.times[1]);
+        net.sink_slew.push_back(filter.crossings.times[2] - filter.crossings.times[0]);
     }
     return net;
 }

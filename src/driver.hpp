@@ -35,7 +35,8 @@ struct CurrentDriver {
 // an output capacitance that is not positive is an error.
 std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double output_cap);
 
-// One pi and its sinks under the driver at one grid slew.
+// One pi and its sinks under the driver. The families of the grid slews either side of the
+// input slew are blended linearly in slew; a slew off the axis is an error.
 struct DrivenNet {
     double pin_low = 0;                   // s from the input's 50%: pin 20%, 50% and 80%
     double pin_middle = 0;
@@ -49,7 +50,6 @@ struct DrivenNet {
 
 // Each sink follows the pin through 1 / (1 + a1 s + a2 s^2) with a1 = -m1 and a2 = m1^2 - m2,
 // or through the single pole a1 where those poles would not be real.
-DrivenNet drive_net(const CurrentDriver& driver, size_t slew_index, const Pi& pi,
-                    const std::vector<TransferMoments>& sinks);
+DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks);
 
 }  // namespace numpisheet

@@ -137,7 +137,6 @@ TEST(Driver, TapAtSixtyPercentAgainstTheLadder)
         for (int node : {1, 2}) {
             double width = ladder.crossing(node, 0.8, tr, 1e-3 * r * c) - ladder.crossing(node, 0.2, tr, 1e-3 * r * c);
             EXPECT_NEAR(timing.sinks[node - 1].slew, width, 0.01 * width) << slew << " node " << node;
-            std::printf("PROBE %d pin %.4f wire %.4f slew %.4f\n", node, timing.slew/(pin_high-pin_low)-1, timing.sinks[node-1].wire_delay / (ladder.crossing(node, 0.5, tr, 1e-3*r*c)-pin_middle) - 1, timing.sinks[node-1].slew/width-1);
         }
     }
 }
@@ -174,10 +173,13 @@ TEST(Driver, BadTablesFail)
     crossed.level_time[5].value[40] = crossed.level_time[4].value[40];
     EXPECT_ERROR_HAS(current_driver(crossed, 1e-15), "is crossed no later than the level 0.3");
 
+    // a heavier load crossing the lowest level sooner only moves the family's start
+    ArcTables early = arc;
+    early.level_time[0].value[14 + 3] = early.level_time[0].value[14 + 2];
+    EXPECT_EQ(current_driver(early, 1e-15)->first_level, 0.05);
     ArcTables heavy = arc;
-    for (Table2D& table : heavy.level_time)
-        table.value[14 + 3] = table.value[14 + 2];
-    EXPECT_ERROR_HAS(current_driver(heavy, 1e-15), "crosses a level no later than the load");
+    heavy.level_time[3].value[14 + 3] = heavy.level_time[3].value[14 + 2];
+    EXPECT_ERROR_HAS(current_driver(heavy, 1e-15), "crosses the level 0.2 no later than a lighter one");
 
     bare.driver = nullptr;
     Tree tree = make_tree(2, {{0, 1, "met1", 100, 500, 40e-15}}, {{1, "b", 5e-15}});
