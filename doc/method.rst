@@ -8,7 +8,7 @@ Corner and tables
 
 The corner is configured by name. Voltage, temperature, thresholds, units and the slew derate are read from each library's own Liberty header, and the process (``ss``) from ``default_operating_conditions`` and the library name, because every header says ``nom_process : 1.0``. The two libraries derate slew differently (1.0 for hd, 0.75 for hdll), so inside the tool every slew is the physical 20-80 time, and each library's derate turns it into its table index only in the CSV files.
 
-The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The same run gives the output's first crossing of each of 14 waveform levels, the fractions 0.01, 0.05, 0.1 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98 of its swing, counted from the rail it leaves. Like Liberty's ECSM, the tables keep each as the time from the input's 50% crossing. At fast inputs and light loads the input's edge couples into the output before the cell switches, and the first crossing of the lowest levels is then that bump's. On hdll xor2_1 B to X at a 7.5 ps input with no load, the rising output first climbs to 99 mV (6.9% of the swing) with the input, dips to -125 mV and only then rises, so its 0.01 and 0.05 times are -5.0 and 3.5 ps and its 0.1 time 152.5 ps. A scan of the tables for points where one of the three lowest level intervals takes at least ten times as long per unit of swing as the 0.2 to 0.3 interval finds 152 of 11582, at table slews up to 630 ps and loads up to 36 fF, most of them falling outputs of positive-unate arcs and up to level 0.1 on xor2_1 B. The scan misses milder cases, the example above among them. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
+The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The same run gives the output's last crossing of each of 14 waveform levels, the fractions 0.01, 0.05, 0.1 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98 of its swing, counted from the rail it leaves. Like Liberty's ECSM, the tables keep each as the time from the input's 50% crossing. The last crossing is taken because at fast inputs and light loads the input's edge couples into the output before the cell switches. On hdll xor2_1 B to X at a 7.5 ps input with no load, the rising output first climbs to 99 mV (6.9% of the swing) with the input, dips to -125 mV and only then rises, so a first crossing puts its 0.01 and 0.05 times at -5.0 and 3.5 ps, in the bump, while the last crossing puts them at 105.4 and 126.3 ps, on the edge. Even so, the lowest levels of such points are set by the dip's recovery, and a heavier load can cross them sooner (the same arc crosses 0.01 at 105.4 ps with no load and at 100.3 ps with 5.7 fF). The driver model below starts above such levels. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
 
 Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELATED.SENSE.csv`` (for example ``sky130_fd_sc_hd__xor2_1.A.negative_unate.csv``), holding both output edges of that arc with its ``when``, the related pin's capacitance and the output pin's. A file is rebuilt whole by ``numpisheet characterise --cell CELL --arc RELATED/SENSE``, so that CI can re-simulate a sample of files and signoff can compare each with its committed copy.
 
@@ -30,13 +30,13 @@ Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELAT
    * - ``levels``
      - the waveform levels, once a file
    * - ``rise_levels``, ``fall_levels``
-     - input 50% to the output's first crossing of each level, one row a point
+     - input 50% to the output's last crossing of each level, one row a point
    * - ``capacitance``
      - the related pin's capacitance, charge over swing
    * - ``output_capacitance``
      - the output pin's capacitance, small-signal, the mean of the two rails
 
-Files written before the levels have no ``levels``, level or ``output_capacitance`` records. They are still read, with no levels.
+Files written before the levels have no ``levels``, level or ``output_capacitance`` records. They are still read, with no levels, and the net model refuses their arcs.
 
 .. list-table:: Arcs and side inputs
    :header-rows: 1
@@ -77,7 +77,7 @@ Files written before the levels have no ``levels``, level or ``output_capacitanc
 
 The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1, B1 of o21ai_2 and a21oi_2), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
 
-The output pin's capacitance is measured with the cell holding a rail. The other inputs stand in the first side state of the pin's first arc, the related input is static at each level in turn, and a source with an AC part sits on the output at the rail that the cell drives. The capacitance is -Im(I) / (2 pi f) at 10 MHz, and the values at 1 MHz and 100 MHz must agree with it within 0.5%. A source that carries more than 1 uA at the operating point means the wrong rail, and the run fails. The table holds the mean of the two rails, and the report gives both. The models' output capacitance jumps at the rail itself, where the drain-source voltage of the conducting transistor changes sign. On hd buf_8 it is 13.94 fF 1 mV inside the supply rail, 10.56 fF 1 mV outside and 12.67 fF on it. A second measurement ramps the output 50 mV either side of the rail at two rates and takes the difference of the mean currents over the middle 20 mV. It averages across the jump and agrees with the AC value within 3.2% on hd buf_8 (``Characterise.OutputCapacitanceAgreesWithTwoRamps``).
+The output pin's capacitance is the charge over the swing. The other inputs stand in the first side state of the pin's first arc and the related input is static, first at the level that drives the output low and then at the one that drives it high. A source sweeps the output from ground to the supply in 10 ps and in 40 ps. Its mean current over a sweep is the mean static current plus Q / T, so the two sweeps give Q, and C = Q / vdd. The table holds the mean of the two states, and the report gives both. This is the capacitance that the driver model below needs, because the cell's output moves through its whole swing in tens of picoseconds there. A small-signal value is not. At the rail it sits on a jump in the models (hd buf_8: 13.94 fF 1 mV inside the supply rail, 10.56 fF 1 mV outside), and with the output held inside the swing the output transistor's gain multiplies the gate-drain capacitance through the first stage (the AC value of hd buf_8 climbs to 24 fF at mid-swing with the output driven low), which a fast edge does not see. A made-up cell of 10 fF to ground, 1 fF to the static input and 2 kohm to ground gives 11 fF in both states within 0.2% (``Characterise.OutputCapacitanceOverTheSwingHandCalculation``).
 
 The maximum transient step of a point is a function of its physical input slew and load alone::
 
@@ -169,7 +169,7 @@ Limits of each estimator
 Driver slew and sinks
 ---------------------
 
-The driver delay is the table's at Ceff. Everything past the driver pin's 50% time comes from one linear model of the net, a Thevenin source (a ramp of TR through Rs) driving the pi. Its two poles are those of the pi behind Rs. The pi has the tree's first three admittance moments, so both poles are real and negative for any RC tree. Each sink then gets the two residues that give it unit gain and its own Elmore delay from the source, which a walk of the distributed tree gives exactly (every wire contributes R (C/2 + C below)). A fit of poles to a sink's own moments would be unstable on ordinary mid-wire taps (second review, case 1), and D2M was 16 to 34% short on long met1 (DR-4). In this model a sink's voltage is a fixed mix of the pi's two node voltages, (1 - a) v1 + a v2 with a = (Elmore of the sink less Elmore of the pin) / (R C2), which is how the sinks inherit the pin's shape.
+The driver delay is the table's at Ceff. Everything else comes from the cell's own waveforms driving the pi. At every grid point the level tables give the time at which a lumped load crosses each fraction u of the swing. A pin that stands at u at time t lies between the waveforms of two loads at that level, and the driver's current there is taken as (C + Co) du/dt of the load that would pass through (t, u), interpolated linearly in load, where Co is the cell's output capacitance. So the cell acts as a current source that depends on time and on its own output voltage, as in Liberty's CCS and ECSM driver models, with no fitted constant. The pin carries C1 + Co and the far node C2 behind R. The families of the two grid slews either side of the input slew are blended linearly in slew, and each family is a monotone cubic in level through the 14 levels, tabulated on 256 levels when the tables are read.
 
 .. list-table:: Figures of the net model
    :header-rows: 1
@@ -177,19 +177,21 @@ The driver delay is the table's at Ceff. Everything past the driver pin's 50% ti
    * - Figure
      - Definition
    * - driver slew
-     - 20-80 time of the pin's response
+     - 20-80 time of the pin's waveform
    * - wire delay
      - sink 50% time less the pin's 50% time, both from the model
    * - sink arrival
      - driver delay plus wire delay (input 50% to sink 50%)
    * - sink slew
-     - 20-80 time of the sink's response
+     - 20-80 time of the sink's waveform
 
-The source of the net model is fitted at Ceff to the table's own waveform, its 20-80 time and its tail from 50% to 90% (the ``t90`` table less the delay). For one capacitor behind a ramp, the tail's share of the 20-80 time depends on TR/tau alone. It is 1.161 for a step and for any ramp that ends before the 20% crossing (TR up to 0.4642 tau), and it falls to 0.6605 at TR = 9.03 tau, past which it rises again towards 2/3. So the share gives TR/tau, and the 20-80 time then gives tau and Rs = tau / Ceff. The map is tabulated once on 4001 points. A share above 1.161 takes TR = 0.4642 tau and one below 0.6605 takes TR = 9.03 tau, and either keeps the 20-80 time. The fit report counts the points whose source took such an end (about one in six of the fitting set, all below 0.6605). Near the least share the map is steep, so a tail 0.5% longer can move a slew by up to 3.7% there (review case NM-2). The iterated estimator's own source, fitted to the 20-80 time and its slope with load, sets the width of the lumped waveform but not its shape. ``doc/reports/net_model.md`` compares the two sources on the fitting set. A net without resistance, or with R C2 below 1e-6 of Rs Ctotal, takes the table's slew at Ctotal at the pin and at every sink, and each sink follows the pin after its Elmore difference. A sink whose Elmore delay past the pin exceeds R C2 (a near the far end of a long wire, a above 1) starts with a small dip below its initial level, up to 2.8% of the swing on the fitting set (NM-5), which the model keeps because the crossings lie well past it.
+The pi is integrated by BDF2 (its first step backward Euler) in steps of a hundredth of the span from the lightest load's first level to the pin's own load's last level, with a chord Newton on the pin. A run that has not taken the pin and every sink past 80% after 4000 steps fails. Past the load axis end the load goes on linearly while the slope dt/du is held at the end's own, and the net is marked ``beyond_axis`` in the points file. This happens in the last few percent of the swing of some weak-cell nets, whose pin lags the heaviest lumped waveform there. Past the last level (0.98) the current falls as (1 - u) / 0.02, as through a resistor to the rail. The family starts above the highest level at which some heavier load crosses no later than a lighter one, which happens only at the lowest levels of fast inputs (the coupling described under Characterisation). An arc where it happens at 20% or above is refused.
 
-The model is held by hand calculations and second simulations. A step through Rs into an open wire with R = Rs crosses 20% and 80% at the pin at 0.051 and 1.750 Rs C in the pi, against 0.0447 and 1.749 Rs C on a 200-section ladder solved from its eigenmodes (``Delay.OpenWireStepHandCalculation``). A tap 60% along an open wire has two stable poles and its 50% time within 0.2% of the ladder for Rs from R/2 to 2R (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``). Its wire delay alone is 3.9% long at Rs = R/2, because the pi's pin leads the line's by 0.02 RC, while the arrival is within 0.05%. Under a slow ramp every sink lags the pin by its Elmore difference (``Delay.SlowRampGivesTheElmoreDifferences``), and the reference deck's own sink delays and slews agree with an exact solution of its ladder within 0.01 ps (``ReferenceRun.SinkFiguresMatchAnExactLadder``).
+Each sink follows the pin through a transfer fitted to its first two voltage-transfer moments from the pin, m1 and m2, which a walk of the distributed tree gives exactly. With a1 = -m1 and a2 = m1^2 - m2, a sink takes two real poles, 1 / (1 + a1 s + a2 s^2), where a2 is positive and a1^2 >= 4 a2. A sink on a short branch off a long, heavily loaded trunk has m2 >= m1^2 and takes a pole and a zero instead, (1 + q s) / (1 + p s) with p = -m2 / m1 and q = p + m1, which matches both moments. Where the two poles would be complex, two equal poles keep a1. On ``fit_1`` of hd buf_8 (falling, 2515 ps input), driven by ngspice's own pin waveform, the branch sink's slew is 6.4% short with one pole and 1.5% long with the pole and zero, and the two far sinks are within 0.2% with two poles.
 
-The bench holds each figure against ngspice with the delay's ratio, |model - ngspice| / max(2 ps, 5% of ngspice), at the pin and at every sink of every point. The model is linear, so it misses where the driver is not. A strong driver (buf_8) on a long met1 net with more than a kohm of wire is the case. The real pin falls fast through its first half and then sits on a divider between the nearly linear transistor and the wire, so its 80% crossing is extremely sensitive to the transistor's resistance at a low drain voltage. There the waveform source puts the pin's slew of the falling edge up to 18% short on the fitting set. A scratch trial (not kept) on hd buf_8 falling on ``fit_7`` showed the same sensitivity in a current-source model built from fourteen lumped ngspice waveforms (11% long), because the output stage's gate follows the output's own swing through its Miller capacitance. On the unseen set the falls of o21ai_2 and hd a21oi_2 on li1 stubs (a kohm or more ahead of a few fF) miss as well, and ``signoff/pending`` lists every arc-edge past the bound with its figure. So the driver and sink slews are printed by the bench but are not gates yet.
+The model is held by hand calculations and second simulations. An open uniform wire has m1 = -RC/2 and m2 = 5 (RC)^2 / 24 at its far end, and a branched tree agrees with the same tree cut into 400 sections a wire to 1e-5 (``Driver.TransferMomentsHandCalculation``). An ideal 1 kohm driver, whose level tables come from its closed form, into an open wire of 1 kohm and 100 fF with a tap 60% along it gives the pin's slew, both sinks' wire delays and slews and the tap's arrival within 1% of a 200-section ladder behind the same driver, 0.7% at most (``Driver.TapAtSixtyPercentAgainstTheLadder``). One pole for every sink puts the open end's slew 3 to 5% long there, which is the planted fault ``one_pole_sinks``. A lumped load between grid loads at a slew in the last interval of the axis gives the ideal driver's own slew within 0.5% (``Driver.OffTheGridInBothAxesAndTheLastInterval``). The linear response of a pi behind a Thevenin source (``source_response``) is kept as a second simulation for these tests, with its own hand calculations (``Delay.*``).
+
+Two earlier forms of the source were linear, a ramp through Rs fitted at Ceff. The iterated estimator's own source put the falling buf_8 pin slews up to 94% high on the fitting set, and a source fitted to the table's 20-80 time and 50-to-90 tail (reviewed as NM-1 to NM-14) still missed by up to 20% on the unseen set, on shielded buf_8 met1 nets and on li1 stubs of the weak cells, because the driver is not linear there. A trial on 34 of the hardest fitting points chose the present model over those, and the output capacitance over the swing over the AC value at the rails (worst driver slew 0.46 of the bound against 0.95). The same trial found the level interpolation in load, and not the current source itself, to be the source of an earlier current-source trial's 11% error on hd buf_8, and 13 or 14 levels as good as the dense waveforms. ``doc/reports/net_model.md`` keeps the comparison of the two linear sources.
 
 A driver or sink slew past the library's ``default_max_transition`` (5 ns in table units, which is 5 ns at the pin for hd and 3.75 ns for hdll after the derate) is printed by the bench on its net as a design violation, not as a tool error.
 

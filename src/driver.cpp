@@ -146,6 +146,8 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
             for (size_t j = 1; j < loads; ++j)
                 if (!(arc.level_time[k].at(i, j) > arc.level_time[k].at(i, j - 1)))
                     lowest = std::max(lowest, k + 1);
+    if (arc.levels.front() > 0.2)
+        fail(name, ": the lowest level is ", arc.levels.front(), ", so the driver has no family from 20%");
     if (lowest >= arc.levels.size() || arc.levels[lowest] > 0.2)
         fail(name, ": a heavier load crosses the level ", arc.levels[lowest - 1],
              " no later than a lighter one, so the driver has no family from 20%");
@@ -277,24 +279,41 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
 
         // pin by Newton, the far capacitor eliminated
         double a = resistive ? beta * g / pi.c2 : 0;
-        // chord Newton: the slope of the current is found again only where the last step was slow
-        double x = first ? u1 : 2 * u1 - u1_before;
+        // Chord Newton, the slope of the current found again only where the last step was
+        // slow, then full Newton with limited moves where the chord does not converge.
+        double predicted = first ? u1 : 2 * u1 - u1_before;
+        double x = predicted;
         int used = 0;
-        for (int iteration = 0; iteration < 8; ++iteration) {
-            Cursor here = current_at(driver, family, next, x, bracket);
-            if (iteration == 0 && (first || slow)) {
-                size_t probe = bracket;
-                slope = (current_at(driver, family, next, x + 1e-6, probe).current - here.current) / 1e-6;
+        bool converged = false, beyond = false;
+        auto iterate = [&](int limit, bool fresh) {
+            for (int iteration = 0; iteration < limit; ++iteration) {
+                Cursor here = current_at(driver, family, next, x, bracket);
+                if (fresh || (iteration == 0 && (first || slow))) {
+                    size_t probe = bracket;
+                    slope = (current_at(driver, family, next, x + 1e-6, probe).current - here.current) / 1e-6;
+                }
+                double far_next = (u2_history + a * x) / (1 + a);
+                double residual = near * (x - u1_history) / beta - here.current + g * (x - far_next);
+                double move = residual / (near / beta - slope + g / (1 + a));
+                if (fresh)
+                    move = std::max(-0.05, std::min(0.05, move));
+                x -= move;
+                beyond = here.beyond_axis;
+                ++used;
+                if (std::fabs(move) < 1e-8)
+                    return true;
             }
-            double far_next = (u2_history + a * x) / (1 + a);
-            double residual = near * (x - u1_history) / beta - here.current + g * (x - far_next);
-            double move = residual / (near / beta - slope + g / (1 + a));
-            x -= move;
-            net.beyond_axis = net.beyond_axis || here.beyond_axis;
-            ++used;
-            if (std::fabs(move) < 1e-8)
-                break;
+            return false;
+        };
+        converged = iterate(8, false);
+        if (!converged) {
+            x = predicted;
+            converged = iterate(60, true);
         }
+        if (!converged)
+            fail(driver.key.name(), ": the pin's Newton iteration did not converge at ", next, " s (step ", step,
+                 ", u near ", x, ")");
+        net.beyond_axis = net.beyond_axis || beyond;
         net.iterations += used;
         slow = used > 2;
         u1_before = u1;

@@ -30,9 +30,10 @@ struct CurrentDriver {
     std::vector<LevelFamily> families;    // one a grid slew
 };
 
-// Dense families of every grid slew, a monotone cubic in level through the tables' levels.
-// An arc without level tables, a crossing time that does not rise with level or with load, or
-// an output capacitance that is not positive is an error.
+// Dense families of every grid slew, a monotone cubic in level through the tables' levels,
+// from above the highest level that some heavier load crosses no later than a lighter one.
+// An arc without level tables, such a level at 20% or above, a crossing time that does not
+// rise with level, or a negative output capacitance is an error.
 std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double output_cap);
 
 // One pi and its sinks under the driver. The families of the grid slews either side of the
@@ -43,13 +44,15 @@ struct DrivenNet {
     double pin_high = 0;
     std::vector<double> sink_middle;      // s from the input's 50%, in the order of the moments
     std::vector<double> sink_slew;        // 20-80, s
-    bool beyond_axis = false;             // the pin ran slower than the axis end's waveform
+    bool beyond_axis = false;             // at some accepted step the pin lagged the axis end's waveform
     int steps = 0;
     int iterations = 0;
 };
 
 // Each sink follows the pin through 1 / (1 + a1 s + a2 s^2) with a1 = -m1 and a2 = m1^2 - m2,
-// or through the single pole a1 where those poles would not be real.
+// through two equal poles keeping a1 where that pair would be complex, or through a pole and a
+// zero matching both moments where m2 >= m1^2. A pin whose Newton iteration does not converge,
+// or that has not taken itself and every sink past 80% within the step limit, is an error.
 DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks);
 
 }  // namespace numpisheet

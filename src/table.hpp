@@ -64,7 +64,7 @@ struct ArcTables {
     Table2D max_step;     // transient maximum step of each point: max_step; empty in older files
 
     // Output waveform: fractions of the swing, ascending, and for each one the time from the
-    // input 50% to the output's first crossing of level * vdd on a rise, (1 - level) * vdd on
+    // input 50% to the output's last crossing of level * vdd on a rise, (1 - level) * vdd on
     // a fall, on the axes of delay: rise_levels / fall_levels. Both empty in older files.
     std::vector<double> levels;
     std::vector<Table2D> level_time;

@@ -7,6 +7,7 @@
 #include "delay.hpp"
 #include "driver.hpp"
 #include "exact_ladder.hpp"
+#include "kit.hpp"
 #include "pimodel.hpp"
 
 using namespace numpisheet;
@@ -169,6 +170,13 @@ TEST(Driver, BadTablesFail)
     EXPECT_ERROR_HAS(current_driver(bare, 1e-15), "no level tables");
     EXPECT_ERROR_HAS(current_driver(arc, -1e-15), "output capacitance -1e-15 F");
 
+    ArcTables high = arc;
+    high.levels[0] = 0.25;
+    high.levels[1] = 0.26;
+    high.levels[2] = 0.27;
+    high.levels[3] = 0.28;
+    EXPECT_ERROR_HAS(current_driver(high, 1e-15), "the lowest level is 0.25");
+
     ArcTables crossed = arc;
     crossed.level_time[5].value[40] = crossed.level_time[4].value[40];
     EXPECT_ERROR_HAS(current_driver(crossed, 1e-15), "is crossed no later than the level 0.3");
@@ -186,4 +194,78 @@ TEST(Driver, BadTablesFail)
     Pi pi = reduce_tree(tree).front();
     EXPECT_ERROR_HAS(net_timing(bare, tree, pi, 100e-12, 40e-15), "no current-source driver");
     EXPECT_ERROR_HAS(net_timing(arc, tree, pi, 5e-12, 40e-15), "outside the slew axis");
+}
+
+// A lumped load on a grid point, driven by the committed buf_8 tables, against that point's
+// own table 20-80 time, within 1%. The pin starts at the lightest load's first level, and
+// not on its own waveform, so it runs on a heavier load's currents and misses (review CS-2).
+TEST(Driver, LumpedLoadOnTheGridGivesItsOwnTable)
+{
+    std::string misses;
+    for (const char* cell : {"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hdll__buf_8"}) {
+        KitHeader header = load_kit_header("sky130", library_of_cell(cell), "ss_n40C_1v44");
+        CellChar tables = read_cell_char(std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44", cell, header);
+        for (const ArcTables& arc : tables.arcs) {
+            double worst = 0, at_slew = 0, at_load = 0;
+            for (size_t i = 0; i < arc.delay.slew.size(); ++i)
+                for (size_t j = 1; j < arc.delay.load.size(); ++j) {
+                    double slew = arc.delay.slew[i], load = arc.delay.load[j];
+                    Tree lumped = make_tree(1, {}, {{0, "a", load}});
+                    NetTiming timing = net_timing(arc, lumped, reduce_tree(lumped).front(), slew, load);
+                    double error = timing.slew / arc.transition.at(i, j) - 1;
+                    if (std::fabs(error) > std::fabs(worst)) {
+                        worst = error;
+                        at_slew = slew;
+                        at_load = load;
+                    }
+                }
+            if (std::fabs(worst) > 0.01) {
+                char line[200];
+                std::snprintf(line, sizeof line, "%s %+.2f%% at %.4g ps and %.4g fF", arc.key.name().c_str(),
+                              100 * worst, at_slew * 1e12, at_load * 1e15);
+                misses += (misses.empty() ? "" : "; ") + std::string(line);
+            }
+        }
+    }
+    MET_OR_LISTED(misses);
+}
+
+// A sink on a short branch 10% along a long trunk loaded at its end (m2 / m1^2 of 6.7, past
+// the 1.83 of any fitting tree), behind an ideal 200 ohm driver at its fastest input, against
+// a 200-section ladder within 1%. The pole and zero of its two moments miss there (review CS-6).
+TEST(Driver, NearSinkOffALoadedTrunkAgainstTheLadder)
+{
+    const double rs = 200;
+    ArcTables arc = ideal_arc(rs);
+    Tree tree = make_tree(4,
+                          {{0, 1, "met1", 100, 100, 20e-15}, {1, 2, "met1", 900, 900, 180e-15},
+                           {1, 3, "met1", 10, 5, 1e-15}},
+                          {{3, "near", 2e-15}, {2, "far", 300e-15}});
+    TransferMoments near = transfer_moments(tree)[3];
+    double shape = near.m2 / (near.m1 * near.m1);
+    EXPECT_GT(shape, 2.5);
+
+    Pi pi = reduce_tree(tree).front();
+    double slew = arc.delay.slew[0], tr = slew / 0.6;
+    CeffResult ceff = estimate_ceff(Estimator::iterated, pi, arc, slew, {});
+    NetTiming timing = net_timing(arc, tree, pi, slew, ceff.ceff);
+    ExactLadder ladder(tree, rs, 100);
+    double step = 1e-3 * rs * 500e-15;
+    double pin_middle = ladder.crossing(0, 0.5, tr, step);
+    double wire = ladder.crossing(3, 0.5, tr, step) - pin_middle;
+    double width = ladder.crossing(3, 0.8, tr, step) - ladder.crossing(3, 0.2, tr, step);
+
+    std::string misses;
+    char line[200];
+    if (!(std::fabs(timing.sinks[0].wire_delay - wire) <= 0.01 * wire)) {
+        std::snprintf(line, sizeof line, "near sink's wire delay %.3g ps against %.3g ps (m2/m1^2 %.2f)",
+                      timing.sinks[0].wire_delay * 1e12, wire * 1e12, shape);
+        misses += line;
+    }
+    if (!(std::fabs(timing.sinks[0].slew - width) <= 0.01 * width)) {
+        std::snprintf(line, sizeof line, "%snear sink's slew %.4g ps against %.4g ps", misses.empty() ? "" : "; ",
+                      timing.sinks[0].slew * 1e12, width * 1e12);
+        misses += line;
+    }
+    MET_OR_LISTED(misses);
 }

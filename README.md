@@ -2,7 +2,7 @@
 
 numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
 
-Past the driver pin, a linear model of the net (a source fitted to the table's waveform at Ceff, driving the pi, with each sink's own Elmore delay) gives the pin's slew and every sink's delay and slew. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
+Past the driver pin, the cell's own lumped-load waveforms, kept as ECSM-like level tables, act as a current source into the pi, and each sink follows the pin through a transfer fitted to its own two moments. That model gives the pin's slew and every sink's delay and slew. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
 
 ## Running
 
