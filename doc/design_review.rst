@@ -686,3 +686,106 @@ This review covers commits c4a3360, 3f85c33 and f26c0d6, which add the driver sl
 The waveform source is a clear gain over the iterated source on every cell of the fitting set, and the sink model does what the text says. Its sinks are exact mixes of the pi's two nodes, and they follow a distributed ladder within 1% where the driver is linear. What remains is the buf_8 pin on long met1, where the model puts the falling pin slew up to 18.3% short and the sink slews up to 12.8% long, as the method says. We propose that the bench count the points on the clamp of NM-2, and that the two faults be repaired before the net figures are quoted from a points file.
 
 After this review a net row in the points file names the estimator whose net model gave a point's sinks and whether its waveform source took an end of the family, and every figure refuses sinks of another estimator (NM-11, ``Figures.NetWorstsInEitherOrder``, ``PointsFile.RoundTripAndGarbledRows``). The fit report and the net table of the reports count the points on the clamp (NM-2), and ``doc/method.rst`` gives the least share at 9.03 tau (NM-1), the sink's dip (NM-5) and the sensitivity near the least share. A sink node that is not a whole number is refused (NM-10). The points file says which source its ``rs_ohm`` and ``slew_ps`` come from (NM-12). ``Figures.SlewViolationsAtTheLibrarysOwnLimit`` runs hdll's 3.75 ns through the bench's violation lines (NM-13). The 60% tap test now holds the arrival to 0.25%, the open-wire slew to 0.5% and the deck's sink figures to 0.02 ps (NM-6). ``doc/reports/net_model.md`` holds both sources' tables from the fit runs that the method quotes (NM-14).
+
+Review of the current-source driver
+-----------------------------------
+
+This review covers commits 86ae083, 85f043f and c20ee60, which drive the net model with a current source read from the cell's level tables in place of the waveform source, measure the output capacitance over the swing, and give each sink two real poles, two equal poles or a pole and a zero from its transfer moments. We read ``src/driver.hpp/.cpp``, ``src/delay.cpp``, ``transfer_moments``, ``swing_capacitance`` and the level measures of ``char_arc_deck``, ``decks/char_output_swing.sp``, the level checks of ``read_char_csv``, the use of ``beyond_axis`` in the bench and the report, and the tests named in the commits. The release build was made in a clean worktree, and ``Driver.*``, ``Delay.*`` and ``Characterise.OutputCapacitanceOverTheSwingHandCalculation`` were run (11 tests, all passed). Scratch programs linked against the core objects called ``current_driver``, ``drive_net``, ``net_timing``, ``estimate_ceff``, ``pi_trip_time`` and ``lumped_trip_time``, some of them with a copy of ``src/driver.cpp`` at 25 or 1000 steps a span or with another start of the pin. A Python script solved ladders of 200 sections a wire from their eigenmodes. ngspice ran six ``numpisheet reference`` points, three on fitting trees and three on trees of our own, and 22 variants of the output swing deck on hd buf_8, one thread each on two cores. None of this was committed. We did not run ``simulate``, the fit, the heldout bench, the main job, signoff, ``tools/run_tests`` or the whole unit test binary, and no unseen tree was read. The trial of the 34 hard fitting points that chose the swing capacitance was not repeated, and hd a21oi_2 was left out of the sweep of CS-3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - CS-1
+     - The tables of ``ideal_driver_tables`` (Co = 0) at Rs of 300, 1000 and 3000 ohm, with lumped loads and with pis of C1 = 0.2 C, C2 = 0.8 C and R of 0.1, 1 and 3 Rs. Each set has 576 points, at grid and geometric mid slews and loads, against ``lumped_trip_time`` and ``pi_trip_time``. The committed 100 steps a span against 1000.
+     - At 1000 steps the worst 20-80 error is +2.62% on a lumped load (Rs 300 ohm, 426.5 ps, 773.4 fF, between grid loads) and +4.16% on a pi with R = 3 Rs. The 50% times lie within 0.93% (lumped) and 2.36% (pi). The lumped 20-80 error was 2.71% at 100 steps, so it comes from the linear interpolation in load and not from the step. At 100 steps, 32 to 223 points of a set stop with "had not passed 80%", 1264 of 6912 in all. Most lie at the lightest loads (189 at 1 fF, falling to 2 at 159 fF), and 13 at 1062 fF. At 1000 steps up to 7 points of a set still stop. At Rs 300 ohm, 30.2 ps and 1 fF the pin stays at 0.0012 of the swing from the sixth step on, and Newton uses all 8 iterations in every step. At Rs 1000 ohm, R = 3 Rs, 24.2 ps and 1 fF the pin slew is 1.29 ps against 24.24 ps, and no error is raised.
+     - Minor for the accuracy, which is five times the 0.5% and four times the 1% that the tests hold at their chosen points. Fault, low, for the Newton step that is accepted unconverged without a message.
+   * - CS-2
+     - Real tables of hd buf_8 (both edges) and hdll buf_8 (fall). ``drive_net`` on a lumped load at every grid point and at every mid point of slew and load, against the table's own 20-80 and 50% times. The same with 1000 steps, and with a scratch start that puts the pin on its own load's waveform at the first level.
+     - The pin's 20-80 misses its own table by up to +3.12% on hd buf_8 fall (28.17 ps, 20.47 fF, 60.93 against 59.09 ps), +3.29% on hdll buf_8 fall (21.13 ps, 13.37 fF) and +1.23% on hd buf_8 rise. The 50% time is up to 50.8 ps early on the rise at 5 ns and 1310 fF (27.6 ps at 1000 steps). The 20-80 misses are the same at 1000 steps (3.07%). With the pin started on its own waveform the hd buf_8 fall misses by at most 0.11% and the rise by 0.06%, so the start rule causes them. The pin now starts at zero at the lightest load's first-level time, and below the first level it takes the current of that level. That scratch start moved the rise 50% at 79.4 ps and 655 fF by +33.6 ps, so it is not a ready fix.
+     - Fault, low. A lumped load on a grid point does not give the table's slew, which ``Delay.NetWithoutResistanceFollowsTheTable`` holds to 0.5% at one point only.
+   * - CS-3
+     - ``net_timing`` at the iterated Ceff on every fitting tree of eight cells (not hd a21oi_2), every arc and both edges at both slews of each tree, 1200 points. 20160 light nets on all nine cells (lumped 0 to 20 fF and pis of 1 to 20 fF behind 100 ohm to 5 kohm) at every grid slew. 100 steps a span against 1000.
+     - No point failed at either step. Between 100 and 1000 steps the pin slew moves by at most 0.17%, a sink slew by 0.16% and a wire delay by 0.088 ps (hd mux2_1 S rise on ``fit_4004``). On the light nets the largest change is 0.26%. With the cells' own Co (1.46 to 8.40 fF) the stall of CS-1 does not appear.
+     - Holds. The step count is enough on real tables.
+   * - CS-4
+     - ``beyond_axis`` on the 1200 points of CS-3, with Ctotal against the load axis end of each arc. The first Newton iterate that sets it, traced on hd xor2_1 A (B held) on ``fit_2002``. ``drive_net`` and ngspice on a lumped 2620 fF (twice the axis end) on hd buf_8 fall at 100 ps.
+     - 91 points (7.6%) are flagged at 100 steps and 2 at 1000 steps, but no point has Ctotal past its axis end (the flagged ones lie at 0.59 to 0.97 of it). On ``fit_2002`` the flag is set in the first step at the first iterate, where the pin at zero is looked up at the first level a step after the start. A load that is really past the end is flagged, and the model is then far off (20-80 of 1500.9 ps against 2118.0 ps in ngspice, 50% at 1490 ps against 1956 ps). ``net_timing`` refuses that load anyway, because the delay table is not extrapolated.
+     - Fault. The flag mostly reports the start and the trial iterates, not the axis, and the report counts it as if it meant the axis.
+   * - CS-5
+     - Transfer moments and the three sink forms against a ladder of 200 sections a wire, both driven by the same pin ramp of 0.2, 1 and 5 times the largest magnitude of m1 in the tree. Trees of our own are an open wire of 1 kohm and 100 fF, a mid-wire tap with 20 fF at the end, and short side branches at 10% and 30% of loaded trunks of 4 kohm and 2 kohm. Each form is solved in closed form, apart from BDF2.
+     - The far end of the open wire has m1 = -50.000 ps and m2 = 2083.34 ps², which are RC/2 and 5 (RC)²/24. Every sink with two real poles is within +2.7% (50%) and +2.3% (20-80) of the ladder at the fastest ramp and within 0.11% at the slowest, where a single pole misses by up to 8.9% and 22%. The pole and zero misses grow with m2/m1² and with the speed of the pin. At the mid tap (1.17) the form is +11.4% and +6.8% at a 14 ps ramp. At the 30% branch (1.76) it is -30.9% and +20.2% at 101 ps and -0.9% and +12.7% at 504 ps. At the 10% branch (4.04) it is -39.5% and +14.0% at 200 ps and -3.5% and +2.4% at 1 ns.
+     - Holds for the two-pole form. The pole and zero form see CS-6.
+   * - CS-6
+     - m2/m1² of the 393 sinks of the fitting trees. ``numpisheet reference`` and ``net_timing`` on hd buf_8 fall on ``fit_13`` at 34.27 ps, whose node 3 has the largest ratio, and on a tree of our own with a branch of 50 ohm and 2 fF at 10% of a 4 kohm, 400 fF trunk (ratio 3.60) at 100 ps, both edges.
+     - 120 sinks of the fitting trees take the pole and zero, with ratios up to 1.83, and none takes the equal poles. On ``fit_13`` node 3 the wire delay is 15.51 against 15.33 ps and the slew 161.05 against 158.62 ps. On our tree the fall puts the near sink's wire delay at 40.39 against 60.35 ps (-33.1%) and its slew at 456.6 against 367.3 ps (+24.3%), with the pin slew at 156.4 against 172.1 ps. The far sink is within 1.8%. On the rise (pin slew 1.59 ns) the near sink is 6.8% long in delay and 1.0% in slew.
+     - Fault, low. The fitting set holds no sink past 1.83, so neither the fit nor the tests see the near sink of a long loaded trunk.
+   * - CS-7
+     - ``numpisheet reference`` on hd buf_8 fall on ``fit_7`` at 247.4555 ps and on hdll buf_8 fall on ``fit_14`` at 57.99522 ps, against ``net_timing`` at the iterated Ceff.
+     - Both runs give the figures of NM-7 again. On ``fit_7`` the pin slew is 178.54 against 177.01 ps (+0.9%, 154.0 ps with the waveform source). The wire delays are 208.85, 260.96 and 246.72 against 205.09, 257.31 and 244.39 ps, and the sink slews 441.97, 449.75 and 447.69 against 434.99, 442.26 and 441.48 ps (1.4 to 1.7% long). On ``fit_14`` the pin slew is 161.26 against 164.05 ps (-1.7%, 134.0 ps before), the wire delay 254.70 against 250.37 ps and the sink slew 416.25 against 406.43 ps (+2.4%).
+     - Holds. The buf_8 misses of NM-7 are gone on these two points.
+   * - CS-8
+     - The swing deck on hd buf_8 X in ngspice at the rate pairs 2.5/10, 5/20, 10/40, 20/80, 40/160 and 2.5/160 ps, swept upwards in both states, downwards at 10/40 ps, at a quarter of the step, and over the middle 60% of the swing. ``drive_net`` on ``fit_7`` and ``fit_14`` with Co scaled by 0, 0.5, 1, 1.4 (the former rail value of 11.33 fF) and 2.
+     - See the table below. The 10/40 pair gives 8.38 and 7.82 fF, whose mean of 8.102 fF is the committed 8.1017 fF, and a quarter step changes either by at most 0.03%. The value rises with the ramps, from 7.69 to 11.92 fF held low and from 7.17 to 8.95 fF held high, so the static current is not a function of the voltage alone and the two means do not isolate one charge. Downwards at 10/40 ps it is 7.90 (low) and 8.59 fF (high). On ``fit_7`` the pin slew goes 184.96, 181.70, 178.54, 176.17 and 172.75 ps over the five scales (ngspice 177.01 ps), and on ``fit_14`` 165.31, 163.19, 161.26 and 158.03 ps at 0, 0.5, 1 and 2 (ngspice 164.05 ps). The two points would match at about 10.2 and 2.5 fF. The wire delays move by at most 3.6 ps (1.7%) over the whole range.
+     - Minor. The swing value is a reasonable choice, but it depends on the two rates by up to 55%, and on these two points the rail value does as well. The test holds a real cell only between 2 and 30 fF.
+   * - CS-9
+     - The family start of every arc-edge of the nine cells, ``Driver.BadTablesFail``, and the failure paths of ``current_driver``, ``drive_net`` and ``evaluate_estimates`` by reading.
+     - 52 arc-edges start at 1% and two at 5% (hd and hdll xor2_1 B positive_unate rise with !A). A slew off the axis and a pin that never passes 80% stop with the arc named. A file whose 14 levels all lie above 20% passes ``check_levels``, and then the message indexes the level before the first one. ``current_driver`` accepts Co = 0, though its header calls a capacitance that is not positive an error. The header of ``drive_net`` still gives a single pole as the fallback, and ``ArcTables::levels`` still says "first crossing". A failure in ``drive_net`` marks the estimate of every estimator as failed, although the delay comes from the table alone.
+     - Minor.
+
+.. list-table:: Output capacitance of hd buf_8 X over the swing (fF), two upward sweeps
+   :header-rows: 1
+
+   * - Ramps (ps)
+     - Held low
+     - Held high
+     - Held low, middle 60%
+     - Held high, middle 60%
+   * - 2.5 and 10
+     - 7.69
+     - 7.17
+     - 7.77
+     - 7.29
+   * - 5 and 20
+     - 7.94
+     - 7.45
+     - 7.79
+     - 7.38
+   * - 10 and 40
+     - 8.38
+     - 7.82
+     - 8.10
+     - 7.63
+   * - 20 and 80
+     - 9.50
+     - 8.35
+     - 9.14
+     - 8.12
+   * - 40 and 160
+     - 11.92
+     - 8.95
+     - 11.70
+     - 8.76
+   * - 2.5 and 160
+     - 8.03
+     - 7.38
+     - 8.02
+     - 7.42
+
+.. list-table:: Verdicts of the review of the current-source driver
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - CS-3, CS-7, and CS-5 for the two-pole form
+   * - fault
+     - CS-1 (an unconverged Newton step is accepted silently and can stall the pin or give a wrong slew), CS-2 (a lumped grid load misses its own table slew by up to 3.3% through the start rule), CS-4 (``beyond_axis`` is set on 91 of 1200 fitting points with Ctotal inside the axis), CS-6 (a near sink off a long loaded trunk is 33% short in wire delay and 24% long in slew)
+   * - minor
+     - CS-1 (interpolation in load costs up to 2.6% lumped and 4.2% on a pi, beyond the test bounds), CS-8 (the swing capacitance depends on the two rates by up to 55%), CS-9 (an out-of-range index in one message, Co = 0 accepted against the header, stale comments, one driver failure failing every estimate)
+
+The current-source driver is a clear gain. On the two buf_8 points of NM-7 the pin slew now lies within 1.7% of ngspice instead of 13% and 18% short, and the step count holds on every fitting point. We propose that the pin start on the waveform of its own near load, or from the table's lowest level at the time of its own load, so that a lumped grid load gives its table back (CS-2). A Newton step that does not converge should stop with the arc named (CS-1). ``beyond_axis`` should be set only from the accepted state, below the last level, and the bench count should be checked again after that (CS-4). For sinks with m2/m1² well above 1 a third moment is needed, for example two poles and a zero fitted to m1, m2 and m3, and a listed test on a near branch of a loaded trunk should hold it against a ladder (CS-6). The rates of the swing deck should be given with the value they produce, and a test should hold hd buf_8 near its committed 8.10 fF (CS-8).
