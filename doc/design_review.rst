@@ -789,3 +789,5 @@ This review covers commits 86ae083, 85f043f and c20ee60, which drive the net mod
      - CS-1 (interpolation in load costs up to 2.6% lumped and 4.2% on a pi, beyond the test bounds), CS-8 (the swing capacitance depends on the two rates by up to 55%), CS-9 (an out-of-range index in one message, Co = 0 accepted against the header, stale comments, one driver failure failing every estimate)
 
 The current-source driver is a clear gain. On the two buf_8 points of NM-7 the pin slew now lies within 1.7% of ngspice instead of 13% and 18% short, and the step count holds on every fitting point. We propose that the pin start on the waveform of its own near load, or from the table's lowest level at the time of its own load, so that a lumped grid load gives its table back (CS-2). A Newton step that does not converge should stop with the arc named (CS-1). ``beyond_axis`` should be set only from the accepted state, below the last level, and the bench count should be checked again after that (CS-4). For sinks with m2/m1² well above 1 a third moment is needed, for example two poles and a zero fitted to m1, m2 and m3, and a listed test on a near branch of a loaded trunk should hold it against a ladder (CS-6). The rates of the swing deck should be given with the value they produce, and a test should hold hd buf_8 near its committed 8.10 fF (CS-8).
+
+After this review, an unconverged chord Newton step now falls back to full Newton with moves limited to 0.05 of the swing, and a step that still does not converge stops with the arc named (CS-1). On the 1320 fitting points no step needed the fallback to fail, and every figure of the fit report was unchanged to its printed digits. ``beyond_axis`` is now taken from the iteration that is accepted, and the fitting points that carry it fell from 91 to 2 (CS-4). The lowest level above 20% now has its own message, the header no longer claims that a zero output capacitance is refused, and the stale comments were mended (CS-9). One driver failure still fails the estimates of every estimator, because a point's net figures must come from the same run as its delays. The start of the pin (CS-2) and the near sink off a loaded trunk (CS-6) were not changed. Each now has a listed test, ``Driver.LumpedLoadOnTheGridGivesItsOwnTable`` (up to 3.29% on the buf_8 falls) and ``Driver.NearSinkOffALoadedTrunkAgainstTheLadder`` (wire delay 3.23 ps against 9.72 ps at m2/m1² = 6.72), and stands in ``signoff/pending``. The method now gives the swing deck's rates with the value they give, and the characterisation sample of CI holds the buf_8 pair's output capacitance against the committed files (CS-8).

@@ -77,7 +77,7 @@ Files written before the levels have no ``levels``, level or ``output_capacitanc
 
 The two senses of xor2_1 differ by a factor of about 2.6 in delay at the same load, so they are never merged. Where an arc has several states of its other inputs within one sense (mux2_1 A0 and A1, B1 of o21ai_2 and a21oi_2), every state is simulated and, at each grid point, the state with the larger delay is kept with its own transition and t90, as Liberty expects of an arc whose ``when`` leaves an input free. The reference deck holds the side inputs in the state that the table kept at the grid point nearest to its slew and load. Each input pin's capacitance is measured as charge over swing with the other inputs in the first state that sensitises it. A second simulation, the small-signal capacitance integrated over the input bias, agrees within 2% on buf_8 A, on xor2_1 A of both libraries and on hd mux2_1 A0. It misses on xor2_1 B, mux2_1 S and hdll mux2_1 A0, whose AC integral moves with the number of bias points and the frequency while the charge does not, and those pins stand on the pending list.
 
-The output pin's capacitance is the charge over the swing. The other inputs stand in the first side state of the pin's first arc and the related input is static, first at the level that drives the output low and then at the one that drives it high. A source sweeps the output from ground to the supply in 10 ps and in 40 ps. Its mean current over a sweep is the mean static current plus Q / T, so the two sweeps give Q, and C = Q / vdd. The table holds the mean of the two states, and the report gives both. This is the capacitance that the driver model below needs, because the cell's output moves through its whole swing in tens of picoseconds there. A small-signal value is not. At the rail it sits on a jump in the models (hd buf_8: 13.94 fF 1 mV inside the supply rail, 10.56 fF 1 mV outside), and with the output held inside the swing the output transistor's gain multiplies the gate-drain capacitance through the first stage (the AC value of hd buf_8 climbs to 24 fF at mid-swing with the output driven low), which a fast edge does not see. A made-up cell of 10 fF to ground, 1 fF to the static input and 2 kohm to ground gives 11 fF in both states within 0.2% (``Characterise.OutputCapacitanceOverTheSwingHandCalculation``).
+The output pin's capacitance is the charge over the swing. The other inputs stand in the first side state of the pin's first arc and the related input is static, first at the level that drives the output low and then at the one that drives it high. A source sweeps the output from ground to the supply in 10 ps and in 40 ps. Its mean current over a sweep is the mean static current plus Q / T, so the two sweeps give Q, and C = Q / vdd. The table holds the mean of the two states, and the report gives both. At these rates hd buf_8 gives 8.38 fF driven low and 7.82 fF driven high (8.10 fF in its table). The value depends on the rates, because the first stage answers the output's swing through the output stage's gate-drain capacitance, and other pairs of rates gave 7.38 to 11.92 fF (design review CS-8). This is the capacitance that the driver model below needs, because the cell's output moves through its whole swing in tens of picoseconds there. A small-signal value is not. At the rail it sits on a jump in the models (hd buf_8: 13.94 fF 1 mV inside the supply rail, 10.56 fF 1 mV outside), and with the output held inside the swing the output transistor's gain multiplies the gate-drain capacitance through the first stage (the AC value of hd buf_8 climbs to 24 fF at mid-swing with the output driven low), which a fast edge does not see. A made-up cell of 10 fF to ground, 1 fF to the static input and 2 kohm to ground gives 11 fF in both states within 0.2% (``Characterise.OutputCapacitanceOverTheSwingHandCalculation``).
 
 The maximum transient step of a point is a function of its physical input slew and load alone::
 
