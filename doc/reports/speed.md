@@ -8,6 +8,17 @@ Note that `find_delays` also times about 35,000 arcs that we do not compute: the
 
 ## Result
 
+With the current-source driver of the net model, which integrates the pi and every sink's transfer instead of evaluating the closed form of a linear source, the command was `taskset -c 6,7 build/main/numpisheet speed --out build/speed` at commit f80e860, a Release build, while the other six cores ran the main job's ngspice points.
+
+| Side | Run at f80e860 |
+|---|---|
+| ours (`estimate_ceff` iterated and `net_timing`), a net-edge | 56.0 us (50.0 to 64.6) |
+| OpenSTA `dmp_ceff_two_pole`, a net-edge | 72.9 us (61.2 to 86.5) |
+| ratio, ours / OpenSTA | 0.77 |
+
+The driver model roughly doubles our time a net-edge against the linear model below, and ours stays faster than OpenSTA's. The runs below were made with the linear source, before the current-source driver.
+
+
 The command was `taskset -c 6,7 build/main/numpisheet speed`, a Release build, on two cores of a machine whose other six cores were running ngspice. It was run twice, at commit e9cd845 (load average near 7) and at commit d94c471 (load average near 9), which differ only in a guard that no net reaches. Each run times each side three times and gives the median, with the spread of the three in parentheses.
 
 | Side | Run at e9cd845 | Run at d94c471 |
