@@ -579,9 +579,8 @@ std::vector<CharValues> simulate_points(const CharSetup& setup, const ArcSpec& a
 
 namespace {
 
-// Side levels and outputs for a deck that drives one input pin: those of the first arc
-// from that pin.
-const ArcSpec& arc_from(const CharSetup& setup, const std::string& pin)
+// Arcs of the cell, read once a process
+const std::vector<ArcSpec>& arcs_of(const CharSetup& setup)
 {
     static std::map<std::string, std::vector<ArcSpec>> cache;
     static std::mutex lock;
@@ -589,7 +588,14 @@ const ArcSpec& arc_from(const CharSetup& setup, const std::string& pin)
     auto& arcs = cache[setup.cell];
     if (arcs.empty())
         arcs = cell_arcs(setup.cell);
-    for (const ArcSpec& arc : arcs)
+    return arcs;
+}
+
+// Side levels and outputs for a deck that drives one input pin: those of the first arc
+// from that pin.
+const ArcSpec& arc_from(const CharSetup& setup, const std::string& pin)
+{
+    for (const ArcSpec& arc : arcs_of(setup))
         if (arc.related_pin == pin)
             return arc;
     fail(setup.cell, ": no arc starts at pin ", pin);
@@ -677,13 +683,7 @@ namespace {
 
 const ArcSpec& arc_to(const CharSetup& setup, const std::string& pin)
 {
-    static std::map<std::string, std::vector<ArcSpec>> cache;
-    static std::mutex lock;
-    std::lock_guard<std::mutex> guard(lock);
-    auto& arcs = cache[setup.cell];
-    if (arcs.empty())
-        arcs = cell_arcs(setup.cell);
-    for (const ArcSpec& arc : arcs)
+    for (const ArcSpec& arc : arcs_of(setup))
         if (arc.pin == pin)
             return arc;
     fail(setup.cell, ": no arc ends at pin ", pin);

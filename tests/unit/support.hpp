@@ -41,6 +41,19 @@ inline int run_command(std::vector<std::string> words, std::string& errors)
     return status;
 }
 
+// A tree of the fitting set named net, with one 100 ps slew
+inline Tree net_tree(int nodes, std::vector<Wire> wires, std::vector<Sink> sinks)
+{
+    Tree tree;
+    tree.name = "net";
+    tree.set = "fit";
+    tree.node_count = nodes;
+    tree.wires = std::move(wires);
+    tree.sinks = std::move(sinks);
+    tree.slews = {100e-12};
+    return tree;
+}
+
 // Tables of an ideal Thevenin driver: the input ramp itself through rs after a fixed
 // intrinsic delay, on log grids from 10 ps (200 times) and from 1 fF (load_span times),
 // load 0 first.

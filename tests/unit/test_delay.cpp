@@ -11,20 +11,9 @@
 using namespace numpisheet;
 using numpisheet::testing::ExactLadder;
 using numpisheet::testing::error_of;
+using numpisheet::testing::net_tree;
 
 namespace {
-
-Tree make_tree(int nodes, std::vector<Wire> wires, std::vector<Sink> sinks)
-{
-    Tree tree;
-    tree.name = "net";
-    tree.set = "fit";
-    tree.node_count = nodes;
-    tree.wires = std::move(wires);
-    tree.sinks = std::move(sinks);
-    tree.slews = {100e-12};
-    return tree;
-}
 
 ArcTables driver_tables()
 {
@@ -49,7 +38,7 @@ TheveninSource source(double rs, double tr)
 TEST(Delay, OpenWireStepHandCalculation)
 {
     const double r = 1e3, c = 100e-15, rc = r * c;
-    Tree tree = make_tree(2, {{0, 1, "met1", 100, r, c}}, {{1, "open", 0}});
+    Tree tree = net_tree(2, {{0, 1, "met1", 100, r, c}}, {{1, "open", 0}});
     Pi pi = reduce_tree(tree).front();
 
     Crossings model = crossings(pi_response(pi, r), 0);
@@ -77,7 +66,7 @@ TEST(Delay, TapAtSixtyPercentHasStablePolesAndTheLadderDelay)
 {
     const double r = 1e3, c = 100e-15, rc = r * c;
     for (double rs : {0.5 * r, r, 2 * r}) {
-        Tree tree = make_tree(3, {{0, 1, "met1", 60, 0.6 * r, 0.6 * c}, {1, 2, "met1", 40, 0.4 * r, 0.4 * c}},
+        Tree tree = net_tree(3, {{0, 1, "met1", 60, 0.6 * r, 0.6 * c}, {1, 2, "met1", 40, 0.4 * r, 0.4 * c}},
                               {{1, "tap", 0}, {2, "end", 0}});
         Pi pi = reduce_tree(tree).front();
         Response pin = pi_response(pi, rs);
@@ -101,7 +90,7 @@ TEST(Delay, TapAtSixtyPercentHasStablePolesAndTheLadderDelay)
 
 TEST(Delay, SinkOnTheDriverPinFollowsThePin)
 {
-    Tree tree = make_tree(2, {{0, 1, "met1", 500, 400, 60e-15}}, {{1, "far", 3e-15}, {0, "near", 2e-15}});
+    Tree tree = net_tree(2, {{0, 1, "met1", 500, 400, 60e-15}}, {{1, "far", 3e-15}, {0, "near", 2e-15}});
     Pi pi = reduce_tree(tree).front();
     NetTiming timing = source_response(&tree, pi, source(2000, 150e-12));
     ASSERT_EQ(timing.sinks.size(), 2u);
@@ -120,7 +109,7 @@ TEST(Delay, SinkOnTheDriverPinFollowsThePin)
 // wire delays tend to 44 and 45 ps and every slew to the ramp's own 20-80 time.
 TEST(Delay, SlowRampGivesTheElmoreDifferences)
 {
-    Tree tree = make_tree(4,
+    Tree tree = net_tree(4,
                           {{0, 1, "met1", 100, 500, 40e-15}, {1, 2, "met1", 100, 1000, 20e-15},
                            {1, 3, "met1", 100, 2000, 10e-15}},
                           {{2, "b", 5e-15}, {3, "c", 3e-15}});
@@ -148,7 +137,7 @@ TEST(Delay, NetWithoutResistanceFollowsTheTable)
 {
     ArcTables arc = driver_tables();
     const double slew = 100e-12;
-    Tree lumped = make_tree(1, {}, {{0, "a", 20e-15}, {0, "b", 30e-15}});
+    Tree lumped = net_tree(1, {}, {{0, "a", 20e-15}, {0, "b", 30e-15}});
     Pi pi = reduce_tree(lumped).front();
     ASSERT_TRUE(pi.lumped);
     CeffResult result = estimate_ceff(Estimator::iterated, pi, arc, slew, {});
@@ -163,7 +152,7 @@ TEST(Delay, NetWithoutResistanceFollowsTheTable)
     }
 
     // 1 mohm: 1e-3 x (5 + 40) fF at the far sink
-    Tree shorted = make_tree(2, {{0, 1, "met1", 1, 1e-3, 10e-15}}, {{1, "far", 40e-15}});
+    Tree shorted = net_tree(2, {{0, 1, "met1", 1, 1e-3, 10e-15}}, {{1, "far", 40e-15}});
     pi = reduce_tree(shorted).front();
     ASSERT_FALSE(pi.lumped);
     result = estimate_ceff(Estimator::iterated, pi, arc, slew, {});
@@ -182,7 +171,7 @@ TEST(Delay, NetWithoutResistanceFollowsTheTable)
 TEST(Delay, SlewViolationsEitherSideOfTheLimit)
 {
     const double limit = 5e-9;
-    Tree tree = make_tree(2, {{0, 1, "met1", 100, 100, 10e-15}},
+    Tree tree = net_tree(2, {{0, 1, "met1", 100, 100, 10e-15}},
                           {{1, "sky130_fd_sc_hd__buf_8/A", 2e-15}, {0, "sky130_fd_sc_hd__inv_2/A", 2e-15}});
     NetTiming timing;
     timing.sinks = {{1, "", 0, 0}, {0, "", 0, 0}};

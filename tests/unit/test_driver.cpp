@@ -13,20 +13,9 @@
 using namespace numpisheet;
 using numpisheet::testing::ExactLadder;
 using numpisheet::testing::error_of;
+using numpisheet::testing::net_tree;
 
 namespace {
-
-Tree make_tree(int nodes, std::vector<Wire> wires, std::vector<Sink> sinks)
-{
-    Tree tree;
-    tree.name = "net";
-    tree.set = "fit";
-    tree.node_count = nodes;
-    tree.wires = std::move(wires);
-    tree.sinks = std::move(sinks);
-    tree.slews = {100e-12};
-    return tree;
-}
 
 ArcTables ideal_arc(double rs)
 {
@@ -81,12 +70,12 @@ std::vector<TransferMoments> sectioned_moments(const Tree& tree, int sections)
 TEST(Driver, TransferMomentsHandCalculation)
 {
     const double r = 1e3, c = 100e-15, rc = r * c;
-    Tree open = make_tree(2, {{0, 1, "met1", 100, r, c}}, {{1, "far", 0}});
+    Tree open = net_tree(2, {{0, 1, "met1", 100, r, c}}, {{1, "far", 0}});
     std::vector<TransferMoments> far = transfer_moments(open);
     EXPECT_NEAR(far[1].m1, -0.5 * rc, 1e-9 * rc);
     EXPECT_NEAR(far[1].m2, 5.0 / 24 * rc * rc, 1e-9 * rc * rc);
 
-    Tree tree = make_tree(4,
+    Tree tree = net_tree(4,
                           {{0, 1, "met1", 100, 500, 40e-15}, {1, 2, "met1", 100, 1000, 20e-15},
                            {1, 3, "met1", 100, 2000, 10e-15}},
                           {{2, "b", 5e-15}, {3, "c", 3e-15}, {1, "a", 7e-15}});
@@ -109,7 +98,7 @@ TEST(Driver, TapAtSixtyPercentAgainstTheLadder)
 {
     const double r = 1e3, c = 100e-15;
     ArcTables arc = ideal_arc(r);
-    Tree tree = make_tree(3, {{0, 1, "met1", 60, 0.6 * r, 0.6 * c}, {1, 2, "met1", 40, 0.4 * r, 0.4 * c}},
+    Tree tree = net_tree(3, {{0, 1, "met1", 60, 0.6 * r, 0.6 * c}, {1, 2, "met1", 40, 0.4 * r, 0.4 * c}},
                           {{1, "tap", 0}, {2, "end", 0}});
     TransferMoments tap = transfer_moments(tree)[1];
     double a1 = -tap.m1, a2 = tap.m1 * tap.m1 - tap.m2;
@@ -152,7 +141,7 @@ TEST(Driver, OffTheGridInBothAxesAndTheLastInterval)
     const std::vector<double>& loads = arc.delay.load;
     double slew = 0.4 * slews[slews.size() - 2] + 0.6 * slews.back();
     double load = 0.5 * (loads[6] + loads[7]);
-    Tree lumped = make_tree(1, {}, {{0, "a", load}});
+    Tree lumped = net_tree(1, {}, {{0, "a", load}});
     Pi pi = reduce_tree(lumped).front();
     NetTiming timing = net_timing(arc, lumped, pi, slew, load);
     double tr = slew / 0.6;
@@ -190,7 +179,7 @@ TEST(Driver, BadTablesFail)
     EXPECT_ERROR_HAS(current_driver(heavy, 1e-15), "crosses the level 0.2 no later than a lighter one");
 
     bare.driver = nullptr;
-    Tree tree = make_tree(2, {{0, 1, "met1", 100, 500, 40e-15}}, {{1, "b", 5e-15}});
+    Tree tree = net_tree(2, {{0, 1, "met1", 100, 500, 40e-15}}, {{1, "b", 5e-15}});
     Pi pi = reduce_tree(tree).front();
     EXPECT_ERROR_HAS(net_timing(bare, tree, pi, 100e-12, 40e-15), "no current-source driver");
     EXPECT_ERROR_HAS(net_timing(arc, tree, pi, 5e-12, 40e-15), "outside the slew axis");
@@ -210,7 +199,7 @@ TEST(Driver, LumpedLoadOnTheGridGivesItsOwnTable)
             for (size_t i = 0; i < arc.delay.slew.size(); ++i)
                 for (size_t j = 1; j < arc.delay.load.size(); ++j) {
                     double slew = arc.delay.slew[i], load = arc.delay.load[j];
-                    Tree lumped = make_tree(1, {}, {{0, "a", load}});
+                    Tree lumped = net_tree(1, {}, {{0, "a", load}});
                     NetTiming timing = net_timing(arc, lumped, reduce_tree(lumped).front(), slew, load);
                     double error = timing.slew / arc.transition.at(i, j) - 1;
                     if (std::fabs(error) > std::fabs(worst)) {
@@ -237,7 +226,7 @@ TEST(Driver, NearSinkOffALoadedTrunkAgainstTheLadder)
 {
     const double rs = 200;
     ArcTables arc = ideal_arc(rs);
-    Tree tree = make_tree(4,
+    Tree tree = net_tree(4,
                           {{0, 1, "met1", 100, 100, 20e-15}, {1, 2, "met1", 900, 900, 180e-15},
                            {1, 3, "met1", 10, 5, 1e-15}},
                           {{3, "near", 2e-15}, {2, "far", 300e-15}});
