@@ -277,14 +277,14 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
         auto history = [first](double now, double before) { return first ? now : (4 * now - before) / 3; };
         double u1_history = history(u1, u1_before), u2_history = history(u2, u2_before);
 
-        // pin by Newton, the far capacitor eliminated
+        // Pin by chord Newton with the far capacitor eliminated, the slope of the current found
+        // again only where the last step was slow, then full Newton with limited moves where
+        // the chord does not converge.
         double a = resistive ? beta * g / pi.c2 : 0;
-        // Chord Newton, the slope of the current found again only where the last step was
-        // slow, then full Newton with limited moves where the chord does not converge.
         double predicted = first ? u1 : 2 * u1 - u1_before;
         double x = predicted;
         int used = 0;
-        bool converged = false, beyond = false;
+        bool beyond = false;
         auto iterate = [&](int limit, bool fresh) {
             for (int iteration = 0; iteration < limit; ++iteration) {
                 Cursor here = current_at(driver, family, next, x, bracket);
@@ -305,7 +305,7 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
             }
             return false;
         };
-        converged = iterate(8, false);
+        bool converged = iterate(8, false);
         if (!converged) {
             x = predicted;
             converged = iterate(60, true);
