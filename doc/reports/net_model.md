@@ -1,7 +1,7 @@
 Source of the net model
 =======================
 
-Two sources for the linear model of the net, on the same 1320 fitting points. The points were simulated by `numpisheet simulate --set fit --out build/fit/points.csv --runs build/fit/runs --workers 6 at commit 48f4aab29cba-dirty`, which was commit 48f4aab with the changes of c4a3360 not yet committed. The reference deck has not changed since. Each table was written by `numpisheet fit --points P --trees tests/cases/trees --char data/char/ss_n40C_1v44` at the commit named, and is copied here unchanged. Each ratio is |model - ngspice| / max(2 ps, 5% of ngspice) of the iterated estimator's net. "past 1" counts the pin slews, sink arrivals and sink slews of a cell over their bound.
+Two sources for the linear model of the net, on the same 1320 fitting points. Both were replaced by the current-source driver of the level tables, whose figures on the same points are in `doc/reports/fit.md`. The points were simulated by `numpisheet simulate --set fit --out build/fit/points.csv --runs build/fit/runs --workers 6 at commit 48f4aab29cba-dirty`, which was commit 48f4aab with the changes of c4a3360 not yet committed. The reference deck has not changed since. Each table was written by `numpisheet fit --points P --trees tests/cases/trees --char data/char/ss_n40C_1v44` at the commit named, and is copied here unchanged. Each ratio is |model - ngspice| / max(2 ps, 5% of ngspice) of the iterated estimator's net. "past 1" counts the pin slews, sink arrivals and sink slews of a cell over their bound.
 
 The iterated estimator's own source (commit c4a3360), fitted at Ceff to the table's 20-80 time and its slope with load:
 
