@@ -85,25 +85,25 @@ Worst ratios of iterated.
 | arc | supported | points | delay | sink arrival | driver slew | sink slew |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__buf_8/A/X/positive_unate/rise | yes | 200 | 0.738 | 0.627 | 0.342 | 0.351 |
-| sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall | no | 200 | 0.235 | 0.180 | 0.599 | 1.161 |
+| sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall | yes | 200 | 0.235 | 0.180 | 0.599 | 1.161 |
 | sky130_fd_sc_hdll__buf_8/A/X/positive_unate/rise | yes | 200 | 0.742 | 0.634 | 0.302 | 0.316 |
-| sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall | no | 200 | 0.159 | 0.143 | 0.665 | 1.128 |
+| sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall | yes | 200 | 0.159 | 0.143 | 0.665 | 1.128 |
 
 Misses
 ------
 
 ```
 # misses: 12
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 2663.2 ps (arc not supported): sink 0 on node 3 slew ratio 1.025 (255.5 ps against 243.1 ps)
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 88.9 ps (arc not supported): sink 0 on node 3 slew ratio 1.161 (242.6 ps against 229.3 ps)
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 1587.8 ps (arc not supported): sink 0 on node 3 slew ratio 1.104 (308.0 ps against 291.8 ps)
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 42.3 ps (arc not supported): sink 0 on node 3 slew ratio 1.079 (307.2 ps against 291.4 ps)
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 69.1 ps (arc not supported): sink 0 on node 3 slew ratio 1.051 (263.8 ps against 250.6 ps)
-#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 11.7 ps (arc not supported): sink 0 on node 3 slew ratio 1.051 (263.8 ps against 250.6 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 2663.2 ps (arc not supported): sink 0 on node 3 slew ratio 1.083 (257.9 ps against 244.6 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 88.9 ps (arc not supported): sink 0 on node 3 slew ratio 1.128 (249.3 ps against 236.0 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 1587.8 ps (arc not supported): sink 0 on node 3 slew ratio 1.063 (313.1 ps against 297.3 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 42.3 ps (arc not supported): sink 0 on node 3 slew ratio 1.057 (313.0 ps against 297.3 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 69.1 ps (arc not supported): sink 0 on node 3 slew ratio 1.017 (269.7 ps against 256.6 ps)
-#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 11.7 ps (arc not supported): sink 0 on node 3 slew ratio 1.017 (269.7 ps against 256.6 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 2663.2 ps: sink 0 on node 3 slew ratio 1.025 (255.5 ps against 243.1 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 88.9 ps: sink 0 on node 3 slew ratio 1.161 (242.6 ps against 229.3 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 1587.8 ps: sink 0 on node 3 slew ratio 1.104 (308.0 ps against 291.8 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 42.3 ps: sink 0 on node 3 slew ratio 1.079 (307.2 ps against 291.4 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 69.1 ps: sink 0 on node 3 slew ratio 1.051 (263.8 ps against 250.6 ps)
+#   sky130_fd_sc_hd__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 11.7 ps: sink 0 on node 3 slew ratio 1.051 (263.8 ps against 250.6 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 2663.2 ps: sink 0 on node 3 slew ratio 1.083 (257.9 ps against 244.6 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1051 slew 88.9 ps: sink 0 on node 3 slew ratio 1.128 (249.3 ps against 236.0 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 1587.8 ps: sink 0 on node 3 slew ratio 1.063 (313.1 ps against 297.3 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1068 slew 42.3 ps: sink 0 on node 3 slew ratio 1.057 (313.0 ps against 297.3 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 69.1 ps: sink 0 on node 3 slew ratio 1.017 (269.7 ps against 256.6 ps)
+#   sky130_fd_sc_hdll__buf_8/A/X/positive_unate/fall tree unseen_1069 slew 11.7 ps: sink 0 on node 3 slew ratio 1.017 (269.7 ps against 256.6 ps)
 ```
