@@ -222,31 +222,35 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
     double span = blended(heavy * driver.levels + driver.levels - 1) - start;
     double h = span / steps_per_span;
 
-    // Sink transfers from the pin. Two real poles, a2 y'' + a1 y' + y = u (as y' = z and
-    // a2 z' = u - y - a1 z), where a2 = m1^2 - m2 is positive and a1^2 >= 4 a2; two equal
-    // poles keeping a1 where that pair would be complex. A sink off a heavily loaded trunk has
-    // m2 >= m1^2 and takes a pole and a zero instead, y + p y' = u + q u' with p = -m2 / m1 and
-    // q = p + m1, which matches both moments.
+    // Sink transfers from the pin, a2 y'' + a1 y' + y = u + b u' (as y' = z). First two real
+    // poles and a zero fitted to m1, m2 and m3. Where those are not real and stable: two real
+    // poles on m1 and m2 (b = 0, a1 = -m1, a2 = m1^2 - m2); a pole and a zero on m1 and m2
+    // where m2 >= m1^2 (a1 = -m2 / m1, b = a1 + m1, a2 = 0); two equal poles keeping a1 where
+    // the pair on m1 and m2 would be complex.
     struct Filter {
-        bool zero = false;
-        double a1 = 0, a2 = 0;
-        double p = 0, q = 0;
+        double a1 = 0, a2 = 0, b = 0;
         double y = 0, z = 0, y_before = 0, z_before = 0;
         Crossings crossings;
     };
     std::vector<Filter> filters;
     for (const TransferMoments& moment : sinks) {
         Filter filter;
-        if (!(moment.m1 <= 0) || !(moment.m2 >= 0) || !std::isfinite(moment.m1) || !std::isfinite(moment.m2))
-            fail(driver.key.name(), ": sink moments m1 ", moment.m1, " s and m2 ", moment.m2, " s^2");
-        filter.a1 = -moment.m1;
-        filter.a2 = moment.m1 * moment.m1 - moment.m2;
-        if (moment.m1 < 0 && filter.a2 <= 0) {
-            filter.zero = true;
-            filter.p = -moment.m2 / moment.m1;
-            filter.q = filter.p + moment.m1;
-        } else if (filter.a1 * filter.a1 < 4 * filter.a2) {
-            filter.a2 = 0.25 * filter.a1 * filter.a1;
+        double m1 = moment.m1, m2 = moment.m2, m3 = moment.m3;
+        if (!(m1 <= 0) || !(m2 >= 0) || !(m3 <= 0) || !std::isfinite(m1) || !std::isfinite(m2) || !std::isfinite(m3))
+            fail(driver.key.name(), ": sink moments m1 ", m1, " s, m2 ", m2, " s^2 and m3 ", m3, " s^3");
+        double spread = m2 - m1 * m1;
+        double a1 = spread != 0 ? (m1 * m2 - m3) / spread : 0;
+        double a2 = -a1 * m1 - m2, b = a1 + m1;
+        if (m1 < 0 && a1 > 0 && a2 > 0 && a1 * a1 >= 4 * a2 && b >= 0) {
+            filter.a1 = a1;
+            filter.a2 = a2;
+            filter.b = b;
+        } else if (m1 < 0 && spread >= 0) {
+            filter.a1 = -m2 / m1;
+            filter.b = filter.a1 + m1;
+        } else {
+            filter.a1 = -m1;
+            filter.a2 = std::min(-spread, 0.25 * m1 * m1);
         }
         filters.push_back(filter);
     }
@@ -323,17 +327,12 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
         pin.step(t, u1_before, next, u1);
 
         for (Filter& filter : filters) {
-            double y_history = history(filter.y, filter.y_before);
-            double y;
-            if (filter.zero) {
-                y = (u1 + filter.q * (u1 - u1_history) / beta + filter.p * y_history / beta) / (1 + filter.p / beta);
-            } else {
-                double z_history = history(filter.z, filter.z_before);
-                double z = (filter.a2 * z_history + beta * (u1 - y_history)) / (filter.a2 + beta * beta + beta * filter.a1);
-                filter.z_before = filter.z;
-                filter.z = z;
-                y = y_history + beta * z;
-            }
+            double y_history = history(filter.y, filter.y_before), z_history = history(filter.z, filter.z_before);
+            double z = (filter.a2 * z_history + beta * (u1 - y_history) + filter.b * (u1 - u1_history)) /
+                       (filter.a2 + beta * beta + beta * filter.a1);
+            filter.z_before = filter.z;
+            filter.z = z;
+            double y = y_history + beta * z;
             filter.y_before = filter.y;
             filter.y = y;
             filter.crossings.step(t, filter.y_before, next, filter.y);

@@ -221,6 +221,32 @@ std::vector<TransferMoments> transfer_moments(const Tree& tree)
         double through = wire.c * (0.5 * start - wire.r * (5.0 / 24 * wire.c + below[node] / 3)) + charge[node];
         moments[node].m2 = moments[wire.from].m2 - wire.r * through;
     }
+
+    // Second-moment charge at and below each node. Along a wire m2(x) = m2a - R F(x), and the
+    // integrals of F and of x F over the wire close the recursion for m3.
+    auto integrals = [&](const Wire& wire, int to) {
+        double start = moments[wire.from].m1, r = wire.r, c = wire.c, down = below[to];
+        double plain = c * start / 3 - r * c * c * 2.0 / 15 - r * c * down * 5.0 / 24 + 0.5 * charge[to];
+        double weighted = c * start * 5.0 / 24 - r * c * c * 61.0 / 720 - r * c * down * 2.0 / 15 + charge[to] / 3;
+        return std::make_pair(plain, weighted);
+    };
+    std::vector<double> second(tree.node_count);
+    for (int node = 0; node < tree.node_count; ++node)
+        second[node] = topo.sink_c[node] * moments[node].m2;
+    for (auto node = topo.order.rbegin(); node != topo.order.rend(); ++node)
+        for (int index : topo.child_wires[*node]) {
+            const Wire& wire = tree.wires[index];
+            double along = wire.c * (moments[*node].m2 - wire.r * integrals(wire, wire.to).first);
+            second[*node] += along + second[wire.to];
+        }
+    for (int node : topo.order) {
+        if (node == 0)
+            continue;
+        const Wire& wire = tree.wires[topo.parent_wire[node]];
+        double start = moments[wire.from].m2;
+        double through = wire.c * (0.5 * start - wire.r * integrals(wire, node).second) + second[node];
+        moments[node].m3 = moments[wire.from].m3 - wire.r * through;
+    }
     return moments;
 }
 

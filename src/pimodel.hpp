@@ -43,6 +43,7 @@ std::vector<double> elmore_delays(const Tree& tree, double rs);
 struct TransferMoments {
     double m1 = 0;   // s, minus the Elmore delay past the pin
     double m2 = 0;   // s^2
+    double m3 = 0;   // s^3
 };
 
 std::vector<TransferMoments> transfer_moments(const Tree& tree);

@@ -57,16 +57,18 @@ std::vector<TransferMoments> sectioned_moments(const Tree& tree, int sections)
     };
     std::vector<double> m1 = next(std::vector<double>(count, 1.0));
     std::vector<double> m2 = next(m1);
+    std::vector<double> m3 = next(m2);
     std::vector<TransferMoments> result(tree.node_count);
     for (int node = 0; node < tree.node_count; ++node)
-        result[node] = {m1[node_of[node]], m2[node_of[node]]};
+        result[node] = {m1[node_of[node]], m2[node_of[node]], m3[node_of[node]]};
     return result;
 }
 
 }  // namespace
 
-// An open uniform wire: m1 = -RC/2 and m2 = 5 (RC)^2 / 24 at its far end. A branched tree
-// against its wires cut into 400 sections each, and m1 against the Elmore delays.
+// An open uniform wire: m1 = -RC/2, m2 = 5 (RC)^2 / 24 and m3 = -61 (RC)^3 / 720 at its far
+// end, the series of 1 / cosh(sqrt(s RC)). A branched tree against its wires cut into 400
+// sections each, and m1 against the Elmore delays.
 TEST(Driver, TransferMomentsHandCalculation)
 {
     const double r = 1e3, c = 100e-15, rc = r * c;
@@ -74,6 +76,7 @@ TEST(Driver, TransferMomentsHandCalculation)
     std::vector<TransferMoments> far = transfer_moments(open);
     EXPECT_NEAR(far[1].m1, -0.5 * rc, 1e-9 * rc);
     EXPECT_NEAR(far[1].m2, 5.0 / 24 * rc * rc, 1e-9 * rc * rc);
+    EXPECT_NEAR(far[1].m3, -61.0 / 720 * rc * rc * rc, 1e-9 * rc * rc * rc);
 
     Tree tree = net_tree(4,
                           {{0, 1, "met1", 100, 500, 40e-15}, {1, 2, "met1", 100, 1000, 20e-15},
@@ -86,6 +89,7 @@ TEST(Driver, TransferMomentsHandCalculation)
         EXPECT_NEAR(exact[node].m1, -elmore[node], 1e-12 * elmore[node]) << node;
         EXPECT_NEAR(exact[node].m1, cut[node].m1, 1e-5 * std::fabs(cut[node].m1)) << node;
         EXPECT_NEAR(exact[node].m2, cut[node].m2, 1e-5 * cut[node].m2) << node;
+        EXPECT_NEAR(exact[node].m3, cut[node].m3, 1e-5 * std::fabs(cut[node].m3)) << node;
     }
 }
 
@@ -221,7 +225,8 @@ TEST(Driver, LumpedLoadOnTheGridGivesItsOwnTable)
 
 // A sink on a short branch 10% along a long trunk loaded at its end (m2 / m1^2 of 6.7, past
 // the 1.83 of any fitting tree), behind an ideal 200 ohm driver at its fastest input, against
-// a 200-section ladder within 1%. The pole and zero of its two moments miss there (review CS-6).
+// a 200-section ladder within 1%. The two poles and zero of its three moments miss there, by
+// less than the pole and zero of two did (review CS-6).
 TEST(Driver, NearSinkOffALoadedTrunkAgainstTheLadder)
 {
     const double rs = 200;
