@@ -791,3 +791,55 @@ This review covers commits 86ae083, 85f043f and c20ee60, which drive the net mod
 The current-source driver is a clear gain. On the two buf_8 points of NM-7 the pin slew now lies within 1.7% of ngspice instead of 13% and 18% short, and the step count holds on every fitting point. We propose that the pin start on the waveform of its own near load, or from the table's lowest level at the time of its own load, so that a lumped grid load gives its table back (CS-2). A Newton step that does not converge should stop with the arc named (CS-1). ``beyond_axis`` should be set only from the accepted state, below the last level, and the bench count should be checked again after that (CS-4). For sinks with m2/m1² well above 1 a third moment is needed, for example two poles and a zero fitted to m1, m2 and m3, and a listed test on a near branch of a loaded trunk should hold it against a ladder (CS-6). The rates of the swing deck should be given with the value they produce, and a test should hold hd buf_8 near its committed 8.10 fF (CS-8).
 
 After this review, an unconverged chord Newton step now falls back to full Newton with moves limited to 0.05 of the swing, and a step that still does not converge stops with the arc named (CS-1). On the 1320 fitting points no step needed the fallback to fail, and every figure of the fit report was unchanged to its printed digits. ``beyond_axis`` is now taken from the iteration that is accepted, and the fitting points that carry it fell from 91 to 2 (CS-4). The lowest level above 20% now has its own message, the header no longer claims that a zero output capacitance is refused, and the stale comments were mended (CS-9). One driver failure still fails the estimates of every estimator, because a point's net figures must come from the same run as its delays. The start of the pin (CS-2) and the near sink off a loaded trunk (CS-6) were not changed. Each now has a listed test, ``Driver.LumpedLoadOnTheGridGivesItsOwnTable`` (up to 3.29% on the buf_8 falls) and ``Driver.NearSinkOffALoadedTrunkAgainstTheLadder`` (wire delay 3.23 ps against 9.72 ps at m2/m1² = 6.72), and stands in ``signoff/pending``. The method now gives the swing deck's rates with the value they give, and the characterisation sample of CI holds the buf_8 pair's output capacitance against the committed files (CS-8).
+
+Review of the third-moment sink transfer
+----------------------------------------
+
+This review covers commit 0a2481d, which adds the third transfer moment m3 to ``transfer_moments`` in closed form and lets each sink in ``drive_net`` follow the pin through two real poles and a zero fitted to m1, m2 and m3, with the two-moment forms kept as fallbacks. We read the diff of ``src/pimodel.cpp``, ``src/driver.cpp``, ``src/pimodel.hpp``, ``tests/unit/test_driver.cpp`` and ``signoff/pending``, together with ``tests/unit/exact_ladder.hpp``, the headers of ``drive_net`` and ``net_timing``, and the section on sinks in ``doc/method.rst``. The integrals of F and x F over a wire were worked out again by hand. The release build was made in a clean worktree, and the unit tests ``Driver.*`` and ``Delay.*`` were run. Ten passed, and the two listed misses were skipped with the figures of ``signoff/pending``. Scratch programs linked against the core objects computed the moments of our own trees against closed forms and against our own fine ladder, and they took copies of the filter choice and of the BDF2 update of ``drive_net`` to compare with closed-form ramp responses and with ``ExactLadder``. None of them was committed. We did not run ngspice, ``numpisheet fit``, the main job, the heldout bench, signoff, ``tools/run_tests`` or the whole unit test binary, and no real cell table went through the new filter outside the unit tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - TM-1
+     - ``transfer_moments`` on one wire of 1 kohm and 100 fF with a load of k C at its end, for k = 0, 0.5 and 3, against the series of 1 / (cosh θ + k θ sinh θ) with θ² = s RC. With d1 = (1/2 + k) RC, d2 = (1/24 + k/6) (RC)² and d3 = (1/720 + k/120) (RC)³ this gives m3 = 2 d1 d2 - d1³ - d3.
+     - At k = 0.5 the series gives m3 = -0.755556 (RC)³ and at k = 3 it gives -39.1097 (RC)³. The code agrees at all three loads to within 2.2e-16 in m1, m2 and m3. Integrating F and x F over the wire gives the 1/3, 2/15, 5/24 and 1/2 terms and the 5/24, 61/720, 2/15 and 1/3 terms of the code.
+     - Holds.
+   * - TM-2
+     - ``transfer_moments`` on a branched tree of our own with sinks on inner nodes (wires 0-1 of 300 ohm and 30 fF, 1-2 of 800 ohm and 10 fF, 1-3 of 50 ohm and 2 fF, 3-4 of 400 ohm and 40 fF, sinks of 5, 6, 2 and 10 fF on nodes 1 to 4) and on the tree of ``Driver.NearSinkOffALoadedTrunkAgainstTheLadder``. The reference is our own pi-section ladder of 500 and 1000 sections a wire, extrapolated in the square of the section length. The signs of the moments on 20000 random trees of 2 to 6 nodes.
+     - Every node agrees with the extrapolated ladder within 1.3e-14 in m1, m2 and m3, while 1000 sections alone are 3.8e-8 to 5.1e-8 short in m3. All 59753 nodes of the random trees have m1 < 0, m2 > 0 and m3 < 0, so the new refusal of a positive m3 in ``drive_net`` is not reached on them.
+     - Holds.
+   * - TM-3
+     - A copy of the filter choice of ``drive_net`` on a sink on the pin, four far ends (the open wire and the wire loaded with 3 C of TM-1, node 2 of the test tree and node 4 of our tree), the near sink of the test tree and node 1 of our tree. The same on all 393 sinks of the 150 fitting trees in ``tests/cases/trees`` and on the random trees of TM-2.
+     - The sink on the pin has a1 = a2 = b = 0, so the update divides by β² and gives y = u exactly. All four far ends have a negative zero from the three-moment fit (on the open wire a1 = 0.4667 RC, a2 = 0.025 (RC)² and b = -0.0333 RC) and fall back to two real poles on m1 and m2, which miss m3 by 1.6% on the open wire. The near sink (m2/m1² 6.72) takes poles of 368.4 and 5.705 ps and a zero of 324.8 ps, which give its three moments back within 6e-16. Of the fitting sinks 205 now take the three-moment form and 188 two poles, and none takes the pole and zero. In no three-moment sink of either set is the zero slower than the slow pole, so the form does not overshoot.
+     - Holds.
+   * - TM-4
+     - A copy of the BDF2 update with its b u' term, the pin a ramp sampled at each step, at 100 and 1000 steps a ramp, against the closed-form ramp response. The near sink's two poles and zero under a 100 ps ramp, its two-moment pole and zero (pole 331.5 ps, zero 282.2 ps) under the same ramp, and the open wire's two poles under a 20 ps ramp. The update rewritten as BDF2 on the state a2 z - b u.
+     - With two poles and the zero the 50% time is 61.8658 ps against 61.8660 ps and the 20-80 time 66.8413 ps against 66.8424 ps at 100 steps. The largest error of the waveform is 6.6e-4 of the swing at 100 steps and 1.1e-5 at 1000. The pole and zero give 3.3e-6 and 3.4e-8, and the two poles 2.5e-5 and 2.5e-7. The update is exactly BDF2 applied to a2 z - b u, so the b u' term is discretised consistently with the rest of the step.
+     - Holds.
+   * - TM-5
+     - The fitted forms in closed form against ``ExactLadder`` (100 sections a wire, 1 mohm driver so that the pin is the ramp) under ramps of 30 and 150 ps, with the two-moment form of the parent commit beside them. The near sink of the test tree, node 1 of our tree (m2/m1² 1.22), and a random tree whose sink has m2/m1² = 1.000 and a1 = -2.19e4 m1. ``Driver.NearSinkOffALoadedTrunkAgainstTheLadder`` and its entry in ``signoff/pending``.
+     - Under the 30 ps ramp the near sink's wire delay is 7.553 ps against 6.702 ps (+12.7%) and its 20-80 time 22.01 ps against 24.23 ps (-9.2%), where the pole and zero of two moments give -62.1% and -13.5%. Under 150 ps it is -0.90% and -0.36% against -23.2% and +2.0%. Node 1 of our tree goes from +3.29% and +3.80% to +0.81% and -0.31% under 30 ps. Where m2 is close to m1² the fit is ill-conditioned, as on that random tree, and a1 reaches -52.2 m1 on ``fit_6001`` among the fitting trees, but the slow pole then carries almost no weight and the result equals the pole and zero to the digits given. The listed test gives 9.18 ps against 9.72 ps and 182.3 ps against 186.5 ps, as listed. That test and its entry speak of a 200-section ladder, while the test builds 100 sections a wire.
+     - Holds as a clear gain. Minor for the section count in the test's comment and in ``signoff/pending``.
+   * - TM-6
+     - The text around the change and the committed reports.
+     - The header of ``drive_net`` in ``src/driver.hpp``, the comment of ``net_timing`` in ``src/delay.hpp`` and the section on sinks in ``doc/method.rst`` still describe only the two-moment forms. The method also still says that sinks on short branches take the pole and zero, which none of the fitting sinks now does. The sink figures of ``doc/reports/fit.md`` and of the unseen reports come from before this commit, although more than half of the fitting sinks have changed their form (TM-3). We did not run the fit, so we cannot say how far those figures move.
+     - Fault, low. We propose that the text be brought up to date and that the fit and unseen reports be written again at this commit.
+
+.. list-table:: Verdicts of the review of the third-moment sink transfer
+   :header-rows: 1
+
+   * - Verdict
+     - Cases
+   * - holds
+     - TM-1, TM-2, TM-3, TM-4, and TM-5 in its main claim
+   * - fault
+     - TM-6 (headers, method and reports still describe or measure the two-moment sinks)
+   * - minor
+     - TM-5 (the section count of the listed test's ladder is misstated)
+
+The closed form of m3 is right, the filter falls back as intended on the pin and on far ends, and the BDF2 update with the zero is consistent and second order. On the near sink of a loaded trunk the three-moment form removes most of the miss of CS-6, though it still misses under fast ramps, as the listed test records. The change may stand once the text and the reports of TM-6 have been brought up to date.
