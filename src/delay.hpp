@@ -26,7 +26,8 @@ struct NetTiming {
 };
 
 // The arc's current-source driver on the pi, its families blended in slew. Every sink follows
-// the pin through the two poles of its own transfer moments. The delay is the table's at Ceff.
+// the pin through a transfer fitted to its own transfer moments. The delay is the table's at
+// Ceff.
 NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff);
 
 // The same at the driver pin alone, with no sinks.

@@ -49,9 +49,9 @@ struct DrivenNet {
     int iterations = 0;
 };
 
-// Each sink follows the pin through 1 / (1 + a1 s + a2 s^2) with a1 = -m1 and a2 = m1^2 - m2,
-// through two equal poles keeping a1 where that pair would be complex, or through a pole and a
-// zero matching both moments where m2 >= m1^2. A pin whose Newton iteration does not converge,
+// Each sink follows the pin through two real poles and a zero fitted to m1, m2 and m3, or where
+// those are not real and stable through two real poles on m1 and m2, a pole and a zero on them
+// where m2 >= m1^2, or two equal poles keeping a1 = -m1. A pin whose Newton iteration does not converge,
 // or that has not taken itself and every sink past 80% within the step limit, is an error.
 DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks);
 

@@ -225,7 +225,7 @@ TEST(Driver, LumpedLoadOnTheGridGivesItsOwnTable)
 
 // A sink on a short branch 10% along a long trunk loaded at its end (m2 / m1^2 of 6.7, past
 // the 1.83 of any fitting tree), behind an ideal 200 ohm driver at its fastest input, against
-// a 200-section ladder within 1%. The two poles and zero of its three moments miss there, by
+// a ladder of 100 sections a wire within 1%. The two poles and zero of its three moments miss there, by
 // less than the pole and zero of two did (review CS-6).
 TEST(Driver, NearSinkOffALoadedTrunkAgainstTheLadder)
 {
