@@ -844,4 +844,4 @@ This review covers commit 0a2481d, which adds the third transfer moment m3 to ``
 
 The closed form of m3 is right, the filter falls back as intended on the pin and on far ends, and the BDF2 update with the zero is consistent and second order. On the near sink of a loaded trunk the three-moment form removes most of the miss of CS-6, though it still misses under fast ramps, as the listed test records. The change may stand once the text and the reports of TM-6 have been brought up to date.
 
-After this review the headers of ``drive_net`` and ``net_timing``, the method's sink paragraph and the listed test's comment and pending row (a ladder of 100 sections a wire) were mended, and ``doc/reports/fit.md`` was written again with the three-moment sinks. The unseen reports still come from the main job at c20ee60, before the third moment, as the method says (TM-6).
+After this review the headers of ``drive_net`` and ``net_timing``, the method's sink paragraph and the listed test's comment and pending row (a ladder of 100 sections a wire) were mended, and ``doc/reports/fit.md`` was written again with the three-moment sinks. The main job was then run again with the third moment, and the unseen reports come from that run (TM-6).

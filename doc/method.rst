@@ -193,7 +193,7 @@ The model is held by hand calculations and second simulations. An open uniform w
 
 Two earlier forms of the source were linear, a ramp through Rs fitted at Ceff. The iterated estimator's own source put the falling buf_8 pin slews up to 94% high on the fitting set, and a source fitted to the table's 20-80 time and 50-to-90 tail (reviewed as NM-1 to NM-14) still missed by up to 20% on the unseen set, on shielded buf_8 met1 nets and on li1 stubs of the weak cells, because the driver is not linear there. A scratch trial on 34 of the hardest fitting points (not kept) chose the present model over those. There a swing capacitance near the committed one (8.9 fF on hd buf_8, from sweeps of 10 ps and 1 ns) gave a worst driver slew of 0.46 of the bound, against 0.95 with the AC value at the rails (11.5 fF). In the same trial, interpolating the current between loads at a fixed time, instead of the crossing time at a fixed level, put hd buf_8 falling pin slews 14 to 20% long, and 13 or 14 levels did as well as the dense waveforms. ``doc/reports/net_model.md`` keeps the comparison of the two linear sources.
 
-On the unseen set of the main job every driver slew and sink arrival met its bound, and 12 of 7940 sink slews did not, all at the branch sink of three buf_8 trees on falling edges, up to 5.8% long (``doc/reports/unseen_buf_8.md``). That was the near-sink weakness of the pole and zero of two moments. The main job ran before the third moment was added, and has not been run with it. The bench takes the driver slew as a gate beside the sink arrival. The sink slew is printed but not a gate yet, because as one it would take both buf_8 falls out of the supported set and both buf_8 cells out of the bench's cell count, which a locked row of the specification refuses. ``signoff/pending`` gives its figures.
+On the unseen set of the main job (``doc/reports/unseen_*.md``) every driver slew, sink arrival and sink slew meets its bound. With the pole and zero of two moments, an earlier run of the main job had 12 of 7940 sink slews past it, all at the branch sink of three buf_8 trees on falling edges and up to 5.8% long, which is what the third moment removed. The bench takes the driver slew, the sink arrival and the sink slew as gates.
 
 A driver or sink slew past the library's ``default_max_transition`` (5 ns in table units, which is 5 ns at the pin for hd and 3.75 ns for hdll after the derate) is printed by the bench on its net as a design violation, not as a tool error.
 
