@@ -534,6 +534,56 @@ std::string twin_cell(const std::string& cell)
     return "sky130_fd_sc_" + other + "__" + cell_kind(cell);
 }
 
+std::map<std::string, std::string> cell_functions(const std::string& path, const std::string& cell)
+{
+    LineReader reader(path);
+    std::map<std::string, std::string> functions;
+    int depth = 0;
+    int cell_depth = -1;            // depth inside the cell's group, -1 outside it
+    std::string pin;
+    bool found = false;
+    std::string line;
+    while (reader.next(line)) {
+        std::string text = trim(line.substr(0, line.find("/*")));
+        if (cell_depth < 0 && depth == 1 && text.rfind("cell", 0) == 0) {
+            size_t open = text.find('('), close = text.find(')');
+            if (open != std::string::npos && close != std::string::npos &&
+                unquote(trim(text.substr(open + 1, close - open - 1))) == cell) {
+                if (found)
+                    fail(path, " line ", reader.number(), ": cell ", cell, " given twice");
+                found = true;
+                cell_depth = depth + 1;
+            }
+        } else if (cell_depth >= 0 && depth == cell_depth && text.rfind("pin", 0) == 0) {
+            size_t open = text.find('('), close = text.find(')');
+            if (open == std::string::npos || close == std::string::npos)
+                fail(path, " line ", reader.number(), ": pin group without a name");
+            pin = unquote(trim(text.substr(open + 1, close - open - 1)));
+        } else if (cell_depth >= 0 && depth == cell_depth + 1 && text.rfind("function", 0) == 0) {
+            size_t colon = text.find(':');
+            if (colon == std::string::npos)
+                fail(path, " line ", reader.number(), ": function without a value");
+            std::string value = trim(text.substr(colon + 1));
+            if (!value.empty() && value.back() == ';')
+                value.pop_back();
+            functions[pin] = unquote(trim(value));
+        }
+        for (char c : text) {
+            if (c == '{')
+                ++depth;
+            else if (c == '}')
+                --depth;
+        }
+        if (cell_depth >= 0 && depth < cell_depth)
+            break;
+    }
+    if (!found)
+        fail(path, ": no cell ", cell);
+    if (functions.empty())
+        fail(path, ": cell ", cell, " has no pin with a function");
+    return functions;
+}
+
 namespace {
 
 int run_kit(const std::vector<std::string>& words)

@@ -41,6 +41,10 @@ KitHeader read_kit_header(const std::string& path);
 KitHeader load_kit_header(const std::string& kit, const std::string& library,
                           const std::string& corner);
 
+// Output pin to its function, as the cell's group in a Liberty file gives it ("(A&!B) | (!A&B)").
+// No such cell, or a cell without a function, is an error naming the file.
+std::map<std::string, std::string> cell_functions(const std::string& path, const std::string& cell);
+
 // Stops (throws) when the header disagrees with the corner that signoff simulates.
 void check_corner(const KitHeader& header, const std::string& corner, const std::string& process,
                   double vdd, double temperature);

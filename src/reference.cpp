@@ -92,7 +92,8 @@ std::string fill(const std::string& path, const std::string& text,
     return deck;
 }
 
-// Side inputs held per the arc's when: "!B", "A1&!S"; terms may also be split by spaces.
+}  // namespace
+
 std::map<std::string, bool> side_levels(const std::string& when)
 {
     std::map<std::string, bool> levels;
@@ -118,6 +119,8 @@ std::map<std::string, bool> side_levels(const std::string& when)
     flush();
     return levels;
 }
+
+namespace {
 
 // Port list of one driver copy, in the order of the .subckt line. The side inputs are held
 // at the arc's when and at the levels of its state; every side input needs a level.
@@ -181,6 +184,8 @@ std::string by_line(const std::string& text)
     return out.str();
 }
 
+}  // namespace
+
 // One capacitor a node, so the ladder ends and the sinks on a node add up.
 std::string tree_netlist(const Tree& tree, int sections)
 {
@@ -223,6 +228,8 @@ std::string tree_netlist(const Tree& tree, int sections)
         text << "Rt_open n0 0 1e12\n";
     return text.str();
 }
+
+namespace {
 
 std::string pi_netlist(const Pi& pi)
 {

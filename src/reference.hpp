@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -42,6 +43,13 @@ struct RefResult {
     std::vector<double> sink_delay;   // driver pin 50% to sink 50%, one per sink, s
     std::vector<double> sink_slew;    // 20-80 at each sink, s
 };
+
+// Side inputs held by a when or a side state: "!B", "A1&!S"; terms may also be split by spaces.
+std::map<std::string, bool> side_levels(const std::string& when);
+
+// Every wire of the tree as a ladder of pi-sections, nodes n0 (driver pin), nN (tree nodes)
+// and wI_K inside wire I, one capacitor to ground a node.
+std::string tree_netlist(const Tree& tree, int sections);
 
 std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& setup);
 
