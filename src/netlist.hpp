@@ -39,15 +39,17 @@ Netlist read_verilog(const std::string& path);
 void write_verilog(const std::string& path, const Netlist& netlist, const std::string& generator);
 
 // Port figures in the SDC subset that OpenSTA and we both read: set_units, then
-// set_input_transition [-rise|-fall] and set_load on single ports.
+// set_input_transition [-rise|-fall] and set_load on single ports. SDC slews are in the
+// library's table measure, which slew_derate turns into the physical 20-80 time.
 struct PortConstraints {
     std::map<std::string, double> input_slew_rise;   // s, physical 20-80 time
     std::map<std::string, double> input_slew_fall;
     std::map<std::string, double> output_load;        // F
 };
 
-PortConstraints read_sdc(const std::string& path);
-void write_sdc(const std::string& path, const PortConstraints& ports, const std::string& generator);
+PortConstraints read_sdc(const std::string& path, double slew_derate);
+void write_sdc(const std::string& path, const PortConstraints& ports, double slew_derate,
+               const std::string& generator);
 
 // The netlist with one tree for every net that an instance drives. A tree's sinks name the
 // loads (u2/A, or an output port) and carry no capacitance of their own: an instance pin
@@ -64,7 +66,7 @@ struct Design {
 // missing tree, a sink that is not a load of its net or a load without a sink, a port
 // without its slew or load, or a tree sink with a capacitance is an error naming the file.
 Design read_design(const std::string& netlist_path, const std::string& trees_dir,
-                   const std::string& sdc_path);
+                   const std::string& sdc_path, double slew_derate);
 
 // The net's tree with each sink's load: pin capacitance from the tables, set_load on a port.
 Tree model_tree(const Design& design, const std::string& net, const std::map<std::string, CellChar>& tables);

@@ -248,9 +248,10 @@ int run_small_netlist(const std::vector<std::string>& words)
 
     for (const std::string& library : libraries) {
         write_verilog(out + "/" + library + ".v", netlists[library], generator);
-        write_sdc(out + "/" + library + ".sdc", ports[library], generator);
+        double derate = load_kit_header("sky130", library, corner).slew_derate;
+        write_sdc(out + "/" + library + ".sdc", ports[library], derate, generator);
         // read back, so that a file this command writes always reads
-        read_design(out + "/" + library + ".v", out + "/trees", out + "/" + library + ".sdc");
+        read_design(out + "/" + library + ".v", out + "/trees", out + "/" + library + ".sdc", derate);
     }
     std::cerr << "wrote " << out << "/{hd,hdll}.v, {hd,hdll}.sdc and trees/\n";
     return 0;

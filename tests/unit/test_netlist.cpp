@@ -1,0 +1,370 @@
+#include <regex>
+
+#include "characterise.hpp"
+#include "csv.hpp"
+#include "delay.hpp"
+#include "netlist.hpp"
+#include "pimodel.hpp"
+#include "sdf.hpp"
+#include "specify.hpp"
+#include "support.hpp"
+
+namespace numpisheet::testing {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string cases = std::string(NUMPISHEET_ROOT) + "/tests/cases/paths";
+
+// A copy of the small netlist's files in a fresh folder, for one edit.
+std::string copy_cases(const std::string& name)
+{
+    fs::path dir = fs::temp_directory_path() / ("numpisheet_netlist_" + name);
+    fs::remove_all(dir);
+    fs::copy(cases, dir, fs::copy_options::recursive);
+    return dir.string();
+}
+
+void replace_in(const std::string& path, const std::string& from, const std::string& to)
+{
+    std::string text = read_file(path);
+    size_t at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << from << " not in " << path;
+    text.replace(at, from.size(), to);
+    write_file(path, text);
+}
+
+DesignFiles files_of(const std::string& dir, const std::string& library)
+{
+    DesignFiles files;
+    files.netlist = dir + "/" + library + ".v";
+    files.char_dir = std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44";
+    files.method = std::string(NUMPISHEET_ROOT) + "/data/method/ss_n40C_1v44.csv";
+    files.supported = std::string(NUMPISHEET_ROOT) + "/data/supported/ss_n40C_1v44.csv";
+    return files;
+}
+
+// IOPATH or INTERCONNECT values of one line of an SDF, in ps
+std::vector<double> sdf_values(const std::string& sdf, const std::string& line_start)
+{
+    size_t at = sdf.find(line_start);
+    if (at == std::string::npos)
+        return {};
+    std::string line = sdf.substr(at, sdf.find('\n', at) - at);
+    std::vector<double> values;
+    std::regex value(R"(\((-?[0-9]+\.[0-9]{3})\))");
+    for (auto match = std::sregex_iterator(line.begin(), line.end(), value); match != std::sregex_iterator(); ++match)
+        values.push_back(std::stod((*match)[1]));
+    return values;
+}
+
+// The text between INSTANCE name) and the next CELL
+std::string sdf_cell(const std::string& sdf, const std::string& instance)
+{
+    size_t at = sdf.find("(INSTANCE " + instance + ")");
+    if (at == std::string::npos)
+        return "";
+    return sdf.substr(at, sdf.find("(CELL", at) - at);
+}
+
+}  // namespace
+
+TEST(Netlist, VerilogReadsBackAsWritten)
+{
+    Netlist first = read_verilog(cases + "/hd.v");
+    std::string copy = (fs::temp_directory_path() / "numpisheet_netlist_round.v").string();
+    write_verilog(copy, first, "test");
+    Netlist second = read_verilog(copy);
+    EXPECT_EQ(second.module, "paths_hd");
+    EXPECT_EQ(second.inputs, first.inputs);
+    EXPECT_EQ(second.outputs, first.outputs);
+    EXPECT_EQ(second.wires, first.wires);
+    EXPECT_EQ(second.assigns, first.assigns);
+    ASSERT_EQ(second.instances.size(), first.instances.size());
+    for (size_t i = 0; i < first.instances.size(); ++i) {
+        EXPECT_EQ(second.instances[i].name, first.instances[i].name);
+        EXPECT_EQ(second.instances[i].cell, first.instances[i].cell);
+        EXPECT_EQ(second.instances[i].pins, first.instances[i].pins);
+    }
+}
+
+TEST(Netlist, BadVerilogFails)
+{
+    const std::string head = "module top (a, y);\n  input a;\n  output y;\n  wire n;\n";
+    const std::string cell = "  sky130_fd_sc_hd__buf_8 u1 (.A(a), .X(n));\n";
+    const std::string tail = "  assign y = n;\nendmodule\n";
+    std::vector<std::pair<std::string, std::string>> bad = {
+        {head + "  sky130_fd_sc_hd__buf_8 u1 (.A(b), .X(n));\n" + tail, "not declared"},
+        {head + "  sky130_fd_sc_hd__buf_8 u1 (.A(a), .A(a), .X(n));\n" + tail, "connected twice"},
+        {head + cell + cell + tail, "given twice"},
+        {head + cell + "endmodule\n", "no assign"},
+        {head + cell + "  assign a = n;\n" + tail, "not an output"},
+        {head + cell + tail + "module other;\n", "after endmodule"},
+        {"module top (a, y, z);\n  input a;\n  output y;\n  wire n;\n" + cell + tail, "port list"},
+        {head + "  always @(a) y = a;\n" + tail, "outside the structural subset"},
+        {head + cell + "  assign y = n\nendmodule\n", "expected ';'"},
+        {head + cell, "ends early"},
+    };
+    std::string path = (fs::temp_directory_path() / "numpisheet_netlist_bad.v").string();
+    for (const auto& [text, says] : bad) {
+        write_file(path, text);
+        std::string error = error_of([&] { read_verilog(path); });
+        EXPECT_NE(error.find(says), std::string::npos) << text << "\ngave: " << error;
+    }
+    EXPECT_NE(error_of([] { read_verilog("/nonexistent/netlist.v"); }), "");
+}
+
+TEST(Netlist, SdcSubsetReadsAndRefusesTheRest)
+{
+    std::string path = (fs::temp_directory_path() / "numpisheet_netlist.sdc").string();
+    write_file(path, "set_units -time ns -capacitance pF\nset_input_transition -rise 0.06 [get_ports {a}]\n"
+                     "set_input_transition -fall 0.08 [get_ports a]\nset_load 0.005 [get_ports {y}]\n");
+    PortConstraints ports = read_sdc(path, 0.75);
+    EXPECT_DOUBLE_EQ(ports.input_slew_rise.at("a"), 45e-12);
+    EXPECT_DOUBLE_EQ(ports.input_slew_fall.at("a"), 60e-12);
+    EXPECT_DOUBLE_EQ(ports.output_load.at("y"), 5e-15);
+
+    std::vector<std::pair<std::string, std::string>> bad = {
+        {"set_input_transition 0.06 [get_ports {a}]\n", "set_units must come first"},
+        {"set_units -time ps -capacitance pF\n", "only 'set_units"},
+        {"set_units -time ns -capacitance pF\nset_input_transition -0.06 [get_ports {a}]\n", "not positive"},
+        {"set_units -time ns -capacitance pF\nset_input_transition 0.06 a\n", "get_ports"},
+        {"set_units -time ns -capacitance pF\nset_load 0.005 [get_ports {y}]\nset_load 0.004 [get_ports {y}]\n",
+         "second load"},
+        {"set_units -time ns -capacitance pF\ncreate_clock -period 1 [get_ports {a}]\n", "outside the SDC subset"},
+        {"set_units -time ns -capacitance pF\nset_load many [get_ports {y}]\n", "load"},
+        {"", "no set_units"},
+    };
+    for (const auto& [text, says] : bad) {
+        write_file(path, text);
+        std::string error = error_of([&] { read_sdc(path, 1); });
+        EXPECT_NE(error.find(says), std::string::npos) << text << "\ngave: " << error;
+    }
+}
+
+TEST(Netlist, TreesMustBeTheNetsLoads)
+{
+    std::string dir = copy_cases("trees");
+    auto read = [&] { read_design(dir + "/hd.v", dir + "/trees", dir + "/hd.sdc", 1); };
+    EXPECT_EQ(error_of(read), "");
+
+    replace_in(dir + "/trees/n2.tree", "sink 3 o1_2 0", "sink 3 o1_2 1e-15");
+    EXPECT_NE(error_of(read).find("take their load"), std::string::npos);
+    replace_in(dir + "/trees/n2.tree", "sink 3 o1_2 1e-15", "sink 3 o1_3 0");
+    EXPECT_NE(error_of(read).find("not the loads of net n2"), std::string::npos);
+    replace_in(dir + "/trees/n2.tree", "sink 3 o1_3 0", "sink 3 o1_2 0");
+    EXPECT_EQ(error_of(read), "");
+
+    fs::remove(dir + "/trees/n7.tree");
+    EXPECT_NE(error_of(read).find("net n7 has no tree"), std::string::npos);
+    fs::copy(cases + "/trees/n7.tree", dir + "/trees/n7.tree");
+
+    replace_in(dir + "/hd.sdc", "set_load 0.005 [get_ports {o2_1}]\n", "");
+    EXPECT_NE(error_of(read).find("output o2_1 has no set_load"), std::string::npos);
+}
+
+TEST(Netlist, TiedPinsMustSensitiseTheArcOfTheTables)
+{
+    // mux2_1 A0 with S high
+    std::string dir = copy_cases("mux");
+    replace_in(dir + "/hd.v", "u4 (.A0(n3), .A1(1'b1), .S(1'b0)", "u4 (.A0(n3), .A1(1'b1), .S(1'b1)");
+    std::string error = error_of([&] { time_files(files_of(dir, "hd")); });
+    EXPECT_NE(error.find("u4 A0 to X is sensitised by no arc"), std::string::npos) << error;
+
+    // o21ai_2 B1 with both A pins high: sensitised, but not the state of the tables
+    dir = copy_cases("state");
+    replace_in(dir + "/hd.v", "u13 (.A1(1'b1), .A2(1'b0)", "u13 (.A1(1'b1), .A2(1'b1)");
+    error = error_of([&] { time_files(files_of(dir, "hd")); });
+    EXPECT_NE(error.find("not the tables' side state A1&!A2"), std::string::npos) << error;
+
+    // two pins of one instance on nets
+    dir = copy_cases("two");
+    replace_in(dir + "/hd.v", "u2 (.A(n1), .B(1'b0)", "u2 (.A(n1), .B(i1)");
+    error = error_of([&] { time_files(files_of(dir, "hd")); });
+    EXPECT_NE(error.find("u2 has two pins driven by nets"), std::string::npos) << error;
+}
+
+TEST(Netlist, ArcOutsideTheSupportedSetIsRefusedByName)
+{
+    std::string dir = copy_cases("supported");
+    DesignFiles files = files_of(dir, "hd");
+    files.supported = dir + "/supported.csv";
+    std::string text = read_file(std::string(NUMPISHEET_ROOT) + "/data/supported/ss_n40C_1v44.csv");
+    const std::string arc = "sky130_fd_sc_hd__xor2_1/A/X/negative_unate[B]/fall";
+    size_t at = text.find(arc + "\n");
+    ASSERT_NE(at, std::string::npos);
+    text.erase(at, arc.size() + 1);
+    write_file(files.supported, text);
+
+    // u2 ties B low, so its negative sense is written though not active; both are refused
+    std::string error = error_of([&] { time_files(files); });
+    EXPECT_NE(error.find("u2 refused: " + arc + " is not in the supported set"), std::string::npos) << error;
+}
+
+// Hand check: u15 (hd a21oi_2 A1, negative) from input port i4 at 150 ps onto a 1.9 um li1 net
+// of about 140 ohm, so that Ceff is within 1% of Ctotal, and the IOPATH is the table at that Ceff.
+TEST(Sdf, IopathAgainstTheTablesAndCtotalByHand)
+{
+    TimedDesign timed = time_files(files_of(cases, "hd"));
+    std::string sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
+
+    // Ctotal: the wires of n15, u16/A2 and the port load of o4_1
+    double wires = 4.47176782e-17 + 5.26090332e-17 + 6.05003882e-17;
+    double ctotal = wires + 0.004411446e-12 + 5e-15;
+    const InstanceTiming& u15 = timed.timing.instance("u15");
+    ASSERT_EQ(u15.arcs.size(), 1u);
+    for (int e = 0; e < 2; ++e) {
+        EXPECT_NEAR(u15.arcs[0].ceff[e] / ctotal, 1, 0.01);
+        EXPECT_DOUBLE_EQ(u15.arcs[0].input_slew[e], 150e-12);
+    }
+
+    // cell_rise and cell_fall by hand between slews 0.1332 and 0.1726 ns and loads 0.009125 and 0.0129 pF
+    std::map<std::string, std::map<std::pair<double, double>, double>> grid;
+    for (const CsvRecord& record :
+         read_csv_records(std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44/sky130_fd_sc_hd__a21oi_2.A1.negative_unate.csv"))
+        if (record.fields[0] == "cell_rise" || record.fields[0] == "cell_fall")
+            grid[record.fields[0]][{std::stod(record.fields[5]), std::stod(record.fields[6])}] = std::stod(record.fields[7]);
+    auto by_hand = [&](const std::string& table, double ceff) {
+        double u = (0.15 - 0.1332) / (0.1726 - 0.1332);
+        double v = (ceff * 1e12 - 0.009125) / (0.0129 - 0.009125);
+        auto at = [&](double slew, double load) { return grid[table].at({slew, load}); };
+        double low = at(0.1332, 0.009125) * (1 - v) + at(0.1332, 0.0129) * v;
+        double high = at(0.1726, 0.009125) * (1 - v) + at(0.1726, 0.0129) * v;
+        return (low * (1 - u) + high * u) * 1e3;   // ps
+    };
+    std::vector<double> iopath = sdf_values(sdf_cell(sdf, "u15"), "(IOPATH A1 Y");
+    ASSERT_EQ(iopath.size(), 2u);
+    EXPECT_NEAR(iopath[0], by_hand("cell_rise", u15.arcs[0].ceff[0]), 0.002);
+    EXPECT_NEAR(iopath[1], by_hand("cell_fall", u15.arcs[0].ceff[1]), 0.002);
+    EXPECT_GT(iopath[0], 2 * iopath[1]);   // the rise is the slow edge here
+}
+
+// Hand check: the INTERCONNECT of the long met1 net to o1_1 is the sink model's wire delay of
+// u1 (hd buf_8, input port i1 at 60 ps) at its own Ceff, rise first.
+TEST(Sdf, InterconnectIsTheSinkModel)
+{
+    TimedDesign timed = time_files(files_of(cases, "hd"));
+    std::string sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
+    Tree tree = model_tree(timed.design, "n1", timed.tables);
+    Pi pi = reduce_tree(tree).at(0);
+    const CellChar& buf = timed.tables.at("sky130_fd_sc_hd__buf_8");
+    const InstanceTiming& u1 = timed.timing.instance("u1");
+
+    size_t sink = 0;
+    while (tree.sinks[sink].pin != "o1_1")
+        ++sink;
+    std::vector<double> interconnect = sdf_values(sdf, "(INTERCONNECT u1/X o1_1");
+    ASSERT_EQ(interconnect.size(), 2u);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        int e = edge == Edge::rise ? 0 : 1;
+        NetTiming model = net_timing(buf.arc("A", Sense::positive, edge), tree, pi, 60e-12, u1.arcs[0].ceff[e]);
+        EXPECT_NEAR(interconnect[e], model.sinks[sink].wire_delay * 1e12, 0.0006);
+    }
+    // a 2.9 mm met1 line: the far end lags by a large share of the rise
+    EXPECT_GT(interconnect[0], 100);
+    EXPECT_NE(interconnect[0], interconnect[1]);
+}
+
+TEST(Sdf, NonUnateArcsByInputEdge)
+{
+    TimedDesign timed = time_files(files_of(cases, "hd"));
+    std::string sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
+    for (const char* name : {"u2", "u3"}) {
+        const InstanceTiming& xor2 = timed.timing.instance(name);
+        ASSERT_EQ(xor2.arcs.size(), 2u);
+        const ArcTiming& positive = xor2.arcs[0].key.sense == Sense::positive ? xor2.arcs[0] : xor2.arcs[1];
+        const ArcTiming& negative = xor2.arcs[0].key.sense == Sense::positive ? xor2.arcs[1] : xor2.arcs[0];
+        std::string cell = sdf_cell(sdf, name);
+        std::vector<double> posedge = sdf_values(cell, "(IOPATH (posedge A) X");
+        std::vector<double> negedge = sdf_values(cell, "(IOPATH (negedge A) X");
+        ASSERT_EQ(posedge.size(), 2u);
+        ASSERT_EQ(negedge.size(), 2u);
+        EXPECT_DOUBLE_EQ(posedge[0], femtoseconds(positive.delay[0]) / 1000.0);
+        EXPECT_DOUBLE_EQ(posedge[1], femtoseconds(negative.delay[1]) / 1000.0);
+        EXPECT_DOUBLE_EQ(negedge[0], femtoseconds(negative.delay[0]) / 1000.0);
+        EXPECT_DOUBLE_EQ(negedge[1], femtoseconds(positive.delay[1]) / 1000.0);
+        EXPECT_EQ(cell.find("IOPATH B"), std::string::npos);
+        EXPECT_EQ(cell.find("edge B)"), std::string::npos);
+    }
+    EXPECT_TRUE(timed.timing.instance("u2").arcs[0].key.sense == Sense::positive);
+    EXPECT_TRUE(timed.timing.instance("u3").arcs[0].key.sense == Sense::negative);
+}
+
+TEST(Sdf, ValuesToTheFemtosecond)
+{
+    EXPECT_EQ(sdf_value(123456), "123.456");
+    EXPECT_EQ(sdf_value(5), "0.005");
+    EXPECT_EQ(sdf_value(-1005), "-1.005");
+    EXPECT_EQ(sdf_value(0), "0.000");
+    EXPECT_EQ(femtoseconds(1.2345e-12), 1235);
+    EXPECT_EQ(femtoseconds(-2.0004e-15), -2);
+    EXPECT_THROW(femtoseconds(std::nan("")), Error);
+}
+
+TEST(Sdf, HeaderFromTheKit)
+{
+    TimedDesign timed = time_files(files_of(cases, "hdll"));
+    std::string sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
+    for (const char* line : {"(SDFVERSION \"3.0\")", "(DESIGN \"paths_hdll\")", "(VOLTAGE 1.44::1.44)",
+                             "(PROCESS \"ss\")", "(TEMPERATURE -40::-40)", "(TIMESCALE 1ps)", "(DIVIDER /)"})
+        EXPECT_NE(sdf.find(line), std::string::npos) << line;
+    EXPECT_NE(sdf.find("(INTERCONNECT i2 u5/B (0.000) (0.000))"), std::string::npos);
+}
+
+TEST(Specify, LibertyFunctionsAsVerilog)
+{
+    EXPECT_EQ(verilog_expression("(A&!B) | (!A&B)", "xor"), "(A&!B) | (!A&B)");
+    EXPECT_EQ(verilog_expression("(!A1&!B1) | (!A2&!B1)", "a21oi"), "(!A1&!B1) | (!A2&!B1)");
+    EXPECT_THROW(verilog_expression("A B", "implicit"), Error);
+    EXPECT_THROW(verilog_expression("(A) (B)", "implicit"), Error);
+    EXPECT_THROW(verilog_expression("A'", "postfix"), Error);
+    EXPECT_THROW(verilog_expression("A+B", "plus"), Error);
+    EXPECT_THROW(verilog_expression("  ", "empty"), Error);
+}
+
+TEST(Specify, WholeFemtosecondsAndStateDependentPaths)
+{
+    TimedDesign timed = time_files(files_of(cases, "hd"));
+    std::map<std::string, std::map<std::string, std::string>> functions;
+    for (const auto& [cell, table] : timed.tables)
+        functions[cell] = cell_functions(timed.header.file, cell);
+    std::string text = specify_text(timed.design, timed.timing, functions);
+    EXPECT_EQ(text.rfind("`timescale 1fs/1fs\n", 0), 0u);
+
+    const InstanceTiming& u3 = timed.timing.instance("u3");
+    const ArcTiming& negative = u3.arcs[0];
+    const ArcTiming& positive = u3.arcs[1];
+    std::string expected_negative = "if (B) (A => X) = (" + std::to_string(femtoseconds(negative.delay[0])) + ", " +
+                                    std::to_string(femtoseconds(negative.delay[1])) + ");";
+    std::string expected_positive = "if (!B) (A => X) = (" + std::to_string(femtoseconds(positive.delay[0])) + ", " +
+                                    std::to_string(femtoseconds(positive.delay[1])) + ");";
+    size_t module = text.find("module sky130_fd_sc_hd__xor2_1__u3 (A, B, X);");
+    ASSERT_NE(module, std::string::npos);
+    std::string body = text.substr(module, text.find("endmodule", module) - module);
+    EXPECT_NE(body.find(expected_negative), std::string::npos) << body;
+    EXPECT_NE(body.find(expected_positive), std::string::npos) << body;
+    EXPECT_NE(body.find("assign X = (A&!B) | (!A&B);"), std::string::npos);
+
+    // no fraction anywhere in a delay
+    std::regex delay(R"(\) = \(([0-9]+), ([0-9]+)\);)");
+    size_t paths = 0;
+    for (auto match = std::sregex_iterator(text.begin(), text.end(), delay); match != std::sregex_iterator(); ++match)
+        ++paths;
+    size_t arrows = 0;
+    for (size_t at = text.find("=>"); at != std::string::npos; at = text.find("=>", at + 2))
+        ++arrows;
+    EXPECT_EQ(paths, arrows);
+    EXPECT_GT(paths, 18u);
+    EXPECT_NE(text.find("module paths_hd ("), std::string::npos);
+}
+
+TEST(Specify, MissingFunctionFails)
+{
+    TimedDesign timed = time_files(files_of(cases, "hdll"));
+    std::map<std::string, std::map<std::string, std::string>> functions;
+    EXPECT_THROW(specify_text(timed.design, timed.timing, functions), Error);
+    EXPECT_THROW(cell_functions(timed.header.file, "sky130_fd_sc_hdll__nokit_1"), Error);
+}
+
+}  // namespace numpisheet::testing
