@@ -2,7 +2,7 @@
 
 numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
 
-Past the driver pin, the cell's own lumped-load waveforms, kept as ECSM-like level tables, act as a current source into the pi, and each sink follows the pin through a transfer fitted to its own two moments. That model gives the pin's slew and every sink's delay and slew. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
+Past the driver pin, the cell's own lumped-load waveforms, kept as ECSM-like level tables, act as a current source into the pi, and each sink follows the pin through a transfer fitted to its own three moments. That model gives the pin's slew and every sink's delay and slew. For a netlist with a tree on every net the tool writes SDF 3.0 and Verilog specify blocks, and the `paths` bench holds OpenSTA's path delays on that SDF against ngspice of the whole netlist. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
 
 ## Running
 
@@ -21,6 +21,9 @@ On a fresh machine (Debian, root), from the repository's root:
 |---|---|
 | `signoff` | the project's sign-off: extraction of the cell netlists, the heldout bench, the re-characterisation comparison, the planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. |
 | ngspice 45 | characterisation and reference runs, one thread a run |
+| OpenSTA 3.1 (`sta`) | reads the small netlists with our SDF in the paths bench and the unit tests; `numpisheet speed` |
+| Yosys 0.69 | reads the specify files in the unit tests (`read_verilog -specify`) |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | runs one xor2_1 specify module in both senses in the unit tests |
 | sky130A and sky130_fd_sc_hdll in `$PDK_ROOT` | Liberty headers, technology LEF, combined ngspice models |
 
 ## Sub-commands
@@ -40,4 +43,8 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
 | `numpisheet pairs` | runs every arc sense and edge of each hd and hdll pair on a short and a long met1 net at a fast and a slow slew, and writes the hdll/hd delay ratio from ngspice and from the primary estimator |
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
+| `numpisheet small-netlist` | writes the paths bench's netlist of each library (`tests/cases/paths/hd.v`, `hdll.v`), the trees of its nets and the port slews and loads (`hd.sdc`, `hdll.sdc`) |
+| `numpisheet sdf` | writes the SDF 3.0 of a netlist and its trees (`--netlist tests/cases/paths/hd.v --out F`) |
+| `numpisheet specify` | writes the Verilog modules with specify blocks of a netlist and its trees, one module an instance, whole femtoseconds |
+| `numpisheet paths` | runs the small netlist of each library in ngspice and in OpenSTA on our SDF and prints every path's error; `--signoff` under the bench |
 | `numpisheet speed` | times our iterated Ceff and net timing and OpenSTA's `dmp_ceff_two_pole` (through `sta/speed.tcl`) on the same 10,000 generated buf_8 nets, one thread each, and prints the time a net and edge of both and their ratio (`doc/reports/speed.md`) |
