@@ -262,3 +262,38 @@ Every arc sense and edge runs on both nets at 50 ps and 1 ns of physical 20-80 i
 ``numpisheet summary`` puts every cell of a points file into one table (``doc/reports/summary.md``) with the worst and median delay ratio and the worst Ceff error of each estimator, as the unseen reports compute them.
 
 A cell that we cannot characterise yet still shows up in both reports. ``pairs`` runs a kind only when both twins are in the ``[library]``, and ``summary`` adds a row that reads "not run" for a twin without points. In both cases the reason is taken from the cell's ``todo:cell:CELL`` row in ``signoff/pending`` (for example hdll a21oi_2, which signoff extract refuses). A missing twin without such a row, a missing list or a row without the two spaces between key and reason stops the command, because a cell must not drop out of the reports unnoticed.
+
+Netlist outputs
+---------------
+
+A netlist is timed in signal order. Each instance has one input on a net and its other inputs tied to 1'b0 or 1'b1. The tied pins pick the arc sense whose ``when`` they satisfy, and where the tables keep a side state (the slowest, such as A1 high and A2 low for B1 of o21ai_2 and a21oi_2) the ties must be that state, or the instance is refused. The input slew of each edge is the sink slew of that edge on the driving net, or the port's slew from the SDC. The output net is the instance's tree with each sink at its load (our pin capacitance, or the port's ``set_load``), and the primary estimator's Ceff and the net model of the section above give the IOPATH delay, the driver slew and every sink's wire delay and slew. Both senses of an arc are timed at the same input slews and load, so that the SDF and the specify file can carry both. An arc outside ``data/supported/CORNER.csv`` is refused by name, also when it is only the inactive sense of an instance, and a slew past ``default_max_transition`` is printed on its net.
+
+Small netlist
+~~~~~~~~~~~~~
+
+``numpisheet small-netlist`` writes the netlist of each library under ``tests/cases/paths/``. Chains of instances pass through every supported arc sense, and every chain ends on a buf_8 driving a long met1 net (the first chain starts with one). Each net is a tree of the generator with exactly as many sinks as the net has loads. The first sink feeds the next instance and the others are output ports with 5 fF each. A long net is met1 alone and is the first seed whose length reaches half the met1 limit of its load, so 2.1 to 2.9 mm here. Every other net draws its layer, as the tree sets do. Each net is drawn inside the smallest load axis of its driver in both libraries, less its loads, times 0.8. The seeds start at 1001 + 100 k for instance k. The hd and hdll netlists share the instance names and the trees, and the fourth chain is in hd alone because hdll a21oi_2 has no extracted netlist.
+
+.. list-table:: Chains of the small netlist
+   :header-rows: 1
+
+   * - Input (20-80 slew)
+     - Instances and the arc that each one times
+   * - i1 (60 ps)
+     - u1 buf_8 A; u2 xor2_1 A (B low, positive); u3 xor2_1 A (B high, negative); u4 mux2_1 A0 (S low, A1 high)
+   * - i2 (400 ps)
+     - u5 xor2_1 B (A low); u6 xor2_1 B (A high); u7 mux2_1 S (A0 low, A1 high); u8 mux2_1 S (A0 high, A1 low); u9 buf_8 A
+   * - i3 (1.2 ns)
+     - u10 mux2_1 A1 (S high, A0 high); u11 o21ai_2 A1; u12 o21ai_2 A2; u13 o21ai_2 B1; u14 buf_8 A
+   * - i4 (150 ps, hd only)
+     - u15 a21oi_2 A1; u16 a21oi_2 A2; u17 a21oi_2 B1; u18 buf_8 A
+
+The slews are physical. The SDC gives them in the library's table measure, so hdll's ``hdll.sdc`` reads 80 ps for i1. A tree file of a netlist names each sink by its load (``u3/A`` or ``o1_2``) and gives it no capacitance, because the cell tables and the SDC hold the loads, as a SPEF leaves the pins to the Liberty.
+
+SDF and specify
+~~~~~~~~~~~~~~~
+
+``numpisheet sdf`` writes SDF 3.0 with the voltage, temperature and process of the kit's Liberty header and a timescale of 1 ps. Every driver-to-sink pair has an INTERCONNECT with the sink's rise and fall wire delay, and an input port gets 0 to its pins, which it drives with no wire. A unate arc is one plain IOPATH. An arc with two senses is written by its input edge, so that ``(IOPATH (posedge A) X (r) (f))`` takes r from the positive sense and f from the negative one, and ``(negedge A)`` the other way round. OpenSTA then chooses by constant propagation. Pins tied to a constant get no IOPATH. Every value is rounded to whole femtoseconds and written in picoseconds with three decimals.
+
+``numpisheet specify`` writes the same delays as whole femtoseconds under ```timescale 1fs/1fs``, because Yosys warns on every fractional specify delay. Each instance gets its own module (``sky130_fd_sc_hd__xor2_1__u2``) whose output is the cell's function from the kit's Liberty, with an unconditional path for a unate arc and ``if (!B) (A => X) = (r, f);`` and ``if (B) ...`` for the two senses. A top module of the netlist's name connects them.
+
+The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyWithNoWarning`` runs ``read_verilog -specify`` with every warning made an error, and ``Readers.IcarusXor2PathInBothSensesIsTheSdf`` runs u2's module with B low and then high in Icarus (``-gspecify``) and finds the four printed delays equal to the SDF's to the femtosecond. The hand checks are ``Sdf.IopathAgainstTheTablesAndCtotalByHand`` (u15 on a 1.9 um li1 net, Ceff within 1% of Ctotal and each IOPATH value the bilinear interpolation of the committed table at that Ceff), ``Sdf.InterconnectIsTheSinkModel`` and ``Sdf.NonUnateArcsByInputEdge``. The planted fault ``swap_rise_fall_sdf`` swaps the rise and fall values of every SDF entry and fails the first of these.
