@@ -64,7 +64,7 @@ First review
      - A dropped arc's row either names an accuracy bound or has nothing failing under it.
      - high
      - Locked rows bound aggregates over the supported set; a dropped arc stands under ``ceff:CELL/ARC/SENSE/EDGE`` with its error, and the bench keeps printing its worst ratio under its own name.
-     - ``Figures.UnsupportedArcsAreReportedUnderTheirOwnNames``, ``Figures.NoSupportedPointPrintsNoRatio``. The refusal by the SDF writer is not built yet (``todo:sdf``).
+     - ``Figures.UnsupportedArcsAreReportedUnderTheirOwnNames``, ``Figures.NoSupportedPointPrintsNoRatio``, and the refusal by the SDF and specify writers in ``Netlist.ArcOutsideTheSupportedSetIsRefusedByName``.
    * - DR-11 a net with no resistance
      - Two sinks on the driver pin give C2 = 0/0 and NaN poles.
      - medium
@@ -99,7 +99,7 @@ The second review read the plan and the specification without simulating. Each c
      - One rise and one fall IOPATH value cannot hold both senses of xor2_1 A to X, which differ by a factor of 2.6.
      - high
      - Separate IOPATH entries for ``(posedge A)`` and ``(negedge A)``, state-dependent specify paths, and an xor2_1 path checked against ngspice in both senses.
-     - Not built yet (``todo:sdf``, ``todo:specify``).
+     - Built. The SDF writes ``(posedge A)`` and ``(negedge A)`` entries and the specify file ``if (!B)`` and ``if (B)`` paths (``Sdf.NonUnateArcsByInputEdge``, ``Specify.WholeFemtosecondsAndStateDependentPaths``), and Icarus gives the SDF's four values of one xor2_1 in each library (``Readers.IcarusXor2PathInBothSensesIsTheSdf``). The paths bench holds the xor2_1 chains against ngspice.
    * - R2-4 the 10% timed-path gate has no bench
      - No bench, row or CI step writes the SDF, reads it in OpenSTA or simulates a whole path, so a swapped edge in the SDF writer would pass.
      - high
@@ -845,3 +845,77 @@ This review covers commit 0a2481d, which adds the third transfer moment m3 to ``
 The closed form of m3 is right, the filter falls back as intended on the pin and on far ends, and the BDF2 update with the zero is consistent and second order. On the near sink of a loaded trunk the three-moment form removes most of the miss of CS-6, though it still misses under fast ramps, as the listed test records. The change may stand once the text and the reports of TM-6 have been brought up to date.
 
 After this review the headers of ``drive_net`` and ``net_timing``, the method's sink paragraph and the listed test's comment and pending row (a ladder of 100 sections a wire) were mended, and ``doc/reports/fit.md`` was written again with the three-moment sinks. The main job was then run again with the third moment, and the unseen reports come from that run (TM-6).
+
+Review of the netlist outputs
+-----------------------------
+
+This review covers commit c4065c3, which adds the small netlist and its generator, netlist timing in signal order, and the SDF and specify writers. The reviewer read the outputs and timed-paths parts of the plan, the section on netlist outputs in ``doc/method.rst``, ``src/netlist.*``, ``src/netlist_commands.cpp``, ``src/sdf.cpp``, ``src/specify.cpp``, their tests and ``tests/cases/paths``, and worked the cases below in a clean worktree. OpenSTA 3.1 read each library's Liberty, netlist, SDF and SDC. A probe linked against the build's objects dumped the timing, a separate script built the hand sums from each stage's Liberty function at its tied pins, and a second script interpolated the committed CSV files. Yosys and Icarus read the specify files, and mutated copies of ``src/netlist.cpp`` and ``src/sdf.cpp`` were run against the unit tests. No ngspice was run, because the paths bench did not exist yet, and signoff and the whole test suite were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - NR-1
+     - OpenSTA arrivals against hand sums of the SDF entries, every path and edge of both libraries.
+     - All 30 hd and 24 hdll path-edges agree, the worst by 0.001 ps. i1 rise to o1_3 fall (through both xor2_1) is 3824.154 ps in both, and i2 rise to o2_2 rise (through both mux2_1 S stages) 4921.803 ps. Constant propagation leaves one output edge for each input edge, and ``read_sdf`` prints nothing.
+     - Holds.
+   * - NR-2
+     - Every IOPATH value against the tool's timing.
+     - All 24 hd and 20 hdll IOPATH lines match, posedge with the positive rise and negative fall, negedge the other way round (u2: 1200.687 and 598.897 ps, then 1117.637 and 741.712 ps).
+     - Holds.
+   * - NR-3
+     - Ten delays interpolated again from the committed CSV at the tool's slew and Ceff.
+     - All ten agree within 2 fs, with both senses of u3 and u7.
+     - Holds.
+   * - NR-4
+     - The input edge of negative stages, and a mutation that always takes the output's own edge.
+     - u3's output rise takes n2's falling sink slew (134.4 ps, giving 897.84 ps). The rising one (918.8 ps) would give 1391.85 ps. The mutation passed every test of the change, because the one hand check is fed by a port with equal slews.
+     - Fault (medium). A test that pins the edge on u3 is proposed.
+   * - NR-5
+     - The hdll slew derate of 0.75.
+     - The SDC's 0.08, 0.5333 and 1.6 ns become 60, 400 and 1200 ps physical, and the hdll lookups match the CSV only at the physical slew over 0.75. The slew limit is 3.75 ns physical.
+     - Holds.
+   * - NR-6
+     - Ctotal of n2 and n12 by hand, and OpenSTA's annotation of port nets.
+     - n2 is 2.4016 fF of wire, 3.9052 fF of u3/A and 5 fF of port load, 11.3068 fF as the tool has it, and n12 9.6062 fF likewise. The driver's output capacitance stays inside its tables. Every net arc to a port is annotated, so ``set_load`` cannot move an arrival.
+     - Holds.
+   * - NR-7
+     - A supported list without hdll mux2_1 S negative rise.
+     - ``sdf`` refuses u7, though its active sense is positive. Leaving the inactive slots empty reads clean but leaves the arc set unannotated, which the bench would fail, so the refusal is consistent. But ``small-netlist`` never read the supported list, so one dropped edge would stop the SDF of a whole library.
+     - Fault (medium) in the generator. It should leave out a stage with an unsupported sense or edge and say so.
+   * - NR-8
+     - A table copy whose side state differs at one grid point near u13's operating point.
+     - Written silently when the changed point is a corner of the interpolation but not the nearest point. No committed table has a moving state.
+     - Fault (low). The tied state should hold at every grid point.
+   * - NR-9
+     - Yosys and Icarus on the specify files, with mux2_1 u7 in both senses.
+     - Yosys reads both files with every warning an error and prints nothing. Icarus gives 728352, 1271676, 1337103 and 832661 fs on hd and 845529, 1353108, 1462505 and 913676 fs on hdll, each the SDF's value.
+     - Holds.
+   * - NR-10
+     - One module an instance against the plan's module an instance kind.
+     - Plain specify can only carry per-instance delays in per-instance modules, because a specparam cannot be set per instance.
+     - Holds. The plan's wording differs.
+   * - NR-11
+     - Fairness against ngspice, by reading.
+     - Both libraries measure at 50%, the port loads are 5 fF in both models, and input ports drive their pins with no wire. Our pin capacitance comes from the first sensitising state (xor2_1 A with B low), while ngspice loads u3/A with B high.
+     - Holds. The effect of the pin's state was not measured.
+   * - NR-12
+     - An internal sink slew past 5 ns (n16 made 30 kohm and 130 fF), and a 6 ns port slew.
+     - The run stops in a table lookup that names the arc but neither u17 nor n16, and the slew violation on n16 is never printed.
+     - Fault (medium). The stage should stop naming instance, pin and net, with the violations found so far.
+   * - NR-13
+     - Bad inputs through the command line.
+     - An input port that drives nothing and a tree whose name is another net passed silently. ``inout`` was reported as a missing parenthesis.
+     - Fault (low).
+   * - NR-14
+     - The seeds of the small netlist.
+     - 1001 + 100 k reaches 2001 to 2803, and 2001 and 2101 are seeds of hd xor2_1's tree sets. n11 is a near copy of that set's tree 2101.
+     - Fault (low). The seeds should lie outside every set.
+
+The committed fault ``swap_rise_fall_sdf`` fails ``Sdf.IopathAgainstTheTablesAndCtotalByHand``, and also ``Sdf.InterconnectIsTheSinkModel``, ``Sdf.NonUnateArcsByInputEdge`` and ``Readers.IcarusXor2PathInBothSensesIsTheSdf``.
+
+After this review ``Sdf.NegativeStageTakesTheOtherInputEdge`` pins the input edge of u3 (NR-4). ``small-netlist`` reads the supported list and leaves out, with a printed line, every stage of which any sense or edge is unsupported, in both netlists so that the trees stay shared (NR-7). Every grid point of an arc with side states must hold the tied state (NR-8). A stage whose input slew lies outside its table's slew axis stops naming instance, pin, net and edge, with the violation lines found so far (``Netlist.SlewPastTheAxisStopsAtTheStageThatTakesIt``, NR-12). An input port that drives nothing, a tree named for another net and ``inout`` are refused by name (NR-13). The generator's seeds start at 10001 (NR-14), and the trees were drawn again. NR-10 and NR-11 are left as the review found them. The mutation of NR-4 was not made a planted fault, to keep the faults stage inside CI's time.

@@ -175,6 +175,8 @@ Netlist read_verilog(const std::string& path)
     while (parser.peek().text != "endmodule") {
         int line = parser.line();
         std::string word = parser.take();
+        if (word == "inout" || word == "reg" || word == "supply0" || word == "supply1")
+            fail(path, " line ", line, ": '", word, "' is outside the structural subset");
         if (word == "input" || word == "output" || word == "wire") {
             for (const std::string& net : parser.names("a net")) {
                 declare(net, line);
@@ -429,11 +431,16 @@ Design read_design(const std::string& netlist_path, const std::string& trees_dir
     for (const std::string& port : netlist.inputs)
         if (fs::exists(trees_dir + "/" + port + ".tree"))
             fail(trees_dir, "/", port, ".tree: ", port, " is an input port, which drives its pins with no wire");
+    for (const std::string& port : netlist.inputs)
+        if (loads[port].empty())
+            fail(netlist_path, ": input ", port, " drives nothing");
     for (const std::string& net : netlist.wires) {
         std::string path = trees_dir + "/" + net + ".tree";
         if (!fs::exists(path))
             fail(path, ": net ", net, " has no tree");
         Tree tree = read_tree(path);
+        if (tree.name != net)
+            fail(path, ": the tree is named ", tree.name, ", not ", net);
         std::vector<std::string> sinks;
         for (const Sink& sink : tree.sinks) {
             if (sink.c != 0)
@@ -716,6 +723,16 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                     Edge input_edge = arc.key.sense == Sense::positive ? edge : other(edge);
                     double slew = 0;
                     slew_at(role, input_edge, slew);
+                    if (slew > arc.delay.slew.back() || slew < arc.delay.slew.front()) {
+                        std::ostringstream text;
+                        for (const std::string& line : timing.violations)
+                            text << "\n  design violation: " << line;
+                        fail(netlist.module, ": ", instance.name, "/", role.input, " on net ",
+                             instance.net_of(role.input), ": ", edge_name(input_edge), " input slew ",
+                             slew * 1e12, " ps is outside the slew axis of ", arc.key.name(), " (",
+                             arc.delay.slew.front() * 1e12, " to ", arc.delay.slew.back() * 1e12, " ps)",
+                             text.str());
+                    }
                     CeffResult ceff = estimate_ceff(setup.method.primary, pi, arc, slew, settings);
                     int e = index_of(edge);
                     arc_timing.input_slew[e] = slew;
@@ -724,12 +741,11 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                         arc_timing.delay[e] = driver_timing(arc, pi, slew, ceff.ceff).delay;
                         continue;
                     }
-                    if (!arc.state.empty()) {
-                        std::string state = arc.state_near(slew, ceff.ceff);
+                    // an interpolation can reach any grid point, so each must be the tied state
+                    for (const std::string& state : arc.state)
                         if (!holds(state, role.tied))
                             fail(netlist.module, ": ", instance.name, " ", arc.key.name(), ": the tied pins",
                                  tied_text(role.tied), " are not the tables' side state ", state);
-                    }
                     NetTiming model = net_timing(arc, tree, pi, slew, ceff.ceff);
                     arc_timing.delay[e] = model.delay;
                     NetEdgeTiming& out = net.edge[e];

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <iostream>
 #include <limits>
+#include <set>
 
 #include "characterise.hpp"
 #include "cli.hpp"
@@ -124,11 +125,11 @@ std::map<std::string, bool> stage_ties(const CellChar& cell, const Stage& stage)
 
 int run_small_netlist(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"char", "corner", "first-seed", "out"});
+    Args args(words, {}, {"char", "corner", "first-seed", "out", "supported"});
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string char_dir = args.get("char", "data/char/" + corner);
     std::string out = args.get("out", "tests/cases/paths");
-    long long first_seed = args.get_int("first-seed", 1001);
+    long long first_seed = args.get_int("first-seed", 10001);
     if (first_seed < 0)
         fail("--first-seed must be a whole number >= 0");
     std::string generator = command_text("small-netlist", words);
@@ -145,6 +146,24 @@ int run_small_netlist(const std::vector<std::string>& words)
             }
     }
     auto layers = read_tech_lef(tech_lef_path("sky130"));
+    std::vector<std::string> supported_list =
+        read_supported(args.get("supported", "data/supported/" + corner + ".csv"));
+    std::set<std::string> supported(supported_list.begin(), supported_list.end());
+
+    // a stage whose pin has any sense or edge outside the supported set, in any library of its
+    // chain, is left out of both netlists, so that the trees stay shared
+    auto stage_supported = [&](const Chain& chain, const Stage& stage) {
+        for (const std::string& library : libraries) {
+            if (library != "hd" && chain.hd_only)
+                continue;
+            for (const ArcTables& arc : tables.at(cell_name(library, stage.kind)).arcs)
+                if (arc.key.related_pin == stage.pin && !supported.count(arc.key.name())) {
+                    std::printf("left out: %s, because %s is not supported\n", stage.kind, arc.key.name().c_str());
+                    return false;
+                }
+        }
+        return true;
+    };
 
     std::map<std::string, Netlist> netlists;
     std::map<std::string, PortConstraints> ports;
@@ -154,7 +173,12 @@ int run_small_netlist(const std::vector<std::string>& words)
     fs::create_directories(out + "/trees");
     int instance_count = 0;
     for (size_t c = 0; c < chains().size(); ++c) {
-        const Chain& chain = chains()[c];
+        Chain chain = chains()[c];
+        chain.stages.erase(std::remove_if(chain.stages.begin(), chain.stages.end(),
+                                          [&](const Stage& stage) { return !stage_supported(chain, stage); }),
+                           chain.stages.end());
+        if (chain.stages.empty())
+            continue;
         std::vector<std::string> in_libraries = chain.hd_only ? std::vector<std::string>{"hd"} : libraries;
         std::string input = "i" + std::to_string(c + 1);
         for (const std::string& library : in_libraries) {
@@ -260,7 +284,7 @@ int run_small_netlist(const std::vector<std::string>& words)
 const bool registered_small_netlist = register_command(
     "small-netlist",
     "write the paths bench's netlist of each library, its trees and port constraints "
-    "([--out tests/cases/paths] [--char DIR] [--first-seed 1001])",
+    "([--out tests/cases/paths] [--char DIR] [--supported F] [--first-seed 10001])",
     run_small_netlist);
 
 // sdf and specify

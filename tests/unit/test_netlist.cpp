@@ -105,6 +105,7 @@ TEST(Netlist, BadVerilogFails)
         {head + "  always @(a) y = a;\n" + tail, "outside the structural subset"},
         {head + cell + "  assign y = n\nendmodule\n", "expected ';'"},
         {head + cell, "ends early"},
+        {"module top (a, y);\n  inout a;\n  output y;\n  wire n;\n" + cell + tail, "'inout' is outside"},
     };
     std::string path = (fs::temp_directory_path() / "numpisheet_netlist_bad.v").string();
     for (const auto& [text, says] : bad) {
@@ -160,8 +161,56 @@ TEST(Netlist, TreesMustBeTheNetsLoads)
     EXPECT_NE(error_of(read).find("net n7 has no tree"), std::string::npos);
     fs::copy(cases + "/trees/n7.tree", dir + "/trees/n7.tree");
 
+    replace_in(dir + "/trees/n7.tree", "tree n7", "tree n8");
+    EXPECT_NE(error_of(read).find("named n8, not n7"), std::string::npos);
+    replace_in(dir + "/trees/n7.tree", "tree n8", "tree n7");
+
     replace_in(dir + "/hd.sdc", "set_load 0.005 [get_ports {o2_1}]\n", "");
     EXPECT_NE(error_of(read).find("output o2_1 has no set_load"), std::string::npos);
+}
+
+TEST(Netlist, InputPortThatDrivesNothingFails)
+{
+    std::string dir = copy_cases("unused");
+    replace_in(dir + "/hd.v", "module paths_hd (i1,", "module paths_hd (spare, i1,");
+    replace_in(dir + "/hd.v", "  input i1;", "  input spare;\n  input i1;");
+    replace_in(dir + "/hd.sdc", "set_input_transition", "set_input_transition 0.1 [get_ports {spare}]\nset_input_transition");
+    std::string error = error_of([&] { read_design(dir + "/hd.v", dir + "/trees", dir + "/hd.sdc", 1); });
+    EXPECT_NE(error.find("input spare drives nothing"), std::string::npos) << error;
+}
+
+// A stage that takes a slew past its table stops there, naming the instance and the net,
+// with the slews past the limit that led to it.
+TEST(Netlist, SlewPastTheAxisStopsAtTheStageThatTakesIt)
+{
+    std::string dir = copy_cases("slow");
+    TimedDesign clean = time_files(files_of(dir, "hd"));
+
+    // the first net into an instance with 20 fF of wire, its resistance raised to an RC of 20 ns
+    std::string chosen;
+    for (const NetResult& net : clean.timing.nets) {
+        Tree tree = clean.design.trees.at(net.net);
+        double r = 0, c = 0;
+        for (const Wire& wire : tree.wires) {
+            r += wire.r;
+            c += wire.c;
+        }
+        bool feeds = false;
+        for (const Sink& sink : tree.sinks)
+            feeds = feeds || sink.pin.find('/') != std::string::npos;
+        if (!feeds || c < 20e-15)
+            continue;
+        for (Wire& wire : tree.wires)
+            wire.r *= 20e-9 / (r * c);
+        write_tree(dir + "/trees/" + net.net + ".tree", tree, "test");
+        chosen = net.net;
+        break;
+    }
+    ASSERT_NE(chosen, "");
+    std::string error = error_of([&] { time_files(files_of(dir, "hd")); });
+    EXPECT_NE(error.find("on net " + chosen + ": "), std::string::npos) << error;
+    EXPECT_NE(error.find("is outside the slew axis"), std::string::npos) << error;
+    EXPECT_NE(error.find("design violation: net " + chosen), std::string::npos) << error;
 }
 
 TEST(Netlist, TiedPinsMustSensitiseTheArcOfTheTables)
@@ -264,6 +313,30 @@ TEST(Sdf, InterconnectIsTheSinkModel)
     // a 2.9 mm met1 line: the far end lags by a large share of the rise
     EXPECT_GT(interconnect[0], 100);
     EXPECT_NE(interconnect[0], interconnect[1]);
+}
+
+// u3 (hd xor2_1 A, B high) is negative: its output rise takes n2's falling slew at u3/A, which
+// is several times shorter than the rising one there.
+TEST(Sdf, NegativeStageTakesTheOtherInputEdge)
+{
+    TimedDesign timed = time_files(files_of(cases, "hd"));
+    const NetResult& n2 = timed.timing.net("n2");
+    size_t sink = 0;
+    while (n2.sinks[sink] != "u3/A")
+        ++sink;
+    double rising = n2.edge[0].sink_slew[sink], falling = n2.edge[1].sink_slew[sink];
+    EXPECT_GT(rising, 2 * falling);
+
+    const InstanceTiming& u3 = timed.timing.instance("u3");
+    ASSERT_EQ(u3.arcs[0].key.sense, Sense::negative);
+    EXPECT_DOUBLE_EQ(u3.arcs[0].input_slew[0], falling);
+    EXPECT_DOUBLE_EQ(u3.arcs[0].input_slew[1], rising);
+    const CellChar& xor2 = timed.tables.at("sky130_fd_sc_hd__xor2_1");
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        int e = edge == Edge::rise ? 0 : 1;
+        const ArcTables& arc = xor2.arc("A", Sense::negative, edge, "B");
+        EXPECT_DOUBLE_EQ(u3.arcs[0].delay[e], arc.delay.lookup(e ? rising : falling, u3.arcs[0].ceff[e], "u3"));
+    }
 }
 
 TEST(Sdf, NonUnateArcsByInputEdge)
