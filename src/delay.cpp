@@ -41,7 +41,7 @@ Crossings crossings(const Response& response, double tr)
 
 namespace {
 
-NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff)
+NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff, bool tail)
 {
     NetTiming timing;
     timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
@@ -54,14 +54,17 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
         for (const Sink& sink : tree->sinks)
             moments.push_back(nodes[sink.node]);
     }
-    DrivenNet driven = drive_net(*arc.driver, slew, pi, moments);
+    DrivenNet driven = drive_net(*arc.driver, slew, pi, moments, tail);
     timing.slew = driven.pin_high - driven.pin_low;
     timing.beyond_axis = driven.beyond_axis;
     if (!tree)
         return timing;
     for (size_t k = 0; k < tree->sinks.size(); ++k) {
         const Sink& sink = tree->sinks[k];
-        timing.sinks.push_back({sink.node, sink.pin, driven.sink_middle[k] - driven.pin_middle, driven.sink_slew[k]});
+        timing.sinks.push_back({sink.node, sink.pin, driven.sink_middle[k] - driven.pin_middle, driven.sink_slew[k], {}});
+        if (tail)
+            for (double time : driven.sink_level_time[k])
+                timing.sinks.back().level_time.push_back(time - driven.sink_middle[k]);
     }
     return timing;
 }
@@ -83,19 +86,19 @@ NetTiming source_response(const Tree* tree, const Pi& pi, const TheveninSource& 
     std::vector<double> elmore = elmore_delays(*tree, source.rs);
     for (const Sink& sink : tree->sinks) {
         Crossings far = crossings(sink_response(pin, elmore[sink.node]), source.tr);
-        timing.sinks.push_back({sink.node, sink.pin, far.middle - driver.middle, far.high - far.low});
+        timing.sinks.push_back({sink.node, sink.pin, far.middle - driver.middle, far.high - far.low, {}});
     }
     return timing;
 }
 
-NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff)
+NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff, bool tail)
 {
-    return timing_of(arc, &tree, pi, slew, ceff);
+    return timing_of(arc, &tree, pi, slew, ceff, tail);
 }
 
 NetTiming driver_timing(const ArcTables& arc, const Pi& pi, double slew, double ceff)
 {
-    return timing_of(arc, nullptr, pi, slew, ceff);
+    return timing_of(arc, nullptr, pi, slew, ceff, false);
 }
 
 std::vector<std::string> slew_violations(const std::string& net, const Tree& tree,

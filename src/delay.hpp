@@ -16,6 +16,7 @@ struct SinkTiming {
     std::string pin;
     double wire_delay = 0;   // s, driver pin 50% to sink 50%
     double slew = 0;         // s, physical 20-80 at the sink
+    std::vector<double> level_time;   // with the tail: at sink_levels, s from the sink's own 50%
 };
 
 struct NetTiming {
@@ -27,8 +28,9 @@ struct NetTiming {
 
 // The arc's current-source driver on the pi, its families blended in slew. Every sink follows
 // the pin through a transfer fitted to its own transfer moments. The delay is the table's at
-// Ceff.
-NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff);
+// Ceff. With the tail each sink is timed on to the last sink level.
+NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff,
+                     bool tail = false);
 
 // The same at the driver pin alone, with no sinks.
 NetTiming driver_timing(const ArcTables& arc, const Pi& pi, double slew, double ceff);

@@ -13,6 +13,14 @@ const int dense_levels = 256;
 const int steps_per_span = 100;
 const int max_steps = 40 * steps_per_span;
 
+size_t level_index(double level)
+{
+    for (size_t k = 0; k < sink_levels.size(); ++k)
+        if (sink_levels[k] == level)
+            return k;
+    fail("level ", level, " is not a sink level");
+}
+
 // Fritsch-Carlson slopes of a monotone cubic through (x, y)
 std::vector<double> monotone_slopes(const std::vector<double>& x, const std::vector<double>& y)
 {
@@ -96,20 +104,20 @@ Cursor current_at(const CurrentDriver& driver, const Blend& blend, double t, dou
     return cursor;
 }
 
-// First upward crossings of 20%, 50% and 80%, found step by step
+// First upward crossings of the sink levels, found step by step
 struct Crossings {
-    double times[3] = {-1, -1, -1};
-    int found = 0;
+    std::vector<double> times = std::vector<double>(sink_levels.size(), -1);
+    size_t found = 0;
 
     void step(double t_before, double before, double t, double now)
     {
-        static const double levels[3] = {0.2, 0.5, 0.8};
-        while (found < 3 && now >= levels[found]) {
-            double level = levels[found];
+        while (found < sink_levels.size() && now >= sink_levels[found]) {
+            double level = sink_levels[found];
             times[found++] = t_before + (level - before) / (now - before) * (t - t_before);
         }
     }
-    bool done() const { return found == 3; }
+    bool passed(size_t level) const { return found > level; }
+    double at(double level) const { return times[level_index(level)]; }
 };
 
 }  // namespace
@@ -198,7 +206,8 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
     return driver;
 }
 
-DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks)
+DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
+                    bool tail)
 {
     const std::vector<double>& grid = driver.slew;
     if (!(slew >= grid.front() && slew <= grid.back()))
@@ -263,11 +272,13 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
     double slope = 0;
     bool slow = true;
     double g = resistive ? 1 / pi.r : 0;
+    size_t pin_last = level_index(0.8);
+    size_t sink_last = level_index(tail ? sink_levels.back() : 0.8);
     auto settled = [&] {
-        if (!pin.done())
+        if (!pin.passed(pin_last))
             return false;
         for (const Filter& filter : filters)
-            if (!filter.crossings.done())
+            if (!filter.crossings.passed(sink_last))
                 return false;
         return true;
     };
@@ -340,15 +351,18 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
         t = next;
     }
     if (!settled())
-        fail(driver.key.name(), ": the pin or a sink had not passed 80% after ", step, " steps of ", h, " s");
+        fail(driver.key.name(), ": the pin or a sink had not passed ", tail ? sink_levels.back() * 100 : 80,
+             "% after ", step, " steps of ", h, " s");
     net.steps = step;
 
-    net.pin_low = pin.times[0];
-    net.pin_middle = pin.times[1];
-    net.pin_high = pin.times[2];
+    net.pin_low = pin.at(0.2);
+    net.pin_middle = pin.at(0.5);
+    net.pin_high = pin.at(0.8);
     for (const Filter& filter : filters) {
-        net.sink_middle.push_back(filter.crossings.times[1]);
-        net.sink_slew.push_back(filter.crossings.times[2] - filter.crossings.times[0]);
+        net.sink_middle.push_back(filter.crossings.at(0.5));
+        net.sink_slew.push_back(filter.crossings.at(0.8) - filter.crossings.at(0.2));
+        if (tail)
+            net.sink_level_time.push_back(filter.crossings.times);
     }
     return net;
 }

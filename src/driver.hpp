@@ -36,6 +36,9 @@ struct CurrentDriver {
 // rise with level, or a negative output capacitance is an error.
 std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double output_cap);
 
+// Fractions of the swing at which drive_net times the sinks.
+inline const std::vector<double> sink_levels = {0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95};
+
 // One pi and its sinks under the driver. The families of the grid slews either side of the
 // input slew are blended linearly in slew; a slew off the axis is an error.
 struct DrivenNet {
@@ -44,6 +47,7 @@ struct DrivenNet {
     double pin_high = 0;
     std::vector<double> sink_middle;      // s from the input's 50%, in the order of the moments
     std::vector<double> sink_slew;        // 20-80, s
+    std::vector<std::vector<double>> sink_level_time;   // with the tail: by sink, at sink_levels, s from the input's 50%
     bool beyond_axis = false;             // at some accepted step the pin lagged the axis end's waveform
     int steps = 0;
     int iterations = 0;
@@ -51,8 +55,10 @@ struct DrivenNet {
 
 // Each sink follows the pin through two real poles and a zero fitted to m1, m2 and m3, or where
 // those are not real and stable through two real poles on m1 and m2, a pole and a zero on them
-// where m2 >= m1^2, or two equal poles keeping a1 = -m1. A pin whose Newton iteration does not converge,
-// or that has not taken itself and every sink past 80% within the step limit, is an error.
-DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks);
+// where m2 >= m1^2, or two equal poles keeping a1 = -m1. The run goes on until the pin and every
+// sink have passed 80%, or with the tail until every sink has passed the last sink level. A pin whose
+// Newton iteration does not converge, or a run that does not get there within the step limit, is an error.
+DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
+                    bool tail = false);
 
 }  // namespace numpisheet

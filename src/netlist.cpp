@@ -14,6 +14,7 @@
 #include "cli.hpp"
 #include "csv.hpp"
 #include "delay.hpp"
+#include "driver.hpp"
 #include "error.hpp"
 #include "pimodel.hpp"
 #include "reference.hpp"
@@ -647,8 +648,11 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                                                                           : setup.method.km_numerator_ramp;
 
     // input slew of a pin, by the input edge
+    std::vector<double> ramp;
+    const std::vector<double>* waveform = &ramp;
     auto slew_at = [&](const Role& role, Edge edge, double& slew) {
         const std::string& net = role.instance->net_of(role.input);
+        waveform = &ramp;
         if (contains(netlist.inputs, net)) {
             slew = edge == Edge::rise ? design.ports.input_slew_rise.at(net) : design.ports.input_slew_fall.at(net);
             return true;
@@ -661,6 +665,7 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
         for (size_t k = 0; k < result.sinks.size(); ++k)
             if (result.sinks[k] == pin) {
                 slew = result.edge[index_of(edge)].sink_slew[k];
+                waveform = &result.edge[index_of(edge)].sink_waveform[k];
                 return true;
             }
         fail(netlist.module, ": net ", net, " has no sink ", pin);
@@ -733,9 +738,11 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                              arc.delay.slew.front() * 1e12, " to ", arc.delay.slew.back() * 1e12, " ps)",
                              text.str());
                     }
-                    CeffResult ceff = estimate_ceff(setup.method.primary, pi, arc, slew, settings);
                     int e = index_of(edge);
                     arc_timing.input_slew[e] = slew;
+                    slew = equivalent_ramp(arc, pi, slew, *waveform, setup.method);
+                    arc_timing.ramp_slew[e] = slew;
+                    CeffResult ceff = estimate_ceff(setup.method.primary, pi, arc, slew, settings);
                     arc_timing.ceff[e] = ceff.ceff;
                     if (!active) {
                         arc_timing.delay[e] = driver_timing(arc, pi, slew, ceff.ceff).delay;
@@ -746,13 +753,14 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                         if (!holds(state, role.tied))
                             fail(netlist.module, ": ", instance.name, " ", arc.key.name(), ": the tied pins",
                                  tied_text(role.tied), " are not the tables' side state ", state);
-                    NetTiming model = net_timing(arc, tree, pi, slew, ceff.ceff);
+                    NetTiming model = net_timing(arc, tree, pi, slew, ceff.ceff, true);
                     arc_timing.delay[e] = model.delay;
                     NetEdgeTiming& out = net.edge[e];
                     out.driver_slew = model.slew;
                     for (const SinkTiming& sink : model.sinks) {
                         out.wire_delay.push_back(sink.wire_delay);
                         out.sink_slew.push_back(sink.slew);
+                        out.sink_waveform.push_back(sink.level_time);
                     }
                     for (const std::string& line : slew_violations(out_net, tree, model, setup.max_slew))
                         timing.violations.push_back(line + " (" + edge_name(edge) + ")");
@@ -808,6 +816,49 @@ TimedDesign time_files(const DesignFiles& files)
     setup.max_slew = timed.header.max_physical_transition();
     timed.timing = time_design(timed.design, setup);
     return timed;
+}
+
+double equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
+                       const Method& method)
+{
+    if (waveform.empty())
+        return slew;
+    if (waveform.size() != sink_levels.size())
+        fail(arc.key.name(), ": a waveform of ", waveform.size(), " levels for ", sink_levels.size());
+
+    // waveform time at fraction p, linear between levels
+    auto time_at = [&](double p) {
+        size_t k = 1;
+        while (k + 1 < sink_levels.size() && sink_levels[k] < p)
+            ++k;
+        double share = (p - sink_levels[k - 1]) / (sink_levels[k] - sink_levels[k - 1]);
+        return waveform[k - 1] + share * (waveform[k] - waveform[k - 1]);
+    };
+    CeffSettings settings;
+    settings.km_numerator = method.primary == Estimator::thesis_step ? method.km_numerator_step : method.km_numerator_ramp;
+    const std::vector<double>& axis = arc.delay.slew;
+
+    double ramp = slew;
+    for (int round = 0; round < 20; ++round) {
+        if (ramp < axis.front() || ramp > axis.back())
+            fail(arc.key.name(), ": the equivalent ramp of a ", slew * 1e12, " ps waveform reached ", ramp * 1e12,
+                 " ps, outside the slew axis");
+        double ceff = estimate_ceff(method.primary, pi, arc, ramp, settings).ceff;
+        double low = std::max(axis.front(), ramp * 0.99), high = std::min(axis.back(), ramp * 1.01);
+        double slope = (arc.delay.lookup(high, ceff, arc.key, "delay") - arc.delay.lookup(low, ceff, arc.key, "delay")) /
+                       (high - low);
+        double p = std::clamp(0.5 + 0.6 * slope, sink_levels.front(), sink_levels.back());
+
+        // near 50% the crossing time is the waveform's own slope there
+        double next = std::fabs(p - 0.5) < 0.1 ? 0.6 * (time_at(0.6) - time_at(0.4)) / 0.2
+                                                : 0.6 * time_at(p) / (p - 0.5);
+        if (!(next > 0) || !std::isfinite(next))
+            fail(arc.key.name(), ": no equivalent ramp at switching fraction ", p);
+        if (std::fabs(next - ramp) <= 1e-3 * ramp)
+            return next;
+        ramp = next;
+    }
+    fail(arc.key.name(), ": the equivalent ramp of a ", slew * 1e12, " ps waveform did not settle in 20 rounds");
 }
 
 }  // namespace numpisheet

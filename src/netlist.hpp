@@ -80,7 +80,8 @@ struct ArcTiming {
     ArcKey key;                  // edge left at rise
     bool active = false;         // the sense that the tied pins select
     double delay[2] = {0, 0};    // s, input 50% to output pin 50%
-    double input_slew[2] = {0, 0};
+    double input_slew[2] = {0, 0};   // 20-80 of the input's waveform
+    double ramp_slew[2] = {0, 0};    // the equivalent ramp that the tables were read at
     double ceff[2] = {0, 0};
 };
 
@@ -97,6 +98,7 @@ struct NetEdgeTiming {
     double driver_slew = 0;            // s, 20-80 at the driver pin
     std::vector<double> wire_delay;    // by sink, driver pin 50% to sink 50%
     std::vector<double> sink_slew;
+    std::vector<std::vector<double>> sink_waveform;   // by sink, at sink_levels, s from its own 50%
 };
 
 struct NetResult {
@@ -148,6 +150,15 @@ struct DesignFiles {
 };
 
 TimedDesign time_files(const DesignFiles& files);
+
+// The ramp that a receiving arc sees in a waveform: it shares the waveform's 50% time and crosses
+// the cell's own switching fraction p at the same time. A ramp of 20-80 time S reaches p at
+// (p - 0.5) S / 0.6 after its 50%, so the table's slope in slew at the operating point gives p, and
+// the waveform's time there gives S. p is held to the waveform's levels, and the search repeats
+// until S moves by less than 0.1%. waveform is at sink_levels from its own 50%; an empty one is a
+// ramp, which keeps its slew.
+double equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
+                       const Method& method);
 
 // Delays as the SDF and the specify file both write them, in whole femtoseconds.
 long long femtoseconds(double seconds);

@@ -32,7 +32,7 @@ BenchPoint point(const std::string& cell, Edge edge, double reference_ps, double
     p.reference.tree_slew = 140e-12;
     p.reference.sink_delay = {20e-12};
     p.reference.sink_slew = {150e-12};
-    p.sinks = {{1, "", 21e-12, 152e-12}};
+    p.sinks = {{1, "", 21e-12, 152e-12, {}}};
     p.net_estimator = "iterated";
     for (Estimator estimator : all_estimators()) {
         Estimate e;
@@ -97,7 +97,7 @@ TEST(Figures, NetWorstsInEitherOrder)
         e.slew = 147e-12;                          // 7 ps of 7 ps
     late_sink.reference.sink_delay = {30e-12, 20e-12};
     late_sink.reference.sink_slew = {150e-12, 150e-12};
-    late_sink.sinks = {{1, "", 21e-12, 150e-12}, {2, "", 30e-12, 150e-12}};   // 9 of 6.5 ps, 10 of 6 ps
+    late_sink.sinks = {{1, "", 21e-12, 150e-12, {}}, {2, "", 30e-12, 150e-12, {}}};   // 9 of 6.5 ps, 10 of 6 ps
     slow_sink.sinks[0].slew = 153e-12;             // 3 ps of 7.5 ps
     for (bool swap : {false, true}) {
         std::vector<BenchPoint> points = {slow_pin, late_sink, slow_sink};

@@ -174,7 +174,7 @@ TEST(Delay, SlewViolationsEitherSideOfTheLimit)
     Tree tree = net_tree(2, {{0, 1, "met1", 100, 100, 10e-15}},
                           {{1, "sky130_fd_sc_hd__buf_8/A", 2e-15}, {0, "sky130_fd_sc_hd__inv_2/A", 2e-15}});
     NetTiming timing;
-    timing.sinks = {{1, "", 0, 0}, {0, "", 0, 0}};
+    timing.sinks = {{1, "", 0, 0, {}}, {0, "", 0, 0, {}}};
     auto lines = [&](double driver, double far, double near) {
         timing.slew = driver;
         timing.sinks[0].slew = far;

@@ -1,4 +1,6 @@
+#include <iterator>
 #include <regex>
+#include <set>
 
 #include "characterise.hpp"
 #include "csv.hpp"
@@ -251,42 +253,54 @@ TEST(Netlist, ArcOutsideTheSupportedSetIsRefusedByName)
     EXPECT_NE(error.find("u2 refused: " + arc + " is not in the supported set"), std::string::npos) << error;
 }
 
-// Hand check: u15 (hd a21oi_2 A1, negative) from input port i4 at 150 ps onto a 1.9 um li1 net
-// of about 140 ohm, so that Ceff is within 1% of Ctotal, and the IOPATH is the table at that Ceff.
+// Hand check: u5 (hd xor2_1 B with A low, positive) from input port i2 at 400 ps onto 29.65 um of
+// met1 (26 ohm) and u6/B, so that Ceff is within 1% of Ctotal, and the posedge rise and negedge
+// fall are the table at that Ceff.
 TEST(Sdf, IopathAgainstTheTablesAndCtotalByHand)
 {
     TimedDesign timed = time_files(files_of(cases, "hd"));
     std::string sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
 
-    // Ctotal: the wires of n15, u16/A2 and the port load of o4_1
-    double wires = 4.47176782e-17 + 5.26090332e-17 + 6.05003882e-17;
-    double ctotal = wires + 0.004411446e-12 + 5e-15;
-    const InstanceTiming& u15 = timed.timing.instance("u15");
-    ASSERT_EQ(u15.arcs.size(), 1u);
+    double ctotal = 2.51262924e-15 + 0.00394477e-12;
+    const InstanceTiming& u5 = timed.timing.instance("u5");
+    ASSERT_EQ(u5.arcs.size(), 2u);
+    const ArcTiming& positive = u5.arcs[0];
+    ASSERT_EQ(positive.key.sense, Sense::positive);
     for (int e = 0; e < 2; ++e) {
-        EXPECT_NEAR(u15.arcs[0].ceff[e] / ctotal, 1, 0.01);
-        EXPECT_DOUBLE_EQ(u15.arcs[0].input_slew[e], 150e-12);
+        EXPECT_NEAR(positive.ceff[e] / ctotal, 1, 0.01);
+        EXPECT_DOUBLE_EQ(positive.ramp_slew[e], 400e-12);
     }
 
-    // cell_rise and cell_fall by hand between slews 0.1332 and 0.1726 ns and loads 0.009125 and 0.0129 pF
+    // bilinear between the grid points either side, read from the committed file
     std::map<std::string, std::map<std::pair<double, double>, double>> grid;
+    std::set<double> slews, loads;
     for (const CsvRecord& record :
-         read_csv_records(std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44/sky130_fd_sc_hd__a21oi_2.A1.negative_unate.csv"))
-        if (record.fields[0] == "cell_rise" || record.fields[0] == "cell_fall")
-            grid[record.fields[0]][{std::stod(record.fields[5]), std::stod(record.fields[6])}] = std::stod(record.fields[7]);
-    auto by_hand = [&](const std::string& table, double ceff) {
-        double u = (0.15 - 0.1332) / (0.1726 - 0.1332);
-        double v = (ceff * 1e12 - 0.009125) / (0.0129 - 0.009125);
-        auto at = [&](double slew, double load) { return grid[table].at({slew, load}); };
-        double low = at(0.1332, 0.009125) * (1 - v) + at(0.1332, 0.0129) * v;
-        double high = at(0.1726, 0.009125) * (1 - v) + at(0.1726, 0.0129) * v;
+         read_csv_records(std::string(NUMPISHEET_ROOT) + "/data/char/ss_n40C_1v44/sky130_fd_sc_hd__xor2_1.B.positive_unate.csv"))
+        if (record.fields[0] == "cell_rise" || record.fields[0] == "cell_fall") {
+            double slew = std::stod(record.fields[5]), load = std::stod(record.fields[6]);
+            grid[record.fields[0]][{slew, load}] = std::stod(record.fields[7]);
+            slews.insert(slew);
+            loads.insert(load);
+        }
+    auto by_hand = [&](const std::string& table, double slew, double load) {
+        double s1 = *slews.upper_bound(slew), s0 = *std::prev(slews.upper_bound(slew));
+        double l1 = *loads.upper_bound(load), l0 = *std::prev(loads.upper_bound(load));
+        double u = (slew - s0) / (s1 - s0), v = (load - l0) / (l1 - l0);
+        auto at = [&](double x, double y) { return grid[table].at({x, y}); };
+        double low = at(s0, l0) * (1 - v) + at(s0, l1) * v;
+        double high = at(s1, l0) * (1 - v) + at(s1, l1) * v;
         return (low * (1 - u) + high * u) * 1e3;   // ps
     };
-    std::vector<double> iopath = sdf_values(sdf_cell(sdf, "u15"), "(IOPATH A1 Y");
-    ASSERT_EQ(iopath.size(), 2u);
-    EXPECT_NEAR(iopath[0], by_hand("cell_rise", u15.arcs[0].ceff[0]), 0.002);
-    EXPECT_NEAR(iopath[1], by_hand("cell_fall", u15.arcs[0].ceff[1]), 0.002);
-    EXPECT_GT(iopath[0], 2 * iopath[1]);   // the rise is the slow edge here
+    std::string cell = sdf_cell(sdf, "u5");
+    std::vector<double> posedge = sdf_values(cell, "(IOPATH (posedge B) X");
+    std::vector<double> negedge = sdf_values(cell, "(IOPATH (negedge B) X");
+    ASSERT_EQ(posedge.size(), 2u);
+    ASSERT_EQ(negedge.size(), 2u);
+    double rise = by_hand("cell_rise", 0.4, positive.ceff[0] * 1e12);
+    double fall = by_hand("cell_fall", 0.4, positive.ceff[1] * 1e12);
+    EXPECT_NEAR(posedge[0], rise, 0.002);
+    EXPECT_NEAR(negedge[1], fall, 0.002);
+    EXPECT_GT(std::fabs(rise - fall), 50);   // a swap would show
 }
 
 // Hand check: the INTERCONNECT of the long met1 net to o1_1 is the sink model's wire delay of
@@ -315,8 +329,8 @@ TEST(Sdf, InterconnectIsTheSinkModel)
     EXPECT_NE(interconnect[0], interconnect[1]);
 }
 
-// u3 (hd xor2_1 A, B high) is negative: its output rise takes n2's falling slew at u3/A, which
-// is several times shorter than the rising one there.
+// u3 (hd xor2_1 A, B high) is negative: its output rise takes n2's falling waveform at u3/A,
+// whose slew is several times shorter than the rising one there.
 TEST(Sdf, NegativeStageTakesTheOtherInputEdge)
 {
     TimedDesign timed = time_files(files_of(cases, "hd"));
@@ -332,10 +346,14 @@ TEST(Sdf, NegativeStageTakesTheOtherInputEdge)
     EXPECT_DOUBLE_EQ(u3.arcs[0].input_slew[0], falling);
     EXPECT_DOUBLE_EQ(u3.arcs[0].input_slew[1], rising);
     const CellChar& xor2 = timed.tables.at("sky130_fd_sc_hd__xor2_1");
+    Pi pi = reduce_tree(model_tree(timed.design, "n3", timed.tables)).at(0);
+    Method method = read_method(std::string(NUMPISHEET_ROOT) + "/data/method/ss_n40C_1v44.csv");
     for (Edge edge : {Edge::rise, Edge::fall}) {
         int e = edge == Edge::rise ? 0 : 1;
         const ArcTables& arc = xor2.arc("A", Sense::negative, edge, "B");
-        EXPECT_DOUBLE_EQ(u3.arcs[0].delay[e], arc.delay.lookup(e ? rising : falling, u3.arcs[0].ceff[e], "u3"));
+        const std::vector<double>& waveform = n2.edge[1 - e].sink_waveform[sink];
+        EXPECT_DOUBLE_EQ(u3.arcs[0].ramp_slew[e], equivalent_ramp(arc, pi, e ? rising : falling, waveform, method));
+        EXPECT_DOUBLE_EQ(u3.arcs[0].delay[e], arc.delay.lookup(u3.arcs[0].ramp_slew[e], u3.arcs[0].ceff[e], "u3"));
     }
 }
 
@@ -438,6 +456,67 @@ TEST(Specify, MissingFunctionFails)
     std::map<std::string, std::map<std::string, std::string>> functions;
     EXPECT_THROW(specify_text(timed.design, timed.timing, functions), Error);
     EXPECT_THROW(cell_functions(timed.header.file, "sky130_fd_sc_hdll__nokit_1"), Error);
+}
+
+}  // namespace numpisheet::testing
+
+namespace numpisheet::testing {
+
+namespace {
+
+// Tables whose delay is d0 + slope S + 1 kohm C, so that a ramp switches the cell at the
+// fraction 0.5 + 0.6 slope of its swing, on slews from 10 ps to 5 ns.
+ArcTables linear_tables(double slope)
+{
+    ArcKey key{"sky130_fd_sc_hd__buf_8", "A", "X", Sense::positive, "", Edge::rise};
+    ArcTables arc = ideal_driver_tables(key, 1000, 50e-12, 12, 8, 100);
+    for (size_t i = 0; i < arc.delay.slew.size(); ++i)
+        for (size_t j = 0; j < arc.delay.load.size(); ++j)
+            arc.delay.value[i * arc.delay.load.size() + j] = 100e-12 + slope * arc.delay.slew[i] + 1000 * arc.delay.load[j];
+    return arc;
+}
+
+// Times of 1 - exp(-t / tau) at the sink levels, from its own 50%
+std::vector<double> exponential(double tau)
+{
+    std::vector<double> times;
+    for (double level : sink_levels)
+        times.push_back(-tau * std::log(1 - level) - tau * std::log(2.0));
+    return times;
+}
+
+}  // namespace
+
+TEST(Netlist, EquivalentRampByHand)
+{
+    Method method;
+    Pi lumped;
+    lumped.c_total = 20e-15;
+    const double tau = 200e-12;
+
+    // a ramp of 300 ps keeps its slew at every switching fraction
+    std::vector<double> ramp;
+    for (double level : sink_levels)
+        ramp.push_back((level - 0.5) * 300e-12 / 0.6);
+    for (double slope : {-0.3, 0.0, 0.4, 0.9})
+        EXPECT_NEAR(equivalent_ramp(linear_tables(slope), lumped, 123e-12, ramp, method) / 300e-12, 1, 1e-9) << slope;
+
+    // switching at 90%: 0.6 tau ln 5 / 0.4; at 30%: 0.6 tau ln(7/5) / 0.2, unequal either side of 50%
+    double late = equivalent_ramp(linear_tables(0.4 / 0.6), lumped, tau * std::log(4.0), exponential(tau), method);
+    EXPECT_NEAR(late / (0.6 * tau * std::log(5.0) / 0.4), 1, 1e-3);
+    double early = equivalent_ramp(linear_tables(-0.2 / 0.6), lumped, tau * std::log(4.0), exponential(tau), method);
+    EXPECT_NEAR(early / (0.6 * tau * std::log(7.0 / 5.0) / 0.2), 1, 1e-3);
+    EXPECT_GT(late, 2 * early);
+
+    // near 50% the waveform's own slope there, and past the last level the last level
+    double middle = equivalent_ramp(linear_tables(0.05), lumped, tau, exponential(tau), method);
+    EXPECT_NEAR(middle / (0.6 * tau * std::log(0.6 / 0.4) / 0.2), 1, 1e-3);
+    double held = equivalent_ramp(linear_tables(1.2), lumped, tau, exponential(tau), method);
+    EXPECT_NEAR(held / (0.6 * tau * std::log(0.5 / 0.05) / 0.45), 1, 1e-3);
+
+    // a port's ramp is its slew; a waveform of other levels is an error
+    EXPECT_DOUBLE_EQ(equivalent_ramp(linear_tables(0.4), lumped, 77e-12, {}, method), 77e-12);
+    EXPECT_THROW(equivalent_ramp(linear_tables(0.4), lumped, tau, {0, 1e-12}, method), Error);
 }
 
 }  // namespace numpisheet::testing
