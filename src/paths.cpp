@@ -122,46 +122,6 @@ std::string source_file(const std::string& relative)
     fail("cannot find ", relative, " above ", exe.string(), " or here");
 }
 
-std::string find_template(const PathsDeckSetup& setup)
-{
-    if (!setup.deck_template.empty())
-        return setup.deck_template;
-    const char* folder = std::getenv("NUMPISHEET_DECKS");
-    if (folder && *folder)
-        return std::string(folder) + "/paths.sp";
-    return source_file("decks/paths.sp");
-}
-
-std::string fill(const std::string& path, const std::string& text,
-                 const std::map<std::string, std::string>& values)
-{
-    for (const auto& entry : values)
-        if (text.find("{{" + entry.first + "}}") == std::string::npos)
-            fail(path, ": template lacks the placeholder {{", entry.first, "}}");
-
-    std::string deck;
-    size_t at = 0;
-    int line = 1;
-    for (;;) {
-        size_t open = text.find("{{", at);
-        if (open == std::string::npos) {
-            deck += text.substr(at);
-            break;
-        }
-        line += static_cast<int>(std::count(text.begin() + at, text.begin() + open, '\n'));
-        size_t close = text.find("}}", open);
-        if (close == std::string::npos)
-            fail(path, " line ", line, ": unclosed placeholder");
-        std::string key = text.substr(open + 2, close - open - 2);
-        auto found = values.find(key);
-        if (found == values.end())
-            fail(path, " line ", line, ": unknown placeholder {{", key, "}}");
-        deck += text.substr(at, open - at);
-        deck += found->second;
-        at = close + 2;
-    }
-    return deck;
-}
 
 // chain walk
 
@@ -704,7 +664,7 @@ std::string paths_deck(const Design& design, const DesignTiming& timing, Edge in
         fail("paths deck: supply ", setup.vdd, " V is not positive");
     if (!(setup.max_step > 0) || setup.sections_per_wire < 1)
         fail("paths deck: step or sections out of range");
-    std::string template_file = find_template(setup);
+    std::string template_file = deck_template("paths.sp", setup.deck_template);
     std::string text = read_file(template_file);
     DeckNodes nodes = deck_nodes(design);
     Walk walk = walk_chains(design, timing, input_edge);
@@ -779,7 +739,7 @@ std::string paths_deck(const Design& design, const DesignTiming& timing, Edge in
         {"STOP", spice_number(stop)},
         {"MEASURES", measures.str()},
     };
-    return fill(template_file, text, values);
+    return fill_template(template_file, text, values);
 }
 
 SpicePaths run_paths_spice(const Design& design, const DesignTiming& timing, Edge input_edge,

@@ -39,29 +39,36 @@ std::string upper(std::string text)
 
 std::string find_template(const RefSetup& setup)
 {
-    if (!setup.deck_template.empty())
-        return setup.deck_template;
+    return deck_template("tree_ref.sp", setup.deck_template);
+}
+
+}  // namespace
+
+std::string deck_template(const std::string& name, const std::string& given)
+{
+    if (!given.empty())
+        return given;
     const char* folder = std::getenv("NUMPISHEET_DECKS");
     if (folder && *folder)
-        return std::string(folder) + "/tree_ref.sp";
+        return std::string(folder) + "/" + name;
 
     // the source tree above the executable, then the working folder
     std::error_code error;
     fs::path exe = fs::read_symlink("/proc/self/exe", error);
     if (!error) {
         for (fs::path dir = exe.parent_path(); !dir.empty(); dir = dir.parent_path()) {
-            if (fs::exists(dir / "decks" / "tree_ref.sp"))
-                return (dir / "decks" / "tree_ref.sp").string();
+            if (fs::exists(dir / "decks" / name))
+                return (dir / "decks" / name).string();
             if (dir == dir.root_path())
                 break;
         }
     }
-    if (fs::exists("decks/tree_ref.sp"))
-        return "decks/tree_ref.sp";
-    fail("cannot find decks/tree_ref.sp above ", exe.string(), " or here (set NUMPISHEET_DECKS)");
+    if (fs::exists("decks/" + name))
+        return "decks/" + name;
+    fail("cannot find decks/", name, " above ", exe.string(), " or here (set NUMPISHEET_DECKS)");
 }
 
-std::string fill(const std::string& path, const std::string& text,
+std::string fill_template(const std::string& path, const std::string& text,
                  const std::map<std::string, std::string>& values)
 {
     for (const auto& entry : values)
@@ -91,8 +98,6 @@ std::string fill(const std::string& path, const std::string& text,
     }
     return deck;
 }
-
-}  // namespace
 
 std::map<std::string, bool> side_levels(const std::string& when)
 {
@@ -374,7 +379,7 @@ std::string reference_deck(const RefPoint& point, const Pi& pi, const RefSetup& 
         {"MAX_RUNS", std::to_string(setup.max_secant_runs)},
         {"TOLERANCE", spice_number(setup.ceff_tolerance)},
     };
-    return fill(template_file, text, values);
+    return fill_template(template_file, text, values);
 }
 
 RefResult read_reference_result(const SpiceResult& result, size_t sinks, const RefSetup& setup,

@@ -44,6 +44,15 @@ struct RefResult {
     std::vector<double> sink_slew;    // 20-80 at each sink, s
 };
 
+// A deck template: given when not empty, else NAME in $NUMPISHEET_DECKS, in decks/ of the source
+// tree above the executable, or in decks/ here.
+std::string deck_template(const std::string& name, const std::string& given);
+
+// The template's text with every {{KEY}} replaced. A key that the text lacks, or a placeholder
+// without a value, is an error naming the template's line.
+std::string fill_template(const std::string& path, const std::string& text,
+                          const std::map<std::string, std::string>& values);
+
 // Side inputs held by a when or a side state: "!B", "A1&!S"; terms may also be split by spaces.
 std::map<std::string, bool> side_levels(const std::string& when);
 
