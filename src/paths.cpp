@@ -938,7 +938,7 @@ void print_stages(const Library& library, Edge edge)
 int run_paths(const std::vector<std::string>& words)
 {
     Args args(words, {"signoff"},
-              {"cases", "char", "corner", "method", "netlists", "runs", "script", "sta", "supported", "workers"});
+              {"cases", "char", "corner", "method", "netlists", "report", "runs", "script", "sta", "supported", "workers"});
     using clock = std::chrono::steady_clock;
     auto wall_start = clock::now();
     bool signoff = args.has("signoff");
@@ -1075,6 +1075,26 @@ int run_paths(const std::vector<std::string>& words)
     std::printf("worst_path_pct = %.6g\n", worst);
     for (const Library& library : libraries)
         std::printf("%s_worst_path_pct = %.6g\n", library.name.c_str(), worst_of.at(library.name));
+    if (args.has("report")) {
+        std::ostringstream text;
+        text << "# Timed paths\n\nWritten by `" << command_line(words) << "` at commit " << version
+             << ". OpenSTA's path delay on our SDF against ngspice of the whole netlist, input 50% to output 50%; "
+                "the error is |OpenSTA - ngspice| / ngspice.\n\n"
+             << "| Library | Paths | Worst error (%) |\n|---|---|---|\n";
+        for (size_t l = 0; l < libraries.size(); ++l)
+            text << "| " << libraries[l].name << " | " << compared[l].size() << " | "
+                 << ps(worst_of.at(libraries[l].name) * 1e-12, 2) << " |\n";
+        text << "\n| Library | Input | Edge | Output | Edge | OpenSTA (ps) | ngspice (ps) | Error (%) |\n"
+             << "|---|---|---|---|---|---|---|---|\n";
+        for (size_t l = 0; l < libraries.size(); ++l)
+            for (const PathComparison& path : compared[l])
+                text << "| " << libraries[l].name << " | " << path.sta.input << " | " << edge_name(path.sta.input_edge)
+                     << " | " << path.sta.output << " | " << edge_name(path.sta.output_edge) << " | "
+                     << ps(path.sta.arrival, 1) << " | " << ps(path.spice.arrival, 1) << " | "
+                     << ps(path.pct * 1e-12, 2) << " |\n";
+        write_file(args.get("report"), text.str());
+        std::cerr << "wrote " << args.get("report") << "\n";
+    }
     std::cerr << "paths: wall time "
               << std::chrono::duration<double>(clock::now() - wall_start).count() << " s\n";
     return 0;
@@ -1083,7 +1103,8 @@ int run_paths(const std::vector<std::string>& words)
 const bool registered = register_command(
     "paths",
     "timed paths of the small netlists, OpenSTA on our SDF against ngspice of the whole netlist "
-    "([--signoff] [--cases tests/cases/paths] [--runs DIR] [--workers N] [--netlists build/extracted] [--sta PATH])",
+    "([--signoff] [--cases tests/cases/paths] [--runs DIR] [--workers N] [--netlists build/extracted] [--sta PATH] "
+    "[--report F])",
     run_paths);
 
 }  // namespace
