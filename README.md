@@ -13,7 +13,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | Main job: every cell of the `[library]` in `signoff/numpisheet.toml` on its unseen trees at both slews, writing one report a cell pair (`doc/reports/unseen_KIND.md`), the summary of every cell (`doc/reports/summary.md`) and the pair ratios (`doc/reports/pairs.md`) | `tools/install_packages && tools/main_job` |
 | Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
 
-`tools/install_packages` installs the Debian packages (CMake, g++, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
+`tools/install_packages` installs the Debian packages (CMake, g++, ccache for the planted-fault builds, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
 
 ## Tools the project needs
 
