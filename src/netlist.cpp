@@ -740,7 +740,12 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                     }
                     int e = index_of(edge);
                     arc_timing.input_slew[e] = slew;
-                    slew = equivalent_ramp(arc, pi, slew, *waveform, setup.method);
+                    EquivalentRamp ramp = equivalent_ramp(arc, pi, slew, *waveform, setup.method);
+                    if (ramp.held)
+                        timing.violations.push_back("net " + instance.net_of(role.input) + " sink " + instance.name +
+                                                    "/" + role.input + ": equivalent ramp held at the slew axis end " +
+                                                    spice_number(ramp.slew * 1e12) + " ps (" + arc.key.name() + ")");
+                    slew = ramp.slew;
                     arc_timing.ramp_slew[e] = slew;
                     CeffResult ceff = estimate_ceff(setup.method.primary, pi, arc, slew, settings);
                     arc_timing.ceff[e] = ceff.ceff;
@@ -818,47 +823,70 @@ TimedDesign time_files(const DesignFiles& files)
     return timed;
 }
 
-double equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
-                       const Method& method)
+EquivalentRamp equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
+                               const Method& method)
 {
     if (waveform.empty())
-        return slew;
+        return {slew, false};
     if (waveform.size() != sink_levels.size())
         fail(arc.key.name(), ": a waveform of ", waveform.size(), " levels for ", sink_levels.size());
 
-    // waveform time at fraction p, linear between levels
+    // waveform time at fraction p, in ln(1 - p) or ln(p) in the outer intervals, where the tails
+    // are nearly exponential, and linear in p between 20% and 80%
     auto time_at = [&](double p) {
         size_t k = 1;
         while (k + 1 < sink_levels.size() && sink_levels[k] < p)
             ++k;
-        double share = (p - sink_levels[k - 1]) / (sink_levels[k] - sink_levels[k - 1]);
+        double low = sink_levels[k - 1], high = sink_levels[k];
+        double share = (p - low) / (high - low);
+        if (low >= 0.8)
+            share = std::log((1 - p) / (1 - low)) / std::log((1 - high) / (1 - low));
+        else if (high <= 0.2)
+            share = std::log(p / low) / std::log(high / low);
         return waveform[k - 1] + share * (waveform[k] - waveform[k - 1]);
     };
+    auto ramp_at = [&](double p) { return 0.6 * time_at(p) / (p - 0.5); };
+
     CeffSettings settings;
     settings.km_numerator = method.primary == Estimator::thesis_step ? method.km_numerator_step : method.km_numerator_ramp;
     const std::vector<double>& axis = arc.delay.slew;
+    double first = axis.front(), last = axis.back();
 
-    double ramp = slew;
-    for (int round = 0; round < 20; ++round) {
-        if (ramp < axis.front() || ramp > axis.back())
-            fail(arc.key.name(), ": the equivalent ramp of a ", slew * 1e12, " ps waveform reached ", ramp * 1e12,
-                 " ps, outside the slew axis");
+    // the ramp that the switching fraction at ramp S asks for, held to the axis
+    bool outside = false;
+    auto rule = [&](double ramp) {
         double ceff = estimate_ceff(method.primary, pi, arc, ramp, settings).ceff;
-        double low = std::max(axis.front(), ramp * 0.99), high = std::min(axis.back(), ramp * 1.01);
+        double low = std::max(first, ramp * 0.99), high = std::min(last, ramp * 1.01);
         double slope = (arc.delay.lookup(high, ceff, arc.key, "delay") - arc.delay.lookup(low, ceff, arc.key, "delay")) /
                        (high - low);
         double p = std::clamp(0.5 + 0.6 * slope, sink_levels.front(), sink_levels.back());
-
-        // near 50% the crossing time is the waveform's own slope there
-        double next = std::fabs(p - 0.5) < 0.1 ? 0.6 * (time_at(0.6) - time_at(0.4)) / 0.2
-                                                : 0.6 * time_at(p) / (p - 0.5);
+        // within 10% of the middle the two ends are blended, as the quotient loses its accuracy there
+        double next = std::fabs(p - 0.5) < 0.1 ? ramp_at(0.4) + (p - 0.4) / 0.2 * (ramp_at(0.6) - ramp_at(0.4))
+                                                : ramp_at(p);
         if (!(next > 0) || !std::isfinite(next))
-            fail(arc.key.name(), ": no equivalent ramp at switching fraction ", p);
+            fail(arc.key.name(), ": no equivalent ramp at switching fraction ", p, " of a ", slew * 1e12, " ps waveform");
+        outside = next < first || next > last;
+        return std::clamp(next, first, last);
+    };
+
+    // Repeated substitution, then bisection once a step has crossed the root: where the table's
+    // slope jumps at a grid slew the substitution can swap between two ramps for ever.
+    double ramp = std::clamp(slew, first, last);
+    double below = 0, above = 0;       // rule(below) > below, rule(above) < above
+    for (int round = 0; round < 60; ++round) {
+        double next = rule(ramp);
         if (std::fabs(next - ramp) <= 1e-3 * ramp)
-            return next;
-        ramp = next;
+            return {next, outside};
+        (next > ramp ? below : above) = ramp;
+        if (below > 0 && above > 0) {
+            ramp = std::sqrt(below * above);
+            if (above / below - 1 <= 1e-3)
+                return {ramp, false};
+        } else {
+            ramp = next;
+        }
     }
-    fail(arc.key.name(), ": the equivalent ramp of a ", slew * 1e12, " ps waveform did not settle in 20 rounds");
+    fail(arc.key.name(), ": the equivalent ramp of a ", slew * 1e12, " ps waveform did not settle in 60 rounds");
 }
 
 }  // namespace numpisheet

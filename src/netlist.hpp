@@ -154,11 +154,18 @@ TimedDesign time_files(const DesignFiles& files);
 // The ramp that a receiving arc sees in a waveform: it shares the waveform's 50% time and crosses
 // the cell's own switching fraction p at the same time. A ramp of 20-80 time S reaches p at
 // (p - 0.5) S / 0.6 after its 50%, so the table's slope in slew at the operating point gives p, and
-// the waveform's time there gives S. p is held to the waveform's levels, and the search repeats
-// until S moves by less than 0.1%. waveform is at sink_levels from its own 50%; an empty one is a
+// the waveform's time there gives S. p is held to the waveform's levels, and between 40% and 60%
+// S is blended linearly in p from its values at the two ends. S is the root of that rule on the
+// slew axis, within 0.1%, or the grid slew where the rule jumps across it; a rule past the axis
+// end holds S there and says so. waveform is at sink_levels from its own 50%; an empty one is a
 // ramp, which keeps its slew.
-double equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
-                       const Method& method);
+struct EquivalentRamp {
+    double slew = 0;             // s, physical 20-80
+    bool held = false;           // at the end of the slew axis
+};
+
+EquivalentRamp equivalent_ramp(const ArcTables& arc, const Pi& pi, double slew, const std::vector<double>& waveform,
+                               const Method& method);
 
 // Delays as the SDF and the specify file both write them, in whole femtoseconds.
 long long femtoseconds(double seconds);

@@ -352,7 +352,7 @@ TEST(Sdf, NegativeStageTakesTheOtherInputEdge)
         int e = edge == Edge::rise ? 0 : 1;
         const ArcTables& arc = xor2.arc("A", Sense::negative, edge, "B");
         const std::vector<double>& waveform = n2.edge[1 - e].sink_waveform[sink];
-        EXPECT_DOUBLE_EQ(u3.arcs[0].ramp_slew[e], equivalent_ramp(arc, pi, e ? rising : falling, waveform, method));
+        EXPECT_DOUBLE_EQ(u3.arcs[0].ramp_slew[e], equivalent_ramp(arc, pi, e ? rising : falling, waveform, method).slew);
         EXPECT_DOUBLE_EQ(u3.arcs[0].delay[e], arc.delay.lookup(u3.arcs[0].ramp_slew[e], u3.arcs[0].ceff[e], "u3"));
     }
 }
@@ -493,30 +493,70 @@ TEST(Netlist, EquivalentRampByHand)
     Pi lumped;
     lumped.c_total = 20e-15;
     const double tau = 200e-12;
+    auto ramp_of = [&](double slope, double slew, const std::vector<double>& waveform) {
+        return equivalent_ramp(linear_tables(slope), lumped, slew, waveform, method).slew;
+    };
 
     // a ramp of 300 ps keeps its slew at every switching fraction
     std::vector<double> ramp;
     for (double level : sink_levels)
         ramp.push_back((level - 0.5) * 300e-12 / 0.6);
-    for (double slope : {-0.3, 0.0, 0.4, 0.9})
-        EXPECT_NEAR(equivalent_ramp(linear_tables(slope), lumped, 123e-12, ramp, method) / 300e-12, 1, 1e-9) << slope;
+    for (double slope : {-0.3, 0.0, 0.05, 0.4, 0.9})
+        EXPECT_NEAR(ramp_of(slope, 123e-12, ramp) / 300e-12, 1, 1e-9) << slope;
 
     // switching at 90%: 0.6 tau ln 5 / 0.4; at 30%: 0.6 tau ln(7/5) / 0.2, unequal either side of 50%
-    double late = equivalent_ramp(linear_tables(0.4 / 0.6), lumped, tau * std::log(4.0), exponential(tau), method);
+    double late = ramp_of(0.4 / 0.6, tau * std::log(4.0), exponential(tau));
     EXPECT_NEAR(late / (0.6 * tau * std::log(5.0) / 0.4), 1, 1e-3);
-    double early = equivalent_ramp(linear_tables(-0.2 / 0.6), lumped, tau * std::log(4.0), exponential(tau), method);
+    double early = ramp_of(-0.2 / 0.6, tau * std::log(4.0), exponential(tau));
     EXPECT_NEAR(early / (0.6 * tau * std::log(7.0 / 5.0) / 0.2), 1, 1e-3);
     EXPECT_GT(late, 2 * early);
 
-    // near 50% the waveform's own slope there, and past the last level the last level
-    double middle = equivalent_ramp(linear_tables(0.05), lumped, tau, exponential(tau), method);
-    EXPECT_NEAR(middle / (0.6 * tau * std::log(0.6 / 0.4) / 0.2), 1, 1e-3);
-    double held = equivalent_ramp(linear_tables(1.2), lumped, tau, exponential(tau), method);
-    EXPECT_NEAR(held / (0.6 * tau * std::log(0.5 / 0.05) / 0.45), 1, 1e-3);
+    // at 92%, between levels, the tail is read in ln(1 - p): 0.6 tau ln(0.5 / 0.08) / 0.42
+    double between = ramp_of(0.42 / 0.6, tau, exponential(tau));
+    EXPECT_NEAR(between / (0.6 * tau * std::log(0.5 / 0.08) / 0.42), 1, 1e-3);
+
+    // at 53% the ends of the middle band blended: 1.0939 tau at 40%, 1.3389 tau at 60%
+    double at40 = 0.6 * tau * std::log(0.6 / 0.5) / 0.1, at60 = 0.6 * tau * std::log(0.5 / 0.4) / 0.1;
+    double middle = ramp_of(0.05, tau, exponential(tau));
+    EXPECT_NEAR(middle / (at40 + 0.65 * (at60 - at40)), 1, 1e-3);
+    double inside = ramp_of(0.0999 / 0.6, tau, exponential(tau));
+    double outside = ramp_of(0.1001 / 0.6, tau, exponential(tau));
+    EXPECT_NEAR(inside / outside, 1, 2e-3);
+
+    // past the last level the last level
+    double clamped = ramp_of(1.2, tau, exponential(tau));
+    EXPECT_NEAR(clamped / (0.6 * tau * std::log(0.5 / 0.05) / 0.45), 1, 1e-3);
 
     // a port's ramp is its slew; a waveform of other levels is an error
-    EXPECT_DOUBLE_EQ(equivalent_ramp(linear_tables(0.4), lumped, 77e-12, {}, method), 77e-12);
-    EXPECT_THROW(equivalent_ramp(linear_tables(0.4), lumped, tau, {0, 1e-12}, method), Error);
+    EXPECT_DOUBLE_EQ(ramp_of(0.4, 77e-12, {}), 77e-12);
+    EXPECT_THROW(ramp_of(0.4, tau, {0, 1e-12}), Error);
+}
+
+// Slope 0.2 below the grid slew of 141 ps and 0.1 above it: below, the rule asks for the 62%
+// ramp (1.372 tau), above for the blended 56% ramp (1.290 tau), and with tau = 141 ps / 1.33 both
+// lie across the node, so the substitution would swap for ever. The root is the node itself.
+TEST(Netlist, EquivalentRampWhereTheSlopeJumps)
+{
+    ArcTables arc = linear_tables(0);
+    double node = arc.delay.slew[6];
+    ASSERT_NEAR(node, 141.42e-12, 0.01e-12);
+    for (size_t i = 0; i < arc.delay.slew.size(); ++i)
+        for (size_t j = 0; j < arc.delay.load.size(); ++j) {
+            double slew = arc.delay.slew[i];
+            arc.delay.value[i * arc.delay.load.size() + j] =
+                100e-12 + 0.2 * std::min(slew, node) + 0.1 * std::max(0.0, slew - node) + 1000 * arc.delay.load[j];
+        }
+    Pi lumped;
+    lumped.c_total = 20e-15;
+    double tau = node / 1.33;
+    EquivalentRamp ramp = equivalent_ramp(arc, lumped, tau * std::log(4.0), exponential(tau), Method{});
+    EXPECT_NEAR(ramp.slew / node, 1, 2e-3);
+    EXPECT_FALSE(ramp.held);
+
+    // a tail that asks for more than the axis holds at its end and says so
+    EquivalentRamp held = equivalent_ramp(linear_tables(0.4 / 0.6), lumped, 1e-9, exponential(3e-9), Method{});
+    EXPECT_DOUBLE_EQ(held.slew, arc.delay.slew.back());
+    EXPECT_TRUE(held.held);
 }
 
 }  // namespace numpisheet::testing
