@@ -185,7 +185,7 @@ The driver delay is the table's at Ceff. Everything else comes from the cell's o
    * - sink slew
      - 20-80 time of the sink's waveform
 
-The pi is integrated by BDF2 (its first step backward Euler) in steps of a hundredth of the span from the lightest load's first level to the pin's own load's last level, with a chord Newton on the pin. A run that has not taken the pin and every sink past 80% after 4000 steps fails. Past the load axis end the load goes on linearly while the slope dt/du is held at the end's own, and the net is marked ``beyond_axis`` in the points file. This happens in the last few percent of the swing of some weak-cell nets, whose pin lags the heaviest lumped waveform there. Past the last level (0.98) the current falls as (1 - u) / 0.02, as through a resistor to the rail. The family starts above the highest level at which some heavier load crosses no later than a lighter one, which happens only at the lowest levels of fast inputs (the coupling described under Characterisation). An arc where it happens at 20% or above is refused.
+The pi is integrated by BDF2 (its first step backward Euler) in steps of a hundredth of the span from the lightest load's first level to the pin's own load's last level, with a chord Newton on the pin. A run that has not taken the pin and every sink past 80% after 4000 steps fails. For a netlist the sinks are run on to 95%, because the receiving cells read the tails (below), and every sink is timed at 5, 10, 20 to 80 in steps of 10, 90 and 95% of its swing. The extra steps leave the 20, 50 and 80% times as they were. Past the load axis end the load goes on linearly while the slope dt/du is held at the end's own, and the net is marked ``beyond_axis`` in the points file. This happens in the last few percent of the swing of some weak-cell nets, whose pin lags the heaviest lumped waveform there. Past the last level (0.98) the current falls as (1 - u) / 0.02, as through a resistor to the rail. The family starts above the highest level at which some heavier load crosses no later than a lighter one, which happens only at the lowest levels of fast inputs (the coupling described under Characterisation). An arc where it happens at 20% or above is refused.
 
 Each sink follows the pin through a transfer fitted to its first three voltage-transfer moments from the pin, m1, m2 and m3, which a walk of the distributed tree gives exactly: two real poles and a zero, (1 + b s) / (1 + a1 s + a2 s^2) with a1 = (m1 m2 - m3) / (m2 - m1^2), a2 = -a1 m1 - m2 and b = a1 + m1. Where those poles are not real and stable, or the zero lies in the right half-plane, the sink falls back on its first two moments: two real poles (b = 0, a1 = -m1, a2 = m1^2 - m2) where a2 is positive and a1^2 >= 4 a2, a pole and a zero matching both moments where m2 >= m1^2, and two equal poles keeping a1 otherwise. A sink on a short branch off a long, heavily loaded trunk is the case that needs the third moment. On ``fit_1`` of hd buf_8 (falling, 2515 ps input), driven by ngspice's own pin waveform, the branch sink's slew is 6.4% short with one pole, 1.5% long with the pole and zero of two moments and within 0.1% with three moments (a scratch check, not kept), and the two far sinks are within 0.2% with two or three moments.
 
@@ -266,12 +266,35 @@ A cell that we cannot characterise yet still shows up in both reports. ``pairs``
 Netlist outputs
 ---------------
 
-A netlist is timed in signal order. Each instance has one input on a net and its other inputs tied to 1'b0 or 1'b1. The tied pins pick the arc sense whose ``when`` they satisfy, and where the tables keep a side state (the slowest, such as A1 high and A2 low for B1 of o21ai_2 and a21oi_2) the ties must be that state, or the instance is refused. The input slew of each edge is the sink slew of that edge on the driving net, or the port's slew from the SDC. The output net is the instance's tree with each sink at its load (our pin capacitance, or the port's ``set_load``), and the primary estimator's Ceff and the net model of the section above give the IOPATH delay, the driver slew and every sink's wire delay and slew. Both senses of an arc are timed at the same input slews and load, so that the SDF and the specify file can carry both. An arc outside ``data/supported/CORNER.csv`` is refused by name, also when it is only the inactive sense of an instance, and a slew past ``default_max_transition`` is printed on its net.
+A netlist is timed in signal order. Each instance has one input on a net and its other inputs tied to 1'b0 or 1'b1. The tied pins pick the arc sense whose ``when`` they satisfy, and where the tables keep a side state (the slowest, such as A1 high and A2 low for B1 of o21ai_2 and a21oi_2) the ties must be that state, or the instance is refused. The input waveform of each edge is that of the sink on the driving net, or the port's ramp from the SDC, and the tables are read at its equivalent ramp (next section). The output net is the instance's tree with each sink at its load (our pin capacitance, or the port's ``set_load``), and the primary estimator's Ceff and the net model of the section above give the IOPATH delay, the driver slew and every sink's wire delay and slew. Both senses of an arc are timed at the same input slews and load, so that the SDF and the specify file can carry both. An arc outside ``data/supported/CORNER.csv`` is refused by name, also when it is only the inactive sense of an instance, and a slew past ``default_max_transition`` is printed on its net.
+
+Equivalent ramp
+~~~~~~~~~~~~~~~
+
+The tables were measured with straight ramps, while a cell in a netlist sees the waveform at the end of a tree, whose tail can be far slower than a ramp of the same 20-80 time. A cell whose output follows late in its input's swing then runs slow. So each receiving arc reads its tables at the ramp that shares the waveform's 50% time and passes the cell's own switching fraction p at the same time as the waveform. A ramp of 20-80 time S reaches p at (p - 0.5) S / 0.6 after its 50%, so the table's slope in slew at the operating point (dD/dS) gives p = 0.5 + 0.6 dD/dS, and the waveform's time there gives S = 0.6 t(p) / (p - 0.5). p is held between the 5% and 95% levels. Within 10% of the middle, where that quotient loses its accuracy, S is blended linearly in p between its values at 40% and 60%. The waveform is read linearly between the 20% and 80% levels and in ln(1 - p) or ln(p) outside them, where the tails are nearly exponential. S is the root of this rule on the slew axis, found by substitution and then by bisection once a step has crossed it, because where the table's slope jumps at a grid slew the substitution can swap between two ramps. There the root is the grid slew. A rule that asks for more than the axis holds S at the axis end and prints a design violation. A ramp keeps its own slew, and so do the input ports.
+
+For example, u2 of the first hd draw (xor2_1 A falling with B low, at the far end of 2.9 mm of met1 from a buf_8) has p near 0.88, and its input reaches that fraction long after a ramp would. At the 20-80 time of 375 ps its stage was 17% short of ngspice, and at the equivalent ramp 3% short. The rule was chosen on that draw, and the netlists were then drawn again (design review NR-14), so the figures below come from trees the rule was not chosen on. The design review (ER-1 to ER-8) also found stages that it does not help. Two buf_8 falls behind slow-starting inputs (u14 and u18 of hd) are 6 to 7% short with the rule, where the 20-80 time gave 1 to 6%, because the ramp that matches them crosses the waveform near 91 to 95% of its swing, higher than the table's slope gives.
+
+.. list-table:: Cell stages and paths of the present netlists, with the rule in the run of ``doc/reports/paths.md`` and with the 20-80 time in a scratch build of the same commit
+   :header-rows: 1
+
+   * - Input slew of the tables
+     - Worst cell stage
+     - Mean cell stage
+     - Worst path
+   * - 20-80 time of the waveform
+     - 11.91% (hd u2 A fall)
+     - 2.74%
+     - 7.54%
+   * - equivalent ramp
+     - 7.16% (hd u18 A fall)
+     - 1.95%
+     - 3.39%
 
 Small netlist
 ~~~~~~~~~~~~~
 
-``numpisheet small-netlist`` writes the netlist of each library under ``tests/cases/paths/``. Chains of instances pass through every supported arc sense, and every chain ends on a buf_8 driving a long met1 net (the first chain starts with one). Each net is a tree of the generator with exactly as many sinks as the net has loads. The first sink feeds the next instance and the others are output ports with 5 fF each. A long net is met1 alone and is the first seed whose length reaches half the met1 limit of its load, so 2.1 to 2.9 mm here. Every other net draws its layer, as the tree sets do. Each net is drawn inside the smallest load axis of its driver in both libraries, less its loads, times 0.8. The seeds start at 1001 + 100 k for instance k. The hd and hdll netlists share the instance names and the trees, and the fourth chain is in hd alone because hdll a21oi_2 has no extracted netlist.
+``numpisheet small-netlist`` writes the netlist of each library under ``tests/cases/paths/``. Chains of instances pass through every supported arc sense, and every chain ends on a buf_8 driving a long met1 net (the first chain starts with one). Each net is a tree of the generator with exactly as many sinks as the net has loads. The first sink feeds the next instance and the others are output ports with 5 fF each. A long net is met1 alone and is the first seed whose length reaches half the met1 limit of its load, so 1.6 to 2.6 mm here. Every other net draws its layer, as the tree sets do. Each net is drawn inside the smallest load axis of its driver in both libraries, less its loads, times 0.8. The seeds start at 10001 + 100 k for instance k, clear of every tree set. The hd and hdll netlists share the instance names and the trees, and the fourth chain is in hd alone because hdll a21oi_2 has no extracted netlist.
 
 .. list-table:: Chains of the small netlist
    :header-rows: 1
@@ -296,4 +319,11 @@ SDF and specify
 
 ``numpisheet specify`` writes the same delays as whole femtoseconds under ```timescale 1fs/1fs``, because Yosys warns on every fractional specify delay. Each instance gets its own module (``sky130_fd_sc_hd__xor2_1__u2``) whose output is the cell's function from the kit's Liberty, with an unconditional path for a unate arc and ``if (!B) (A => X) = (r, f);`` and ``if (B) ...`` for the two senses. A top module of the netlist's name connects them.
 
-The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyWithNoWarning`` runs ``read_verilog -specify`` with every warning made an error, and ``Readers.IcarusXor2PathInBothSensesIsTheSdf`` runs u2's module with B low and then high in Icarus (``-gspecify``) and finds the four printed delays equal to the SDF's to the femtosecond. The hand checks are ``Sdf.IopathAgainstTheTablesAndCtotalByHand`` (u15 on a 1.9 um li1 net, Ceff within 1% of Ctotal and each IOPATH value the bilinear interpolation of the committed table at that Ceff), ``Sdf.InterconnectIsTheSinkModel`` and ``Sdf.NonUnateArcsByInputEdge``. The planted fault ``swap_rise_fall_sdf`` swaps the rise and fall values of every SDF entry and fails the first of these.
+The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyWithNoWarning`` runs ``read_verilog -specify`` with every warning made an error, and ``Readers.IcarusXor2PathInBothSensesIsTheSdf`` runs u2's module with B low and then high in Icarus (``-gspecify``) and finds the four printed delays equal to the SDF's to the femtosecond. The hand checks are ``Sdf.IopathAgainstTheTablesAndCtotalByHand`` (u5, xor2_1 B with A low, from a port on 29.65 um of met1, Ceff within 1% of Ctotal and both values of the positive sense the bilinear interpolation of the committed table at that Ceff), ``Sdf.InterconnectIsTheSinkModel`` and ``Sdf.NonUnateArcsByInputEdge``. The planted fault ``swap_rise_fall_sdf`` swaps the rise and fall values of every SDF entry and fails the first of these.
+
+Timed paths
+~~~~~~~~~~~
+
+The ``paths`` bench (``numpisheet paths``) times each library's small netlist with our model, writes its SDF, and runs OpenSTA on it with the kit's Liberty of that library, which serves only for pin names and functions, because the annotated SDF replaces every delay. ``sta/paths.tcl`` reads the Liberty, the netlist, the SDF and the SDC, prints ``report_annotated_delay`` and then every path from each input port on each edge to each output port it reaches. The same netlist runs in ngspice, one deck a library and input edge: every instance is its extracted netlist, every net its tree with 20 pi-sections a wire, the output ports carry their loads, and every input is a ramp of its physical slew (20-80 time over 0.6), all inputs switching together because the chains share no net. Every path is the output's 50% time less the input's, and the error is abs(OpenSTA - ngspice) / ngspice. The deck also measures every pin, so the bench prints a table of stages (cell and wire, SDF against ngspice, with both slews) beside the paths.
+
+The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, or a path that one side lacks. ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the ``[[spec]]`` rows ``timed_paths`` (at least 8) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.
