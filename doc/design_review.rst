@@ -919,3 +919,67 @@ This review covers commit c4065c3, which adds the small netlist and its generato
 The committed fault ``swap_rise_fall_sdf`` fails ``Sdf.IopathAgainstTheTablesAndCtotalByHand``, and also ``Sdf.InterconnectIsTheSinkModel``, ``Sdf.NonUnateArcsByInputEdge`` and ``Readers.IcarusXor2PathInBothSensesIsTheSdf``.
 
 After this review ``Sdf.NegativeStageTakesTheOtherInputEdge`` pins the input edge of u3 (NR-4). ``small-netlist`` reads the supported list and leaves out, with a printed line, every stage of which any sense or edge is unsupported, in both netlists so that the trees stay shared (NR-7). Every grid point of an arc with side states must hold the tied state (NR-8). A stage whose input slew lies outside its table's slew axis stops naming instance, pin, net and edge, with the violation lines found so far (``Netlist.SlewPastTheAxisStopsAtTheStageThatTakesIt``, NR-12). An input port that drives nothing, a tree named for another net and ``inout`` are refused by name (NR-13). The generator's seeds start at 10001 (NR-14), and the trees were drawn again. NR-10 and NR-11 are left as the review found them. The mutation of NR-4 was not made a planted fault, to keep the faults stage inside CI's time.
+
+Review of the equivalent ramp
+-----------------------------
+
+This review covers commit e3159b5, which reads each receiving arc's tables at an equivalent ramp instead of the 20-80 time of its input waveform, and times the sinks on to 95% to have the tails. The reviewer read the change, the plan's delay and timed-path parts and the method, worked the formulas again in Python, ran scratch programs linked against the core objects, ran the paths bench six times (with the rule, and with it switched off in a scratch copy, on both draws of the trees), and simulated 34 single stages in ngspice, each driven by a PWL copy of ngspice's own waveform at its pin and by ramps. The whole test binary, the heldout bench, signoff and the main job were not run. No hdll stage and no o21ai_2, mux2_1 or a21oi_2 stage was simulated against ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - ER-1
+     - The formulas of ``Netlist.EquivalentRampByHand`` again, on 1 - exp(-t / tau) with tau = 200 ps.
+     - p = 0.9 gives 482.83 ps, p = 0.3 gives 201.88 ps, p = 0.53 gives 243.28 ps and the clamp 614.02 ps, as the test has them. The test's tables are linear in slew, so the search settles in one step.
+     - Holds. The test is weak.
+   * - ER-2
+     - The primary Ceff and ``net_timing`` on every arc, tree and slew of ``tests/cases/trees`` (4620 points), with and without the tail, and with the core of 0ecffcb.
+     - Every delay, driver slew, wire delay and sink slew is bit-identical. The tail sets ``beyond_axis`` on 15 points, which netlist timing does not report.
+     - Holds. Low: the flag is not reported.
+   * - ER-3
+     - The rule either side of abs(p - 0.5) = 0.1 and of the clamp.
+     - A jump of 10.1% on the exponential at p = 0.4 and 0.6, and up to 5.9% on real waveforms. None of today's arcs sits there (p from 0.639 to 0.895).
+     - Fault (medium). Blend S linearly in p between its values at 40% and 60%.
+   * - ER-4
+     - Five hd stages in ngspice: a PWL copy of the waveform, a ramp of its 20-80 time, our ramp, the rule on ngspice's own waveform, and the ramp S* that gives the PWL delay.
+     - u2 A fall: -12.45% at the 20-80 time, -2.78% at our ramp (S* 485.4 ps, ours 443.2 ps). u9 A fall: -11.64% and -5.14%. u2 A rise: -0.39% and -0.10%. u14 A fall: -5.60% and -6.37%. u18 A fall: +2.64% and -6.67%. S* crosses the waveform at 0.91 to 0.95 of its swing, above the 0.87 to 0.89 that the table's slope gives.
+     - Fault (medium). The rule helps tail-slow inputs and hurts two buf_8 falls with slow-starting inputs.
+   * - ER-5a
+     - The search on every real arc at 2, 20 and 60 fF with 105 waveforms, each at 16 slews (258,720 calls), and a table whose slope falls from 0.2 to 0.1 at a grid slew.
+     - 2588 calls swapped between two ramps across a grid node and did not settle in 20 rounds, each an error that stops the netlist.
+     - Fault (high). Solve for the root by bisection.
+   * - ER-5b
+     - The same scan.
+     - 1278 calls left the slew axis from a 20-80 time inside it, all in the top sixteenth of the axis.
+     - Fault (medium). Hold the ramp at the axis end as a design violation.
+   * - ER-5c
+     - The table slopes over 10,960 slew intervals.
+     - p passes 0.95 in 33 intervals below 60 ps (mux2_1 S negative fall, xor2_1 B positive) and falls below 0.5 in 6 intervals of hdll xor2_1 B fall, inside the middle band.
+     - Holds on reading.
+   * - ER-5d
+     - Ports.
+     - An input port keeps its slew (u5 at 400 ps).
+     - Holds.
+   * - ER-5e
+     - The step limit with the 95% tail.
+     - No point of the tree sets or the netlists reached it.
+     - Holds.
+   * - ER-6
+     - The paths bench with and without the rule on both draws.
+     - New draw: 39 of 50 changed cell stages and 34 paths improve, 11 stages and 10 paths get worse, and the worst stage goes from 11.91% to 6.71%. First draw: 29 stages and 25 paths improve, 21 and 19 get worse, worst stage 17.18% to 8.42%. Most of the gain is in one kind of stage, an xor2_1 behind the long buf_8 line that both draws build.
+     - Fault (medium). A stage bench over the tree sets would be needed to call the rule general.
+   * - ER-7
+     - The model's tail levels against ngspice, and linear interpolation against the exact waveform.
+     - At 95% the model is 1.8% early on u2 fall and 5.0% on u18 fall. Linear interpolation overstates t(p) by up to 4.9% on an exponential.
+     - Fault (low). Interpolate the tails in ln(1 - u).
+   * - ER-8
+     - The method.
+     - No text on the rule, and four stale lines (the input slew, the 80% limit, the seeds, the hand check's instance).
+     - Fault (medium).
+
+After this review the rule finds its root by substitution and then by bisection once a step has crossed it (``Netlist.EquivalentRampWhereTheSlopeJumps`` holds the table of ER-5a at its grid slew). A rule past the axis end holds the ramp there and prints a design violation (ER-5b). Within 10% of the middle S is blended between 40% and 60% (ER-3), and the tails are read in ln(1 - p) or ln(p) (ER-7). ``Netlist.EquivalentRampByHand`` now checks the blend, a point between tail levels and continuity at the band's edge. The method describes the rule, its basis and the stages it hurts, and the four lines were mended (ER-8). The stage bench of ER-6 was not built, and the weakness of ER-4 stands as the method describes it. ``beyond_axis`` of ER-2 is still not reported by netlist timing.
