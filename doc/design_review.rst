@@ -104,7 +104,7 @@ The second review read the plan and the specification without simulating. Each c
      - No bench, row or CI step writes the SDF, reads it in OpenSTA or simulates a whole path, so a swapped edge in the SDF writer would pass.
      - high
      - A ``paths`` bench compares OpenSTA's SDF path delays with ngspice on both libraries' netlists, under a project ``[[spec]]`` row of at most 10%, with its time in the CI table.
-     - Not built yet (``todo:paths``).
+     - Built. The ``paths`` bench compares OpenSTA's path delays on our SDF with ngspice of the whole netlist of each library, under ``[[spec]]`` rows of at most 10% (``path_delay``) and at least 8 path-edges (``timed_paths``); the planted fault ``swap_rise_fall_sdf`` is caught by ``Sdf.IopathAgainstTheTablesAndCtotalByHand``.
 
 Iterated source rule
 --------------------
