@@ -36,4 +36,22 @@ std::vector<CellNotRun> reasons_not_run(const std::vector<std::string>& cells, c
 // the cells, with its reason.
 std::vector<CellNotRun> missing_twins(const std::vector<std::string>& cells, const std::string& path);
 
+// One [[spec]] row of a signoff configuration or of a file that it includes.
+struct SpecRow {
+    std::string name;
+    bool stretch = false;
+    std::string file;
+    int line = 0;
+};
+
+// Every [[spec]] row of the configuration and its includes, in file order. A missing file, a
+// row without a name, a name given twice or an include that cannot be read is an error naming
+// the file and line.
+std::vector<SpecRow> spec_rows(const std::string& config);
+
+// Rows of the open-items list that hold back an accuracy gate: a key NAME:spec:ROW (or ROW *,
+// or no ROW) of a row that is not a stretch row, and any NAME:arcs or NAME:reference key. A spec
+// row whose reason begins with 'tool:' is signoff's own fault and stays.
+std::vector<OpenItem> gates_on_list(const std::vector<OpenItem>& items, const std::vector<SpecRow>& rows);
+
 }  // namespace numpisheet

@@ -190,3 +190,50 @@ TEST(ListedMiss, ProjectRowsNameRegisteredTests)
         }
     }
 }
+
+TEST(PendingGates, EveryKindOfAccuracyRowOnACopyFails)
+{
+    const std::string root = NUMPISHEET_ROOT;
+    const std::string config = root + "/signoff/numpisheet.toml";
+    std::vector<SpecRow> specs = spec_rows(config);
+    std::string list = read_file(root + "/signoff/pending");
+    std::string copy = (std::filesystem::temp_directory_path() / "numpisheet_pending_gates").string();
+
+    // the committed list holds none
+    EXPECT_TRUE(gates_on_list(read_open_item_rows(root + "/signoff/pending"), specs).empty());
+
+    for (const char* key : {"numpisheet:spec:unseen_delay", "numpisheet:spec:unseen_points", "numpisheet:spec:pi_playback",
+                            "numpisheet:spec:extractable_cells", "numpisheet:spec:sink_arrival",
+                            "numpisheet:spec:driver_slew", "numpisheet:spec:sink_slew", "numpisheet:spec:path_delay",
+                            "numpisheet:spec:timed_paths", "numpisheet:spec:*", "numpisheet:spec",
+                            "numpisheet:arcs:sky130_fd_sc_hd__buf_8", "numpisheet:reference:ss_n40C_1v44"}) {
+        write_file(copy, list + key + "  not met yet\n");
+        std::vector<OpenItem> gates = gates_on_list(read_open_item_rows(copy), specs);
+        ASSERT_EQ(gates.size(), 1u) << key;
+        EXPECT_EQ(gates[0].key, key);
+        std::string errors;
+        EXPECT_EQ(run_command({"pending", "--list", copy, "--config", config}, errors), 1) << key;
+        EXPECT_NE(errors.find(std::string(key) + " holds back an accuracy gate"), std::string::npos) << errors;
+    }
+
+    // a stretch row, a tool fault and a project row stay
+    for (const char* row : {"numpisheet:spec:ceff_error  5% not met", "numpisheet:spec:unseen_delay  tool: signoff cannot run it",
+                            "figure:path_delay  a project row"}) {
+        write_file(copy, list + row + "\n");
+        EXPECT_TRUE(gates_on_list(read_open_item_rows(copy), specs).empty()) << row;
+    }
+}
+
+TEST(PendingGates, GarbledConfigurationFails)
+{
+    std::string path = (std::filesystem::temp_directory_path() / "numpisheet_gates.toml").string();
+    write_file(path, "[[spec]]\nfigure = \"b.x\"\n");
+    EXPECT_NE(error_of([&] { spec_rows(path); }).find("without a name"), std::string::npos);
+    write_file(path, "[[spec]]\nname = \"a\"\n[[spec]]\nname = \"a\"\n");
+    EXPECT_NE(error_of([&] { spec_rows(path); }).find("given twice"), std::string::npos);
+    write_file(path, "[[spec]]\nname = \"a\"\nstretch = yes\n");
+    EXPECT_NE(error_of([&] { spec_rows(path); }).find("neither true nor false"), std::string::npos);
+    write_file(path, "include = \"/nonexistent/limits.toml\"\n");
+    EXPECT_NE(error_of([&] { spec_rows(path); }), "");
+    EXPECT_NE(error_of([&] { spec_rows("/nonexistent/numpisheet.toml"); }), "");
+}
