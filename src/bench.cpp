@@ -187,11 +187,13 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
     point.net_estimator.clear();
     point.net_beyond_axis = false;
     // Rs at Ctotal only feeds the fit report; where the tables give none it stays NaN, which
-    // the points file writes as an empty field
+    // the points file writes as an empty field, and the report counts it as failed
     point.rs_total = std::numeric_limits<double>::quiet_NaN();
+    point.rs_failure.clear();
     try {
         point.rs_total = drive_resistance(arc, point.slew, point.pi.c_total);
-    } catch (const Error&) {
+    } catch (const Error& error) {
+        point.rs_failure = error.what();
     }
     for (Estimator estimator : all_estimators()) {
         Estimate estimate;
@@ -623,6 +625,8 @@ std::vector<BenchPoint> read_points_csv(const std::string& path)
             point.reference.ceff = number(17) * 1e-15;
             point.reference.secant_runs = static_cast<int>(number(18));
             point.rs_total = record[19].empty() ? std::numeric_limits<double>::quiet_NaN() : number(19);
+            if (record[19].empty())
+                point.rs_failure = "no Rs at Ctotal in the points file";
             double sinks = number(20);
             if (!(sinks >= 1) || sinks != std::floor(sinks))
                 fail(where, ": a point with ", record[20], " sinks");

@@ -31,7 +31,8 @@ struct BenchPoint {
     double slew = 0;
     Pi pi;
     RefResult reference;
-    double rs_total = 0;       // Rs at Ctotal, from the tables
+    double rs_total = 0;       // Rs at Ctotal, from the tables; NaN where they give none
+    std::string rs_failure;    // why not, as the lookup said it
     std::vector<Estimate> estimates;
     std::vector<SinkTiming> sinks;   // net model of net_estimator, beside reference.sink_*
     std::string net_estimator;       // whose Ceff drove the sinks; "" without sinks
@@ -108,6 +109,11 @@ std::vector<std::string> net_violations(const BenchPoint& point, const Tree& tre
 std::map<std::string, CellChar> tables_of_points(const std::vector<BenchPoint>& points,
                                                  const std::string& char_dir, const std::string& kit,
                                                  const std::string& corner);
+
+// Median drive resistance of each arc at Ctotal (thesis forms) and of the iterated source at its
+// final Ceff, as a Markdown table, then one line a point whose Rs at Ctotal failed, which is
+// counted in its arc's row and never enters a median.
+std::string drive_resistance_table(const std::vector<BenchPoint>& points);
 
 struct FitResult {
     Method method;

@@ -14,6 +14,51 @@
 
 namespace numpisheet {
 
+std::string drive_resistance_table(const std::vector<BenchPoint>& points)
+{
+    std::ostringstream text;
+    text << "Drive resistance: Rs from t50 and t90 at Ctotal (thesis forms) against the Rs of the iterated source at "
+            "its final Ceff (ohm). A point whose Rs at Ctotal failed is counted and named, and left out of the medians:\n\n";
+    text << "| arc | points | failed | median Rs(Ctotal) | median Rs(Ceff) |\n|---|---|---|---|---|\n";
+    struct Values {
+        std::vector<double> total, ceff;
+        size_t failed = 0;
+    };
+    std::map<std::string, Values> rs;
+    std::vector<std::string> failures;
+    for (const BenchPoint& point : points)
+        for (const Estimate& estimate : point.estimates) {
+            if (estimate.estimator != Estimator::iterated || !estimate.ok)
+                continue;
+            Values& values = rs[point.arc.name()];
+            if (!std::isfinite(point.rs_total)) {
+                ++values.failed;
+                failures.push_back(point.arc.name() + " tree " + point.tree + " at " + spice_number(point.slew * 1e12) +
+                                   " ps: " + (point.rs_failure.empty() ? "no Rs" : point.rs_failure));
+                continue;
+            }
+            values.total.push_back(point.rs_total);
+            values.ceff.push_back(estimate.rs);
+        }
+    auto median = [](std::vector<double> values) {
+        if (values.empty())
+            return std::string("-");
+        std::sort(values.begin(), values.end());
+        char cell[32];
+        std::snprintf(cell, sizeof cell, "%.0f", values[values.size() / 2]);
+        return std::string(cell);
+    };
+    for (const auto& [arc, values] : rs)
+        text << "| " << arc << " | " << values.total.size() + values.failed << " | " << values.failed << " | "
+             << median(values.total) << " | " << median(values.ceff) << " |\n";
+    if (!failures.empty()) {
+        text << "\nRs at Ctotal failed:\n\n";
+        for (const std::string& line : failures)
+            text << "- " << line << "\n";
+    }
+    return text.str();
+}
+
 namespace {
 
 int run_fit(const std::vector<std::string>& words)
@@ -85,24 +130,7 @@ int run_fit(const std::vector<std::string>& words)
          << ", the least worst ratio among thesis_ramp, thesis_step, unblended and iterated that "
             "beat the lumped baseline in worst and median ratio.\n\n";
 
-    // drive resistance at Ctotal and at the final Ceff
-    text << "Drive resistance: Rs from t50 and t90 at Ctotal (thesis forms) against the Rs of the iterated source at its final Ceff (ohm):\n\n";
-    text << "| arc | points | median Rs(Ctotal) | median Rs(Ceff) |\n|---|---|---|---|\n";
-    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> rs;
-    for (const BenchPoint& point : fitted)
-        for (const Estimate& estimate : point.estimates)
-            if (estimate.estimator == Estimator::iterated && estimate.ok && std::isfinite(point.rs_total)) {
-                rs[point.arc.name()].first.push_back(point.rs_total);
-                rs[point.arc.name()].second.push_back(estimate.rs);
-            }
-    for (auto& [arc, values] : rs) {
-        std::sort(values.first.begin(), values.first.end());
-        std::sort(values.second.begin(), values.second.end());
-        char row[300];
-        std::snprintf(row, sizeof row, "| %s | %zu | %.0f | %.0f |\n", arc.c_str(), values.first.size(),
-                      values.first[values.first.size() / 2], values.second[values.second.size() / 2]);
-        text << row;
-    }
+    text << drive_resistance_table(fitted);
 
     text << "\nNet figures of " << estimator_name(method.primary)
          << ": |model - ngspice| / max(2 ps, 5% of ngspice) of the driver pin's 20-80 time and of each sink's arrival (input 50% to sink 50%) and 20-80 time:\n\n"

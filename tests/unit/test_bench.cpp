@@ -999,3 +999,45 @@ TEST(HeldoutSample, TwelveTreesOfEachConfiguredCellGive648Points)
     for (const auto& [arc, count] : per_arc)
         EXPECT_EQ(count, 12u) << arc;
 }
+
+TEST(Figures, FailedRsAtCtotalIsCountedAndNamedNeverANumber)
+{
+    // the lookup at Ctotal past the load axis fails and says why
+    ArcKey key{"sky130_fd_sc_hd__buf_8", "A", "X", Sense::positive, "", Edge::rise};
+    ArcTables arc = numpisheet::testing::ideal_driver_tables(key, 1000, 50e-12, 8, 6, 100);
+    BenchPoint heavy;
+    heavy.arc = key;
+    heavy.tree = "heavy";
+    heavy.slew = 100e-12;
+    heavy.pi.c_total = 300e-15;
+    heavy.reference.ceff = 300e-15;
+    evaluate_estimates(heavy, arc, Method{});
+    EXPECT_TRUE(std::isnan(heavy.rs_total));
+    EXPECT_NE(heavy.rs_failure, "");
+
+    // three points of one arc, the middle one failed, in both orders of the other two
+    auto point = [&](const std::string& tree, double rs_total, double rs) {
+        BenchPoint p;
+        p.arc = key;
+        p.tree = tree;
+        p.slew = 100e-12;
+        p.rs_total = rs_total;
+        if (std::isnan(rs_total))
+            p.rs_failure = "lookup off the table";
+        Estimate estimate;
+        estimate.estimator = Estimator::iterated;
+        estimate.ok = true;
+        estimate.rs = rs;
+        p.estimates = {estimate};
+        return p;
+    };
+    double nan = std::numeric_limits<double>::quiet_NaN();
+    for (bool swapped : {false, true}) {
+        std::vector<BenchPoint> points = {point("low", swapped ? 3000 : 1000, 500), point("gone", nan, 7),
+                                          point("high", swapped ? 1000 : 3000, 700)};
+        std::string table = drive_resistance_table(points);
+        EXPECT_NE(table.find("| " + key.name() + " | 3 | 1 | 3000 | 700 |"), std::string::npos) << table;
+        EXPECT_NE(table.find("- " + key.name() + " tree gone at 100 ps: lookup off the table"), std::string::npos) << table;
+        EXPECT_EQ(table.find("| 0 |"), std::string::npos);
+    }
+}
