@@ -71,6 +71,46 @@ First review
      - A lumped root, or R C2 below 1e-6 of Rs Ctotal, gives Ceff = Ctotal for every estimator; poles in the cancellation-free form.
      - ``PiModel.SinksOnTheDriverPinStayLumped``, ``PiModel.MilliohmWiresStayFinite``, ``Ceff.UnshieldedNetsGiveTotal``, ``Ceff.MilliohmTreeGivesTotal``.
 
+Review of the changes for the ten cells, sink delays, outputs and corners
+------------------------------------------------------------------------
+
+A third review of the plan, with short OpenSTA, Yosys and Icarus trials and a comparison of the committed buf_8 tables with the kit's, led to DR-12 to DR-16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 40
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12 the CI sample cannot pass the rebuilt check
+     - ``[[rebuilt]]`` compares files token by token with the same names on both sides, and a step taken from an earlier run's transition moves the seventh digit.
+     - high
+     - One table file for each cell, related pin and sense, each sampled file in its own ``[[rebuilt]]`` entry, and a maximum step that is a function of the point's slew and load, written into the file.
+     - signoff's ``rebuilt`` check in every CI run, 4 of 4 files in the runs of issues 9 and 10.
+   * - DR-13 the paths bench fails on every tied side input
+     - OpenSTA leaves the arcs of tied pins unannotated, and no honest value exists for them.
+     - high
+     - Annotation is required on every arc of a reported path and every arc from a driven pin, and tied-pin arcs are printed by name as expected.
+     - ``Paths.CleanHdReportPassesAndNamesTheTiedArcs``, ``Paths.DrivenArcInTheListFailsNamingIt``, ``Paths.SdfWithoutOneDrivenArcFailsTheBench``, and the ``paths`` bench in CI.
+   * - DR-14 ``unlike_kit`` at the mission corner
+     - The committed buf_8 tables lie 21.8% (hd) and 14.0% (hdll) from the kit's at ss_n40C_1v44, so ``unlike_kit`` would turn the median gate into a note.
+     - high
+     - No ``unlike_kit``. A library whose median misses is left out of the written Liberty and listed with its median, and the kit agreement is held at tt_025C_1v80.
+     - Owed by the Liberty issue (``todo:liberty``).
+   * - DR-15 Yosys warns on fractional specify delays
+     - Every fractional delay and every real literal gives a warning.
+     - medium
+     - Whole femtoseconds under ```timescale 1fs/1fs``.
+     - ``Readers.YosysReadsTheSpecifyWithNoWarning`` (every warning an error) and ``Readers.IcarusXor2PathInBothSensesIsTheSdf``.
+   * - DR-16 extra corners break the count rows or the CI budget
+     - A tt sample of 100 points fails ``unseen_points`` at that corner, and three corners add about 40 minutes on two cores.
+     - medium
+     - Before a second corner lands, the locked count rows carry ``corners = ["ss_n40C_1v44"]`` with the reason, and each added corner has its own rows and a measured CI row.
+     - The count rows of the lock carry the corner today. The CI run at the landing of the second corner is owed by the tt corner issue.
+
 Second review
 -------------
 
