@@ -71,6 +71,41 @@ First review
      - A lumped root, or R C2 below 1e-6 of Rs Ctotal, gives Ceff = Ctotal for every estimator; poles in the cancellation-free form.
      - ``PiModel.SinksOnTheDriverPinStayLumped``, ``PiModel.MilliohmWiresStayFinite``, ``Ceff.UnshieldedNetsGiveTotal``, ``Ceff.MilliohmTreeGivesTotal``.
 
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. Each case was then worked here with the shortest computation that shows it. The numbers below come from a 2000-segment ladder solved with NumPy and a time-stepped pi, both run while this review was written, and from the fitting-set points of ``numpisheet simulate --set fit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 20 38
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Status
+   * - R2-1 unstable two-pole sink response
+     - A tap at 60% of a uniform open line has transfer moments 1, -0.42, 0.1694, -0.0686 (in units of RC). A two-pole, one-zero fit gives 1 + 0.3664 s - 0.01551 s^2, with a pole at +26.1/RC, and the all-pole fit has a negative s^2 term for every tap before 55% of the line. The case holds.
+     - high
+     - Both poles come from the first four moments of the root admittance, which are stable for an RC tree, and only the residues are fitted to each sink's moments. The sink delay ratio gets a bound.
+     - Built. Both poles come from the pi behind Rs (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``: the 60% tap within 0.2% of a 200-section ladder for Rs from R/2 to 2R).
+   * - R2-2 driver slew at the 50%-matched Ceff
+     - A step through Rs into the open-wire pi (C/6, 0.48 Rs, 5C/6) crosses 20%, 50% and 80% at 0.051, 0.512 and 1.750 Rs C, a 20-80 time of 1.70 Rs C, while a lumped Ceff of 0.739 C gives 1.02 Rs C, 40% short. On the fitting set (points of ``numpisheet simulate --set fit`` at commit 9c5b1d24a287) the table slew at the iterated Ceff lies between -39.8% and -0.5% of the ngspice driver-pin slew, with a median of -7.0%, and 203 of 320 points are more than 5% off. The case holds.
+     - high
+     - The driver slew comes from the 20% and 80% crossings of the solved Thevenin-and-pi response, and the bench bounds it against the ngspice slew that the reference deck already measures.
+     - Built with a change: the source is fitted at Ceff to the table's 20-80 time and 50-to-90 tail, not taken from the iterated estimator (``doc/reports/net_model.md``). ``Delay.OpenWireStepHandCalculation`` holds the crossings above. The bound is not a gate yet, because shielded buf_8 nets and li1 stubs miss it (``todo:driver_slew``).
+   * - R2-3 non-unate arcs in SDF and specify
+     - One rise and one fall IOPATH value cannot hold both senses of xor2_1 A to X, which differ by a factor of 2.6.
+     - high
+     - Separate IOPATH entries for ``(posedge A)`` and ``(negedge A)``, state-dependent specify paths, and an xor2_1 path checked against ngspice in both senses.
+     - Built. The SDF writes ``(posedge A)`` and ``(negedge A)`` entries and the specify file ``if (!B)`` and ``if (B)`` paths (``Sdf.NonUnateArcsByInputEdge``, ``Specify.WholeFemtosecondsAndStateDependentPaths``), and Icarus gives the SDF's four values of one xor2_1 in each library (``Readers.IcarusXor2PathInBothSensesIsTheSdf``). The paths bench holds the xor2_1 chains against ngspice.
+   * - R2-4 the 10% timed-path gate has no bench
+     - No bench, row or CI step writes the SDF, reads it in OpenSTA or simulates a whole path, so a swapped edge in the SDF writer would pass.
+     - high
+     - A ``paths`` bench compares OpenSTA's SDF path delays with ngspice on both libraries' netlists, under a project ``[[spec]]`` row of at most 10%, with its time in the CI table.
+     - Built. The ``paths`` bench compares OpenSTA's path delays on our SDF with ngspice of the whole netlist of each library, under ``[[spec]]`` rows of at most 10% (``path_delay``) and at least 8 path-edges (``timed_paths``); the planted fault ``swap_rise_fall_sdf`` is caught by ``Sdf.IopathAgainstTheTablesAndCtotalByHand``.
+
 Review of the changes for the ten cells, sink delays, outputs and corners
 ------------------------------------------------------------------------
 
@@ -110,41 +145,6 @@ A third review of the plan, with short OpenSTA, Yosys and Icarus trials and a co
      - medium
      - Before a second corner lands, the locked count rows carry ``corners = ["ss_n40C_1v44"]`` with the reason, and each added corner has its own rows and a measured CI row.
      - The count rows of the lock carry the corner today. The CI run at the landing of the second corner is owed by the tt corner issue.
-
-Second review
--------------
-
-The second review read the plan and the specification without simulating. Each case was then worked here with the shortest computation that shows it. The numbers below come from a 2000-segment ladder solved with NumPy and a time-stepped pi, both run while this review was written, and from the fitting-set points of ``numpisheet simulate --set fit``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 6 20 38
-
-   * - Case
-     - Failing case
-     - Severity
-     - Rule for the part
-     - Status
-   * - R2-1 unstable two-pole sink response
-     - A tap at 60% of a uniform open line has transfer moments 1, -0.42, 0.1694, -0.0686 (in units of RC). A two-pole, one-zero fit gives 1 + 0.3664 s - 0.01551 s^2, with a pole at +26.1/RC, and the all-pole fit has a negative s^2 term for every tap before 55% of the line. The case holds.
-     - high
-     - Both poles come from the first four moments of the root admittance, which are stable for an RC tree, and only the residues are fitted to each sink's moments. The sink delay ratio gets a bound.
-     - Built. Both poles come from the pi behind Rs (``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``: the 60% tap within 0.2% of a 200-section ladder for Rs from R/2 to 2R).
-   * - R2-2 driver slew at the 50%-matched Ceff
-     - A step through Rs into the open-wire pi (C/6, 0.48 Rs, 5C/6) crosses 20%, 50% and 80% at 0.051, 0.512 and 1.750 Rs C, a 20-80 time of 1.70 Rs C, while a lumped Ceff of 0.739 C gives 1.02 Rs C, 40% short. On the fitting set (points of ``numpisheet simulate --set fit`` at commit 9c5b1d24a287) the table slew at the iterated Ceff lies between -39.8% and -0.5% of the ngspice driver-pin slew, with a median of -7.0%, and 203 of 320 points are more than 5% off. The case holds.
-     - high
-     - The driver slew comes from the 20% and 80% crossings of the solved Thevenin-and-pi response, and the bench bounds it against the ngspice slew that the reference deck already measures.
-     - Built with a change: the source is fitted at Ceff to the table's 20-80 time and 50-to-90 tail, not taken from the iterated estimator (``doc/reports/net_model.md``). ``Delay.OpenWireStepHandCalculation`` holds the crossings above. The bound is not a gate yet, because shielded buf_8 nets and li1 stubs miss it (``todo:driver_slew``).
-   * - R2-3 non-unate arcs in SDF and specify
-     - One rise and one fall IOPATH value cannot hold both senses of xor2_1 A to X, which differ by a factor of 2.6.
-     - high
-     - Separate IOPATH entries for ``(posedge A)`` and ``(negedge A)``, state-dependent specify paths, and an xor2_1 path checked against ngspice in both senses.
-     - Built. The SDF writes ``(posedge A)`` and ``(negedge A)`` entries and the specify file ``if (!B)`` and ``if (B)`` paths (``Sdf.NonUnateArcsByInputEdge``, ``Specify.WholeFemtosecondsAndStateDependentPaths``), and Icarus gives the SDF's four values of one xor2_1 in each library (``Readers.IcarusXor2PathInBothSensesIsTheSdf``). The paths bench holds the xor2_1 chains against ngspice.
-   * - R2-4 the 10% timed-path gate has no bench
-     - No bench, row or CI step writes the SDF, reads it in OpenSTA or simulates a whole path, so a swapped edge in the SDF writer would pass.
-     - high
-     - A ``paths`` bench compares OpenSTA's SDF path delays with ngspice on both libraries' netlists, under a project ``[[spec]]`` row of at most 10%, with its time in the CI table.
-     - Built. The ``paths`` bench compares OpenSTA's path delays on our SDF with ngspice of the whole netlist of each library, under ``[[spec]]`` rows of at most 10% (``path_delay``) and at least 8 path-edges (``timed_paths``); the planted fault ``swap_rise_fall_sdf`` is caught by ``Sdf.IopathAgainstTheTablesAndCtotalByHand``.
 
 Iterated source rule
 --------------------
