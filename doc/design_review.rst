@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan came before it was built. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets) with short runs on plain netlists and led to findings DR-1 to DR-11. The second review read the plan and the specification without simulating and raised four cases (R2-1 to R2-4). Each finding is listed below with its failing case, severity, the fix in the design and the test or run that covers it. "Not built yet" names the part that will owe the test, and such parts stand in ``signoff/pending``.
+Three reviews of the plan came before it was built. The first hunted three kinds of failure (ordinary operation, limits and errors, budgets) with short runs on plain netlists and led to findings DR-1 to DR-11. The second review read the plan and the specification without simulating and raised four cases (R2-1 to R2-4). The third, of the changes for the ten cells, sink delays, outputs and corners, led to DR-12 to DR-16. Each finding is listed below with its failing case, severity, the fix in the design and the test or run that covers it. "Not built yet" names the part that will owe the test, and such parts stand in ``signoff/pending``.
 
 First review
 ------------
