@@ -769,6 +769,9 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                     }
                     for (const std::string& line : slew_violations(out_net, tree, model, setup.max_slew))
                         timing.violations.push_back(line + " (" + edge_name(edge) + ")");
+                    if (model.beyond_axis)
+                        timing.violations.push_back("net " + out_net + " driver pin: ran past the load axis end's waveform (" +
+                                                    edge_name(edge) + ", " + arc.key.name() + ")");
                 }
                 result.arcs.push_back(arc_timing);
             }

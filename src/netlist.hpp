@@ -111,7 +111,8 @@ struct NetResult {
 struct DesignTiming {
     std::vector<InstanceTiming> instances;   // in signal order
     std::vector<NetResult> nets;
-    std::vector<std::string> violations;     // slews past the limit, one line a pin
+    std::vector<std::string> violations;     // slews past the limit, one line a pin, and nets whose
+                                             // driver ran past its load axis
 
     const InstanceTiming& instance(const std::string& name) const;
     const NetResult& net(const std::string& name) const;
