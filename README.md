@@ -13,7 +13,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | Main job: every cell of the `[library]` in `signoff/numpisheet.toml` on its unseen trees at both slews, writing one report a cell pair (`doc/reports/unseen_KIND.md`), the summary of every cell (`doc/reports/summary.md`) and the pair ratios (`doc/reports/pairs.md`) | `tools/install_packages && tools/main_job` |
 | Tests (what `.ci/run` runs after installing packages) | `tools/install_packages && tools/run_tests` |
 
-`tools/install_packages` installs the Debian packages (CMake, g++, ccache for the planted-fault builds, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
+`tools/install_packages` installs the Debian packages (CMake, g++, ccache for the planted-fault builds, Eigen 3.4 as `libeigen3-dev`, GoogleTest as `libgtest-dev`, zlib). `tools/run_tests` builds, extracts the netlists, runs the unit tests, re-simulates a sample of the committed tables on their own grids into `build/` (the buf_8 pair and one xor2_1 sense file of each library), prints the pending list (`numpisheet pending`, which fails where a row holds back an accuracy gate) and runs `signoff run signoff/numpisheet.toml`. Each step prints its time.
 
 ## Tools the project needs
 
@@ -42,6 +42,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet report` | writes a report from a points file, of every cell or of one cell kind (`--kind xor2_1`) |
 | `numpisheet summary` | writes one table of every cell in a points file, one row a cell, with the worst and median delay ratio and the worst Ceff error of each estimator |
 | `numpisheet pairs` | runs every arc sense and edge of each hd and hdll pair on a short and a long met1 net at a fast and a slow slew, and writes the hdll/hd delay ratio from ngspice and from the primary estimator |
+| `numpisheet pending` | prints `signoff/pending` and fails where a row holds back an accuracy gate: a `[[spec]]` row of the configuration or its includes that is not a stretch row (unless the reason starts with `tool:`), or an `arcs` or `reference` key |
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
 | `numpisheet small-netlist` | writes the paths bench's netlist of each library (`tests/cases/paths/hd.v`, `hdll.v`), the trees of its nets and the port slews and loads (`hd.sdc`, `hdll.sdc`) |
 | `numpisheet sdf` | writes the SDF 3.0 of a netlist and its trees (`--netlist tests/cases/paths/hd.v --out F`) |
