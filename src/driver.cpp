@@ -206,8 +206,11 @@ std::shared_ptr<const CurrentDriver> current_driver(const ArcTables& arc, double
     return driver;
 }
 
-DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
-                    bool tail)
+namespace {
+
+// drive_net, run until the pin has passed pin_level and every sink its last level
+DrivenNet run_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
+                  bool tail, double pin_level)
 {
     const std::vector<double>& grid = driver.slew;
     if (!(slew >= grid.front() && slew <= grid.back()))
@@ -272,7 +275,7 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
     double slope = 0;
     bool slow = true;
     double g = resistive ? 1 / pi.r : 0;
-    size_t pin_last = level_index(0.8);
+    size_t pin_last = level_index(pin_level);
     size_t sink_last = level_index(tail ? sink_levels.back() : 0.8);
     auto settled = [&] {
         if (!pin.passed(pin_last))
@@ -351,7 +354,7 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
         t = next;
     }
     if (!settled())
-        fail(driver.key.name(), ": the pin or a sink had not passed ", tail ? sink_levels.back() * 100 : 80,
+        fail(driver.key.name(), ": the pin or a sink had not passed ", tail ? sink_levels.back() * 100 : pin_level * 100,
              "% after ", step, " steps of ", h, " s");
     net.steps = step;
 
@@ -365,6 +368,19 @@ DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, cons
             net.sink_level_time.push_back(filter.crossings.times);
     }
     return net;
+}
+
+}  // namespace
+
+DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
+                    bool tail)
+{
+    return run_net(driver, slew, pi, sinks, tail, 0.8);
+}
+
+double pin_middle_time(const CurrentDriver& driver, double slew, const Pi& pi)
+{
+    return run_net(driver, slew, pi, {}, false, 0.5).pin_middle;
 }
 
 }  // namespace numpisheet

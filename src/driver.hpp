@@ -61,4 +61,8 @@ struct DrivenNet {
 DrivenNet drive_net(const CurrentDriver& driver, double slew, const Pi& pi, const std::vector<TransferMoments>& sinks,
                     bool tail = false);
 
+// The pin's 50% time alone, s from the input's 50%: drive_net without sinks, stopped once the
+// pin has passed 50%. The steps are those of drive_net, so the time is its pin_middle.
+double pin_middle_time(const CurrentDriver& driver, double slew, const Pi& pi);
+
 }  // namespace numpisheet

@@ -154,6 +154,21 @@ TEST(Driver, OffTheGridInBothAxesAndTheLastInterval)
     EXPECT_FALSE(timing.beyond_axis);
 }
 
+// The pin's 50% time alone is the full run's, bit for bit, on a pi and on a lumped load
+TEST(Driver, PinMiddleTimeIsTheFullRunsOwn)
+{
+    ArcTables arc = ideal_arc(2000);
+    Tree tree = net_tree(2, {{0, 1, "met1", 100, 1500, 40e-15}}, {{0, "a", 20e-15}, {1, "b", 60e-15}});
+    Pi pi = reduce_tree(tree).front();
+    Tree one = net_tree(1, {}, {{0, "a", 70e-15}});
+    Pi load = reduce_tree(one).front();
+    for (double slew : {arc.delay.slew[1], 300e-12, arc.delay.slew.back()}) {
+        EXPECT_EQ(pin_middle_time(*arc.driver, slew, pi), drive_net(*arc.driver, slew, pi, {}).pin_middle) << slew;
+        EXPECT_EQ(pin_middle_time(*arc.driver, slew, load), drive_net(*arc.driver, slew, load, {}).pin_middle) << slew;
+    }
+    EXPECT_ERROR_HAS(pin_middle_time(*arc.driver, 1e-12, pi), "outside the slew axis");
+}
+
 TEST(Driver, BadTablesFail)
 {
     ArcTables arc = ideal_arc(1000);
