@@ -408,7 +408,8 @@ Estimator choose_primary(const std::vector<EstimatorScore>& scores)
     if (!lumped)
         fail("choose_primary: no lumped baseline");
     const std::vector<Estimator> candidates = {Estimator::thesis_ramp, Estimator::thesis_step,
-                                               Estimator::unblended, Estimator::iterated};
+                                               Estimator::unblended, Estimator::iterated,
+                                               Estimator::current_source};
     const EstimatorScore* best = nullptr;
     for (const EstimatorScore& score : scores) {
         bool candidate =

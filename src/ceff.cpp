@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "drive.hpp"
+#include "driver.hpp"
 #include "error.hpp"
 #include "response.hpp"
 
@@ -32,7 +33,8 @@ const std::vector<Estimator>& all_estimators()
 {
     static const std::vector<Estimator> list = {Estimator::thesis_step, Estimator::thesis_ramp,
                                                 Estimator::unblended,   Estimator::empirical,
-                                                Estimator::iterated,    Estimator::lumped};
+                                                Estimator::iterated,    Estimator::current_source,
+                                                Estimator::lumped};
     return list;
 }
 
@@ -44,6 +46,7 @@ const char* estimator_name(Estimator estimator)
     case Estimator::unblended: return "unblended";
     case Estimator::empirical: return "empirical";
     case Estimator::iterated: return "iterated";
+    case Estimator::current_source: return "current_source";
     case Estimator::lumped: return "lumped";
     }
     fail("estimator ", static_cast<int>(estimator), " has no name");
@@ -55,7 +58,7 @@ Estimator parse_estimator(const std::string& text)
         if (text == estimator_name(estimator))
             return estimator;
     fail("unknown estimator '", text,
-         "' (thesis_step, thesis_ramp, unblended, empirical, iterated or lumped)");
+         "' (thesis_step, thesis_ramp, unblended, empirical, iterated, current_source or lumped)");
 }
 
 namespace {
@@ -431,6 +434,30 @@ TheveninSource thevenin_source(const ArcTables& arc, double slew, double c)
     return checked_source(arc, slew, c);
 }
 
+double delay_load(const ArcTables& arc, double slew, double t)
+{
+    const std::vector<double>& load = arc.delay.load;
+    arc.delay.check(arc.key, "delay");
+    if (!finite(t))
+        fail(arc.key.name(), " delay: no load gives a delay of ", t, " s");
+    double before = arc.delay.interpolate(slew, load.front(), arc.key, "delay");
+    for (size_t j = 1; j < load.size(); ++j) {
+        double after = arc.delay.interpolate(slew, load[j], arc.key, "delay");
+        if (!(after > before))
+            fail(arc.key.name(), " delay: at slew ", slew, " s the delay does not rise with load from ", load[j - 1],
+                 " to ", load[j], " F");
+        if (t <= after) {
+            if (t < before)
+                break;
+            return load[j - 1] + (t - before) / (after - before) * (load[j] - load[j - 1]);
+        }
+        before = after;
+    }
+    fail(arc.key.name(), " delay: ", t * 1e12, " ps lies outside the row at slew ", slew * 1e12, " ps (",
+         arc.delay.interpolate(slew, load.front(), arc.key, "delay") * 1e12, " to ", before * 1e12,
+         " ps), so no load on the axis gives it");
+}
+
 namespace {
 
 void check_settings(const CeffSettings& settings)
@@ -512,6 +539,36 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
         }
         fail(arc.key.name(), ": iterated Ceff did not settle in ", settings.max_rounds, " rounds (last ",
              c, " F)");
+    }
+
+    case Estimator::current_source: {
+        if (!arc.driver)
+            fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
+        arc.delay.check(arc.key, "delay");
+        result.rs = 0;
+        result.tr = 0;
+
+        // the pin's 50% on the pi under the cell's own current source
+        result.th = pin_middle_time(*arc.driver, slew, pi);
+
+        // The driver on a lumped load misses the table's own delay by a few ps, because its pin
+        // starts at the lightest load's first level. Each round takes the load whose table delay,
+        // less that miss at the last load, is the pi's time, so the miss cancels.
+        double c = c_total;
+        for (int round = 1; round <= settings.max_rounds; ++round) {
+            Pi load;
+            load.c1 = c;
+            load.c_total = c;
+            double miss = pin_middle_time(*arc.driver, slew, load) - arc.delay.interpolate(slew, c, arc.key, "delay");
+            double next = delay_load(arc, slew, result.th - miss);
+            result.rounds = round;
+            result.ceff = next;
+            if (std::abs(next - c) < settings.round_tolerance * std::abs(c))
+                return result;
+            c = next;
+        }
+        fail(arc.key.name(), ": current-source Ceff did not settle in ", settings.max_rounds, " rounds (last ", c,
+             " F)");
     }
 
     case Estimator::lumped:

@@ -11,7 +11,7 @@
 
 namespace numpisheet {
 
-enum class Estimator { thesis_step, thesis_ramp, unblended, empirical, iterated, lumped };
+enum class Estimator { thesis_step, thesis_ramp, unblended, empirical, iterated, current_source, lumped };
 
 const std::vector<Estimator>& all_estimators();
 const char* estimator_name(Estimator estimator);
@@ -96,10 +96,10 @@ double flat_ramp_end();
 struct CeffResult {
     Estimator estimator = Estimator::lumped;
     double ceff = 0;       // F, reported as computed, never clamped
-    double rs = 0;         // ohm, at Ctotal (thesis forms) or at the final Ceff (iterated)
-    double tr = 0;         // s, 0-100% ramp of the source behind rs; 0 for the step form
-    double th = 0;         // s, 50% trip time on the pi
-    int rounds = 0;        // iterated form only
+    double rs = 0;         // ohm, at Ctotal (thesis forms) or at the final Ceff (iterated); 0 for current_source
+    double tr = 0;         // s, 0-100% ramp of the source behind rs; 0 for the step form and current_source
+    double th = 0;         // s, 50% trip time on the pi; from the input's 50% for current_source
+    int rounds = 0;        // iterated and current_source only
 };
 
 struct CeffSettings {
@@ -109,7 +109,13 @@ struct CeffSettings {
     double round_tolerance = 1e-3;
 };
 
-// slew is the physical 20-80 input time; TR = slew / 0.6.
+// Load at which the arc's delay table gives the time t at this slew. The lookup is linear in
+// load between grid loads, so the inverse is exact. A row that does not rise with load, or a
+// time outside the row, is an error naming the arc.
+double delay_load(const ArcTables& arc, double slew, double t);
+
+// slew is the physical 20-80 input time; TR = slew / 0.6. current_source needs the arc's
+// current-source driver (the level tables).
 CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
                          const CeffSettings& settings);
 

@@ -69,12 +69,12 @@ int run_fit(const std::vector<std::string>& words)
          << spice_number(method.km_numerator_step) << " for the step form (" << used_step
          << " points), " << spice_number(method.km_numerator_ramp) << " for the ramp form ("
          << used_ramp << " points).\n\n";
-    text << "| estimator    | worst ratio | median ratio | misses | failed | worst Ceff err % | beats lumped |\n";
-    text << "|--------------|-------------|--------------|--------|--------|------------------|--------------|\n";
+    text << "| estimator      | worst ratio | median ratio | misses | failed | worst Ceff err % | beats lumped |\n";
+    text << "|----------------|-------------|--------------|--------|--------|------------------|--------------|\n";
     const EstimatorScore& lumped = scores.back();
     for (const EstimatorScore& score : scores) {
         char row[200];
-        std::snprintf(row, sizeof row, "| %-12s | %11.3f | %12.3f | %6zu | %6zu | %16.2f | %-12s |\n",
+        std::snprintf(row, sizeof row, "| %-14s | %11.3f | %12.3f | %6zu | %6zu | %16.2f | %-12s |\n",
                       estimator_name(score.estimator), score.worst, score.median, score.misses,
                       score.failed, score.worst_ceff_pct,
                       score.estimator == Estimator::lumped ? "baseline"
@@ -82,7 +82,7 @@ int run_fit(const std::vector<std::string>& words)
         text << row;
     }
     text << "\nPrimary estimator: " << estimator_name(method.primary)
-         << ", the least worst ratio among thesis_ramp, thesis_step, unblended and iterated that "
+         << ", the least worst ratio among thesis_ramp, thesis_step, unblended, iterated and current_source that "
             "beat the lumped baseline in worst and median ratio.\n\n";
 
     // drive resistance at Ctotal and at the final Ceff

@@ -412,12 +412,12 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
         for (const BenchPoint& point : points)
             count += point.arc.cell == cell;
         text << "Points: " << count << ".\n\n";
-        text << "| estimator    | worst ratio | median ratio | misses | worst Ceff err % | median Ceff err % |\n";
-        text << "|--------------|-------------|--------------|--------|------------------|-------------------|\n";
+        text << "| estimator      | worst ratio | median ratio | misses | worst Ceff err % | median Ceff err % |\n";
+        text << "|----------------|-------------|--------------|--------|------------------|-------------------|\n";
         for (Estimator estimator : all_estimators()) {
             CellFigures figures = cell_figures(points, cell, estimator);
             char row[200];
-            std::snprintf(row, sizeof row, "| %-12s | %11s | %12s | %6zu | %16s | %17s |\n",
+            std::snprintf(row, sizeof row, "| %-14s | %11s | %12s | %6zu | %16s | %17s |\n",
                           estimator_name(estimator), fixed(figures.worst_ratio, 3).c_str(),
                           fixed(figures.median_ratio, 3).c_str(), figures.misses,
                           fixed(figures.worst_ceff_pct, 2).c_str(),
@@ -429,8 +429,8 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
         // histograms of signed delay error
         const std::vector<double> edges = {-20, -10, -5, -2, 0, 2, 5, 10, 20};
         text << "Signed driver delay error (%), points per bin:\n\n";
-        text << "| estimator    | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
-        text << "|--------------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
+        text << "| estimator      | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
+        text << "|----------------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
         for (Estimator estimator : all_estimators()) {
             std::vector<size_t> bins(edges.size() + 1, 0);
             size_t failed = 0;
@@ -449,7 +449,7 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
             }
             char row[240];
             std::snprintf(row, sizeof row,
-                          "| %-12s | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
+                          "| %-14s | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
                           estimator_name(estimator), bins[0], bins[1], bins[2], bins[3], bins[4],
                           bins[5], bins[6], bins[7], bins[8], bins[9], failed);
             text << row;
@@ -499,8 +499,8 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
         }
         text << "Net figures of " << estimator_name(method.primary)
              << " (sink arrival from the input's 50% to the sink's, slews 20-80), signed error (%), values per bin:\n\n";
-        text << "| figure       | worst ratio | median ratio | misses | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
-        text << "|--------------|-------------|--------------|--------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
+        text << "| figure         | worst ratio | median ratio | misses | <-20 | -20..-10 | -10..-5 | -5..-2 | -2..0 | 0..2 | 2..5 | 5..10 | 10..20 | >20 | failed |\n";
+        text << "|----------------|-------------|--------------|--------|------|----------|---------|--------|-------|------|------|-------|--------|-----|--------|\n";
         for (const NetSeries& item : series) {
             std::vector<size_t> bins(edges.size() + 1, 0);
             for (double error : item.errors)
@@ -513,7 +513,7 @@ void write_report(const std::string& path, const std::vector<BenchPoint>& points
             }
             char row[300];
             std::snprintf(row, sizeof row,
-                          "| %-12s | %11s | %12s | %6zu | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
+                          "| %-14s | %11s | %12s | %6zu | %4zu | %8zu | %7zu | %6zu | %5zu | %4zu | %4zu | %5zu | %6zu | %3zu | %6zu |\n",
                           item.name, fixed(worst, 3).c_str(), fixed(median(item.ratios), 3).c_str(), misses,
                           bins[0], bins[1], bins[2], bins[3], bins[4], bins[5], bins[6], bins[7], bins[8], bins[9],
                           item.failed);

@@ -405,6 +405,14 @@ TEST(Fit, PrimaryIsTheLeastWorstInEitherOrder)
     unblended.median = 0.39;
     EXPECT_EQ(choose_primary({unblended, lumped, ramp, iterated}), Estimator::unblended);
 
+    // the current-source match against the iterated source, either one the less worst
+    EstimatorScore matched{Estimator::current_source, 0.3, 0.02};
+    EXPECT_EQ(choose_primary({lumped, iterated, matched}), Estimator::current_source);
+    EXPECT_EQ(choose_primary({matched, iterated, lumped}), Estimator::current_source);
+    matched.worst = 1.15;
+    EXPECT_EQ(choose_primary({lumped, iterated, matched}), Estimator::iterated);
+    EXPECT_EQ(choose_primary({matched, iterated, lumped}), Estimator::iterated);
+
     EstimatorScore poor{Estimator::thesis_step, 6.0, 0.2};
     EXPECT_THROW(choose_primary({lumped, poor}), Error);
     EXPECT_THROW(choose_primary({ramp, iterated}), Error);
@@ -966,7 +974,7 @@ TEST(Report, OnePairFromSeveralWithEveryEstimatorsHistogram)
             ++count;
         EXPECT_EQ(count, 4u) << estimator_name(estimator);   // figures and histogram, two cells
     }
-    EXPECT_NE(text.find("| empirical    |    0 |        0 |       0 |      0 |     0 |    1 |    0 |     0 |      0 |   1 |      0 |"),
+    EXPECT_NE(text.find("| empirical      |    0 |        0 |       0 |      0 |     0 |    1 |    0 |     0 |      0 |   1 |      0 |"),
               std::string::npos)
         << text;
 

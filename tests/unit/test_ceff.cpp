@@ -9,6 +9,7 @@
 #include "characterise.hpp"
 #include "kit.hpp"
 #include "drive.hpp"
+#include "driver.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
@@ -338,7 +339,7 @@ TEST(Ceff, BadInputFails)
 
 TEST(Ceff, EstimatorNames)
 {
-    ASSERT_EQ(all_estimators().size(), 6u);
+    ASSERT_EQ(all_estimators().size(), 7u);
     for (Estimator estimator : all_estimators())
         EXPECT_EQ(parse_estimator(estimator_name(estimator)), estimator);
     EXPECT_STREQ(estimator_name(Estimator::thesis_ramp), "thesis_ramp");
@@ -384,6 +385,13 @@ TEST(Ceff, EstimatorsFollowTheirDefinitions)
     TheveninSource source = thevenin_source(arc, slew, iterated.ceff);
     EXPECT_NEAR(iterated.rs, source.rs, 2e-3 * source.rs);
     EXPECT_NEAR(iterated.tr, source.tr, 2e-3 * source.tr);
+
+    // the lumped load on which the net model's driver crosses 50% when it does on the pi
+    CeffResult matched = estimate_ceff(Estimator::current_source, pi, arc, slew, settings);
+    double target = pin_middle_time(*arc.driver, slew, pi);
+    EXPECT_DOUBLE_EQ(matched.th, target);
+    EXPECT_LT(pin_middle_time(*arc.driver, slew, lumped(matched.ceff * (1 - 2e-3))), target);
+    EXPECT_GT(pin_middle_time(*arc.driver, slew, lumped(matched.ceff * (1 + 2e-3))), target);
 }
 
 namespace {
@@ -763,6 +771,184 @@ TEST(Ceff, IteratedRoundLimitIsAnError)
                  Error);
 }
 
+namespace {
+
+// Tables of a made-up saturated driver: every load and the output capacitance charge at one
+// current from one start, so the level u is crossed at intrinsic + u (C + Co) / current.
+ArcTables saturated_driver_tables(double current, double output_cap, double intrinsic)
+{
+    ArcTables arc;
+    arc.key.cell = "saturated_driver";
+    arc.key.related_pin = "A";
+    arc.key.pin = "X";
+    std::vector<double> slews, loads = {0};
+    for (int i = 0; i <= 12; ++i)
+        slews.push_back(10e-12 * std::pow(200.0, i / 12.0));
+    for (int j = 0; j <= 40; ++j)
+        loads.push_back(1e-15 * std::pow(1000.0, j / 40.0));
+    arc.levels = waveform_levels;
+    arc.level_time.resize(arc.levels.size());
+    std::vector<Table2D*> tables = {&arc.delay, &arc.t90, &arc.transition};
+    for (Table2D& table : arc.level_time)
+        tables.push_back(&table);
+    for (Table2D* table : tables) {
+        table->slew = slews;
+        table->load = loads;
+    }
+    for (size_t i = 0; i < slews.size(); ++i)
+        for (double c : loads) {
+            double span = (c + output_cap) / current;
+            arc.delay.value.push_back(intrinsic + 0.5 * span);
+            arc.t90.value.push_back(intrinsic + 0.9 * span);
+            arc.transition.value.push_back(0.6 * span);
+            for (size_t k = 0; k < arc.levels.size(); ++k)
+                arc.level_time[k].value.push_back(intrinsic + arc.levels[k] * span);
+        }
+    arc.driver = current_driver(arc, output_cap);
+    return arc;
+}
+
+// 50% time of the pin of a pi under a constant current, the pin carrying C1 + Co:
+// v = I t / Ct + I R (C2 / Ct)^2 (1 - exp(-t / tp)) with tp = R (C1 + Co) C2 / Ct, by bisection.
+double saturated_pin_middle(const Pi& pi, double current, double output_cap)
+{
+    double near = pi.c1 + output_cap, total = near + pi.c2;
+    double tp = pi.r * near * pi.c2 / total;
+    auto pin = [&](double t) {
+        return current * t / total + current * pi.r * std::pow(pi.c2 / total, 2) * -std::expm1(-t / tp);
+    };
+    double low = 0, high = 0.5 * total / current;
+    for (int step = 0; step < 200; ++step) {
+        double middle = 0.5 * (low + high);
+        (pin(middle) < 0.5 ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace
+
+// A stub of R ahead of most of the load, as on the review's probe trees, driven at a constant
+// current: the net model's driver is exact there, and Ceff is 2 I t50 - Co from the closed form.
+// A Thevenin source fitted to the same tables keeps R/Rs of the pi in a divider, so its Ceff
+// comes out 6% high on both stubs.
+TEST(Ceff, CurrentSourceOfASaturatedDriverHandCalculation)
+{
+    const double current = 1e-4, output_cap = 3e-15;
+    ArcTables arc = saturated_driver_tables(current, output_cap, 40e-12);
+    struct Case {
+        Pi pi;
+        double iterated_low;   // iterated Ceff over the exact one, at least
+    };
+    for (const Case& item : {Case{make_pi(9e-15, 1800, 118e-15), 1.05}, Case{make_pi(1e-15, 2700, 74e-15), 1.05},
+                             Case{make_pi(40e-15, 600, 60e-15), 1.0}}) {
+        double exact = 2 * current * saturated_pin_middle(item.pi, current, output_cap) - output_cap;
+        for (double slew : {20e-12, 700e-12}) {
+            CeffResult matched = estimate_ceff(Estimator::current_source, item.pi, arc, slew, CeffSettings{});
+            EXPECT_NEAR(matched.ceff, exact, 1e-4 * exact) << item.pi.r << " " << slew;
+            EXPECT_EQ(matched.rs, 0);
+            EXPECT_EQ(matched.tr, 0);
+            EXPECT_GE(matched.rounds, 2);
+            double iterated = estimate_ceff(Estimator::iterated, item.pi, arc, slew, CeffSettings{}).ceff;
+            EXPECT_GT(iterated, item.iterated_low * exact) << item.pi.r << " " << slew;
+        }
+    }
+}
+
+// The ideal Thevenin driver's own waveforms give back the linear source, so Ceff must be the
+// capacitor with the pi's closed-form trip time under it (a second simulation of the pin).
+TEST(Ceff, CurrentSourceOnAnIdealDriverAgainstTheClosedForm)
+{
+    const double rs = 1800;
+    ArcTables arc = linear_driver_tables(rs, 30e-12);
+    struct Case {
+        double slew;
+        Pi pi;
+    };
+    std::vector<Case> cases;
+    for (double slew : {40e-12, 240e-12, 1.2e-9})
+        for (Pi pi : {make_pi(60e-15, 1500, 140e-15), make_pi(20e-15, 1000, 100e-15)})
+            cases.push_back({slew, pi});
+    cases.push_back({240e-12, make_pi(10e-15, 2000, 150e-15)});
+    for (const Case& item : cases) {
+        double tr = item.slew / 0.6;
+        double th = pi_trip_time(item.pi, rs, tr);
+        double exact = th / (ramp_k2(th, tr) * rs);
+        CeffResult matched = estimate_ceff(Estimator::current_source, item.pi, arc, item.slew, CeffSettings{});
+        EXPECT_NEAR(matched.ceff, exact, 0.01 * exact) << item.slew << " " << item.pi.r;
+    }
+}
+
+TEST(Ceff, CurrentSourceSettlesOnItsOwnMatch)
+{
+    // one more round from the result moves it by less than the round tolerance
+    ArcTables arc = linear_driver_tables(1800, 30e-12);
+    Pi pi = make_pi(60e-15, 1500, 140e-15);
+    for (double slew : {40e-12, 240e-12, 1.2e-9}) {
+        CeffResult result = estimate_ceff(Estimator::current_source, pi, arc, slew, CeffSettings{});
+        Pi load = lumped(result.ceff);
+        double miss = pin_middle_time(*arc.driver, slew, load) - arc.delay.lookup(slew, result.ceff, "delay");
+        double next = delay_load(arc, slew, result.th - miss);
+        EXPECT_NEAR(next, result.ceff, 1e-3 * result.ceff) << slew;
+    }
+}
+
+TEST(Ceff, CurrentSourceRoundLimitJustPastTheRoundsNeeded)
+{
+    // On the saturated driver the miss of a lumped load is the same at every load, so the
+    // second round lands where the first did and the match needs two rounds exactly.
+    ArcTables arc = saturated_driver_tables(1e-4, 3e-15, 40e-12);
+    Pi pi = make_pi(9e-15, 1800, 118e-15);
+    CeffSettings settings;
+    settings.max_rounds = 2;
+    EXPECT_EQ(estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings).rounds, 2);
+    settings.max_rounds = 1;
+    EXPECT_ERROR_HAS(estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings),
+                     "saturated_driver/A/X", "current-source Ceff did not settle in 1 rounds");
+}
+
+TEST(Ceff, DelayLoadHandCalculation)
+{
+    // At 200 ps the rows blend to 30, 85 and 250 ps at 0, 50 and 200 fF. 150 ps lies in the
+    // second interval: 50 + (150 - 85) / (250 - 85) * 150 = 109.0909 fF.
+    ArcTables arc;
+    arc.key.cell = "toy_driver";
+    arc.key.related_pin = "A";
+    arc.key.pin = "X";
+    arc.delay.slew = {100e-12, 300e-12};
+    arc.delay.load = {0, 50e-15, 200e-15};
+    arc.delay.value = {20e-12, 70e-12, 220e-12, 40e-12, 100e-12, 280e-12};
+    EXPECT_NEAR(delay_load(arc, 200e-12, 150e-12), 109.0909e-15, 1e-4 * 1e-15);
+    EXPECT_NEAR(delay_load(arc, 200e-12, 85e-12), 50e-15, 1e-12 * 50e-15);
+
+    // the row's ends are on the axis, and a time just outside either is not
+    EXPECT_NEAR(delay_load(arc, 200e-12, 30e-12), 0, 1e-30);
+    EXPECT_NEAR(delay_load(arc, 200e-12, 250e-12), 200e-15, 1e-12 * 200e-15);
+    EXPECT_ERROR_HAS(delay_load(arc, 200e-12, 30e-12 * (1 - 1e-9)), "toy_driver/A/X", "lies outside the row");
+    EXPECT_ERROR_HAS(delay_load(arc, 200e-12, 250e-12 * (1 + 1e-9)), "toy_driver/A/X", "lies outside the row");
+
+    // bad input
+    EXPECT_ERROR_HAS(delay_load(arc, 200e-12, std::nan("")), "toy_driver/A/X", "no load gives");
+    EXPECT_ERROR_HAS(delay_load(arc, 400e-12, 150e-12), "toy_driver/A/X", "outside the slew axis");
+    ArcTables flat = arc;
+    flat.delay.value = {20e-12, 70e-12, 70e-12, 40e-12, 100e-12, 100e-12};
+    EXPECT_ERROR_HAS(delay_load(flat, 200e-12, 150e-12), "toy_driver/A/X", "does not rise with load");
+    ArcTables empty = arc;
+    empty.delay.value.pop_back();
+    EXPECT_THROW(delay_load(empty, 200e-12, 150e-12), Error);
+}
+
+TEST(Ceff, CurrentSourceBadInputFails)
+{
+    ArcTables arc = linear_driver_tables(1800, 30e-12);
+    Pi pi = make_pi(60e-15, 1500, 140e-15);
+    ArcTables bare = arc;
+    bare.driver = nullptr;
+    EXPECT_ERROR_HAS(estimate_ceff(Estimator::current_source, pi, bare, 240e-12, CeffSettings{}),
+                     "linear_driver/A/X", "no current-source driver");
+    EXPECT_ERROR_HAS(estimate_ceff(Estimator::current_source, pi, arc, 5e-9, CeffSettings{}), "linear_driver/A/X");
+    EXPECT_ERROR_HAS(estimate_ceff(Estimator::current_source, pi, arc, std::nan(""), CeffSettings{}), "input slew");
+}
+
 TEST(Ceff, UnshieldedNetsGiveTotal)
 {
     ArcTables arc = linear_driver_tables(1800, 30e-12);
@@ -796,7 +982,7 @@ TEST(Ceff, OffTheTableFailsWithTheArc)
 {
     ArcTables arc = linear_driver_tables(1800, 30e-12);
     Pi pi = make_pi(600e-15, 1500, 900e-15);
-    for (Estimator estimator : {Estimator::thesis_ramp, Estimator::iterated}) {
+    for (Estimator estimator : {Estimator::thesis_ramp, Estimator::iterated, Estimator::current_source}) {
         try {
             estimate_ceff(estimator, pi, arc, 240e-12, CeffSettings{});
             FAIL() << "load past the axis accepted";

@@ -45,8 +45,9 @@ std::vector<std::string> row_of(const std::string& text, const std::string& cell
 
 }  // namespace
 
-// The case file holds two cells. The iterated, empirical, unblended and thesis_ramp estimates
-// share their ratio and Ceff error at each point; thesis_step differs on hdll only.
+// The case file holds two cells. The iterated, current_source, empirical, unblended and
+// thesis_ramp estimates share their ratio and Ceff error at each point; thesis_step differs on
+// hdll only.
 //
 //   hd buf_8, 3 points, worst first:      ratio 0.9, 0.2, 0.4   Ceff % -7.5, 3, 5
 //                       lumped:            ratio 2.5, 1.5, 0.5   Ceff % 30, 40, 10
@@ -114,22 +115,23 @@ TEST(Summary, CommandWritesOneRowACell)
     EXPECT_NE(text.find("from the points of `hand-written test case of numpisheet summary`"), std::string::npos);
 
     std::vector<std::string> header = row_of(text, "cell");
-    ASSERT_EQ(header.size(), 20u);
+    ASSERT_EQ(header.size(), 23u);
     EXPECT_EQ(header[1], "points");
     EXPECT_EQ(header[2], "thesis_step worst");
     EXPECT_EQ(header[14], "iterated worst");
-    EXPECT_EQ(header[19], "lumped Ceff %");
+    EXPECT_EQ(header[17], "current_source worst");
+    EXPECT_EQ(header[22], "lumped Ceff %");
 
     // cell, points, then worst, median and Ceff of each estimator in all_estimators() order
     std::vector<std::string> first = row_of(text, hd);
-    std::vector<std::string> expected = {hd,      "3",     "0.900", "0.400", "-7.50", "0.900", "0.400",
-                                         "-7.50", "0.900", "0.400", "-7.50", "0.900", "0.400", "-7.50",
-                                         "0.900", "0.400", "-7.50", "2.500", "1.500", "40.00"};
+    std::vector<std::string> expected = {hd,      "3",     "0.900", "0.400", "-7.50", "0.900", "0.400", "-7.50",
+                                         "0.900", "0.400", "-7.50", "0.900", "0.400", "-7.50", "0.900", "0.400",
+                                         "-7.50", "0.900", "0.400", "-7.50", "2.500", "1.500", "40.00"};
     EXPECT_EQ(first, expected);
     std::vector<std::string> second = row_of(text, hdll);
-    expected = {hdll,    "4",     "failed (1)", "0.400", "failed", "0.700", "0.400",
-                "6.00",  "0.700", "0.400",      "6.00",  "0.700",  "0.400", "6.00",
-                "0.700", "0.400", "6.00",       "3.200", "0.700",  "-25.00"};
+    expected = {hdll,    "4",     "failed (1)", "0.400", "failed", "0.700", "0.400", "6.00",
+                "0.700", "0.400", "6.00",       "0.700", "0.400",  "6.00",  "0.700", "0.400",
+                "6.00",  "0.700", "0.400",      "6.00",  "3.200",  "0.700", "-25.00"};
     EXPECT_EQ(second, expected);
 
     // the rows follow the order of the points
@@ -167,8 +169,8 @@ TEST(Summary, TwinWithoutPointsHasANotRunRowAndItsReason)
         << errors;
     std::string text = read_file(out);
 
-    EXPECT_EQ(row_of(text, hd).size(), 20u);
-    std::vector<std::string> expected(20, "not run");
+    EXPECT_EQ(row_of(text, hd).size(), 23u);
+    std::vector<std::string> expected(23, "not run");
     expected[0] = hdll;
     expected[1] = "0";
     EXPECT_EQ(row_of(text, hdll), expected) << text;
