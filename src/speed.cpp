@@ -170,11 +170,13 @@ struct OurTime {
 // Pi reduction once a net, then Ceff and the net's timing on each edge. Progress is printed
 // between blocks of nets, outside the timed part.
 OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const ArcTables& fall, double slew,
-                  const std::string& pass)
+                  const Method& method, const std::string& pass)
 {
     using clock = std::chrono::steady_clock;
     OurTime total;
     CeffSettings settings;
+    settings.km_numerator =
+        method.primary == Estimator::thesis_step ? method.km_numerator_step : method.km_numerator_ramp;
     const size_t block = 2500;
     for (size_t first = 0; first < trees.size(); first += block) {
         size_t last = std::min(trees.size(), first + block);
@@ -183,7 +185,7 @@ OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const A
             const Tree& tree = trees[i];
             Pi pi = reduce_tree(tree)[0];
             for (const ArcTables* arc : {&rise, &fall}) {
-                CeffResult ceff = estimate_ceff(Estimator::iterated, pi, *arc, slew, settings);
+                CeffResult ceff = estimate_ceff(method.primary, pi, *arc, slew, settings);
                 NetTiming timing = net_timing(*arc, tree, pi, slew, ceff.ceff);
                 total.rounds += ceff.rounds;
                 total.checksum += timing.delay + timing.slew + timing.sinks.back().slew;
@@ -220,7 +222,7 @@ double median(std::vector<double> values)
 
 int run_speed(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"nets", "slew", "repeats", "out", "sta", "script", "char", "corner"});
+    Args args(words, {}, {"nets", "slew", "repeats", "out", "sta", "script", "char", "corner", "method"});
     int count = args.get_int("nets", 10000);
     if (count < 1)
         fail("--nets must be at least 1");
@@ -230,6 +232,7 @@ int run_speed(const std::vector<std::string>& words)
     double slew_ps = args.get_double("slew", 100);
     std::string corner = args.get("corner", "ss_n40C_1v44");
     std::string char_dir = args.get("char", "data/char/" + corner);
+    Method method = read_method(args.get("method", "data/method/" + corner + ".csv"));
     std::string out = args.get("out", "build/speed");
     std::string sta = args.get("sta", "sta");
     std::string script = args.get("script", "sta/speed.tcl");
@@ -257,7 +260,8 @@ int run_speed(const std::vector<std::string>& words)
     std::vector<double> ours_us;
     double rounds = 0;
     for (int run = 1; run <= repeats; ++run) {
-        OurTime ours = time_ours(trees, rise, fall, slew, "run " + std::to_string(run) + " of " + std::to_string(repeats));
+        OurTime ours = time_ours(trees, rise, fall, slew, method,
+                                 "run " + std::to_string(run) + " of " + std::to_string(repeats));
         ours_us.push_back(ours.seconds * 1e6 / edges);
         rounds = ours.rounds / edges;
     }
@@ -309,8 +313,8 @@ int run_speed(const std::vector<std::string>& words)
     std::printf("net-edges       %d nets, 2 edges, input slew %g ps, one thread each, median of %d runs\n", count,
                 slew_ps, repeats);
     std::printf("rounds          %.3f on average\n", rounds);
-    std::printf("ours_us         %.3f a net-edge (%s; reduce_tree, estimate_ceff iterated, net_timing)\n", ours,
-                spread(ours_us).c_str());
+    std::printf("ours_us         %.3f a net-edge (%s; reduce_tree, estimate_ceff %s, net_timing)\n", ours,
+                spread(ours_us).c_str(), estimator_name(method.primary));
     std::printf("opensta_us      %.3f a net-edge (%s; sta::find_delays, dmp_ceff_two_pole)\n", theirs,
                 spread(opensta_us).c_str());
     std::printf("ratio           %.3f (ours / OpenSTA)\n", ours / theirs);
