@@ -892,7 +892,7 @@ TEST(Ceff, CurrentSourceSettlesOnItsOwnMatch)
     }
 }
 
-TEST(Ceff, CurrentSourceRoundLimitJustPastTheRoundsNeeded)
+TEST(Ceff, CurrentSourceRoundLimitsJustPastTheirEdges)
 {
     // On the saturated driver the miss of a lumped load is the same at every load, so the
     // second round lands where the first did and the match needs two rounds exactly.
@@ -904,6 +904,17 @@ TEST(Ceff, CurrentSourceRoundLimitJustPastTheRoundsNeeded)
     settings.max_rounds = 1;
     EXPECT_ERROR_HAS(estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings),
                      "saturated_driver/A/X", "current-source Ceff did not settle in 1 rounds");
+
+    // a first move from Ctotal just inside the round tolerance stops there, one just outside does not
+    settings.max_rounds = 20;
+    settings.round_tolerance = 1;
+    CeffResult first = estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings);
+    ASSERT_EQ(first.rounds, 1);
+    double move = std::abs(first.ceff - pi.c_total) / pi.c_total;
+    settings.round_tolerance = move * (1 + 1e-9);
+    EXPECT_EQ(estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings).rounds, 1);
+    settings.round_tolerance = move * (1 - 1e-9);
+    EXPECT_EQ(estimate_ceff(Estimator::current_source, pi, arc, 20e-12, settings).rounds, 2);
 }
 
 TEST(Ceff, DelayLoadHandCalculation)
