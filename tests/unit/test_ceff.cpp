@@ -829,8 +829,8 @@ double saturated_pin_middle(const Pi& pi, double current, double output_cap)
 
 // A stub of R ahead of most of the load, as on the review's probe trees, driven at a constant
 // current: the net model's driver is exact there, and Ceff is 2 I t50 - Co from the closed form.
-// A Thevenin source fitted to the same tables keeps R/Rs of the pi in a divider, so its Ceff
-// comes out 6% high on both stubs.
+// A Thevenin source fitted to the same tables cuts its current as the pin runs ahead of the far
+// end by the stub's IR drop, so its Ceff comes out 6% high on both stubs.
 TEST(Ceff, CurrentSourceOfASaturatedDriverHandCalculation)
 {
     const double current = 1e-4, output_cap = 3e-15;
@@ -855,7 +855,10 @@ TEST(Ceff, CurrentSourceOfASaturatedDriverHandCalculation)
 }
 
 // The ideal Thevenin driver's own waveforms give back the linear source, so Ceff must be the
-// capacitor with the pi's closed-form trip time under it (a second simulation of the pin).
+// capacitor with the pi's closed-form trip time under it (a second simulation of the pin). The
+// pi (10 fF, 2 kohm, 150 fF) is taken at 240 ps only: at 40 ps its pin passes 50% within the
+// first steps of the net model (a hundredth of the span), behind a driver with no output
+// capacitance, and comes out 7.3% high.
 TEST(Ceff, CurrentSourceOnAnIdealDriverAgainstTheClosedForm)
 {
     const double rs = 1800;
