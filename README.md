@@ -47,4 +47,4 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet sdf` | writes the SDF 3.0 of a netlist and its trees (`--netlist tests/cases/paths/hd.v --out F`) |
 | `numpisheet specify` | writes the Verilog modules with specify blocks of a netlist and its trees, one module an instance, whole femtoseconds |
 | `numpisheet paths` | runs the small netlist of each library in ngspice and in OpenSTA on our SDF and prints every path's error; `--signoff` under the bench |
-| `numpisheet speed` | times our iterated Ceff and net timing and OpenSTA's `dmp_ceff_two_pole` (through `sta/speed.tcl`) on the same 10,000 generated buf_8 nets, one thread each, and prints the time a net and edge of both and their ratio (`doc/reports/speed.md`) |
+| `numpisheet speed` | times the Ceff of the primary estimator (`data/method`, or `--method`) and our net timing, and OpenSTA's `dmp_ceff_two_pole` (through `sta/speed.tcl`) on the same 10,000 generated buf_8 nets, one thread each, and prints the time a net and edge of both and their ratio (`doc/reports/speed.md`) |
