@@ -312,6 +312,13 @@ TEST(Ceff, EmpiricalLimits)
     EXPECT_NEAR(empirical_ceff(pi, 800, 1e-9), 190.4225e-15, 1e-4 * 1e-15);
 }
 
+// A pi with nothing beyond its resistor is still a pi: C1 + 0 / (1 + 0) = C1.
+TEST(Ceff, EmpiricalOfAPiWithoutC2IsC1)
+{
+    EXPECT_DOUBLE_EQ(empirical_ceff(make_pi(120e-15, 400, 0), 800, 1e-9), 120e-15);
+    EXPECT_THROW(empirical_ceff(make_pi(120e-15, 400, -1e-18), 800, 1e-9), Error);
+}
+
 TEST(Ceff, BadInputFails)
 {
     Pi pi = make_pi(50e-15, 900, 150e-15);
