@@ -390,6 +390,21 @@ TEST(Fit, NumeratorAgainstHandCalculation)
     EXPECT_THROW(least_squares_numerator({80e-15}, {10e-15, 1e-15}, {100e-15}), Error);
 }
 
+// Primary delays of 100.5 to 102.5 ps against 100 ps give ratios 0.1 to 0.5 (5 ps is 1).
+TEST(Fit, MedianOfAnOddAndAnEvenCount)
+{
+    std::vector<BenchPoint> points;
+    for (double primary : {102.0, 100.5, 102.5, 101.0, 101.5})
+        points.push_back(point(hd, Edge::rise, 100, primary, 100, 100));
+    EXPECT_NEAR(score_estimator(points, Estimator::iterated).median, 0.3, 1e-9);
+
+    // without 0.5 the median is the mean of 0.2 and 0.3
+    points.erase(points.begin() + 2);
+    EstimatorScore even = score_estimator(points, Estimator::iterated);
+    EXPECT_NEAR(even.median, 0.25, 1e-9);
+    EXPECT_NEAR(even.worst, 0.4, 1e-9);
+}
+
 TEST(Fit, PrimaryIsTheLeastWorstInEitherOrder)
 {
     EstimatorScore lumped{Estimator::lumped, 5.0, 0.4};
