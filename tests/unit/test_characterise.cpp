@@ -592,6 +592,51 @@ TEST(Characterise, HalvingComparesLikeEdges)
     EXPECT_GT(run.worst_change, 0);
 }
 
+// A made-up buf_8 whose output is its input ramp. No step moves a figure of it, so every
+// comparison ties at 0 and the run names the first: the rise delay at the fast, unloaded corner.
+TEST(Characterise, HalvingRunsAtHalfTheStepAndNamesTheFirstTie)
+{
+    CharSetup setup = setup_of(hd_buf);
+    CharOptions options;
+    options.runs = fresh_folder("halving-ideal");
+    options.workers = 2;
+    setup.netlist = options.runs + "/ideal_buffer.spice";
+    write_file(setup.netlist, ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\nEfollow X VGND A VGND 1\n.ends\n");
+    double fast = setup.header.table_to_physical_slew(10e-12);
+    HalvingRun run = halving_run(setup, cell_arcs(hd_buf).front(), {10e-12, 0.5e-9}, 20e-15, options);
+    std::cout << "ideal buffer halving: " << run.worst_ratio << " at " << run.worst_at << "; levels "
+              << run.level_worst_ratio << " at " << run.level_worst_at << "\n";
+    EXPECT_EQ(run.worst_ratio, 0);
+    EXPECT_EQ(run.level_worst_ratio, 0);
+    char first[120];
+    std::snprintf(first, sizeof first, "rise delay, input %.4g ps, load 0 fF, step %.4g ps", fast * 1e12,
+                  char_step(fast, 0) * 1e12);
+    EXPECT_EQ(run.worst_at, first);
+    EXPECT_EQ(run.level_worst_at.rfind("rise level 0.01, input ", 0), 0u) << run.level_worst_at;
+
+    // each deck's steps, and those of its half-step twin
+    auto steps_of = [](const std::string& deck) {
+        std::string text = read_file(deck);
+        size_t at = text.find("set steps = ( ");
+        EXPECT_NE(at, std::string::npos) << deck;
+        std::istringstream words(text.substr(at + 14, text.find(')', at) - at - 14));
+        std::vector<double> steps;
+        for (double step; words >> step;)
+            steps.push_back(step);
+        return steps;
+    };
+    std::string base = options.runs + "/" + hd_buf + "/halving_A_positive_unate/";
+    for (const char* edge : {"rise", "fall"}) {
+        bool rise = std::string(edge) == "rise";
+        std::vector<double> coarse = steps_of(base + (rise ? "r0" : "r1") + "/halving_" + edge + ".sp");
+        std::vector<double> fine = steps_of(base + (rise ? "r2" : "r3") + "/halving_" + edge + "_half.sp");
+        ASSERT_EQ(coarse.size(), 4u) << edge;
+        ASSERT_EQ(fine.size(), 4u) << edge;
+        for (size_t k = 0; k < 4; ++k)
+            EXPECT_NEAR(fine[k], coarse[k] / 2, 1e-6 * coarse[k]) << edge << " point " << k + 1;
+    }
+}
+
 // An infinite stop would leave ngspice running without end.
 TEST(Characterise, PointWithoutAFiniteStopFailsBeforeAnyRun)
 {
@@ -820,6 +865,20 @@ TEST(Characterise, OaiAoiPinCapacitanceAgreesWithAc)
 {
     for (const std::string cell : {"sky130_fd_sc_hd__o21ai_2", "sky130_fd_sc_hdll__o21ai_2", "sky130_fd_sc_hd__a21oi_2"})
         expect_pin_capacitance_agrees_with_ac(cell, "B1");
+}
+
+// Hand calculation on a made-up buf_8 whose pin A holds 4 fF to ground and 1 fF to the
+// supply: 5 fF at every bias, so the two ends of the swing are enough.
+TEST(Characterise, AcCapacitanceFromTheTwoEndsOfTheSwing)
+{
+    CharSetup setup = setup_of(hd_buf);
+    std::string dir = fresh_folder("pin-ac-two-biases");
+    prepare_char_folder(setup, dir);
+    setup.netlist = dir + "/made_up.spice";
+    write_file(setup.netlist, ".subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X\n"
+                              "Cground A VGND 4f\nCsupply A VPWR 1f\nRoutput X VGND 1k\n.ends\n");
+    EXPECT_NEAR(pin_capacitance_ac(setup, "A", 2, 1e5, dir), 5e-15, 1e-6 * 5e-15);
+    EXPECT_ERROR_HAS(pin_capacitance_ac(setup, "A", 1, 1e5, dir), "at least 2 bias points");
 }
 
 // Hand calculation on a made-up buf_8 whose output holds 10 fF to ground, 1 fF to the static
