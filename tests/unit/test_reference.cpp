@@ -6,6 +6,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <limits>
+#include <map>
+#include <vector>
 
 #include "support.hpp"
 #include "exact_ladder.hpp"
@@ -121,6 +123,44 @@ TEST(ReferenceDeck, StopFollowsTheDriverT90)
     double driven = stop_of(point);
     // 2.5 times the difference between 10 ns and 5 kohm x 101 fF
     EXPECT_NEAR(driven - assumed, 2.5 * (10e-9 - 5e3 * 101e-15), 1e-12);
+}
+
+// Hand calculation of the estimated stop, 100 ps + ramp + 2.5 (t90 + Elmore) + 0.5 ns. Below
+// node 1 hang 60 + 5 + 5 + 3 = 73 fF, so the Elmore delay is 300 (20 + 73) fF = 27.9 ps at
+// node 1, 27.9 + 1500 (30 + 5) fF = 80.4 ps at node 2 and 27.9 + 2500 (2.5 + 3) fF = 41.65 ps
+// at node 3. A 60 ps slew is a 100 ps ramp and the t90 is 1 ns:
+// 0.2 + 2.5 (1 + 0.0804) + 0.5 = 3.401 ns.
+TEST(ReferenceDeck, StopCoversTheLargestElmoreDelay)
+{
+    Tree tree;
+    tree.name = "branched";
+    tree.set = "fit";
+    tree.node_count = 4;
+    tree.wires = {{0, 1, "met1", 300, 300, 40e-15}, {1, 2, "met1", 500, 1500, 60e-15}, {1, 3, "li1", 20, 2500, 5e-15}};
+    tree.sinks = {{2, "far", 5e-15}, {3, "stub", 3e-15}, {0, "near", 2e-15}};
+    tree.slews = {60e-12};
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 60e-12, "", 1e-9};
+    std::string deck = reference_deck(point, reduce_tree(tree).at(0), resistor_setup());
+    size_t at = deck.find("\ntran ");
+    ASSERT_NE(at, std::string::npos);
+    std::istringstream line(deck.substr(at + 6));
+    std::string step, stop;
+    line >> step >> stop;
+    EXPECT_NEAR(std::stod(stop), 3.401e-9, 1e-18) << stop;
+}
+
+// At 1.44 V the 20% and 80% trips are 0.288 and 1.152 V, and a 60 ps 20-80 slew is a ramp
+// of 60 / 0.6 = 100 ps from 100 to 200 ps.
+TEST(ReferenceDeck, SlewTripsAtTwentyAndEightyPercent)
+{
+    Tree tree = single_wire(1e3, 100e-15, 1e-15);
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 60e-12, ""};
+    std::string deck = reference_deck(point, reduce_tree(tree).at(0), resistor_setup());
+    for (const char* text : {"Vin in 0 PWL(0 0 1e-10 0 2e-10 1.44)", "meas tran t_tree_low when v(n0)=0.288 rise=1",
+                             "meas tran t_tree_high when v(n0)=1.152 rise=1",
+                             "meas tran t_sink_low_0 when v(n1)=0.288 rise=1",
+                             "meas tran t_sink_high_0 when v(n1)=1.152 rise=1"})
+        EXPECT_NE(deck.find(text), std::string::npos) << text;
 }
 
 TEST(ReferenceDeck, LadderCarriesTheWireTotals)
@@ -297,6 +337,24 @@ TEST(ReferenceRun, SinkFiguresMatchAnExactLadder)
     EXPECT_GT(result.sink_slew[0], result.tree_slew);
 }
 
+// Hand calculation. The 1 kohm driver on one 100 fF capacitor, tau = 100 ps, behind a 1.2 ps
+// slew (a 2 ps ramp). Once the ramp has ended the pin is 1 - K exp(-t / tau) for a constant K,
+// so any two crossings lie tau ln((1 - low) / (1 - high)) apart: 20-80 is tau ln 4 = 138.63 ps
+// whatever K is. The 20% crossing comes about 22 ps after the start, well past the ramp's end.
+// An ideal ramp would not do here, since its 20-80 is the slew whatever trips the deck used
+// to build it.
+TEST(ReferenceRun, SlewOfOneCapacitorIsTauLnFour)
+{
+    Tree tree = lumped_tree(100e-15);
+    RefPoint point{arc_of("rdriver", Edge::rise), &tree, 1.2e-12, ""};
+    RefResult result = run_reference(point, reduce_tree(tree).at(0), resistor_setup(), run_folder("tau_ln4"));
+    double expected = 1e3 * 100e-15 * std::log(4.0);
+    std::printf("one capacitor: driver slew %.6g s, sink slew %.6g s, tau ln 4 %.6g s\n", result.tree_slew,
+                result.sink_slew.at(0), expected);
+    EXPECT_NEAR(result.tree_slew, expected, 1e-3 * expected);
+    EXPECT_NEAR(result.sink_slew.at(0), expected, 1e-3 * expected);
+}
+
 TEST(ReferenceRun, ShortStopFailsAfterItsRetries)
 {
     Tree tree = single_wire(1e3, 100e-15, 0);
@@ -462,4 +520,74 @@ TEST(ReferenceResult, MissingFigureFails)
     // a third sink that the run never measured
     EXPECT_NE(error_of([] { read_reference_result(finished_run(), 3, RefSetup{}, "p"); }).find("sink_delay_2"),
               std::string::npos);
+}
+
+// ladder convergence
+
+namespace {
+
+// Secant Ceff of the 1 kohm driver on tree: the capacitor whose 50% crossing is the exact
+// ladder's, by bisection over [0, Ctotal].
+double exact_ceff(const Tree& tree, int sections, double tr)
+{
+    numpisheet::testing::ExactLadder ladder(tree, 1e3, sections);
+    double target = ladder.crossing(0, 0.5, tr, 0.1e-12);
+    double low = 0, high = tree.total_c();
+    for (int step = 0; step < 100; ++step) {
+        double middle = 0.5 * (low + high);
+        (lumped_trip_time(middle, 1e3, tr, 0.5) < target ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace
+
+// The ladder report on a made-up buf_8 of 1 kohm, one and two sections a wire, against the
+// Ceff of the exact ladders. One section leaves half of a wire's capacitance at the driver
+// pin, so its Ceff is about 40% above that of two.
+TEST(ReferenceLadder, CeffChangeMatchesTheExactLadders)
+{
+    std::string dir = run_folder("ladder");
+    std::string cell = "sky130_fd_sc_hd__buf_8";
+    write_file(dir + "/netlists/" + cell + ".spice", ".subckt " + cell + " A VGND VNB VPB VPWR X\nR1 A X 1k\n.ends\n");
+    std::map<std::string, Tree> trees;
+    trees["met1"] = single_wire(2e3, 100e-15, 5e-15);
+    trees["li1"] = single_wire(5e3, 30e-15, 2e-15);
+    for (auto& [layer, tree] : trees) {
+        tree.name = layer + "_wire";
+        tree.wires[0].layer = layer;
+        tree.slews = {20e-12};
+        write_tree(dir + "/trees/" + tree.name + ".tree", tree, "test_reference");
+    }
+
+    std::string out = dir + "/ladder.txt";
+    std::string errors;
+    numpisheet::testing::run_command({"ladder", "--cells", cell, "--trees", dir + "/trees", "--netlists",
+                                      dir + "/netlists", "--runs", dir + "/runs", "--sections", "1", "--out", out},
+                                     errors);
+    ASSERT_TRUE(fs::exists(out)) << errors;
+
+    // rows: cell tree layer length edge slew delay_lo delay_hi delay sink_max ceff
+    int rows = 0;
+    std::istringstream lines(read_file(out));
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind(cell, 0) != 0)
+            continue;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        ASSERT_EQ(fields.size(), 11u) << line;
+        const Tree& tree = trees.at(fields[2]);
+        double tr = tree.slews[0] / 0.6;
+        double one = exact_ceff(tree, 1, tr);
+        double two = exact_ceff(tree, 2, tr);
+        double expected = (one - two) / two * 100;
+        std::printf("%s %s: ceff change %s%%, exact ladders %.4f%% (%.6g against %.6g F)\n", fields[2].c_str(),
+                    fields[4].c_str(), fields[10].c_str(), expected, one, two);
+        // each secant Ceff is within its 0.1% tolerance
+        EXPECT_NEAR(std::stod(fields[10]), expected, 0.2 * one / two) << line;
+        ++rows;
+    }
+    EXPECT_EQ(rows, 4);
 }
