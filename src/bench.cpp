@@ -202,13 +202,13 @@ void evaluate_estimates(BenchPoint& point, const ArcTables& arc, const Method& m
         settings.km_numerator = estimator == Estimator::thesis_step ? method.km_numerator_step
                                                                     : method.km_numerator_ramp;
         try {
-            CeffResult result = estimate_ceff(estimator, point.pi, arc, point.slew, settings);
+            bool sinks = tree && estimator == method.primary;
+            NetEstimate net = estimate_net(estimator, arc, sinks ? tree : nullptr, point.pi, point.slew, settings);
+            const CeffResult& result = net.ceff;
+            const NetTiming& timing = net.timing;
             estimate.ceff = result.ceff;
             estimate.rs = result.rs;
             estimate.ceff_error = (result.ceff - point.reference.ceff) / point.reference.ceff;
-            bool sinks = tree && estimator == method.primary;
-            NetTiming timing = sinks ? net_timing(arc, *tree, point.pi, point.slew, result.ceff)
-                                     : driver_timing(arc, point.pi, point.slew, result.ceff);
             if (sinks) {
                 point.sinks = timing.sinks;
                 point.net_estimator = estimator_name(estimator);

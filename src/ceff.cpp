@@ -473,8 +473,40 @@ void check_settings(const CeffSettings& settings)
 
 }  // namespace
 
+CeffResult current_source_ceff(const ArcTables& arc, double slew, double c_total, double pin_middle,
+                               const CeffSettings& settings)
+{
+    if (!arc.driver)
+        fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
+    arc.delay.check(arc.key, "delay");
+    if (!finite(pin_middle))
+        fail(arc.key.name(), ": pin 50% time ", pin_middle, " s");
+    CeffResult result;
+    result.estimator = Estimator::current_source;
+    result.th = pin_middle;
+
+    // The driver on a lumped load misses the table's own delay by a few ps, because its pin
+    // starts at the lightest load's first level. Each round takes the load whose table delay,
+    // less that miss at the last load, is the pi's time, so the miss cancels.
+    double c = c_total;
+    for (int round = 1; round <= settings.max_rounds; ++round) {
+        Pi load;
+        load.c1 = c;
+        load.c_total = c;
+        double miss = pin_middle_time(*arc.driver, slew, load) - arc.delay.interpolate(slew, c, arc.key, "delay");
+        double next = delay_load(arc, slew, result.th - miss);
+        result.rounds = round;
+        result.ceff = next;
+        if (std::abs(next - c) < settings.round_tolerance * std::abs(c))
+            return result;
+        c = next;
+    }
+    fail(arc.key.name(), ": current-source Ceff did not settle in ", settings.max_rounds, " rounds (last ", c,
+         " F)");
+}
+
 CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
-                         const CeffSettings& settings)
+                         const CeffSettings& settings, double pin_middle)
 {
     check_settings(settings);
     if (!finite(slew) || slew < 0)
@@ -544,31 +576,8 @@ CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc
     case Estimator::current_source: {
         if (!arc.driver)
             fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
-        arc.delay.check(arc.key, "delay");
-        result.rs = 0;
-        result.tr = 0;
-
-        // the pin's 50% on the pi under the cell's own current source
-        result.th = pin_middle_time(*arc.driver, slew, pi);
-
-        // The driver on a lumped load misses the table's own delay by a few ps, because its pin
-        // starts at the lightest load's first level. Each round takes the load whose table delay,
-        // less that miss at the last load, is the pi's time, so the miss cancels.
-        double c = c_total;
-        for (int round = 1; round <= settings.max_rounds; ++round) {
-            Pi load;
-            load.c1 = c;
-            load.c_total = c;
-            double miss = pin_middle_time(*arc.driver, slew, load) - arc.delay.interpolate(slew, c, arc.key, "delay");
-            double next = delay_load(arc, slew, result.th - miss);
-            result.rounds = round;
-            result.ceff = next;
-            if (std::abs(next - c) < settings.round_tolerance * std::abs(c))
-                return result;
-            c = next;
-        }
-        fail(arc.key.name(), ": current-source Ceff did not settle in ", settings.max_rounds, " rounds (last ", c,
-             " F)");
+        return current_source_ceff(arc, slew, c_total,
+                                   finite(pin_middle) ? pin_middle : pin_middle_time(*arc.driver, slew, pi), settings);
     }
 
     case Estimator::lumped:

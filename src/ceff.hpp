@@ -115,8 +115,14 @@ struct CeffSettings {
 double delay_load(const ArcTables& arc, double slew, double t);
 
 // slew is the physical 20-80 input time; TR = slew / 0.6. current_source needs the arc's
-// current-source driver (the level tables).
+// current-source driver (the level tables), and takes the pin's 50% time on the pi when it is
+// given (finite), as a run of the net model that was made anyway gives it.
 CeffResult estimate_ceff(Estimator estimator, const Pi& pi, const ArcTables& arc, double slew,
-                         const CeffSettings& settings);
+                         const CeffSettings& settings, double pin_middle = std::numeric_limits<double>::quiet_NaN());
+
+// current_source from the pin's 50% time on the pi, s from the input's 50%: the lumped load on which
+// the driver crosses 50% then.
+CeffResult current_source_ceff(const ArcTables& arc, double slew, double c_total, double pin_middle,
+                               const CeffSettings& settings);
 
 }  // namespace numpisheet

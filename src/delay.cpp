@@ -41,20 +41,24 @@ Crossings crossings(const Response& response, double tr)
 
 namespace {
 
-NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff, bool tail)
+DrivenNet run_driver(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, bool tail)
 {
-    NetTiming timing;
-    timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
     if (!arc.driver)
         fail(arc.key.name(), ": no current-source driver, because its tables have no level times");
-
     std::vector<TransferMoments> moments;
     if (tree) {
         std::vector<TransferMoments> nodes = transfer_moments(*tree);
         for (const Sink& sink : tree->sinks)
             moments.push_back(nodes[sink.node]);
     }
-    DrivenNet driven = drive_net(*arc.driver, slew, pi, moments, tail);
+    return drive_net(*arc.driver, slew, pi, moments, tail);
+}
+
+NetTiming timing_from(const ArcTables& arc, const Tree* tree, const DrivenNet& driven, double slew, double ceff,
+                      bool tail)
+{
+    NetTiming timing;
+    timing.delay = arc.delay.lookup(slew, ceff, arc.key, "delay");
     timing.slew = driven.pin_high - driven.pin_low;
     timing.beyond_axis = driven.beyond_axis;
     if (!tree)
@@ -67,6 +71,11 @@ NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double
                 timing.sinks.back().level_time.push_back(time - driven.sink_middle[k]);
     }
     return timing;
+}
+
+NetTiming timing_of(const ArcTables& arc, const Tree* tree, const Pi& pi, double slew, double ceff, bool tail)
+{
+    return timing_from(arc, tree, run_driver(arc, tree, pi, slew, tail), slew, ceff, tail);
 }
 
 }  // namespace
@@ -127,6 +136,21 @@ std::vector<std::string> slew_violations(const std::string& net, const Tree& tre
         check("sink " + std::to_string(k) + " " + tree.sinks[k].pin + " on node " + std::to_string(tree.sinks[k].node),
               timing.sinks[k].slew);
     return lines;
+}
+
+NetEstimate estimate_net(Estimator estimator, const ArcTables& arc, const Tree* tree, const Pi& pi, double slew,
+                         const CeffSettings& settings, bool tail)
+{
+    NetEstimate estimate;
+    if (estimator != Estimator::current_source) {
+        estimate.ceff = estimate_ceff(estimator, pi, arc, slew, settings);
+        estimate.timing = timing_of(arc, tree, pi, slew, estimate.ceff.ceff, tail);
+        return estimate;
+    }
+    DrivenNet driven = run_driver(arc, tree, pi, slew, tail);
+    estimate.ceff = estimate_ceff(estimator, pi, arc, slew, settings, driven.pin_middle);
+    estimate.timing = timing_from(arc, tree, driven, slew, estimate.ceff.ceff, tail);
+    return estimate;
 }
 
 }  // namespace numpisheet

@@ -32,6 +32,17 @@ struct NetTiming {
 NetTiming net_timing(const ArcTables& arc, const Tree& tree, const Pi& pi, double slew, double ceff,
                      bool tail = false);
 
+// The estimator's Ceff and the net model at it, as estimate_ceff and net_timing (or
+// driver_timing without a tree) give them. With current_source the one run of the net model on
+// the pi also gives the pin's 50% time that Ceff matches.
+struct NetEstimate {
+    CeffResult ceff;
+    NetTiming timing;
+};
+
+NetEstimate estimate_net(Estimator estimator, const ArcTables& arc, const Tree* tree, const Pi& pi, double slew,
+                         const CeffSettings& settings, bool tail = false);
+
 // The same at the driver pin alone, with no sinks.
 NetTiming driver_timing(const ArcTables& arc, const Pi& pi, double slew, double ceff);
 

@@ -747,10 +747,11 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                                                     spice_number(ramp.slew * 1e12) + " ps (" + arc.key.name() + ")");
                     slew = ramp.slew;
                     arc_timing.ramp_slew[e] = slew;
-                    CeffResult ceff = estimate_ceff(setup.method.primary, pi, arc, slew, settings);
-                    arc_timing.ceff[e] = ceff.ceff;
+                    NetEstimate estimate = estimate_net(setup.method.primary, arc, active ? &tree : nullptr, pi, slew,
+                                                        settings, active);
+                    arc_timing.ceff[e] = estimate.ceff.ceff;
                     if (!active) {
-                        arc_timing.delay[e] = driver_timing(arc, pi, slew, ceff.ceff).delay;
+                        arc_timing.delay[e] = estimate.timing.delay;
                         continue;
                     }
                     // an interpolation can reach any grid point, so each must be the tied state
@@ -758,7 +759,7 @@ DesignTiming time_design(const Design& design, const TimingSetup& setup)
                         if (!holds(state, role.tied))
                             fail(netlist.module, ": ", instance.name, " ", arc.key.name(), ": the tied pins",
                                  tied_text(role.tied), " are not the tables' side state ", state);
-                    NetTiming model = net_timing(arc, tree, pi, slew, ceff.ceff, true);
+                    const NetTiming& model = estimate.timing;
                     arc_timing.delay[e] = model.delay;
                     NetEdgeTiming& out = net.edge[e];
                     out.driver_slew = model.slew;

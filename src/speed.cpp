@@ -185,8 +185,9 @@ OurTime time_ours(const std::vector<Tree>& trees, const ArcTables& rise, const A
             const Tree& tree = trees[i];
             Pi pi = reduce_tree(tree)[0];
             for (const ArcTables* arc : {&rise, &fall}) {
-                CeffResult ceff = estimate_ceff(method.primary, pi, *arc, slew, settings);
-                NetTiming timing = net_timing(*arc, tree, pi, slew, ceff.ceff);
+                NetEstimate net = estimate_net(method.primary, *arc, &tree, pi, slew, settings);
+                const CeffResult& ceff = net.ceff;
+                const NetTiming& timing = net.timing;
                 total.rounds += ceff.rounds;
                 total.checksum += timing.delay + timing.slew + timing.sinks.back().slew;
             }
@@ -313,7 +314,7 @@ int run_speed(const std::vector<std::string>& words)
     std::printf("net-edges       %d nets, 2 edges, input slew %g ps, one thread each, median of %d runs\n", count,
                 slew_ps, repeats);
     std::printf("rounds          %.3f on average\n", rounds);
-    std::printf("ours_us         %.3f a net-edge (%s; reduce_tree, estimate_ceff %s, net_timing)\n", ours,
+    std::printf("ours_us         %.3f a net-edge (%s; reduce_tree, estimate_net %s)\n", ours,
                 spread(ours_us).c_str(), estimator_name(method.primary));
     std::printf("opensta_us      %.3f a net-edge (%s; sta::find_delays, dmp_ceff_two_pole)\n", theirs,
                 spread(opensta_us).c_str());
