@@ -351,6 +351,10 @@ void check_limits(const std::string& name, const std::map<std::string, LayerRC>&
              " s is empty");
     if (limits.slews_per_tree < 1 || limits.max_tries < 1)
         fail("tree ", name, ": slews per tree and tries must be at least 1");
+    if (limits.stub_max_ohm > 0 && (!(limits.stub_min_ohm > 0) || limits.stub_min_ohm > limits.stub_max_ohm ||
+                                    limits.pins_per_leaf < 1 || !layers.count("li1")))
+        fail("tree ", name, ": stub range ", limits.stub_min_ohm, " to ", limits.stub_max_ohm, " ohm with ",
+             limits.pins_per_leaf, " pins a leaf");
 }
 
 bool near_grid(double slew, const std::vector<double>& grid)
@@ -387,11 +391,17 @@ Tree generate_tree(const std::string& name, const std::string& set, std::uint64_
         const LayerRC& rc = layers.at(layer);
         int sinks = random.integer(limits.min_sinks, limits.max_sinks);
 
-        // topology: a trunk, then each further sink splits a wire and hangs a branch there
+        // topology: a trunk, then each further sink splits a wire and hangs a branch there; a
+        // stub, when asked for, is edge 0 and is never split
+        bool stub = limits.stub_max_ohm > 0;
         std::vector<std::pair<int, int>> edges = {{0, 1}};
         int nodes = 2;
+        if (stub) {
+            edges.push_back({1, 2});
+            nodes = 3;
+        }
         for (int sink = 1; sink < sinks; ++sink) {
-            int split = random.integer(0, static_cast<int>(edges.size()) - 1);
+            int split = random.integer(stub ? 1 : 0, static_cast<int>(edges.size()) - 1);
             int middle = nodes++;
             int leaf = nodes++;
             int below = edges[split].second;
@@ -406,8 +416,14 @@ Tree generate_tree(const std::string& name, const std::string& set, std::uint64_
         std::vector<double> weights;
         double weight_sum = 0;
         for (size_t i = 0; i < edges.size(); ++i) {
-            weights.push_back(0.2 + 0.8 * random.uniform());
+            weights.push_back(stub && i == 0 ? 0 : 0.2 + 0.8 * random.uniform());
             weight_sum += weights.back();
+        }
+        double stub_um = 0;
+        if (stub) {
+            const LayerRC& li1 = layers.at("li1");
+            stub_um = std::max(0.01, std::round(random.log_uniform(limits.stub_min_ohm, limits.stub_max_ohm) /
+                                                li1.r_per_um * 100) / 100);
         }
 
         // number nodes from the root down so every wire follows its parent's
@@ -426,10 +442,13 @@ Tree generate_tree(const std::string& name, const std::string& set, std::uint64_
                 Wire wire;
                 wire.from = number[edges[edge].first];
                 wire.to = number[child];
-                wire.layer = layer;
-                wire.length_um = std::max(0.01, std::round(total * weights[edge] / weight_sum * 100) / 100);
-                wire.r = as_written(rc.r_per_um * wire.length_um);
-                wire.c = as_written(rc.c_per_um * wire.length_um);
+                bool is_stub = stub && edge == 0;
+                const LayerRC& own = is_stub ? layers.at("li1") : rc;
+                wire.layer = own.name;
+                wire.length_um = is_stub ? stub_um
+                                         : std::max(0.01, std::round(total * weights[edge] / weight_sum * 100) / 100);
+                wire.r = as_written(own.r_per_um * wire.length_um);
+                wire.c = as_written(own.c_per_um * wire.length_um);
                 wires.push_back(wire);
             }
         }
@@ -437,7 +456,8 @@ Tree generate_tree(const std::string& name, const std::string& set, std::uint64_
         std::vector<Sink> placed;
         for (int node = 1; node < nodes; ++node)
             if (children[node].empty())
-                placed.push_back({number[node], sink_pin, as_written(sink_c)});
+                for (int pin = 0; pin < (stub ? limits.pins_per_leaf : 1); ++pin)
+                    placed.push_back({number[node], sink_pin, as_written(sink_c)});
         std::sort(placed.begin(), placed.end(),
                   [](const Sink& a, const Sink& b) { return a.node < b.node; });
 
@@ -566,7 +586,8 @@ void check_seeds_free(const std::string& out, const std::string& set, std::uint6
 
 int run_trees(const std::vector<std::string>& words)
 {
-    Args args(words, {}, {"cell", "char", "corner", "count", "first-seed", "max-tries", "out", "set", "sink-pin", "slews"});
+    Args args(words, {}, {"cell", "char", "corner", "count", "first-seed", "max-slew-ps", "max-tries", "out",
+                          "pins-per-leaf", "set", "sink-pin", "slews", "stub-ohms"});
     std::string cell = args.get("cell");
     std::string set = args.get("set");
     if (set != "fit" && set != "unseen")
@@ -604,6 +625,25 @@ int run_trees(const std::vector<std::string>& words)
     limits_from_cells({table}, limits);
     limits.max_length_um = length_limits(layers, limits.max_total_c);
 
+    // the stub shape: a li1 stub ahead of heavy leaves, at fast inputs
+    if (args.has("stub-ohms")) {
+        std::vector<std::string> range = args.list("stub-ohms");
+        if (range.size() != 2)
+            fail("--stub-ohms takes MIN,MAX");
+        limits.stub_min_ohm = parse_number(range[0], "--stub-ohms");
+        limits.stub_max_ohm = parse_number(range[1], "--stub-ohms");
+        limits.pins_per_leaf = args.get_int("pins-per-leaf", 1);
+    } else if (args.has("pins-per-leaf")) {
+        fail("--pins-per-leaf goes with --stub-ohms");
+    }
+    if (args.has("max-slew-ps")) {
+        double slew = parse_number(args.get("max-slew-ps"), "--max-slew-ps") * 1e-12;
+        if (!(slew >= limits.min_slew) || slew > limits.max_slew)
+            fail("--max-slew-ps ", slew * 1e12, " lies outside the cell's slew range ", limits.min_slew * 1e12, " to ",
+                 limits.max_slew * 1e12, " ps");
+        limits.max_slew = slew;
+    }
+
     check_seeds_free(out, set, static_cast<std::uint64_t>(first_seed), count);
 
     std::string generator = "numpisheet trees";
@@ -620,7 +660,7 @@ int run_trees(const std::vector<std::string>& words)
             fail(error.what(), "; the load limit is the end of the load axis of ", cell);
         }
         write_tree(out + "/" + name + ".tree", tree, generator);
-        std::printf("%s %s %.1f um %.4g fF %zu sinks\n", name.c_str(), tree.wires[0].layer.c_str(),
+        std::printf("%s %s %.1f um %.4g fF %zu sinks\n", name.c_str(), tree.wires.back().layer.c_str(),
                     tree.wire_length_um(), tree.total_c() * 1e15, tree.sinks.size());
     }
     return 0;
@@ -629,7 +669,8 @@ int run_trees(const std::vector<std::string>& words)
 const bool registered = register_command(
     "trees",
     "write random RC trees of one driver cell inside its own tables (--cell C --set fit|unseen "
-    "--first-seed S --count N [--out DIR] [--char DIR] [--slews K] [--sink-pin CELL/PIN])",
+    "--first-seed S --count N [--out DIR] [--char DIR] [--slews K] [--sink-pin CELL/PIN] "
+    "[--stub-ohms MIN,MAX --pins-per-leaf K] [--max-slew-ps PS])",
     run_trees);
 
 }  // namespace

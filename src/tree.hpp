@@ -56,6 +56,11 @@ struct TreeLimits {
     std::vector<double> grid_slews;      // s, physical; unseen slews keep away from these
     int slews_per_tree = 1;
     int max_tries = 1000;
+    // a li1 stub from the driver pin ahead of the whole tree, its resistance drawn log-uniform in
+    // this range (ohm; 0 for none); every leaf then takes pins_per_leaf pins
+    double stub_min_ohm = 0;
+    double stub_max_ohm = 0;
+    int pins_per_leaf = 1;
 };
 
 Tree generate_tree(const std::string& name, const std::string& set, std::uint64_t seed,
