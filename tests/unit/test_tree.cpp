@@ -797,3 +797,57 @@ TEST(TreeSets, CommittedFilesRegenerateFromTheirSeeds)
         }
     }
 }
+
+// Stub trees: edge 0 is li1 from the driver pin, its resistance inside the range, the rest of
+// the tree below it, every leaf with its pins, and no tree without the stub's resistance first.
+TEST(TreeGenerator, StubAheadOfHeavyLeaves)
+{
+    auto layers = test_layers();
+    TreeLimits limits = test_limits();
+    limits.stub_min_ohm = 800;
+    limits.stub_max_ohm = 4000;
+    limits.pins_per_leaf = 3;
+    double smallest = INFINITY, largest = 0;
+    for (std::uint64_t seed = 1; seed <= 40; ++seed) {
+        Tree tree = generate_tree("s", "fit", seed, layers, limits, sink_pin, sink_c);
+        ASSERT_GE(tree.wires.size(), 2u);
+        const Wire& stub = tree.wires[0];
+        EXPECT_EQ(stub.from, 0);
+        EXPECT_EQ(stub.layer, "li1");
+        // the length is rounded to 0.01 um
+        EXPECT_GE(stub.r, 800 - layers["li1"].r_per_um * 0.005);
+        EXPECT_LE(stub.r, 4000 + layers["li1"].r_per_um * 0.005);
+        smallest = std::min(smallest, stub.r);
+        largest = std::max(largest, stub.r);
+        for (size_t w = 1; w < tree.wires.size(); ++w) {
+            EXPECT_NE(tree.wires[w].from, 0) << "only the stub leaves the driver pin";
+            EXPECT_NE(tree.wires[w].layer, "") << w;
+        }
+        std::map<int, int> pins;
+        for (const Sink& sink : tree.sinks)
+            ++pins[sink.node];
+        for (const auto& [node, count] : pins)
+            EXPECT_EQ(count, 3) << "node " << node;
+        EXPECT_LE(tree.total_c(), limits.max_total_c);
+    }
+    // the draws spread over the range, both ends
+    EXPECT_LT(smallest, 1200);
+    EXPECT_GT(largest, 2800);
+
+    // without the stub the draw is the plain tree of that seed
+    TreeLimits plain = test_limits();
+    Tree first = generate_tree("s", "fit", 7, layers, plain, sink_pin, sink_c);
+    plain.pins_per_leaf = 3;
+    Tree again = generate_tree("s", "fit", 7, layers, plain, sink_pin, sink_c);
+    EXPECT_EQ(first.wires.size(), again.wires.size());
+    EXPECT_EQ(first.sinks.size(), again.sinks.size());
+    EXPECT_DOUBLE_EQ(first.wires[0].r, again.wires[0].r);
+
+    // a range upside down, or no pins a leaf, fails
+    TreeLimits bad = limits;
+    bad.stub_min_ohm = 5000;
+    EXPECT_THROW(generate_tree("s", "fit", 1, layers, bad, sink_pin, sink_c), Error);
+    bad = limits;
+    bad.pins_per_leaf = 0;
+    EXPECT_THROW(generate_tree("s", "fit", 1, layers, bad, sink_pin, sink_c), Error);
+}
