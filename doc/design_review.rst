@@ -1023,3 +1023,40 @@ This review covers commit e3159b5, which reads each receiving arc's tables at an
      - Fault (medium).
 
 After this review the rule finds its root by substitution and then by bisection once a step has crossed it (``Netlist.EquivalentRampWhereTheSlopeJumps`` holds the table of ER-5a at its grid slew). A rule past the axis end holds the ramp there and prints a design violation (ER-5b). Within 10% of the middle S is blended between 40% and 60% (ER-3), and the tails are read in ln(1 - p) or ln(p) (ER-7). ``Netlist.EquivalentRampByHand`` now checks the blend, a point between tail levels and continuity at the band's edge. The method describes the rule, its basis and the stages it hurts, and the four lines were mended (ER-8). The stage bench of ER-6 was not built, and the weakness of ER-4 stands as the method describes it. ``beyond_axis`` of ER-2 is still not reported by netlist timing.
+
+Mutation survivors of the nine-cell review
+------------------------------------------
+
+The review of the nine-cell landing ran 30 random single-token mutants of ``src/*.cpp`` (seed 20261221), each built and run against the unit tests in a copy, and eight survived. Each now fails a test. For every one the mutant was applied in a worktree, the unit tests were built, the new test failed, and the mutant was reverted. None was found equivalent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Mutant
+     - Killed by
+     - What the test sees
+   * - ``characterise.cpp``: the halving run at ``step / 3`` instead of ``step / 2``
+     - ``Characterise.HalvingRunsAtHalfTheStepAndNamesTheFirstTie``
+     - The half-step decks carry 0.4167 ps steps where 0.625 ps is expected.
+   * - ``ceff.cpp``: a pi with C2 = 0 refused (``pi.c2 <= 0``)
+     - ``Ceff.EmpiricalOfAPiWithoutC2IsC1``
+     - C1 = 120 fF, R = 400 ohm, C2 = 0 must give 120 fF, and the mutant throws.
+   * - ``bench.cpp``: median index ``ratios.size() / 3``
+     - ``Fit.MedianOfAnOddAndAnEvenCount``
+     - Five ratios give 0.2 instead of 0.3, and four give 0.15 instead of 0.25.
+   * - ``reference.cpp``: the lower slew threshold at 30% instead of 20%
+     - ``ReferenceDeck.SlewTripsAtTwentyAndEightyPercent``, ``ReferenceRun.SlewOfOneCapacitorIsTauLnFour``
+     - 1 kohm into 100 fF must measure RC ln 4 = 138.63 ps (138.615 ps clean); the mutant measures 125.27 ps. The test also holds the trip voltages of the deck.
+   * - ``characterise.cpp``: ``ratio >= worst`` in the worst pick
+     - ``Characterise.HalvingRunsAtHalfTheStepAndNamesTheFirstTie``
+     - On a buffer that copies its input every comparison ties at 0, and the first tie must be named; the mutant names the last.
+   * - ``reference.cpp``: ``(low + high) / high`` for the Ceff change
+     - ``ReferenceLadder.CeffChangeMatchesTheExactLadders``
+     - One and two sections a wire must give +37.19% and +42.90% (exact ladders); the mutant reports +237.26% and +242.92%.
+   * - ``characterise.cpp``: ``bias_points < 3``
+     - ``Characterise.AcCapacitanceFromTheTwoEndsOfTheSwing``
+     - 4 fF to ground and 1 fF to supply must give 5 fF from two bias points; the mutant refuses two.
+   * - ``reference.cpp``: the Elmore delay with ``wire.c * 2`` for ``wire.c / 2``
+     - ``ReferenceDeck.StopCoversTheLargestElmoreDelay``
+     - A branched tree's largest Elmore delay, 80.4 ps by hand, sets a stop of 3.401 ns; the mutant writes 3.7835 ns.
