@@ -116,6 +116,9 @@ The driver is replaced by a Thevenin source, a ramp of full-swing time TR throug
    * - ``iterated``
      - Rs and TR fitted to the tables at the current Ceff (below)
      - Cramp under that source, repeated until Ceff moves by less than 0.1%, at most 20 rounds
+   * - ``current_source``
+     - none: the cell's own current source of the net model (below)
+     - the lumped load on which that source crosses 50% when it does on the pi, to 0.1% in at most 20 rounds
    * - ``lumped``
      - none
      - Ctotal
@@ -141,6 +144,13 @@ The thesis takes Rs from t50 and t90 at Ctotal and keeps the input ramp as the s
 We invert the relative slope from a table of 900 cubic Hermite cells in ln(TR/tau), from 0.4642 to 16, built once a run. The cell gives TR/tau to about 1e-10, and one exact slope at that point corrects it by a Newton step. Cells whose midpoint misses the exact slope by more than 1e-10 (three at the flat part's end and five around 4.97, where the 80% crossing leaves the ramp) and ramps past 16 are found by geometric bisection to 1e-12, as every ramp was before. Both ways give the same Ceff, Rs, delay and slew to 2e-11 relative on every committed tree (``doc/reports/speed.md``).
 
 This rule was chosen among seven variants on the fitting set (the first rule took Rs from t50 and t90 at the current C and TR from the slew alone). It has no fitted constant. A review of it with worked cases is in ``doc/design_review.rst``.
+
+The current-source Ceff
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A ramp through a resistor is the wrong shape for these cells when a resistance of the order of Rs stands ahead of most of the load. Two trees of a review probe (``tests/cases/probe``), each with a li1 stub of 0.3 to 0.9 Rs at the driver pin ahead of more than 90% of the load, showed it. On hd a21oi_2 A1 falling at 20.1 ps on ``probe_008`` (pi 9.2 fF, 1818 ohm, 118.3 fF) the iterated source settles at Rs = 4283 ohm and TR = 263 ps and gives Ceff 6.3% high (92.31 against 86.82 fF), a delay of 453.6 ps against ngspice's 429.2 ps and a ratio of 1.139. Even at the reference Ceff the same source gives 6.6% high, so the rounds are not at fault. The level tables at 86.8 fF show why. The saturated cell gives a nearly flat current, 156 to 159 uA from 3% to 45% of the swing, while the fitted source peaks at 232 uA at 25% and then falls with (1 - u). Behind a resistance the pin of a resistive source runs ahead of the far end and its current drops, whereas the cell's does not, so the cell's pin reaches 50% sooner and the pi looks lighter. The 20-80 time and its load slope cannot tell a constant current from a step through Rs, so no fit of the ramp source repairs it. Fitting it on parts of the swing below 50% made Ceff 10 to 54% high, and on parts above 50% scattered it both ways.
+
+So ``current_source`` keeps the thesis's definition of Ceff, the lumped load with the pi's 50% delay, but drives both with the cell's own current source of the net model (below) in place of the Thevenin ramp. The pi's run gives the pin's 50% time. On a lumped load the same source misses the table's own delay by a few ps, because its pin starts at the lightest load's first level (design review CS-2), so each round takes the table load whose delay, less that miss at the last load, equals the pi's time, and the miss cancels. The delay table is linear in load between grid loads, so it is inverted exactly. The rounds start at Ctotal and stop when Ceff moves by less than 0.1%, on average after 2.2 rounds. A Ceff off the table, a delay row that does not rise with load, an arc without level tables or no settling in 20 rounds fails the point with the arc named. It has no fitted constant, and it uses the same run of the net model on the pi that gives the slews, so it costs only the lumped rounds beside it. On the probe points it gives Ceff within 1% on both a21oi_2 falls (ratios 0.169 and 0.162) and 0.087 on the o21ai_2 B1 rise.
 
 Primary estimator
 -----------------
@@ -239,6 +249,8 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
    * - sky130_fd_sc_hd__a21oi_2
      - 10, seeds 8001 to 8010
      - 25, seeds 8101 to 8125
+
+Every cell also has stub trees, the shape of the review probe: a li1 stub from the driver pin, whose resistance is drawn log-uniform between 100 and 600 ohm for buf_8 and between 800 and 4000 ohm for the other cells (about 0.3 to 1 Rs), ahead of a tree of one layer whose every leaf carries several of the cell's input pins (six for buf_8, three otherwise), at input slews up to 100 ps. Three fitting and four unseen stub trees a cell are drawn from seeds 601 + 10 i to 603 + 10 i and 701 + 10 i to 704 + 10 i, where i counts the cells of the ``[library]`` table from 0 (hd buf_8) to 8 (hd a21oi_2), by ``numpisheet trees --stub-ohms MIN,MAX --pins-per-leaf K --max-slew-ps 100``. Their seeds lie below every other set, so the heldout bench's first 12 trees of each cell take all four unseen stubs. The two probe trees themselves are a set of their own under ``tests/cases/probe``, not drawn by our generator, and ``Probe.StubTreesMeetTheirBounds`` runs them against ngspice in the unit tests.
 
 The benchmark of ``numpisheet speed`` draws its own buf_8 nets from seeds 100001 upwards, inside the hd buf_8 tables with its A pin as every sink, and keeps them under ``build/``.
 
