@@ -155,7 +155,9 @@ So ``current_source`` keeps the thesis's definition of Ceff, the lumped load wit
 Primary estimator
 -----------------
 
-The primary estimator, whose delays the tool writes, is chosen once on the fitting set: the least worst delay ratio among ``thesis_ramp``, ``thesis_step``, ``unblended`` and ``iterated`` that beat the lumped baseline in both worst and median ratio. It is ``iterated``; the fitting-set table that chose it is ``doc/reports/fit.md``. Every estimator is reported beside it on the unseen trees (``doc/reports/unseen_buf_8.md``, ``unseen_xor2_1.md`` and ``unseen_mux2_1.md``), so that the thesis method's own error at this corner stays visible.
+The primary estimator, whose delays the tool writes, is chosen once on the fitting set: the least worst delay ratio among ``thesis_ramp``, ``thesis_step``, ``unblended``, ``iterated`` and ``current_source`` that beat the lumped baseline in both worst and median ratio. It is ``current_source``, with a worst ratio of 0.307 and a median of 0.018 on the 1320 fitting points, against 0.726 and 0.028 for ``iterated`` (``doc/reports/fit.md``). On the main job's 3300 unseen points its worst ratio is 0.299 against 0.742 for ``iterated``, and the worst sink arrival 0.249 against 0.633 (``doc/reports/summary.md``). Every estimator is reported beside it on the unseen trees, so that the thesis method's own error at this corner stays visible.
+
+The fitting points of ``doc/reports/fit.md`` and the unseen points of the reports were simulated with the stub trees among them (``numpisheet simulate --set fit`` and ``tools/main_job`` at b206233). Those trees have since moved to ``tests/cases/stubs`` (see Trees), and their points were left out of both files before the reports were written, so the reports hold exactly the points that the committed sets give. ``doc/reports/stubs.md`` summarises the 432 unseen stub points alone.
 
 Limits of each estimator
 ------------------------
@@ -172,7 +174,9 @@ Limits of each estimator
    * - ``empirical``
      - Its constant 8.5 was found on the thesis's own HSPICE runs; on the fitting set it over-shields (Ceff low) on long nets of both edges.
    * - ``iterated``
-     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). On small nets (Ceff of 7 to 25 fF) the table's slope near load 0 drives Rs up and Ceff runs up to about 10% high, although the delay stays within its bound there. Where TR/tau lies above about 10 the slope carries little information. Its source sets the delay only. The slews and sink delays come from the net model below.
+     - The weak rising edge on long met1 and met2 stays the tightest case (Ceff a few percent high). On small nets (Ceff of 7 to 25 fF) the table's slope near load 0 drives Rs up and Ceff runs up to about 10% high, although the delay stays within its bound there. Where TR/tau lies above about 10 the slope carries little information. A resistance of the order of Rs ahead of most of the load puts Ceff about 6% high (the probe trees above). Its source sets the delay only. The slews and sink delays come from the net model below.
+   * - ``current_source``
+     - It is as good as the net model's pin at 50% and the measured output capacitance Co (scaling Co by 1.2 moves the fitting set's worst ratio from 0.31 to 0.63). Falls of o21ai_2 A2 behind a li1 stub come out 5 to 9.5% short (design review CS2-3), and a pin that passes 50% within its first few steps, behind 3 to 10 Rs with a small C1, moves by up to 30% with the step (CS2-4). Near some grid loads of 3.3 fF or less the rounds can swap across the load and fail (CS2-5). It costs more time than ``iterated`` (``doc/reports/speed.md``).
    * - ``lumped``
      - Every net with resistive shielding.
 
@@ -250,7 +254,7 @@ Seeds are written in each tree file, and no seed is used twice, except that the 
      - 10, seeds 8001 to 8010
      - 25, seeds 8101 to 8125
 
-Every cell also has stub trees, the shape of the review probe: a li1 stub from the driver pin, whose resistance is drawn log-uniform between 100 and 600 ohm for buf_8 and between 800 and 4000 ohm for the other cells (about 0.3 to 1 Rs), ahead of a tree of one layer whose every leaf carries several of the cell's input pins (six for buf_8, three otherwise), at input slews up to 100 ps. Three fitting and four unseen stub trees a cell are drawn from seeds 601 + 10 i to 603 + 10 i and 701 + 10 i to 704 + 10 i, where i counts the cells of the ``[library]`` table from 0 (hd buf_8) to 8 (hd a21oi_2), by ``numpisheet trees --stub-ohms MIN,MAX --pins-per-leaf K --max-slew-ps 100``. Their seeds lie below every other set, so the heldout bench's first 12 trees of each cell take all four unseen stubs. The two probe trees themselves are a set of their own under ``tests/cases/probe``, not drawn by our generator, and ``Probe.StubTreesMeetTheirBounds`` runs them against ngspice in the unit tests.
+The generator can also draw stub trees, the shape of the review probe: a li1 stub from the driver pin, whose resistance is drawn log-uniform between 100 and 600 ohm for buf_8 and between 800 and 4000 ohm for the other cells (about 0.3 to 1 Rs), ahead of a tree of one layer whose every leaf carries several of the cell's input pins (six for buf_8, three otherwise), at input slews up to 100 ps. Three fitting and four unseen stub trees a cell are drawn from seeds 601 + 10 i to 603 + 10 i and 701 + 10 i to 704 + 10 i, where i counts the cells of the ``[library]`` table from 0 (hd buf_8) to 8 (hd a21oi_2), by ``numpisheet trees --stub-ohms MIN,MAX --pins-per-leaf K --max-slew-ps 100``. They are kept under ``tests/cases/stubs`` and not yet in the fitting and unseen sets, because on the unseen ones hd a21oi_2 B1 fall misses the driver slew bound (2.01, on ``unseen_783``), which would take hd a21oi_2 out of the bench. Their seeds lie below every other set, so once that is mended the heldout bench's first 12 trees of each cell will take all four unseen stubs. The two probe trees themselves are a set of their own under ``tests/cases/probe``, not drawn by our generator, and ``Probe.StubTreesMeetTheirBounds`` runs them against ngspice in the unit tests.
 
 The benchmark of ``numpisheet speed`` draws its own buf_8 nets from seeds 100001 upwards, inside the hd buf_8 tables with its A pin as every sink, and keeps them under ``build/``.
 

@@ -8,6 +8,19 @@ Note that `find_delays` also times about 35,000 arcs that we do not compute: the
 
 ## Result
 
+With ``current_source`` as the primary estimator, whose Ceff reuses the net model's run on the pi (`estimate_net`) and adds lumped runs of the driver, two runs of `taskset -c 0,1 build/main/numpisheet speed --out build/speed-final` at commit 805b5bd on a quiet machine gave the first two rows below, and the same build with a method file naming ``iterated`` the third.
+
+| Side | Run 1 | Run 2 |
+|---|---|---|
+| ours, `estimate_net` current_source, a net-edge | 46.7 us | 48.8 us |
+| OpenSTA `dmp_ceff_two_pole`, a net-edge | 37.3 us | 35.7 us |
+| ratio, ours / OpenSTA | 1.25 | 1.36 |
+| ours with ``iterated`` (OpenSTA 37.0 us in that run) | 31.8 us, ratio 0.86 | |
+
+So the more accurate primary costs about half again the time of ``iterated`` and is slower than OpenSTA's calculator here. The lumped rounds take about half of it (design review CS2-11), and this stands in ``signoff/pending`` as ``figure:speed_ratio``.
+
+### Earlier runs
+
 With the current-source driver of the net model, which integrates the pi and every sink's transfer instead of evaluating the closed form of a linear source, the command was `taskset -c 6,7 build/main/numpisheet speed --out build/speed` at commit f80e860, a Release build, while the other six cores ran the main job's ngspice points.
 
 | Side | Run at f80e860 |
