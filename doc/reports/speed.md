@@ -2,7 +2,7 @@
 
 `numpisheet speed` times our delay calculation and OpenSTA's on the same nets in one run. It draws 10,000 buf_8 nets with the tree generator from seeds 100001 to 110000, inside the tables of sky130_fd_sc_hd__buf_8 at ss_n40C_1v44 and with its A pin as every sink, and drives each net from a buf_8 at an input slew of 100 ps. Both output edges are timed, so a run holds 20,000 net-edges.
 
-On our side a net-edge is the pi reduction of its tree (`reduce_tree`, once a net and shared by both edges), the iterated Ceff (`estimate_ceff`) and the net timing at that Ceff (`net_timing`), which gives the driver delay and slew and the wire delay and slew of every sink. The nets are then written as a Verilog netlist and one SPEF file, each wire as one pi section. OpenSTA 3.1.0 runs `sta/speed.tcl` on one thread (`sta -threads 1`). The script reads the kit's hd Liberty, the netlist and the SPEF, sets `dmp_ceff_two_pole` and the input transition, and builds and levelizes the timing graph with `check_setup -loops` before the clock starts. Only `sta::find_delays` is timed, with Tcl's `clock microseconds`, so the parasitic reduction is inside the time on both sides. The command fails unless OpenSTA finds parasitics on every driven net. OpenSTA's delays are not compared with ours.
+On our side a net-edge is the pi reduction of its tree (`reduce_tree`, once a net and shared by both edges), the primary estimator's Ceff and the net timing at that Ceff (`estimate_net`), which gives the driver delay and slew and the wire delay and slew of every sink. The nets are then written as a Verilog netlist and one SPEF file, each wire as one pi section. OpenSTA 3.1.0 runs `sta/speed.tcl` on one thread (`sta -threads 1`). The script reads the kit's hd Liberty, the netlist and the SPEF, sets `dmp_ceff_two_pole` and the input transition, and builds and levelizes the timing graph with `check_setup -loops` before the clock starts. Only `sta::find_delays` is timed, with Tcl's `clock microseconds`, so the parasitic reduction is inside the time on both sides. The command fails unless OpenSTA finds parasitics on every driven net. OpenSTA's delays are not compared with ours.
 
 Note that `find_delays` also times about 35,000 arcs that we do not compute: the wire from each input port and each load's own A-to-X arc into no load. Neither has parasitics, so they are table lookups, and they make OpenSTA's figure somewhat larger than its cost on the 20,000 driver arcs alone.
 
