@@ -289,9 +289,9 @@ Equivalent ramp
 
 The tables were measured with straight ramps, while a cell in a netlist sees the waveform at the end of a tree, whose tail can be far slower than a ramp of the same 20-80 time. A cell whose output follows late in its input's swing then runs slow. So each receiving arc reads its tables at the ramp that shares the waveform's 50% time and passes the cell's own switching fraction p at the same time as the waveform. A ramp of 20-80 time S reaches p at (p - 0.5) S / 0.6 after its 50%, so the table's slope in slew at the operating point (dD/dS) gives p = 0.5 + 0.6 dD/dS, and the waveform's time there gives S = 0.6 t(p) / (p - 0.5). p is held between the 5% and 95% levels. Within 10% of the middle, where that quotient loses its accuracy, S is blended linearly in p between its values at 40% and 60%. The waveform is read linearly between the 20% and 80% levels and in ln(1 - p) or ln(p) outside them, where the tails are nearly exponential. S is the root of this rule on the slew axis, found by substitution and then by bisection once a step has crossed it, because where the table's slope jumps at a grid slew the substitution can swap between two ramps. There the root is the grid slew. A rule that asks for more than the axis holds S at the axis end and prints a design violation. A ramp keeps its own slew, and so do the input ports.
 
-For example, u2 of the first hd draw (xor2_1 A falling with B low, at the far end of 2.9 mm of met1 from a buf_8) has p near 0.88, and its input reaches that fraction long after a ramp would. At the 20-80 time of 375 ps its stage was 17% short of ngspice, and at the equivalent ramp 3% short. The rule was chosen on that draw, and the netlists were then drawn again (design review NR-14), so the figures below come from trees the rule was not chosen on. The design review (ER-1 to ER-8) also found stages that it does not help. Two buf_8 falls behind slow-starting inputs (u14 and u18 of hd) are 6 to 7% short with the rule, where the 20-80 time gave 1 to 6%, because the ramp that matches them crosses the waveform near 91 to 95% of its swing, higher than the table's slope gives.
+For example, u2 of the first hd draw (xor2_1 A falling with B low, at the far end of 2.9 mm of met1 from a buf_8) has p near 0.88, and its input reaches that fraction long after a ramp would. At the 20-80 time of 375 ps its stage was 17% short of ngspice, and at the equivalent ramp 3% short. The rule was chosen on that draw, and the netlists were then drawn again (design review NR-14), so the figures below come from trees the rule was not chosen on. The design review (ER-1 to ER-8) also found stages that it does not help. Two buf_8 falls behind slow-starting inputs (u14 and u18 of hd) came out 6 to 7% short with the rule, where the 20-80 time gave 1 to 6%, because the ramp that matches them crosses the waveform near 91 to 95% of its swing, higher than the table's slope gives (those figures were taken with ``iterated`` as the primary).
 
-.. list-table:: Cell stages and paths of the present netlists, with the rule in the run of ``doc/reports/paths.md`` and with the 20-80 time in a scratch build of the same commit
+.. list-table:: Cell stages and paths of the present netlists with ``current_source`` as the primary, with the rule in the run of ``doc/reports/paths.md`` and with the 20-80 time in a scratch build of the same commit
    :header-rows: 1
 
    * - Input slew of the tables
@@ -299,13 +299,13 @@ For example, u2 of the first hd draw (xor2_1 A falling with B low, at the far en
      - Mean cell stage
      - Worst path
    * - 20-80 time of the waveform
-     - 11.91% (hd u2 A fall)
-     - 2.74%
-     - 7.54%
+     - 11.94% (hd u2, output fall)
+     - 2.71%
+     - 7.40%
    * - equivalent ramp
-     - 7.16% (hd u18 A fall)
-     - 1.95%
-     - 3.39%
+     - 7.32% (hd u13 B1, output rise)
+     - 1.84%
+     - 3.30%
 
 Small netlist
 ~~~~~~~~~~~~~
