@@ -1060,3 +1060,67 @@ The review of the nine-cell landing ran 30 random single-token mutants of ``src/
    * - ``reference.cpp``: the Elmore delay with ``wire.c * 2`` for ``wire.c / 2``
      - ``ReferenceDeck.StopCoversTheLargestElmoreDelay``
      - A branched tree's largest Elmore delay, 80.4 ps by hand, sets a stop of 3.401 ns; the mutant writes 3.7835 ns.
+
+Review of the current-source Ceff
+---------------------------------
+
+This review covers commit b206233, where ``current_source`` became the primary estimator and the generator drew stub trees. The reviewer read the change, the method and the earlier reviews, built the tree in a clean worktree, ran 46 unit tests of ``Ceff.*``, ``Driver.*``, ``Delay.*`` and the choice of the primary, wrote scratch programs linked against the build's objects (two with a copy of ``driver.cpp`` whose step could be set), ran the fit once and the speed bench once, and ran ``numpisheet reference`` one point at a time on the 24 probe points and the 324 points of the stub fitting trees. The unseen set, the heldout bench, signoff and the whole test binary were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Case
+     - What was run
+     - Result
+     - Verdict
+   * - CS2-1
+     - Ideal Thevenin tables at 300, 1000 and 3000 ohm, 216 pis (R of 0.3 to 3 Rs, C1 of 10% and 40%) at 20 to 1800 ps, against the exact Ceff and against a bisection for the load with the same model time, at 100 and 1000 steps a span.
+     - The rule meets its own definition within 0.005% in 2 to 4 rounds, while the lumped miss varies by up to 14.1 ps over the loads. Against the exact Ceff, 13 of 188 cases are off by more than 1% at 100 steps, the worst by -6.9% (3 kohm at 20 ps into 50 fF, 3 kohm, 450 fF), and +1.5% at worst with 1000 steps.
+     - Holds for the rule.
+   * - CS2-2
+     - ``numpisheet fit`` on the 1320 fitting points of b7d26c9, and the rule again on every point.
+     - The report and the method file come out identical (0.307 against 0.726, median 0.018, worst Ceff 3.53%). The model's own pin time on the pi misses ngspice by up to 62.8 ps, but the table delay at Ceff by at most 10.5 ps. The probe's 24 points give 1.139 before and 0.734 after.
+     - Holds.
+   * - CS2-3
+     - The 324 points of the 27 stub fitting trees in ngspice.
+     - ``current_source`` reaches 1.035 on one point (hd o21ai_2 A2 fall on fit_662, Ceff -7.2%), ``iterated`` 3.561 with 35 misses. The other o21ai_2 A2 falls are 5 to 9.5% short, and do not move with the step.
+     - Fault (medium).
+   * - CS2-4
+     - A pin that passes 50% within the first steps, at 100 against 1000 steps, on 1149 made-up pis.
+     - Pis with R up to Rs move by at most 0.78%, pis with R of 3 to 10 Rs and a small C1 by up to 30%. The fitting set moves by at most 0.21%, one stub fitting point by 8.9%.
+     - Fault (low to medium).
+   * - CS2-5
+     - The jump of the lumped miss at every grid load of the nine cells.
+     - Each lumped run takes its step from its own load, so the miss jumps at grid loads. At 20 loads of 3.3 fF or less the rounds swap across the load and fail after 20 rounds, for example on 743 of 2001 resistances of a small pi on hdll o21ai_2 B1 rise. One step for every run of an estimate removes it.
+     - Fault (low).
+   * - CS2-6
+     - The ends of the table.
+     - Every delay row rises with load. 22 of 810 pis at the axis end fail because the target lies past the row's end by rounding alone. Off-table inputs stop with the arc named, and no default is taken.
+     - Minor fault.
+   * - CS2-7
+     - Weak cells past the load axis end.
+     - 57 lumped runs carry ``beyond_axis``, all in the tail, and the two flagged fitting points are within 0.02% of the reference Ceff.
+     - Holds.
+   * - CS2-8
+     - Newton failures of the pin on real tables.
+     - hd buf_8 rise at 4750 ps on a 1155 fF pi fails in the net model, so ``current_source`` and the equivalent ramp fail there too, as the net model already did (CS-9).
+     - Minor.
+   * - CS2-9
+     - ``estimate_net`` against ``estimate_ceff`` and ``net_timing``, bit for bit, on 2672 cases of 61 trees.
+     - None differs.
+     - Holds.
+   * - CS2-10
+     - N set to 10.28, 0 and -1e6, and Co scaled.
+     - N changes no point. Co scaled by 0.8, 1.2 and 1.5 gives worst fitting ratios of 0.360, 0.625 and 1.116.
+     - Holds, with the caveat that the estimator rests on the measured Co.
+   * - CS2-11
+     - ``numpisheet speed`` once, and a timing of the parts.
+     - 94.7 against 61.1 us on a loaded machine. The shared run takes 23 to 29 us, the lumped rounds 26 to 41 us (2.76 rounds on average).
+     - Not confirmed under that load. Tabulating the lumped miss when the tables are read would turn the rounds into lookups and would also remove CS2-5.
+   * - CS2-12
+     - The documents.
+     - The method and the plan still named ``iterated`` as the primary. The lumped miss is 2.5 ps at the median and up to 62 ps on the fitting set, not "a few ps".
+     - Minor.
+
+After this review the method names ``current_source`` as the primary with its limits (CS2-3, CS2-4, CS2-5, CS2-10) and the stub trees' state (CS2-3). The stub trees were taken out of the fitting and unseen sets into ``tests/cases/stubs``, because their unseen points put hd a21oi_2 B1 fall past the driver slew bound (2.01), which the main job at b206233 measured, and the fitting misses of CS2-3 stand with it in ``signoff/pending`` (``figure:stub_trees``). The speed measured on a quiet machine (1.25 and 1.36 of OpenSTA's time) stands there as ``figure:speed_ratio``, with the repair of CS2-11 proposed and not made. CS2-4, CS2-5, CS2-6 and CS2-8 are not repaired. The plan's own text is outside this repository.
