@@ -150,7 +150,7 @@ The current-source Ceff
 
 A ramp through a resistor is the wrong shape for these cells when a resistance of the order of Rs stands ahead of most of the load. Two trees of a review probe (``tests/cases/probe``), each with a li1 stub of 0.3 to 0.9 Rs at the driver pin ahead of more than 90% of the load, showed it. On hd a21oi_2 A1 falling at 20.1 ps on ``probe_008`` (pi 9.2 fF, 1818 ohm, 118.3 fF) the iterated source settles at Rs = 4283 ohm and TR = 263 ps and gives Ceff 6.3% high (92.31 against 86.82 fF), a delay of 453.6 ps against ngspice's 429.2 ps and a ratio of 1.139. Even at the reference Ceff the same source gives 6.6% high, so the rounds are not at fault. The level tables at 86.8 fF show why. The saturated cell gives a nearly flat current, 156 to 159 uA from 3% to 45% of the swing, while the fitted source peaks at 232 uA at 25% and then falls with (1 - u). Behind a resistance the pin of a resistive source runs ahead of the far end and its current drops, whereas the cell's does not, so the cell's pin reaches 50% sooner and the pi looks lighter. The 20-80 time and its load slope cannot tell a constant current from a step through Rs, so no fit of the ramp source repairs it. Fitting it on parts of the swing below 50% made Ceff 10 to 54% high, and on parts above 50% scattered it both ways.
 
-So ``current_source`` keeps the thesis's definition of Ceff, the lumped load with the pi's 50% delay, but drives both with the cell's own current source of the net model (below) in place of the Thevenin ramp. The pi's run gives the pin's 50% time. On a lumped load the same source misses the table's own delay by a few ps, because its pin starts at the lightest load's first level (design review CS-2), so each round takes the table load whose delay, less that miss at the last load, equals the pi's time, and the miss cancels. The delay table is linear in load between grid loads, so it is inverted exactly. The rounds start at Ctotal and stop when Ceff moves by less than 0.1%, on average after 2.2 rounds. A Ceff off the table, a delay row that does not rise with load, an arc without level tables or no settling in 20 rounds fails the point with the arc named. It has no fitted constant, and it uses the same run of the net model on the pi that gives the slews, so it costs only the lumped rounds beside it. On the probe points it gives Ceff within 1% on both a21oi_2 falls (ratios 0.169 and 0.162) and 0.087 on the o21ai_2 B1 rise.
+So ``current_source`` keeps the thesis's definition of Ceff, the lumped load with the pi's 50% delay, but drives both with the cell's own current source of the net model (below) in place of the Thevenin ramp. The pi's run gives the pin's 50% time. On a lumped load the same source misses the table's own delay, by 2.5 ps at the median and up to 62 ps on the fitting set, because its pin starts at the lightest load's first level (design review CS-2), so each round takes the table load whose delay, less that miss at the last load, equals the pi's time, and the miss cancels. The delay table is linear in load between grid loads, so it is inverted exactly. The rounds start at Ctotal and stop when Ceff moves by less than 0.1%, on average after 2.2 rounds. A Ceff off the table, a delay row that does not rise with load, an arc without level tables or no settling in 20 rounds fails the point with the arc named. It has no fitted constant, and it uses the same run of the net model on the pi that gives the slews, so it costs only the lumped rounds beside it. On the probe points it gives Ceff within 1% on both a21oi_2 falls (ratios 0.169 and 0.162) and 0.087 on the o21ai_2 B1 rise.
 
 Primary estimator
 -----------------

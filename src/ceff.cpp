@@ -485,7 +485,7 @@ CeffResult current_source_ceff(const ArcTables& arc, double slew, double c_total
     result.estimator = Estimator::current_source;
     result.th = pin_middle;
 
-    // The driver on a lumped load misses the table's own delay by a few ps, because its pin
+    // The driver on a lumped load misses the table's own delay, by up to tens of ps, because its pin
     // starts at the lightest load's first level. Each round takes the load whose table delay,
     // less that miss at the last load, is the pi's time, so the miss cancels.
     double c = c_total;
