@@ -2,7 +2,7 @@
 
 numpisheet turns the RC trees of a net into the delay of the gate that drives it. Each tree is reduced to a pi model, the effective capacitance (Ceff) that the driver sees is found by the method of Strojwas's thesis (An Algorithm to Efficiently and Accurately Compute the Effective Capacitances of Interconnects Driven By Logic Gates) and our own refinements, and the delay is looked up in tables that we characterise with ngspice. It compares sky130_fd_sc_hdll cells with their sky130_fd_sc_hd twins at ss_n40C_1v44, and every figure it reports is held against ngspice runs of the same driver on the full distributed tree.
 
-Past the driver pin, the cell's own lumped-load waveforms, kept as ECSM-like level tables, act as a current source into the pi, and each sink follows the pin through a transfer fitted to its own three moments. That model gives the pin's slew and every sink's delay and slew. For a netlist with a tree on every net the tool writes SDF 3.0 and Verilog specify blocks, and the `paths` bench holds OpenSTA's path delays on that SDF against ngspice of the whole netlist. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
+Past the driver pin, the cell's own lumped-load waveforms, kept as ECSM-like level tables, act as a current source into the pi, and each sink follows the pin through a transfer fitted to its own three moments. That model gives the pin's slew and every sink's delay and slew. For a netlist with a tree on every net the tool writes SDF 3.0 and Verilog specify blocks, and the `paths` bench holds OpenSTA's path delays on that SDF against ngspice of the whole netlist. The design is in `doc/method.rst`, the review of the design in `doc/design_review.rst`, and the measured figures in `doc/reports/`. The primary Ceff estimator, `current_source`, matches the pi's 50% time with the cell's own current source. Phase 1 covers the buf_8, xor2_1, mux2_1 and o21ai_2 pairs and hd a21oi_2. sky130_fd_sc_hdll__a21oi_2 is left out because `signoff extract` refuses its layout. What is not built or not met yet stands in `signoff/pending`. A unit test whose bound is not met may skip only while a `miss:Suite.Name` row there names it, and it fails once it passes with the row still standing.
 
 ## Running
 
@@ -33,7 +33,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet kit` | prints a kit Liberty header as read |
 | `numpisheet characterise` | writes the delay, transition, t90 and level-time tables and the input and output pin capacitances of cells, one file an arc |
 | `numpisheet compare-tables` | compares two characterisations of the same grids against 0.1% or 0.1 ps, and their output capacitances against 0.1% |
-| `numpisheet trees` | generates one cell's tree set from fixed seeds, inside that cell's own tables |
+| `numpisheet trees` | generates one cell's tree set from fixed seeds, inside that cell's own tables; `--stub-ohms MIN,MAX --pins-per-leaf K` draws stub trees (a li1 stub ahead of heavy leaves), kept in `tests/cases/stubs` |
 | `numpisheet reference` | runs one ngspice reference point |
 | `numpisheet ladder` | runs the ladder convergence check (20 against 40 pi-sections) |
 | `numpisheet simulate` | runs a whole tree set and writes its points file |
