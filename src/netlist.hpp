@@ -37,6 +37,7 @@ bool constant_level(const std::string& net);                  // 1'b1 is true
 // not declared, a name given twice or a pin connected twice is an error naming the line.
 Netlist read_verilog(const std::string& path);
 void write_verilog(const std::string& path, const Netlist& netlist, const std::string& generator);
+std::string verilog_module(const Netlist& netlist);
 
 // Port figures in the SDC subset that OpenSTA and we both read: set_units, then
 // set_input_transition [-rise|-fall] and set_load on single ports. SDC slews are in the

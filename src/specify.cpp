@@ -96,31 +96,15 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
         text << "  endspecify\nendmodule\n";
     }
 
-    // top
-    text << "\nmodule " << netlist.module << " (";
-    std::vector<std::string> ports = netlist.inputs;
-    ports.insert(ports.end(), netlist.outputs.begin(), netlist.outputs.end());
-    for (size_t i = 0; i < ports.size(); ++i)
-        text << (i ? ", " : "") << ports[i];
-    text << ");\n";
-    for (const std::string& port : netlist.inputs)
-        text << "  input " << port << ";\n";
-    for (const std::string& port : netlist.outputs)
-        text << "  output " << port << ";\n";
-    for (const std::string& net : netlist.wires)
-        text << "  wire " << net << ";\n";
-    for (const Instance& instance : netlist.instances) {
+    // top, its instances on their own modules
+    Netlist top = netlist;
+    for (Instance& instance : top.instances) {
         auto module = module_of.find(instance.name);
         if (module == module_of.end())
             fail(netlist.module, ": instance ", instance.name, " has no timing");
-        text << "  " << module->second << " " << instance.name << " (";
-        for (size_t i = 0; i < instance.pins.size(); ++i)
-            text << (i ? ", " : "") << "." << instance.pins[i].first << "(" << instance.pins[i].second << ")";
-        text << ");\n";
+        instance.cell = module->second;
     }
-    for (const auto& [port, net] : netlist.assigns)
-        text << "  assign " << port << " = " << net << ";\n";
-    text << "endmodule\n";
+    text << "\n" << verilog_module(top);
     return text.str();
 }
 
