@@ -28,14 +28,6 @@ namespace numpisheet {
 
 namespace {
 
-// trip points of every kit header at this corner
-constexpr double mid_fraction = 0.5;
-constexpr double low_fraction = 0.2;
-constexpr double high_fraction = 0.8;
-
-// The input ramps start late enough that the operating point has settled.
-constexpr double ramp_start = 100e-12;
-
 // A settled output lies within this fraction of the supply from its rail.
 constexpr double rail_margin = 0.1;
 

@@ -22,14 +22,6 @@ namespace numpisheet {
 
 namespace {
 
-// trip points of every kit header at this corner
-constexpr double mid_fraction = 0.5;
-constexpr double low_fraction = 0.2;
-constexpr double high_fraction = 0.8;
-
-// The input ramp starts late enough that the operating point has settled.
-constexpr double ramp_start = 100e-12;
-
 std::string upper(std::string text)
 {
     for (char& c : text)

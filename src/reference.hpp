@@ -11,6 +11,14 @@
 
 namespace numpisheet {
 
+// Trip points of every kit header at this corner, as fractions of the supply
+constexpr double mid_fraction = 0.5;
+constexpr double low_fraction = 0.2;
+constexpr double high_fraction = 0.8;
+
+// The input ramps of the reference decks start late enough that the operating point has settled.
+constexpr double ramp_start = 100e-12;
+
 // One reference point: a driver arc on a tree at one input slew.
 struct RefPoint {
     ArcKey arc;                   // driver cell, related pin, output pin, sense, edge, side state
