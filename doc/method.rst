@@ -260,7 +260,7 @@ The benchmark of ``numpisheet speed`` draws its own buf_8 nets from seeds 100001
 
 For example, the unseen xor2_1 trees of hd are written by ``numpisheet trees --cell sky130_fd_sc_hd__xor2_1 --set unseen --first-seed 2101 --count 25 --slews 2``. The command refuses a seed range that meets the other set of the same cell or any tree of another cell's folder.
 
-The iterated rule was chosen on the buf_8 fitting set. N and the primary estimator were fitted again over the fitting trees of all nine cells (1320 points, ``doc/reports/fit.md``), which kept ``iterated`` as the primary estimator and moved each N by less than 0.3% from the six-cell fit of the previous tables. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (3300 points over the nine cells, 800 of them on the buf_8 pair and 50 on every other arc sense and edge), and writes one report a cell kind, ``doc/reports/unseen_KIND.md``, each with the error histogram of every estimator, and the summary of every cell, ``doc/reports/summary.md``. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the nine cells that is 648 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1, 6 on each o21ai_2 and on hd a21oi_2). sky130_fd_sc_hdll__a21oi_2 is not in ``[library]``, because ``signoff extract`` refuses its layout, and its row in ``signoff/pending`` gives the tool's message.
+The iterated rule was chosen on the buf_8 fitting set. N and the primary estimator are fitted over the fitting trees of all nine cells (1320 points, ``doc/reports/fit.md``), which chose ``current_source`` once it was a candidate; N was unchanged by that fit. The unseen set is only measured. ``numpisheet simulate`` and ``numpisheet heldout`` run every arc of a cell on every tree of that cell's own folder. ``tools/main_job`` runs every cell of the ``[library]`` table in ``signoff/numpisheet.toml`` at both slews of every unseen tree (3300 points over the nine cells, 800 of them on the buf_8 pair and 50 on every other arc sense and edge), and writes one report a cell kind, ``doc/reports/unseen_KIND.md``, each with the error histogram of every estimator, and the summary of every cell, ``doc/reports/summary.md``. The ``heldout`` bench under signoff takes a fixed sample to fit CI's time (``--trees-per-cell 12``), the first 12 unseen trees of each cell by seed at their first slew, so that every arc sense and edge gets 12 points. Over the nine cells that is 648 points (2 arc-edges on each buf_8, 8 on each xor2_1 and each mux2_1, 6 on each o21ai_2 and on hd a21oi_2). sky130_fd_sc_hdll__a21oi_2 is not in ``[library]``, because ``signoff extract`` refuses its layout, and its row in ``signoff/pending`` gives the tool's message.
 
 Besides its figures, the bench prints one line an arc sense and edge, supported or not, with its point count and the worst delay ratio of the primary estimator, for example::
 
