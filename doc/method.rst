@@ -342,4 +342,4 @@ Timed paths
 
 The ``paths`` bench (``numpisheet paths``) times each library's small netlist with our model, writes its SDF, and runs OpenSTA on it with the kit's Liberty of that library, which serves only for pin names and functions, because the annotated SDF replaces every delay. ``sta/paths.tcl`` reads the Liberty, the netlist, the SDF and the SDC, prints ``report_annotated_delay`` and then every path from each input port on each edge to each output port it reaches. The same netlist runs in ngspice, one deck a library and input edge: every instance is its extracted netlist, every net its tree with 20 pi-sections a wire, the output ports carry their loads, and every input is a ramp of its physical slew (20-80 time over 0.6), all inputs switching together because the chains share no net. Every path is the output's 50% time less the input's, and the error is abs(OpenSTA - ngspice) / ngspice. The deck also measures every pin, so the bench prints a table of stages (cell and wire, SDF against ngspice, with both slews) beside the paths.
 
-The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, or a path that one side lacks. ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the ``[[spec]]`` rows ``timed_paths`` (at least 8) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.
+The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, a path that one side lacks, or an OpenSTA arrival more than 5 fs from the sum of the path's SDF entries, which is the hand sum of every path (OpenSTA keeps single-precision times). ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the ``[[spec]]`` rows ``timed_paths`` (at least 8) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.

@@ -857,6 +857,10 @@ std::vector<PathComparison> compare_paths(const std::vector<PathTiming>& model,
             if (found->output_edge != path.output_edge)
                 problems.push_back(std::string(tool) + " ends " + key + " in a " + edge_name(found->output_edge) +
                                    " where the netlist's senses give a " + edge_name(path.output_edge));
+        // OpenSTA keeps single-precision times, so a few fs of rounding are its own
+        if (std::fabs(timed.arrival - path.arrival) > 5e-15)
+            problems.push_back("OpenSTA gives " + key + " " + spice_number(timed.arrival * 1e12) +
+                               " ps where the SDF entries on it sum to " + spice_number(path.arrival * 1e12) + " ps");
         compared.push_back({timed, simulation, path_pct(timed.arrival, simulation.arrival)});
     }
     for (const auto& [tool, paths] : {std::pair{"OpenSTA", &sta_paths}, std::pair{"ngspice", &spice_paths}})

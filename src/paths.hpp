@@ -127,7 +127,8 @@ struct PathComparison {
 };
 
 // Every path of the model against OpenSTA's and ngspice's. A path that either lacks, a path
-// that only one of them has, or an output edge that differs from the model's is an error.
+// that only one of them has, an output edge that differs from the model's, or an OpenSTA
+// arrival more than 5 fs from the model's (the sum of the path's SDF entries) is an error.
 std::vector<PathComparison> compare_paths(const std::vector<PathTiming>& model,
                                           const std::vector<PathTiming>& sta,
                                           const std::vector<PathTiming>& spice,

@@ -339,7 +339,7 @@ TEST(Paths, PctIsRelativeToNgspiceInBothOrders)
 
 TEST(Paths, ComparisonNeedsEveryPathAndItsEdge)
 {
-    std::vector<PathTiming> model = {path("i1", Edge::rise, "o1_1", Edge::rise, 980e-12),
+    std::vector<PathTiming> model = {path("i1", Edge::rise, "o1_1", Edge::rise, 990e-12),
                                      path("i1", Edge::rise, "o1_3", Edge::fall, 3800e-12)};
     std::vector<PathTiming> sta = {path("i1", Edge::rise, "o1_1", Edge::rise, 990e-12),
                                    path("i1", Edge::rise, "o1_3", Edge::fall, 3800e-12)};
@@ -359,4 +359,16 @@ TEST(Paths, ComparisonNeedsEveryPathAndItsEdge)
     extra.push_back(path("i2", Edge::fall, "o2_1", Edge::rise, 1e-9));
     EXPECT_ERROR_HAS(compare_paths(model, sta, extra, "hd"), "ngspice has a path i2 fall o2_1");
     EXPECT_ERROR_HAS(compare_paths(model, {sta[0], sta[0], sta[1]}, spice, "hd"), "OpenSTA gives i1 rise o1_1 twice");
+
+    // OpenSTA's arrival against the sum of the SDF entries: 4 fs either way passes, 6 fs fails
+    for (double off : {4e-15, -4e-15}) {
+        std::vector<PathTiming> near = sta;
+        near[1].arrival += off;
+        EXPECT_EQ(compare_paths(model, near, spice, "hd").size(), 2u) << off;
+    }
+    for (double off : {6e-15, -6e-15}) {
+        std::vector<PathTiming> far = sta;
+        far[1].arrival += off;
+        EXPECT_ERROR_HAS(compare_paths(model, far, spice, "hd"), "OpenSTA gives i1 rise o1_3", "SDF entries on it sum to");
+    }
 }
