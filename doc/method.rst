@@ -205,7 +205,7 @@ Each sink follows the pin through a transfer fitted to its first three voltage-t
 
 The model is held by hand calculations and second simulations. An open uniform wire has m1 = -RC/2, m2 = 5 (RC)^2 / 24 and m3 = -61 (RC)^3 / 720 at its far end, and a branched tree agrees with the same tree cut into 400 sections a wire to 1e-5 (``Driver.TransferMomentsHandCalculation``). An ideal 1 kohm driver, whose level tables come from its closed form, into an open wire of 1 kohm and 100 fF with a tap 60% along it gives the pin's slew, both sinks' wire delays and slews and the tap's arrival within 1% of a 200-section ladder behind the same driver, 0.7% at most (``Driver.TapAtSixtyPercentAgainstTheLadder``). One pole for every sink puts the open end's slew 3 to 5% long there, which is the planted fault ``one_pole_sinks``. A lumped load between grid loads at a slew in the last interval of the axis gives the ideal driver's own slew within 0.5% (``Driver.OffTheGridInBothAxesAndTheLastInterval``). The linear response of a pi behind a Thevenin source (``source_response``) is kept as a second simulation for these tests, with its own hand calculations (``Delay.*``).
 
-Two earlier forms of the source were linear, a ramp through Rs fitted at Ceff. The iterated estimator's own source put the falling buf_8 pin slews up to 94% high on the fitting set, and a source fitted to the table's 20-80 time and 50-to-90 tail (reviewed as NM-1 to NM-14) still missed by up to 20% on the unseen set, on shielded buf_8 met1 nets and on li1 stubs of the weak cells, because the driver is not linear there. A scratch trial on 35 of the hardest fitting points (not kept) chose the present model over those. There a swing capacitance near the committed one (8.9 fF on hd buf_8, from sweeps of 10 ps and 1 ns) gave a worst driver slew of 0.46 of the bound on all 35, and the AC value at the rails (11.5 fF) gave 0.95 on the first 13 of them, where the run stopped. In the same trial, interpolating the current between loads at a fixed time, instead of the crossing time at a fixed level, put two hd buf_8 falling pin slews 14 and 20% long, and on 13 of the points 13 or 21 levels did as well as the dense waveforms. ``doc/reports/net_model.md`` keeps the comparison of the two linear sources.
+Two earlier forms of the source were linear, a ramp through Rs fitted at Ceff. The iterated estimator's own source put the falling buf_8 pin slews up to 94% high on the fitting set, and a source fitted to the table's 20-80 time and 50-to-90 tail (reviewed as NM-1 to NM-14) still missed by up to 20% on the unseen set, on shielded buf_8 met1 nets and on li1 stubs of the weak cells, because the driver is not linear there. A scratch trial on 35 of the hardest fitting points (not kept) compared the present model with those, and the model was taken from it. There a swing capacitance near the committed one (8.9 fF on hd buf_8, from sweeps of 10 ps and 1 ns) gave a worst driver slew of 0.46 of the bound on all 35, and the AC value at the rails (11.5 fF) gave 0.95 on the first 13 of them, where the run stopped. In the same trial, interpolating the current between loads at a fixed time, instead of the crossing time at a fixed level, put two hd buf_8 falling pin slews 14 and 20% long, and on 13 of the points 13 or 21 levels did as well as the dense waveforms. ``doc/reports/net_model.md`` keeps the comparison of the two linear sources.
 
 On the unseen set of the main job (``doc/reports/unseen_*.md``) every driver slew, sink arrival and sink slew meets its bound. With the pole and zero of two moments, an earlier run of the main job had 12 of 7940 sink slews past it, all at the branch sink of three buf_8 trees on falling edges and up to 5.8% long, which is what the third moment removed. The bench takes the driver slew, the sink arrival and the sink slew as gates.
 

@@ -19,6 +19,7 @@
 #include <tuple>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "spice.hpp"
 
@@ -126,20 +127,6 @@ void keep_slowest(const std::vector<GridValues>& states, const std::set<GridKey>
 // setup
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string upper(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
 
 bool is_power(const std::string& port)
 {

@@ -1,5 +1,6 @@
 #include "csv.hpp"
 
+#include <cctype>
 #include <sstream>
 
 #include "spice.hpp"
@@ -37,6 +38,39 @@ std::vector<std::string> words_before_comment(const std::string& line)
     for (std::string word; stream >> word;)
         words.push_back(word);
     return words;
+}
+
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::string trim(const std::string& text)
+{
+    size_t begin = 0, end = text.size();
+    while (begin < end && std::isspace(static_cast<unsigned char>(text[begin])))
+        ++begin;
+    while (end > begin && std::isspace(static_cast<unsigned char>(text[end - 1])))
+        --end;
+    return text.substr(begin, end - begin);
+}
+
+std::string upper(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 }  // namespace numpisheet

@@ -18,4 +18,13 @@ std::vector<CsvRecord> read_csv_records(const std::string& path);
 // Whitespace-separated words of a line, up to a '#' comment.
 std::vector<std::string> words_before_comment(const std::string& line);
 
+// Whitespace-separated words of a line, all of it.
+std::vector<std::string> split_words(const std::string& line);
+
+// The text without leading and trailing whitespace.
+std::string trim(const std::string& text);
+
+std::string upper(std::string text);
+std::string lower(std::string text);
+
 }  // namespace numpisheet

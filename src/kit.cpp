@@ -27,29 +27,12 @@ std::string pdk_root()
     return root && *root ? root : "/opt/pdk";
 }
 
-std::string trim(const std::string& text)
-{
-    size_t begin = 0, end = text.size();
-    while (begin < end && std::isspace(static_cast<unsigned char>(text[begin])))
-        ++begin;
-    while (end > begin && std::isspace(static_cast<unsigned char>(text[end - 1])))
-        --end;
-    return text.substr(begin, end - begin);
-}
-
 std::string unquote(const std::string& text)
 {
     std::string value = trim(text);
     if (value.size() >= 2 && value.front() == '"' && value.back() == '"')
         value = value.substr(1, value.size() - 2);
     return trim(value);
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 const std::vector<std::string> known_processes = {"tt", "ss", "ff", "sf", "fs"};

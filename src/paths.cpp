@@ -15,6 +15,7 @@
 
 #include "bench.hpp"
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "kit.hpp"
 #include "reference.hpp"
@@ -43,38 +44,6 @@ Edge other(Edge edge)
 int index_of(Edge edge)
 {
     return edge == Edge::rise ? 0 : 1;
-}
-
-std::string upper(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string trim(const std::string& text)
-{
-    size_t first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    size_t last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
 }
 
 std::pair<std::string, std::string> split_pin(const std::string& name)
@@ -294,7 +263,7 @@ Annotation check_annotation(const std::string& report, const Design& design)
         if (part == Part::before) {
             if (line == "Not")
                 continue;
-            if (line.rfind("Delay type", 0) == 0 && words_of(line) ==
+            if (line.rfind("Delay type", 0) == 0 && split_words(line) ==
                     std::vector<std::string>{"Delay", "type", "Total", "Annotated", "Annotated"}) {
                 part = Part::table;
                 continue;
@@ -308,7 +277,7 @@ Annotation check_annotation(const std::string& report, const Design& design)
                     part = Part::total;
                 continue;
             }
-            std::vector<std::string> words = words_of(line);
+            std::vector<std::string> words = split_words(line);
             if (words.size() < 4)
                 fail(where, ": '", line, "' is no row of the summary table");
             std::string label;
@@ -330,7 +299,7 @@ Annotation check_annotation(const std::string& report, const Design& design)
         }
         if (part == Part::total) {
             if (!have_total) {
-                std::vector<std::string> words = words_of(line);
+                std::vector<std::string> words = split_words(line);
                 if (words.size() != 3)
                     fail(where, ": '", line, "' is not the total of the summary table");
                 long total = count_of(words[0], where), annotated = count_of(words[1], where);
@@ -361,7 +330,7 @@ Annotation check_annotation(const std::string& report, const Design& design)
         if (row == rows.end())
             fail(where, ": '", line,
                  "' has no known label (delay, internal net, primary input net, primary output net)");
-        std::vector<std::string> words = words_of(line.substr(std::string(row->arc_label).size()));
+        std::vector<std::string> words = split_words(line.substr(std::string(row->arc_label).size()));
         if (words.size() < 3 || words[1] != "->")
             fail(where, ": '", line, "' is not 'LABEL FROM -> TO'");
         ++row->listed;
@@ -439,7 +408,7 @@ StaOutput read_sta_output(const std::string& text, const std::string& log_path)
             part = Part::done;
             continue;
         }
-        std::vector<std::string> words = words_of(line);
+        std::vector<std::string> words = split_words(line);
         if (part != Part::paths || words.size() != 6 || words[0] != "path")
             fail(where, ": unparsed line '", line, "'");
 
@@ -571,7 +540,7 @@ DeckNodes deck_nodes(const Design& design)
 // to either rail, every other pin to its deck node.
 std::string instance_ports(const Instance& instance, const std::string& subckt, const DeckNodes& nodes)
 {
-    std::vector<std::string> words = words_of(subckt.substr(0, subckt.find('\n')));
+    std::vector<std::string> words = split_words(subckt.substr(0, subckt.find('\n')));
     if (words.size() < 3)
         fail(instance.cell, ": the .subckt line has no ports");
     std::set<std::string> used;
@@ -745,30 +714,14 @@ SpicePaths run_paths_spice(const Design& design, const DesignTiming& timing, Edg
     using clock = std::chrono::steady_clock;
     auto start = clock::now();
     SpicePaths out;
-    SpiceResult result;
-    for (int retry = 0;; ++retry) {
-        write_file(dir + "/paths.sp", paths_deck(design, timing, input_edge, attempt));
-        ++out.runs;
-        try {
-            result = run_ngspice(dir, "paths.sp");
-            break;
-        } catch (const Error& error) {
-            // only a measure that ran out of time earns a longer stop
-            std::string failed_measure;
-            std::istringstream log(fs::exists(dir + "/paths.log") ? read_file(dir + "/paths.log") : "");
-            for (std::string line; std::getline(log, line);)
-                if (line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos) {
-                    failed_measure = trim(line);
-                    break;
-                }
-            if (failed_measure.empty())
-                fail(where, ": ", error.what());
-            if (retry >= setup.stop_retries)
-                fail(where, ": '", failed_measure, "' at a stop of ", spice_number(attempt.stop_time), " s after ",
-                     retry, " longer stops (", error.what(), ")");
-            attempt.stop_time *= 2;
-        }
-    }
+    SpiceResult result = run_with_longer_stops(
+        dir, "paths.sp", attempt.stop_time, setup.stop_retries,
+        [&](double stop) {
+            PathsDeckSetup deck = attempt;
+            deck.stop_time = stop;
+            return paths_deck(design, timing, input_edge, deck);
+        },
+        where, &out.runs);
     out.seconds = std::chrono::duration<double>(clock::now() - start).count();
     out.stop_time = attempt.stop_time;
 

@@ -5,6 +5,7 @@
 #include <iostream>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "kit.hpp"
 
@@ -83,24 +84,16 @@ std::vector<CellNotRun> missing_twins(const std::vector<std::string>& cells, con
 
 namespace {
 
-std::string trimmed(const std::string& text)
-{
-    size_t first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
-
 // The quoted value of a key = "value" line, or "" when the line sets another key
 std::string quoted_value(const std::string& line, const std::string& key, const std::string& where)
 {
-    std::string text = trimmed(line.substr(0, line.find('#')));
+    std::string text = trim(line.substr(0, line.find('#')));
     if (text.rfind(key, 0) != 0)
         return "";
-    std::string rest = trimmed(text.substr(key.size()));
+    std::string rest = trim(text.substr(key.size()));
     if (rest.empty() || rest[0] != '=')
         return "";
-    rest = trimmed(rest.substr(1));
+    rest = trim(rest.substr(1));
     if (rest.size() < 2 || rest.front() != '"' || rest.back() != '"')
         fail(where, ": ", key, " is not a quoted string");
     return rest.substr(1, rest.size() - 2);
@@ -119,7 +112,7 @@ void read_spec_rows(const std::string& path, std::vector<SpecRow>& rows, int dep
     std::string line;
     for (int number = 1; std::getline(in, line); ++number) {
         std::string where = path + ":" + std::to_string(number);
-        std::string text = trimmed(line.substr(0, line.find('#')));
+        std::string text = trim(line.substr(0, line.find('#')));
         if (text.empty())
             continue;
         if (text[0] == '[') {
@@ -140,7 +133,7 @@ void read_spec_rows(const std::string& path, std::vector<SpecRow>& rows, int dep
         if (!name.empty())
             rows.back().name = name;
         if (text.rfind("stretch", 0) == 0) {
-            std::string value = trimmed(text.substr(text.find('=') + 1));
+            std::string value = trim(text.substr(text.find('=') + 1));
             if (value != "true" && value != "false")
                 fail(where, ": stretch is neither true nor false");
             rows.back().stretch = value == "true";

@@ -12,6 +12,7 @@
 #include <sstream>
 
 #include "cli.hpp"
+#include "csv.hpp"
 #include "error.hpp"
 #include "kit.hpp"
 #include "spice.hpp"
@@ -21,13 +22,6 @@ namespace fs = std::filesystem;
 namespace numpisheet {
 
 namespace {
-
-std::string upper(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string find_template(const RefSetup& setup)
 {
@@ -423,29 +417,14 @@ RefResult run_reference(const RefPoint& point, const Pi& pi, const RefSetup& set
     }
     if (!(attempt.stop_time > 0))
         attempt.stop_time = estimated_stop(point);
-    SpiceResult result;
-    for (int retry = 0;; ++retry) {
-        write_file(dir + "/reference.sp", reference_deck(point, pi, attempt));
-        try {
-            result = run_ngspice(dir, "reference.sp");
-            break;
-        } catch (const Error& error) {
-            // only a measure that ran out of time earns a longer stop
-            std::string failed_measure;
-            std::istringstream log(fs::exists(dir + "/reference.log") ? read_file(dir + "/reference.log") : "");
-            for (std::string line; std::getline(log, line);)
-                if (line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos) {
-                    failed_measure = line.substr(line.find_first_not_of(' '));
-                    break;
-                }
-            if (failed_measure.empty())
-                fail(where, ": ", error.what());
-            if (retry >= setup.stop_retries)
-                fail(where, ": '", failed_measure, "' at a stop of ", spice_number(attempt.stop_time),
-                     " s after ", retry, " longer stops (", error.what(), ")");
-            attempt.stop_time *= 2;
-        }
-    }
+    SpiceResult result = run_with_longer_stops(
+        dir, "reference.sp", attempt.stop_time, setup.stop_retries,
+        [&](double stop) {
+            RefSetup deck = attempt;
+            deck.stop_time = stop;
+            return reference_deck(point, pi, deck);
+        },
+        where);
 
     return read_reference_result(result, point.tree->sinks.size(), setup, where);
 }

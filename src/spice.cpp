@@ -18,6 +18,7 @@
 #include <thread>
 #include <vector>
 
+#include "csv.hpp"
 #include "error.hpp"
 
 namespace fs = std::filesystem;
@@ -69,15 +70,6 @@ std::string combined_library(const std::string& kit)
     if (kit != "sky130")
         fail("kit '", kit, "' is not on this machine (known: sky130)");
     return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
-}
-
-std::string trim(const std::string& text)
-{
-    size_t first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos)
-        return "";
-    size_t last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
 }
 
 }  // namespace
@@ -198,6 +190,35 @@ SpiceResult run_ngspice(const std::string& dir, const std::string& deck_file)
     }
     result.values = parse_spice_values(text);
     return result;
+}
+
+SpiceResult run_with_longer_stops(const std::string& dir, const std::string& deck_file, double& stop, int retries,
+                                  const std::function<std::string(double)>& deck, const std::string& where, int* runs)
+{
+    std::string log = (fs::path(dir) / (fs::path(deck_file).stem().string() + ".log")).string();
+    for (int retry = 0;; ++retry) {
+        write_file(dir + "/" + deck_file, deck(stop));
+        if (runs)
+            ++*runs;
+        try {
+            return run_ngspice(dir, deck_file);
+        } catch (const Error& error) {
+            // only a measure that ran out of time earns a longer stop
+            std::string failed_measure;
+            std::istringstream text(fs::exists(log) ? read_file(log) : "");
+            for (std::string line; std::getline(text, line);)
+                if (line.find("meas") != std::string::npos && line.find("failed!") != std::string::npos) {
+                    failed_measure = trim(line);
+                    break;
+                }
+            if (failed_measure.empty())
+                fail(where, ": ", error.what());
+            if (retry >= retries)
+                fail(where, ": '", failed_measure, "' at a stop of ", spice_number(stop), " s after ", retry,
+                     " longer stops (", error.what(), ")");
+            stop *= 2;
+        }
+    }
 }
 
 void run_jobs(std::size_t count, int workers, const std::string& label,

@@ -32,6 +32,14 @@ struct SpiceResult {
 // ngspice -b DECK in DIR; a non-zero exit or an error line in the log is an error.
 SpiceResult run_ngspice(const std::string& dir, const std::string& deck_file);
 
+// run_ngspice on the deck that deck(stop) gives, written into dir as deck_file. Where the only
+// failure is a .measure that ran out of time, the stop is doubled, at most retries times; any
+// other failure, or the last, is an error naming where. stop holds the stop that served, and
+// runs counts the decks run.
+SpiceResult run_with_longer_stops(const std::string& dir, const std::string& deck_file, double& stop, int retries,
+                                  const std::function<std::string(double)>& deck, const std::string& where,
+                                  int* runs = nullptr);
+
 // Parses "name = number" lines; exposed for tests.
 std::map<std::string, double> parse_spice_values(const std::string& text);
 

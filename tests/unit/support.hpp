@@ -50,8 +50,22 @@ inline Tree net_tree(int nodes, std::vector<Wire> wires, std::vector<Sink> sinks
     tree.node_count = nodes;
     tree.wires = std::move(wires);
     tree.sinks = std::move(sinks);
-    tree.slews = {100e-12};
+    tree.slews.assign(1, 100e-12);
     return tree;
+}
+
+// Every table of the arc, level tables at waveform_levels included, on these axes and empty
+inline void set_axes(ArcTables& arc, const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    arc.levels = waveform_levels;
+    arc.level_time.resize(arc.levels.size());
+    std::vector<Table2D*> tables = {&arc.delay, &arc.t90, &arc.transition};
+    for (Table2D& table : arc.level_time)
+        tables.push_back(&table);
+    for (Table2D* table : tables) {
+        table->slew = slews;
+        table->load = loads;
+    }
 }
 
 // Tables of an ideal Thevenin driver: the input ramp itself through rs after a fixed
@@ -67,15 +81,7 @@ inline ArcTables ideal_driver_tables(const ArcKey& key, double rs, double intrin
         slews.push_back(10e-12 * std::pow(200.0, double(i) / slew_steps));
     for (int j = 0; j <= load_steps; ++j)
         loads.push_back(1e-15 * std::pow(load_span, double(j) / load_steps));
-    arc.levels = {0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98};
-    arc.level_time.resize(arc.levels.size());
-    std::vector<Table2D*> tables = {&arc.delay, &arc.t90, &arc.transition};
-    for (Table2D& table : arc.level_time)
-        tables.push_back(&table);
-    for (Table2D* table : tables) {
-        table->slew = slews;
-        table->load = loads;
-    }
+    set_axes(arc, slews, loads);
     for (double slew : slews)
         for (double c : loads) {
             double tr = slew / 0.6;

@@ -793,15 +793,7 @@ ArcTables saturated_driver_tables(double current, double output_cap, double intr
         slews.push_back(10e-12 * std::pow(200.0, i / 12.0));
     for (int j = 0; j <= 40; ++j)
         loads.push_back(1e-15 * std::pow(1000.0, j / 40.0));
-    arc.levels = waveform_levels;
-    arc.level_time.resize(arc.levels.size());
-    std::vector<Table2D*> tables = {&arc.delay, &arc.t90, &arc.transition};
-    for (Table2D& table : arc.level_time)
-        tables.push_back(&table);
-    for (Table2D* table : tables) {
-        table->slew = slews;
-        table->load = loads;
-    }
+    numpisheet::testing::set_axes(arc, slews, loads);
     for (size_t i = 0; i < slews.size(); ++i)
         for (double c : loads) {
             double span = (c + output_cap) / current;

@@ -125,12 +125,9 @@ TEST(ReferenceDeck, StopFollowsTheDriverT90)
     EXPECT_NEAR(driven - assumed, 2.5 * (10e-9 - 5e3 * 101e-15), 1e-12);
 }
 
-// Hand calculation of the estimated stop, 100 ps + ramp + 2.5 (t90 + Elmore) + 0.5 ns. Below
-// node 1 hang 60 + 5 + 5 + 3 = 73 fF, so the Elmore delay is 300 (20 + 73) fF = 27.9 ps at
-// node 1, 27.9 + 1500 (30 + 5) fF = 80.4 ps at node 2 and 27.9 + 2500 (2.5 + 3) fF = 41.65 ps
-// at node 3. A 60 ps slew is a 100 ps ramp and the t90 is 1 ns:
-// 0.2 + 2.5 (1 + 0.0804) + 0.5 = 3.401 ns.
-TEST(ReferenceDeck, StopCoversTheLargestElmoreDelay)
+// A trunk of 300 ohm and 40 fF, then a met1 branch of 1500 ohm and 60 fF to "far" (5 fF) and a
+// li1 stub of 2500 ohm and 5 fF to "stub" (3 fF), with "near" (2 fF) on the driver pin
+Tree branched_tree(double slew)
 {
     Tree tree;
     tree.name = "branched";
@@ -138,7 +135,18 @@ TEST(ReferenceDeck, StopCoversTheLargestElmoreDelay)
     tree.node_count = 4;
     tree.wires = {{0, 1, "met1", 300, 300, 40e-15}, {1, 2, "met1", 500, 1500, 60e-15}, {1, 3, "li1", 20, 2500, 5e-15}};
     tree.sinks = {{2, "far", 5e-15}, {3, "stub", 3e-15}, {0, "near", 2e-15}};
-    tree.slews = {60e-12};
+    tree.slews = {slew};
+    return tree;
+}
+
+// Hand calculation of the estimated stop, 100 ps + ramp + 2.5 (t90 + Elmore) + 0.5 ns. Below
+// node 1 hang 60 + 5 + 5 + 3 = 73 fF, so the Elmore delay is 300 (20 + 73) fF = 27.9 ps at
+// node 1, 27.9 + 1500 (30 + 5) fF = 80.4 ps at node 2 and 27.9 + 2500 (2.5 + 3) fF = 41.65 ps
+// at node 3. A 60 ps slew is a 100 ps ramp and the t90 is 1 ns:
+// 0.2 + 2.5 (1 + 0.0804) + 0.5 = 3.401 ns.
+TEST(ReferenceDeck, StopCoversTheLargestElmoreDelay)
+{
+    Tree tree = branched_tree(60e-12);
     RefPoint point{arc_of("rdriver", Edge::rise), &tree, 60e-12, "", 1e-9};
     std::string deck = reference_deck(point, reduce_tree(tree).at(0), resistor_setup());
     size_t at = deck.find("\ntran ");
@@ -307,13 +315,7 @@ TEST(ReferenceRun, OpenWireMatchesElmore)
 // the same 20 pi-sections a wire, solved exactly from its eigenmodes.
 TEST(ReferenceRun, SinkFiguresMatchAnExactLadder)
 {
-    Tree tree;
-    tree.name = "branched";
-    tree.set = "fit";
-    tree.node_count = 4;
-    tree.wires = {{0, 1, "met1", 300, 300, 40e-15}, {1, 2, "met1", 500, 1500, 60e-15}, {1, 3, "li1", 20, 2500, 5e-15}};
-    tree.sinks = {{2, "far", 5e-15}, {3, "stub", 3e-15}, {0, "near", 2e-15}};
-    tree.slews = {50e-12};
+    Tree tree = branched_tree(50e-12);
     const double slew = 50e-12, tr = slew / 0.6;
     RefPoint point{arc_of("rdriver", Edge::rise), &tree, slew, ""};
     RefResult result = run_reference(point, reduce_tree(tree).at(0), resistor_setup(), run_folder("branched"));
