@@ -1,8 +1,10 @@
+#include <array>
 #include <cstdio>
 #include <regex>
 
 #include "characterise.hpp"
 #include "netlist.hpp"
+#include "paths.hpp"
 #include "sdf.hpp"
 #include "specify.hpp"
 #include "support.hpp"
@@ -29,6 +31,7 @@ int run_tool(const std::string& command, std::string& output)
 }
 
 struct Written {
+    TimedDesign timed;
     std::string sdf_path;
     std::string sdf;
     std::string specify_path;
@@ -46,6 +49,7 @@ Written write_outputs(const std::string& library)
     fs::path dir = fs::temp_directory_path() / ("numpisheet_readers_" + library);
     fs::create_directories(dir);
     Written written;
+    written.timed = timed;
     written.sdf_path = (dir / (library + ".sdf")).string();
     written.sdf = sdf_text(timed.design, timed.timing, timed.header, "test");
     write_file(written.sdf_path, written.sdf);
@@ -69,6 +73,114 @@ std::vector<long long> xor2_iopath(const std::string& sdf, const std::string& ed
     if (at == std::string::npos || !std::regex_search(line, match, values))
         return {};
     return {std::stoll(match[1]) * 1000 + std::stoll(match[2]), std::stoll(match[3]) * 1000 + std::stoll(match[4])};
+}
+
+
+// SDF entries in whole femtoseconds, rise then fall, keyed "u1/X o1_1" (INTERCONNECT),
+// "u1 A X" (IOPATH) or "u2 posedge A X" (IOPATH by input edge)
+std::map<std::string, std::array<long long, 2>> sdf_entries(const std::string& sdf)
+{
+    std::map<std::string, std::array<long long, 2>> entries;
+    std::regex instance_line(R"(\(INSTANCE ?([^)]*)\))");
+    std::regex interconnect(R"(\(INTERCONNECT (\S+) (\S+) \(([0-9]+)\.([0-9]{3})\) \(([0-9]+)\.([0-9]{3})\)\))");
+    std::regex iopath(
+        R"(\(IOPATH (?:\((posedge|negedge) (\S+)\)|(\S+)) (\S+) \(([0-9]+)\.([0-9]{3})\) \(([0-9]+)\.([0-9]{3})\)\))");
+    std::istringstream in(sdf);
+    std::string line, instance;
+    std::smatch match;
+    while (std::getline(in, line)) {
+        if (std::regex_search(line, match, instance_line)) {
+            instance = match[1];
+        } else if (std::regex_search(line, match, interconnect)) {
+            entries[match[1].str() + " " + match[2].str()] = {std::stoll(match[3]) * 1000 + std::stoll(match[4]),
+                                                              std::stoll(match[5]) * 1000 + std::stoll(match[6])};
+        } else if (std::regex_search(line, match, iopath)) {
+            std::string from = match[1].matched ? match[1].str() + " " + match[2].str() : match[3].str();
+            entries[instance + " " + from + " " + match[4].str()] = {std::stoll(match[5]) * 1000 + std::stoll(match[6]),
+                                                                      std::stoll(match[7]) * 1000 + std::stoll(match[8])};
+        }
+    }
+    return entries;
+}
+
+long long entry(const std::map<std::string, std::array<long long, 2>>& entries, const std::string& key, Edge edge)
+{
+    auto found = entries.find(key);
+    if (found == entries.end())
+        throw Error("no SDF entry " + key);
+    return found->second[edge == Edge::rise ? 0 : 1];
+}
+
+// The path's SDF entries summed by hand: back from the output port through each driving
+// instance to the input port, then forward through the active senses.
+long long sdf_path_sum(const Written& written, const PathTiming& path, Edge& output_edge)
+{
+    const Design& design = written.timed.design;
+    const Netlist& netlist = design.netlist;
+    std::string net;
+    for (const auto& [port, wire] : netlist.assigns)
+        if (port == path.output)
+            net = wire;
+
+    std::vector<std::string> hops = {path.output};   // sinks, output first
+    std::vector<const InstanceTiming*> stages;
+    while (std::find(netlist.inputs.begin(), netlist.inputs.end(), net) == netlist.inputs.end()) {
+        std::string driver = design.drivers.at(net);
+        const InstanceTiming& instance = written.timed.timing.instance(driver.substr(0, driver.find('/')));
+        stages.push_back(&instance);
+        hops.push_back(instance.instance + "/" + instance.input);
+        for (const Instance& cell : netlist.instances)
+            if (cell.name == instance.instance)
+                net = cell.net_of(instance.input);
+    }
+    if (net != path.input)
+        throw Error(path.name() + " starts at " + net);
+
+    std::map<std::string, std::array<long long, 2>> entries = sdf_entries(written.sdf);
+    Edge edge = path.input_edge;
+    long long sum = entry(entries, net + " " + hops.back(), edge);
+    for (size_t k = stages.size(); k-- > 0;) {
+        const InstanceTiming& instance = *stages[k];
+        Edge out = instance.arcs[0].key.sense == Sense::positive ? edge : (edge == Edge::rise ? Edge::fall : Edge::rise);
+        std::string plain = instance.instance + " " + instance.input + " " + instance.output;
+        std::string by_edge = instance.instance + (edge == Edge::rise ? " posedge " : " negedge ") + instance.input +
+                              " " + instance.output;
+        sum += entry(entries, entries.count(plain) ? plain : by_edge, out);
+        sum += entry(entries, instance.instance + "/" + instance.output + " " + hops[k], out);
+        edge = out;
+    }
+    output_edge = edge;
+    return sum;
+}
+
+// A bench for the top module: every input rises at once, then falls, and each output
+// change is printed with its delay.
+std::string ports_bench(const Netlist& netlist)
+{
+    std::ostringstream text;
+    text << "`timescale 1fs/1fs\nmodule ports_bench;\n  reg armed, rising;\n  time started;\n";
+    for (const std::string& port : netlist.inputs)
+        text << "  reg " << port << ";\n";
+    for (const std::string& port : netlist.outputs)
+        text << "  wire " << port << ";\n";
+    text << "  " << netlist.module << " dut (";
+    std::vector<std::string> ports = netlist.inputs;
+    ports.insert(ports.end(), netlist.outputs.begin(), netlist.outputs.end());
+    for (size_t k = 0; k < ports.size(); ++k)
+        text << (k ? ", " : "") << "." << ports[k] << "(" << ports[k] << ")";
+    text << ");\n";
+    for (const std::string& port : netlist.outputs)
+        text << "  always @(" << port << ") if (armed) $display(\"%s " << port << " %b delay_fs=%0d\", rising ? \"rise\" : "
+             << "\"fall\", " << port << ", $time - started);\n";
+    text << "  task drive(input value);\n    begin\n      rising = value;\n      started = $time;\n";
+    for (const std::string& port : netlist.inputs)
+        text << "      " << port << " = value;\n";
+    text << "      #100000000;\n    end\n  endtask\n"
+         << "  initial begin\n    armed = 0;\n";
+    for (const std::string& port : netlist.inputs)
+        text << "    " << port << " = 0;\n";
+    text << "    #100000000;\n    armed = 1;\n    drive(1);\n    drive(0);\n    $finish;\n  end\nendmodule\n";
+    return text.str();
 }
 
 }  // namespace
@@ -117,6 +229,47 @@ TEST(Readers, IcarusXor2PathInBothSensesIsTheSdf)
         EXPECT_EQ(printed.at("1^v"), posedge[1]) << library;   // negative sense, X falls
         EXPECT_EQ(printed.at("1v^"), negedge[0]) << library;
         EXPECT_EQ(printed.at("0vv"), negedge[1]) << library;
+    }
+}
+
+// Every path of the top module from port to port in Icarus against the sum of the path's SDF
+// entries, IOPATH and INTERCONNECT, in both edges.
+TEST(Readers, IcarusPortToPortIsTheSdfPathSum)
+{
+    for (const char* library : {"hd", "hdll"}) {
+        Written written = write_outputs(library);
+        std::string bench = written.specify_path + ".ports.v";
+        write_file(bench, ports_bench(written.timed.design.netlist));
+        std::string vvp = written.specify_path + ".ports.vvp";
+        std::string output;
+        int status = run_tool("iverilog -gspecify -s ports_bench -o " + vvp + " " + bench + " " + written.specify_path,
+                              output);
+        ASSERT_EQ(status, 0) << output;
+        EXPECT_EQ(output, "") << library;
+        status = run_tool("vvp -n " + vvp, output);
+        ASSERT_EQ(status, 0) << output;
+
+        // one change of each output in each phase
+        std::map<std::string, std::pair<Edge, long long>> printed;
+        std::regex line(R"((rise|fall) (\S+) ([01]) delay_fs=([0-9]+))");
+        size_t lines = 0;
+        for (auto match = std::sregex_iterator(output.begin(), output.end(), line); match != std::sregex_iterator();
+             ++match, ++lines)
+            printed[(*match)[1].str() + " " + (*match)[2].str()] = {(*match)[3] == "1" ? Edge::rise : Edge::fall,
+                                                                      std::stoll((*match)[4])};
+        std::vector<PathTiming> paths = model_paths(written.timed.design, written.timed.timing);
+        ASSERT_EQ(paths.size(), 2 * written.timed.design.netlist.outputs.size()) << library;
+        EXPECT_EQ(lines, paths.size()) << output;
+
+        for (const PathTiming& path : paths) {
+            Edge output_edge = Edge::rise;
+            long long expected = sdf_path_sum(written, path, output_edge);
+            EXPECT_EQ(output_edge, path.output_edge) << library << " " << path.name();
+            auto found = printed.find(std::string(edge_name(path.input_edge)) + " " + path.output);
+            ASSERT_NE(found, printed.end()) << library << " " << path.name() << "\n" << output;
+            EXPECT_EQ(found->second.first, path.output_edge) << library << " " << path.name();
+            EXPECT_EQ(found->second.second, expected) << library << " " << path.name();
+        }
     }
 }
 
