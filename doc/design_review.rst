@@ -34,7 +34,7 @@ First review
      - On a 1500 um met1 tree D2M is 16 to 34% short of ngspice where Elmore is within 5%.
      - medium
      - Sink delay and slew from each sink's two-pole response driven by a saturated ramp.
-     - Built as the net model of ``doc/method.rst`` (poles of the pi behind Rs, residues from each sink's Elmore delay). ``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``, ``Delay.SlowRampGivesTheElmoreDifferences`` and ``Delay.SinkOnTheDriverPinFollowsThePin`` hold it, ``ReferenceRun.OpenWireMatchesElmore`` and ``ReferenceRun.SinkFiguresMatchAnExactLadder`` hold the deck's sink figures, and the ``sink_arrival`` row of ``signoff/numpisheet.toml`` bounds every sink of the bench. The sink slew is not a gate yet (``todo:sink_slew``).
+     - Built as the net model of ``doc/method.rst`` (poles of the pi behind Rs, residues from each sink's Elmore delay). ``Delay.TapAtSixtyPercentHasStablePolesAndTheLadderDelay``, ``Delay.SlowRampGivesTheElmoreDifferences`` and ``Delay.SinkOnTheDriverPinFollowsThePin`` hold it, ``ReferenceRun.OpenWireMatchesElmore`` and ``ReferenceRun.SinkFiguresMatchAnExactLadder`` hold the deck's sink figures, and the locked rows ``sink_arrival`` and ``sink_slew`` bound every sink of the bench.
    * - DR-5 netlist characterised against netlist simulated
      - Without ``parasitics = "c"`` signoff simulates the plain netlist while the tables come from the extracted one.
      - high
@@ -99,12 +99,12 @@ The second review read the plan and the specification without simulating. Each c
      - One rise and one fall IOPATH value cannot hold both senses of xor2_1 A to X, which differ by a factor of 2.6.
      - high
      - Separate IOPATH entries for ``(posedge A)`` and ``(negedge A)``, state-dependent specify paths, and an xor2_1 path checked against ngspice in both senses.
-     - Built. The SDF writes ``(posedge A)`` and ``(negedge A)`` entries and the specify file ``if (!B)`` and ``if (B)`` paths (``Sdf.NonUnateArcsByInputEdge``, ``Specify.WholeFemtosecondsAndStateDependentPaths``), and Icarus gives the SDF's four values of one xor2_1 in each library (``Readers.IcarusXor2PathInBothSensesIsTheSdf``). The paths bench holds the xor2_1 chains against ngspice.
+     - Built. The SDF writes ``(posedge A)`` and ``(negedge A)`` entries and the specify file ``if (!B)`` and ``if (B)`` paths (``Sdf.NonUnateArcsByInputEdge``, ``Specify.WholeFemtosecondsAndStateDependentPaths``), and Icarus gives the SDF's four values of one xor2_1, each IOPATH with the wire into A, in each library (``Readers.IcarusXor2PathInBothSensesIsTheSdf``). The paths bench holds the xor2_1 chains against ngspice.
    * - R2-4 the 10% timed-path gate has no bench
      - No bench, row or CI step writes the SDF, reads it in OpenSTA or simulates a whole path, so a swapped edge in the SDF writer would pass.
      - high
      - A ``paths`` bench compares OpenSTA's SDF path delays with ngspice on both libraries' netlists, under a project ``[[spec]]`` row of at most 10%, with its time in the CI table.
-     - Built. The ``paths`` bench compares OpenSTA's path delays on our SDF with ngspice of the whole netlist of each library, under ``[[spec]]`` rows of at most 10% (``path_delay``) and at least 8 path-edges (``timed_paths``); the planted fault ``swap_rise_fall_sdf`` is caught by ``Sdf.IopathAgainstTheTablesAndCtotalByHand``.
+     - Built. The ``paths`` bench compares OpenSTA's path delays on our SDF with ngspice of the whole netlist of each library, under the locked ``[[spec]]`` rows of at most 10% (``path_delay``) and at least 54 path-edges (``timed_paths``); the planted fault ``swap_rise_fall_sdf`` is caught by ``Sdf.IopathAgainstTheTablesAndCtotalByHand``.
 
 Review of the changes for the ten cells, sink delays, outputs and corners
 ------------------------------------------------------------------------

@@ -333,13 +333,13 @@ SDF and specify
 
 ``numpisheet sdf`` writes SDF 3.0 with the voltage, temperature and process of the kit's Liberty header and a timescale of 1 ps. Every driver-to-sink pair has an INTERCONNECT with the sink's rise and fall wire delay, and an input port gets 0 to its pins, which it drives with no wire. A unate arc is one plain IOPATH. An arc with two senses is written by its input edge, so that ``(IOPATH (posedge A) X (r) (f))`` takes r from the positive sense and f from the negative one, and ``(negedge A)`` the other way round. OpenSTA then chooses by constant propagation. Pins tied to a constant get no IOPATH. Every value is rounded to whole femtoseconds and written in picoseconds with three decimals.
 
-``numpisheet specify`` writes the same delays as whole femtoseconds under ```timescale 1fs/1fs``, because Yosys warns on every fractional specify delay. Each instance gets its own module (``sky130_fd_sc_hd__xor2_1__u2``) whose output is the cell's function from the kit's Liberty, with an unconditional path for a unate arc and ``if (!B) (A => X) = (r, f);`` and ``if (B) ...`` for the two senses. A top module of the netlist's name connects them.
+``numpisheet specify`` writes the same delays as whole femtoseconds under ```timescale 1fs/1fs``, because Yosys warns on every fractional specify delay. Each instance gets its own module (``sky130_fd_sc_hd__xor2_1__u2``) whose output is the cell's function from the kit's Liberty, with an unconditional path for a unate arc and ``if (!B) (A => X) = (r, f);`` and ``if (B) ...`` for the two senses. A path delay is the instance's IOPATH plus the INTERCONNECT into its driven pin, taken at the pin's edge that gives the output's edge, so a negative sense adds the falling wire delay to its rising output. A comment in each module gives that wire delay. Each output port gets a module of its own (``paths_hd__o1_1``) whose one path is the INTERCONNECT from its driver, and the top module of the netlist's name connects the instances and these port wires. A port-to-port delay of the view is therefore the sum of the path's SDF entries, to the femtosecond. Plain Verilog has no per-instance interconnect, so the wire delays must live inside the per-instance modules.
 
-The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyWithNoWarning`` runs ``read_verilog -specify`` with every warning made an error, and ``Readers.IcarusXor2PathInBothSensesIsTheSdf`` runs u2's module with B low and then high in Icarus (``-gspecify``) and finds the four printed delays equal to the SDF's to the femtosecond. The hand checks are ``Sdf.IopathAgainstTheTablesAndCtotalByHand`` (u5, xor2_1 B with A low, from a port on 29.65 um of met1, Ceff within 1% of Ctotal and both values of the positive sense the bilinear interpolation of the committed table at that Ceff), ``Sdf.InterconnectIsTheSinkModel`` and ``Sdf.NonUnateArcsByInputEdge``. The planted fault ``swap_rise_fall_sdf`` swaps the rise and fall values of every SDF entry and fails the first of these.
+The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyWithNoWarning`` runs ``read_verilog -specify`` with every warning made an error. ``Readers.IcarusXor2PathInBothSensesIsTheSdf`` runs u2's module with B low and then high in Icarus (``-gspecify``) and finds the four printed delays equal to the SDF's IOPATH plus the wire from u1/X, to the femtosecond. ``Readers.IcarusPortToPortIsTheSdfPathSum`` runs the top module of each library, every input rising and then falling, and holds every port-to-port delay and edge against the sum of the path's SDF entries. The hand checks are ``Sdf.IopathAgainstTheTablesAndCtotalByHand`` (u5, xor2_1 B with A low, from a port on 29.65 um of met1, Ceff within 1% of Ctotal and both values of the positive sense the bilinear interpolation of the committed table at that Ceff), ``Sdf.InterconnectIsTheSinkModel`` and ``Sdf.NonUnateArcsByInputEdge``. The planted fault ``swap_rise_fall_sdf`` swaps the rise and fall values of every SDF entry and fails the first of these.
 
 Timed paths
 ~~~~~~~~~~~
 
 The ``paths`` bench (``numpisheet paths``) times each library's small netlist with our model, writes its SDF, and runs OpenSTA on it with the kit's Liberty of that library, which serves only for pin names and functions, because the annotated SDF replaces every delay. ``sta/paths.tcl`` reads the Liberty, the netlist, the SDF and the SDC, prints ``report_annotated_delay`` and then every path from each input port on each edge to each output port it reaches. The same netlist runs in ngspice, one deck a library and input edge: every instance is its extracted netlist, every net its tree with 20 pi-sections a wire, the output ports carry their loads, and every input is a ramp of its physical slew (20-80 time over 0.6), all inputs switching together because the chains share no net. Every path is the output's 50% time less the input's, and the error is abs(OpenSTA - ngspice) / ngspice. The deck also measures every pin, so the bench prints a table of stages (cell and wire, SDF against ngspice, with both slews) beside the paths.
 
-The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, a path that one side lacks, or an OpenSTA arrival more than 5 fs from the sum of the path's SDF entries, which is the hand sum of every path (OpenSTA keeps single-precision times). ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the ``[[spec]]`` rows ``timed_paths`` (at least 8) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.
+The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, a path that one side lacks, or an OpenSTA arrival more than 5 fs from the sum of the path's SDF entries, which is the hand sum of every path (OpenSTA keeps single-precision times). ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the locked ``[[spec]]`` rows ``timed_paths`` (at least 54) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.

@@ -1,6 +1,8 @@
 #include "specify.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <set>
 #include <sstream>
 
 #include "error.hpp"
@@ -45,9 +47,35 @@ std::string condition(const std::string& when)
     return text;
 }
 
-std::string delays(const ArcTiming& arc)
+// The SDF's INTERCONNECT to one sink, rise then fall at the sink
+struct WireDelay {
+    std::string from;            // u1/X, or an input port
+    long long delay[2] = {0, 0};
+};
+
+WireDelay wire_to(const Netlist& netlist, const DesignTiming& timing, const std::string& net, const std::string& sink)
 {
-    return "(" + std::to_string(femtoseconds(arc.delay[0])) + ", " + std::to_string(femtoseconds(arc.delay[1])) + ")";
+    if (std::find(netlist.inputs.begin(), netlist.inputs.end(), net) != netlist.inputs.end())
+        return {net, {0, 0}};
+    const NetResult& result = timing.net(net);
+    for (size_t k = 0; k < result.sinks.size(); ++k)
+        if (result.sinks[k] == sink)
+            return {result.driver,
+                    {femtoseconds(result.edge[0].wire_delay.at(k)), femtoseconds(result.edge[1].wire_delay.at(k))}};
+    fail(netlist.module, ": net ", net, " has no sink ", sink);
+}
+
+std::string pair(long long rise, long long fall)
+{
+    return "(" + std::to_string(rise) + ", " + std::to_string(fall) + ")";
+}
+
+// The output edge of a negative sense comes from the other edge at the pin.
+std::string delays(const ArcTiming& arc, const WireDelay& wire)
+{
+    bool positive = arc.key.sense == Sense::positive;
+    return pair(femtoseconds(arc.delay[0]) + wire.delay[positive ? 0 : 1],
+                femtoseconds(arc.delay[1]) + wire.delay[positive ? 1 : 0]);
 }
 
 }  // namespace
@@ -78,12 +106,16 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
         for (const auto& [pin, net] : cell_instance->pins)
             if (pin != instance.output)
                 inputs += (inputs.empty() ? "" : ", ") + pin;
+        WireDelay wire =
+            wire_to(netlist, timing, cell_instance->net_of(instance.input), instance.instance + "/" + instance.input);
         text << "\nmodule " << module << " (" << inputs << ", " << instance.output << ");\n"
              << "  input " << inputs << ";\n"
              << "  output " << instance.output << ";\n"
              << "  assign " << instance.output << " = "
              << verilog_expression(cell->second.at(instance.output), instance.cell + "/" + instance.output) << ";\n"
-             << "  specify\n";
+             << "  specify\n"
+             << "    // with the wire from " << wire.from << " to " << instance.input << " "
+             << pair(wire.delay[0], wire.delay[1]) << "\n";
         for (const ArcTiming& arc : instance.arcs) {
             text << "    ";
             if (instance.arcs.size() > 1) {
@@ -91,9 +123,36 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
                     fail(instance.instance, ": a sense of ", instance.input, " without a when among two");
                 text << "if (" << condition(arc.key.when) << ") ";
             }
-            text << "(" << instance.input << " => " << instance.output << ") = " << delays(arc) << ";\n";
+            text << "(" << instance.input << " => " << instance.output << ") = " << delays(arc, wire) << ";\n";
         }
         text << "  endspecify\nendmodule\n";
+    }
+
+    // one wire module for each output port, in place of its assign
+    std::set<std::string> names(netlist.inputs.begin(), netlist.inputs.end());
+    names.insert(netlist.outputs.begin(), netlist.outputs.end());
+    names.insert(netlist.wires.begin(), netlist.wires.end());
+    for (const Instance& instance : netlist.instances)
+        names.insert(instance.name);
+    std::vector<Instance> port_wires;
+    for (const auto& [port, net] : netlist.assigns) {
+        WireDelay wire = wire_to(netlist, timing, net, port);
+        std::string module = netlist.module + "__" + port;
+        Instance instance{port + "_wire", module, {{"A", net}, {"Y", port}}};
+        if (names.count(instance.name))
+            fail(netlist.module, ": ", instance.name, " is already a name of the netlist");
+        for (const auto& [name, taken] : module_of)
+            if (taken == module)
+                fail(netlist.module, ": module ", module, " is already the module of ", name);
+        text << "\nmodule " << module << " (A, Y);\n"
+             << "  input A;\n"
+             << "  output Y;\n"
+             << "  assign Y = A;\n"
+             << "  specify\n"
+             << "    // the wire from " << wire.from << "\n"
+             << "    (A => Y) = " << pair(wire.delay[0], wire.delay[1]) << ";\n"
+             << "  endspecify\nendmodule\n";
+        port_wires.push_back(instance);
     }
 
     // top, its instances on their own modules
@@ -104,6 +163,8 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
             fail(netlist.module, ": instance ", instance.name, " has no timing");
         instance.cell = module->second;
     }
+    top.instances.insert(top.instances.end(), port_wires.begin(), port_wires.end());
+    top.assigns.clear();
     text << "\n" << verilog_module(top);
     return text.str();
 }

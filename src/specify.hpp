@@ -7,9 +7,11 @@
 
 namespace numpisheet {
 
-// Verilog of a timed netlist under `timescale 1fs/1fs: one module for each instance, named
-// CELL__INSTANCE, whose specify block holds that instance's delays as whole femtoseconds
-// (state-dependent paths for an arc with two senses), and the top module over them.
+// Verilog of a timed netlist under `timescale 1fs/1fs, its delays in whole femtoseconds: one
+// module for each instance, named CELL__INSTANCE, whose paths (state-dependent for an arc with
+// two senses) are the SDF's IOPATH plus the INTERCONNECT into its driven pin, one module
+// TOP__PORT for each output port with that port's INTERCONNECT, and the top module over them.
+// A port-to-port delay is then the sum of the path's SDF entries.
 // functions gives each cell's output function in Liberty syntax, by cell and output pin.
 std::string specify_text(const Design& design, const DesignTiming& timing,
                          const std::map<std::string, std::map<std::string, std::string>>& functions);

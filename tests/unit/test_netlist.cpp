@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <iterator>
 #include <regex>
 #include <set>
@@ -423,13 +424,20 @@ TEST(Specify, WholeFemtosecondsAndStateDependentPaths)
     std::string text = specify_text(timed.design, timed.timing, functions);
     EXPECT_EQ(text.rfind("`timescale 1fs/1fs\n", 0), 0u);
 
+    // each path is the IOPATH plus the wire into A at the edge that makes the output's
     const InstanceTiming& u3 = timed.timing.instance("u3");
     const ArcTiming& negative = u3.arcs[0];
     const ArcTiming& positive = u3.arcs[1];
-    std::string expected_negative = "if (B) (A => X) = (" + std::to_string(femtoseconds(negative.delay[0])) + ", " +
-                                    std::to_string(femtoseconds(negative.delay[1])) + ");";
-    std::string expected_positive = "if (!B) (A => X) = (" + std::to_string(femtoseconds(positive.delay[0])) + ", " +
-                                    std::to_string(femtoseconds(positive.delay[1])) + ");";
+    const NetResult& n2 = timed.timing.net("n2");
+    size_t sink = std::find(n2.sinks.begin(), n2.sinks.end(), "u3/A") - n2.sinks.begin();
+    ASSERT_LT(sink, n2.sinks.size());
+    long long wire_rise = femtoseconds(n2.edge[0].wire_delay[sink]);
+    long long wire_fall = femtoseconds(n2.edge[1].wire_delay[sink]);
+    ASSERT_NE(wire_rise, wire_fall);
+    std::string expected_negative = "if (B) (A => X) = (" + std::to_string(femtoseconds(negative.delay[0]) + wire_fall) +
+                                    ", " + std::to_string(femtoseconds(negative.delay[1]) + wire_rise) + ");";
+    std::string expected_positive = "if (!B) (A => X) = (" + std::to_string(femtoseconds(positive.delay[0]) + wire_rise) +
+                                    ", " + std::to_string(femtoseconds(positive.delay[1]) + wire_fall) + ");";
     size_t module = text.find("module sky130_fd_sc_hd__xor2_1__u3 (A, B, X);");
     ASSERT_NE(module, std::string::npos);
     std::string body = text.substr(module, text.find("endmodule", module) - module);
@@ -448,6 +456,18 @@ TEST(Specify, WholeFemtosecondsAndStateDependentPaths)
     EXPECT_EQ(paths, arrows);
     EXPECT_GT(paths, 18u);
     EXPECT_NE(text.find("module paths_hd ("), std::string::npos);
+
+    // an output port's own wire, in place of its assign
+    const NetResult& n1 = timed.timing.net("n1");
+    size_t port = std::find(n1.sinks.begin(), n1.sinks.end(), "o1_1") - n1.sinks.begin();
+    ASSERT_LT(port, n1.sinks.size());
+    std::string o1_1 = "(A => Y) = (" + std::to_string(femtoseconds(n1.edge[0].wire_delay[port])) + ", " +
+                       std::to_string(femtoseconds(n1.edge[1].wire_delay[port])) + ");";
+    module = text.find("module paths_hd__o1_1 (A, Y);");
+    ASSERT_NE(module, std::string::npos);
+    EXPECT_NE(text.substr(module, text.find("endmodule", module) - module).find(o1_1), std::string::npos);
+    EXPECT_NE(text.find("  paths_hd__o1_1 o1_1_wire (.A(n1), .Y(o1_1));\n"), std::string::npos);
+    EXPECT_EQ(text.find("assign o1_1"), std::string::npos);
 }
 
 TEST(Specify, MissingFunctionFails)
@@ -456,6 +476,30 @@ TEST(Specify, MissingFunctionFails)
     std::map<std::string, std::map<std::string, std::string>> functions;
     EXPECT_THROW(specify_text(timed.design, timed.timing, functions), Error);
     EXPECT_THROW(cell_functions(timed.header.file, "sky130_fd_sc_hdll__nokit_1"), Error);
+}
+
+TEST(Specify, PortWireNameTakenOrSinkMissingFails)
+{
+    TimedDesign timed = time_files(files_of(cases, "hdll"));
+    std::map<std::string, std::map<std::string, std::string>> functions;
+    for (const auto& [cell, table] : timed.tables)
+        functions[cell] = cell_functions(timed.header.file, cell);
+    ASSERT_NO_THROW(specify_text(timed.design, timed.timing, functions));
+
+    Design taken = timed.design;
+    taken.netlist.wires.push_back("o1_1_wire");
+    EXPECT_ERROR_HAS(specify_text(taken, timed.timing, functions), "o1_1_wire", "already a name");
+
+    // a port, then an instance pin, that its net's timing lacks
+    for (const char* sink : {"o1_1", "u2/A"}) {
+        DesignTiming lacking = timed.timing;
+        for (NetResult& net : lacking.nets)
+            if (net.net == "n1")
+                for (std::string& name : net.sinks)
+                    if (name == sink)
+                        name = "u99/A";
+        EXPECT_ERROR_HAS(specify_text(timed.design, lacking, functions), "n1 has no sink", sink);
+    }
 }
 
 }  // namespace numpisheet::testing

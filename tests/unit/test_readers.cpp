@@ -221,14 +221,18 @@ TEST(Readers, IcarusXor2PathInBothSensesIsTheSdf)
             printed[(*match)[1].str() + (*match)[2].str() + (*match)[3].str()] = std::stoll((*match)[4]);
         ASSERT_EQ(printed.size(), 4u) << output;
 
+        // u2's paths carry the wire from u1/X into A at the input's edge
         std::vector<long long> posedge = xor2_iopath(written.sdf, "posedge");
         std::vector<long long> negedge = xor2_iopath(written.sdf, "negedge");
         ASSERT_EQ(posedge.size(), 2u);
         ASSERT_EQ(negedge.size(), 2u);
-        EXPECT_EQ(printed.at("0^^"), posedge[0]) << library;   // positive sense, X rises
-        EXPECT_EQ(printed.at("1^v"), posedge[1]) << library;   // negative sense, X falls
-        EXPECT_EQ(printed.at("1v^"), negedge[0]) << library;
-        EXPECT_EQ(printed.at("0vv"), negedge[1]) << library;
+        std::map<std::string, std::array<long long, 2>> entries = sdf_entries(written.sdf);
+        long long wire_rise = entry(entries, "u1/X u2/A", Edge::rise);
+        long long wire_fall = entry(entries, "u1/X u2/A", Edge::fall);
+        EXPECT_EQ(printed.at("0^^"), posedge[0] + wire_rise) << library;   // positive sense, X rises
+        EXPECT_EQ(printed.at("1^v"), posedge[1] + wire_rise) << library;   // negative sense, X falls
+        EXPECT_EQ(printed.at("1v^"), negedge[0] + wire_fall) << library;
+        EXPECT_EQ(printed.at("0vv"), negedge[1] + wire_fall) << library;
     }
 }
 

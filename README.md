@@ -23,7 +23,7 @@ On a fresh machine (Debian, root), from the repository's root:
 | ngspice 45 | characterisation and reference runs, one thread a run |
 | OpenSTA 3.1 (`sta`) | reads the small netlists with our SDF in the paths bench and the unit tests; `numpisheet speed` |
 | Yosys 0.69 | reads the specify files in the unit tests (`read_verilog -specify`) |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | runs one xor2_1 specify module in both senses in the unit tests |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | runs one xor2_1 specify module in both senses, and each library's specify view from port to port, in the unit tests |
 | sky130A and sky130_fd_sc_hdll in `$PDK_ROOT` | Liberty headers, technology LEF, combined ngspice models |
 
 ## Sub-commands
@@ -46,6 +46,6 @@ On a fresh machine (Debian, root), from the repository's root:
 | `numpisheet cells` | prints the `[library]` cells of `signoff/numpisheet.toml`, which `simulate`, `heldout` and the main job take by default |
 | `numpisheet small-netlist` | writes the paths bench's netlist of each library (`tests/cases/paths/hd.v`, `hdll.v`), the trees of its nets and the port slews and loads (`hd.sdc`, `hdll.sdc`) |
 | `numpisheet sdf` | writes the SDF 3.0 of a netlist and its trees (`--netlist tests/cases/paths/hd.v --out F`) |
-| `numpisheet specify` | writes the Verilog modules with specify blocks of a netlist and its trees, one module an instance, whole femtoseconds |
+| `numpisheet specify` | writes the Verilog modules with specify blocks of a netlist and its trees, whole femtoseconds: one module an instance, whose paths carry the wire into its driven pin, and one an output port with its wire |
 | `numpisheet paths` | runs the small netlist of each library in ngspice and in OpenSTA on our SDF and prints every path's error; `--signoff` under the bench |
 | `numpisheet speed` | times the Ceff of the primary estimator (`data/method`, or `--method`) and our net timing, and OpenSTA's `dmp_ceff_two_pole` (through `sta/speed.tcl`) on the same 10,000 generated buf_8 nets, one thread each, and prints the time a net and edge of both and their ratio (`doc/reports/speed.md`) |
