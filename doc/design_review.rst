@@ -955,6 +955,10 @@ This review covers commit c4065c3, which adds the small netlist and its generato
      - The seeds of the small netlist.
      - 1001 + 100 k reaches 2001 to 2803, and 2001 and 2101 are seeds of hd xor2_1's tree sets. n11 is a near copy of that set's tree 2101.
      - Fault (low). The seeds should lie outside every set.
+   * - NR-15
+     - Specify top module in Icarus, port to port.
+     - No wire delays: hd i1 fall to o1_1 ran 377.8 against 510.5 ps. Repaired (``Readers.IcarusPortToPortIsTheSdfPathSum``); a second reviewer's script matched all 54 path-edges.
+     - Fault (high).
 
 The committed fault ``swap_rise_fall_sdf`` fails ``Sdf.IopathAgainstTheTablesAndCtotalByHand``, and also ``Sdf.InterconnectIsTheSinkModel``, ``Sdf.NonUnateArcsByInputEdge`` and ``Readers.IcarusXor2PathInBothSensesIsTheSdf``.
 

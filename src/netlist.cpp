@@ -231,7 +231,7 @@ Netlist read_verilog(const std::string& path)
     if (ports != listed)
         fail(path, ": the module's port list and its input and output declarations differ");
 
-    // each output port from one assign of a wire, or straight from an instance
+    // each output port from one assign of a wire
     std::map<std::string, std::string> assigned;
     for (const auto& [port, net] : assigns) {
         if (std::find(netlist.outputs.begin(), netlist.outputs.end(), port) == netlist.outputs.end())

@@ -87,6 +87,14 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
     std::ostringstream text;
     text << "`timescale 1fs/1fs\n";
 
+    // every module name, to what it times
+    std::map<std::string, std::string> modules;
+    auto claim = [&](const std::string& module, const std::string& what) {
+        if (!modules.insert({module, what}).second)
+            fail(netlist.module, ": module ", module, " would be both ", modules.at(module), " and ", what);
+    };
+    claim(netlist.module, "the top");
+
     std::map<std::string, std::string> module_of;
     for (const InstanceTiming& instance : timing.instances) {
         const Instance* cell_instance = nullptr;
@@ -96,6 +104,7 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
         if (!cell_instance)
             fail(netlist.module, ": timing of ", instance.instance, ", which the netlist lacks");
         std::string module = instance.cell + "__" + instance.instance;
+        claim(module, "instance " + instance.instance);
         module_of[instance.instance] = module;
 
         auto cell = functions.find(instance.cell);
@@ -114,8 +123,8 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
              << "  assign " << instance.output << " = "
              << verilog_expression(cell->second.at(instance.output), instance.cell + "/" + instance.output) << ";\n"
              << "  specify\n"
-             << "    // with the wire from " << wire.from << " to " << instance.input << " "
-             << pair(wire.delay[0], wire.delay[1]) << "\n";
+             << "    // with the wire from " << wire.from << " to " << instance.input << ", " << wire.delay[0]
+             << " rising and " << wire.delay[1] << " falling\n";
         for (const ArcTiming& arc : instance.arcs) {
             text << "    ";
             if (instance.arcs.size() > 1) {
@@ -141,9 +150,7 @@ std::string specify_text(const Design& design, const DesignTiming& timing,
         Instance instance{port + "_wire", module, {{"A", net}, {"Y", port}}};
         if (names.count(instance.name))
             fail(netlist.module, ": ", instance.name, " is already a name of the netlist");
-        for (const auto& [name, taken] : module_of)
-            if (taken == module)
-                fail(netlist.module, ": module ", module, " is already the module of ", name);
+        claim(module, "port " + port);
         text << "\nmodule " << module << " (A, Y);\n"
              << "  input A;\n"
              << "  output Y;\n"

@@ -490,6 +490,10 @@ TEST(Specify, PortWireNameTakenOrSinkMissingFails)
     taken.netlist.wires.push_back("o1_1_wire");
     EXPECT_ERROR_HAS(specify_text(taken, timed.timing, functions), "o1_1_wire", "already a name");
 
+    Design named = timed.design;
+    named.netlist.module = "sky130_fd_sc_hdll__buf_8__u1";
+    EXPECT_ERROR_HAS(specify_text(named, timed.timing, functions), "would be both the top and instance u1");
+
     // a port, then an instance pin, that its net's timing lacks
     for (const char* sink : {"o1_1", "u2/A"}) {
         DesignTiming lacking = timed.timing;
