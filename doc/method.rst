@@ -8,7 +8,7 @@ Corner and tables
 
 The corner is configured by name. Voltage, temperature, thresholds, units and the slew derate are read from each library's own Liberty header, and the process (``ss``) from ``default_operating_conditions`` and the library name, because every header says ``nom_process : 1.0``. The two libraries derate slew differently (1.0 for hd, 0.75 for hdll), so inside the tool every slew is the physical 20-80 time, and each library's derate turns it into its table index only in the CSV files.
 
-The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. A linear input ramp through the 20-80 slew drives the cell, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The same run gives the output's last crossing of each of 14 waveform levels, the fractions 0.01, 0.05, 0.1 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98 of its swing, counted from the rail it leaves. Like Liberty's ECSM, the tables keep each as the time from the input's 50% crossing. The last crossing is taken because at fast inputs and light loads the input's edge couples into the output before the cell switches. On hdll xor2_1 B to X at a 7.5 ps input with no load, the rising output first climbs to 99 mV (6.9% of the swing) with the input, dips to -125 mV and only then rises, so a first crossing puts its 0.01 and 0.05 times at -5.0 and 3.5 ps, in the bump, while the last crossing puts them at 105.4 and 126.3 ps, on the edge. Even so, the lowest levels of such points are set by the dip's recovery, and a heavier load can cross them sooner (the same arc crosses 0.01 at 105.4 ps with no load and at 100.3 ps with 5.7 fF). The driver model below starts above such levels. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
+The tables are characterised on the C-only extracted netlist that ``signoff extract`` writes, with the kit's combined models for the ss section included file by file. The committed ss_n40C_1v44 tables already miss the kit median: hd buf_8 21.8% and hdll buf_8 14.0% (design review DR-14). The other cells have not been compared with the kit. A linear input ramp through the 20-80 slew drives the cell from its DC operating point, a lumped capacitor loads it, and ``.measure`` gives the input 50% time and the output 50%, 90% (10% on a fall), 20% and 80% times. The same run gives the output's last crossing of each of 14 waveform levels, the fractions 0.01, 0.05, 0.1 to 0.8 in steps of 0.1, 0.85, 0.9, 0.95 and 0.98 of its swing, counted from the rail it leaves. Like Liberty's ECSM, the tables keep each as the time from the input's 50% crossing. The last crossing is taken because at fast inputs and light loads the input's edge couples into the output before the cell switches. On hdll xor2_1 B to X at a 7.5 ps input with no load, the rising output first climbs to 99 mV (6.9% of the swing) with the input, dips to -125 mV and only then rises, so a first crossing puts its 0.01 and 0.05 times at -5.0 and 3.5 ps, in the bump, while the last crossing puts them at 105.4 and 126.3 ps, on the edge. Even so, the lowest levels of such points are set by the dip's recovery, and a heavier load can cross them sooner (the same arc crosses 0.01 at 105.4 ps with no load and at 100.3 ps with 5.7 fF). The driver model below starts above such levels. Lookups are bilinear between log-spaced points, and a query off the table is an error that names the arc, axis and value.
 
 Each cell, related pin and sense has its own file, ``data/char/CORNER/CELL.RELATED.SENSE.csv`` (for example ``sky130_fd_sc_hd__xor2_1.A.negative_unate.csv``), holding both output edges of that arc with its ``when``, the related pin's capacitance and the output pin's. A file is rebuilt whole by ``numpisheet characterise --cell CELL --arc RELATED/SENSE``, so that CI can re-simulate a sample of files and signoff can compare each with its committed copy.
 
@@ -214,7 +214,7 @@ A driver or sink slew past the library's ``default_max_transition`` (5 ns in tab
 Reference
 ---------
 
-The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. Every copy holds its side inputs at the arc's ``when`` and at the kept state nearest the point's slew and Ctotal. An A0 point of mux2_1 near a grid point where A1 = 1 won, for example, ties S low and A1 high. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
+The reference is ngspice on the same extracted netlist. A deck holds three copies of the driver on one input ramp: on the full tree (each wire a ladder of 20 pi-sections), on the pi model, and on a lumped capacitor. Every copy starts from the DC operating point, and so does every transient of the secant search. Every copy holds its side inputs at the arc's ``when`` and at the kept state nearest the point's slew and Ctotal. An A0 point of mux2_1 near a grid point where A1 = 1 won, for example, ties S low and A1 high. The reference Ceff is the lumped load that crosses 50% at the tree's time, found by a secant search to 0.1% in at most 12 transients. The ladder convergence run is ``doc/reports/ladder.txt``. Every figure is a ratio |delay - ngspice| / max(2 ps, 5% of ngspice).
 
 Trees
 ~~~~~
@@ -340,6 +340,6 @@ The unit tests read both outputs with the tools. ``Readers.YosysReadsTheSpecifyW
 Timed paths
 ~~~~~~~~~~~
 
-The ``paths`` bench (``numpisheet paths``) times each library's small netlist with our model, writes its SDF, and runs OpenSTA on it with the kit's Liberty of that library, which serves only for pin names and functions, because the annotated SDF replaces every delay. ``sta/paths.tcl`` reads the Liberty, the netlist, the SDF and the SDC, prints ``report_annotated_delay`` and then every path from each input port on each edge to each output port it reaches. The same netlist runs in ngspice, one deck a library and input edge: every instance is its extracted netlist, every net its tree with 20 pi-sections a wire, the output ports carry their loads, and every input is a ramp of its physical slew (20-80 time over 0.6), all inputs switching together because the chains share no net. Every path is the output's 50% time less the input's, and the error is abs(OpenSTA - ngspice) / ngspice. The deck also measures every pin, so the bench prints a table of stages (cell and wire, SDF against ngspice, with both slews) beside the paths.
+The ``paths`` bench (``numpisheet paths``) times each library's small netlist with our model, writes its SDF, and runs OpenSTA on it with the kit's Liberty of that library, which serves only for pin names and functions, because the annotated SDF replaces every delay. ``sta/paths.tcl`` reads the Liberty, the netlist, the SDF and the SDC, prints ``report_annotated_delay`` and then every path from each input port on each edge to each output port it reaches. The same netlist runs in ngspice, one deck a library and input edge: every instance is its extracted netlist, every net its tree with 20 pi-sections a wire, the output ports carry their loads, and every input is a ramp of its physical slew (20-80 time over 0.6) that switches once from the DC operating point, all inputs switching together because the chains share no net. Every path is the output's 50% time less the input's, and the error is abs(OpenSTA - ngspice) / ngspice. The deck also measures every pin, so the bench prints a table of stages (cell and wire, SDF against ngspice, with both slews) beside the paths.
 
 The bench stops on any OpenSTA warning or error, an unparsed line of its output, a failed ngspice run or a missing measure, a net that does not reach its rail, a path that one side lacks, or an OpenSTA arrival more than 5 fs from the sum of the path's SDF entries, which is the hand sum of every path (OpenSTA keeps single-precision times). ``report_annotated_delay`` must list no unannotated arc but those of tied pins, which it prints by name as expected (24 in hd, 18 in hdll), and ``Paths.SdfWithoutOneDrivenArcFailsTheBench`` removes u1's IOPATH from a copy of the SDF and sees the check fail. It prints ``paths``, the path-edges compared over both libraries, and ``worst_path_pct``, which the locked ``[[spec]]`` rows ``timed_paths`` (at least 54) and ``path_delay`` (at most 10%) hold. ``doc/reports/paths.md`` is the bench's path table.
