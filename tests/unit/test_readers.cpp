@@ -62,20 +62,6 @@ Written write_outputs(const std::string& library)
     return written;
 }
 
-// femtoseconds of the IOPATH (posedge|negedge A) of u2
-std::vector<long long> xor2_iopath(const std::string& sdf, const std::string& edge)
-{
-    size_t cell = sdf.find("(INSTANCE u2)");
-    size_t at = sdf.find("(IOPATH (" + edge + " A) X", cell);
-    std::string line = sdf.substr(at, sdf.find('\n', at) - at);
-    std::smatch match;
-    std::regex values(R"(\(([0-9]+)\.([0-9]{3})\) \(([0-9]+)\.([0-9]{3})\))");
-    if (at == std::string::npos || !std::regex_search(line, match, values))
-        return {};
-    return {std::stoll(match[1]) * 1000 + std::stoll(match[2]), std::stoll(match[3]) * 1000 + std::stoll(match[4])};
-}
-
-
 // SDF entries in whole femtoseconds, rise then fall, keyed "u1/X o1_1" (INTERCONNECT),
 // "u1 A X" (IOPATH) or "u2 posedge A X" (IOPATH by input edge)
 std::map<std::string, std::array<long long, 2>> sdf_entries(const std::string& sdf)
@@ -222,17 +208,13 @@ TEST(Readers, IcarusXor2PathInBothSensesIsTheSdf)
         ASSERT_EQ(printed.size(), 4u) << output;
 
         // u2's paths carry the wire from u1/X into A at the input's edge
-        std::vector<long long> posedge = xor2_iopath(written.sdf, "posedge");
-        std::vector<long long> negedge = xor2_iopath(written.sdf, "negedge");
-        ASSERT_EQ(posedge.size(), 2u);
-        ASSERT_EQ(negedge.size(), 2u);
         std::map<std::string, std::array<long long, 2>> entries = sdf_entries(written.sdf);
         long long wire_rise = entry(entries, "u1/X u2/A", Edge::rise);
         long long wire_fall = entry(entries, "u1/X u2/A", Edge::fall);
-        EXPECT_EQ(printed.at("0^^"), posedge[0] + wire_rise) << library;   // positive sense, X rises
-        EXPECT_EQ(printed.at("1^v"), posedge[1] + wire_rise) << library;   // negative sense, X falls
-        EXPECT_EQ(printed.at("1v^"), negedge[0] + wire_fall) << library;
-        EXPECT_EQ(printed.at("0vv"), negedge[1] + wire_fall) << library;
+        EXPECT_EQ(printed.at("0^^"), entry(entries, "u2 posedge A X", Edge::rise) + wire_rise) << library;   // positive
+        EXPECT_EQ(printed.at("1^v"), entry(entries, "u2 posedge A X", Edge::fall) + wire_rise) << library;   // negative
+        EXPECT_EQ(printed.at("1v^"), entry(entries, "u2 negedge A X", Edge::rise) + wire_fall) << library;
+        EXPECT_EQ(printed.at("0vv"), entry(entries, "u2 negedge A X", Edge::fall) + wire_fall) << library;
     }
 }
 
