@@ -48,29 +48,6 @@ DesignFiles files_of(const std::string& dir, const std::string& library)
     return files;
 }
 
-// IOPATH or INTERCONNECT values of one line of an SDF, in ps
-std::vector<double> sdf_values(const std::string& sdf, const std::string& line_start)
-{
-    size_t at = sdf.find(line_start);
-    if (at == std::string::npos)
-        return {};
-    std::string line = sdf.substr(at, sdf.find('\n', at) - at);
-    std::vector<double> values;
-    std::regex value(R"(\((-?[0-9]+\.[0-9]{3})\))");
-    for (auto match = std::sregex_iterator(line.begin(), line.end(), value); match != std::sregex_iterator(); ++match)
-        values.push_back(std::stod((*match)[1]));
-    return values;
-}
-
-// The text between INSTANCE name) and the next CELL
-std::string sdf_cell(const std::string& sdf, const std::string& instance)
-{
-    size_t at = sdf.find("(INSTANCE " + instance + ")");
-    if (at == std::string::npos)
-        return "";
-    return sdf.substr(at, sdf.find("(CELL", at) - at);
-}
-
 }  // namespace
 
 TEST(Netlist, VerilogReadsBackAsWritten)

@@ -1,4 +1,4 @@
-#include <array>
+#include <cmath>
 #include <cstdio>
 #include <regex>
 
@@ -62,39 +62,18 @@ Written write_outputs(const std::string& library)
     return written;
 }
 
-// SDF entries in whole femtoseconds, rise then fall, keyed "u1/X o1_1" (INTERCONNECT),
-// "u1 A X" (IOPATH) or "u2 posedge A X" (IOPATH by input edge)
-std::map<std::string, std::array<long long, 2>> sdf_entries(const std::string& sdf)
+// One SDF value in whole femtoseconds: an INTERCONNECT ("u1/X u2/A") or an instance's
+// IOPATH ("A X", or "posedge A X" for one by input edge)
+long long sdf_entry(const std::string& sdf, const std::string& instance, const std::string& path, Edge edge)
 {
-    std::map<std::string, std::array<long long, 2>> entries;
-    std::regex instance_line(R"(\(INSTANCE ?([^)]*)\))");
-    std::regex interconnect(R"(\(INTERCONNECT (\S+) (\S+) \(([0-9]+)\.([0-9]{3})\) \(([0-9]+)\.([0-9]{3})\)\))");
-    std::regex iopath(
-        R"(\(IOPATH (?:\((posedge|negedge) (\S+)\)|(\S+)) (\S+) \(([0-9]+)\.([0-9]{3})\) \(([0-9]+)\.([0-9]{3})\)\))");
-    std::istringstream in(sdf);
-    std::string line, instance;
-    std::smatch match;
-    while (std::getline(in, line)) {
-        if (std::regex_search(line, match, instance_line)) {
-            instance = match[1];
-        } else if (std::regex_search(line, match, interconnect)) {
-            entries[match[1].str() + " " + match[2].str()] = {std::stoll(match[3]) * 1000 + std::stoll(match[4]),
-                                                              std::stoll(match[5]) * 1000 + std::stoll(match[6])};
-        } else if (std::regex_search(line, match, iopath)) {
-            std::string from = match[1].matched ? match[1].str() + " " + match[2].str() : match[3].str();
-            entries[instance + " " + from + " " + match[4].str()] = {std::stoll(match[5]) * 1000 + std::stoll(match[6]),
-                                                                      std::stoll(match[7]) * 1000 + std::stoll(match[8])};
-        }
-    }
-    return entries;
-}
-
-long long entry(const std::map<std::string, std::array<long long, 2>>& entries, const std::string& key, Edge edge)
-{
-    auto found = entries.find(key);
-    if (found == entries.end())
-        throw Error("no SDF entry " + key);
-    return found->second[edge == Edge::rise ? 0 : 1];
+    std::string where = instance.empty() ? sdf : sdf_cell(sdf, instance);
+    std::string start = instance.empty() ? "(INTERCONNECT " + path + " " : "(IOPATH " + path + " ";
+    if (path.rfind("posedge ", 0) == 0 || path.rfind("negedge ", 0) == 0)
+        start = "(IOPATH (" + path.substr(0, path.rfind(' ')) + ")" + path.substr(path.rfind(' ')) + " ";
+    std::vector<double> values = sdf_values(where, start);
+    if (values.size() != 2)
+        throw Error("no SDF entry " + start + " of '" + instance + "'");
+    return std::llround(values[edge == Edge::rise ? 0 : 1] * 1000);
 }
 
 // The path's SDF entries summed by hand: back from the output port through each driving
@@ -122,17 +101,17 @@ long long sdf_path_sum(const Written& written, const PathTiming& path, Edge& out
     if (net != path.input)
         throw Error(path.name() + " starts at " + net);
 
-    std::map<std::string, std::array<long long, 2>> entries = sdf_entries(written.sdf);
+    const std::string& sdf = written.sdf;
     Edge edge = path.input_edge;
-    long long sum = entry(entries, net + " " + hops.back(), edge);
+    long long sum = sdf_entry(sdf, "", net + " " + hops.back(), edge);
     for (size_t k = stages.size(); k-- > 0;) {
         const InstanceTiming& instance = *stages[k];
         Edge out = instance.arcs[0].key.sense == Sense::positive ? edge : (edge == Edge::rise ? Edge::fall : Edge::rise);
-        std::string plain = instance.instance + " " + instance.input + " " + instance.output;
-        std::string by_edge = instance.instance + (edge == Edge::rise ? " posedge " : " negedge ") + instance.input +
-                              " " + instance.output;
-        sum += entry(entries, entries.count(plain) ? plain : by_edge, out);
-        sum += entry(entries, instance.instance + "/" + instance.output + " " + hops[k], out);
+        std::string plain = instance.input + " " + instance.output;
+        std::string by_edge = (edge == Edge::rise ? "posedge " : "negedge ") + plain;
+        bool unate = instance.arcs.size() == 1;
+        sum += sdf_entry(sdf, instance.instance, unate ? plain : by_edge, out);
+        sum += sdf_entry(sdf, "", instance.instance + "/" + instance.output + " " + hops[k], out);
         edge = out;
     }
     output_edge = edge;
@@ -208,13 +187,13 @@ TEST(Readers, IcarusXor2PathInBothSensesIsTheSdf)
         ASSERT_EQ(printed.size(), 4u) << output;
 
         // u2's paths carry the wire from u1/X into A at the input's edge
-        std::map<std::string, std::array<long long, 2>> entries = sdf_entries(written.sdf);
-        long long wire_rise = entry(entries, "u1/X u2/A", Edge::rise);
-        long long wire_fall = entry(entries, "u1/X u2/A", Edge::fall);
-        EXPECT_EQ(printed.at("0^^"), entry(entries, "u2 posedge A X", Edge::rise) + wire_rise) << library;   // positive
-        EXPECT_EQ(printed.at("1^v"), entry(entries, "u2 posedge A X", Edge::fall) + wire_rise) << library;   // negative
-        EXPECT_EQ(printed.at("1v^"), entry(entries, "u2 negedge A X", Edge::rise) + wire_fall) << library;
-        EXPECT_EQ(printed.at("0vv"), entry(entries, "u2 negedge A X", Edge::fall) + wire_fall) << library;
+        const std::string& sdf = written.sdf;
+        long long wire_rise = sdf_entry(sdf, "", "u1/X u2/A", Edge::rise);
+        long long wire_fall = sdf_entry(sdf, "", "u1/X u2/A", Edge::fall);
+        EXPECT_EQ(printed.at("0^^"), sdf_entry(sdf, "u2", "posedge A X", Edge::rise) + wire_rise) << library;   // positive
+        EXPECT_EQ(printed.at("1^v"), sdf_entry(sdf, "u2", "posedge A X", Edge::fall) + wire_rise) << library;   // negative
+        EXPECT_EQ(printed.at("1v^"), sdf_entry(sdf, "u2", "negedge A X", Edge::rise) + wire_fall) << library;
+        EXPECT_EQ(printed.at("0vv"), sdf_entry(sdf, "u2", "negedge A X", Edge::fall) + wire_fall) << library;
     }
 }
 
